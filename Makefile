@@ -1,0 +1,45 @@
+# wendqs: build, test and run the lane.
+#   make setup      Python environment (.venv) with the pinned packages
+#   make netlists   xschem leaf schematics -> build/xschem/CELL.spice
+#   make channel    the coupled RLGC route ladders -> build/channel/
+#   make test       set up, build, and run the project's tests
+#   make lane       set up, build, and run the transistor lane at tt through signoff
+SHELL := /bin/bash
+PY      := .venv/bin/python
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe delay_line sampler vref deser
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists channel build test lane clean
+all: build
+
+$(PY): pyproject.toml
+	python3 -m venv .venv
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $(PY)
+setup: $(PY)
+
+# One netlist a leaf.  xschem writes the leaf as a .subckt (top_is_subckt) with
+# the kit symbols' junction areas; a run that leaves no .subckt fails.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME}/.xschem"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "xschem: no subckt for $*"; cat build/xschem/$*.log; exit 1; }
+netlists: $(NETLISTS)
+
+channel: $(PY)
+	$(PY) -m wendqs.channel --out build/channel
+
+build: setup netlists channel
+
+test: build
+	$(PY) -m pytest -q tests
+
+lane: build
+	signoff sim signoff/wendqs.toml lane --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* wendqs: decision instant of the samplers, with the lane's RX loads
+*
+* The whole RX (spice/rx.sp) at the bench's corner: its strobe inputs from a
+* bench differential 1 GHz clock through RC edges like the route's, its DQ
+* input from a bench step through an RC like the route's (about 75 ohm and
+* 1.2 pF).  The step crosses VDD/2 at t_step; the bench script bisects t_step
+* to find where sampler S0 (strobe rising) or S1 (strobe falling) changes
+* its decision, which gives the decision instant against the delay line's
+* output crossing.  stim.sp (written by the script) sets the parameters.
+.include spice/rx.sp
+.include stim.sp
+
+Vstb VDD_STB 0 {vdd}
+Vrx  VDD_RX  0 {vdd}
+
+* Strobe: 1 GHz, first rising crossing at tck0; 40 ohm and 1.2 pF at each pin
+Vsp sp_s 0 PULSE(0 {vdd} {tck0-25p} 50p 50p 450p 1n)
+Vsn sn_s 0 PULSE({vdd} 0 {tck0-25p} 50p 50p 450p 1n)
+Rsp sp_s dqs_t_rx 40
+Rsn sn_s dqs_c_rx 40
+Csp dqs_t_rx 0 1p
+Csn dqs_c_rx 0 1p
+
+* Data: one step from 'dlev0' to 'dlev1', its ramp centred on t_step,
+* behind 75 ohm with 1 pF (the pad's 200 fF is inside rx)
+Vd d_s 0 PWL(0 {dlev0} {t_step-25p} {dlev0} {t_step+25p} {dlev1})
+Rd d_s dq_rx 75
+Cd dq_rx 0 1p
+
+Xrx dq_rx dqs_t_rx dqs_c_rx en_rx rst_rx
++ dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
++ s0c0 s0c1 s0c2 s0c3 s0c4 s1c0 s1c1 s1c2 s1c3 s1c4
++ q0 q1 q2 q3 q4 q5 q6 q7 ck250
++ VDD_STB VDD_RX 0 rx
+Cw_q0 q0 0 5f
+Cw_q1 q1 0 5f
+Cw_q2 q2 0 5f
+Cw_q3 q3 0 5f
+Cw_q4 q4 0 5f
+Cw_q5 q5 0 5f
+Cw_q6 q6 0 5f
+Cw_q7 q7 0 5f
+Cw_ck250 ck250 0 50f
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tdec.dat v(xrx.dq_in) v(xrx.vref0) v(xrx.vref1) v(xrx.cks) v(xrx.cksb) v(xrx.q_s0) v(xrx.q_s1)
+.endc
+.end
