@@ -10,6 +10,7 @@
 .include spice/rx.sp
 .include build/channel/route_long.sp
 .include stim.sp
+.options klu
 
 * Supplies, split per block group so that energy can be booked per DQ
 Vclk VDD_CLK 0 {vdd}

@@ -4,11 +4,13 @@
 * bench differential 1 GHz clock through RC edges like the route's, its DQ
 * input from a bench step through an RC like the route's (about 75 ohm and
 * 1.2 pF).  The step crosses VDD/2 at t_step; the bench script bisects t_step
-* to find where sampler S0 (strobe rising) or S1 (strobe falling) changes
-* its decision, which gives the decision instant against the delay line's
-* output crossing.  stim.sp (written by the script) sets the parameters.
+* cycle by cycle, so that each sampler's decisions show where its sampling
+* instant lies against the delay line's
+* output crossing.  stim.sp (written by the script) holds the data source,
+* the codes, the reset and the .tran line.
 .include spice/rx.sp
 .include stim.sp
+.options klu
 
 Vstb VDD_STB 0 {vdd}
 Vrx  VDD_RX  0 {vdd}
@@ -21,10 +23,9 @@ Rsn sn_s dqs_c_rx 40
 Csp dqs_t_rx 0 1p
 Csn dqs_c_rx 0 1p
 
-* Data: one step from 'dlev0' to 'dlev1', its ramp centred on t_step,
+* Data: a bench source (stim.sp drives node dq_rx_b with the sweep's steps)
 * behind 75 ohm with 1 pF (the pad's 200 fF is inside rx)
-Vd d_s 0 PWL(0 {dlev0} {t_step-25p} {dlev0} {t_step+25p} {dlev1})
-Rd d_s dq_rx 75
+Rd dq_rx_b dq_rx 75
 Cd dq_rx 0 1p
 
 Xrx dq_rx dqs_t_rx dqs_c_rx en_rx rst_rx

@@ -142,17 +142,23 @@ def _src_dc(name: str, node: str, v: float) -> str:
     return f"V{name} {node}_s 0 {v:.4g}\nR{name} {node}_s {node} 1k\n"
 
 
-def _src_pwl(name: str, node: str, times, levels, vdd: float, tr: float = 60e-12,
-             rs: float = 200.0) -> str:
-    """A digital bench source: PWL with ramps of tr centred on each change
-    time, behind rs ohm.  levels[i] (0/1) holds from times[i] on."""
+def _pwl_source(name: str, node: str, times, levels, vdd: float, tr: float) -> str:
+    """A PWL voltage source on node with ramps of tr centred on each change
+    time; levels[i] (0/1) holds from times[i] on."""
     pts = [(0.0, levels[0] * vdd)]
     for t, a, b in zip(times[1:], levels[:-1], levels[1:]):
         if a != b:
             pts.append((t - tr / 2, a * vdd))
             pts.append((t + tr / 2, b * vdd))
     body = " ".join(f"{t:.5e} {v:.4g}" for t, v in pts)
-    return f"V{name} {node}_s 0 PWL({body})\nR{name} {node}_s {node} {rs:g}\n"
+    return f"V{name} {node} 0 PWL({body})\n"
+
+
+def _src_pwl(name: str, node: str, times, levels, vdd: float, tr: float = 60e-12,
+             rs: float = 200.0) -> str:
+    """A digital bench source: the PWL source behind rs ohm."""
+    return (_pwl_source(name, f"{node}_s", times, levels, vdd, tr)
+            + f"R{name} {node}_s {node} {rs:g}\n")
 
 
 def codes_stim(vdd: float, dl_code: int, c0: int, c1: int) -> str:
@@ -183,13 +189,6 @@ def aggressor_stim(vdd: float, t_phase: float, t_stop: float) -> str:
     return s
 
 
-def idle_aggressors() -> str:
-    s = "* neighbours idle: held low behind 35 ohm, 200 fF pads\n"
-    for k in range(1, 7):
-        s += f"Rag{k} ag{k}_tx 0 35\nCag{k}t ag{k}_tx 0 200f\nCag{k}r ag{k}_rx 0 200f\n"
-    return s
-
-
 def data_stim(vdd: float, byts: list[list[int]], t_change: list[float]) -> str:
     """d0..d7: byte k holds from t_change[k] (byte 0 from time 0)."""
     s = "* word-side bits d0..d7 (byte k = PRBS7 bits 8k..8k+7, d0 sent first)\n"
@@ -204,80 +203,7 @@ T_RST = T_EDGE0 + 5 * TCK + 0.35e-9   # TX reset release: between clock edges
 
 
 # --------------------------------------------------------------------------
-# Step 1: decision instant of each sampler (bisection, bounded by count)
-
-
-def _tdec_stim(vdd: float, code: int, t_step: float, rising: bool) -> str:
-    s = f".param tck0={TCK0:.5e} t_step={t_step:.6e}\n"
-    s += f".param dlev0={0 if rising else vdd:.4g} dlev1={vdd if rising else 0:.4g}\n"
-    s += codes_stim(vdd, code, VREF_MID, VREF_MID)
-    s += _src_dc("enrx", "en_rx", vdd)
-    s += rst_stim("rstrx", "rst_rx", T_EDGE0 + 2 * TCK + 0.25e-9, vdd)
-    s += f".tran 5p {t_step + 1.2e-9:.4e} 0 10p\n"
-    return s
-
-
-def decision_offset(setup: Setup, sampler: int, rising: bool, code: int = 0,
-                    iterations: int = 9) -> float:
-    """Sampling instant of sampler 0 (strobe rising, cks) or 1 (strobe falling,
-    cksb) minus its clock's 50 % crossing, in seconds, for a rising or falling
-    data step.  The step crosses vref at t_x; the decision is new if t_x lies
-    before the sampling instant."""
-    vdd = setup.vdd
-    ckname = "v(xrx.cks)" if sampler == 0 else "v(xrx.cksb)"
-    qname = "v(xrx.q_s0)" if sampler == 0 else "v(xrx.q_s1)"
-    refname = "v(xrx.vref0)" if sampler == 0 else "v(xrx.vref1)"
-    # a nominal clock crossing near 6 ns from a first run with the step far away
-    rd = run(setup, "lane_tdec.sp", f"tdec{sampler}{'r' if rising else 'f'}_probe",
-             _tdec_stim(vdd, code, 30e-9, rising))
-    w = measure.read_wrdata(rd / "tdec.dat")
-    ck = measure.crossings(w["time"], w[ckname], vdd / 2, "rise")
-    ck = ck[ck > 5e-9]
-    if ck.size == 0:
-        raise LaneError("tdec: no clock edge at the sampler after 5 ns")
-    t_ck = float(ck[0])
-    lo, hi = t_ck - 250e-12, t_ck + 250e-12     # decision new at lo, old at hi
-    want = 1 if rising else 0
-
-    def decides_new(t_step: float, tag: str) -> tuple[bool, float, float]:
-        rd = run(setup, "lane_tdec.sp", f"tdec{sampler}{'r' if rising else 'f'}_{tag}",
-                 _tdec_stim(vdd, code, t_step, rising))
-        w = measure.read_wrdata(rd / "tdec.dat")
-        t, q = w["time"], w[qname]
-        cks = measure.crossings(t, w[ckname], vdd / 2, "rise")
-        cks = cks[(cks > t_ck - 0.3e-9) & (cks < t_ck + 0.3e-9)]
-        if cks.size != 1:
-            raise LaneError("tdec: clock edge not found near its nominal time")
-        t_read = float(cks[0]) + 0.45e-9
-        qv = float(np.interp(t_read, t, q))
-        if min(qv, vdd - qv) < 0.2 * vdd:
-            new = (qv > vdd / 2) == bool(want)
-        else:
-            raise LaneError(f"tdec: sampler output undecided ({qv:.3f} V) 450 ps after its clock")
-        ref = float(np.interp(t_step, t, w[refname]))
-        xs = measure.crossings(t, w["v(xrx.dq_in)"] - w[refname] + ref, ref,
-                               "rise" if rising else "fall")
-        xs = xs[(xs > t_step - 0.3e-9) & (xs < t_step + 0.5e-9)]
-        if xs.size == 0:
-            raise LaneError("tdec: data step did not cross the reference")
-        return new, float(xs[0]), float(cks[0])
-
-    n_lo, x_lo, c_lo = decides_new(lo, "lo")
-    n_hi, x_hi, c_hi = decides_new(hi, "hi")
-    if not n_lo or n_hi:
-        raise LaneError("tdec: the decision does not change across +-250 ps of the clock edge")
-    for k in range(iterations):
-        mid = 0.5 * (lo + hi)
-        n, x, c = decides_new(mid, f"b{k}")
-        if n:
-            lo, x_lo, c_lo = mid, x, c
-        else:
-            hi, x_hi, c_hi = mid, x, c
-    return 0.5 * (x_lo + x_hi) - 0.5 * (c_lo + c_hi)
-
-
-# --------------------------------------------------------------------------
-# Step 2: the strobe-to-decision map on the lane deck
+# Phases
 
 
 def _phase(t: np.ndarray, ref: float, period: float) -> np.ndarray:
@@ -286,6 +212,7 @@ def _phase(t: np.ndarray, ref: float, period: float) -> np.ndarray:
 
 def circular_mean(ph: np.ndarray, period: float) -> float:
     """Mean of phases on a circle of the given period, in [0, period)."""
+    ph = np.asarray(ph, float)
     if ph.size == 0:
         raise LaneError("no phases to average")
     a = 2 * np.pi * ph / period
@@ -298,21 +225,145 @@ def wrap(x: float, period: float) -> float:
     return (x + period / 2) % period - period / 2
 
 
-MAP_STOP = 16e-9
-MAP_WINDOW = (9e-9, 16e-9)
+def _pool(setup: Setup, fn, items):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=setup.workers) as ex:
+        return list(ex.map(fn, items))
 
 
-def map_stim(vdd: float, code: int) -> str:
+# --------------------------------------------------------------------------
+# Step 1: decision instant of each sampler, by a sweep in one run
+#
+# The RX alone (benches/lane_tdec.sp) with the lane's loads, strobe from the
+# bench.  A probe run finds the phases of the delay line's two outputs; then,
+# cycle by cycle, the data toggles near each sampler's clock edge at an
+# offset that grows by TDEC_STEP a cycle.  Each sampler's decision says
+# whether the data crossing came before its sampling instant.
+
+TDEC_WARM = 5e-9          # strobe running and settled before the sweep
+TDEC_OFFS = [(-80 + 5 * k) * 1e-12 for k in range(33)]   # bench step offsets
+TDEC_RC = 60e-12          # rough delay of the bench's RC to the sampler input
+
+
+def _tdec_common(vdd: float, code: int, t_stop: float) -> str:
     s = f".param tck0={TCK0:.5e}\n"
-    s += "* serialiser sends 1010: d0..d7 static\n"
-    for i in range(8):
-        s += _src_dc(f"d{i}", f"d{i}", vdd * (1 - i % 2))
-    s += rst_stim("rst", "rst", T_RST, vdd)
-    s += rst_stim("rstrx", "rst_rx", T_RST + 3e-9, vdd)
-    s += _src_dc("enb", "en_b", vdd) + _src_dc("enrx", "en_rx", vdd)
     s += codes_stim(vdd, code, VREF_MID, VREF_MID)
-    s += idle_aggressors()
-    s += f".tran 5p {MAP_STOP:.4e} 0 10p\n"
+    s += _src_dc("enrx", "en_rx", vdd)
+    s += rst_stim("rstrx", "rst_rx", T_EDGE0 + 2 * TCK + 0.25e-9, vdd)
+    s += f".tran 5p {t_stop:.4e} 0 10p\n"
+    return s
+
+
+def tdec_probe(setup: Setup, code: int = 0) -> tuple[float, float]:
+    """Phases (mod 1 ns, after the bench strobe's first edge) of cks and cksb."""
+    vdd = setup.vdd
+    s = "Vdstep dq_rx_b 0 0\n" + _tdec_common(vdd, code, 6e-9)
+    rd = run(setup, "lane_tdec.sp", "tdec_probe", s)
+    w = measure.read_wrdata(rd / "tdec.dat")
+    t = w["time"]
+    out = []
+    for name in ("v(xrx.cks)", "v(xrx.cksb)"):
+        x = measure.crossings(t, w[name], vdd / 2, "rise")
+        x = x[x > 3e-9]
+        if x.size < 2:
+            raise LaneError(f"tdec probe: {x.size} edges of {name} after 3 ns")
+        out.append(circular_mean(_phase(x, T_EDGE0, TCK), TCK))
+    return out[0], out[1]
+
+
+def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
+               code: int = 0) -> tuple[float, float, float, float]:
+    """One sweep: data rises (s0_rising) or falls near each cks edge and does
+    the opposite near each cksb edge.  Returns (t_dec S0, its uncertainty,
+    t_dec S1, its uncertainty): each sampling instant after its clock's 50 %
+    crossing, and half the width of the interval it was found in."""
+    vdd = setup.vdd
+    k0 = int(math.ceil((TDEC_WARM - T_EDGE0) / TCK))
+    n = len(TDEC_OFFS)
+    lvl = 0 if s0_rising else 1
+    times, levels = [0.0], [lvl]
+    for k, off in enumerate(TDEC_OFFS):
+        base = T_EDGE0 + (k0 + k) * TCK
+        for ph in (ph0, ph1):
+            lvl = 1 - lvl
+            times.append(base + ph + off - TDEC_RC)
+            levels.append(lvl)
+    t_stop = T_EDGE0 + (k0 + n + 1) * TCK
+    # the deck's 75 ohm and 1 pF are this source's impedance and edge
+    s = _pwl_source("dstep", "dq_rx_b", times, levels, vdd, tr=50e-12)
+    s += _tdec_common(vdd, code, t_stop)
+    rd = run(setup, "lane_tdec.sp", f"tdec_{'r' if s0_rising else 'f'}", s)
+    w = measure.read_wrdata(rd / "tdec.dat")
+    t = w["time"]
+    res = []
+    for smp, (ckn, qn, refn, rising) in enumerate((
+            ("v(xrx.cks)", "v(xrx.q_s0)", "v(xrx.vref0)", s0_rising),
+            ("v(xrx.cksb)", "v(xrx.q_s1)", "v(xrx.vref1)", not s0_rising))):
+        ck = measure.crossings(t, w[ckn], vdd / 2, "rise")
+        ref = w[refn]
+        dq = measure.crossings(t, w["v(xrx.dq_in)"] - ref, 0.0, "rise" if rising else "fall")
+        new_x, old_x = [], []
+        for k in range(n):
+            base = T_EDGE0 + (k0 + k) * TCK + (ph0 if smp == 0 else ph1)
+            c = ck[np.abs(ck - base) < 0.2e-9]
+            if c.size != 1:
+                raise LaneError(f"tdec sweep: clock edge {k} of sampler {smp} not found")
+            x = dq[np.abs(dq - c[0]) < 0.3e-9]
+            if x.size != 1:
+                raise LaneError(f"tdec sweep: data crossing {k} of sampler {smp} not found")
+            qv = float(np.interp(c[0] + 0.45e-9, t, w[qn]))
+            if 0.2 * vdd < qv < 0.8 * vdd:
+                raise LaneError(f"tdec sweep: sampler {smp} undecided ({qv:.2f} V) at cycle {k}")
+            new = (qv > vdd / 2) == rising
+            (new_x if new else old_x).append(x[0] - c[0])
+        if not new_x or not old_x:
+            raise LaneError(f"tdec sweep: sampler {smp} never changed its decision over the sweep")
+        lo, hi = max(new_x), min(old_x)
+        res += [0.5 * (lo + hi), 0.5 * abs(hi - lo)]
+    return tuple(res)
+
+
+def decision_offsets(setup: Setup) -> tuple[float, float, float]:
+    """t_dec of S0 and S1, each the mean of rising and falling data, and the
+    largest uncertainty."""
+    ph0, ph1 = tdec_probe(setup)
+    r, f = _pool(setup, lambda pol: tdec_sweep(setup, ph0, ph1, pol), [True, False])
+    t0 = 0.5 * (r[0] + f[0])
+    t1 = 0.5 * (r[2] + f[2])
+    return t0, t1, max(r[1], r[3], f[1], f[3])
+
+
+# --------------------------------------------------------------------------
+# Step 2: the strobe-to-decision map, on the lane deck
+#
+# One run of the whole lane: PRBS7 on DQ (after a 1010 preamble), the delay
+# code stepped through a list every MAP_SLOT while the strobe runs.  In each
+# slot the phases of the samplers' clock edges are taken after the first
+# nanosecond; the data crossings of the whole run give the eye centre.
+
+MAP_SLOT = 3e-9
+T_MAP0 = T_RST + 3.5e-9
+
+
+def predicted_capture() -> float:
+    """The first c4 rising edge after the TX's reset release, as tx_clkgen is
+    built (dividers rise on the first c1 rising edge, c1 a buffered ck_p):
+    the next bench clock edge plus a few hundred ps.  Checked against the
+    measured edge in every map run."""
+    k = math.ceil((T_RST - T_EDGE0) / TCK)
+    return T_EDGE0 + k * TCK + 0.5e-9
+
+
+def code_stim(vdd: float, slots: list[tuple[float, int]]) -> str:
+    """Delay code bits as bench sources (1 kohm, 100 ps edges) stepping
+    through slots [(t_start, code)], the first from time 0."""
+    s = "* delay code, stepped per slot\n"
+    times = [0.0] + [t for t, _ in slots[1:]]
+    for i in range(8):
+        lv = [(c >> i) & 1 for _, c in slots]
+        s += _src_pwl(f"dl{i}", f"dl{i}", times, lv, vdd, tr=100e-12, rs=1000.0)
+    for i in range(5):
+        s += _src_dc(f"s0c{i}", f"s0c{i}", vdd * ((VREF_MID >> i) & 1))
+        s += _src_dc(f"s1c{i}", f"s1c{i}", vdd * ((VREF_MID >> i) & 1))
     return s
 
 
@@ -321,51 +372,57 @@ class MapPoint:
     code: int
     s0: float       # phase of cks rising crossings (mod 1 ns, from the bench clock edge)
     s1: float       # phase of cksb rising crossings
-    x: float        # data crossing phase at dq_in (mod UI)
-    xtx: float      # data crossing phase at the TX pad (mod UI)
-    c4: float       # phase of c4 rising crossings (mod 4 ns)
-
-
-def map_point(setup: Setup, code: int) -> MapPoint:
-    vdd = setup.vdd
-    rd = run(setup, "lane.sp", f"map{code:03d}", map_stim(vdd, code))
-    w = measure.read_wrdata(rd / "lane.dat")
-    t = w["time"]
-    a, b = MAP_WINDOW
-
-    def win(x):
-        return x[(x > a) & (x < b)]
-
-    def need(x, what, n=3):
-        if x.size < n:
-            raise LaneError(f"map code {code}: only {x.size} {what} in the window")
-        return x
-
-    cks = need(win(measure.crossings(t, w["v(xrx.cks)"], vdd / 2, "rise")), "cks edges")
-    cksb = need(win(measure.crossings(t, w["v(xrx.cksb)"], vdd / 2, "rise")), "cksb edges")
-    thr = float(np.mean(w["v(xrx.vref0)"][(t > a) & (t < b)]))
-    xin = need(win(measure.crossings(t, w["v(xrx.dq_in)"], thr, "both")), "data crossings", 6)
-    xtx = need(win(measure.crossings(t, w["v(dq_tx)"], vdd / 2, "both")), "TX crossings", 6)
-    c4 = need(measure.crossings(t, w["v(c4)"], vdd / 2, "rise"), "c4 edges", 1)
-    return MapPoint(code,
-                    circular_mean(_phase(cks, T_EDGE0, TCK), TCK),
-                    circular_mean(_phase(cksb, T_EDGE0, TCK), TCK),
-                    circular_mean(_phase(xin, T_EDGE0, UI), UI),
-                    circular_mean(_phase(xtx, T_EDGE0, UI), UI),
-                    circular_mean(_phase(c4, T_EDGE0, 4 * TCK), 4 * TCK))
-
-
-def _pool(setup: Setup, fn, items):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=setup.workers) as ex:
-        return list(ex.map(fn, items))
 
 
 @dataclass
-class Choice:
-    code: int
-    err0: float      # predicted S0 sampling instant minus eye centre
-    err1: float
+class MapRun:
     points: list
+    xs: np.ndarray  # data crossing phases at the sampler input (mod UI)
+    xtx: float      # data crossing phase at the TX pad (mod UI)
+    c4: float       # first capture edge (absolute time)
+
+
+def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None) -> MapRun:
+    vdd = setup.vdd
+    slots = [(0.0 if j == 0 else T_MAP0 + j * MAP_SLOT, c) for j, c in enumerate(codes)]
+    t_stop = T_MAP0 + len(codes) * MAP_SLOT
+    t_c4 = predicted_capture()
+    n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2
+    bits = sent_stream(n_bytes)
+    s = f".param tck0={TCK0:.5e}\n"
+    s += data_stim(vdd, prbs.bytes_from_bits(bits), [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
+    s += rst_stim("rst", "rst", T_RST, vdd)
+    s += rst_stim("rstrx", "rst_rx", T_RST + 1.25e-9, vdd)
+    s += _src_dc("enb", "en_b", vdd) + _src_dc("enrx", "en_rx", vdd)
+    s += code_stim(vdd, slots)
+    s += aggressor_stim(vdd, T_EDGE0 + (0.35e-9 if xtx_phase is None else xtx_phase), t_stop)
+    s += f".tran 5p {t_stop:.4e} 0 10p\n"
+    rd = run(setup, "lane.sp", f"map_{tag}", s)
+    w = measure.read_wrdata(rd / "lane.dat")
+    t = w["time"]
+    c4 = measure.crossings(t, w["v(c4)"], vdd / 2, "rise")
+    c4 = c4[c4 > T_RST]
+    if c4.size == 0 or abs(c4[0] - t_c4) > 1.2e-9:
+        raise LaneError(f"map {tag}: first capture edge at {c4[:1]} s, predicted {t_c4:.3e} s")
+    cks = measure.crossings(t, w["v(xrx.cks)"], vdd / 2, "rise")
+    cksb = measure.crossings(t, w["v(xrx.cksb)"], vdd / 2, "rise")
+    pts = []
+    for j, c in enumerate(codes):
+        a, b = T_MAP0 + j * MAP_SLOT + 1e-9, T_MAP0 + (j + 1) * MAP_SLOT
+        e0, e1 = cks[(cks > a) & (cks < b)], cksb[(cksb > a) & (cksb < b)]
+        if e0.size < 2 or e1.size < 2:
+            raise LaneError(f"map {tag}: code {c}: {e0.size} cks and {e1.size} cksb edges in its slot")
+        pts.append(MapPoint(c, circular_mean(_phase(e0, T_EDGE0, TCK), TCK),
+                            circular_mean(_phase(e1, T_EDGE0, TCK), TCK)))
+    sel = t > T_RST + 3e-9
+    thr = float(np.mean(w["v(xrx.vref0)"][sel]))
+    x = measure.crossings(t, w["v(xrx.dq_in)"], thr, "both")
+    x = x[x > t_c4 + 2e-9]
+    xt = measure.crossings(t, w["v(dq_tx)"], vdd / 2, "both")
+    xt = xt[xt > t_c4]
+    if x.size < 10 or xt.size < 10:
+        raise LaneError(f"map {tag}: {x.size} data crossings at the sampler, {xt.size} at the TX pad")
+    return MapRun(pts, _phase(x, T_EDGE0, UI), circular_mean(_phase(xt, T_EDGE0, UI), UI), float(c4[0]))
 
 
 def choose_code(points: list[MapPoint], tdec0: float, tdec1: float,
@@ -373,34 +430,31 @@ def choose_code(points: list[MapPoint], tdec0: float, tdec1: float,
     """Interpolate the sampling phases over every code and pick the code whose
     worst predicted distance from the eye centre (phase `centre` mod UI after
     the bench clock's edge), of S0 and S1, is least."""
-    pts = sorted(points, key=lambda p: p.code)
+    pts = sorted({p.code: p for p in points}.values(), key=lambda p: p.code)
+    if len(pts) < 2:
+        raise LaneError("the map needs at least two codes")
     codes = np.array([p.code for p in pts], float)
-    best = None
+    rows = []
     for attr, tdec in (("s0", tdec0), ("s1", tdec1)):
         ph = np.unwrap(np.array([getattr(p, attr) for p in pts]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
         if np.any(np.diff(ph) < -20e-12):
-            raise LaneError(f"map: {attr} phase falls with code; the delay is not monotonic")
+            raise LaneError(f"map: the {attr} clock phase falls with code; the delay is not monotonic")
         full = np.interp(np.arange(256), codes, ph) + tdec
-        err = np.array([wrap(f - centre, UI) for f in full])
-        best = err[None, :] if best is None else np.vstack([best, err])
-    worst = np.max(np.abs(best), axis=0)
+        rows.append([wrap(f - centre, UI) for f in full])
+    err = np.array(rows)
+    worst = np.max(np.abs(err), axis=0)
     lo, hi = int(codes[0]), int(codes[-1])
     cand = int(np.argmin(worst[lo:hi + 1])) + lo
-    return cand, float(best[0, cand]), float(best[1, cand])
-
-
-def predicted(p: MapPoint, tdec0: float, tdec1: float, centre: float) -> tuple[float, float]:
-    """Predicted distance of each sampling instant from the eye centre at a measured point."""
-    return (wrap(p.s0 + tdec0 - centre, UI), wrap(p.s1 + tdec1 - centre, UI))
+    return cand, float(err[0, cand]), float(err[1, cand])
 
 
 # --------------------------------------------------------------------------
 # Step 4: the lane
 
 
-PREAMBLE_BYTES = 6    # 1010 bytes sent before the PRBS7 bits (24 ns)
-RX_START = 20e-9      # words are compared from this long after the first capture
-LANE_SPAN = 110e-9    # simulated from the first capture on
+PREAMBLE_BYTES = 4    # 1010 bytes sent before the PRBS7 bits (16 ns)
+RX_START = 14e-9      # words are compared from this long after the first capture
+LANE_SPAN = 92e-9     # simulated from the first capture on
 
 
 def sent_stream(n_bytes: int) -> list[int]:
@@ -409,21 +463,13 @@ def sent_stream(n_bytes: int) -> list[int]:
     return [1, 0] * (4 * PREAMBLE_BYTES) + prbs.prbs7(8 * (n_bytes - PREAMBLE_BYTES))
 
 
-def first_capture(c4_phase: float) -> float:
-    """The first rising edge of c4 after the TX's reset is released."""
-    t_c4 = T_EDGE0 + c4_phase
-    while t_c4 < T_RST + 1e-9:
-        t_c4 += 4 * TCK
-    return t_c4
-
-
-def lane_stim(vdd: float, code: int, c4_phase: float, xtx_phase: float,
+def lane_stim(vdd: float, code: int, t_c4: float, xtx_phase: float,
               t_rx_release: float, t_stop: float) -> tuple[str, list[int]]:
-    t_c4 = first_capture(c4_phase)
+    """The lane's sources: byte k captured at t_c4 + 4k ns (t_c4 the first
+    capture edge, measured by the map), so it changes half a c4 period before."""
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2 + 8   # 8 more than simulated
     bits = sent_stream(n_bytes)
     byts = prbs.bytes_from_bits(bits)
-    # byte k is captured at t_c4 + 4k ns: it changes half a c4 period before
     t_change = [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)]
     s = f".param tck0={TCK0:.5e}\n"
     s += data_stim(vdd, byts, t_change)
@@ -510,87 +556,61 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
 # --------------------------------------------------------------------------
 
 
-def data_centre(setup: Setup, p0: MapPoint, t_stop: float = 44e-9) -> tuple[float, float, int]:
-    """Eye centre at the sampler input from a PRBS7 run with active neighbours
-    (the lane deck at delay code 0): the middle of the widest gap between the
-    data crossing phases at vref, after the bench clock's edge.  Returns
-    (centre phase, eye width, crossings)."""
-    vdd = setup.vdd
-    stim, _ = lane_stim(vdd, 0, p0.c4, p0.xtx, T_RST + 3e-9, t_stop)
-    rd = run(setup, "lane.sp", "data_probe", stim)
-    w = measure.read_wrdata(rd / "lane.dat")
-    t = w["time"]
-    a = T_RST + 3e-9
-    sel = t > a
-    thr = float(np.mean(w["v(xrx.vref0)"][sel]))
-    x = measure.crossings(t, w["v(xrx.dq_in)"], thr, "both")
-    x = x[x > a]
-    if x.size < 20:
-        raise LaneError(f"data probe: only {x.size} crossings at the sampler input")
-    width, centre = measure.open_gap(_phase(x, T_EDGE0, UI), UI)
-    return centre, width, int(x.size)
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="wendqs lane bench (PRBS7, long route)")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--stand-in", default="", help="blocks to replace by behavioural stand-ins (never signed off)")
     ap.add_argument("--workers", type=int, default=3)
-    ap.add_argument("--code", type=int, default=None, help="skip the map and use this delay code")
     args = ap.parse_args(argv)
     t_start = time.time()
     cpu0 = os.times()
+    sim_ns = 0.0
     try:
         setup = make_setup(args)
         say = print
         say(f"wendqs lane at corner {setup.corner} (vdd {setup.vdd} V), long route, PRBS7")
         if setup.stand_ins:
             say("STAND-INS in use (not a sign-off figure): " + ", ".join(setup.stand_ins))
-        # 1. decision instants of both samplers
-        tdec0, tdec1 = _pool(setup, lambda k: decision_offset(setup, k, True), [0, 1])
-        say(f"decision instant after the clock crossing: S0 {tdec0*1e12:.1f} ps, S1 {tdec1*1e12:.1f} ps")
-        # 2. the map: code 0 first (it gives the TX's c4 and pad phases), then
-        #    the other codes beside a PRBS run that finds the eye centre
-        first = map_point(setup, 0 if args.code is None else args.code)
-        jobs = [("probe", None)] + ([("map", c) for c in MAP_CODES[1:]] if args.code is None else [])
-        out = _pool(setup, lambda j: data_centre(setup, first) if j[0] == "probe"
-                    else map_point(setup, j[1]), jobs)
-        centre, probe_width, n_x = out[0]
-        pts = [first] + out[1:]
-        say(f"eye centre at the sampler input (PRBS7 probe, {n_x} crossings): "
-            f"{centre*1e12:.1f} ps after the clock edge, width {probe_width*1e12:.0f} ps")
+        # 1 and 2 side by side: the samplers' decision instants (RX alone) and
+        # the map's first pass over the code range (whole lane)
+        (tdec0, tdec1, tdec_u), m1 = _pool(setup, lambda f: f(), [
+            lambda: decision_offsets(setup),
+            lambda: map_run(setup, MAP_CODES, "pass1")])
+        sim_ns += (6 + 2 * (len(TDEC_OFFS) + 6)) + (T_MAP0 + len(MAP_CODES) * MAP_SLOT) * 1e9
+        say(f"decision instant after the clock crossing: S0 {tdec0*1e12:.1f} ps, "
+            f"S1 {tdec1*1e12:.1f} ps (each +-{tdec_u*1e12:.1f} ps)")
+        centre = measure.open_gap(m1.xs, UI)[1]
+        cand, _, _ = choose_code(m1.points, tdec0, tdec1, centre)
+        # 3. second pass around the candidate, then the code
+        near = sorted({max(0, min(255, cand + d)) for d in (-4, 0, 4)})
+        m2 = map_run(setup, near, "pass2", m1.xtx)
+        sim_ns += (T_MAP0 + len(near) * MAP_SLOT) * 1e9
+        pts = m1.points + m2.points
+        width, centre = measure.open_gap(np.concatenate([m1.xs, m2.xs]), UI)
         for p in sorted(pts, key=lambda p: p.code):
-            say(f"map code {p.code:3d}: S0 clock phase {p.s0*1e12:7.1f} ps, S1 {p.s1*1e12:7.1f} ps, "
-                f"1010 crossing {p.x*1e12:6.1f} ps")
-        # 3. choose, then refine with measured points around the candidate
-        if args.code is None:
-            cand, _, _ = choose_code(pts, tdec0, tdec1, centre)
-            near = sorted({max(0, min(255, cand + d)) for d in (-3, 0, 3)} - {p.code for p in pts})
-            pts += _pool(setup, lambda c: map_point(setup, c), near)
-            code, e0, e1 = choose_code(pts, tdec0, tdec1, centre)
-        else:
-            code = args.code
-            e0, e1 = predicted(first, tdec0, tdec1, centre)
+            say(f"map code {p.code:3d}: S0 clock phase {p.s0*1e12:7.1f} ps, S1 {p.s1*1e12:7.1f} ps")
+        say(f"eye centre at the sampler input (PRBS7 in the map runs): {centre*1e12:.1f} ps after "
+            f"the clock edge, width {width*1e12:.0f} ps")
+        code, e0, e1 = choose_code(pts, tdec0, tdec1, centre)
         say(f"codes chosen by block runs at this corner (a stand-in for training): delay code {code}, "
             f"vref codes {VREF_MID}/{VREF_MID} (mid-ladder)")
         say(f"predicted centring: S0 {e0*1e12:+.1f} ps, S1 {e1*1e12:+.1f} ps")
-        p0 = min(pts, key=lambda p: abs(p.code - code))
         # 4. the lane; the deserialiser's reset is released between strobe edges
+        p0 = min(pts, key=lambda p: abs(p.code - code))
+        t_c4 = m2.c4
+        t_stop = t_c4 + LANE_SPAN
         base = T_EDGE0 + p0.s0 + 0.5 * TCK
         t_rx_release = base + math.ceil((T_RST + 3e-9 - base) / TCK) * TCK
-        t_c4 = first_capture(first.c4)
-        t_stop = t_c4 + LANE_SPAN
-        stim, bits = lane_stim(setup.vdd, code, first.c4, first.xtx, t_rx_release, t_stop)
+        stim, bits = lane_stim(setup.vdd, code, t_c4, m2.xtx, t_rx_release, t_stop)
         cpu_pre = os.times()
         rd = run(setup, "lane.sp", "lane", stim)
         cpu1 = os.times()
+        sim_ns += t_stop * 1e9
         w = measure.read_wrdata(rd / "lane.dat")
-        t_first_bit = T_RST + 4e-9
-        res = analyse_lane(w, setup.vdd, bits, t_rx_release, tdec0, tdec1, t_first_bit, t_c4)
+        res = analyse_lane(w, setup.vdd, bits, t_rx_release, tdec0, tdec1, t_c4 + 2e-9, t_c4)
 
         def child(a, b):
             return (b.children_user + b.children_system) - (a.children_user + a.children_system)
-        sim_bits = t_stop / UI
         say("figures (schematic netlists of every block" +
             (", with stand-ins" if setup.stand_ins else "") + "):")
         figs = dict(res.figures)
@@ -598,9 +618,10 @@ def main(argv=None) -> int:
             "dl_code": code, "vref_code0": VREF_MID, "vref_code1": VREF_MID,
             "tdec_s0_ps": tdec0 * 1e12, "tdec_s1_ps": tdec1 * 1e12,
             "predicted_centring_s0_ps": e0 * 1e12, "predicted_centring_s1_ps": e1 * 1e12,
-            "sim_bits": round(sim_bits),
-            "cpu_s_per_bit": child(cpu_pre, cpu1) / sim_bits,
+            "lane_sim_bits": round(t_stop / UI),
+            "lane_cpu_s_per_bit": child(cpu_pre, cpu1) / (t_stop / UI),
             "bench_cpu_s": child(cpu0, cpu1),
+            "bench_cpu_s_per_bit": child(cpu0, cpu1) / (sim_ns * 1e-9 / UI),
         })
         for k, v in figs.items():
             say(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
