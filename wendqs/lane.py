@@ -51,7 +51,7 @@ T_EDGE0 = TCK0 + 25e-12   # its first rising 50 % crossing (50 ps ramp)
 CELLS = ["tx_clkgen", "tx_ser", "tx_drv", "pad_esd", "rx_strobe", "delay_line",
          "sampler", "vref", "deser"]
 VREF_MID = 16         # mid-ladder code (taps 0..31)
-MAP_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+MAP_CODES = [0, 51, 102, 153, 204, 255]
 AGG_SEEDS = [0x15, 0x2A, 0x33, 0x4C, 0x5E, 0x61]   # neighbours' PRBS7 seeds
 SUPPLY_WEIGHTS = {    # one DQ with one eighth of what the slice's 8 DQ share
     "vser": 1.0, "vdq": 1.0, "vrx": 1.0,
@@ -145,6 +145,10 @@ def _src_dc(name: str, node: str, v: float) -> str:
 def _pwl_source(name: str, node: str, times, levels, vdd: float, tr: float) -> str:
     """A PWL voltage source on node with ramps of tr centred on each change
     time; levels[i] (0/1) holds from times[i] on."""
+    if len(times) != len(levels) or not times:
+        raise LaneError(f"source {name}: {len(times)} times for {len(levels)} levels")
+    if any(b - a < tr for a, b in zip(times[:-1], times[1:])):
+        raise LaneError(f"source {name}: change times closer than its {tr:g} s ramps or not increasing")
     pts = [(0.0, levels[0] * vdd)]
     for t, a, b in zip(times[1:], levels[:-1], levels[1:]):
         if a != b:
@@ -279,13 +283,14 @@ def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
     vdd = setup.vdd
     k0 = int(math.ceil((TDEC_WARM - T_EDGE0) / TCK))
     n = len(TDEC_OFFS)
+    d1 = (ph1 - ph0) % TCK          # cksb's edge after cks's, in each cycle
     lvl = 0 if s0_rising else 1
     times, levels = [0.0], [lvl]
     for k, off in enumerate(TDEC_OFFS):
-        base = T_EDGE0 + (k0 + k) * TCK
-        for ph in (ph0, ph1):
+        base = T_EDGE0 + (k0 + k) * TCK + ph0
+        for d in (0.0, d1):
             lvl = 1 - lvl
-            times.append(base + ph + off - TDEC_RC)
+            times.append(base + d + off - TDEC_RC)
             levels.append(lvl)
     t_stop = T_EDGE0 + (k0 + n + 1) * TCK
     # the deck's 75 ohm and 1 pF are this source's impedance and edge
@@ -303,7 +308,7 @@ def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
         dq = measure.crossings(t, w["v(xrx.dq_in)"] - ref, 0.0, "rise" if rising else "fall")
         new_x, old_x = [], []
         for k in range(n):
-            base = T_EDGE0 + (k0 + k) * TCK + (ph0 if smp == 0 else ph1)
+            base = T_EDGE0 + (k0 + k) * TCK + ph0 + (0.0 if smp == 0 else d1)
             c = ck[np.abs(ck - base) < 0.2e-9]
             if c.size != 1:
                 raise LaneError(f"tdec sweep: clock edge {k} of sampler {smp} not found")
@@ -315,11 +320,21 @@ def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
                 raise LaneError(f"tdec sweep: sampler {smp} undecided ({qv:.2f} V) at cycle {k}")
             new = (qv > vdd / 2) == rising
             (new_x if new else old_x).append(x[0] - c[0])
-        if not new_x or not old_x:
-            raise LaneError(f"tdec sweep: sampler {smp} never changed its decision over the sweep")
-        lo, hi = max(new_x), min(old_x)
-        res += [0.5 * (lo + hi), 0.5 * abs(hi - lo)]
+        res += list(decision_boundary(new_x, old_x))
     return tuple(res)
+
+
+def decision_boundary(new_x, old_x) -> tuple[float, float]:
+    """Where a sampler's sampling instant lies, from a sweep: new_x are the
+    data-crossing times (after the clock crossing) for which it took the new
+    value, old_x those for which it kept the old one.  The instant lies
+    between the latest 'new' and the earliest 'old'; where they overlap (the
+    aperture) it is the overlap's middle.  Returns (instant, half-width of
+    the interval)."""
+    if len(new_x) == 0 or len(old_x) == 0:
+        raise LaneError("the sampler never changed its decision over the sweep")
+    lo, hi = max(new_x), min(old_x)
+    return 0.5 * (lo + hi), 0.5 * abs(hi - lo)
 
 
 def decision_offsets(setup: Setup) -> tuple[float, float, float]:
@@ -337,10 +352,12 @@ def decision_offsets(setup: Setup) -> tuple[float, float, float]:
 #
 # One run of the whole lane: PRBS7 on DQ (after a 1010 preamble), the delay
 # code stepped through a list every MAP_SLOT while the strobe runs.  In each
-# slot the phases of the samplers' clock edges are taken after the first
-# nanosecond; the data crossings of the whole run give the eye centre.
+# slot the last edge of each sampler clock before the slot ends is taken: it
+# entered the delay line after the code changed as long as the line's delay
+# is under MAP_SLOT less one strobe period.  The data crossings of the whole
+# run give the eye centre.
 
-MAP_SLOT = 3e-9
+MAP_SLOT = 4.5e-9     # longer than the delay line's largest delay + one strobe period
 T_MAP0 = T_RST + 3.5e-9
 
 
@@ -408,12 +425,12 @@ def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = 
     cksb = measure.crossings(t, w["v(xrx.cksb)"], vdd / 2, "rise")
     pts = []
     for j, c in enumerate(codes):
-        a, b = T_MAP0 + j * MAP_SLOT + 1e-9, T_MAP0 + (j + 1) * MAP_SLOT
-        e0, e1 = cks[(cks > a) & (cks < b)], cksb[(cksb > a) & (cksb < b)]
-        if e0.size < 2 or e1.size < 2:
-            raise LaneError(f"map {tag}: code {c}: {e0.size} cks and {e1.size} cksb edges in its slot")
-        pts.append(MapPoint(c, circular_mean(_phase(e0, T_EDGE0, TCK), TCK),
-                            circular_mean(_phase(e1, T_EDGE0, TCK), TCK)))
+        b = T_MAP0 + (j + 1) * MAP_SLOT
+        e0, e1 = cks[(cks > b - 1.05 * TCK) & (cks <= b)], cksb[(cksb > b - 1.05 * TCK) & (cksb <= b)]
+        if e0.size < 1 or e1.size < 1:
+            raise LaneError(f"map {tag}: code {c}: no cks or cksb edge in the last period of its slot")
+        pts.append(MapPoint(c, float(_phase(e0[-1:], T_EDGE0, TCK)[0]),
+                            float(_phase(e1[-1:], T_EDGE0, TCK)[0])))
     sel = t > T_RST + 3e-9
     thr = float(np.mean(w["v(xrx.vref0)"][sel]))
     x = measure.crossings(t, w["v(xrx.dq_in)"], thr, "both")
@@ -530,7 +547,7 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     centre = e["centre_phase_s"]
     c0 = wrap(circular_mean(_phase(s0, t0, UI), UI) - centre, UI)
     c1 = wrap(circular_mean(_phase(s1, t0, UI), UI) - centre, UI)
-    worst = c0 if abs(c0) >= abs(c1) else c1
+    worst = measure.worst_centring([c0, c1])
     # energy over whole UIs of PRBS traffic
     n_ui = int((t_b - t_a) / UI)
     t_e = t_a + n_ui * UI
@@ -546,6 +563,7 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
         "eye_width_ui": e["width_ui"],
         "eye_height_mv": e["height_v"] * 1e3,
         "centring_error_ps": abs(worst) * 1e12,
+        "centring_worst_ps": worst * 1e12,
         "centring_s0_ps": c0 * 1e12,
         "centring_s1_ps": c1 * 1e12,
         "energy_pj_per_bit": energy,

@@ -1,0 +1,204 @@
+"""Tests of the lane bench's own measurement: a synthetic lane whose answers
+are known by construction (latency, bits, eye, centring, energy), the code
+choice, the decision boundary, and the bench sources."""
+import numpy as np
+import pytest
+
+from wendqs import lane, prbs
+
+VDD = 1.8
+UI = lane.UI
+T_C4 = 6e-9
+T_RX = 8.5e-9
+L0 = 5                      # word j (ck250 edge j at 2 + 4j ns) carries sent bits 8j+L0 ..
+X_PHASE = 100e-12           # data crossings at T_EDGE0 + 100 ps + k UI: eye centre at 350 ps
+T_END = 100e-9
+DT = 5e-12
+
+
+def _square(t, first_rise, period, high):
+    ph = np.mod(t - first_rise, period)
+    return np.where(ph < high, VDD, 0.0)
+
+
+def _ramp_clock(t, rises, period, tr=40e-12):
+    """A clock whose rising 50 % crossings are at `rises` (+ k period), 50 % duty."""
+    ph = np.mod(t - rises + tr / 2, period)
+    v = np.interp(ph, [0, tr, period / 2, period / 2 + tr, period], [0, VDD, VDD, 0, 0])
+    return v
+
+
+def synthetic(bits, d0=20e-12, d1=-10e-12, tdec0=15e-12, tdec1=25e-12, flip=None,
+              current_ma=1.0):
+    t = np.arange(0, T_END, DT)
+    w = {"time": t}
+    ck_first = 2e-9
+    w["v(ck250)"] = _square(t, ck_first, 4e-9, 2e-9)
+    # words: q_i is held from half a period before edge j to half after
+    j = np.floor((t - ck_first + 2e-9) / 4e-9).astype(int)
+    for i in range(8):
+        idx = 8 * np.clip(j, 0, None) + L0 + i
+        v = np.array([bits[k] if k < len(bits) else 0 for k in idx], float) * VDD
+        w[f"v(q{i})"] = v
+    if flip is not None:             # one received bit wrong: word at edge `flip`, bit 3
+        edge = ck_first + flip * 4e-9
+        sel = np.abs(t - edge) < 1.5e-9
+        w["v(q3)"][sel] = VDD - w["v(q3)"][sel]
+    # data at the sampler input: NRZ with 100 ps linear edges centred on the crossings
+    k = np.floor((t - lane.T_EDGE0 - X_PHASE) / UI).astype(int)
+    frac = (t - lane.T_EDGE0 - X_PHASE) - k * UI
+    kk = np.clip(k, 0, len(bits) - 2)
+    a = np.array([bits[x] for x in kk], float)
+    b = np.array([bits[x + 1] for x in kk], float)
+    prev = np.array([bits[max(x - 1, 0)] for x in kk], float)
+    tr = 100e-12
+    v = np.where(frac < tr / 2, prev + (a - prev) * (frac + tr / 2) / tr, a)
+    v = np.where(frac > UI - tr / 2, a + (b - a) * (frac - (UI - tr / 2)) / tr, v)
+    w["v(xrx.dq_in)"] = v * VDD
+    w["v(xrx.vref0)"] = np.full_like(t, VDD / 2)
+    w["v(xrx.vref1)"] = np.full_like(t, VDD / 2)
+    centre = lane.T_EDGE0 + X_PHASE + UI / 2
+    w["v(xrx.cks)"] = _ramp_clock(t, centre + d0 - tdec0, 1e-9)
+    w["v(xrx.cksb)"] = _ramp_clock(t, centre + UI + d1 - tdec1, 1e-9)
+    for s in lane.SUPPLY_WEIGHTS:
+        w[f"i({s})"] = np.full_like(t, -current_ma * 1e-3)   # drawn: negative in ngspice
+    return w
+
+
+BITS = lane.sent_stream(60)
+
+
+def analyse(w, tdec0=15e-12, tdec1=25e-12):
+    return lane.analyse_lane(w, VDD, BITS, T_RX, tdec0, tdec1, T_C4 + 2e-9, T_C4).figures
+
+
+def test_clean_lane_known_answers():
+    f = analyse(synthetic(BITS))
+    assert f["bit_errors"] == 0 and f["word_errors"] == 0
+    # words kept from ck250 edges after T_C4 + RX_START (20 ns) and T_RX + 8 ns:
+    # the first is edge j = 5 at 22 ns, carrying sent bit 8*5 + L0 = 45
+    assert f["latency_bits"] == 45
+    assert f["bits_with_preamble"] == 8 * f["words"]
+    assert f["bits"] == f["bits_with_preamble"]          # 45 > 32 preamble bits
+    assert f["bits"] >= 127
+    assert f["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert f["eye_height_mv"] == pytest.approx(1800, abs=5)
+    assert f["centring_s0_ps"] == pytest.approx(20, abs=1.0)
+    assert f["centring_s1_ps"] == pytest.approx(-10, abs=1.0)
+    assert f["centring_worst_ps"] == pytest.approx(20, abs=1.0)
+    # 1 mA from 1.8 V over one UI is 0.9 pJ; three supplies at weight 1, three at 1/8
+    assert f["energy_pj_per_bit"] == pytest.approx(0.9 * (3 + 3 / 8), rel=1e-3)
+
+
+def test_one_wrong_bit_is_one_error():
+    f = analyse(synthetic(BITS, flip=10))
+    assert f["bit_errors"] == 1
+    assert f["word_errors"] == 1
+    assert f["latency_bits"] == 45
+
+
+def test_worst_centring_in_both_orders():
+    a = analyse(synthetic(BITS, d0=20e-12, d1=-10e-12))
+    b = analyse(synthetic(BITS, d0=-10e-12, d1=20e-12))
+    assert a["centring_worst_ps"] == pytest.approx(20, abs=1.0)
+    assert b["centring_worst_ps"] == pytest.approx(20, abs=1.0)
+    c = analyse(synthetic(BITS, d0=-30e-12, d1=10e-12))
+    d = analyse(synthetic(BITS, d0=10e-12, d1=-30e-12))
+    assert c["centring_worst_ps"] == pytest.approx(-30, abs=1.0)
+    assert d["centring_worst_ps"] == pytest.approx(-30, abs=1.0)
+    assert c["centring_error_ps"] == pytest.approx(30, abs=1.0)
+
+
+def test_decision_instant_sign():
+    # a later decision instant means the clock edge sits earlier for the same
+    # sampling instant: the measured centring must not move
+    f = analyse(synthetic(BITS, tdec0=40e-12), tdec0=40e-12)
+    assert f["centring_s0_ps"] == pytest.approx(20, abs=1.0)
+    g = analyse(synthetic(BITS, tdec0=40e-12), tdec0=15e-12)   # wrong t_dec: 25 ps early
+    assert g["centring_s0_ps"] == pytest.approx(-5, abs=1.0)
+
+
+def test_energy_scales_with_current():
+    f = analyse(synthetic(BITS, current_ma=2.0))
+    assert f["energy_pj_per_bit"] == pytest.approx(2 * 0.9 * (3 + 3 / 8), rel=1e-3)
+
+
+def test_missing_waveform_fails():
+    w = synthetic(BITS)
+    del w["v(q5)"]
+    with pytest.raises(KeyError):
+        analyse(w)
+
+
+def test_too_short_run_fails():
+    w = synthetic(BITS)
+    keep = w["time"] < 40e-9
+    w = {k: v[keep] for k, v in w.items()}
+    with pytest.raises(lane.LaneError):
+        analyse(w)
+
+
+def test_sent_stream_preamble_then_prbs():
+    s = lane.sent_stream(10)
+    n = 8 * lane.PREAMBLE_BYTES
+    assert s[:n] == [1, 0] * (n // 2)
+    assert s[n:] == prbs.prbs7(80 - n)
+    assert len(s) == 80
+
+
+def test_circular_mean_across_the_fold():
+    assert lane.circular_mean(np.array([0.99e-9, 0.01e-9]), 1e-9) == pytest.approx(0.0, abs=1e-15) or \
+        lane.circular_mean(np.array([0.99e-9, 0.01e-9]), 1e-9) == pytest.approx(1e-9, abs=1e-15)
+    assert lane.circular_mean(np.array([0.2e-9, 0.4e-9]), 1e-9) == pytest.approx(0.3e-9, abs=1e-15)
+    with pytest.raises(lane.LaneError):
+        lane.circular_mean(np.array([]), 1e-9)
+
+
+def test_wrap():
+    assert lane.wrap(300e-12, UI) == pytest.approx(-200e-12)
+    assert lane.wrap(-300e-12, UI) == pytest.approx(200e-12)
+    assert lane.wrap(100e-12, UI) == pytest.approx(100e-12)
+
+
+def _points(slope_ps, off0_ps, off1_ps):
+    return [lane.MapPoint(c, ((off0_ps + slope_ps * c) * 1e-12) % 1e-9,
+                          ((off1_ps + slope_ps * c) * 1e-12) % 1e-9)
+            for c in lane.MAP_CODES]
+
+
+def test_choose_code_known_line():
+    # S0 phase = 100 ps + 5 ps * code, S1 = S0 + 500 ps; centre 350 ps, t_dec 0:
+    # S0 reaches 350 ps at code 50 (and 850 at 150: S1 then at 1350 = 350 + 2 UI)
+    code, e0, e1 = lane.choose_code(_points(5.0, 100.0, 600.0), 0.0, 0.0, 350e-12)
+    assert code in (50, 150, 250)
+    assert abs(e0) < 1e-12 and abs(e1) < 1e-12
+    # a decision instant of +50 ps moves the code 10 steps earlier
+    code2, _, _ = lane.choose_code(_points(5.0, 100.0, 600.0), 50e-12, 50e-12, 350e-12)
+    assert code2 == code - 10
+
+
+def test_choose_code_rejects_falling_delay():
+    pts = _points(-5.0, 900.0, 400.0)
+    with pytest.raises(lane.LaneError):
+        lane.choose_code(pts, 0.0, 0.0, 350e-12)
+
+
+def test_decision_boundary():
+    mid, half = lane.decision_boundary([-20e-12, -10e-12, 0.0], [10e-12, 20e-12])
+    assert mid == pytest.approx(5e-12) and half == pytest.approx(5e-12)
+    # an overlap (aperture): the middle of the overlap
+    mid, half = lane.decision_boundary([-10e-12, 6e-12], [2e-12, 20e-12])
+    assert mid == pytest.approx(4e-12) and half == pytest.approx(2e-12)
+    with pytest.raises(lane.LaneError):
+        lane.decision_boundary([], [1e-12])
+    with pytest.raises(lane.LaneError):
+        lane.decision_boundary([1e-12], [])
+
+
+def test_pwl_source_refuses_unordered_times():
+    with pytest.raises(lane.LaneError):
+        lane._pwl_source("x", "n", [0.0, 2e-9, 1e-9], [0, 1, 0], VDD, 50e-12)
+    with pytest.raises(lane.LaneError):
+        lane._pwl_source("x", "n", [0.0, 1e-9], [0, 1, 0], VDD, 50e-12)
+    s = lane._pwl_source("x", "n", [0.0, 1e-9], [0, 1], VDD, 50e-12)
+    assert "9.75000e-10 0" in s and "1.02500e-09 1.8" in s
