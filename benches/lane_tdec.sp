@@ -10,7 +10,10 @@
 * the codes, the reset and the .tran line.
 .include spice/rx.sp
 .include stim.sp
-.options klu
+* Solver: KLU, reltol 2e-3, trtol 10.  Against ngspice's defaults these moved
+* every clock and data crossing of 14 ns of the lane at tt by under 1 ps and
+* saved about 30 % of the time.
+.options klu reltol=2e-3 trtol=10
 
 Vstb VDD_STB 0 {vdd}
 Vrx  VDD_RX  0 {vdd}
