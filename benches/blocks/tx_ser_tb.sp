@@ -1,12 +1,14 @@
-* tx_ser_tb: tx_clkgen + tx_ser at one corner, PRBS7 bytes in, q qs_t qs_c out
+* tx_ser_tb: tx_clkgen + tx_ser at one corner, PRBS7 bytes in, q qs_t qs_c out, bits checked
 * Clock: 1 GHz, ck_p/ck_n complementary CMOS levels through 50 ohm, 50 ps edges,
 * ck_p rising at 1.0 + n ns.  rst released at 5.25 ns (mid-way between edges), so
 * c2, c4, cw first rise on the ck_p edge at 6.0 ns and c4 rises at 6 + 4k ns (+ delay).
 * Data: d0..d7 through 1 kohm, 50 ps edges, changed at 8.5 + 4k ns (mid-way between
-* c4 rising edges, which lag the ck_p edge by 0.5 to 0.8 ns; the deck measures c4's phase).  Byte k = PRBS7 bits 8k..8k+7
+* c4 rising edges, which lag the ck_p edge by 0.3 to 0.5 ns; the deck measures c4's phase).  Byte k = PRBS7 bits 8k..8k+7
 * (x^7 + x^6 + 1, seed all ones, d0 = bit 8k), 18 bytes = 144 bits.
 * Load: two tx_drv (A+B, enabled) per output, driving 1.5 pF.
 * Supplies: vdd_clk (tx_clkgen), vdd_ser (tx_ser), separate so each is measured.
+* Checks: reset holds the dividers at 0; clock skews; qs_t/qs_c skew and duty; q edges;
+* the 144 bits of q (sampled mid-UI, one fixed latency) and every q edge against qs_t.
 Vclk vdd_clk 0 {vdd}
 Vser vdd_ser 0 {vdd}
 Vdrv vdd_drv 0 {vdd}
@@ -103,6 +105,81 @@ let iclk_ma = -iclk * 1e3
 let iser_ma = -iser * 1e3
 echo "i_clkgen_avg_ma = $&iclk_ma"
 echo "i_ser_avg_ma = $&iser_ma"
-wrdata tx_ser_tb.txt v(q) v(qs_t) v(qs_c) v(c1) v(c1b) v(c2) v(c2b) v(c4) v(c4b) v(cw) v(rst) v(xser.v0246) v(xser.v1357) v(xser.u04) v(xser.u15) v(xser.u26) v(xser.u37)
+* bits: q sampled mid-UI (qs_t edges are the UI starts) from the first qs_t rising
+* edge after the first capture edge; byte 0 = PRBS7 bits 0..7 leaves at one fixed
+* latency, found as the even offset of 0..8 UI (d0 leaves on a qs_t rising edge) that matches
+* all 144 bits; the best other offset's error count shows the match is unique.
+compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0
+let nbit = 144
+let nsamp = nbit + 8
+meas tran tq0 when v(qs_t)=$&vh rise=1 td=$&tc4a
+let s = vector(nsamp)
+let n = 0
+while n lt nsamp
+  let ts = tq0 + 250p + n*500p
+  meas tran sv find v(q) at=$&ts
+  let s[n] = sv gt vh
+  let n = n + 1
+end
+let best = -1
+let best_err = 1000
+let next_err = 1000
+let o = 0
+while o le 8
+  let e = 0
+  let i = 0
+  while i lt nbit
+    let e = e + (s[o + i] ne prbs[i])
+    let i = i + 1
+  end
+  if e lt best_err
+    let next_err = best_err
+    let best_err = e
+    let best = o
+  else
+    if e lt next_err
+      let next_err = e
+    end
+  end
+  let o = o + 2
+end
+let t_d0 = tq0 + best*500p
+let lat_ps = (t_d0 - tc4a)/1p
+echo "bits_checked = $&nbit"
+echo "bit_errors = $&best_err"
+echo "bit_errors_best_other_latency = $&next_err"
+echo "latency_capture_c4_rise_to_d0_start_ps = $&lat_ps"
+* q edges against the nearest qs_t edge, over the checked bits
+let t_end = t_d0 + nbit*500p
+let skmin = 1
+let skmax = -1
+let nsk = 0
+let k = 1
+while k le 400
+  meas tran tx when v(q)=$&vh cross=$&k
+  if tx gt t_end
+    let k = 1000
+  else
+    if tx gt t_d0 - 100p
+      let tb = tx - 200p
+      meas tran tsx when v(qs_t)=$&vh cross=1 td=$&tb
+      let sk = tx - tsx
+      if sk lt skmin
+        let skmin = sk
+      end
+      if sk gt skmax
+        let skmax = sk
+      end
+      let nsk = nsk + 1
+    end
+  end
+  let k = k + 1
+end
+let skmin_ps = skmin/1p
+let skmax_ps = skmax/1p
+echo "q_edges_checked = $&nsk"
+echo "q_minus_qs_t_skew_min_ps = $&skmin_ps"
+echo "q_minus_qs_t_skew_max_ps = $&skmax_ps"
+wrdata tx_ser_tb.txt v(q) v(qs_t) v(qs_c) v(c1) v(c1b) v(c2) v(c2b) v(c4) v(c4b) v(cw) v(rst) v(xser.v0246) v(xser.v1357)
 .endc
 .end

@@ -4,9 +4,11 @@
 * XT on its own supply (ladder current). dc: all 32 codes, vref0 at code k, vref1 at 31 - k.
 * tran: each output loads a real sampler (build/xschem/sampler.spice): S0 on ck, S1 on its complement, both
 *   deciding a 1010 data stream that reaches in through 50 ohm and 1.2 pF (the lane's route).
-*   Codes: s0 0 -> 31 at 30 ns, 31 -> 0 at 90 ns; s1 the opposite. Settling is read on each output at its
-*   sampler's sampling instants (10 ps before its ck starts to rise): the last instant more than half a
-*   step (6.45 mV at 1.8 V) away from the final value (the value 59 ns after the change).
+*   Codes: s0 0 -> 31 at 30 ns, 31 -> 0 at 90 ns, 0 -> 15 at 150 ns, 15 -> 16 at 200 ns (every bit
+*   flips: the mid-scale change); s1 the complement (31 -> 0, 0 -> 31, 31 -> 16, 16 -> 15).
+*   Settling of the full-scale and the mid-scale changes is read on each output at its sampler's
+*   sampling instants (10 ps before its ck starts to rise): the last instant more than half a step
+*   (6.45 mV at 1.8 V) away from the final value (the value 59 ns after the change).
 
 .param vh = {vdd/2}
 
@@ -19,10 +21,10 @@ Cy y VSS 2f
 Vdd vdd 0 {vdd}
 
 * ---- codes: a bench decoder of the voltage vsw drives bit j of k to s0 and of 31 - k to s1, each bit
-* through 500 ohm. dc: vsw swept 0..31. tran: vsw 0 -> 31 at 30 ns and 31 -> 0 at 90 ns (100 ps ramps),
-* so vref0 steps 0 -> 31 -> 0 and vref1 31 -> 0 -> 31.
+* through 500 ohm. dc: vsw swept 0..31. tran: vsw 0 -> 31 at 30 ns, 31 -> 0 at 90 ns, 0 -> 15 at 150 ns and
+* 15 -> 16 at 200 ns (100 ps ramps), so vref0 steps 0 -> 31 -> 0 -> 15 -> 16 and vref1 31 -> 0 -> 31 -> 16 -> 15.
 Vdds vdds 0 {vdd}
-Vsw sw 0 PWL(0 0 30n 0 30.1n 31 90n 31 90.1n 0)
+Vsw sw 0 PWL(0 0 30n 0 30.1n 31 90n 31 90.1n 0 150n 0 150.1n 15 200n 15 200.1n 16)
 Bs00 cs00 0 V = {vdd} * (floor(v(sw) / 1 + 0.01) - 2 * floor(v(sw) / 2 + 0.01))
 Bs01 cs01 0 V = {vdd} * (floor(v(sw) / 2 + 0.01) - 2 * floor(v(sw) / 4 + 0.01))
 Bs02 cs02 0 V = {vdd} * (floor(v(sw) / 4 + 0.01) - 2 * floor(v(sw) / 8 + 0.01))
@@ -146,13 +148,14 @@ end
 set stp_s = "$&stp"
 
 * ---- settling under kickback
-tran 10p 150n
+tran 10p 260n
 let hs = $stp_s / 2
-let ts = vector(4)
-let vf = vector(4)
+let ts = vector(6)
+let vf = vector(6)
 let n = 0
-while n lt 4
+while n lt 6
 * n = 0: vref0 0->31 at 30 ns; 1: vref0 31->0 at 90 ns; 2: vref1 31->0 at 30 ns; 3: vref1 0->31 at 90 ns
+* n = 4: vref0 15->16 at 200 ns; 5: vref1 16->15 at 200 ns
   let tchg = 30e-9
   if n eq 1
     let tchg = 90e-9
@@ -160,13 +163,35 @@ while n lt 4
   if n eq 3
     let tchg = 90e-9
   end
+  if n gt 3
+    let tchg = 200e-9
+  end
   let toff = 0.99e-9
-  if n gt 1
+  if n eq 2
     let toff = 1.49e-9
   end
-  if n lt 2
+  if n eq 3
+    let toff = 1.49e-9
+  end
+  if n eq 5
+    let toff = 1.49e-9
+  end
+  if n eq 0
     let vv = v(vt0)
-  else
+  end
+  if n eq 1
+    let vv = v(vt0)
+  end
+  if n eq 4
+    let vv = v(vt0)
+  end
+  if n eq 2
+    let vv = v(vt1)
+  end
+  if n eq 3
+    let vv = v(vt1)
+  end
+  if n eq 5
     let vv = v(vt1)
   end
   let tfin = tchg + 59e-9 + toff - 1e-9
@@ -195,9 +220,15 @@ let f00 = vf[0] * 1e3
 let f01 = vf[1] * 1e3
 let f10 = vf[2] * 1e3
 let f11 = vf[3] * 1e3
+let s0m = ts[4]
+let s1m = ts[5]
+let f0m = vf[4] * 1e3
+let f1m = vf[5] * 1e3
 echo "settle_vref0_0to31_ns = $&s00 (final $&f00 mV)"
 echo "settle_vref0_31to0_ns = $&s01 (final $&f01 mV)"
 echo "settle_vref1_31to0_ns = $&s10 (final $&f10 mV)"
 echo "settle_vref1_0to31_ns = $&s11 (final $&f11 mV)"
+echo "settle_vref0_15to16_ns = $&s0m (final $&f0m mV)"
+echo "settle_vref1_16to15_ns = $&s1m (final $&f1m mV)"
 .endc
 .end

@@ -12,3 +12,6 @@ n 1 / p 2 um TG is about 11 kohm there. Five of them are in series.
 **Fix.** A 5-to-32 decoder (2-bit and 3-bit NOR predecoders, a NAND2 and inverter a tap)
 and one TG a tap, n 4 / p 8 um (at most 2.8 kohm at mid-rail, tt). Output resistance
 6.7 to 9.3 kohm at tt, 8.2 to 10.1 kohm at ss, most of it the ladder's own.
+
+Later: the decoder cost 680 MOS instances, too many for the lane's simulation
+budget; the tree came back with wide gates and a stiffer ladder (vref_lean.md).
