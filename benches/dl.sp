@@ -132,7 +132,6 @@ foreach q 0 64 127 128 192 255
   let hq = hig[$q] * 1e12
   echo "code $q high_minus_in_ps $&hq"
 end
-let c2 = 0
 let st2 = st * 1e12
 let i = 0
 let nneg = 0

@@ -244,7 +244,7 @@ def _pool(setup: Setup, fn, items):
 # whether the data crossing came before its sampling instant.
 
 TDEC_WARM = 5e-9          # strobe running and settled before the sweep
-TDEC_OFFS = [(-80 + 5 * k) * 1e-12 for k in range(33)]   # bench step offsets
+TDEC_OFFS = [(-30 + 5 * k) * 1e-12 for k in range(25)]   # bench step offsets
 TDEC_RC = 60e-12          # rough delay of the bench's RC to the sampler input
 
 
@@ -358,7 +358,7 @@ def decision_offsets(setup: Setup) -> tuple[float, float, float]:
 # run give the eye centre.
 
 MAP_SLOT = 4.5e-9     # longer than the delay line's largest delay + one strobe period
-T_MAP0 = T_RST + 3.5e-9
+T_MAP0 = T_RST + 10e-9   # the delay line's bias settles within about 15 ns of the strobe's start
 
 
 def predicted_capture() -> float:

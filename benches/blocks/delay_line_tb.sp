@@ -4,7 +4,8 @@
 * the samplers decide a fixed 50 mV input, the deser runs out of reset.  Each code is a transient of
 * 24 ns; the edge measured is the strobe's 20th rising edge (the bias has settled, every node has
 * run 19 periods at the code).  The edge is followed through x7, x14, x21, x28 to out, each hop
-* shorter than a period, so a slipped count cannot shift it.  At code 255 also the 10-90 % ramps
+* shorter than a period and taken in its own direction (x7 falls when in rises), so a slipped
+* count cannot shift it.  At code 255 also the 10-90 % ramps
 * of every loaded node.  Compare the delays with benches/dl.sp (60 fF load estimate) at the same codes.
 .options klu
 vdd VDD 0 {vdd}
@@ -55,16 +56,16 @@ save in out outb x1.x7 x1.x14 x1.x21 x1.x28 i(vdd) x1.x2 x1.x3 x1.x4 x1.x5 x1.x6
     end
     tran 20p 24.5n
     meas tran ti when v(in)=$vhs rise=20
-    meas tran tif when v(in)=$vhs fall=20 td=ti
-    meas tran h1 when v(x1.x7)=$vhs cross=1 td=ti
-    meas tran h2 when v(x1.x14)=$vhs cross=1 td=h1
-    meas tran h3 when v(x1.x21)=$vhs cross=1 td=h2
-    meas tran h4 when v(x1.x28)=$vhs cross=1 td=h3
+    meas tran tif when v(in)=$vhs fall=1 td=ti
+    meas tran h1 when v(x1.x7)=$vhs fall=1 td=ti
+    meas tran h2 when v(x1.x14)=$vhs rise=1 td=h1
+    meas tran h3 when v(x1.x21)=$vhs fall=1 td=h2
+    meas tran h4 when v(x1.x28)=$vhs rise=1 td=h3
     meas tran to when v(out)=$vhs rise=1 td=h4
-    meas tran g1 when v(x1.x7)=$vhs cross=1 td=tif
-    meas tran g2 when v(x1.x14)=$vhs cross=1 td=g1
-    meas tran g3 when v(x1.x21)=$vhs cross=1 td=g2
-    meas tran g4 when v(x1.x28)=$vhs cross=1 td=g3
+    meas tran g1 when v(x1.x7)=$vhs rise=1 td=tif
+    meas tran g2 when v(x1.x14)=$vhs fall=1 td=g1
+    meas tran g3 when v(x1.x21)=$vhs rise=1 td=g2
+    meas tran g4 when v(x1.x28)=$vhs fall=1 td=g3
     meas tran tof when v(out)=$vhs fall=1 td=g4
     let w3 = to - 0.2e-9
     set w3s = "$&w3"

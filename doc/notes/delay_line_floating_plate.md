@@ -17,3 +17,7 @@ VDD - Vtn, so it adds more to a node's rise than to its fall; the loads are spli
 odd and even nodes, so both strobe edges see the same sum. Side effect, welcome: the unit's
 delay no longer scales with the MIM corner alone, and the ss/ff ratio of a unit fell from
 about 1.8 to about 1.2 at the same bias.
+
+Second round: the node-side switch is now a transmission gate (N 0.42 / P 1.0 um a unit), so a
+selected unit swings rail to rail and adds the same to both edges; an unselected unit is still
+isolated by reverse junctions (delay_line_memory.md).

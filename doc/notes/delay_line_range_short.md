@@ -19,3 +19,14 @@ Cause: the range a node can carry is bounded by the slow corner's half period, a
 count by the bench's CPU budget. Way forward: 24-32 loaded nodes (8-11 units each) with the
 bench budget raised to about 4 CPU minutes, or smaller switch/gate load per stage so a node's
 fixed load drops below 8 units.
+
+Resolution (second round): the range follows from the unit and the stage current; what limited
+it was the slow corner's half period (see delay_line_memory.md). Recorded attempts, all with
+the binary every-code-adds-one-unit map:
+- A. 24 nodes of 10-11 node-side NMOS units, even/odd pairs: tt range 1038 ps, but the duty
+  error at ss reached 80 ps (delay_line_duty_boundaries.md) and the nodes had memory.
+- B. 24 nodes of transmission-gate units, mirrored halves: ff range 862 ps (short), and at ss
+  code 255 the out high time ran away by 180 ps (nodes too heavy).
+- C. 32 nodes of at most 9 transmission-gate units (1x1 um MIM, 0.42/1.0 um gate), mirrored
+  halves, low-overdrive starve devices, stiff bias, super-binary weights: the committed line
+  (figures: benches/dl.sp at each corner, doc/plots/dl_delay_vs_code.png).
