@@ -4,13 +4,14 @@
 #   make channel    the coupled RLGC route ladders -> build/channel/
 #   make test       set up, build, and run the project's tests
 #   make lane       set up, build, and run the transistor lane at tt through signoff
+#   make plots      the docs' plots from the channel and the last `make lane` run
 SHELL := /bin/bash
 PY      := .venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe delay_line sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists channel build test lane clean
+.PHONY: all setup netlists channel build test lane plots clean
 all: build
 
 $(PY): pyproject.toml
@@ -43,3 +44,10 @@ lane: build
 
 clean:
 	rm -rf build
+
+# Plots for the docs (generated; each names its run): the routes' loss, and the
+# eye of the last `make lane` run.
+plots: channel
+	$(PY) -m wendqs.channel --out build/channel --plot doc/plots/channel_loss.png
+	$(PY) -m wendqs.plots eye build/signoff/wendqs.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png \
+	  --corner tt --run-name "signoff sim lane --corner tt"

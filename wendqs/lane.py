@@ -306,7 +306,7 @@ def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
         ck = measure.crossings(t, w[ckn], vdd / 2, "rise")
         ref = w[refn]
         dq = measure.crossings(t, w["v(xrx.dq_in)"] - ref, 0.0, "rise" if rising else "fall")
-        new_x, old_x = [], []
+        new_x, old_x, undecided = [], [], 0
         for k in range(n):
             base = T_EDGE0 + (k0 + k) * TCK + ph0 + (0.0 if smp == 0 else d1)
             c = ck[np.abs(ck - base) < 0.2e-9]
@@ -315,11 +315,16 @@ def tdec_sweep(setup: Setup, ph0: float, ph1: float, s0_rising: bool,
             x = dq[np.abs(dq - c[0]) < 0.3e-9]
             if x.size != 1:
                 raise LaneError(f"tdec sweep: data crossing {k} of sampler {smp} not found")
-            qv = float(np.interp(c[0] + 0.45e-9, t, w[qn]))
+            # read the held decision just before the next clock edge; a cycle
+            # still unresolved there lies in the aperture and decides nothing
+            qv = float(np.interp(c[0] + 0.9e-9, t, w[qn]))
             if 0.2 * vdd < qv < 0.8 * vdd:
-                raise LaneError(f"tdec sweep: sampler {smp} undecided ({qv:.2f} V) at cycle {k}")
+                undecided += 1
+                continue
             new = (qv > vdd / 2) == rising
             (new_x if new else old_x).append(x[0] - c[0])
+        if undecided > 3:
+            raise LaneError(f"tdec sweep: sampler {smp} undecided in {undecided} cycles")
         res += list(decision_boundary(new_x, old_x))
     return tuple(res)
 

@@ -1,6 +1,6 @@
 """Plots of the project's runs, for the docs.
 
-    python -m wendqs.plots eye RUN_FOLDER OUT.png [--corner tt]
+    python -m wendqs.plots eye RUN_FOLDER OUT.png [--corner tt] [--run-name "..."]
 
 `eye` folds the lane run's waveform at the sampler input (its lane/lane.dat)
 on one UI from the bench clock's edge and draws two UIs of it with the
@@ -18,7 +18,7 @@ import numpy as np
 from . import lane, measure
 
 
-def eye_plot(dat: Path, out: Path, corner: str, t_from: float = 30e-9) -> dict:
+def eye_plot(dat: Path, out: Path, corner: str, run_name: str, t_from: float = 30e-9) -> dict:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -46,7 +46,7 @@ def eye_plot(dat: Path, out: Path, corner: str, t_from: float = 30e-9) -> dict:
     ax.set_xlabel("time in two UIs (ps)")
     ax.set_ylabel("sampler input (V)")
     ax.set_title(f"lane eye at the sampler input, long route, {corner}\n"
-                 f"schematic, run {dat.parent.parent.name}/{dat.parent.name}: "
+                 f"schematic, {run_name}: "
                  f"width {e['width_ui']:.3f} UI, height {e['height_v']*1e3:.0f} mV", fontsize=8)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
@@ -62,8 +62,10 @@ def main(argv=None) -> int:
     p.add_argument("run_folder", type=Path, help="the lane bench's run folder (holds lane/lane.dat)")
     p.add_argument("out", type=Path)
     p.add_argument("--corner", default="tt")
+    p.add_argument("--run-name", default=None, help="how the title names the run (default: its folder)")
     args = ap.parse_args(argv)
-    e = eye_plot(args.run_folder / "lane" / "lane.dat", args.out, args.corner)
+    e = eye_plot(args.run_folder / "lane" / "lane.dat", args.out, args.corner,
+                 args.run_name or str(args.run_folder))
     print(f"wrote {args.out}: eye width {e['width_ui']:.3f} UI, height {e['height_v']*1e3:.0f} mV")
     return 0
 

@@ -43,7 +43,25 @@ or from a model yet.  Figures of the whole lane are in the README's table.
 | vref | 268 | 139-unit res_high_po ladder, 5-level TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; settles to half a step in <= 31.5 / 33.5 / 25 ns (limit 64); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
 | deser | 155 | S0 retime latch, demux, divider /4, word register on ck250's fall | every word exact with 110 and 300 ps decision delays | `benches/blocks/deser_tb.sp` |
 
-DL_TABLE
+## Delay line (`benches/dl.sp`, all 256 codes, strobe running, 60 fF on each output)
+
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step (ps) | 17.3 | 20.8 | 18.7 |
+| smallest step (ps) | 2.2 | 3.2 | **-1.6** (code 63 to 64) |
+| range (ps, UI) | 1391.7, 2.78 | 1425.8, 2.85 | 1244.3, 2.49 |
+| insertion delay at code 0 (ps) | 2125 | 2318 | 1883 |
+| duty error of out (ps) | **33.2** | **10.9** | **23.9** |
+| out to outb skew (ps) | 3.0 | 2.0 | 4.8 |
+
+35 current-starved stages (two mirrored halves of 16 loaded nodes), 271 MIM
+units of 1 x 1 um behind transmission gates, at most 9 a node; every code
+step adds at least one unit, coarse and fine alike.  Bias: a constant-gm
+core copied ten times into stiff lines, 1.27 mA static.  The ff step at code
+63 to 64, the duty error and the ss step's 20 ps target are unmet and on the
+pending list; the specification's limits (step <= 25 ps at ss, range >=
+1.1 UI at ff) are met on the schematic.  Delay against code:
+`doc/plots/dl_delay_vs_code.png`.
 
 ## Not yet characterised
 
