@@ -202,3 +202,10 @@ def test_pwl_source_refuses_unordered_times():
         lane._pwl_source("x", "n", [0.0, 1e-9], [0, 1, 0], VDD, 50e-12)
     s = lane._pwl_source("x", "n", [0.0, 1e-9], [0, 1], VDD, 50e-12)
     assert "9.75000e-10 0" in s and "1.02500e-09 1.8" in s
+
+
+def test_crossing_slew_of_the_synthetic_edges():
+    # 1.8 V in 100 ps linear edges through VDD/2: 18 mV/ps at every crossing
+    f = analyse(synthetic(BITS))
+    assert f["crossing_slew_min_mv_per_ps"] == pytest.approx(18.0, rel=1e-3)
+    assert f["crossing_slew_median_mv_per_ps"] == pytest.approx(18.0, rel=1e-3)

@@ -321,3 +321,36 @@ def test_open_gap_bad_input():
         m.open_gap([0.1e-9, 0.6e-9], 0.5e-9)  # a phase outside [0, ui)
     with pytest.raises(ValueError):
         m.open_gap([0.1e-9, float("nan")], 0.5e-9)
+
+
+# ------------------------------------------------------------------ crossing_slew
+
+def test_crossing_slew_ramps_of_unequal_slope_in_both_orders():
+    # rise at 2 mV/ps through 0.9 V, then fall at 1 mV/ps: 2e9 and 1e9 V/s
+    t, v = pwl([(0, 0.0), (900 * PS, 1.8), (1000 * PS, 1.8), (2800 * PS, 0.0)])
+    s = m.crossing_slew(t, v, 0.9, 10 * PS)
+    assert s == pytest.approx([2e9, 1e9], rel=1e-6)
+    t2, v2 = pwl([(0, 1.8), (1800 * PS, 0.0), (1900 * PS, 0.0), (2800 * PS, 1.8)])
+    s2 = m.crossing_slew(t2, v2, 0.9, 10 * PS)
+    assert s2 == pytest.approx([1e9, 2e9], rel=1e-6)
+
+
+def test_crossing_slew_of_a_sine_at_its_zero():
+    # 1 GHz, 0.5 V amplitude: slope at the zero crossing 2*pi*f*A = 3.1416e9 V/s
+    t = np.arange(0, 2e-9, 0.1 * PS)
+    v = 0.5 * np.sin(2 * np.pi * 1e9 * t + 0.3)
+    s = m.crossing_slew(t, v, 0.0, 2 * PS)
+    assert s == pytest.approx(np.full(s.size, 2 * np.pi * 1e9 * 0.5), rel=1e-4)
+    assert s.size == 4
+
+
+def test_crossing_slew_fails_without_a_crossing_or_with_bad_input():
+    t, v = pwl([(0, 0.0), (100 * PS, 0.5)])
+    with pytest.raises(ValueError):
+        m.crossing_slew(t, v, 0.9, 10 * PS)
+    with pytest.raises(ValueError):
+        m.crossing_slew(t, v, 0.25, 0.0)
+    with pytest.raises(ValueError):
+        m.crossing_slew(t, np.full(t.size, np.nan), 0.25, 10 * PS)
+    with pytest.raises(ValueError):
+        m.crossing_slew(t[:5], v, 0.25, 10 * PS)

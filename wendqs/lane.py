@@ -544,6 +544,11 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     thr = float(np.mean(0.5 * (w["v(xrx.vref0)"][sel] + w["v(xrx.vref1)"][sel])))
     t0 = T_EDGE0 + math.floor((t_a - T_EDGE0) / UI + 1) * UI
     e = measure.eye(t[t >= t0 - UI], w["v(xrx.dq_in)"][t >= t0 - UI], UI, t0, thr, t_stop=t_b)
+    # slew of the sampler input through the reference at each data crossing
+    # (chord over 10 ps): it sets how many ps of strobe position the vref
+    # ladder's window covers when the trim parks at a crossing (review S1)
+    slew = measure.crossing_slew(t[sel], (w["v(xrx.dq_in)"] - w["v(xrx.vref0)"])[sel],
+                                 0.0, 10e-12)
     # centring: sampling instants against the eye's centre
     cks = measure.crossings(t, w["v(xrx.cks)"], vdd / 2, "rise")
     cksb = measure.crossings(t, w["v(xrx.cksb)"], vdd / 2, "rise")
@@ -572,6 +577,8 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
         "centring_s0_ps": c0 * 1e12,
         "centring_s1_ps": c1 * 1e12,
         "energy_pj_per_bit": energy,
+        "crossing_slew_min_mv_per_ps": float(slew.min()) * 1e-9,
+        "crossing_slew_median_mv_per_ps": float(np.median(slew)) * 1e-9,
     }
     return LaneResult(fig, notes)
 

@@ -181,6 +181,26 @@ def crossings(t, v, level: float, edge: str = "rise") -> np.ndarray:
     return t[i] + frac * (t[i + 1] - t[i])
 
 
+def crossing_slew(t, v, level: float, span: float) -> np.ndarray:
+    """Slew of v where it crosses level, in V/s, one value per crossing.
+
+    Each crossing (rising and falling, in time order) is found as in
+    crossings(); its slew is the magnitude of the chord of v over span
+    centred on it, |v(x + span/2) - v(x - span/2)| / span.  Every chord must
+    lie inside the waveform, and there must be at least one crossing.
+    """
+    t, v = _waveform(t, v)
+    level = _real(level, "level")
+    span = _positive(span, "span")
+    x = crossings(t, v, level, "both")
+    x = x[(x - span / 2 >= t[0]) & (x + span / 2 <= t[-1])]
+    if x.size == 0:
+        raise ValueError(f"v never crosses {level!r} a half span inside the waveform")
+    a = np.interp(x - span / 2, t, v)
+    b = np.interp(x + span / 2, t, v)
+    return np.abs(b - a) / span
+
+
 def sample_bits(t, v, times, threshold: float) -> list[int]:
     """Bits of v at the given instants: 1 where v > threshold, else 0.
 
