@@ -5,13 +5,14 @@
 #   make test       set up, build, and run the project's tests
 #   make lane       set up, build, and run the transistor lane at tt through signoff
 #   make plots      the docs' plots from the channel and the last `make lane` run
+#   make codestep   delay-code jumps with the strobe running, whole lane at tt (outside CI)
 SHELL := /bin/bash
 PY      := .venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe delay_line sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists channel build test lane plots clean
+.PHONY: all setup netlists channel build test lane plots codestep clean
 all: build
 
 $(PY): pyproject.toml
@@ -51,3 +52,10 @@ plots: channel
 	$(PY) -m wendqs.channel --out build/channel --plot doc/plots/channel_loss.png
 	$(PY) -m wendqs.plots eye build/signoff/wendqs.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png \
 	  --corner tt --run-name "signoff sim lane --corner tt"
+
+# The plan's second review, S5: the whole lane at tt while the delay code
+# jumps forward and back with the strobe running; prints the sampler clocks'
+# narrowest pulses and ck250's shortest period.  Outside CI (about ten CPU
+# minutes); its last result is recorded in doc/design_review.rst.
+codestep: build
+	$(PY) -m wendqs.codestep --corner tt

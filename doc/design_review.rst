@@ -137,8 +137,16 @@ Second review
      - Trim each sampler at its own delay code, searched near the crossing
        until 1010 and 0101 both flip inside the ladder; bound the ss step by
        the ladder window over the slew.
-     - Not built yet (training logic, sampler bench): the rule stands in the
-       pending row ``review_trim_at_own_code``.
+     - Shown by run: the lane at ss (``signoff run signoff/wendqs.toml``,
+       schematic, long route) prints the sampler input's slew through the
+       reference at the data crossings, 11.4 mV/ps at the slowest (11.7
+       median), so +-190 mV of ladder covers +-16.7 ps of strobe position
+       before any offset; the case holds.  The largest delay-line step at ss
+       is 20.8 ps (``benches/dl.sp``), inside that 33 ps window, so a code
+       whose crossing lies in the ladder exists for each sampler when it is
+       searched at its own code.  Not built yet (training logic, sampler
+       bench): the rule stands in the pending row
+       ``review_trim_at_own_code``.
    * - S2
      - major
      - The flow times the logic alone: tx_ser had no input register and the
@@ -177,6 +185,11 @@ Second review
        it, giving the ck250 logic a short cycle and corrupting its state.
      - Hold the ck250 logic in reset (or stop its clock) while the code
        changes; a transistor run changes codes with the strobe running.
-     - Not built yet (deser gating, seq, a lane run with code changes):
-       ``review_code_change_clock``.  The lane bench's map already steps the
-       code with the strobe running, but does not yet check the divider.
+     - Shown by run: ``make codestep`` (``wendqs/codestep.py``, the whole
+       lane at tt on the schematic, codes 70, 255, 70, 0, 255, 17, 200, 70
+       in 4.5 ns slots with the strobe running) saw a 39 ps high pulse on
+       cks and two ck250 periods under 3.9 ns, the shortest 2.83 ns (the
+       longest 5.37 ns); the case holds.  Not built yet: the sequencer that
+       holds the ck250 logic in reset from before each code change until
+       it has settled, and the logic bench case that checks it
+       (``review_code_change_clock``).

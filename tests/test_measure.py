@@ -354,3 +354,41 @@ def test_crossing_slew_fails_without_a_crossing_or_with_bad_input():
         m.crossing_slew(t, np.full(t.size, np.nan), 0.25, 10 * PS)
     with pytest.raises(ValueError):
         m.crossing_slew(t[:5], v, 0.25, 10 * PS)
+
+
+# ------------------------------------------------------------------ pulse_widths
+
+def square(segments, tr=10 * PS):
+    """Levels 0/1 V held for the given durations, with linear edges of tr."""
+    t = 0.0
+    pts = []
+    for k, (dur, lvl) in enumerate(segments):
+        if k:
+            pts.append((t + tr / 2, lvl))
+        else:
+            pts.append((0.0, lvl))
+        t += dur
+        pts.append((t - tr / 2, lvl))
+    return pwl(pts)
+
+
+def test_pulse_widths_known_high_and_low_in_both_orders():
+    # low 300, high 200, low 400, high 100, low 300 (ps, 50 % to 50 %)
+    t, v = square([(300 * PS, 0), (200 * PS, 1), (400 * PS, 0), (100 * PS, 1), (300 * PS, 0)])
+    hi, lo = m.pulse_widths(t, v, 0.5)
+    assert hi == pytest.approx([200 * PS, 100 * PS], abs=0.01 * PS)
+    assert lo == pytest.approx([400 * PS], abs=0.01 * PS)
+    t, v = square([(300 * PS, 1), (100 * PS, 0), (400 * PS, 1), (200 * PS, 0), (300 * PS, 1)])
+    hi, lo = m.pulse_widths(t, v, 0.5)
+    assert lo == pytest.approx([100 * PS, 200 * PS], abs=0.01 * PS)
+    assert hi == pytest.approx([400 * PS], abs=0.01 * PS)
+
+
+def test_pulse_widths_fail_without_a_pulse_or_on_garbled_input():
+    t, v = square([(300 * PS, 0), (300 * PS, 1)])
+    with pytest.raises(ValueError):
+        m.pulse_widths(t, v, 0.5)
+    with pytest.raises(ValueError):
+        m.pulse_widths(t, v[:-1], 0.5)
+    with pytest.raises(TypeError):
+        m.pulse_widths(t, v, "half")

@@ -404,8 +404,10 @@ class MapRun:
     c4: float       # first capture edge (absolute time)
 
 
-def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None) -> MapRun:
-    vdd = setup.vdd
+def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None) -> tuple[str, float]:
+    """The whole lane's sources with PRBS7 traffic while the delay code steps
+    through `codes`, one MAP_SLOT each from T_MAP0 on (the first from time 0),
+    with the strobe running.  Returns the stim and the stop time."""
     slots = [(0.0 if j == 0 else T_MAP0 + j * MAP_SLOT, c) for j, c in enumerate(codes)]
     t_stop = T_MAP0 + len(codes) * MAP_SLOT
     t_c4 = predicted_capture()
@@ -419,6 +421,13 @@ def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = 
     s += code_stim(vdd, slots)
     s += aggressor_stim(vdd, T_EDGE0 + (0.35e-9 if xtx_phase is None else xtx_phase), t_stop)
     s += f".tran 5p {t_stop:.4e} 0 10p\n"
+    return s, t_stop
+
+
+def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None) -> MapRun:
+    vdd = setup.vdd
+    t_c4 = predicted_capture()
+    s, t_stop = stepped_stim(vdd, codes, xtx_phase)
     rd = run(setup, "lane.sp", f"map_{tag}", s)
     w = measure.read_wrdata(rd / "lane.dat")
     t = w["time"]

@@ -201,6 +201,25 @@ def crossing_slew(t, v, level: float, span: float) -> np.ndarray:
     return np.abs(b - a) / span
 
 
+def pulse_widths(t, v, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Widths of the complete high and low pulses of v about level, in s.
+
+    A high pulse runs from a rising crossing to the next falling one, a low
+    pulse from a falling crossing to the next rising one (crossings as in
+    crossings()); the partial pulses at either end are left out.  Returns
+    (highs, lows) in time order; a waveform with no complete pulse fails.
+    """
+    t, v = _waveform(t, v)
+    level = _real(level, "level")
+    up = crossings(t, v, level, "rise")
+    dn = crossings(t, v, level, "fall")
+    highs = [d[0] - u for u in up if (d := dn[dn > u]).size]
+    lows = [u[0] - d for d in dn if (u := up[up > d]).size]
+    if not highs and not lows:
+        raise ValueError(f"v has no complete pulse about {level!r}")
+    return np.array(highs), np.array(lows)
+
+
 def sample_bits(t, v, times, threshold: float) -> list[int]:
     """Bits of v at the given instants: 1 where v > threshold, else 0.
 

@@ -39,7 +39,35 @@ means the transistor netlists of the xschem schematics, simulated in ngspice
 with the kit's models, junction areas and estimated wire loads; nothing here
 is from an extracted layout yet, and there is no model yet.
 
-RESULTS_TABLE
+The lane figures come from one `signoff run signoff/wendqs.toml` on
+2026-12-20 (the run CI makes), its `lane` bench at each corner: one DQ, the
+strobe pair and two PRBS7 neighbours over the long route, every block on
+transistors.  Its delay and vref codes are chosen by short block runs at the
+corner, a stand-in for the training logic, which is not built yet.
+
+| figure | tt | ss | ff | limit | run | source |
+|---|---|---|---|---|---|---|
+| PRBS7 bits compared after the 1010 preamble | 143 | 143 | 142 | >= 127 | `lane` | schematic |
+| bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic |
+| word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic |
+| eye width at the sampler input (UI) | 0.985 | 0.976 | 0.985 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
+| eye height at the sampler input (mV) | 1744 | 1667 | 1824 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
+| centring error, worse sampler (ps) | 12.4 | 8.6 | 18.3 | <= 50 at ss, codes found by the logic | `lane` | schematic, codes from block runs |
+| delay code chosen | 70 | 17 | 244 | | `lane` | schematic |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.38 | 4.01 | 4.90 | none (plan's target 2.5: unmet) | `lane` | schematic |
+| slowest slew through the reference at a data crossing (mV/ps) | 15.5 | 11.4 | 21.1 | | `lane` | schematic |
+| delay line, largest step over 256 codes (ps) | 17.3 | 20.8 | 18.7 | <= 25 at ss, extracted | `dl` (tt: `signoff sim ... dl --corner tt`) | schematic (not drawn yet) |
+| delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | plan: >= 0 at every corner (unmet at ff) | `dl` | schematic |
+| delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted (plan: 2.0) | `dl` | schematic (not drawn yet) |
+| route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
+| lane simulation cost (CPU s a simulated bit) | 3.5 | 3.2 | 3.6 | plan's target 1 (unmet) | `lane` | ngspice, one thread |
+
+Not built yet, so no figure: the peak-distortion model and its margins
+(`margin_long`, `margin_short`, `model_eye_*`), the training logic and its
+benches, the logic's flow, the Liberty view, and the drawn delay line.  Block
+figures are in [`doc/datasheet.md`](doc/datasheet.md); the eye at tt is
+[`doc/plots/lane_eye_tt.png`](doc/plots/lane_eye_tt.png) and the routes'
+loss [`doc/plots/channel_loss.png`](doc/plots/channel_loss.png).
 
 What is not met or not built yet is in [`signoff/pending`](signoff/pending),
 which CI prints; the plan's review and its coverage are in
@@ -78,7 +106,7 @@ on each configuration in `signoff/`, and prints `signoff/pending`.
 | `spice/behavioural/` | behavioural stand-ins used to bring the lane up; never signed off |
 | `benches/lane.sp`, `benches/lane_tdec.sp` | the lane deck and the samplers' decision-instant deck |
 | `benches/blocks/` | design benches of each block |
-| `wendqs/` | channel generator, lane bench script, measurement, PRBS, ngspice runner |
+| `wendqs/` | channel generator, lane bench script, code-step bench (`make codestep`), measurement, PRBS, ngspice runner |
 | `tests/` | tests of the channel, the measurement and the lane bench's analysis |
 | `signoff/` | sign-off configuration, the locked limits' copy, the pending list |
 | `doc/` | design review table, datasheet, notes, plots |
