@@ -55,7 +55,7 @@ plots: channel
 
 # The plan's second review, S5: the whole lane at tt while the delay code
 # jumps forward and back with the strobe running; prints the sampler clocks'
-# narrowest pulses and ck250's shortest period.  Outside CI (about ten CPU
-# minutes); its last result is recorded in doc/design_review.rst.
+# narrowest pulses and ck250's shortest period.  Outside CI (one ngspice run,
+# 350 s at tt here); its last result is recorded in doc/design_review.rst.
 codestep: build
 	$(PY) -m wendqs.codestep --corner tt

@@ -60,7 +60,7 @@ corner, a stand-in for the training logic, which is not built yet.
 | delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | plan: >= 0 at every corner (unmet at ff) | `dl` | schematic |
 | delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted (plan: 2.0) | `dl` | schematic (not drawn yet) |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
-| lane simulation cost (CPU s a simulated bit) | 3.5 | 3.2 | 3.6 | plan's target 1 (unmet) | `lane` | ngspice, one thread |
+| lane simulation cost (CPU s a simulated bit) | 3.5 | 3.2 | 3.6 | plan's target 1 (unmet) | `lane` | schematic (ngspice, one thread a run) |
 
 Not built yet, so no figure: the peak-distortion model and its margins
 (`margin_long`, `margin_short`, `model_eye_*`), the training logic and its
