@@ -1,14 +1,15 @@
-* wendqs lane: one DQ and the strobe pair over the long interposer route
+* wendqs lane: one DQ and the strobe pair over an interposer route
 *
-* TX (spice/tx.sp) -> three coupled routes (build/channel/route_long.sp), each
-* victim between two bench aggressors -> RX (spice/rx.sp).  The bench script
-* (wendqs/lane.py) writes stim.sp beside this deck: the word-side PRBS7 bits,
-* the aggressors, reset, the delay and vref codes and the .tran line.
+* TX (spice/tx.sp) -> three coupled routes, each victim between two bench
+* aggressors -> RX (spice/rx.sp).  The bench script (wendqs/lane.py) writes
+* stim.sp beside this deck: the route (subckt route, a wrapper of
+* build/channel/route_long.sp or route_short.sp), the word-side PRBS7 bits,
+* the aggressors, reset, segment B's enable, the delay and vref codes and the
+* .tran line.
 * Every stimulus is a bench source with real edges through a real source
 * impedance; nothing ideal stands inside or between the IP's blocks.
 .include spice/tx.sp
 .include spice/rx.sp
-.include build/channel/route_long.sp
 .include stim.sp
 * Solver: KLU, reltol 2e-3, trtol 10.  Against ngspice's defaults these moved
 * every clock and data crossing of 14 ns of the lane at tt by under 1 ps and
@@ -36,9 +37,9 @@ Cw_c4 c4 0 50f
 Cw_cw cw 0 20f
 
 * Routes: victim in the middle, a bench aggressor on each side
-Xrdq  ag1_tx dq_tx    ag2_tx ag1_rx dq_rx    ag2_rx route_long
-Xrdst ag3_tx dqs_t_tx ag4_tx ag3_rx dqs_t_rx ag4_rx route_long
-Xrdsc ag5_tx dqs_c_tx ag6_tx ag5_rx dqs_c_rx ag6_rx route_long
+Xrdq  ag1_tx dq_tx    ag2_tx ag1_rx dq_rx    ag2_rx route
+Xrdst ag3_tx dqs_t_tx ag4_tx ag3_rx dqs_t_rx ag4_rx route
+Xrdsc ag5_tx dqs_c_tx ag6_tx ag5_rx dqs_c_rx ag6_rx route
 
 Xrx dq_rx dqs_t_rx dqs_c_rx en_rx rst_rx
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7

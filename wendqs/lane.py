@@ -114,9 +114,7 @@ def make_setup(args) -> Setup:
                 raise LaneError(f"missing netlist {f.relative_to(ROOT)} (run make netlists)")
             parts.append(f.read_text())
         netlist.write_text("\n".join(parts))
-    route = ROOT / "build" / "channel" / "route_long.sp"
-    if not route.is_file():
-        raise LaneError("missing build/channel/route_long.sp (run make channel)")
+    route_file("long")
     return Setup(corner, vdd, rundir, header, netlist, stand, args.workers)
 
 
@@ -163,6 +161,34 @@ def _src_pwl(name: str, node: str, times, levels, vdd: float, tr: float = 60e-12
     """A digital bench source: the PWL source behind rs ohm."""
     return (_pwl_source(name, f"{node}_s", times, levels, vdd, tr)
             + f"R{name} {node}_s {node} {rs:g}\n")
+
+
+ROUTES = ("long", "short")
+
+
+def route_file(route: str) -> Path:
+    if route not in ROUTES:
+        raise LaneError(f"no such route {route!r} (one of {', '.join(ROUTES)})")
+    f = ROOT / "build" / "channel" / f"route_{route}.sp"
+    if not f.is_file():
+        raise LaneError(f"missing build/channel/route_{route}.sp (run make channel)")
+    return f
+
+
+def route_stim(route: str) -> str:
+    """The subckt `route` that the decks instantiate: a wrapper of the chosen
+    route's ladder (ports a_in v_in b_in a_out v_out b_out)."""
+    f = route_file(route)
+    return (f"* route: {route}\n.include {f}\n"
+            ".subckt route a_in v_in b_in a_out v_out b_out\n"
+            f"Xl a_in v_in b_in a_out v_out b_out route_{route}\n"
+            ".ends route\n")
+
+
+def segment_stim(vdd: float, route: str) -> str:
+    """Segment B's enable: on for the long route, off (A alone) for the short."""
+    route_file(route)
+    return _src_dc("enb", "en_b", vdd if route == "long" else 0.0)
 
 
 def codes_stim(vdd: float, dl_code: int, c0: int, c1: int) -> str:
@@ -404,7 +430,8 @@ class MapRun:
     c4: float       # first capture edge (absolute time)
 
 
-def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None) -> tuple[str, float]:
+def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None,
+                 route: str = "long") -> tuple[str, float]:
     """The whole lane's sources with PRBS7 traffic while the delay code steps
     through `codes`, one MAP_SLOT each from T_MAP0 on (the first from time 0),
     with the strobe running.  Returns the stim and the stop time."""
@@ -413,21 +440,22 @@ def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None) -
     t_c4 = predicted_capture()
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2
     bits = sent_stream(n_bytes)
-    s = f".param tck0={TCK0:.5e}\n"
+    s = f".param tck0={TCK0:.5e}\n" + route_stim(route)
     s += data_stim(vdd, prbs.bytes_from_bits(bits), [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
     s += rst_stim("rst", "rst", T_RST, vdd)
     s += rst_stim("rstrx", "rst_rx", T_RST + 1.25e-9, vdd)
-    s += _src_dc("enb", "en_b", vdd) + _src_dc("enrx", "en_rx", vdd)
+    s += segment_stim(vdd, route) + _src_dc("enrx", "en_rx", vdd)
     s += code_stim(vdd, slots)
     s += aggressor_stim(vdd, T_EDGE0 + (0.35e-9 if xtx_phase is None else xtx_phase), t_stop)
     s += f".tran 5p {t_stop:.4e} 0 10p\n"
     return s, t_stop
 
 
-def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None) -> MapRun:
+def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None,
+            route: str = "long") -> MapRun:
     vdd = setup.vdd
     t_c4 = predicted_capture()
-    s, t_stop = stepped_stim(vdd, codes, xtx_phase)
+    s, t_stop = stepped_stim(vdd, codes, xtx_phase, route)
     rd = run(setup, "lane.sp", f"map_{tag}", s)
     w = measure.read_wrdata(rd / "lane.dat")
     t = w["time"]
@@ -495,18 +523,18 @@ def sent_stream(n_bytes: int) -> list[int]:
 
 
 def lane_stim(vdd: float, code: int, t_c4: float, xtx_phase: float,
-              t_rx_release: float, t_stop: float) -> tuple[str, list[int]]:
+              t_rx_release: float, t_stop: float, route: str = "long") -> tuple[str, list[int]]:
     """The lane's sources: byte k captured at t_c4 + 4k ns (t_c4 the first
     capture edge, measured by the map), so it changes half a c4 period before."""
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2 + 8   # 8 more than simulated
     bits = sent_stream(n_bytes)
     byts = prbs.bytes_from_bits(bits)
     t_change = [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)]
-    s = f".param tck0={TCK0:.5e}\n"
+    s = f".param tck0={TCK0:.5e}\n" + route_stim(route)
     s += data_stim(vdd, byts, t_change)
     s += rst_stim("rst", "rst", T_RST, vdd)
     s += rst_stim("rstrx", "rst_rx", t_rx_release, vdd)
-    s += _src_dc("enb", "en_b", vdd) + _src_dc("enrx", "en_rx", vdd)
+    s += segment_stim(vdd, route) + _src_dc("enrx", "en_rx", vdd)
     s += codes_stim(vdd, code, VREF_MID, VREF_MID)
     s += aggressor_stim(vdd, T_EDGE0 + xtx_phase, t_stop)
     s += f".tran 5p {t_stop:.4e} 0 10p\n"

@@ -1,0 +1,625 @@
+"""Tests of the blocks bench's measurements on signals with known answers (no ngspice)."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wendqs import blocks as B
+from wendqs import lane
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+UI = B.UI
+TCK = B.TCK
+
+
+# --------------------------------------------------------------------------
+# Grid and waveform helpers
+
+
+def test_grid_before():
+    assert B.grid_before(B.T_EDGE0 + 3 * UI + 200e-12) == pytest.approx(B.T_EDGE0 + 3 * UI, abs=1e-18)
+    assert B.grid_before(B.T_EDGE0 + 4 * UI - 1e-12) == pytest.approx(B.T_EDGE0 + 3 * UI, abs=1e-18)
+    assert B.grid_before(B.T_EDGE0 + 4 * UI) == pytest.approx(B.T_EDGE0 + 4 * UI, abs=1e-18)
+
+
+def test_launch_time_steps_one_ui_a_bit():
+    assert B.launch_time(7) - B.launch_time(6) == pytest.approx(UI, abs=1e-18)
+    # every launch is a grid point of the bench clock
+    for b in (0, 1, 12, 121):
+        assert B.grid_before(B.launch_time(b) + 1e-13) == pytest.approx(B.launch_time(b), abs=1e-18)
+
+
+def test_window_resamples_on_the_grid():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 1e8 * t                      # 0.1 V a ns
+    rel, w = B.window(t, v, 5e-9, pre=0.5e-9, post=1e-9, step=5e-12)
+    assert rel[0] == pytest.approx(-0.5e-9) and rel[-1] == pytest.approx(1e-9)
+    assert np.allclose(np.diff(rel), 5e-12)
+    assert np.allclose(w, 1e8 * (5e-9 + rel))
+    with pytest.raises(B.BlocksError):
+        B.window(t, v, 9.5e-9, pre=0.5e-9, post=1e-9)
+    with pytest.raises(B.BlocksError):
+        B.window(t, v, 0.2e-9, pre=0.5e-9, post=1e-9)
+
+
+def test_level_before():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 5.5e-9, 0.3, 1.5)
+    assert B.level_before(t, v, 5e-9, 1e-9) == pytest.approx(0.3, abs=1e-9)
+    assert B.level_before(t, v, 7e-9, 1e-9) == pytest.approx(1.5, abs=1e-9)
+    assert B.level_before(t, 1e8 * t, 4e-9, 2e-9) == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(B.BlocksError):
+        B.level_before(t, v, 0.5e-9, 1e-9)
+
+
+# --------------------------------------------------------------------------
+# Edge and crosstalk responses on a synthetic edges run
+
+Q_LAT = 210e-12
+D_TX = 460e-12
+T_CROSS = 500e-12          # dq_in's mid crossing after the launch
+TAU = 40e-12
+XT_PEAK = 80e-3
+XT_AT = 575e-12            # crosstalk peak after its launch
+
+
+def _edge(t, t50, tau, rising):
+    """A smooth step of 1.8 V whose 50 % point is at t50."""
+    x = 0.5 * (1 + np.tanh((t - t50) / (2 * tau)))
+    return VDD * (x if rising else 1 - x)
+
+
+def synthetic_edges(q_shift=0.0, glitch=False, xt_scale=1.0, dtx=D_TX):
+    ev = B.edge_events()
+    t_stop = B.launch_time(ev[-1].bit) + (B.EDGE_POST + 1) * UI
+    t = np.arange(0, t_stop, 2e-12)
+    rise = next(e for e in ev if e.kind == "victim" and e.edge == "rise")
+    fall = next(e for e in ev if e.kind == "victim" and e.edge == "fall")
+    tr, tf = B.launch_time(rise.bit), B.launch_time(fall.bit)
+    w = {"time": t}
+    w["v(xtx.q)"] = _edge(t, tr + Q_LAT + q_shift, 5e-12, True) - VDD + _edge(t, tf + Q_LAT, 5e-12, False)
+    w["v(dq_tx)"] = _edge(t, tr + dtx, 20e-12, True) - VDD + _edge(t, tf + dtx, 20e-12, False)
+    dq = _edge(t, tr + T_CROSS, TAU, True) - VDD + _edge(t, tf + T_CROSS, TAU, False)
+    if glitch:
+        w["v(xtx.q)"] = w["v(xtx.q)"] + VDD * ((t > tr - 6e-9) & (t < tr - 5.8e-9))
+    for e in ev:
+        if e.kind != "xtalk":
+            continue
+        # the neighbour's source crosses at launch + D_TX_GUESS; its grid point is d_tx before
+        t0 = B.launch_time(e.bit) + B.D_TX_GUESS - dtx
+        sign = 1 if e.edge == "rise" else -1
+        amp = xt_scale * XT_PEAK * (1 + 0.05 * e.victim) * (1 if e.aggressor == 1 else 0.5)
+        dq = dq + sign * amp * np.exp(-((t - t0 - XT_AT) / 30e-12) ** 2)
+    w["v(dq_in)"] = dq
+    return w, ev
+
+
+def test_edges_known_answers():
+    w, ev = synthetic_edges()
+    r = B.analyse_edges(w, VDD, "long", ev)
+    assert r.v_low == pytest.approx(0.0, abs=1e-3)
+    assert r.v_high == pytest.approx(VDD, abs=1e-3)
+    assert r.d_tx == pytest.approx(D_TX, abs=0.5e-12)
+    assert r.q_latency == pytest.approx(Q_LAT, abs=0.5e-12)
+    for name, wave, rising in (("rise", r.edge_rise, True), ("fall", r.edge_fall, False)):
+        tt, vv = np.array(wave["t"]), np.array(wave["v"])
+        assert tt[0] == pytest.approx(-UI) and tt[-1] == pytest.approx(B.EDGE_POST * UI)
+        assert np.allclose(np.diff(tt), B.EDGE_STEP)
+        # launch on the grid: the synthetic edge's 50 % point sits T_CROSS after it
+        x = np.interp(VDD / 2, vv if rising else vv[::-1], tt if rising else tt[::-1])
+        assert x == pytest.approx(T_CROSS, abs=1e-12), name
+        assert (vv[-1] > vv[0]) == rising, name
+    s = B.edge_summary(r)
+    assert s["rise_cross_ps"] == pytest.approx(500, abs=1)
+    assert s["fall_cross_ps"] == pytest.approx(500, abs=1)
+    assert s["rise_settled_1ui_pct"] == pytest.approx(100, abs=0.1)
+
+
+def test_crosstalk_cases_signs_and_alignment():
+    w, ev = synthetic_edges()
+    r = B.analyse_edges(w, VDD, "long", ev)
+    cases = {(x["aggressor"], x["victim"], x["edge"]): x for x in r.xtalk}
+    assert set(cases) == B.XTALK_CASES
+    for (agg, vic, edge), x in cases.items():
+        tt, dv = np.array(x["t"]), np.array(x["dv"])
+        k = int(np.argmax(np.abs(dv)))
+        want = XT_PEAK * (1 + 0.05 * vic) * (1 if agg == 1 else 0.5)
+        assert tt[k] == pytest.approx(XT_AT, abs=B.EDGE_STEP)
+        assert dv[k] == pytest.approx(want if edge == "rise" else -want, rel=0.02)
+        assert abs(dv[0]) < 1e-4
+    assert B.edge_summary(r)["xtalk_peak_mv"] == pytest.approx(84, rel=0.02)
+
+
+def test_crosstalk_follows_the_measured_tx_delay():
+    # a TX pad 40 ps later moves every neighbour's launch 40 ps earlier on its source
+    w, ev = synthetic_edges(dtx=D_TX + 40e-12)
+    r = B.analyse_edges(w, VDD, "long", ev)
+    assert r.d_tx == pytest.approx(D_TX + 40e-12, abs=0.5e-12)
+    x = r.xtalk[0]
+    assert x["t"][int(np.argmax(np.abs(x["dv"])))] == pytest.approx(XT_AT, abs=B.EDGE_STEP)
+
+
+def test_edges_launch_off_its_grid_point_fails():
+    w, ev = synthetic_edges(q_shift=UI)
+    with pytest.raises(B.BlocksError, match="grid point"):
+        B.analyse_edges(w, VDD, "long", ev)
+
+
+def test_edges_glitch_on_q_fails():
+    w, ev = synthetic_edges(glitch=True)
+    with pytest.raises(B.BlocksError, match="crossed"):
+        B.analyse_edges(w, VDD, "long", ev)
+
+
+def test_edges_missing_signal_or_short_run_fails():
+    w, ev = synthetic_edges()
+    del w["v(dq_tx)"]
+    with pytest.raises(KeyError):
+        B.analyse_edges(w, VDD, "long", ev)
+    w, ev = synthetic_edges()
+    keep = w["time"] < B.launch_time(ev[-1].bit) + 3 * UI
+    w = {k: v[keep] for k, v in w.items()}
+    with pytest.raises(B.BlocksError):
+        B.analyse_edges(w, VDD, "long", ev)
+
+
+def test_edge_schedule_keeps_windows_apart():
+    ev = B.edge_events()
+    assert B.EDGE_SLOT >= B.EDGE_PRE + B.EDGE_POST + 1
+    assert [e.bit for e in ev] == sorted(e.bit for e in ev)
+    assert all(b - a == B.EDGE_SLOT for a, b in zip([e.bit for e in ev][:-1], [e.bit for e in ev][1:]))
+    kinds = [(e.kind, e.edge, e.aggressor, e.victim) for e in ev]
+    assert kinds.index(("victim", "rise", 0, 0)) == 4 and kinds[-1] == ("victim", "fall", 0, 0)
+    assert {(e.aggressor, e.victim, e.edge) for e in ev if e.kind == "xtalk"} == B.XTALK_CASES
+    bits = B.victim_bits(ev)
+    r, f = ev[4].bit, ev[-1].bit
+    assert bits[r - 1] == 0 and bits[r] == 1 and bits[f - 1] == 1 and bits[f] == 0
+    assert sum(bits) == f - r
+    # while the victim holds 0 (1), every neighbour event sees 0 (1)
+    for e in ev:
+        if e.kind == "xtalk":
+            assert bits[e.bit] == e.victim
+
+
+def test_edges_stim_route_and_segments(tmp_path):
+    ev = B.edge_events()
+    s_long, t_stop = B.edges_stim(VDD, "long", ev)
+    s_short, _ = B.edges_stim(VDD, "short", ev)
+    assert "route_long" in s_long and ".subckt route " in s_long and "route_short" not in s_long
+    assert "route_short" in s_short
+    assert "Venb en_b_s 0 1.8" in s_long and "Venb en_b_s 0 0\n" in s_short
+    assert f"{t_stop:.4e}" in s_long
+    assert "Rag1 ag1_tx_s ag1_tx 35" in s_long and "Cag2r ag2_rx 0 200f" in s_long
+
+
+def test_lane_route_choice():
+    assert "route_long" in lane.route_stim("long")
+    assert "route_short" in lane.route_stim("short")
+    with pytest.raises(lane.LaneError):
+        lane.route_stim("nokit")
+    with pytest.raises(lane.LaneError):
+        lane.segment_stim(VDD, "medium")
+    s, _ = lane.stepped_stim(VDD, [0, 255], route="short")
+    assert "route_short" in s and "Venb en_b_s 0 0\n" in s
+    s, _ = lane.stepped_stim(VDD, [0, 255])
+    assert "route_long" in s and "Venb en_b_s 0 1.8" in s
+
+
+# --------------------------------------------------------------------------
+# Delay map
+
+
+def test_dl_map_reads_a_slice():
+    d = B.parse_dl_map(CASES / "blocks_dlmap_good.txt", 10, 13)
+    assert list(d) == [10, 11, 12, 13]
+    assert d[12] == (pytest.approx(2.212e-9), pytest.approx(2.220e-9))
+
+
+@pytest.mark.parametrize("case", ["blocks_dlmap_missing_code.txt", "blocks_dlmap_no_scale.txt",
+                                  "blocks_dlmap_nonnumeric.txt", "blocks_dlmap_truncated.txt",
+                                  "blocks_dlmap_missed_edge.txt", "blocks_dlmap_absent.txt"])
+def test_dl_map_garbled_fails(case):
+    with pytest.raises(B.BlocksError):
+        B.parse_dl_map(CASES / case, 10, 13)
+
+
+def test_dl_map_other_slice_fails():
+    with pytest.raises(B.BlocksError):
+        B.parse_dl_map(CASES / "blocks_dlmap_good.txt", 10, 14)
+
+
+def test_slice_bounds_cover_every_code_once_but_the_shared_ends():
+    b = B.slice_bounds(4)
+    assert b[0][0] == 0 and b[-1][1] == 255
+    assert all(b[k][1] == b[k + 1][0] for k in range(3))
+    covered = sorted({c for a, z in b for c in range(a, z + 1)})
+    assert covered == list(range(256))
+    with pytest.raises(B.BlocksError):
+        B.slice_bounds(0)
+
+
+def _slices(rise, fall, bounds, shift=None):
+    out = []
+    for k, (a, z) in enumerate(bounds):
+        d = {c: (rise[c], fall[c]) for c in range(a, z + 1)}
+        if shift and k == shift[0]:
+            c = shift[1]
+            d[c] = (d[c][0] + shift[2], d[c][1])
+        out.append(d)
+    return out
+
+
+def test_merge_slices_known_map():
+    c = np.arange(256)
+    rise = 2.1e-9 + 5.5e-12 * c
+    fall = 2.12e-9 + 5.4e-12 * c
+    b = B.slice_bounds(4)
+    # a shared code keeps the later slice's reading, whichever slice is off
+    for k, want in ((1, 4e-12), (0, 0.0)):
+        r, f, worst = B.merge_slices(_slices(rise, fall, b, shift=(k, b[1][0], 4e-12)))
+        assert np.allclose(f, fall, rtol=0, atol=1e-18)
+        assert r[b[1][0]] == pytest.approx(rise[b[1][0]] + want, abs=1e-18)
+        assert worst == pytest.approx(4e-12, abs=1e-18)
+        assert np.allclose(np.delete(r, b[1][0]), np.delete(rise, b[1][0]), rtol=0, atol=1e-18)
+
+
+def test_merge_slices_disagreeing_or_missing_fails():
+    c = np.arange(256)
+    rise, fall = 2.1e-9 + 5.5e-12 * c, 2.1e-9 + 5.5e-12 * c
+    b = B.slice_bounds(4)
+    with pytest.raises(B.BlocksError, match="apart"):
+        B.merge_slices(_slices(rise, fall, b, shift=(2, b[2][0], 11e-12)))
+    s = _slices(rise, fall, b)
+    del s[2][150]
+    with pytest.raises(B.BlocksError, match="missing"):
+        B.merge_slices(s)
+    s = _slices(rise, fall, b)
+    s[3][256] = (1e-9, 1e-9)
+    with pytest.raises(B.BlocksError, match="outside"):
+        B.merge_slices(s)
+
+
+def test_step_stats_both_orders():
+    r = np.array([0.0, 10.0, 12.0, 11.0, 30.0]) * 1e-12
+    assert B.step_stats(r) == (pytest.approx(19e-12), pytest.approx(-1e-12))
+    r2 = np.array([0.0, 19.0, 18.0, 20.0, 30.0]) * 1e-12
+    assert B.step_stats(r2) == (pytest.approx(19e-12), pytest.approx(-1e-12))
+    with pytest.raises(B.BlocksError):
+        B.step_stats([1e-9])
+    with pytest.raises(B.BlocksError):
+        B.step_stats([1e-9, float("nan"), 2e-9])
+
+
+def test_dl_stim():
+    s = B.dl_stim(64, 128)
+    assert ".csparam cfirst=64" in s and ".csparam clast=128" in s and ".temp" not in s
+    assert ".param vscale=1\n" in s
+    s = B.dl_stim(7, 7, vscale=1.01, temp=37.0)
+    assert ".param vscale=1.01" in s and ".temp 37" in s
+    for a, z in ((-1, 3), (3, 2), (200, 256)):
+        with pytest.raises(B.BlocksError):
+            B.dl_stim(a, z)
+
+
+# --------------------------------------------------------------------------
+# Sensitivity
+
+
+def test_sensitivity_arithmetic():
+    per_pct, per_10c = B.sensitivity(3.000e-9, 2.965e-9, 3.012e-9)
+    assert per_pct == pytest.approx(-35.0, abs=1e-6)
+    assert per_10c == pytest.approx(12.0, abs=1e-6)
+    # a 2 % step and a 20 C step halve the figures
+    per_pct, per_10c = B.sensitivity(3.000e-9, 2.965e-9, 3.012e-9, pct=2.0, dtemp=20.0)
+    assert per_pct == pytest.approx(-17.5, abs=1e-6)
+    assert per_10c == pytest.approx(6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-9, 1e-9), (1e-9, float("nan"), 1e-9), (1e-9, 1e-9, -1e-9),
+                                  (1e-9, 1e-9, None)])
+def test_sensitivity_bad_input_fails(args):
+    with pytest.raises(B.BlocksError):
+        B.sensitivity(*args)
+
+
+# --------------------------------------------------------------------------
+# End to end
+
+
+def _dl():
+    c = np.arange(256)
+    rise = 2.1e-9 + 5.6e-12 * c + 2e-16 * c ** 2
+    fall = 2.13e-9 + 5.5e-12 * c
+    return rise, fall
+
+
+def test_fit_offset_exact_across_the_fold():
+    rise, _ = _dl()
+    codes = [0, 128, 255]
+    off = 0.93e-9                  # phases wrap past 1 ns between the codes
+    ph = np.mod(rise[codes] + off, TCK)
+    got, res = B.fit_offset(codes, ph, rise)
+    assert got == pytest.approx(off, abs=1e-15)
+    assert np.max(np.abs(res)) < 1e-15
+
+
+def test_fit_offset_residual_and_sign():
+    rise, _ = _dl()
+    codes = [0, 128, 255]
+    ph = np.mod(rise[codes] + 0.3e-9 + np.array([0.0, 6e-12, 0.0]), TCK)
+    off, res = B.fit_offset(codes, ph, rise)
+    assert off == pytest.approx(0.3e-9 + 2e-12, abs=1e-15)
+    assert res == pytest.approx([-2e-12, 4e-12, -2e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("codes, ph", [([0], [0.1e-9]), ([0, 0], [0.1e-9, 0.1e-9]),
+                                       ([0, 256], [0.1e-9, 0.2e-9]), ([0, 1], [0.1e-9])])
+def test_fit_offset_bad_input_fails(codes, ph):
+    rise, _ = _dl()
+    with pytest.raises(B.BlocksError):
+        B.fit_offset(codes, ph, rise)
+
+
+def test_e2e_fit_adds_the_decision_instant():
+    rise, fall = _dl()
+    dmap = B.DelayMap(rise, fall, 0.0)
+    tdec = B.Tdec(15e-12, 25e-12, 2e-12)
+    off0, off1 = 0.61e-9, 0.11e-9        # before the decision instants
+    pts = [lane.MapPoint(c, float(np.mod(rise[c] + off0, TCK)), float(np.mod(fall[c] + off1, TCK)))
+           for c in (0, 128, 255)]
+    e = B.e2e_fit("long", pts, tdec, dmap)
+    assert e.offset0 == pytest.approx(off0 + 15e-12, abs=1e-15)
+    assert e.offset1 == pytest.approx(off1 + 25e-12, abs=1e-15)
+    assert e.residual < 1e-15
+    assert 0 <= e.s0[0] < TCK and 0 <= e.s1[0] - e.s0[0] < TCK
+    assert np.all(np.diff(e.s0) > 0) and np.all(np.diff(e.s1) > 0)
+    # the instants themselves, mod 1 ns, at every code
+    assert np.allclose(np.mod(e.s0 - rise - off0 - 15e-12 + TCK / 2, TCK), TCK / 2, atol=1e-15)
+    j = e.to_json()
+    assert len(j["s0_s"]) == 256 and j["e2e_codes"] == [0, 128, 255]
+
+
+def test_unwrap_pair_puts_s1_half_a_period_after_s0():
+    rise, fall = _dl()
+    s0, s1 = B.unwrap_pair(rise, fall, 0.4e-9, 0.9e-9)
+    assert s0[0] == pytest.approx(np.mod(rise[0] + 0.4e-9, TCK))
+    assert s1[0] - s0[0] == pytest.approx(np.mod(fall[0] + 0.9e-9 - rise[0] - 0.4e-9, TCK))
+    assert s1[0] - s0[0] == pytest.approx(0.53e-9)
+
+
+def test_duty_error_both_orders_and_scale():
+    s0 = np.array([0.10, 0.20, 0.30]) * 1e-9
+    a = s0 + TCK / 2 + np.array([3e-12, -12e-12, 5e-12])
+    b = s0 + TCK / 2 + np.array([-12e-12, 3e-12, 5e-12])
+    assert B.duty_error(s0, a) == pytest.approx(12e-12)
+    assert B.duty_error(s0, b) == pytest.approx(12e-12)
+    assert B.duty_error(s0, s0 + TCK / 2 + 2 * np.array([3e-12, -12e-12, 5e-12])) == pytest.approx(24e-12)
+    with pytest.raises(B.BlocksError):
+        B.duty_error(s0, a[:2])
+    with pytest.raises(B.BlocksError):
+        B.duty_error([], [])
+
+
+# --------------------------------------------------------------------------
+# Sampler
+
+
+def _trip_run(offset, vdd=VDD, flips=1):
+    t = np.arange(0, 60e-9, 5e-12)
+    edges = 1e-9 + np.arange(1, 58) * 1e-9
+    vin = 0.9 - 0.02 + 0.75e-3 / 1e-9 * (t - 1e-9)    # 0.75 mV a cycle
+    q = np.zeros_like(t)
+    for e in edges:
+        x = np.interp(e, t, vin) - 0.9
+        d = x > offset
+        if flips == 2 and e > 50e-9:
+            d = False
+        q[(t >= e + 0.1e-9) & (t < e + 1.0e-9)] = vdd * d
+    return t, q, vin, edges
+
+
+def test_trip_offset_known():
+    for off in (4.2e-3, -7.1e-3):
+        t, q, vin, e = _trip_run(off)
+        assert B.trip_offset(t, q, vin, e, 0.9, VDD) == pytest.approx(off, abs=0.4e-3)
+
+
+def test_trip_offset_twice_or_unresolved_fails():
+    t, q, vin, e = _trip_run(4e-3, flips=2)
+    with pytest.raises(B.BlocksError, match="turn"):
+        B.trip_offset(t, q, vin, e, 0.9, VDD)
+    t, q, vin, e = _trip_run(4e-3)
+    q[(t > e[10] + 0.5e-9) & (t < e[10] + 0.95e-9)] = VDD / 2
+    with pytest.raises(B.BlocksError, match="unresolved"):
+        B.trip_offset(t, q, vin, e, 0.9, VDD)
+    t, q, vin, e = _trip_run(-0.1)             # already 1 at the start
+    with pytest.raises(B.BlocksError):
+        B.trip_offset(t, q, vin, e, 0.9, VDD)
+
+
+def test_aperture_known_ramp():
+    ts = np.arange(-20, 101, 2) * 1e-12
+    f = np.clip((ts - 10e-12) / 40e-12, 0, 1)           # F rises linearly over 10..50 ps
+    for scale in (1.0, -3.0):                            # the split's sign and size do not matter
+        vs = scale * (0.2 - 0.4 * f)
+        ap, f50 = B.aperture(ts, vs)
+        assert ap == pytest.approx(32e-12, abs=1e-15)
+        assert f50 == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_aperture_flat_or_unordered_fails():
+    ts = np.arange(-20, 101, 2) * 1e-12
+    with pytest.raises(B.BlocksError):
+        B.aperture(ts, np.zeros_like(ts))
+    with pytest.raises(B.BlocksError):
+        B.aperture(ts[::-1], np.linspace(0, 1, ts.size))
+
+
+def test_parse_prints():
+    v = B.parse_prints((CASES / "blocks_prints.log").read_text(), ["vt0", "vt1"])
+    assert v == {"vt0": pytest.approx(0.90647483326), "vt1": pytest.approx(0.90651)}
+    with pytest.raises(B.BlocksError, match="2 times"):
+        B.parse_prints((CASES / "blocks_prints_twice.log").read_text(), ["idsat"])
+    with pytest.raises(B.BlocksError, match="not a number"):
+        B.parse_prints((CASES / "blocks_prints_garbled.log").read_text(), ["idsat"])
+    with pytest.raises(B.BlocksError, match="0 times"):
+        B.parse_prints((CASES / "blocks_prints.log").read_text(), ["idsat"])
+
+
+def test_read_vref_table():
+    tab = B.read_table(CASES / "blocks_vref_taps.txt", ["code", "v0", "v1"])
+    assert tab["code"].tolist() == list(range(32))
+    step = np.diff(tab["v0"])
+    # 400 mV over 31 steps at 1.8 V
+    assert np.allclose(step, 0.4 / 31, rtol=0.02)
+    with pytest.raises(B.BlocksError):
+        B.read_table(CASES / "blocks_vref_taps.txt", ["code", "v1", "v0", "x"])
+
+
+# --------------------------------------------------------------------------
+# The figures object
+
+
+def _wave(key):
+    t = [k * 5e-12 for k in range(-100, 1001)]
+    return {"t": t, key: [0.0] * len(t)}
+
+
+def complete_figures():
+    route = {"edge_rise": _wave("v"), "edge_fall": _wave("v"), "v_low": 0.0, "v_high": 1.8,
+             "xtalk": [{"aggressor": a, "victim": v, "edge": e, **_wave("dv")}
+                       for a, v, e in sorted(B.XTALK_CASES, key=str)],
+             "s0_s": [k * 5e-12 for k in range(256)], "s1_s": [0.5e-9 + k * 5e-12 for k in range(256)],
+             "e2e_codes": [0, 128, 255], "e2e_residual_s": 1e-12}
+    return {"corner": "tt", "vdd": 1.8, "temp": 27.0, "ui_s": UI,
+            "routes": {"long": dict(route), "short": dict(route)},
+            "dl_rise_s": [2e-9] * 256, "dl_fall_s": [2e-9] * 256, "tdec_s0_s": 1e-11,
+            "tdec_s1_s": 1e-11, "aperture_s": 2e-11, "duty_error_s": 5e-12, "step_max_s": 1e-11,
+            "step_min_s": 1e-12, "vref_v": [0.7 + k * 0.013 for k in range(32)],
+            "sampler_offset_v": 0.01, "fingerprint_idsat_a": 4.7e-4}
+
+
+def test_check_figures_complete():
+    assert B.check_figures(complete_figures()) == []
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda f: f.pop("aperture_s"), "missing aperture_s"),
+    (lambda f: f.__setitem__("vref_v", [0.9] * 31), "vref_v"),
+    (lambda f: f["routes"].pop("short"), "routes.short missing"),
+    (lambda f: f["routes"]["long"].pop("v_high"), "routes.long.v_high missing"),
+    (lambda f: f["routes"]["long"].__setitem__("e2e_residual_s", 7e-12), "residual"),
+    (lambda f: f["routes"]["long"]["xtalk"].pop(), "lacks"),
+    (lambda f: f["routes"]["long"].__setitem__("edge_rise", {"t": [0.0, 1e-9], "v": [0, 1]}), "less than"),
+    (lambda f: f["routes"]["short"]["s1_s"].__setitem__(100, 0.0), "falls"),
+    (lambda f: f.__setitem__("tdec_s0_s", float("nan")), "tdec_s0_s"),
+])
+def test_check_figures_finds_what_is_wrong(damage, says):
+    f = complete_figures()
+    damage(f)
+    problems = B.check_figures(f)
+    assert any(says in p for p in problems), problems
+
+
+def test_check_figures_one_route_asked():
+    f = complete_figures()
+    f["routes"].pop("short")
+    assert B.check_figures(f, ["long"]) == []
+
+
+def test_write_json_round_trip(tmp_path):
+    import json
+    f = complete_figures()
+    p = B.write_json(f, tmp_path / "blocks.json")
+    assert json.loads(p.read_text()) == f
+    assert math.isclose(json.loads(p.read_text())["ui_s"], 500e-12)
+
+
+def _stepped_clocks(schedule, phases, drift=0.0, vdd=VDD):
+    """cks and cksb as a lane map run would give them: each code's own phases
+    (s0, s1) once settled, `drift` off before it has run E2E_SETTLE."""
+    t = np.arange(0, lane.T_MAP0 + len(schedule) * lane.MAP_SLOT, 2e-12)
+    runs = []
+    for j, c in enumerate(schedule):
+        t0 = 0.0 if j == 0 else lane.T_MAP0 + j * lane.MAP_SLOT
+        if not runs or runs[-1][0] != c:
+            runs.append([c, t0])
+    w = {"time": t}
+    for k, name in ((0, "cks"), (1, "cksb")):
+        v = np.zeros_like(t)
+        for n in range(int(t[-1] / TCK) + 1):
+            # the phase this edge carries: that of the code it entered the line under
+            te = lane.T_EDGE0 + n * TCK
+            c, t0 = [r for r in runs if r[1] <= te][-1]
+            settled = t0 == 0 or te >= t0 + B.E2E_SETTLE
+            x = te + phases[c][k] + (0.0 if settled else drift)
+            v += vdd * (np.clip((t - x + 10e-12) / 20e-12, 0, 1) - np.clip((t - x - 490e-12) / 20e-12, 0, 1))
+        w[f"v(xrx.{name})"] = v
+    return w
+
+
+STEPPED = [0] + [128] * 4 + [255] * 4
+
+
+def test_e2e_phases_read_the_settled_edges():
+    sched = STEPPED
+    phases = {0: (0.355e-9, 0.837e-9), 128: (0.055e-9, 0.530e-9), 255: (0.759e-9, 0.205e-9)}
+    w = _stepped_clocks(sched, phases, drift=-15e-12)
+    pts = B.e2e_phases(w, VDD, sched)
+    assert [p.code for p in pts] == [0, 128, 255]
+    for p in pts:
+        assert p.s0 == pytest.approx(phases[p.code][0], abs=0.2e-12)
+        assert p.s1 == pytest.approx(phases[p.code][1], abs=0.2e-12)
+
+
+def test_e2e_phases_short_hold_or_missing_clock_fails():
+    sched = [0, 128, 255]                       # one slot each: no settled edge
+    w = _stepped_clocks(sched, {0: (0.3e-9, 0.8e-9), 128: (0.1e-9, 0.6e-9), 255: (0.7e-9, 0.2e-9)})
+    with pytest.raises(B.BlocksError, match="settled"):
+        B.e2e_phases(w, VDD, sched)
+    w = _stepped_clocks([0, 0], {0: (0.3e-9, 0.8e-9)})
+    assert B.e2e_phases(w, VDD, [0, 0])[0].s1 == pytest.approx(0.8e-9, abs=0.2e-12)
+    del w["v(xrx.cksb)"]
+    with pytest.raises(KeyError):
+        B.e2e_phases(w, VDD, [0, 0])
+    with pytest.raises(B.BlocksError, match="comes back"):
+        B.e2e_phases(w, VDD, [0, 255, 255, 0])
+
+
+def test_e2e_stim_quiet_neighbours_and_codes():
+    sched = STEPPED
+    s, t_stop = B.e2e_stim(VDD, "short", sched)
+    assert t_stop == pytest.approx(lane.T_MAP0 + len(sched) * lane.MAP_SLOT)
+    assert "route_short" in s and "Venb en_b_s 0 0\n" in s
+    for k in range(1, 7):
+        assert f"Vag{k} ag{k}_tx_s 0 0\n" in s and f"Cag{k}r ag{k}_rx 0 200f" in s
+    # code bit 7 rises when 128 starts, bit 0 when 255 starts
+    t128 = lane.T_MAP0 + 1 * lane.MAP_SLOT
+    t255 = lane.T_MAP0 + 5 * lane.MAP_SLOT
+    line7 = next(ln for ln in s.splitlines() if ln.startswith("Vdl7 "))
+    line0 = next(ln for ln in s.splitlines() if ln.startswith("Vdl0 "))
+    assert f"{t128 - 50e-12:.5e} 0" in line7 and f"{t128 + 50e-12:.5e} 1.8" in line7
+    assert f"{t255 - 50e-12:.5e} 0" in line0 and f"{t128 - 50e-12:.5e}" not in line0
+
+
+def _square(t, high, period=1e-9, first=0.2e-9, tr=30e-12):
+    ph = np.mod(t - first, period)
+    return VDD * np.interp(ph, [0, tr, high, high + tr, period], [0, 1, 1, 0, 0])
+
+
+def test_strobe_duty_both_signs():
+    t = np.arange(0, 12e-9, 1e-12)
+    assert B.strobe_duty(t, _square(t, 495.7e-12), VDD, 4e-9) == pytest.approx(-4.3e-12, abs=0.05e-12)
+    assert B.strobe_duty(t, _square(t, 508.6e-12), VDD, 4e-9) == pytest.approx(8.6e-12, abs=0.05e-12)
+    with pytest.raises(B.BlocksError):
+        B.strobe_duty(t, _square(t, 495e-12), VDD, 10.5e-9)
+    with pytest.raises(B.BlocksError):
+        B.strobe_duty(t, _square(t, 300e-12), VDD, 4e-9)
+
+
+def test_dl_stim_duty():
+    assert ".param duty=-4.3000e-12" in B.dl_stim(0, 3, duty=-4.3e-12)
+    with pytest.raises(B.BlocksError):
+        B.dl_stim(0, 3, duty=60e-12)
