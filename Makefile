@@ -59,3 +59,20 @@ plots: channel
 # 350 s at tt here); its last result is recorded in doc/design_review.rst.
 codestep: build
 	$(PY) -m wendqs.codestep --corner tt
+
+# Every leaf block's shortest bench at the crossed corners (ss_cold, ff_hot_low,
+# ss_rclow, ff_rchigh), two ngspice runs at once; prints one row a block and
+# corner.  Outside CI; results recorded in doc/crossed.md.
+.PHONY: crossed
+crossed: setup netlists
+	$(PY) -m wendqs.crossed
+
+# Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep
+# (outside CI, its result recorded in doc/logic.md) and the trace at ss
+.PHONY: logic logic-sweep logic-plot
+logic: setup
+	$(PY) -m wendqs.logic
+logic-sweep: setup
+	$(PY) -m wendqs.logic --sweep
+logic-plot: setup
+	$(PY) -m wendqs.logic --plot doc/plots/training_trace_ss.png

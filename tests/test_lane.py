@@ -1,6 +1,4 @@
-"""Tests of the lane bench's own measurement: a synthetic lane whose answers
-are known by construction (latency, bits, eye, centring, energy), the code
-choice, the decision boundary, and the bench sources."""
+"""Lane bench measurement tests."""
 import numpy as np
 import pytest
 
@@ -160,29 +158,6 @@ def test_wrap():
     assert lane.wrap(100e-12, UI) == pytest.approx(100e-12)
 
 
-def _points(slope_ps, off0_ps, off1_ps):
-    return [lane.MapPoint(c, ((off0_ps + slope_ps * c) * 1e-12) % 1e-9,
-                          ((off1_ps + slope_ps * c) * 1e-12) % 1e-9)
-            for c in lane.MAP_CODES]
-
-
-def test_choose_code_known_line():
-    # S0 phase = 100 ps + 5 ps * code, S1 = S0 + 500 ps; centre 350 ps, t_dec 0:
-    # S0 reaches 350 ps at code 50 (and 850 at 150: S1 then at 1350 = 350 + 2 UI)
-    code, e0, e1 = lane.choose_code(_points(5.0, 100.0, 600.0), 0.0, 0.0, 350e-12)
-    assert code in (50, 150, 250)
-    assert abs(e0) < 1e-12 and abs(e1) < 1e-12
-    # a decision instant of +50 ps moves the code 10 steps earlier
-    code2, _, _ = lane.choose_code(_points(5.0, 100.0, 600.0), 50e-12, 50e-12, 350e-12)
-    assert code2 == code - 10
-
-
-def test_choose_code_rejects_falling_delay():
-    pts = _points(-5.0, 900.0, 400.0)
-    with pytest.raises(lane.LaneError):
-        lane.choose_code(pts, 0.0, 0.0, 350e-12)
-
-
 def test_decision_boundary():
     mid, half = lane.decision_boundary([-20e-12, -10e-12, 0.0], [10e-12, 20e-12])
     assert mid == pytest.approx(5e-12) and half == pytest.approx(5e-12)
@@ -209,3 +184,31 @@ def test_crossing_slew_of_the_synthetic_edges():
     f = analyse(synthetic(BITS))
     assert f["crossing_slew_min_mv_per_ps"] == pytest.approx(18.0, rel=1e-3)
     assert f["crossing_slew_median_mv_per_ps"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_vref_ripple_known_answer():
+    # a 1 GHz 10 mV p-p square ripple read at instants inside the high and the low halves
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.9 + 0.005 * np.sign(np.sin(2 * np.pi * 1e9 * t))
+    inst = np.array([0.25e-9 + k * 0.5e-9 for k in range(30)])
+    assert lane.vref_ripple(t, v, inst) == pytest.approx(0.010, abs=1e-6)
+    # instants all in the high halves see no ripple
+    assert lane.vref_ripple(t, v, inst[::2]) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.vref_ripple(t, v, [1e-9])
+
+
+def test_ripple_and_energy_by_supply_in_the_lane_figures():
+    w = synthetic(BITS)
+    # S0's reference steps by 8 mV halfway through; S1's stays flat
+    t = w["time"]
+    w["v(xrx.vref0)"] = np.where(t > 60e-9, VDD / 2 + 0.008, VDD / 2)
+    f = analyse(w)
+    assert f["vref0_ripple_mv"] == pytest.approx(8.0, abs=0.01)
+    assert f["vref1_ripple_mv"] == pytest.approx(0.0, abs=0.01)
+    assert f["vref_ripple_mv"] == pytest.approx(8.0, abs=0.01)
+    # 1 mA from every supply: w * 1.8 V * 1 mA * 0.5 ns = 0.9 pJ a bit times the weight
+    assert f["energy_vdq_pj_per_bit"] == pytest.approx(0.9, rel=1e-3)
+    assert f["energy_vdqs_pj_per_bit"] == pytest.approx(0.9 / 8, rel=1e-3)
+    total = sum(v for k, v in f.items() if k.startswith("energy_v"))
+    assert f["energy_pj_per_bit"] == pytest.approx(total, rel=1e-9)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, prbs, spice
+from . import lane, logic, measure, model, prbs, spice
 
 ROOT = spice.ROOT
 UI = lane.UI
@@ -909,10 +909,10 @@ class BlockRuns:
 
 
 def figures(setup: lane.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
-            sens: Sensitivity, vref, idsat: float, edges: dict, e2e: dict) -> dict:
+            sens: Sensitivity | None, vref, idsat: float, edges: dict, e2e: dict) -> dict:
     """The blocks.json object (doc/model.md) from the parts' results."""
     step_max, step_min = dmap.steps
-    return {
+    figs = {
         "corner": setup.corner, "vdd": setup.vdd, "temp": corner_temp(setup), "ui_s": UI,
         "routes": {r: {**edges[r].to_json(), **e2e[r].to_json()} for r in edges},
         "dl_rise_s": [float(x) for x in dmap.rise], "dl_fall_s": [float(x) for x in dmap.fall],
@@ -922,28 +922,38 @@ def figures(setup: lane.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
         "vref_v": [float(x) for x in vref],
         "sampler_offset_v": smp.offset,
         "fingerprint_idsat_a": idsat,
-        "dl_sens_code": sens.code,
-        "dl_ps_per_pct_vdd": sens.ps_per_pct_vdd, "dl_ps_per_10c": sens.ps_per_10c,
     }
+    if sens is not None:
+        figs.update(sensitivity_figures(sens))
+    return figs
 
 
-def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int = 128, say=print) -> BlockRuns:
+def sensitivity_figures(sens: Sensitivity) -> dict:
+    return {"dl_sens_code": sens.code, "dl_ps_per_pct_vdd": sens.ps_per_pct_vdd,
+            "dl_ps_per_10c": sens.ps_per_10c}
+
+
+def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say=print,
+              edges: dict | None = None) -> BlockRuns:
     """Every block run at the corner, at most setup.workers ngspice runs at
     once, each part in a worker process of its own so that its CPU time is
-    known."""
+    known.  Edges already measured (route: RouteEdges) are not run again, and
+    sens_code None leaves out the delay line's sensitivity."""
     routes = list(routes)
     for r in routes:
         lane.route_file(r)
-    if not 0 <= sens_code < NCODES:
+    if sens_code is not None and not 0 <= sens_code < NCODES:
         raise BlocksError(f"code {sens_code} outside 0..{NCODES - 1}")
+    edges = dict(edges or {})
     bounds = slice_bounds(DL_SLICES)
     # code 0 of each route first: its run gives the strobe duty the delay map needs
     first = [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES[:1]]
     tasks = [("tdec", "decision_instants", (setup,))]
     tasks += [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES[1:]]
-    tasks += [(f"edges_{r}", "route_edges", (setup, r)) for r in routes]
+    tasks += [(f"edges_{r}", "route_edges", (setup, r)) for r in routes if r not in edges]
     tasks += [("sampler_offset", "sampler_offsets", (setup,))]
-    tasks += [(f"dl_sens_{k}", "dl_point", (setup, sens_code, k)) for k in SENS_POINTS]
+    if sens_code is not None:
+        tasks += [(f"dl_sens_{k}", "dl_point", (setup, sens_code, k)) for k in SENS_POINTS]
     tasks += [("sampler_aperture", "sampler_aperture", (setup,)),
               ("vref", "vref_taps", (setup,)), ("fingerprint", "fingerprint", (setup,))]
 
@@ -970,10 +980,12 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int = 128, say=print)
     # join the parts
     dmap = DelayMap(*merge_slices([got[f"dl_map_{k}"] for k in range(len(bounds))]))
     tdec = got["tdec"]
-    d = [got[f"dl_sens_{k}"] for k in SENS_POINTS]
-    sens = Sensitivity(sens_code, *d, *sensitivity(*d))
+    sens = None
+    if sens_code is not None:
+        d = [got[f"dl_sens_{k}"] for k in SENS_POINTS]
+        sens = Sensitivity(sens_code, *d, *sensitivity(*d))
     smp = SamplerFigures(*got["sampler_aperture"], *got["sampler_offset"])
-    edges = {r: got[f"edges_{r}"] for r in routes}
+    edges = {r: edges[r] if r in edges else got[f"edges_{r}"] for r in routes}
     e2e = {}
     for r in routes:
         pts = [got[f"e2e_{r}_{c}"] for c in E2E_CODES]
@@ -1136,9 +1148,10 @@ def printed_figures(runs: BlockRuns) -> dict:
         p[f"vref_tap{k:02d}_mv"] = x * 1e3
     p["vref_step_min_mv"] = float(np.min(np.diff(v))) * 1e3
     p["vref_step_max_mv"] = float(np.max(np.diff(v))) * 1e3
-    p["dl_sens_code"] = runs.sens.code
-    p["dl_ps_per_pct_vdd"] = runs.sens.ps_per_pct_vdd
-    p["dl_ps_per_10c"] = runs.sens.ps_per_10c
+    if runs.sens is not None:
+        p["dl_sens_code"] = runs.sens.code
+        p["dl_ps_per_pct_vdd"] = runs.sens.ps_per_pct_vdd
+        p["dl_ps_per_10c"] = runs.sens.ps_per_10c
     p["bench_cpu_s"] = sum(c for c, _ in runs.cost.values())
     p["bench_wall_s"] = runs.wall
     return p
@@ -1149,12 +1162,144 @@ def write_json(figs: dict, path: Path) -> Path:
     return Path(path)
 
 
+# --------------------------------------------------------------------------
+# The model and the training on it
+
+
+def edges_first(setup: lane.Setup, routes, say=print) -> dict:
+    """The edge and crosstalk runs of every route, side by side."""
+    t0 = time.time()
+    ctx = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(setup.workers, len(routes)),
+                                                mp_context=ctx) as ex:
+        done = list(ex.map(_task, [f"edges_{r}" for r in routes], ["route_edges"] * len(routes),
+                           [(setup, r) for r in routes]))
+    out = {}
+    for (name, e, cpu, wall), r in zip(done, routes):
+        say(f"  {name}: {cpu:.0f} CPU s, {wall:.0f} s")
+        out[r] = e
+    out["_cost"] = (sum(d[2] for d in done), time.time() - t0)
+    return out
+
+
+def closed_eyes(edges: dict, aperture_s: float = 0.0, step_s: float = 0.0) -> dict:
+    """Routes whose peak-distortion eye is closed at mid-level, each with the
+    budget of an instant at its centre (a negative margin)."""
+    out = {}
+    for r, e in edges.items():
+        if r.startswith("_"):
+            continue
+        route = model.parse_route(e.to_json(), UI, r, timing=False)
+        if model.eye_closed(route):
+            out[r] = model.centred_budget(route, aperture_s, step_s)
+    return out
+
+
+def train_routes(setup: lane.Setup, figs: model.Figures, routes, say=print) -> dict:
+    """Write each route's tables and train the RTL on them in Icarus, side by side."""
+    def one(r):
+        work = setup.rundir / f"train_{r}"
+        tables = model.write_tables(figs, r, work / "model_tables")
+        return logic.train(tables, work, r)
+    t0 = time.time()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = dict(zip(routes, _threads(len(routes), one, list(routes))))
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime + r1.ru_stime) - (r0.ru_utime + r0.ru_stime)
+    say(f"  training on the model: {cpu:.0f} CPU s, {time.time() - t0:.0f} s")
+    for r, t in results.items():
+        say(f"  {r} route: {t['status']}, delay code {t['dl_code']}, vref codes "
+            f"{t['vref0']}/{t['vref1']}, {t['train_time_us']:.1f} us; crossings S0 "
+            f"{t['crossings_s0']}, S1 {t['crossings_s1']}, eye {t['eye']}, trace {t['trace']}")
+    return results
+
+
+def trained_figures(figs: model.Figures, trained: dict) -> dict:
+    """Margins at the trained codes and the codes themselves, as printed."""
+    p = {}
+    for r, t in trained.items():
+        b = model.budget(figs, r, t["dl_code"], t["vref0"], t["vref1"])
+        p[f"margin_{r}_ui"] = b.margin_ui
+        p[f"{r}_dl_code"] = t["dl_code"]
+        p[f"{r}_vref_code0"] = t["vref0"]
+        p[f"{r}_vref_code1"] = t["vref1"]
+        p[f"{r}_train_time_us"] = t["train_time_us"]
+        for k, v in b.figures().items():
+            if k != "margin_ui":
+                p[f"{r}_{k}"] = v
+    return p
+
+
+def run_bench(setup: lane.Setup, routes, say=print) -> int:
+    """The blocks bench: edges first (a closed eye ends it with a negative
+    margin), then every block run, the model, the training on it for each
+    route, the margins at the trained codes and the delay line's drift."""
+    cpu0 = os.times()
+    say("edge and crosstalk runs")
+    edges = edges_first(setup, routes, say)
+    cost_edges = edges.pop("_cost")
+    closed = closed_eyes(edges)
+    if closed:
+        for r, b in closed.items():
+            say(f"the peak-distortion eye of the {r} route is closed at mid-level: margin at "
+                "its centre with no aperture or delay step counted, and no delay map run")
+            say(b.assumes)
+            print(f"margin_{r}_ui = {b.margin_ui:.6g}")
+        return 0
+
+    say("block runs")
+    runs = run_parts(setup, routes, None, say, edges=edges)
+    runs.cost["edges"] = cost_edges
+    figs = model.parse_figures(runs.figures)
+    problems = check_figures(runs.figures, routes)
+    if problems:
+        for p in problems:
+            say(f"error: {p}")
+        raise BlocksError("the block figures are incomplete")
+
+    say("training on the model's bit-level lane (RTL in Icarus)")
+    trained = train_routes(setup, figs, routes, say)
+    bad = [r for r, t in trained.items() if t["status"] != "TRAINED"]
+    if bad:
+        raise BlocksError(f"training ended in {', '.join(trained[r]['status'] for r in bad)} "
+                          f"on the {', '.join(bad)} route")
+
+    # drift of the delay line at the code that the logic found on the long route
+    code = trained[routes[0]]["dl_code"]
+    say(f"delay line's sensitivity at code {code}")
+    runs.sens = dl_sensitivity(setup, code)
+    runs.figures.update(sensitivity_figures(runs.sens))
+    write_json(runs.figures, setup.rundir / "blocks.json")
+    (setup.rundir / "training.json").write_text(json.dumps(trained, indent=1) + "\n")
+
+    out = printed_figures(runs)
+    out.update(trained_figures(figs, trained))
+    margin_s = out[f"margin_{routes[0]}_ui"] * UI
+    out["drift_vdd_pct"] = margin_s * 1e12 / abs(runs.sens.ps_per_pct_vdd)
+    out["drift_temp_c"] = 10.0 * margin_s * 1e12 / abs(runs.sens.ps_per_10c)
+    if "long" in trained:
+        out["train_time_us"] = trained["long"]["train_time_us"]
+    cpu1 = os.times()
+    # the pools' workers have been joined, so their ngspice children are counted here
+    out["bench_cpu_s"] = (cpu1.children_user + cpu1.children_system
+                          - cpu0.children_user - cpu0.children_system)
+    say(f"figures at {setup.corner} (schematic netlists of every block; margins from the model):")
+    say(model.budget(figs, routes[0], trained[routes[0]]["dl_code"], trained[routes[0]]["vref0"],
+                     trained[routes[0]]["vref1"]).assumes)
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="wendqs blocks bench: block runs at one corner")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--routes", default=",".join(ROUTES))
     ap.add_argument("--workers", type=int, default=4)
-    ap.add_argument("--sens-code", type=int, default=128)
+    ap.add_argument("--sens-code", type=int, default=128,
+                    help="with --runs-only: the code of the sensitivity runs")
+    ap.add_argument("--runs-only", action="store_true",
+                    help="the block runs alone, without the model and the training")
     args = ap.parse_args(argv)
     try:
         routes = [r for r in args.routes.split(",") if r]
@@ -1163,19 +1308,22 @@ def main(argv=None) -> int:
         setup = make_setup(args.corner, workers=args.workers)
         print(f"wendqs blocks at corner {setup.corner} (vdd {setup.vdd} V, {corner_temp(setup)} C), "
               f"routes {', '.join(routes)}, {setup.workers} runs at once")
-        runs = run_parts(setup, routes, args.sens_code)
-        path = write_json(runs.figures, setup.rundir / "blocks.json")
-        print(f"figures (schematic netlists of every block), written to {path}:")
-        for k, v in printed_figures(runs).items():
-            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-        problems = check_figures(runs.figures, routes)
-        if problems:
-            for p in problems:
-                print(f"error: {p}")
-            print("blocks FAILED")
-            return 1
-        return 0
-    except (BlocksError, lane.LaneError, ValueError, KeyError, OSError) as e:
+        if args.runs_only:
+            runs = run_parts(setup, routes, args.sens_code)
+            path = write_json(runs.figures, setup.rundir / "blocks.json")
+            print(f"figures (schematic netlists of every block), written to {path}:")
+            for k, v in printed_figures(runs).items():
+                print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+            problems = check_figures(runs.figures, routes)
+            if problems:
+                for p in problems:
+                    print(f"error: {p}")
+                print("blocks FAILED")
+                return 1
+            return 0
+        return run_bench(setup, routes)
+    except (BlocksError, lane.LaneError, logic.SimulationError, model.FiguresError,
+            ValueError, KeyError, OSError) as e:
         print(f"blocks FAILED: {type(e).__name__}: {e}")
         return 1
 

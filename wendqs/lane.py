@@ -1,33 +1,4 @@
-"""The lane bench: PRBS7 through the whole transistor lane at one corner.
-
-Run by `signoff` as the command bench `lane` (signoff/wendqs.toml) at each
-corner, with $SIGNOFF_HEADER (the corner's kit models), $SIGNOFF_NETLIST (the
-leaf blocks' netlists made from their xschem schematics) and $SIGNOFF_DIR (its
-run folder).  It prints its figures as "name = number".
-
-Steps, all at the bench's corner and all on transistors:
-
-1. Decision instant.  The whole RX with its lane loads (benches/lane_tdec.sp):
-   a data step is moved against the delay line's output edge by bisection
-   until each sampler changes its decision.  This gives the sampling instant
-   as an offset from the clock crossing at the sampler (t_dec).
-2. Strobe-to-decision map.  The whole lane deck (benches/lane.sp) with the
-   serialiser sending 1010 runs at a set of delay codes.  Each run gives the
-   data crossing phase at the sampler input and the phases of the two
-   samplers' clock edges; with t_dec they become sampling instants.
-3. Codes.  The delay code that puts both sampling instants nearest mid-eye is
-   chosen; both vref codes stay at mid-ladder (16).  This is a stand-in for
-   training, said so in the output: the training logic replaces it later.
-4. The lane.  PRBS7 bits in the word-side order (byte k = bits 8k..8k+7, d0
-   first) enter as bench sources; the neighbours carry PRBS7 from other seeds.
-   The deserialiser's words are sampled at ck250's rising edges and compared
-   with the bits sent, at one fixed latency.  Eye width and height at the
-   sampler input, centring and energy come from the same run's waveforms.
-
-Use `--stand-in BLOCK[,BLOCK]` (or `all`) while bringing the lane up to swap
-leaves for their behavioural stand-ins in spice/behavioural/; such a run
-says so and is never a sign-off figure.
-"""
+"""Transistor lane bench."""
 from __future__ import annotations
 
 import argparse
@@ -51,7 +22,6 @@ T_EDGE0 = TCK0 + 25e-12   # its first rising 50 % crossing (50 ps ramp)
 CELLS = ["tx_clkgen", "tx_ser", "tx_drv", "pad_esd", "rx_strobe", "delay_line",
          "sampler", "vref", "deser"]
 VREF_MID = 16         # mid-ladder code (taps 0..31)
-MAP_CODES = [0, 51, 102, 153, 204, 255]
 AGG_SEEDS = [0x15, 0x2A, 0x33, 0x4C, 0x5E, 0x61]   # neighbours' PRBS7 seeds
 SUPPLY_WEIGHTS = {    # one DQ with one eighth of what the slice's 8 DQ share
     "vser": 1.0, "vdq": 1.0, "vrx": 1.0,
@@ -261,13 +231,13 @@ def _pool(setup: Setup, fn, items):
 
 
 # --------------------------------------------------------------------------
-# Step 1: decision instant of each sampler, by a sweep in one run
+# Decision instant of each sampler
 #
-# The RX alone (benches/lane_tdec.sp) with the lane's loads, strobe from the
-# bench.  A probe run finds the phases of the delay line's two outputs; then,
+# The RX alone (benches/lane_tdec.sp) with the lane's loads and a bench
+# strobe.  A probe run finds the phases of the delay line's two outputs; then,
 # cycle by cycle, the data toggles near each sampler's clock edge at an
-# offset that grows by TDEC_STEP a cycle.  Each sampler's decision says
-# whether the data crossing came before its sampling instant.
+# offset that grows by 5 ps a cycle, and each decision says whether the data
+# crossing came before the sampling instant.
 
 TDEC_WARM = 5e-9          # strobe running and settled before the sweep
 TDEC_OFFS = [(-30 + 5 * k) * 1e-12 for k in range(25)]   # bench step offsets
@@ -379,14 +349,7 @@ def decision_offsets(setup: Setup) -> tuple[float, float, float]:
 
 
 # --------------------------------------------------------------------------
-# Step 2: the strobe-to-decision map, on the lane deck
-#
-# One run of the whole lane: PRBS7 on DQ (after a 1010 preamble), the delay
-# code stepped through a list every MAP_SLOT while the strobe runs.  In each
-# slot the last edge of each sampler clock before the slot ends is taken: it
-# entered the delay line after the code changed as long as the line's delay
-# is under MAP_SLOT less one strobe period.  The data crossings of the whole
-# run give the eye centre.
+# Delay code stepped with the strobe running (code-step and end-to-end runs)
 
 MAP_SLOT = 4.5e-9     # longer than the delay line's largest delay + one strobe period
 T_MAP0 = T_RST + 10e-9   # the delay line's bias settles within about 15 ns of the strobe's start
@@ -422,14 +385,6 @@ class MapPoint:
     s1: float       # phase of cksb rising crossings
 
 
-@dataclass
-class MapRun:
-    points: list
-    xs: np.ndarray  # data crossing phases at the sampler input (mod UI)
-    xtx: float      # data crossing phase at the TX pad (mod UI)
-    c4: float       # first capture edge (absolute time)
-
-
 def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None,
                  route: str = "long") -> tuple[str, float]:
     """The whole lane's sources with PRBS7 traffic while the delay code steps
@@ -451,64 +406,8 @@ def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None,
     return s, t_stop
 
 
-def map_run(setup: Setup, codes: list[int], tag: str, xtx_phase: float | None = None,
-            route: str = "long") -> MapRun:
-    vdd = setup.vdd
-    t_c4 = predicted_capture()
-    s, t_stop = stepped_stim(vdd, codes, xtx_phase, route)
-    rd = run(setup, "lane.sp", f"map_{tag}", s)
-    w = measure.read_wrdata(rd / "lane.dat")
-    t = w["time"]
-    c4 = measure.crossings(t, w["v(c4)"], vdd / 2, "rise")
-    c4 = c4[c4 > T_RST]
-    if c4.size == 0 or abs(c4[0] - t_c4) > 1.2e-9:
-        raise LaneError(f"map {tag}: first capture edge at {c4[:1]} s, predicted {t_c4:.3e} s")
-    cks = measure.crossings(t, w["v(xrx.cks)"], vdd / 2, "rise")
-    cksb = measure.crossings(t, w["v(xrx.cksb)"], vdd / 2, "rise")
-    pts = []
-    for j, c in enumerate(codes):
-        b = T_MAP0 + (j + 1) * MAP_SLOT
-        e0, e1 = cks[(cks > b - 1.05 * TCK) & (cks <= b)], cksb[(cksb > b - 1.05 * TCK) & (cksb <= b)]
-        if e0.size < 1 or e1.size < 1:
-            raise LaneError(f"map {tag}: code {c}: no cks or cksb edge in the last period of its slot")
-        pts.append(MapPoint(c, float(_phase(e0[-1:], T_EDGE0, TCK)[0]),
-                            float(_phase(e1[-1:], T_EDGE0, TCK)[0])))
-    sel = t > T_RST + 3e-9
-    thr = float(np.mean(w["v(xrx.vref0)"][sel]))
-    x = measure.crossings(t, w["v(xrx.dq_in)"], thr, "both")
-    x = x[x > t_c4 + 2e-9]
-    xt = measure.crossings(t, w["v(dq_tx)"], vdd / 2, "both")
-    xt = xt[xt > t_c4]
-    if x.size < 10 or xt.size < 10:
-        raise LaneError(f"map {tag}: {x.size} data crossings at the sampler, {xt.size} at the TX pad")
-    return MapRun(pts, _phase(x, T_EDGE0, UI), circular_mean(_phase(xt, T_EDGE0, UI), UI), float(c4[0]))
-
-
-def choose_code(points: list[MapPoint], tdec0: float, tdec1: float,
-                centre: float) -> tuple[int, float, float]:
-    """Interpolate the sampling phases over every code and pick the code whose
-    worst predicted distance from the eye centre (phase `centre` mod UI after
-    the bench clock's edge), of S0 and S1, is least."""
-    pts = sorted({p.code: p for p in points}.values(), key=lambda p: p.code)
-    if len(pts) < 2:
-        raise LaneError("the map needs at least two codes")
-    codes = np.array([p.code for p in pts], float)
-    rows = []
-    for attr, tdec in (("s0", tdec0), ("s1", tdec1)):
-        ph = np.unwrap(np.array([getattr(p, attr) for p in pts]) * 2 * np.pi / TCK) * TCK / (2 * np.pi)
-        if np.any(np.diff(ph) < -20e-12):
-            raise LaneError(f"map: the {attr} clock phase falls with code; the delay is not monotonic")
-        full = np.interp(np.arange(256), codes, ph) + tdec
-        rows.append([wrap(f - centre, UI) for f in full])
-    err = np.array(rows)
-    worst = np.max(np.abs(err), axis=0)
-    lo, hi = int(codes[0]), int(codes[-1])
-    cand = int(np.argmin(worst[lo:hi + 1])) + lo
-    return cand, float(err[0, cand]), float(err[1, cand])
-
-
 # --------------------------------------------------------------------------
-# Step 4: the lane
+# The lane
 
 
 PREAMBLE_BYTES = 4    # 1010 bytes sent before the PRBS7 bits (16 ns)
@@ -523,7 +422,8 @@ def sent_stream(n_bytes: int) -> list[int]:
 
 
 def lane_stim(vdd: float, code: int, t_c4: float, xtx_phase: float,
-              t_rx_release: float, t_stop: float, route: str = "long") -> tuple[str, list[int]]:
+              t_rx_release: float, t_stop: float, route: str = "long",
+              vref_codes: tuple[int, int] = (VREF_MID, VREF_MID)) -> tuple[str, list[int]]:
     """The lane's sources: byte k captured at t_c4 + 4k ns (t_c4 the first
     capture edge, measured by the map), so it changes half a c4 period before."""
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2 + 8   # 8 more than simulated
@@ -535,7 +435,7 @@ def lane_stim(vdd: float, code: int, t_c4: float, xtx_phase: float,
     s += rst_stim("rst", "rst", T_RST, vdd)
     s += rst_stim("rstrx", "rst_rx", t_rx_release, vdd)
     s += segment_stim(vdd, route) + _src_dc("enrx", "en_rx", vdd)
-    s += codes_stim(vdd, code, VREF_MID, VREF_MID)
+    s += codes_stim(vdd, code, *vref_codes)
     s += aggressor_stim(vdd, T_EDGE0 + xtx_phase, t_stop)
     s += f".tran 5p {t_stop:.4e} 0 10p\n"
     return s, bits
@@ -545,6 +445,7 @@ def lane_stim(vdd: float, code: int, t_c4: float, xtx_phase: float,
 class LaneResult:
     figures: dict
     notes: list
+    window: dict = field(default_factory=dict)   # the eye's t0, t_stop and threshold
 
 
 def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
@@ -595,11 +496,14 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     c0 = wrap(circular_mean(_phase(s0, t0, UI), UI) - centre, UI)
     c1 = wrap(circular_mean(_phase(s1, t0, UI), UI) - centre, UI)
     worst = measure.worst_centring([c0, c1])
-    # energy over whole UIs of PRBS traffic
+    # reference ripple at each sampler's decision instants (kickback and code feedthrough)
+    ripple = [vref_ripple(t, w[n], s) for n, s in (("v(xrx.vref0)", s0), ("v(xrx.vref1)", s1))]
+    # energy over whole UIs of PRBS traffic, by supply
     n_ui = int((t_b - t_a) / UI)
     t_e = t_a + n_ui * UI
     currents = {k: -w[f"i({k})"] for k in SUPPLY_WEIGHTS}
-    energy = measure.energy_pj_per_bit(t, currents, vdd, SUPPLY_WEIGHTS, n_ui, t_a, t_e)
+    by_supply = measure.energy_by_supply_pj_per_bit(t, currents, vdd, SUPPLY_WEIGHTS, n_ui, t_a, t_e)
+    energy = float(sum(by_supply.values()))
     fig = {
         "bits": prbs_bits,
         "bits_with_preamble": compared,
@@ -614,87 +518,124 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
         "centring_s0_ps": c0 * 1e12,
         "centring_s1_ps": c1 * 1e12,
         "energy_pj_per_bit": energy,
+        **{f"energy_{k}_pj_per_bit": v for k, v in by_supply.items()},
+        "vref_ripple_mv": max(ripple) * 1e3,
+        "vref0_ripple_mv": ripple[0] * 1e3,
+        "vref1_ripple_mv": ripple[1] * 1e3,
         "crossing_slew_min_mv_per_ps": float(slew.min()) * 1e-9,
         "crossing_slew_median_mv_per_ps": float(np.median(slew)) * 1e-9,
     }
-    return LaneResult(fig, notes)
+    window = {"t0": t0, "t_stop": t_b, "threshold": thr, "centre_phase_s": centre}
+    return LaneResult(fig, notes, window)
+
+
+def vref_ripple(t, v, instants) -> float:
+    """Peak-to-peak of a reference at the given decision instants (V)."""
+    x = np.asarray(instants, float)
+    if x.size < 2:
+        raise LaneError(f"{x.size} decision instants: no ripple to measure")
+    vs = np.interp(x, t, v)
+    return float(vs.max() - vs.min())
 
 
 # --------------------------------------------------------------------------
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="wendqs lane bench (PRBS7, long route)")
+    from . import blocks, model
+
+    ap = argparse.ArgumentParser(description="wendqs lane bench (PRBS7 through the transistor lane)")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--route", default="long", choices=ROUTES)
     ap.add_argument("--stand-in", default="", help="blocks to replace by behavioural stand-ins (never signed off)")
-    ap.add_argument("--workers", type=int, default=3)
+    ap.add_argument("--workers", type=int, default=4)
     args = ap.parse_args(argv)
     t_start = time.time()
     cpu0 = os.times()
-    sim_ns = 0.0
     try:
         setup = make_setup(args)
+        route = args.route
         say = print
-        say(f"wendqs lane at corner {setup.corner} (vdd {setup.vdd} V), long route, PRBS7")
+        say(f"wendqs lane at corner {setup.corner} (vdd {setup.vdd} V), {route} route, PRBS7")
         if setup.stand_ins:
             say("STAND-INS in use (not a sign-off figure): " + ", ".join(setup.stand_ins))
-        # 1 and 2 side by side: the samplers' decision instants (RX alone) and
-        # the map's first pass over the code range (whole lane)
-        (tdec0, tdec1, tdec_u), m1 = _pool(setup, lambda f: f(), [
-            lambda: decision_offsets(setup),
-            lambda: map_run(setup, MAP_CODES, "pass1")])
-        sim_ns += (6 + 2 * (len(TDEC_OFFS) + 6)) + (T_MAP0 + len(MAP_CODES) * MAP_SLOT) * 1e9
-        say(f"decision instant after the clock crossing: S0 {tdec0*1e12:.1f} ps, "
-            f"S1 {tdec1*1e12:.1f} ps (each +-{tdec_u*1e12:.1f} ps)")
-        centre = measure.open_gap(m1.xs, UI)[1]
-        cand, _, _ = choose_code(m1.points, tdec0, tdec1, centre)
-        # 3. second pass around the candidate, then the code
-        near = sorted({max(0, min(255, cand + d)) for d in (-4, 0, 4)})
-        m2 = map_run(setup, near, "pass2", m1.xtx)
-        sim_ns += (T_MAP0 + len(near) * MAP_SLOT) * 1e9
-        pts = m1.points + m2.points
-        width, centre = measure.open_gap(np.concatenate([m1.xs, m2.xs]), UI)
-        for p in sorted(pts, key=lambda p: p.code):
-            say(f"map code {p.code:3d}: S0 clock phase {p.s0*1e12:7.1f} ps, S1 {p.s1*1e12:7.1f} ps")
-        say(f"eye centre at the sampler input (PRBS7 in the map runs): {centre*1e12:.1f} ps after "
-            f"the clock edge, width {width*1e12:.0f} ps")
-        code, e0, e1 = choose_code(pts, tdec0, tdec1, centre)
-        say(f"codes chosen by block runs at this corner (a stand-in for training): delay code {code}, "
-            f"vref codes {VREF_MID}/{VREF_MID} (mid-ladder)")
-        say(f"predicted centring: S0 {e0*1e12:+.1f} ps, S1 {e1*1e12:+.1f} ps")
-        # 4. the lane; the deserialiser's reset is released between strobe edges
-        p0 = min(pts, key=lambda p: abs(p.code - code))
-        t_c4 = m2.c4
-        t_stop = t_c4 + LANE_SPAN
-        base = T_EDGE0 + p0.s0 + 0.5 * TCK
-        t_rx_release = base + math.ceil((T_RST + 3e-9 - base) / TCK) * TCK
-        stim, bits = lane_stim(setup.vdd, code, t_c4, m2.xtx, t_rx_release, t_stop)
+
+        # block runs of the route at this corner, the model, and the RTL trained on it
+        say("block runs (the blocks bench's, without the delay line's sensitivity)")
+        runs = blocks.run_parts(setup, [route], None, say)
+        problems = blocks.check_figures(runs.figures, [route])
+        if problems:
+            raise LaneError("block figures: " + "; ".join(problems))
+        figs = model.parse_figures(runs.figures)
+        say("training on the model's bit-level lane (RTL in Icarus)")
+        trained = blocks.train_routes(setup, figs, [route], say)[route]
+        if trained["status"] != "TRAINED":
+            raise LaneError(f"training ended in {trained['status']}")
+        code, c0, c1 = trained["dl_code"], trained["vref0"], trained["vref1"]
+        bud = model.budget(figs, route, code, c0, c1)
+        bf = bud.figures()
+        pred0 = bf["s0_instant_ps"] - 0.5 * (bf["s0_eye_left_ps"] + bf["s0_eye_right_ps"])
+        pred1 = bf["s1_instant_ps"] - 0.5 * (bf["s1_eye_left_ps"] + bf["s1_eye_right_ps"])
+        tdec0, tdec1 = runs.tdec.s0, runs.tdec.s1
+        say(f"codes found by the logic on the model: delay code {code}, vref codes {c0}/{c1}")
+        say(f"predicted centring (model): S0 {pred0:+.1f} ps, S1 {pred1:+.1f} ps")
+
+        # the lane; the deserialiser's reset is released between strobe edges
         cpu_pre = os.times()
+        t_c4 = predicted_capture()
+        t_stop = t_c4 + LANE_SPAN
+        cks_phase = (runs.figures["routes"][route]["s0_s"][code] - tdec0) % TCK
+        base = T_EDGE0 + cks_phase + 0.5 * TCK
+        t_rx_release = base + math.ceil((T_RST + 3e-9 - base) / TCK) * TCK
+        agg_phase = blocks.D_TX_GUESS
+        stim, bits = lane_stim(setup.vdd, code, t_c4, agg_phase, t_rx_release, t_stop, route,
+                               (c0, c1))
         rd = run(setup, "lane.sp", "lane", stim)
         cpu1 = os.times()
-        sim_ns += t_stop * 1e9
         w = measure.read_wrdata(rd / "lane.dat")
+        c4 = measure.crossings(w["time"], w["v(c4)"], setup.vdd / 2, "rise")
+        c4 = c4[c4 > T_RST]
+        if c4.size == 0 or abs(c4[0] - t_c4) > 1.2e-9:
+            raise LaneError(f"first capture edge at {c4[:1]} s, predicted {t_c4:.3e} s")
         res = analyse_lane(w, setup.vdd, bits, t_rx_release, tdec0, tdec1, t_c4 + 2e-9, t_c4)
+
+        # the model's eye of this very run: same bits, neighbours, window and threshold
+        rt = figs.route(route)
+        win = res.window
+        xs = measure.crossings(w["time"], w["v(xrx.dq_in)"], win["threshold"], "both")
+        xs = xs[(xs > win["t0"]) & (xs < win["t_stop"])]
+        up = np.interp(xs + 5e-12, w["time"], w["v(xrx.dq_in)"]) > win["threshold"]
+        t_launch0 = model.first_launch(rt, bits, xs[up], xs[~up], win["threshold"])
+        me = model.agreement_eye(rt, bits, t_launch0, T_EDGE0 + agg_phase, win["t0"],
+                                 win["t_stop"], win["threshold"])
+        err = model.agreement_errors(me, res.figures["eye_width_ui"],
+                                     res.figures["eye_height_mv"] * 1e-3)
 
         def child(a, b):
             return (b.children_user + b.children_system) - (a.children_user + a.children_system)
         say("figures (schematic netlists of every block" +
-            (", with stand-ins" if setup.stand_ins else "") + "):")
-        figs = dict(res.figures)
-        figs.update({
-            "dl_code": code, "vref_code0": VREF_MID, "vref_code1": VREF_MID,
+            (", with stand-ins" if setup.stand_ins else "") + "; model figures from the model):")
+        say(f"model eye of this run: {me['assumes']}")
+        figs_out = dict(res.figures)
+        figs_out.update({
+            "dl_code": code, "vref_code0": c0, "vref_code1": c1,
+            "train_time_us": trained["train_time_us"],
             "tdec_s0_ps": tdec0 * 1e12, "tdec_s1_ps": tdec1 * 1e12,
-            "predicted_centring_s0_ps": e0 * 1e12, "predicted_centring_s1_ps": e1 * 1e12,
+            "predicted_centring_s0_ps": pred0, "predicted_centring_s1_ps": pred1,
+            "model_eye_width_ui": me["width_ui"], "model_eye_height_mv": me["height_v"] * 1e3,
+            "model_width_err_pct": err["model_width_err_pct"],
+            "model_height_err_pct": err["model_height_err_pct"],
+            "model_margin_ui": bud.margin_ui,
+            "fingerprint_idsat_ua": runs.figures["fingerprint_idsat_a"] * 1e6,
             "lane_sim_bits": round(t_stop / UI),
             "lane_cpu_s_per_bit": child(cpu_pre, cpu1) / (t_stop / UI),
             "bench_cpu_s": child(cpu0, cpu1),
-            "bench_cpu_s_per_bit": child(cpu0, cpu1) / (sim_ns * 1e-9 / UI),
         })
-        for k, v in figs.items():
+        for k, v in figs_out.items():
             say(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
         say(f"wall time {time.time() - t_start:.0f} s")
         return 0
-    except (LaneError, ValueError, KeyError, OSError) as e:
+    except (LaneError, ValueError, KeyError, OSError, RuntimeError) as e:
         print(f"lane FAILED: {type(e).__name__}: {e}")
         return 1
 

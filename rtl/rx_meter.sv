@@ -1,0 +1,133 @@
+// ck250 side of the training
+`timescale 1ns/1ps
+
+module rx_meter (
+    input  logic        ck250,
+    input  logic        por_n,
+    input  logic        hold,
+    input  logic [7:0]  q,
+    input  logic [7:0]  window,
+    input  logic [3:0]  slip,
+    input  logic        run,
+    input  logic        req,
+    output logic        ack,
+    output logic        ck_toggle,
+    output logic [11:0] err0,
+    output logic [11:0] err1,
+    output logic [11:0] ones0,
+    output logic [11:0] ones1,
+    output logic [7:0]  frame_run,
+    output logic [15:0] rx_word,
+    output logic        rx_valid
+);
+    localparam logic [8:0] FILL = 9'd4;
+
+    logic       rst_n;
+    logic       clear_n;
+    logic [7:0] q_r;
+    logic [8:0] cycle;
+    logic       counting;
+    logic       window_done;
+    logic       req_s;
+    logic       run_s;
+
+    logic [11:0] count_err0, count_err1, count_ones0, count_ones1;
+    logic [7:0]  match_now, match_best;
+    logic [15:0] word;
+    logic        word_valid;
+
+    // Reset the counters with hold, the handshake with power-on reset only.
+    // An answer is then never taken from a counter that hold has just
+    // cleared, and both toggles start equal on both sides.
+    reset_sync u_rst   (.clk(ck250), .arst_n(por_n),         .rst_n(rst_n));
+    reset_sync u_clear (.clk(ck250), .arst_n(por_n & ~hold), .rst_n(clear_n));
+
+    sync2 u_req (.clk(ck250), .rst_n(rst_n), .d(req), .q(req_s));
+    sync2 u_run (.clk(ck250), .rst_n(rst_n), .d(run), .q(run_s));
+
+    // Capture q (it changes on ck250's fall)
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n) begin
+            q_r       <= 8'h00;
+            ck_toggle <= 1'b0;
+        end else begin
+            q_r       <= q;
+            ck_toggle <= ~ck_toggle;
+        end
+    end
+
+    // Count for window cycles once FILL cycles have loaded the checkers and the gearbox
+    assign counting    = (cycle >= FILL) && (cycle < FILL + {1'b0, window});
+    assign window_done = (cycle == FILL + {1'b0, window});
+
+    always_ff @(posedge ck250 or negedge clear_n) begin
+        if (!clear_n)
+            cycle <= 9'd0;
+        else if (!window_done)
+            cycle <= cycle + 9'd1;
+    end
+
+    // Check each sampler's bits (S0 took q0 q2 q4 q6, S1 q1 q3 q5 q7)
+    prbs7_check u_check0 (
+        .clk(ck250), .rst_n(clear_n),
+        .bits({q_r[6], q_r[4], q_r[2], q_r[0]}), .count(counting),
+        .errors(count_err0), .ones(count_ones0)
+    );
+    prbs7_check u_check1 (
+        .clk(ck250), .rst_n(clear_n),
+        .bits({q_r[7], q_r[5], q_r[3], q_r[1]}), .count(counting),
+        .errors(count_err1), .ones(count_ones1)
+    );
+
+    gearbox_rx u_gearbox (
+        .clk(ck250), .rst_n(rst_n), .q(q_r), .slip(slip),
+        .word(word), .valid(word_valid)
+    );
+
+    // Count the longest run of words equal to 16'h00FF
+    always_ff @(posedge ck250 or negedge clear_n) begin
+        if (!clear_n) begin
+            match_now  <= 8'd0;
+            match_best <= 8'd0;
+        end else if (counting && word_valid) begin
+            if (word == 16'h00FF) begin
+                if (match_now != 8'hFF)
+                    match_now <= match_now + 8'd1;
+                if (match_now + 8'd1 > match_best && match_now != 8'hFF)
+                    match_best <= match_now + 8'd1;
+            end else begin
+                match_now <= 8'd0;
+            end
+        end
+    end
+
+    // Answer a request once the window is complete
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n) begin
+            ack       <= 1'b0;
+            err0      <= 12'd0;
+            err1      <= 12'd0;
+            ones0     <= 12'd0;
+            ones1     <= 12'd0;
+            frame_run <= 8'd0;
+        end else if (req_s != ack && window_done) begin
+            ack       <= req_s;
+            err0      <= count_err0;
+            err1      <= count_err1;
+            ones0     <= count_ones0;
+            ones1     <= count_ones1;
+            frame_run <= match_best;
+        end
+    end
+
+    // Pass words out in run
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n) begin
+            rx_word  <= 16'h0;
+            rx_valid <= 1'b0;
+        end else begin
+            rx_word  <= word;
+            rx_valid <= word_valid & run_s;
+        end
+    end
+endmodule

@@ -1,0 +1,26 @@
+// Harness: words of the pattern generator
+`timescale 1ns/1ps
+
+module prbs_tb;
+    reg clk = 0, rst_n = 0, advance = 0;
+    wire [15:0] w7, w15, w10, w01, wframe;
+
+    prbs u7     (.clk(clk), .rst_n(rst_n), .advance(advance), .mode(3'd0), .word(w7));
+    prbs u15    (.clk(clk), .rst_n(rst_n), .advance(advance), .mode(3'd1), .word(w15));
+    prbs u10    (.clk(clk), .rst_n(rst_n), .advance(advance), .mode(3'd2), .word(w10));
+    prbs u01    (.clk(clk), .rst_n(rst_n), .advance(advance), .mode(3'd3), .word(w01));
+    prbs uframe (.clk(clk), .rst_n(rst_n), .advance(advance), .mode(3'd4), .word(wframe));
+
+    always #2 clk = ~clk;
+
+    integer k;
+    initial begin
+        #5 rst_n = 1;
+        for (k = 0; k < 12; k = k + 1) begin
+            @(negedge clk);
+            $display("word %0d %h %h %h %h %h", k, w7, w15, w10, w01, wframe);
+            advance = 1'b1;
+        end
+        $finish;
+    end
+endmodule

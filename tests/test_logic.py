@@ -1,0 +1,249 @@
+"""Tests of wendqs.logic's tables, reference and judging (no simulator)."""
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from wendqs import logic
+from wendqs.logic import (CASES, CODES, LEVEL_LINES, MID_TAP, TAPS, UI_PS, Tables, clean_codes,
+                          clock_decisions, crossing_codes, crossings_agree, expected_trim,
+                          eye_interval, load_channel, load_map, longest_run, read_tables,
+                          read_trace, reference, sampling_instants, synthetic_tables, write_tables)
+
+MAPS = CASES / "maps"
+BAD = CASES / "logic"
+
+
+@pytest.fixture(scope="module")
+def channel():
+    return load_channel()
+
+
+@pytest.fixture(scope="module")
+def symmetric(channel):
+    """The channel with equal rising and falling edges."""
+    ch = {k: dict(v) for k, v in channel.items()}
+    ch["route"] = {r: dict(v, fall_over_rise=1.0) for r, v in channel["route"].items()}
+    return ch
+
+
+def uniform_tables(channel, step_ps=5.0, first_ps=2502.0, duty_ps=0.0, corner="tt", **params) -> Tables:
+    """Tables with equal steps: S0 decides at first_ps + step_ps * code."""
+    lvl, vref, _ = logic.level_table(channel, corner, "long")
+    s0 = first_ps + step_ps * np.arange(CODES)
+    p = dict(channel["params"], noise_mv=0.0, jitter_ps=0.0, xtalk_mv=0.0, offset0_mv=0.0, offset1_mv=0.0)
+    p.update(params)
+    return Tables(s0_ps=s0, s1_ps=s0 + UI_PS + duty_ps, lvl_mv=lvl, vref_mv=vref,
+                  offset0_mv=p["offset0_mv"], offset1_mv=p["offset1_mv"], noise_mv=p["noise_mv"],
+                  jitter_ps=p["jitter_ps"], xtalk_mv=p["xtalk_mv"], seed=1)
+
+
+# ---------------------------------------------------------------- maps
+
+@pytest.mark.parametrize("corner, insertion, span, largest, duty", [
+    ("ss", 2318.0, 1425.8, 20.8, 10.9),
+    ("tt", 2125.0, 1391.7, 17.3, 33.2),
+    ("ff", 1883.0, 1244.3, 18.7, 23.9),
+])
+def test_maps_carry_the_datasheet_figures(corner, insertion, span, largest, duty):
+    m = load_map(MAPS / f"{corner}.toml")
+    assert m.insertion_ps == insertion and m.duty_error_ps == duty
+    assert m.steps_ps.shape == (CODES - 1,)
+    assert m.steps_ps.sum() == pytest.approx(span, abs=1e-6)
+    assert m.steps_ps.max() == pytest.approx(largest)
+    assert int(np.argmax(m.steps_ps)) == m.step_max_code
+    assert m.steps_ps.min() > 0
+    # not uniform: the smallest step is well under the mean
+    assert m.steps_ps.min() < 0.6 * m.steps_ps.mean()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("map_missing_range.toml", "range_ps"),
+    ("map_15_weights.toml", "16 positive"),
+    ("map_step_max_too_small.toml", "not below step_max_ps"),
+    ("map_step_code_255.toml", "is not a step"),
+])
+def test_garbled_maps_are_refused(name, message):
+    with pytest.raises(ValueError, match=message):
+        load_map(BAD / name)
+
+
+def test_instants_phase_and_duty():
+    m = load_map(MAPS / "tt.toml")
+    s0, s1 = sampling_instants(m, 123.0)
+    assert s0[0] % UI_PS == pytest.approx(123.0)
+    assert np.allclose(s1 - s0, UI_PS + 33.2)
+    assert s0[-1] - s0[0] == pytest.approx(1391.7)
+    with pytest.raises(ValueError):
+        sampling_instants(m, 500.0)
+    with pytest.raises(ValueError):
+        sampling_instants(m, -1.0)
+
+
+# ---------------------------------------------------------------- levels
+
+@pytest.mark.parametrize("corner, route, slew, mid, step", [
+    ("ss", "long", 11.4, 855.0, 12.3),
+    ("tt", "long", 15.5, 900.0, 12.95),
+    ("ff", "long", 21.1, 945.0, 13.6),
+    ("tt", "short", 17.0, 900.0, 12.95),
+])
+def test_levels_meet_the_slowest_slew_and_vref_taps(channel, corner, route, slew, mid, step):
+    lvl, vref, info = logic.level_table(channel, corner, route)
+    assert lvl.shape == (LEVEL_LINES,) and vref.shape == (TAPS,)
+    assert info["slew_mv_per_ps"] == pytest.approx(slew, rel=0.01)
+    assert vref[MID_TAP] == pytest.approx(mid)
+    assert np.allclose(np.diff(vref), step)
+    # a long run of ones sits at the top, of zeros at the bottom, about VDD/2
+    ones = lvl[15 * UI_PS:16 * UI_PS]
+    zeros = lvl[0:UI_PS]
+    assert ones.min() > mid + 0.45 * info["swing_mv"]
+    assert zeros.max() < mid - 0.45 * info["swing_mv"]
+
+
+def test_levels_rise_on_a_rising_bit_and_fall_on_a_falling_one(channel):
+    lvl, _, info = logic.level_table(channel, "tt", "long")
+    rising = lvl[0b0011 * UI_PS:0b0100 * UI_PS]     # b[m-1] = 0, b[m] = 1, b[m+1] = 1
+    falling = lvl[0b1100 * UI_PS:0b1101 * UI_PS]    # b[m-1] = 1, b[m] = 0
+    assert np.all(np.diff(rising[:200]) > 0)
+    assert np.all(np.diff(falling[:200]) < 0)
+    # both cross VDD/2 within a few ps of the bit boundary (the mean crossing)
+    t_rise = np.argmax(rising > info["mid_mv"])
+    t_fall = np.argmax(falling < info["mid_mv"])
+    assert t_rise < 8 and t_fall < 8
+
+
+# ---------------------------------------------------------------- table files
+
+def test_tables_round_trip(tmp_path, channel):
+    t = synthetic_tables(load_map(MAPS / "ss.toml"), channel, "long", 77.0)
+    write_tables(tmp_path, t)
+    back = read_tables(tmp_path)
+    assert np.allclose(back.s0_ps, t.s0_ps, atol=1e-4)
+    assert np.allclose(back.lvl_mv, t.lvl_mv, atol=1e-4)
+    assert (back.offset0_mv, back.noise_mv, back.seed) == (t.offset0_mv, t.noise_mv, t.seed)
+
+
+def _garble(folder, name, text):
+    (folder / name).write_text(text)
+
+
+@pytest.mark.parametrize("name, change, error", [
+    ("lvl_mv.txt", None, FileNotFoundError),
+    ("s0_ps.txt", lambda s: "\n".join(s.split("\n")[:255]) + "\n", ValueError),
+    ("vref_mv.txt", lambda s: s.replace(s.split("\n")[3], "9x1.0"), ValueError),
+    ("s1_ps.txt", lambda s: "\n".join(reversed(s.strip().split("\n"))) + "\n", ValueError),
+    ("s0_ps.txt", lambda s: s.replace(s.split("\n")[100], str(float(s.split("\n")[100]) + 500.0)), ValueError),
+    ("vref_mv.txt", lambda s: "\n".join(reversed(s.strip().split("\n"))) + "\n", ValueError),
+    ("params.txt", lambda s: s.replace("\n1\n", "\n1.5\n"), ValueError),
+    ("params.txt", lambda s: s.replace(s.split("\n")[2], "-1.0"), ValueError),
+    ("s0_ps.txt", lambda s: s.replace(s.split("\n")[9], "nan"), ValueError),
+])
+def test_garbled_tables_are_refused(tmp_path, channel, name, change, error):
+    t = synthetic_tables(load_map(MAPS / "tt.toml"), channel, "long", 10.0)
+    write_tables(tmp_path, t)
+    path = tmp_path / name
+    if change is None:
+        path.unlink()
+    else:
+        path.write_text(change(path.read_text()))
+    with pytest.raises(error):
+        read_tables(tmp_path)
+
+
+def test_a_small_step_back_is_read(tmp_path, channel):
+    # the ff delay line steps back 1.6 ps once; the format allows it
+    t = synthetic_tables(load_map(MAPS / "ff.toml"), channel, "long", 10.0)
+    t.s0_ps[64] = t.s0_ps[63] - 1.6
+    write_tables(tmp_path, t)
+    assert read_tables(tmp_path).s0_ps[64] == pytest.approx(t.s0_ps[63] - 1.6)
+
+
+def test_trace_reader_refuses_a_short_line(tmp_path):
+    good = "# header\n1.0 3 0 16 16 2 0 0 0 16 0 0\n"
+    (tmp_path / "t.txt").write_text(good)
+    assert read_trace(tmp_path / "t.txt")["ones0"][0] == 16
+    (tmp_path / "t.txt").write_text(good + "2.0 3 1 16 16 2 0 0 0 16\n")
+    with pytest.raises(ValueError, match=":3:"):
+        read_trace(tmp_path / "t.txt")
+    (tmp_path / "t.txt").write_text("# header only\n")
+    with pytest.raises(ValueError, match="no training points"):
+        read_trace(tmp_path / "t.txt")
+
+
+# ---------------------------------------------------------------- reference
+
+def test_crossings_of_equal_steps(symmetric):
+    # S0 at 2502 + 5 c meets the boundaries 3000 and 3500 at codes 99.6 and 199.6;
+    # S1, 510 ps later, at 97.6 and 197.6
+    t = uniform_tables(symmetric, duty_ps=10.0)
+    assert crossing_codes(clock_decisions(t, 0, latency=0)) == [100, 200]
+    assert crossing_codes(clock_decisions(t, 1, latency=0)) == [98, 198]
+    # the latency flips which way 1010 crosses, not where
+    assert crossing_codes(clock_decisions(t, 0, latency=1)) == [100, 200]
+    assert list(clock_decisions(t, 0, 0)[[50, 150]]) != list(clock_decisions(t, 0, 1)[[50, 150]])
+
+
+def test_clean_codes_fail_only_near_a_crossing(symmetric):
+    t = uniform_tables(symmetric, jitter_ps=2.0, noise_mv=1.0, xtalk_mv=10.0)
+    clean = clean_codes(t, 0, MID_TAP)
+    assert clean[50] and clean[150]
+    assert not clean[99] and not clean[100]
+    assert clean[[90, 110]].all()
+
+
+def test_eye_is_the_earliest_bounded_run_of_half_a_ui_to_a_ui():
+    clean = np.ones(CODES, dtype=bool)
+    clean[[3, 4, 5, 98, 99, 100, 101, 198, 199, 200]] = False
+    crossings = [[5, 100, 200], [3, 98, 198]]
+    bounds, run = eye_interval(crossings, clean, pitch=100)
+    # [3, 5) is too short; [5, 98) holds a clean run of 92 codes
+    assert bounds == (5, 98) and run == (6, 97)
+    # code 0 bounds nothing (S4): with no crossing at 3 or 5 the eye starts at 100
+    bounds, run = eye_interval([[100, 200], [98, 198]], clean, pitch=100)
+    assert bounds == (100, 198) and run == (102, 197)
+    # a run longer than the pitch is two eyes run together
+    bounds, _ = eye_interval([[10, 200], [12, 215]], np.ones(CODES, dtype=bool), pitch=60)
+    assert bounds is None
+    assert longest_run(np.array([1, 1, 0, 1, 1, 1, 0], dtype=bool), 0, 6) == (3, 5)
+    assert longest_run(np.zeros(4, dtype=bool), 0, 3) is None
+
+
+def test_trim_cancels_the_offset_with_its_sign(channel):
+    m = load_map(MAPS / "tt.toml")
+    t = synthetic_tables(m, channel, "long", 200.0, noise_mv=1.0, xtalk_mv=0.0)
+    code = crossing_codes(clock_decisions(t, 0, 0))[0]
+    plus = expected_trim(replace(t, offset0_mv=25.0), 0, code, 0)
+    minus = expected_trim(replace(t, offset0_mv=-25.0), 0, code, 0)
+    assert plus is not None and minus is not None
+    assert minus - plus == pytest.approx(50.0 / 12.95, abs=1.0)
+    assert expected_trim(replace(t, offset0_mv=400.0), 0, code, 0) is None
+
+
+def test_reference_trains_a_good_lane_and_finds_no_eye_in_a_flat_one(symmetric, channel):
+    t = synthetic_tables(load_map(MAPS / "tt.toml"), channel, "long", 200.0)
+    ref = reference(t, 0)
+    assert ref.status == "TRAINED"
+    assert ref.bounds[0] <= ref.run[0] < ref.run[1] < ref.bounds[1]
+    assert ref.run[1] - ref.run[0] > 0.5 * ref.pitch
+    # a lane whose instants never reach a crossing has no bounded eye
+    flat = uniform_tables(symmetric, step_ps=0.5, first_ps=2700.0)
+    assert reference(flat, 0).status == "NO_EYE"
+
+
+def test_crossings_agree_within_a_code_and_only_at_the_ends_otherwise():
+    assert crossings_agree([63, 155, 240], [63, 154, 240])
+    assert not crossings_agree([63, 157, 240], [63, 154, 240])
+    assert crossings_agree([1, 107, 208], [108, 208])
+    assert not crossings_agree([60, 107, 208], [108, 208])
+    assert not crossings_agree([107], [108, 208])
+
+
+def test_phase_for_crossing_puts_the_instant_on_a_boundary():
+    m = load_map(MAPS / "ff.toml")
+    phase = logic.phase_for_crossing(m, 0, m.step_max_code + 0.5)
+    s0, _ = sampling_instants(m, phase)
+    k = m.step_max_code
+    assert math.floor(s0[k] / UI_PS) != math.floor(s0[k + 1] / UI_PS)
+    assert s0[k + 1] % UI_PS == pytest.approx(m.step_max_ps / 2, abs=1e-6)

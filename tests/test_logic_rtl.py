@@ -1,0 +1,193 @@
+"""Tests of the RTL: both front ends, single blocks in Icarus, one training."""
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from wendqs import logic
+from wendqs.logic import CASES, RTL, SimulationError, load_channel, load_map, synthetic_tables, write_tables
+from wendqs.prbs import prbs7, words_from_bits
+
+HARNESS = CASES / "logic"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed: the RTL check cannot run")
+    return path
+
+
+def run(cmd, cwd=None, env=None):
+    done = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def icarus(tmp_path, top_files, plusargs=()):
+    vvp = tmp_path / "sim.vvp"
+    code, out = run([tool("iverilog"), "-g2012", "-Wall", "-o", str(vvp)] + [str(f) for f in top_files])
+    assert code == 0 and not out.strip(), out
+    code, out = run([tool("vvp"), "-n", str(vvp)] + list(plusargs))
+    assert code == 0, out
+    return out
+
+
+# ---------------------------------------------------------------- front ends
+
+def test_rtl_is_clean_in_icarus(tmp_path):
+    sources = sorted(RTL.glob("*.sv"))
+    assert len(sources) >= 10
+    code, out = run([tool("iverilog"), "-g2012", "-Wall", "-s", "wendqs_logic", "-o", str(tmp_path / "a.vvp")]
+                    + [str(s) for s in sources])
+    assert code == 0, out
+    assert out.strip() == "", f"Icarus complains:\n{out}"
+
+
+def test_rtl_is_clean_in_yosys_slang():
+    sources = " ".join(str(s) for s in sorted(RTL.glob("*.sv")))
+    script = (f"read_slang {sources} --top wendqs_logic; hierarchy -check -top wendqs_logic; "
+              "proc; check -assert")
+    env = dict(os.environ, TMPDIR="/tmp")
+    code, out = run([tool("yosys"), "-p", script], env=env)
+    assert code == 0, out[-3000:]
+    assert "Build succeeded: 0 errors, 0 warnings" in out, out[-3000:]
+    assert not re.search(r"^Warning:", out, re.M), out[-3000:]
+
+
+def test_each_rtl_file_holds_one_module_with_a_timescale():
+    for path in sorted(RTL.glob("*.sv")):
+        text = path.read_text()
+        modules = re.findall(r"^\s*module\s+(\w+)", text, re.M)
+        assert modules == [path.stem], f"{path.name}: modules {modules}"
+        assert "`timescale" in text.split("module")[0], f"{path.name}: no timescale before the module"
+
+
+def test_reference_uses_the_lane_models_data_grid():
+    text = (logic.TB / "lane_model.sv").read_text()
+    m = re.search(r"localparam integer PIPE_BITS = (\d+);", text)
+    assert m and int(m[1]) == logic.PIPE_BITS
+    assert "forever #2000 clk250 = ~clk250;" in text     # first rise at bit 4 of the grid
+    assert logic.FIRST_RISE_BIT == 2000 // logic.UI_PS
+
+
+# ---------------------------------------------------------------- blocks
+
+def prbs15(n):
+    s, out = 0x7FFF, []
+    for _ in range(n):
+        b = ((s >> 14) ^ (s >> 13)) & 1
+        s = ((s << 1) | b) & 0x7FFF
+        out.append(b)
+    return out
+
+
+def test_pattern_words_match_the_python_orders(tmp_path):
+    out = icarus(tmp_path, [HARNESS / "prbs_tb.sv", RTL / "prbs.sv"])
+    rows = [line.split()[2:] for line in out.splitlines() if line.startswith("word")]
+    assert len(rows) == 12
+    assert [int(r[0], 16) for r in rows] == words_from_bits(prbs7(16 * 12))
+    assert [int(r[1], 16) for r in rows] == words_from_bits(prbs15(16 * 12))
+    # 1010 and 0101 in time order, and the framing word, bit 0 first
+    assert {r[2] for r in rows} == {"5555"}
+    assert {r[3] for r in rows} == {"aaaa"}
+    assert {r[4] for r in rows} == {"00ff"}
+
+
+def checker(tmp_path, bits):
+    path = tmp_path / "bits.txt"
+    path.write_text("".join(f"{b}\n" for b in bits))
+    out = icarus(tmp_path, [HARNESS / "check_tb.sv", RTL / "prbs7_check.sv"],
+                 [f"+bits={path}", f"+n={len(bits)}"])
+    m = re.search(r"errors (\d+) ones (\d+) counted (\d+)", out)
+    assert m, out
+    return int(m[1]), int(m[2]), int(m[3])
+
+
+def test_checker_on_one_samplers_bits(tmp_path):
+    # S0's bits of the stream (every second bit) are PRBS7 again
+    stream = prbs7(2 * 400)[0::2]
+    errors, ones, counted = checker(tmp_path, stream)
+    assert counted == 392
+    assert errors == 0
+    assert ones == sum(stream[8:400])
+
+
+def test_checker_counts_a_flipped_bit_three_times(tmp_path):
+    stream = prbs7(2 * 400)[1::2]
+    stream[200] ^= 1
+    errors, _, _ = checker(tmp_path, stream)
+    assert errors == 3
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_checker_counts_every_bit_of_a_stuck_stream(tmp_path, value):
+    errors, ones, counted = checker(tmp_path, [value] * 400)
+    assert errors == counted
+    assert ones == value * counted
+
+
+def test_gearboxes_lock_at_one_slip_for_every_bit_delay(tmp_path):
+    out = icarus(tmp_path, [HARNESS / "gearbox_tb.sv", RTL / "gearbox_tx.sv", RTL / "gearbox_rx.sv"])
+    table = {}
+    for m in re.finditer(r"delay (\d+) slip (\d+) consistent (\d+) of (\d+)", out):
+        table[int(m[1]), int(m[2])] = (int(m[3]), int(m[4]))
+    assert len(table) == 256
+    for delay in range(16):
+        good = [s for s in range(16) if table[delay, s][0] == table[delay, s][1] > 30]
+        assert good == [(delay + 8) % 16], f"delay {delay}: slips {good}"
+        # a slip one bit off still meets the xorshift's linear successor now and then
+        assert all(table[delay, s][0] < table[delay, s][1] // 4 for s in range(16) if s not in good)
+
+
+# ---------------------------------------------------------------- training
+
+@pytest.fixture(scope="module")
+def tt_tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tt_tables")
+    write_tables(folder, synthetic_tables(load_map(CASES / "maps" / "tt.toml"), load_channel(), "long", 200.0))
+    return folder
+
+
+def test_train_returns_a_trained_lane_near_the_true_centre(tt_tables, tmp_path):
+    r = logic.train(tt_tables, tmp_path, "long", seed=5)
+    for key in ("status", "dl_code", "vref0", "vref1", "train_time_us", "crossings_s0",
+                "crossings_s1", "eye", "trace"):
+        assert key in r
+    assert r["status"] == "TRAINED"
+    ref = logic.reference(logic.read_tables(tt_tables), 0,
+                          crossings=[r["crossings_s0"], r["crossings_s1"]], vrefs=[r["vref0"], r["vref1"]])
+    assert abs(r["dl_code"] - ref.centre) <= 1.0
+    assert 50.0 < r["train_time_us"] < 100.0
+    assert r["words"]["bad"] == 0 and r["words"]["good"] > 100
+    trace = logic.read_trace(r["trace"])
+    assert len(trace) > 400
+    assert set(np.unique(trace["step"])) >= {3, 7, 11, 14, 17, 19}
+    # the seed reaches the lane through the copy of the tables
+    assert (tmp_path / "tables" / "params.txt").read_text().split()[-1] == "5"
+
+
+def test_train_refuses_a_folder_with_a_table_missing(tt_tables, tmp_path):
+    broken = tmp_path / "broken"
+    shutil.copytree(tt_tables, broken)
+    (broken / "vref_mv.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        logic.train(broken, tmp_path / "run", "long")
+
+
+def test_train_raises_when_the_simulation_stops(tt_tables, tmp_path):
+    # decisions 20 ns after their strobe edge: the lane model stops the run
+    late = tmp_path / "late"
+    shutil.copytree(tt_tables, late)
+    for name in ("s0_ps.txt", "s1_ps.txt"):
+        values = [float(x) + 20000.0 for x in (late / name).read_text().split()]
+        (late / name).write_text("".join(f"{v:.4f}\n" for v in values))
+    with pytest.raises(SimulationError):
+        logic.train(late, tmp_path / "run", "long")
+
+
+def test_train_refuses_an_unknown_route(tt_tables, tmp_path):
+    with pytest.raises(ValueError, match="route"):
+        logic.train(tt_tables, tmp_path, "medium")

@@ -1,0 +1,1152 @@
+"""Training logic: the bit-level lane's tables, Icarus runs and the logic bench."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import shutil
+import sys
+import tomllib
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "logic"
+
+UI_PS = 500
+CODES = 256
+TAPS = 32
+MID_TAP = 16
+LEVEL_LINES = 16 * UI_PS
+
+# tb/lane_model.sv puts bit k of the byte captured at clk250's rise T (ps) on
+# data-grid bit T / 500 + PIPE_BITS + latency + k, and clk250 rises at 2000 ps
+# + 4000 j.  The reference needs both to know which way 1010 crosses.
+PIPE_BITS = 32
+FIRST_RISE_BIT = 4
+
+
+# ---------------------------------------------------------------- tables
+
+@dataclass
+class DelayMap:
+    corner: str
+    insertion_ps: float
+    range_ps: float
+    step_max_ps: float
+    step_max_code: int
+    duty_error_ps: float
+    steps_ps: np.ndarray          # 255 steps, code n to n + 1
+
+
+@dataclass
+class Tables:
+    s0_ps: np.ndarray
+    s1_ps: np.ndarray
+    lvl_mv: np.ndarray
+    vref_mv: np.ndarray
+    offset0_mv: float
+    offset1_mv: float
+    noise_mv: float
+    jitter_ps: float
+    xtalk_mv: float
+    seed: int
+
+
+def _need(table: dict, key: str, where: str):
+    if key not in table:
+        raise ValueError(f"{where}: missing key {key!r}")
+    return table[key]
+
+
+def load_map(path: Path) -> DelayMap:
+    """A delay map from its typed description (tests/cases/maps/*.toml)."""
+    path = Path(path)
+    spec = tomllib.loads(path.read_text())
+    where = str(path)
+    weights = np.asarray(_need(spec, "fine_weights", where), dtype=float)
+    if weights.shape != (16,) or np.any(weights <= 0):
+        raise ValueError(f"{where}: fine_weights needs 16 positive numbers")
+    code_max = int(_need(spec, "step_max_code", where))
+    if not 0 <= code_max < CODES - 1:
+        raise ValueError(f"{where}: step_max_code {code_max} is not a step (0..254)")
+    range_ps = float(_need(spec, "range_ps", where))
+    step_max = float(_need(spec, "step_max_ps", where))
+    carry = float(_need(spec, "carry_weight", where))
+    tilt = float(_need(spec, "tilt", where))
+
+    # Shape the steps, then scale all but the largest to fill the range
+    n = np.arange(CODES - 1)
+    shape = weights[n % 16] * np.where(n % 16 == 15, carry, 1.0) * (1.0 + tilt * (n / (CODES - 2) - 0.5))
+    others = np.ones(CODES - 1, dtype=bool)
+    others[code_max] = False
+    steps = np.empty(CODES - 1)
+    steps[others] = shape[others] * (range_ps - step_max) / shape[others].sum()
+    steps[code_max] = step_max
+    if steps[others].max() >= step_max:
+        raise ValueError(f"{where}: a shaped step ({steps[others].max():.1f} ps) is not below step_max_ps")
+    return DelayMap(corner=str(_need(spec, "corner", where)),
+                    insertion_ps=float(_need(spec, "insertion_ps", where)),
+                    range_ps=range_ps, step_max_ps=step_max, step_max_code=code_max,
+                    duty_error_ps=float(_need(spec, "duty_error_ps", where)), steps_ps=steps)
+
+
+def sampling_instants(dmap: DelayMap, phase_ps: float) -> tuple[np.ndarray, np.ndarray]:
+    """s0_ps and s1_ps with S0's code-0 instant phase_ps after a data-grid boundary."""
+    if not 0.0 <= phase_ps < UI_PS:
+        raise ValueError(f"phase {phase_ps} ps is outside one UI")
+    base = UI_PS * math.floor(dmap.insertion_ps / UI_PS) + phase_ps
+    s0 = base + np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
+    s1 = s0 + UI_PS + dmap.duty_error_ps
+    return s0, s1
+
+
+def _ramp_rc(t: np.ndarray, tau: float, ramp: float) -> np.ndarray:
+    """A 0-to-1 ramp of length ramp through one RC of tau, from t = 0."""
+    t = np.asarray(t, dtype=float)
+    out = np.zeros_like(t)
+    a = (t > 0) & (t < ramp)
+    out[a] = (t[a] - tau * (1.0 - np.exp(-t[a] / tau))) / ramp
+    b = t >= ramp
+    out[b] = 1.0 - (tau / ramp) * (np.exp(-(t[b] - ramp) / tau) - np.exp(-t[b] / tau))
+    return out
+
+
+def _half_time(tau: float, ramp: float) -> float:
+    lo, hi = 0.0, ramp + 20.0 * tau
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if _ramp_rc(np.array([mid]), tau, ramp)[0] < 0.5:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def _level_function(v_low: float, swing: float, tau_fall: float, fall_over_rise: float, ramp: float):
+    """Level against time for bits b[m-2..m+1], t counted from the start of bit m."""
+    tau_rise = tau_fall / fall_over_rise
+    mean_half = 0.5 * (_half_time(tau_rise, ramp) + _half_time(tau_fall, ramp))
+
+    def level(bits: tuple[int, int, int, int], t: np.ndarray) -> np.ndarray:
+        t = np.asarray(t, dtype=float)
+        v = np.full_like(t, float(bits[0]))
+        for j, start in ((1, -UI_PS), (2, 0.0), (3, UI_PS)):
+            change = bits[j] - bits[j - 1]
+            if change:
+                tau = tau_rise if change > 0 else tau_fall
+                v += change * _ramp_rc(t - start + mean_half, tau, ramp)
+        return v_low + swing * v
+
+    return level
+
+
+def _bits_of(ctx: int) -> tuple[int, int, int, int]:
+    return ((ctx >> 3) & 1, (ctx >> 2) & 1, (ctx >> 1) & 1, ctx & 1)
+
+
+def _slowest_slew(level, mid: float) -> float:
+    """Slowest slew (mV/ps) through mid over every crossing at the start of a bit."""
+    t = np.linspace(-80.0, 80.0, 3201)
+    slowest = math.inf
+    for ctx in range(16):
+        bits = _bits_of(ctx)
+        if bits[1] == bits[2]:
+            continue
+        v = level(bits, t)
+        k = np.nonzero(np.diff(v >= mid))[0]
+        if len(k) != 1:
+            raise ValueError(f"context {ctx:04b}: {len(k)} crossings near the boundary")
+        slowest = min(slowest, abs(v[k[0] + 1] - v[k[0]]) / (t[1] - t[0]))
+    return slowest
+
+
+_LEVELS: dict[str, tuple[np.ndarray, np.ndarray, dict]] = {}
+
+
+def level_table(channel: dict, corner: str, route: str) -> tuple[np.ndarray, np.ndarray, dict]:
+    """lvl_mv (16 * 500) and vref_mv (32) of one corner and route, and what set them."""
+    key = json.dumps([channel["corner"][corner], channel["route"][route], corner], sort_keys=True)
+    if key not in _LEVELS:
+        _LEVELS[key] = _level_table(channel, corner, route)
+    lvl, vref, info = _LEVELS[key]
+    return lvl.copy(), vref.copy(), dict(info)
+
+
+def _level_table(channel: dict, corner: str, route: str) -> tuple[np.ndarray, np.ndarray, dict]:
+    c = channel["corner"][corner]
+    r = channel["route"][route]
+    vdd_mv = 1000.0 * float(c["vdd"])
+    swing = float(r["swing_mv"][corner])
+    target = float(r["slew_mv_per_ps"][corner])
+    ramp = float(r["ramp_ps"])
+    ratio = float(r["fall_over_rise"])
+    mid = vdd_mv / 2.0
+    v_low = mid - swing / 2.0
+
+    # Slowest edge (falling) sized for the target slew at the trip level
+    lo, hi = 5.0, 400.0
+    for _ in range(50):
+        tau = math.sqrt(lo * hi)
+        if _slowest_slew(_level_function(v_low, swing, tau, ratio, ramp), mid) > target:
+            lo = tau
+        else:
+            hi = tau
+    tau_fall = math.sqrt(lo * hi)
+    level = _level_function(v_low, swing, tau_fall, ratio, ramp)
+    p = np.arange(UI_PS, dtype=float)
+    lvl = np.concatenate([level(_bits_of(ctx), p) for ctx in range(16)])
+    vref = mid + (np.arange(TAPS) - MID_TAP) * float(c["vref_step_mv"])
+    info = {"tau_fall_ps": tau_fall, "tau_rise_ps": tau_fall / ratio,
+            "slew_mv_per_ps": _slowest_slew(level, mid), "mid_mv": mid, "swing_mv": swing}
+    return lvl, vref, info
+
+
+def load_channel(path: Path | None = None) -> dict:
+    path = Path(path) if path else CASES / "logic" / "channel.toml"
+    channel = tomllib.loads(path.read_text())
+    for key in ("corner", "route", "params"):
+        _need(channel, key, str(path))
+    return channel
+
+
+def synthetic_tables(dmap: DelayMap, channel: dict, route: str, phase_ps: float, **params) -> Tables:
+    """Tables of doc/model.md for one map, route and code-0 phase."""
+    s0, s1 = sampling_instants(dmap, phase_ps)
+    lvl, vref, _ = level_table(channel, dmap.corner, route)
+    p = dict(channel["params"])
+    p.update(params)
+    return Tables(s0_ps=s0, s1_ps=s1, lvl_mv=lvl, vref_mv=vref,
+                  offset0_mv=float(p["offset0_mv"]), offset1_mv=float(p["offset1_mv"]),
+                  noise_mv=float(p["noise_mv"]), jitter_ps=float(p["jitter_ps"]),
+                  xtalk_mv=float(p["xtalk_mv"]), seed=int(p["seed"]))
+
+
+def write_tables(folder: Path, tables: Tables) -> Path:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, values in (("s0_ps.txt", tables.s0_ps), ("s1_ps.txt", tables.s1_ps),
+                         ("lvl_mv.txt", tables.lvl_mv), ("vref_mv.txt", tables.vref_mv)):
+        (folder / name).write_text("".join(f"{v:.4f}\n" for v in values))
+    (folder / "params.txt").write_text(
+        f"{tables.offset0_mv:.4f}\n{tables.offset1_mv:.4f}\n{tables.noise_mv:.4f}\n"
+        f"{tables.jitter_ps:.4f}\n{tables.xtalk_mv:.4f}\n{tables.seed:d}\n")
+    return folder
+
+
+def _read_numbers(path: Path, lines: int) -> np.ndarray:
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing")
+    rows = path.read_text().split()
+    if len(rows) != lines:
+        raise ValueError(f"{path}: {len(rows)} numbers, needs {lines}")
+    try:
+        values = np.array([float(x) for x in rows])
+    except ValueError as err:
+        raise ValueError(f"{path}: {err}") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a number is not finite")
+    return values
+
+
+def read_tables(folder: Path) -> Tables:
+    """The tables of one route folder, checked against doc/model.md's formats."""
+    folder = Path(folder)
+    s0 = _read_numbers(folder / "s0_ps.txt", CODES)
+    s1 = _read_numbers(folder / "s1_ps.txt", CODES)
+    lvl = _read_numbers(folder / "lvl_mv.txt", LEVEL_LINES)
+    vref = _read_numbers(folder / "vref_mv.txt", TAPS)
+    params = _read_numbers(folder / "params.txt", 6)
+    # A small step back is allowed (the ff delay line has one), a jump of a UI
+    # or a fall over the whole range means the map was not unwrapped
+    for name, s in (("s0_ps", s0), ("s1_ps", s1)):
+        if np.any(np.abs(np.diff(s)) >= UI_PS) or s[-1] <= s[0]:
+            raise ValueError(f"{folder}: {name} is not unwrapped to rise with the code")
+    if np.any(np.diff(vref) <= 0):
+        raise ValueError(f"{folder}: vref_mv does not rise with the code")
+    if params[5] != int(params[5]):
+        raise ValueError(f"{folder}/params.txt: the seed {params[5]} is not an integer")
+    if min(params[2], params[3], params[4]) < 0:
+        raise ValueError(f"{folder}/params.txt: noise, jitter and crosstalk must be >= 0")
+    return Tables(s0_ps=s0, s1_ps=s1, lvl_mv=lvl, vref_mv=vref, offset0_mv=params[0],
+                  offset1_mv=params[1], noise_mv=params[2], jitter_ps=params[3],
+                  xtalk_mv=params[4], seed=int(params[5]))
+
+
+# ---------------------------------------------------------------- Icarus runs
+
+class SimulationError(RuntimeError):
+    """A build or simulation that did not run to its end."""
+
+
+def rtl_sources() -> list[Path]:
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise SimulationError(f"no SystemVerilog in {RTL}")
+    return sources
+
+
+class Simulator:
+    """The bench (tb_top) and the logic alone (wendqs_logic), built once each."""
+
+    def __init__(self, build_dir: Path = BUILD / "sim"):
+        import logging
+        from cocotb_tools.runner import get_runner
+        logging.getLogger("cocotb").setLevel(logging.WARNING)
+        self.build_dir = Path(build_dir)
+        self.runners = {}
+        self._get_runner = get_runner
+
+    def _runner(self, top: str):
+        if top not in self.runners:
+            sources = rtl_sources()
+            if top == "tb_top":
+                sources += [TB / "lane_model.sv", TB / "tb_top.sv"]
+            folder = self.build_dir / top
+            folder.mkdir(parents=True, exist_ok=True)
+            runner = self._get_runner("icarus")
+            try:
+                runner.build(sources=sources, hdl_toplevel=top, build_args=["-g2012"],
+                             build_dir=folder, always=True, log_file=folder / "build.log")
+            except (RuntimeError, SystemExit) as err:
+                log = (folder / "build.log")
+                text = log.read_text() if log.is_file() else ""
+                raise SimulationError(f"build of {top} failed: {err}\n{text}") from None
+            self.runners[top] = (runner, folder)
+        return self.runners[top]
+
+    def run(self, top: str, test: str, job: dict, workdir: Path, plusargs: list[str] = ()) -> dict:
+        """Run one cocotb test with its job; returns what the test saved."""
+        runner, folder = self._runner(top)
+        workdir = Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        out = workdir / f"{test}.json"
+        out.unlink(missing_ok=True)
+        job = dict(job, out=str(out))
+        job_file = workdir / f"{test}.job.json"
+        job_file.write_text(json.dumps(job))
+        results = workdir / f"{test}.results.xml"
+        log = workdir / f"{test}.log"
+        if str(TB) not in sys.path:
+            sys.path.insert(0, str(TB))
+        try:
+            runner.test(test_module="logic_tests", hdl_toplevel=top, testcase=test,
+                        plusargs=list(plusargs), extra_env={"WENDQS_JOB": str(job_file)},
+                        build_dir=folder, test_dir=workdir, results_xml=str(results), log_file=log)
+        except (RuntimeError, SystemExit) as err:
+            raise SimulationError(f"{test} in {workdir}: simulation failed ({err}); see {log}") from None
+        if not results.is_file():
+            raise SimulationError(f"{test} in {workdir}: no results file; see {log}")
+        failures = [tc for tc in ET.parse(results).iter("testcase")
+                    if tc.find("failure") is not None or tc.find("error") is not None]
+        ran = [tc for tc in ET.parse(results).iter("testcase")]
+        if not ran or failures:
+            raise SimulationError(f"{test} in {workdir}: the cocotb test failed; see {log}")
+        if not out.is_file():
+            raise SimulationError(f"{test} in {workdir}: the test saved no result; see {log}")
+        return json.loads(out.read_text())
+
+
+# ---------------------------------------------------------------- reference
+
+# A code is clean for a sampler when a PRBS7 point of WINDOW_BITS bits more
+# likely counts no error than some, that is with fewer than ln 2 wrong bits
+# expected.
+WINDOW_BITS = 64
+def _level(tables: Tables, history: np.ndarray, p: np.ndarray) -> np.ndarray:
+    p = np.clip(np.asarray(p).astype(int), 0, UI_PS - 1)
+    return tables.lvl_mv[np.asarray(history) * UI_PS + p]
+
+
+def _grid_position(t: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    m = np.floor(np.asarray(t, dtype=float) / UI_PS).astype(int)
+    return m, np.asarray(t, dtype=float) - m * UI_PS
+
+
+def _instants(tables: Tables, sampler: int) -> np.ndarray:
+    return tables.s0_ps if sampler == 0 else tables.s1_ps
+
+
+def _offset(tables: Tables, sampler: int) -> float:
+    return tables.offset0_mv if sampler == 0 else tables.offset1_mv
+
+
+def clock_pattern_bit(m: np.ndarray, latency: int, pattern: str = "1010") -> np.ndarray:
+    """Bit m of the data grid while the TX sends 1010 (or 0101)."""
+    first = ((np.asarray(m) - latency - FIRST_RISE_BIT - PIPE_BITS) % 2 == 0).astype(int)
+    return first if pattern == "1010" else 1 - first
+
+
+def _clock_history(bit: np.ndarray) -> np.ndarray:
+    return np.where(bit == 1, 0b1010, 0b0101)
+
+
+def clock_decisions(tables: Tables, sampler: int, latency: int, tap: int = MID_TAP,
+                    pattern: str = "1010") -> np.ndarray:
+    """Each code's decision of one sampler under 1010 at its nominal instant."""
+    m, p = _grid_position(_instants(tables, sampler))
+    history = _clock_history(clock_pattern_bit(m, latency, pattern))
+    return (_level(tables, history, p) > tables.vref_mv[tap] + _offset(tables, sampler)).astype(int)
+
+
+def crossing_codes(decisions: np.ndarray) -> list[int]:
+    return [int(c) for c in np.nonzero(np.diff(decisions))[0] + 1]
+
+
+def error_probability(tables: Tables, sampler: int, tap: int) -> np.ndarray:
+    """Each code's probability that the sampler reads a PRBS bit wrong, over
+    the 16 bit histories, with its jitter, noise and crosstalk."""
+    t0 = _instants(tables, sampler)
+    m0, _ = _grid_position(t0)
+    threshold = tables.vref_mv[tap] + _offset(tables, sampler)
+    if tables.jitter_ps > 0:
+        jitter = np.linspace(-4.0, 4.0, 33)
+        weights = np.exp(-0.5 * jitter ** 2)
+        weights /= weights.sum()
+    else:
+        jitter, weights = np.zeros(1), np.ones(1)
+    xtalk = np.linspace(-1.0, 1.0, 9) * tables.xtalk_mv
+    t = t0[:, None] + tables.jitter_ps * jitter[None, :]
+    m, p = _grid_position(t)
+    position = np.clip(m0[:, None] - m + 2, 0, 3)     # the expected bit's place in the history
+    wrong = np.zeros(CODES)
+    for history in range(16):
+        expected = (history >> (3 - position)) & 1
+        level = _level(tables, np.full(t.shape, history), p)
+        margin = np.where(expected == 1, 1.0, -1.0)[..., None] * (level[..., None] + xtalk - threshold)
+        if tables.noise_mv > 0:
+            from scipy.special import ndtr
+            miss = ndtr(-margin / tables.noise_mv)
+        else:
+            miss = (margin <= 0).astype(float)
+        wrong += (miss.mean(axis=2) * weights[None, :]).sum(axis=1)
+    return wrong / 16.0
+
+
+def clean_codes(tables: Tables, sampler: int, tap: int) -> np.ndarray:
+    """True where a PRBS7 point at that code and tap is more likely clean than not."""
+    return WINDOW_BITS * error_probability(tables, sampler, tap) < math.log(2.0)
+
+
+def longest_run(flags: np.ndarray, first: int, last: int) -> tuple[int, int] | None:
+    """The longest run of True in flags[first..last], earliest on a tie."""
+    best, start = None, None
+    for c in range(first, last + 1):
+        if flags[c]:
+            start = c if start is None else start
+            if best is None or c - start > best[1] - best[0]:
+                best = (start, c)
+        else:
+            start = None
+    return best
+
+
+def _pitch(crossings: list[list[int]]) -> int:
+    gaps = [b - a for xs in crossings for a, b in zip(xs[:8], xs[1:8])]
+    return max(gaps, default=0)
+
+
+def eye_interval(crossings: list[list[int]], clean: np.ndarray, pitch: int):
+    """The earliest run clean for both samplers between two neighbouring crossings."""
+    merged = sorted(crossings[0][:8] + crossings[1][:8])
+    half = pitch // 2
+    for xa, xb in zip(merged, merged[1:]):
+        if pitch == 0 or xb - xa < half or xb == xa:
+            continue
+        run = longest_run(clean, xa, xb - 1)
+        if run and half <= run[1] - run[0] + 1 <= pitch:
+            return (xa, xb), run
+    return None, None
+
+
+def ones_fraction(tables: Tables, sampler: int, code: int, pattern: str, latency: int) -> np.ndarray:
+    """Expected fraction of ones at each of the 32 taps, jitter, noise and crosstalk included."""
+    t0 = _instants(tables, sampler)[code]
+    m0, _ = _grid_position(t0)
+    jitter = np.linspace(-4.0, 4.0, 81)
+    weights = np.exp(-0.5 * jitter ** 2)
+    weights /= weights.sum()
+    t = t0 + tables.jitter_ps * jitter
+    m, p = _grid_position(t)
+    bit_m = clock_pattern_bit(m, latency, pattern)
+    level = _level(tables, _clock_history(bit_m), p)
+    xtalk = np.linspace(-1.0, 1.0, 21) * tables.xtalk_mv
+    threshold = tables.vref_mv + _offset(tables, sampler)
+    over = level[None, :, None] + xtalk[None, None, :] - threshold[:, None, None]
+    if tables.noise_mv > 0:
+        from scipy.special import ndtr
+        prob = ndtr(over / tables.noise_mv)
+    else:
+        prob = (over > 0).astype(float)
+    return (prob.mean(axis=2) * weights[None, :]).sum(axis=1)
+
+
+def trim_curves(tables: Tables, sampler: int, code: int, latency: int) -> tuple[np.ndarray, np.ndarray]:
+    return (ones_fraction(tables, sampler, code, "1010", latency),
+            ones_fraction(tables, sampler, code, "0101", latency))
+
+
+def trim_margin(tables: Tables, sampler: int, code: int, latency: int) -> float:
+    """How far both patterns' fractions of ones are past one half at the
+    ladder's ends (negative: a pattern never flips)."""
+    return min(min(f[0] - 0.5, 0.5 - f[-1]) for f in trim_curves(tables, sampler, code, latency))
+
+
+def expected_trim(tables: Tables, sampler: int, code: int, latency: int) -> int | None:
+    """The tap the trim should find at this code, or None when a pattern cannot flip."""
+    fa, fb = trim_curves(tables, sampler, code, latency)
+    for f in (fa, fb):
+        if not (f[0] > 0.5 and f[-1] < 0.5):
+            return None
+    return int(math.floor((fa.sum() + fb.sum()) / 2.0))
+
+
+def trim_candidates(crossings: list[int], bounds: tuple[int, int]) -> list[int]:
+    """Codes a sampler's trim tries in turn: at its crossing below the eye the
+    first code past it and the last code before it, then the same above."""
+    own = crossings[:8]
+    below = [x for x in own if x <= bounds[0]]
+    above = [x for x in own if x >= bounds[1]]
+    sides = ([below[-1]] if below else []) + ([above[0]] if above else [])
+    return [code for x in sides for code in (x, x - 1)]
+
+
+@dataclass
+class Reference:
+    crossings: list[list[int]]
+    pitch: int
+    bounds: tuple[int, int] | None = None
+    run_mid: tuple[int, int] | None = None
+    trim_codes: list[int | None] = field(default_factory=lambda: [None, None])
+    vrefs: list[int | None] = field(default_factory=lambda: [None, None])
+    retried: list[bool] = field(default_factory=lambda: [False, False])
+    run: tuple[int, int] | None = None
+    centre: float | None = None
+    status: str = "NO_EYE"
+
+
+def reference(tables: Tables, latency: int = 0, crossings: list[list[int]] | None = None,
+              vrefs: list[int] | None = None) -> Reference:
+    """What the training should find on these tables.
+
+    The crossings come from the tables unless given (a run's own, which
+    differ from these by a code where a crossing sits between two codes);
+    the eye's final run is taken at the given taps, else at the expected ones.
+    """
+    if crossings is None:
+        crossings = [crossing_codes(clock_decisions(tables, s, latency)) for s in (0, 1)]
+    ref = Reference(crossings=[list(x) for x in crossings], pitch=_pitch(crossings))
+    clean_mid = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
+    ref.bounds, ref.run_mid = eye_interval(ref.crossings, clean_mid, ref.pitch)
+    if ref.bounds is None:
+        return ref
+    for s in (0, 1):
+        for k, code in enumerate(trim_candidates(ref.crossings[s], ref.bounds)):
+            tap = expected_trim(tables, s, code, latency)
+            if tap is not None:
+                ref.trim_codes[s], ref.vrefs[s], ref.retried[s] = code, tap, k >= 2
+                break
+        if ref.vrefs[s] is None:
+            ref.status = "NO_TRIM"
+            return ref
+    taps = vrefs if vrefs is not None else ref.vrefs
+    clean = clean_codes(tables, 0, taps[0]) & clean_codes(tables, 1, taps[1])
+    ref.run = longest_run(clean, ref.bounds[0], ref.bounds[1] - 1)
+    if ref.run is None:
+        return ref
+    ref.centre = 0.5 * (ref.run[0] + ref.run[1])
+    ref.status = "TRAINED"
+    return ref
+
+
+# ---------------------------------------------------------------- training
+
+CENTRE_BIAS_MAX = 0.5
+TRAIN_BUDGET_CYCLES = 40000        # 160 us of clk250, against 75-95 us a training
+FRAME_BUDGET_CYCLES = 4000
+WORDS = 200
+
+TRACE_COLUMNS = ("time_ns", "step", "code", "vref0", "vref1", "pattern", "slip",
+                 "err0", "err1", "ones0", "ones1", "frame")
+STEP_CROSSINGS, STEP_EYE, STEP_TRIM, STEP_EDGES, STEP_FRAME, STEP_FINAL = 3, 7, 11, 14, 17, 19
+
+
+def read_trace(path: Path) -> np.ndarray:
+    """The training trace as a structured array, one row a point."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(TRACE_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, needs {len(TRACE_COLUMNS)}")
+        rows.append(tuple(float(x) for x in fields))
+    if not rows:
+        raise ValueError(f"{path}: no training points")
+    return np.array(rows, dtype=[(name, float) for name in TRACE_COLUMNS])
+
+
+def _simulate(sim: Simulator, tables: Path, workdir: Path, route: str, plusargs: list[str],
+              latencies: list[int] = (), words: int = WORDS) -> dict:
+    if route not in ("long", "short"):
+        raise ValueError(f"route {route!r} is neither long nor short")
+    workdir = Path(workdir).resolve()
+    trace = workdir / "trace.txt"
+    job = {"route": route, "budget_cycles": TRAIN_BUDGET_CYCLES, "words": words,
+           "latencies": list(latencies), "frame_budget_cycles": FRAME_BUDGET_CYCLES}
+    args = [f"+tables={Path(tables).resolve()}", f"+trace={trace}"] + list(plusargs)
+    result = sim.run("tb_top", "train", job, workdir, args)
+    result["trace"] = str(trace)
+    return result
+
+
+def train(tables: Path, workdir: Path, route: str, seed: int = 1) -> dict:
+    """Train the RTL on the behavioural lane from one table folder (doc/model.md).
+
+    Runs Icarus through cocotb from reset release to TRAINED or a failure
+    status and returns status, dl_code, vref0, vref1, train_time_us, the
+    crossing codes of each sampler, the eye run and the path of the trace.
+    seed replaces params.txt's seed.  Raises SimulationError when the build
+    or the simulation fails, and ValueError on a table that breaks the format.
+    """
+    tables = Path(tables)
+    source = read_tables(tables)
+    workdir = Path(workdir)
+    folder = workdir / "tables"
+    if folder.resolve() != tables.resolve():
+        write_tables(folder, replace(source, seed=int(seed)))
+    # Each training builds in its own folder, so trainings may run side by side
+    result = _simulate(Simulator(workdir / "sim"), folder, workdir, route, [])
+    if not result["finished"]:
+        raise SimulationError(f"training did not end within {TRAIN_BUDGET_CYCLES} clk250 cycles; "
+                              f"trace {result['trace']}")
+    return {
+        "status": result["status"],
+        "dl_code": result["dl_code"],
+        "vref0": result["vref0"],
+        "vref1": result["vref1"],
+        "train_time_us": result["train_time_us"],
+        "crossings_s0": result["crossings_s0"],
+        "crossings_s1": result["crossings_s1"],
+        "eye": result["eye"],
+        "edges": result["edges"],
+        "trim_codes": result["trim_codes"],
+        "slip": result["slip"],
+        "final_errors": [result["final_err0"], result["final_err1"]],
+        "words": result.get("words"),
+        "route": route,
+        "trace": result["trace"],
+    }
+
+
+# ---------------------------------------------------------------- bench cases
+
+@dataclass
+class Case:
+    name: str
+    group: str
+    corner: str = "tt"
+    route: str = "long"
+    phase_ps: float = 200.0
+    latency: int = 0
+    offsets_mv: tuple[float, float] | None = None
+    clean: bool = False
+    stress: tuple[str, ...] = ()
+    expect: str = "TRAINED"
+    checks: tuple[str, ...] = ()
+    latencies: tuple[int, ...] = ()
+
+
+def _cumulative(dmap: DelayMap, code: float) -> float:
+    """Delay added from code 0 to a real-valued code (linear within a step)."""
+    cum = np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
+    k = min(int(math.floor(code)), CODES - 2)
+    return cum[k] + (code - k) * dmap.steps_ps[k]
+
+
+def phase_for_crossing(dmap: DelayMap, sampler: int, code: float) -> float:
+    """The code-0 phase that puts one sampler's instant on a data boundary at a real code."""
+    extra = dmap.duty_error_ps if sampler == 1 else 0.0
+    return float((-_cumulative(dmap, code) - extra) % UI_PS)
+
+
+def map_cases(dmap: DelayMap, spread: int, start_index: int = 0) -> list[Case]:
+    """Spread phases plus the hard ones: a crossing within the duty error of
+    code 0 (V1) and, where the map's largest step is large, that step across a
+    crossing (V5)."""
+    phases = [(UI_PS * (k + 0.5) / spread, "spread", ()) for k in range(spread)]
+    duty_codes = dmap.duty_error_ps / float(np.mean(dmap.steps_ps[:16]))
+    phases.append((phase_for_crossing(dmap, 0, max(1.5, duty_codes / 2.0)), "V1 S0 just above code 0", ("v1",)))
+    phases.append((phase_for_crossing(dmap, 1, 2.5), "V1 S1 just above code 0", ("v1",)))
+    if dmap.corner == "ff":
+        phases.append((phase_for_crossing(dmap, 0, dmap.step_max_code + 0.5),
+                       "V5 largest step across S0's crossing", ("v5",)))
+    cases = []
+    for k, (phase, label, checks) in enumerate(phases):
+        index = start_index + k
+        route = "long" if index % 2 == 0 else "short"
+        cases.append(Case(name=f"{dmap.corner} map, {route}, phase {phase:5.1f} ps ({label})",
+                          group=f"{dmap.corner}-like map", corner=dmap.corner, route=route,
+                          phase_ps=round(phase, 2), latency=(7 * index) % 16,
+                          checks=("centre", "duty") + checks))
+    return cases
+
+
+def bench_cases() -> list[Case]:
+    maps = {c: load_map(CASES / "maps" / f"{c}.toml") for c in ("ss", "tt", "ff")}
+    cases = [
+        Case("both routes: long", "routes", route="long", phase_ps=200.0, checks=("centre",)),
+        Case("both routes: short", "routes", route="short", phase_ps=200.0, checks=("centre",)),
+    ]
+    index = 0
+    for corner in ("ss", "tt", "ff"):
+        more = map_cases(maps[corner], 8, index)
+        cases += more
+        index += len(more)
+    cases += [
+        Case("offsets +25 / -25 mV", "offsets (R1)", phase_ps=320.0, offsets_mv=(25.0, -25.0),
+             checks=("centre", "r1")),
+        Case("offsets -25 / +25 mV", "offsets (R1)", phase_ps=320.0, offsets_mv=(-25.0, 25.0),
+             checks=("centre", "r1")),
+        Case("clean channel, crossings between codes", "S3, S4", corner="ss",
+             phase_ps=round(phase_for_crossing(maps["ss"], 0, maps["ss"].step_max_code + 0.5), 2),
+             clean=True, checks=("centre", "s3")),
+        Case("code 0 inside a failing run", "S3, S4", corner="ss", phase_ps=1.0, checks=("centre", "s4")),
+        Case("runt and short ck250 cycle at every code change", "S5, V2", corner="tt", phase_ps=90.0,
+             stress=("+runt",), checks=("centre", "s5")),
+        Case("error counts that differ from point to point", "S5, V2", corner="tt", phase_ps=90.0,
+             stress=("+comb",), expect="NO_EYE", checks=("v2",)),
+        Case("channel latencies 0..15, framing again at each", "latency (R7)", phase_ps=260.0,
+             checks=("centre",), latencies=tuple(range(16))),
+        Case("closed channel", "failures", stress=("+closed",), expect="NO_EYE"),
+        Case("no strobe", "failures", stress=("+no_strobe",), expect="NO_CLOCK"),
+        Case("strobe lost at 40 us, in the eye scan", "failures", stress=("+strobe_stop_ns=40000",),
+             expect="NO_CLOCK"),
+        Case("trim that cannot flip (S0 offset +400 mV)", "failures", offsets_mv=(400.0, -2.0),
+             expect="NO_TRIM"),
+        Case("framing that cannot match", "failures", stress=("+frame_corrupt",), expect="NO_LOCK"),
+        Case("deserialiser output q3 stuck at 0", "failures", stress=("+stuck_q=3", "+stuck_value=0"),
+             expect="NO_EYE"),
+    ]
+    return cases
+
+
+def case_tables(case: Case, channel: dict) -> Tables:
+    dmap = load_map(CASES / "maps" / f"{case.corner}.toml")
+    tables = synthetic_tables(dmap, channel, case.route, case.phase_ps)
+    if case.offsets_mv:
+        tables = replace(tables, offset0_mv=case.offsets_mv[0], offset1_mv=case.offsets_mv[1])
+    if case.clean:
+        tables = replace(tables, noise_mv=0.0, jitter_ps=0.0, xtalk_mv=0.0)
+    return tables
+
+
+def _slug(text: str) -> str:
+    return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")[:60]
+
+
+# Rising and falling 1010 edges cross the trip level a few ps apart
+DUTY_SLACK_PS = 10.0
+# A crossing this close to either end of the range may be seen or not
+END_CODES = 2
+# A trim side whose patterns flip by less than this fraction either way may go either way
+TRIM_BORDER = 0.25
+
+
+def crossings_agree(got: list[int], want: list[int]) -> bool:
+    """Each crossing within a code of the reference's, extras only at the ends."""
+    unmatched_want = list(want)
+    for x in got:
+        near = [w for w in unmatched_want if abs(w - x) <= 1]
+        if near:
+            unmatched_want.remove(near[0])
+        elif END_CODES < x < CODES - 1 - END_CODES:
+            return False
+    return all(w <= END_CODES or w >= CODES - 1 - END_CODES for w in unmatched_want)
+
+
+def judge(case: Case, tables: Tables, physics: Reference, result: dict, dmap: DelayMap,
+          latency: int) -> tuple[list[str], Reference | None]:
+    """Every way the result misses the case (empty when it passes), and the
+    reference on the run's own crossings."""
+    misses = []
+    if not result["finished"]:
+        return [f"no status within {TRAIN_BUDGET_CYCLES} clk250 cycles"], None
+    if result["status"] != case.expect:
+        misses.append(f"status {result['status']}, expected {case.expect}")
+    if result["en_b"] != (1 if case.route == "long" else 0):
+        misses.append(f"en_b {result['en_b']} on the {case.route} route")
+    ref = None
+
+    if case.expect == "TRAINED" and result["status"] == "TRAINED":
+        measured = [result["crossings_s0"], result["crossings_s1"]]
+        for s in (0, 1):
+            if not crossings_agree(measured[s], physics.crossings[s][:8]):
+                misses.append(f"S{s} crossings {measured[s]}, reference {physics.crossings[s][:8]}")
+        ref = reference(tables, latency, crossings=measured, vrefs=[result["vref0"], result["vref1"]])
+        if ref.bounds is None or list(result["eye"]) != [] and not (
+                ref.bounds[0] <= result["eye"][0] <= result["eye"][1] < ref.bounds[1]):
+            misses.append(f"eye {result['eye']} outside the reference's crossings {ref.bounds}")
+        for s in (0, 1):
+            code = result["trim_codes"][s]
+            tried = trim_candidates(measured[s], ref.bounds) if ref.bounds else []
+            if code not in tried:
+                misses.append(f"S{s} trimmed at code {code}, not next to its crossing by the eye {tried}")
+                continue
+            earlier = [c for c in tried[:tried.index(code)] if trim_margin(tables, s, c, latency) > TRIM_BORDER]
+            if earlier:
+                misses.append(f"S{s} trimmed at {code} although its trim at {earlier[0]} flips clearly")
+            want = expected_trim(tables, s, code, latency)
+            if want is None and trim_margin(tables, s, code, latency) < -TRIM_BORDER:
+                misses.append(f"S{s} trimmed at {code} where the reference cannot flip")
+            elif want is not None and abs(result[f"vref{s}"] - want) > 1:
+                misses.append(f"vref{s} {result[f'vref{s}']}, reference {want} at code {code}")
+        lo = max(result["edges_s0"][0], result["edges_s1"][0])
+        hi = min(result["edges_s0"][1], result["edges_s1"][1])
+        if [lo, hi] != result["edges"] or result["dl_code"] != (lo + hi) // 2:
+            misses.append(f"code {result['dl_code']} is not the middle of edges S0 {result['edges_s0']} "
+                          f"S1 {result['edges_s1']}")
+        if "centre" in case.checks and (ref.centre is None or abs(result["dl_code"] - ref.centre) > 1.0):
+            misses.append(f"code {result['dl_code']}, true centre {ref.centre}")
+        if result["final_err0"] or result["final_err1"]:
+            misses.append(f"PRBS7 errors at the trained codes {result['final_err0']}/{result['final_err1']}")
+        words = result.get("words")
+        if not words or words["bad"] or words["good"] < WORDS // 2:
+            misses.append(f"words after training {words}")
+    misses += _special_checks(case, tables, ref or physics, result, dmap)
+    return misses, ref
+
+
+def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dmap: DelayMap) -> list[str]:
+    misses = []
+    checks = set(case.checks)
+    if "duty" in checks and result["status"] == "TRAINED":
+        # S1's crossings one duty error below S0's in time, within the two
+        # steps that quantise them and the 1010 edges' rise/fall difference
+        cum = np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
+        for a in result["crossings_s0"]:
+            below = [b for b in result["crossings_s1"] if b <= a and a - b < 40]
+            if not below or a <= END_CODES:
+                continue
+            b = below[-1]
+            apart = cum[a] - cum[b]
+            slack = dmap.steps_ps[a - 1] + dmap.steps_ps[max(b - 1, 0)] + DUTY_SLACK_PS
+            if abs(apart - dmap.duty_error_ps) > slack:
+                misses.append(f"S1 crossing {b} is {apart:.1f} ps from S0's {a}, "
+                              f"duty error {dmap.duty_error_ps} ps")
+    if "v1" in checks:
+        reach = max(dmap.duty_error_ps / float(dmap.steps_ps[:16].mean()), 3.0) + 1.0
+        near = [x for s in (0, 1) for x in ref.crossings[s] if x <= reach]
+        if not near:
+            misses.append("case does not put a crossing within the duty error of code 0")
+    if "v5" in checks:
+        straddled = dmap.step_max_code + 1
+        if ref.crossings[0][:1] != [straddled] or not ref.retried[0]:
+            misses.append(f"case does not make S0's trim go to the far side (crossings {ref.crossings[0]}, "
+                          f"far side {ref.retried[0]})")
+        if result["trim_codes"][0] in (straddled, straddled - 1):
+            misses.append(f"S0 trimmed at {result['trim_codes'][0]}, beside the straddled crossing")
+    if "r1" in checks:
+        want = (case.offsets_mv[0] - case.offsets_mv[1]) / float(np.diff(tables.vref_mv).mean())
+        diff = result["vref1"] - result["vref0"]
+        if abs(diff - round(want)) > 1:
+            misses.append(f"trimmed codes differ by {diff}, offsets need {want:+.2f}")
+    if "s3" in checks:
+        own = [clean_codes(tables, s, MID_TAP) for s in (0, 1)]
+        touching = [x for s in (0, 1) for x in ref.crossings[s] if own[s][x - 1] and own[s][x]]
+        if not touching:
+            misses.append("no crossing falls between two codes its sampler reads clean: the case does not test S3")
+    if "s4" in checks:
+        clean = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
+        if clean[0]:
+            misses.append("code 0 is clean: the case does not test S4")
+    if "s5" in checks or "v2" in checks:
+        trace = read_trace(result["trace"])
+        misses += _trace_checks(case, tables, ref, result, trace)
+    for entry in result.get("latencies", []):
+        words = entry.get("words")
+        if entry["status"] != "TRAINED" or not words or words["bad"] or words["good"] < WORDS // 2:
+            misses.append(f"latency {entry['latency']}: {entry['status']}, words {words}")
+    if case.latencies and len(result.get("latencies", [])) != len(case.latencies):
+        misses.append(f"{len(result.get('latencies', []))} latencies run of {len(case.latencies)}")
+    return misses
+
+
+def _trace_checks(case: Case, tables: Tables, ref: Reference, result: dict, trace: np.ndarray) -> list[str]:
+    misses = []
+    near = {x + d for s in (0, 1) for x in ref.crossings[s] for d in (-1, 0, 1)}
+    crossing_points = trace[trace["step"] == STEP_CROSSINGS]
+    eye_points = trace[trace["step"] == STEP_EYE]
+    clean = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
+    if "s5" in case.checks:
+        if result["lane"]["runts"] < 256:
+            misses.append(f"only {result['lane']['runts']} runts in the lane")
+        full = 4 * 4
+        for row in crossing_points:
+            code = int(row["code"])
+            if code in near:
+                continue
+            for k in (0, 1):
+                if row[f"ones{k}"] not in (0, full):
+                    misses.append(f"code {code}: S{k} counted {int(row[f'ones{k}'])} ones of {full} under 1010")
+        for row in eye_points:
+            code = int(row["code"])
+            if code in near or not clean[code]:
+                continue
+            if row["err0"] or row["err1"]:
+                misses.append(f"code {code}: errors {int(row['err0'])}/{int(row['err1'])} inside the eye")
+    if "v2" in case.checks:
+        counts = set()
+        checked = 0
+        for row in eye_points:
+            code = int(row["code"])
+            if code in near or not clean[code]:
+                continue
+            checked += 1
+            spoiled = code % 4 in (1, 2)
+            errors = int(row["err0"]) + int(row["err1"])
+            if spoiled != (errors > 0):
+                misses.append(f"code {code}: {errors} errors, the lane spoiled it: {spoiled}")
+            if errors:
+                counts.add(errors)
+        if checked < 40:
+            misses.append(f"only {checked} points inside the eye were qualified")
+        if len(counts) < 3:
+            misses.append(f"error counts took only {sorted(counts)}")
+    return misses[:6]
+
+
+def run_case(sim: Simulator, case: Case, channel: dict, root: Path) -> tuple[list[str], dict]:
+    folder = root / _slug(case.name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    # The folder keeps the map's own parameters.  Offsets and a clean channel
+    # reach the lane as plusargs, and the reference sees them on its copy
+    dmap = load_map(CASES / "maps" / f"{case.corner}.toml")
+    write_tables(folder / "tables", synthetic_tables(dmap, channel, case.route, case.phase_ps))
+    tables = case_tables(case, channel)
+    plusargs = [f"+latency={case.latency}"] + list(case.stress)
+    if case.offsets_mv:
+        plusargs += [f"+off0_uv={round(case.offsets_mv[0] * 1000)}", f"+off1_uv={round(case.offsets_mv[1] * 1000)}"]
+    if case.clean:
+        plusargs.append("+clean")
+    result = _simulate(sim, folder / "tables", folder, case.route, plusargs, latencies=case.latencies)
+    physics = reference(tables, case.latency)
+    misses, ref = judge(case, tables, physics, result, dmap, case.latency)
+    ref = ref or physics
+    result["reference"] = {"crossings": physics.crossings, "bounds": ref.bounds, "vrefs": ref.vrefs,
+                           "trim_codes": ref.trim_codes, "run": ref.run, "centre": ref.centre,
+                           "status": ref.status}
+    (folder / "result.json").write_text(json.dumps(result, indent=1))
+    return misses, result
+
+
+def _cpu_seconds() -> float:
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def logic_alone(sim: Simulator, root: Path) -> tuple[int, list[str], list[str]]:
+    """The Icarus reset test (unknown outputs) and the register test."""
+    reset = sim.run("wendqs_logic", "reset_outputs", {}, root / "reset")
+    regs = sim.run("wendqs_logic", "registers", {}, root / "registers")
+    if not reset.get("checked"):
+        raise SimulationError("the reset test checked no output")
+    failed = [f"{c['name']}: read {c['got']}, expected {c['want']}" for c in regs["checks"] if not c["ok"]]
+    if len(regs["checks"]) < 20:
+        failed.append(f"only {len(regs['checks'])} register checks ran")
+    return len(reset["x_outputs"]), reset["x_outputs"], failed
+
+
+def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench") -> int:
+    """The logic bench: every case, then failures and x_outputs."""
+    cpu0 = _cpu_seconds()
+    channel = load_channel()
+    cases = bench_cases() if cases is None else cases
+    root = Path(root).resolve()
+    root.mkdir(parents=True, exist_ok=True)
+    sim = Simulator(BUILD / "sim")
+    failures = 0
+    times = {}
+    errors = []
+    print(f"logic bench: {len(cases)} training cases, then the reset and register tests", flush=True)
+    for number, case in enumerate(cases, 1):
+        start = _cpu_seconds()
+        misses, result = run_case(sim, case, channel, root)
+        failures += bool(misses)
+        cost = _cpu_seconds() - start
+        summary = (f"{result['status']:8s} code {result['dl_code']:3d} vref {result['vref0']:2d}/{result['vref1']:2d}"
+                   f" slip {result['slip']:2d}")
+        if result.get("train_time_us") is not None and result["status"] == "TRAINED":
+            summary += f" {result['train_time_us']:5.1f} us"
+            times.setdefault(case.corner, []).append(result["train_time_us"])
+        centre = result["reference"]["centre"]
+        summary += f" (true centre {centre:.1f})" if centre is not None else ""
+        if "centre" in case.checks and centre is not None and result["status"] == "TRAINED":
+            errors.append(result["dl_code"] - centre)
+        print(f"[{number:2d}/{len(cases)}] {'PASS' if not misses else 'FAIL'} {case.name}: {summary}, "
+              f"{cost:.1f} CPU s", flush=True)
+        for miss in misses:
+            print(f"        {miss}", flush=True)
+
+    # The code is the floor of the middle, so the mean error is about -1/4
+    if errors:
+        bias = float(np.mean(errors))
+        bad = abs(bias) > CENTRE_BIAS_MAX
+        failures += bad
+        print(f"centring: code - true centre from {min(errors):+.1f} to {max(errors):+.1f}, mean {bias:+.2f} "
+              f"over {len(errors)} trainings (limit {CENTRE_BIAS_MAX}): {'FAIL' if bad else 'PASS'}", flush=True)
+
+    x_count, x_names, reg_failed = logic_alone(sim, root)
+    print(f"reset test: {x_count} outputs unknown after reset {x_names if x_names else ''}".rstrip(), flush=True)
+    print(f"registers: {'PASS' if not reg_failed else 'FAIL'}", flush=True)
+    for miss in reg_failed:
+        print(f"        {miss}", flush=True)
+    failures += bool(reg_failed)
+    for corner, values in sorted(times.items()):
+        print(f"training time at the {corner}-like map: {min(values):.1f} to {max(values):.1f} us "
+              f"over {len(values)} trainings", flush=True)
+    print(f"cpu_s = {_cpu_seconds() - cpu0:.1f}")
+    print(f"failures = {failures}")
+    print(f"x_outputs = {x_count}")
+    return failures
+
+
+def sweep_cases(step_ps: float = 10.0) -> list[Case]:
+    """Code-0 phase over one UI, both routes, the three maps."""
+    cases = []
+    index = 0
+    for corner in ("ss", "tt", "ff"):
+        for route in ("long", "short"):
+            for k in range(int(round(UI_PS / step_ps))):
+                phase = k * step_ps
+                cases.append(Case(name=f"{corner} map, {route}, phase {phase:5.1f} ps", group=f"{corner} {route}",
+                                  corner=corner, route=route, phase_ps=phase, latency=index % 16,
+                                  checks=("centre", "duty")))
+                index += 1
+    return cases
+
+
+def sweep(root: Path = BUILD / "sweep") -> int:
+    """The full phase sweep (make logic-sweep); prints a summary by map and route."""
+    cpu0 = _cpu_seconds()
+    channel = load_channel()
+    root = Path(root).resolve()
+    root.mkdir(parents=True, exist_ok=True)
+    sim = Simulator(BUILD / "sim")
+    cases = sweep_cases()
+    rows = []
+    print(f"logic sweep: {len(cases)} trainings", flush=True)
+    for number, case in enumerate(cases, 1):
+        misses, result = run_case(sim, case, channel, root)
+        centre = result["reference"]["centre"]
+        error = None if centre is None or result["status"] != "TRAINED" else result["dl_code"] - centre
+        rows.append({"name": case.name, "group": case.group, "status": result["status"],
+                     "code": result["dl_code"], "centre": centre, "error": error,
+                     "time_us": result.get("train_time_us"), "misses": misses})
+        print(f"[{number:3d}/{len(cases)}] {'PASS' if not misses else 'FAIL'} {case.name}: {result['status']} "
+              f"code {result['dl_code']} centre {centre}", flush=True)
+        for miss in misses:
+            print(f"        {miss}", flush=True)
+    (root / "summary.json").write_text(json.dumps(rows, indent=1))
+    failures = 0
+    print("map route  trainings failures  worst |code - centre|  training time (us)")
+    for group in dict.fromkeys(r["group"] for r in rows):
+        part = [r for r in rows if r["group"] == group]
+        failed = sum(bool(r["misses"]) for r in part)
+        failures += failed
+        errors = [abs(r["error"]) for r in part if r["error"] is not None]
+        times = [r["time_us"] for r in part if r["time_us"] is not None and r["status"] == "TRAINED"]
+        print(f"{group:10s} {len(part):9d} {failed:8d}  {max(errors, default=float('nan')):20.1f}  "
+              f"{min(times, default=float('nan')):.1f} to {max(times, default=float('nan')):.1f}")
+    errors = [r["error"] for r in rows if r["error"] is not None]
+    if errors:
+        bias = float(np.mean(errors))
+        failures += abs(bias) > CENTRE_BIAS_MAX
+        print(f"centring: code - true centre mean {bias:+.2f} over {len(errors)} trainings "
+              f"(limit {CENTRE_BIAS_MAX})")
+    print(f"cpu_s = {_cpu_seconds() - cpu0:.1f}")
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
+PLOT_CASE = "ss map, long"
+
+
+def plot_trace(png: Path) -> int:
+    """Delay code and both taps against time for the bench's first ss-like case."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    case = next(c for c in bench_cases() if c.name.startswith(PLOT_CASE))
+    root = BUILD / "plot"
+    root.mkdir(parents=True, exist_ok=True)
+    misses, result = run_case(Simulator(BUILD / "sim"), case, load_channel(), root)
+    if misses:
+        raise SimulationError(f"{case.name}: {'; '.join(misses)}")
+    trace = read_trace(Path(result["trace"]))
+    time_us = trace["time_ns"] / 1000.0
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.0, 4.6), dpi=90,
+                                      gridspec_kw={"height_ratios": [3, 2]})
+    top.step(time_us, trace["code"], where="post", color="tab:blue", lw=0.9)
+    top.set_ylabel("delay code")
+    top.set_ylim(-5, 260)
+    bottom.step(time_us, trace["vref0"], where="post", color="tab:red", lw=0.9, label="S0 tap (vref0)")
+    bottom.step(time_us, trace["vref1"], where="post", color="tab:green", lw=0.9, ls="--", label="S1 tap (vref1)")
+    bottom.set_ylabel("reference code")
+    bottom.set_xlabel("time after reset release (us)")
+    bottom.set_ylim(-1, 32)
+    bottom.legend(loc="center left", fontsize=8)
+    steps = [("crossings (1010)", STEP_CROSSINGS), ("eye (PRBS7)", STEP_EYE), ("trim", STEP_TRIM),
+             ("edges", STEP_EDGES), ("framing", STEP_FRAME)]
+    for k, (label, step) in enumerate(steps):
+        at = time_us[trace["step"] == step]
+        if len(at):
+            top.axvline(at[0], color="0.7", lw=0.6)
+            top.text(at[0], 250 - 18 * (k % 2), " " + label, fontsize=7, va="top", color="0.3")
+    top.set_title(f"Training trace, ss-like map, long route, code-0 phase {case.phase_ps:.0f} ps: "
+                  f"code {result['dl_code']}, taps {result['vref0']}/{result['vref1']}", fontsize=9)
+    fig.text(0.01, 0.005, "python -m wendqs.logic --plot: RTL in Icarus on the behavioural lane "
+             "(synthetic tables, not transistors)", fontsize=7, color="0.4")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+    print(f"training trace: {png} ({Path(png).stat().st_size // 1024} kB), code {result['dl_code']}, "
+          f"{result['train_time_us']:.1f} us")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m wendqs.logic",
+                                     description="The logic bench: prints failures and x_outputs.")
+    parser.add_argument("--sweep", action="store_true", help="code-0 phase over 1 UI in 10 ps steps")
+    parser.add_argument("--plot", metavar="PNG", help="draw the training trace at ss")
+    parser.add_argument("--only", metavar="TEXT", help="run only the cases whose name contains TEXT")
+    args = parser.parse_args(argv)
+    # Failed cases are a figure (failures = N), and only a build or a simulation
+    # that fails (SimulationError) ends the command with a non-zero status
+    if args.sweep:
+        sweep()
+        return 0
+    if args.plot:
+        return plot_trace(Path(args.plot))
+    cases = bench_cases()
+    if args.only:
+        cases = [c for c in cases if args.only in c.name]
+        if not cases:
+            raise SystemExit(f"no case name contains {args.only!r}")
+    bench(cases)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,336 @@
+# Training logic
+
+The word-side logic of the slice is written in SystemVerilog (`rtl/`, top
+module `wendqs_logic`). It feeds the serialiser and takes the deserialiser's
+bytes, and after reset it trains the lane by itself. It sets the delay code of
+the strobe and one reference tap for each sampler, finds the word boundary,
+and then passes 16-bit words both ways.
+
+Two clocks run in the logic. `clk250` is c4 from the TX clock generator and
+clocks the registers, the sequencer, the training and the TX path. `ck250`
+comes from the deserialiser (the strobe divided by 4) and clocks the capture of
+`q`, the two PRBS7 checkers, the ones counters, framing and the RX gearbox. The
+two are mesochronous. Because `ck250` stops when there is no strobe, every wait
+on it in `clk250` ends in a time-out.
+
+| file | module | what it does |
+|---|---|---|
+| `wendqs_logic.sv` | `wendqs_logic` | top: the blocks below and the pins |
+| `regs.sv` | `regs` | register port |
+| `seq.sv` | `seq` | reset, bias, ladder settle, train, run; one training point at a time |
+| `train2d.sv` | `train2d` | training steps 1 to 6 |
+| `rx_meter.sv` | `rx_meter` | `ck250` side: capture, checkers, framing count, the handshake's answer |
+| `prbs.sv` | `prbs` | PRBS7, PRBS15, 1010, 0101 and the framing word 16'h00FF, a word at a time |
+| `prbs7_check.sv` | `prbs7_check` | self-synchronising PRBS7 checker with error and ones counts |
+| `gearbox_tx.sv`, `gearbox_rx.sv` | `gearbox_tx`, `gearbox_rx` | 16:8 and 8:16 with bit slip 0..15 |
+| `sync2.sv`, `reset_sync.sv` | `sync2`, `reset_sync` | synchronisers |
+
+Every file holds one module with its own timescale. The RTL is accepted by
+Icarus 13 (`-g2012 -Wall`, no message) and by Yosys's `read_slang` (no
+warning), and `tests/test_logic_rtl.py` checks both on the whole of `rtl/`.
+
+## Pins
+
+| pin | dir | clock | function |
+|---|---|---|---|
+| `clk250` | in | | c4 of the TX clock generator, 250 MHz |
+| `rst_n` | in | | power-on reset, active low, asserted at once and released two edges later in each clock |
+| `d[7:0]` | out | `clk250` | byte to the serialiser, `d0` sent first; the serialiser captures it on c4's rise |
+| `en_b` | out | `clk250` | segment B of every driver (CTRL bit 2) |
+| `en_rx` | out | `clk250` | strobe receiver enable, on from the bias step |
+| `deser_rst` | out | `clk250` | deserialiser reset, active high, released at the end of the bias step |
+| `dl[7:0]` | out | `clk250` | delay code of the strobe |
+| `s0c[4:0]`, `s1c[4:0]` | out | `clk250` | reference taps of S0 and S1 (16 is mid-ladder) |
+| `ck250` | in | | RX word clock from the deserialiser |
+| `q[7:0]` | in | `ck250` | received byte in time order, `q0` from S0, changing on `ck250`'s fall and captured on its rise |
+| `tx_word[15:0]` | in | `clk250` | word to send, bit 0 first, taken in a cycle where `tx_ready` is high |
+| `tx_ready` | out | `clk250` | the word on `tx_word` is taken in this cycle (every second cycle, in run with CTRL source 0) |
+| `rx_word[15:0]` | out | `ck250` | received word, bit 0 first |
+| `rx_valid` | out | `ck250` | `rx_word` is new (every second cycle, in run) |
+| `reg_addr[5:0]`, `reg_wr`, `reg_wdata[15:0]` | in | `clk250` | register port, written on the rising edge where `reg_wr` is high |
+| `reg_rdata[15:0]` | out | `clk250` | the register at `reg_addr`, one cycle later |
+| `done` | out | `clk250` | training has ended (any status) |
+| `status[2:0]` | out | `clk250` | status code |
+
+A word goes out as byte 0 (bits 0..7) then byte 1, so bit 0 is the first bit
+on the wire, and S0 and S1 each see every second bit. The orders are those of
+`wendqs/prbs.py`. Note that the register port follows the synchronised reset,
+so a write in the first two `clk250` cycles after `rst_n` rises is lost.
+
+## Registers
+
+All registers are 16 bits. Unlisted addresses read 0. Read-only registers
+ignore writes.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | R | 0x57D0 | identifier |
+| 0x01 | CTRL | RW | 0x0004 | A 1 in bit 0 trains again from the bias step, a 1 in bit 1 runs framing alone at the codes in force (both in run, both read 0). Bit 2 is `en_b`. Bit 3 lets DL and VREF drive the pins in run. Bits 6:4 choose what is sent in run (0 the word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 the framing word). |
+| 0x02 | STATUS | R | 0 | status code in 2:0, done in 3, the training step (state of `train2d`) in 8:4, the sequencer state in 11:9 (0 reset, 1 bias, 2 ladder, 3 train, 4 run) |
+| 0x03 | DL | RW | 0 | manual delay code when written, the code on `dl` when read |
+| 0x04 | VREF | RW | 0x1010 | manual taps when written, the taps on `s0c` and `s1c` when read (S0 in 4:0, S1 in 12:8) |
+| 0x05, 0x06 | ERR0, ERR1 | R | 0 | PRBS7 errors of S0 and S1 at the last training point |
+| 0x07, 0x08 | ONES0, ONES1 | R | 0 | ones of S0 and S1 at the last training point |
+| 0x09 | FRAME | R | 0 | slip in 3:0, locked in 4, longest run of framing words at the last point in 15:8 |
+| 0x0A | EYE | R | 0 | first (7:0) and last (15:8) code of the run found in step 3 |
+| 0x0B | EDGE | R | 0 | lower (7:0) and upper (15:8) edge common to both samplers, found again in step 5 |
+| 0x0C, 0x0D | EDGE0, EDGE1 | R | 0 | the same for S0 alone and S1 alone |
+| 0x0E | TRIM_CODE | R | 0 | delay code at which S0 (7:0) and S1 (15:8) were trimmed |
+| 0x0F | CROSS_N | R | 0 | crossings of S0 (3:0) and S1 (7:4), 8 at most each, and the crossing pitch in codes (15:8) |
+| 0x10 | TIME | R | 0 | `clk250` cycles from reset release, or from the last command, to run |
+| 0x11, 0x12 | FINAL0, FINAL1 | R | 0 | PRBS7 errors of S0 and S1 at the trained codes |
+| 0x18 | WAIT | RW | 0x1020 | bias wait (7:0) and ladder settle (15:8) in `clk250` cycles |
+| 0x19 | SETTLE | RW | 0x2010 | settle of each point (7:0) and the margin of its answer's time-out over the window (15:8), in `clk250` cycles |
+| 0x1A | WINDOW | RW | 0x1004 | counting window of a crossing point (7:0) and of a PRBS7 point (15:8) in `ck250` cycles |
+| 0x1B | WINDOW2 | RW | 0x1803 | trim window as the log2 of its `ck250` cycles (2:0, at most 5) and the framing window (15:8) |
+| 0x1C | CLOCK_TO | RW | 0x0040 | time-out of step 1 in `clk250` cycles |
+| 0x20..0x27 | CROSS0 | R | 0 | crossing codes of S0, in order |
+| 0x28..0x2F | CROSS1 | R | 0 | crossing codes of S1, in order |
+
+A setting takes effect the next time the sequencer or the training uses it.
+The defaults give the point times in the table of the next section.
+
+## Status codes
+
+| code | name | meaning |
+|---|---|---|
+| 0 | BUSY | training has not ended |
+| 1 | TRAINED | every step passed and the logic runs with the trained codes |
+| 2 | NO_CLOCK | `ck250` did not toggle within CLOCK_TO cycles, or a point's answer did not come within its time-out |
+| 3 | NO_EYE | no run of codes clean for both samplers between two crossings, at least half a UI and at most a UI long, or no common run once the edges were found again |
+| 4 | NO_TRIM | at both codes beside the sampler's crossing on each side of the run, 1010 or 0101 never flipped across the 32 taps |
+| 5 | NO_LOCK | no slip gave 8 framing words in a row |
+
+## Training
+
+After reset the sequencer holds the deserialiser in reset, enables the strobe
+receiver for the bias wait (128 ns), releases the deserialiser, lets both taps
+settle at mid-ladder (64 ns) and starts the training. You can start it again
+with CTRL bit 0, or run the framing step alone at the codes in force with
+CTRL bit 1.
+
+Every training step is made of points. A point holds the `ck250` checkers and
+counters in reset, changes the codes one cycle later, waits 64 ns for the
+delay line and the ladder to settle, and releases the counters. The checkers
+load for 4 `ck250` cycles and then count over the window. The `clk250` side
+asks for the counts with a toggle of its own request and takes only the answer
+whose acknowledge equals it. The toggles are outside the counters' reset, and
+only power-on reset clears them, on both sides together. A short `ck250` cycle
+or a runt on the sampler clocks at a code change therefore falls inside the
+reset, and no answer can come from a counter that has just been cleared.
+
+1. Clock. `ck250` must toggle 8 times within CLOCK_TO, else NO_CLOCK.
+2. Crossings. The TX sends 1010 with both taps at mid-ladder. Every code from
+   0 to 255 is visited, and each sampler's majority of ones is compared with
+   the previous code's. Each change is a crossing of that sampler, recorded at
+   the first code past it, however narrow it is. The crossing pitch (the UI in
+   codes) is the widest gap between one sampler's neighbouring crossings.
+3. Eye. The crossings of both samplers are merged in code order. Each gap of
+   at least half a pitch is scanned with PRBS7, and its longest run of codes
+   on which both checkers count no error is the eye if it is between half a
+   pitch and a pitch long. The first such run is taken. Codes 0 and 255 never
+   bound a run, so a failing run that starts at code 0 leads on to the next
+   gap.
+4. Trim. Each sampler is trimmed at its own crossing below the run, or above
+   it where there is none, at the code nearest the crossing. That is the
+   first code past it or the last code before it, so the first is tried and
+   then the second. The TX sends 1010 and then 0101, and the sampler's tap is
+   scanned over its 32 codes for each. The code where a pattern's fraction of
+   ones crosses one half is its sum of ones over the scan divided by the bits
+   a point, less one half. The tap is the mean of the two, rounded. A trim
+   fails where either pattern's fraction is not above one half at tap 0 and
+   below one half at tap 31. When both codes fail, the trim moves to the
+   sampler's crossing on the other side of the run, and when those fail too,
+   the training ends in NO_TRIM.
+5. Centre. With the trimmed taps, every code within 8 codes of each edge of
+   the run (inside its two crossings) is scanned again with PRBS7. Each
+   sampler's lower edge is the start of its last clean stretch in the lower
+   window and its upper edge the end of its first clean stretch in the upper
+   one. The delay code is the middle of the common run, rounded down, which is
+   the code with the largest lesser margin of S0 and S1 counted in codes.
+6. Framing. The TX sends 16'h00FF and the RX gearbox tries slips 0 to 15
+   until 8 words in a row match, else NO_LOCK. A last PRBS7 point at the
+   trained codes fills FINAL0 and FINAL1, and the status becomes TRAINED.
+
+The training centres in codes, not in time. A large step inside one half of
+the run moves the code by up to half that step.
+
+| step | points | time a point (ns) | time (us) |
+|---|---|---|---|
+| crossings | 256 | 137 | 35.1 |
+| eye | 88 | 185 | 16.2 |
+| trim | 128 | 152 | 19.5 |
+| edges | 21 | 184 | 3.9 |
+| framing and last point | 13 | 214 | 2.8 |
+| from reset release | | | 77.4 |
+
+The table is the trace of the logic bench's ss-like case at a code-0 phase of
+31 ps (`make logic-plot`, RTL in Icarus on the behavioural lane). Over the
+bench's trainings the time from reset release to TRAINED was 76.0 to 88.2 us
+at the ss-like map, 75.8 to 87.1 us at tt and 77.1 to 94.3 us at ff. It grows
+with the gap scanned in step 3 and with each code the trim tries again. The
+longest is the V5 case, where S0's trim fails at both codes beside the 18.7 ps
+step and moves to the far side of the run.
+
+![Training trace at ss](plots/training_trace_ss.png)
+
+The figure shows the delay code and both taps against time for the same run.
+It comes from the behavioural lane with synthetic ss-like tables, not from
+transistors.
+
+## The behavioural lane
+
+`tb/lane_model.sv` is a bench model of the analog lane for Icarus. It is never
+synthesised. It reads the tables of `doc/model.md` from the folder given by
+`+tables=DIR`, generates `clk250` and the 1 GHz strobe, and meets the logic
+only at the pins above. The serialiser captures `d` on `clk250`'s rise and
+places its bits on the data grid 32 bits plus the channel latency later.
+A strobe edge enters the delay line every 500 ps and leaves it at the
+instant of `s0_ps` or `s1_ps` for the code in force when it entered. Edges
+never pass each other, so a code change can bunch them as on transistors.
+At each instant the sampler compares `lvl_mv` (plus jitter, noise and
+crosstalk) with its tap plus its offset, and the taps follow a code change
+with an 8 ns time constant. The model deserialiser pairs S0 and S1 decisions
+into `q` (`q0` from S0) and launches it 80 ps after `ck250`'s fall, `ck250`
+being the strobe divided by 4.
+
+Noise, jitter and crosstalk come from a table of 4096 `$dist_normal` draws made
+with the seed of `params.txt` and picked by a 32-bit xorshift, so a run
+repeats exactly and no Python call is made per bit. One training takes 3 to 6
+CPU seconds.
+
+| plusarg | effect |
+|---|---|
+| `+tables=DIR` | table folder (required) |
+| `+latency=N` | channel latency in bits, 0..15; the bench also changes it during a run |
+| `+runt` | one 39 ps pulse on the sampler clocks at every delay-code change, which adds an S0/S1 decision pair of random bits and one divider count, so `ck250` has a short cycle |
+| `+no_strobe` | no strobe at all |
+| `+strobe_stop_ns=N` | the strobe stops N ns into the run |
+| `+off0_uv=N`, `+off1_uv=N` | sampler offsets in uV, in place of `params.txt`'s |
+| `+stuck_q=N +stuck_value=V` | deserialiser output bit N stuck at V |
+| `+frame_corrupt` | bit 3 of every byte 8'hFF inverted at the serialiser (PRBS7 never sends that byte) |
+| `+closed` | a closed channel, where every decision is a coin toss |
+| `+comb` | decisions at codes 1 and 2 mod 4 spoiled, one in every 3 to 7 by code |
+| `+clean` | no noise, jitter or crosstalk |
+| `+trace=FILE` | (bench top) one line a training point |
+
+## Training from the blocks bench
+
+`wendqs.logic.train(tables, workdir, route, seed=1)` trains the RTL on the
+behavioural lane from a table folder that follows `doc/model.md`, in Icarus
+through cocotb, from reset release to TRAINED or a failure status. It copies
+the folder into `workdir/tables` with `seed` in `params.txt`, writes `en_b`
+from `route` (`"long"` or `"short"`), and returns a dictionary:
+
+| key | what |
+|---|---|
+| `status` | TRAINED, NO_CLOCK, NO_EYE, NO_TRIM or NO_LOCK |
+| `dl_code`, `vref0`, `vref1` | codes on the pins at the end |
+| `train_time_us` | simulated time from reset release to the end |
+| `crossings_s0`, `crossings_s1` | recorded crossing codes of each sampler |
+| `eye` | first and last code of the run found in step 3 |
+| `edges` | the common edges found again in step 5 |
+| `trim_codes` | delay code at which each sampler was trimmed |
+| `slip`, `final_errors`, `words` | framing slip, PRBS7 errors at the trained codes, words sent back after training |
+| `trace` | path of the trace (time in ns, step, delay code, both taps, pattern, slip, counts) |
+
+It raises `SimulationError` when the build or the simulation fails or when the
+training does not end within 40000 `clk250` cycles, and `ValueError` or
+`FileNotFoundError` on a folder that breaks the format. It never returns a
+default.
+
+## The logic bench
+
+Run `python -m wendqs.logic` (or `make logic`) from the project root. It builds
+the RTL and the bench with cocotb's Icarus runner, runs every case below one
+simulation at a time with a cycle budget, and prints one line a case, then
+`failures = N` (cases failed) and `x_outputs = N`. It ends with a non-zero
+status only when a build or a simulation fails. `--only TEXT` runs the
+cases whose name contains TEXT.
+
+The cases train on synthetic tables written by `wendqs/logic.py` from typed
+inputs. The delay maps (`tests/cases/maps/`) carry the dl bench's insertion
+delay, range, largest step and duty error at each corner, with uneven steps.
+The channel (`tests/cases/logic/channel.toml`) gives an eye of about 1.7 V
+about VDD/2 with the lane's slowest crossing slew (11.4, 15.5 and 21.1 mV/ps
+at ss, tt and ff), rising edges 1.2 to 1.3 times faster than falling ones,
+2 ps rms of jitter, 1.5 mV rms of noise and 20 mV of crosstalk.
+
+Each trained case is judged against a reference computed from the tables
+alone. The reference finds each sampler's crossings and the tap each trim
+should find. It calls a code clean for a sampler when a 64-bit PRBS7 window
+there more likely counts no error than some, the probability of a wrong bit
+being averaged over the 16 bit histories with jitter, noise and crosstalk.
+It then applies steps 3 to 5 to the crossings that the run recorded. A
+trained case passes when:
+
+- the status is the expected one and `en_b` follows the route;
+- each recorded crossing is within a code of the reference's, and a crossing
+  that one of them misses sits within 2 codes of either end of the range;
+- each sampler was trimmed at one of the codes that step 4 tries, a later
+  one only where every earlier one flips by less than a quarter either way,
+  and its tap is within a code of the reference's at that code;
+- the code is exactly the middle (rounded down) of the common edges that the
+  run reports, and within a code of the reference's centre;
+- the trained codes read PRBS7 without error, and 200 words from the word
+  side come back equal and in order.
+
+Over all trained cases the mean of the code less the reference's centre must
+lie within half a code (it is about -1/4 because the middle is rounded down).
+
+| group | cases | what is checked besides the above | last result |
+|---|---|---|---|
+| routes | long and short tables at tt | | 2 passed |
+| ss-, tt- and ff-like maps | 8 phases over 1 UI each, two that put a crossing of S0 or S1 within the duty error of code 0 (V1), and at ff the 18.7 ps step with S0's crossing in its middle (V5). Routes alternate, and the latency is 7 k mod 16 for the k-th case. | S1's crossings one duty error below S0's, and at V5 the trim taken at the crossing above the run | 31 passed |
+| offsets (R1) | +25 / -25 mV and -25 / +25 mV | trimmed taps differ by 4 +- 1 | 2 passed |
+| S3, S4 | a clean channel with S0's crossing inside the 20.8 ps step and no failing code at it, and code 0 inside a failing run | the case does what it says | 2 passed |
+| S5, V2 | `+runt` at every code change, and `+comb` | With runts, no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
+| latency (R7) | one training, then framing again at latencies 0 to 15 | TRAINED and words equal at each | 1 passed |
+| failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
+| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.21 |
+| registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
+| reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
+
+Last run: `make logic` on this machine, `failures = 0`, `x_outputs = 0`,
+193 CPU seconds (up to 260 while other simulations loaded the machine).
+
+### Full phase sweep
+
+`make logic-sweep` trains every code-0 phase from 0 to 490 ps in 10 ps steps on
+both routes and the three maps (300 trainings) and judges each as above. It
+is outside CI.
+
+The first run, before the two fixes described in `doc/notes/logic_trim_side.md`
+and `doc/notes/logic_reference_edges.md`, failed 10 of the 300 trainings. Eight
+ended in NO_TRIM (7 on the short route) because the trim used only the first
+code past each crossing. Two (tt at 240 ps, both routes) were judged 1.5 codes
+off by a reference whose fixed noise margin put an edge two codes away. The
+run after those fixes gave the results below.
+
+| map | route | trainings | failures | largest distance of the code from the centre (codes) | training time (us) |
+|---|---|---|---|---|---|
+| ss | long | 50 | 0 | 1.0 | 75.2 to 91.0 |
+| ss | short | 50 | 0 | 1.0 | 75.6 to 110.7 |
+| tt | long | 50 | 0 | 1.0 | 73.9 to 87.5 |
+| tt | short | 50 | 0 | 1.0 | 74.5 to 95.3 |
+| ff | long | 50 | 0 | 0.5 | 76.7 to 92.1 |
+| ff | short | 50 | 0 | 1.0 | 77.1 to 111.8 |
+
+Every phase trained, and the mean of the code less the reference's centre was
+-0.22 codes over the 300 trainings. The run took 1315 CPU seconds. Of the 600
+trims, 487 used the first code past the crossing, 107 the last code before it
+and 6 the crossing on the other side of the run. Three trainings on the short
+route took longer than 100 us (ss at 280 and 290 ps, ff at 290 ps), each with
+one sampler trimmed at its fourth code. On the long route the longest took
+92.1 us.
+
+### The training fault
+
+`tests/faults/train2d_slip.patch` is a deliberate test bug for `patch -p1`
+from the project root. It sets the delay code one code above the middle of the
+edges found again in step 5. Applied to a copy of the tree, `python -m
+wendqs.logic` printed `failures = 40`. Every one of the 39 trained cases with a
+centre check failed because its code was not the middle of its own edges, 3 of
+them were also more than a code from the reference's centre, and the mean
+centring error was +0.79 codes. Without the patch the same command prints
+`failures = 0`.
