@@ -623,3 +623,36 @@ def test_dl_stim_duty():
     assert ".param duty=-4.3000e-12" in B.dl_stim(0, 3, duty=-4.3e-12)
     with pytest.raises(B.BlocksError):
         B.dl_stim(0, 3, duty=60e-12)
+
+
+# --------------------------------------------------------------------------
+# Closed-eye check run before any delay map
+
+
+def _rc_edges(tau, v_low=0.0, v_high=1.8, route="long"):
+    step = 1e-12
+    t = np.arange(-500, 4501) * step
+    s = np.where(t > 0, 1 - np.exp(-np.maximum(t, 0) / tau), 0.0)
+    rise = {"t": t.tolist(), "v": (v_low + (v_high - v_low) * s).tolist()}
+    fall = {"t": t.tolist(), "v": (v_high - (v_high - v_low) * s).tolist()}
+    xt = [{"aggressor": a, "victim": v, "edge": e, "t": [0.0, 9 * UI], "dv": [0.0, 0.0]}
+          for a in (1, 2) for v in (0, 1) for e in ("rise", "fall")]
+    return B.RouteEdges(route, rise, fall, v_low, v_high, xt, 0.3e-9, 0.2e-9)
+
+
+def test_closed_eyes_open_and_slow_routes():
+    # tau 100 ps settles within a UI: open.  tau 800 ps: a lone bit climbs only
+    # 1 - exp(-500/800) = 46.5 % of the swing, under mid-level: closed, with a
+    # negative margin
+    got = B.closed_eyes({"long": _rc_edges(100e-12), "short": _rc_edges(800e-12, route="short")}, VDD)
+    assert "long" not in got
+    assert got["short"].margin_ui < 0
+
+
+def test_closed_eyes_no_swing_known_margin():
+    # both segments fighting: no swing; margin -(2 * 7.03 * 2 ps + 15 ps) / 2 = -21.57 ps
+    e = _rc_edges(100e-12, v_low=0.923, v_high=0.924)
+    got = B.closed_eyes({"long": e}, VDD)
+    assert got["long"].margin_ui == pytest.approx(-21.569e-12 / UI, rel=1e-3)
+    # the cost entry beside the routes is skipped
+    assert B.closed_eyes({"_cost": (1.0, 1.0), "long": _rc_edges(100e-12)}, VDD) == {}

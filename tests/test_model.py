@@ -514,3 +514,14 @@ def test_garbled_files_fail(name, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.load_figures(tmp_path / "blocks.json")
+
+
+def test_figures_with_one_route():
+    data = figures_dict()
+    del data["routes"]["short"]
+    with pytest.raises(model.FiguresError, match="routes.short"):
+        model.parse_figures(data)
+    f = model.parse_figures(data, routes=["long"])
+    assert list(f.routes) == ["long"]
+    with pytest.raises(ValueError):
+        model.parse_figures(data, routes=["medium"])

@@ -1182,16 +1182,36 @@ def edges_first(setup: lane.Setup, routes, say=print) -> dict:
     return out
 
 
-def closed_eyes(edges: dict, aperture_s: float = 0.0, step_s: float = 0.0) -> dict:
+SWING_MIN = 0.05          # of vdd: below it a route has no eye to model
+
+
+@dataclass
+class ClosedEye:
+    margin_ui: float
+    assumes: str
+
+
+def closed_eyes(edges: dict, vdd: float) -> dict:
     """Routes whose peak-distortion eye is closed at mid-level, each with the
-    budget of an instant at its centre (a negative margin)."""
+    margin of an instant at its centre, no aperture or delay step counted.
+    A route whose settled levels lie within SWING_MIN of the supply of each
+    other has no swing to build pulses from: its eye is closed, with the
+    margin of a zero-width eye."""
     out = {}
     for r, e in edges.items():
         if r.startswith("_"):
             continue
+        if e.v_high - e.v_low < SWING_MIN * vdd:
+            q = model.q_of_ber(model.BER)
+            m = -(2 * q * model.RJ_RMS_S + model.DCD_MIN_S) / 2
+            out[r] = ClosedEye(m / UI, f"no swing at the sampler input (levels {e.v_low:.3f} and "
+                                       f"{e.v_high:.3f} V): a zero-width eye less random jitter "
+                                       f"at Q {q:.2f} and 15 ps of duty error")
+            continue
         route = model.parse_route(e.to_json(), UI, r, timing=False)
         if model.eye_closed(route):
-            out[r] = model.centred_budget(route, aperture_s, step_s)
+            b = model.centred_budget(route, 0.0, 0.0)
+            out[r] = ClosedEye(b.margin_ui, b.assumes)
     return out
 
 
@@ -1238,7 +1258,7 @@ def run_bench(setup: lane.Setup, routes, say=print) -> int:
     say("edge and crosstalk runs")
     edges = edges_first(setup, routes, say)
     cost_edges = edges.pop("_cost")
-    closed = closed_eyes(edges)
+    closed = closed_eyes(edges, setup.vdd)
     if closed:
         for r, b in closed.items():
             say(f"the peak-distortion eye of the {r} route is closed at mid-level: margin at "

@@ -566,7 +566,7 @@ def main(argv=None) -> int:
         problems = blocks.check_figures(runs.figures, [route])
         if problems:
             raise LaneError("block figures: " + "; ".join(problems))
-        figs = model.parse_figures(runs.figures)
+        figs = model.parse_figures(runs.figures, routes=[route])
         say("training on the model's bit-level lane (RTL in Icarus)")
         trained = blocks.train_routes(setup, figs, [route], say)[route]
         if trained["status"] != "TRAINED":

@@ -260,8 +260,9 @@ def parse_route(data, ui_s: float, name: str, source: str = "blocks.json",
     return Route(name, ui_s, rise, fall, v_low, v_high, xtalk, s0, s1, codes, residual)
 
 
-def parse_figures(data, source: str = "blocks.json") -> Figures:
-    """Check a blocks.json tree (already decoded) and return it as Figures."""
+def parse_figures(data, source: str = "blocks.json", routes=ROUTES) -> Figures:
+    """Check a blocks.json tree (already decoded) and return it as Figures, with
+    the named routes (every one must be there; others are ignored)."""
     r = _Reader(source)
     data = r.obj(data, "blocks.json")
 
@@ -275,9 +276,12 @@ def parse_figures(data, source: str = "blocks.json") -> Figures:
     if not isinstance(corner, str) or not corner:
         r.fail("corner", f"must be a corner name, got {corner!r}")
     ui = pos("ui_s")
+    names = tuple(routes)
+    if not names or any(n not in ROUTES for n in names):
+        raise ValueError(f"routes must be among {ROUTES}, got {names!r}")
     routes = r.obj(r.get(data, "routes", "routes"), "routes")
     parsed = {name: parse_route(r.get(routes, name, f"routes.{name}"), ui, name, source)
-              for name in ROUTES}
+              for name in names}
     dl_rise = r.array(r.get(data, "dl_rise_s", "dl_rise_s"), "dl_rise_s", CODES)
     dl_fall = r.array(r.get(data, "dl_fall_s", "dl_fall_s"), "dl_fall_s", CODES)
     vref = r.array(r.get(data, "vref_v", "vref_v"), "vref_v", TAPS)

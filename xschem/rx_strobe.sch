@@ -191,19 +191,19 @@ C {devices/lab_pin.sym} 1060 2040 0 0 {name=l111 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 1100 2040 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {MNx3b: cn -> cp} 1125 1995 0 0 0.2 0.2 {}
 T {output stage: the delay line input, about 20 fF with its wire} -40 2290 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2380 0 0 {name=MP4p W=4.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2380 0 0 {name=MP4p W=4.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2350 0 0 {name=l113 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2410 0 0 {name=l114 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} -20 2380 0 0 {name=l115 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 20 2380 0 0 {name=l116 sig_type=std_logic lab=VDD}
-T {MP4p: output: 20 fF in about 35 ps; 4.5:2 centres the ss/ff duty} 45 2335 0 0 0.2 0.2 {}
+T {MP4p: output: 20 fF in about 35 ps; 4.65:2 centres the duty error between ss, 1.71 V, -40 C (-3.9 ps) and ff, 1.71 V, 125 C (+3.3 ps); 4.5 left -5.5 ps at the first} 45 2335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 2380 0 0 {name=MN4p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 2350 0 0 {name=l117 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 380 2410 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 2380 0 0 {name=l119 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 380 2380 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {MN4p: output} 405 2335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2380 0 0 {name=MP4n W=4.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2380 0 0 {name=MP4n W=4.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 2350 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 2410 0 0 {name=l122 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 700 2380 0 0 {name=l123 sig_type=std_logic lab=cn}

@@ -67,11 +67,15 @@ the same figures in 2051 CPU seconds. The delay line and vref benches take about
 | tx_ser | met | met | met | met |
 | tx_drv | met | met | met | met |
 | pad_esd | met | met | met | met |
-| rx_strobe | **missed** (duty error) | met | met | met |
+| rx_strobe | met | met | met | met |
 | delay_line | **fails** (pulses lost) | **missed** (range, step, duty error) | **missed** (range, duty error) | **fails** (pulses lost) |
 | sampler | **missed** (aperture) | met | **missed** (aperture) | met |
-| vref | **fails** (no settling) | met | met | met |
+| vref | met | met | met | met |
 | deser | met | met | met | met |
+
+The rx_strobe and vref rows here and below come from a later run,
+`.venv/bin/python -m wendqs.crossed --blocks vref,rx_strobe` (8 ngspice runs, 637 s of
+CPU), made after the fixes that their notes describe.
 
 Only the delay line and vref contain the kit's resistors and MIM capacitors
 (pad_esd's pad metal is a fixed estimate), so the other blocks read at ss_rclow
@@ -101,8 +105,8 @@ give. Neither has a target of its own.
 
 | figure | ss_cold | ff_hot_low | ss_rclow | ff_rchigh |
 |---|---|---|---|---|
-| rx_strobe duty error, worst case (ps) | **-5.49** | 2.15 | -0.98 | -0.44 |
-| rx_strobe delay (ps) | 285-348 | 226-261 | 294-340 | 192-235 |
+| rx_strobe duty error, worst case (ps) | -3.94 | 3.31 | 1.22 | 1.00 |
+| rx_strobe delay (ps) | 286-347 | 226-261 | 294-340 | 192-235 |
 | delay line, delay at code 0 (ps) | 3403 | 1685 | 2045 | 2416 |
 | delay line, last code before pulses are lost | 37 (3729 ps) | all run | all run | 100 (3266 ps) |
 | delay line, largest step (ps) | - | 13.1 (111 to 112) | 17.7 (191 to 192) | - |
@@ -113,8 +117,8 @@ give. Neither has a target of its own.
 | sampler decision instant after ck (ps) | 35.9-42.7 | 24.5-26.5 | 35.7-39.6 | 18.4-20.3 |
 | sampler ck-to-q at 1 mV (ps) | 467 | 265 | 378 | 218 |
 | vref step (mV) | 12.30 | 12.30 | 12.30 | 13.60 |
-| vref0 59 ns after 0 to 31, from the tap (mV) | **-148.7** | 11.0 | 10.2 | 8.4 |
-| vref settling to half a step (ns) | - | 18.0 | 27.0 | 30.5 |
+| vref0 59 ns after 0 to 31, from the tap (mV) | 6.2 | 10.1 | 9.6 | 8.6 |
+| vref settling to half a step (ns) | 32.5 | 17.5 | 23.0 | 18.0 |
 | deser errors, 110 / 300 ps decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | deser q setup / hold to ck250's rise (ps) | 1965 / 1893 | 1889 / 1927 | 1961 / 1903 | 1860 / 1932 |
 
@@ -134,17 +138,19 @@ there. Its specification limits (step at most 25 ps, range at least
 | delay_line | ss_cold, ff_rchigh | the strobe pulse dies in the line from code 38 and code 101 on | `notes/crossed_delay_line_bias.md` |
 | delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `notes/crossed_delay_line_bias.md` |
 | delay_line | ff_hot_low, ss_rclow | step of -0.8 ps (127 to 128), duty error 8.1 and 5.7 ps | `notes/crossed_delay_line_step_duty.md` |
-| vref | ss_cold | both outputs stall 150 mV short of code 31's tap | `notes/crossed_vref_tap_tree_cold.md` |
+| vref | ss_cold | both outputs stalled 150 mV short of code 31's tap (mended: lvt tap tree) | `notes/crossed_vref_tap_tree_cold.md` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | `notes/crossed_sampler_aperture.md` |
-| rx_strobe | ss_cold | duty error 5.49 ps against 5 ps | `notes/crossed_rx_strobe_duty.md` |
+| rx_strobe | ss_cold | duty error 5.49 ps against 5 ps (mended: output PMOS 4.65 um) | `notes/crossed_rx_strobe_duty.md` |
 
 Two of these stop a block from working. The delay line's starve current comes
 from a constant-gm core whose current goes as 1/(mu R^2), and the crossed
 corners add the temperature and resistor terms that the locked corners cancel,
 so the line is 35 to 42 % short of current with high MIM at ss_cold and
 ff_rchigh (and about 70 % over with low MIM at ff_hot_low and ss_rclow, which
-shortens its range). The vref tap tree's transmission gates are both below threshold near
-mid-rail at ss, -40 C and 1.71 V. The aperture miss and the delay line's step
-and duty error are rows already pending at the locked corners, and ss_cold is
-now the sampler's worst corner. Each note gives the fix proposed and what a
-scratch copy of the block showed. No circuit has been changed.
+shortens its range). The vref tap tree's transmission gates were both below
+threshold near mid-rail at ss, -40 C and 1.71 V, until they were rebuilt from
+low-threshold devices. The aperture miss and the delay line's step and duty
+error are rows already pending at the locked corners, and ss_cold is now the
+sampler's worst corner. Each note gives the fix proposed and what a scratch
+copy of the block showed. rx_strobe and vref have since been changed in their
+schematics as their notes describe, and no other circuit has been changed.

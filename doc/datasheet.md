@@ -37,10 +37,10 @@ or from a model yet.  Figures of the whole lane are in the README's table.
 | tx_ser | 132 | capture on c4, 8:4 (c4), 4:2 (c2), 2:1 (c1); replicas for qs_t, qs_c | 144 bits exact at each corner; q - qs_t -1.9 to +2.3 ps; qs_t duty 50.1-50.5 %; q 20-80 % 47 / 60 / 39 ps; capture to first bit 1.29-1.37 ns | `benches/blocks/tx_ser_tb.sp` |
 | tx_drv | 16 | NAND/NOR predriver, push-pull, en low = high-Z | pull-up / pull-down at mid-rail 69.8/70.8, 77.2/95.0, 63.7/56.5 ohm; far-end 20-80 % 84, 100-106, 66-72 ps into the long-route estimate | `benches/blocks/tx_drv_tb.sp` |
 | pad_esd | 2 | gate-grounded NMOS and gate-tied PMOS clamps, pad metal, met4 strap | 199.5 / 208.0 / 190.8 fF small-signal at VDD/2; 201.7 / 211.0 / 192.5 fF over the swing | `benches/blocks/pad_esd_tb.sp` |
-| rx_strobe | 32 | two cross-coupled inverter chains | duty error <= 1.3 / 1.0 / 0.44 ps; delay 238-286 / 295-340 / 192-235 ps; ck/ckb skew <= 1.3 ps | `benches/blocks/rx_strobe_tb.sp` |
+| rx_strobe | 32 | two cross-coupled inverter chains | duty error <= 0.47 / 1.22 / 1.00 ps; delay 238-285 / 294-340 / 192-235 ps; ck/ckb skew <= 1.21 ps | `benches/blocks/rx_strobe_tb.sp` |
 | delay_line | 259 | current-starved stages, every code step adds one MIM unit | see `benches/dl.sp` below | `benches/dl.sp` |
 | sampler | 23 | StrongARM (lvt input pair 20/0.15), NOR SR latch | ck-to-q at 1 mV 300 / 378 / 218 ps; decision instant 27.5-29.5 / 35.7-39.6 / 18.4-20.3 ps after ck; aperture 23.7 / **35.4** / 16.1 ps (ss over the 25 ps target); offset sigma 4.5 mV by Pelgrom | `benches/blocks/sampler_tb.sp` |
-| vref | 268 | 139-unit res_high_po ladder, 5-level TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; settles to half a step in <= 31.5 / 33.5 / 25 ns (limit 64); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
+| vref | 268 | 139-unit res_high_po ladder, 5-level lvt TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; settles to half a step in <= 20 / 29 / 13.5 ns (limit 64); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
 | deser | 155 | S0 retime latch, demux, divider /4, word register on ck250's fall | every word exact with 110 and 300 ps decision delays | `benches/blocks/deser_tb.sp` |
 
 ## Delay line (`benches/dl.sp`, all 256 codes, strobe running, 60 fF on each output)

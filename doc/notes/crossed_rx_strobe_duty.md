@@ -1,8 +1,8 @@
 # rx_strobe: duty error 5.5 ps at ss_cold
 
 Failure (`make crossed`, `benches/blocks/rx_strobe_tb.sp`, schematic): at ss_cold the duty
-error of ck is -4.4 to -5.5 ps over the four input cases (ckb the same), against 5 ps. The
-other crossed corners give at most 2.2 ps. ss_rclow and ff_rchigh read exactly as ss and ff,
+error of ck was -4.4 to -5.5 ps over the four input cases (ckb the same), against 5 ps. The
+other crossed corners gave at most 2.2 ps. ss_rclow and ff_rchigh read exactly as ss and ff,
 because the block holds no resistor or capacitor of the kit.
 
 Cause: the output inverters (XMP4p/XMN4p and XMP4n/XMN4n, 4.5/2 um into 20 fF) sit after
@@ -21,10 +21,31 @@ on ck's two edges (case A, scratch run):
 
 The earlier stages take back 16.5 of the 21.7 ps at ss_cold and leave -5.2 ps.
 
-Fix (proposed, not made): widen the output PMOS (XMP4p and XMP4n) from 4.5 to 4.65 um. In
-a scratch copy the duty error over the four input cases was -0.1 to 0.5 ps (tt), 0.4 to
-1.2 ps (ss), 0.6 to 1.0 ps (ff), -3.9 to -2.8 ps (ss_cold) and 2.8 to 3.3 ps (ff_hot_low),
-with delay and power unchanged within 1 ps and 2 uW. This centres the spread of the seven
-corners (7.3 ps wide) but leaves about 1 ps for mismatch between the chains. Cross-coupling
-ck and ckb with a third inverter pair (1.5/0.6 um) was tried and made ss_cold worse
-(-12 ps).
+Fix (made in `xschem/rx_strobe.sch`): the output PMOS XMP4p and XMP4n are widened from 4.5
+to 4.65 um, with L, the NMOS and every other device unchanged. This moves the duty error
+of every corner by +1.0 to +1.6 ps and centres the spread of the seven corners (7.3 ps wide)
+on zero. The change was first simulated in a scratch copy at all seven corners, which gave
+exactly the figures below.
+Cross-coupling ck and ckb with a third inverter pair (1.5/0.6 um) was tried earlier and made
+ss_cold worse (-12 ps).
+
+Figures on the schematic, before and after the change. The locked corners come from
+`.venv/bin/python -m wendqs.spice --corner C benches/blocks/rx_strobe_tb.sp` (after) and
+the same bench on the netlist before the change (before). The crossed corners come from
+`make crossed` (before) and `.venv/bin/python -m wendqs.crossed --blocks vref,rx_strobe`
+(after). Duty error is over the four cases, ck and ckb.
+
+| corner | duty error before (ps) | duty error after (ps) | ck/ckb skew after, largest (ps) | delay after (ps) |
+|---|---|---|---|---|
+| tt | -1.28 to -0.69 | -0.12 to 0.47 | 0.47 | 238-285 |
+| ss | -0.98 to -0.12 | 0.36 to 1.22 | 1.21 | 294-340 |
+| ff | -0.44 to -0.03 | 0.59 to 1.00 | 1.00 | 192-235 |
+| ss_cold | **-5.49** to -4.37 | -3.94 to -2.81 | 3.92 | 286-347 |
+| ff_hot_low | 1.61 to 2.15 | 2.76 to 3.31 | 3.31 | 226-261 |
+| ss_rclow | as ss | as ss | 1.21 | 294-340 |
+| ff_rchigh | as ff | as ff | 1.00 | 192-235 |
+
+The delay moved by at most 1 ps, the supply power by 2 uW (590 / 548 / 647 uW at tt / ss /
+ff) and the input capacitance not at all. The block now meets its 5 ps target at every
+corner, with 1.06 ps to spare at ss_cold and 1.69 ps at ff_hot_low. That margin is all that
+is left for mismatch between the two chains, which has not been simulated.
