@@ -1,18 +1,11 @@
-# wendqs: build, test and run the lane.
-#   make setup      Python environment (.venv) with the pinned packages
-#   make netlists   xschem leaf schematics -> build/xschem/CELL.spice
-#   make channel    the coupled RLGC route ladders -> build/channel/
-#   make test       set up, build, and run the project's tests
-#   make lane       set up, build, and run the transistor lane at tt through signoff
-#   make plots      the docs' plots from the channel and the last `make lane` run
-#   make codestep   delay-code jumps with the strobe running, whole lane at tt (outside CI)
+# wendqs
 SHELL := /bin/bash
 PY      := .venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe delay_line sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists channel build test lane plots codestep clean
+.PHONY: all setup netlists channel build test lane lane-short blocks plots codestep clean
 all: build
 
 $(PY): pyproject.toml
@@ -40,23 +33,35 @@ build: setup netlists channel
 test: build
 	$(PY) -m pytest -q tests
 
+# Transistor lane at tt on the logic's codes, through signoff
 lane: build
 	signoff sim signoff/wendqs.toml lane --corner tt
+
+# Short route (segment A alone) at ss on the transistor lane; outside CI,
+# recorded in doc/datasheet.md
+lane-short: build
+	$(PY) -m wendqs.lane --corner ss --route short
+
+# Block runs, model and training at one corner (CORNER=tt by default)
+CORNER ?= tt
+blocks: build
+	signoff sim signoff/wendqs.toml blocks --corner $(CORNER)
 
 clean:
 	rm -rf build
 
-# Plots for the docs (generated; each names its run): the routes' loss, and the
-# eye of the last `make lane` run.
+# Plots for the docs, each naming its run: the routes' loss, the eye of the
+# last `make lane` run, the margin scan of the last `make blocks CORNER=ss`
 plots: channel
 	$(PY) -m wendqs.channel --out build/channel --plot doc/plots/channel_loss.png
 	$(PY) -m wendqs.plots eye build/signoff/wendqs.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png \
 	  --corner tt --run-name "signoff sim lane --corner tt"
+	$(PY) -m wendqs.model build/signoff/wendqs.sim.blocks/spec/blocks/ss doc/plots/margin_scan_ss.png \
+	  --run-name "signoff sim blocks --corner ss"
 
-# The plan's second review, S5: the whole lane at tt while the delay code
-# jumps forward and back with the strobe running; prints the sampler clocks'
-# narrowest pulses and ck250's shortest period.  Outside CI (one ngspice run,
-# 350 s at tt here); its last result is recorded in doc/design_review.rst.
+# Delay-code jumps with the strobe running, whole lane at tt: the sampler
+# clocks' narrowest pulses and ck250's shortest period.  Outside CI; recorded
+# in doc/design_review.rst (S5).
 codestep: build
 	$(PY) -m wendqs.codestep --corner tt
 

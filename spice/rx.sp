@@ -1,9 +1,6 @@
-* wendqs RX: the RX-end pads, strobe receiver, delay line, the two samplers
-* with their reference taps, and the deserialiser.  Hand-written level above
-* the leaves; the leaves are xschem schematics.
-*
-* Supplies:  VDD_STB  rx_strobe and delay_line (shared by the slice's 8 DQ)
-*            VDD_RX   samplers, vref and deser of this DQ
+* wendqs RX
+* Supplies: VDD_STB strobe receiver and delay line (shared by the slice's 8 DQ),
+* VDD_RX samplers, vref and deserialiser of this DQ.
 .subckt rx dq dqs_t dqs_c en_rx rst
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + s0c0 s0c1 s0c2 s0c3 s0c4 s1c0 s1c1 s1c2 s1c3 s1c4

@@ -1,13 +1,7 @@
-* wendqs TX: clock generator, serialiser with its two strobe replicas, the
-* output drivers (segments A and B on each route) and the TX-end pads.
-* Hand-written level above the leaves; the leaves are xschem schematics.
-*
-* Supplies are split so that the lane can book energy per block:
-*   VDD_CLK  tx_clkgen (shared by the slice's 8 DQ)
-*   VDD_SER  tx_ser, data path and strobe replicas
-*   VDD_DQ   DQ drivers and pad
-*   VDD_DQS  DQS_t and DQS_c drivers and pads (shared by the slice's 8 DQ)
-* en_b enables segment B (long route); segment A is always on.
+* wendqs TX
+* Supplies: VDD_CLK clock generator (shared by the slice's 8 DQ), VDD_SER
+* serialiser, VDD_DQ DQ drivers and pad, VDD_DQS strobe drivers and pads
+* (shared).  en_b enables segment B (long route); segment A is always on.
 .subckt tx ck_p ck_n rst d0 d1 d2 d3 d4 d5 d6 d7 en_b dq dqs_t dqs_c c4 cw
 + VDD_CLK VDD_SER VDD_DQ VDD_DQS VSS
 Xclk ck_p ck_n rst c1 c1b c2 c2b c4 c4b cw VDD_CLK VSS tx_clkgen

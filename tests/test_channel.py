@@ -1,8 +1,4 @@
-"""Tests of the route generator wendqs.channel (ngspice, single-threaded).
-
-Run folders are build/runs/ch_test/*.  The routes are generated once, through
-the command line, into build/runs/ch_test/out.
-"""
+"""Route generator tests."""
 import math
 
 import numpy as np

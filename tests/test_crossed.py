@@ -228,3 +228,23 @@ def test_vref_settle_line_garbled_fails():
     text = vref_log().replace("settle_vref0_31to0_ns = 31.0 (final 666.3 mV)", "settle_vref0_31to0_ns = 31.0")
     with pytest.raises(BenchError, match="0 lines match"):
         crossed.judge_vref(Figures(text), SS_COLD)
+
+
+def test_figures_take_the_worst_corner_and_count_failures():
+    from wendqs.crossed import Check, Result, Run, figures
+    a = Result("rx_strobe", "ss_cold", ["duty error <= 3.94 ps", "delay 286-347 ps"],
+               [Check("duty error at most 5 ps", True)])
+    b = Result("rx_strobe", "ff_hot_low", ["duty error <= 5.50 ps"],
+               [Check("duty error at most 5 ps", False)])
+    v = Result("vref", "ss_cold", ["settles in 32.5 ns"], [Check("half a step within 64 ns", True)])
+    for order in ([a, b, v], [b, a, v]):
+        f = figures(order, [])
+        assert f["rx_strobe_duty_ps"] == 5.5
+        assert f["vref_settle_ns"] == 32.5
+        assert f["failed_checks"] == 1
+
+
+def test_figures_of_a_run_that_gave_none_fail():
+    from wendqs.crossed import BenchError, Result, figures
+    with pytest.raises(BenchError):
+        figures([Result("vref", "ss_cold")], [])

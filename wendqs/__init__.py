@@ -1,1 +1,1 @@
-"""wendqs: one HBM-style write data slice in SKY130 1.8 V (benches, channel, measurement)."""
+"""wendqs benches, model and measurements."""

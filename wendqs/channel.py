@@ -1,35 +1,4 @@
-"""Interposer routes: coupled RLGC ladders, the project's own model.
-
-    python -m wendqs.channel --out build/channel [--plot doc/plots/channel_loss.png]
-
-writes route_short.sp and route_long.sp, each a subcircuit of three coupled
-lines, a victim v between two neighbours a and b (ground is node 0):
-
-    .subckt route_long a_in v_in b_in a_out v_out b_out
-
-No compliance with any standard is claimed.  Per mm of line:
-
-    Z(f) = R0 + Zskin(f) + jw L          R0 = 10 ohm, L = 0.40 nH
-    Re Zskin(f) = Rs sqrt(f / 1 GHz)     Rs = 2 ohm
-    Y(f) = (G(f) + jw) C,  G = w tan_d   C = 0.18 pF to ground, tan_d = 0.01
-    to each neighbour: Cm = 0.03 pF (with the same tan_d), Lm = 0.10 nH (K = Lm/L = 0.25)
-
-L is the external inductance.  The skin branch is a passive ladder of parallel
-R-L sections, so it carries the internal inductance that goes with its
-resistance (Im ~ Re in band, the W-element's Rs (1 + j) sqrt(f)).  The
-dielectric branch is a set of series R-C (Debye) branches across every shunt C;
-they add a little capacitance at low frequency, so the plain C is set for C and
-Cm to be their stated values at 1 GHz.  Both branches are fitted by non-negative
-least squares over 10 MHz .. 20 GHz.
-
-A route's length is set by bisection (bounded by a count) on ngspice .ac runs:
-insertion loss at 1 GHz between 50 ohm ports, pads excluded, victim alone,
-neighbours terminated in 50 ohm at both ends: 1.0 dB (short) and 3.0 dB (long).
-Segments are no longer than 5 ps (1/10 of the fastest 50 ps edge), counting the
-slowest coupled mode with the inductance at 1 GHz.
-
-Ideal R, L, C and K elements are used: the channel is a bench model, not IP.
-"""
+"""Interposer routes: coupled RLGC ladders."""
 from __future__ import annotations
 
 import argparse

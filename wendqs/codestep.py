@@ -1,29 +1,4 @@
-"""Delay-code changes with the strobe running (the plan's second review, S5).
-
-    python -m wendqs.codestep [--corner tt]          (or: make codestep)
-
-Training changes the delay code hundreds of times while the strobe runs,
-including jumps from the top of the range back to the parking code.  A jump
-moves the delay line's output phase by up to its whole range, so the strobe
-clocks (cks, cksb) may carry a short pulse and the deserialiser's divider a
-short ck250 cycle, which the ck250 logic (closed at 4 ns) must not see.
-
-This bench runs the whole transistor lane at one corner with PRBS7 traffic
-and steps the code through CODES (forward and backward jumps, the largest
-both ways), one slot of lane.MAP_SLOT each, and prints from the run's own
-waveforms:
-
-    cks_high_min_ps, cks_low_min_ps, cksb_high_min_ps, cksb_low_min_ps
-        the narrowest complete pulses of the sampler clocks (500 ps clean);
-    ck250_period_min_ns, ck250_period_max_ns
-        the shortest and longest ck250 period (4 ns clean);
-    ck250_short_cycles
-        the number of ck250 periods under 3.9 ns.
-
-It is a design bench outside CI (its cost is one more lane map run); the
-gating that makes these cycles harmless belongs to the training logic's
-sequencer, which is not built yet.
-"""
+"""Delay-code steps with the strobe running."""
 from __future__ import annotations
 
 import argparse

@@ -405,6 +405,9 @@ def main(argv=None) -> int:
     ap.add_argument("--blocks", default="", help="comma-separated blocks (default: all)")
     ap.add_argument("--jobs", type=int, default=MAX_RUNS, choices=range(1, MAX_RUNS + 1))
     ap.add_argument("--from-logs", action="store_true", help="judge the last runs' logs again")
+    ap.add_argument("--figures", action="store_true",
+                    help="also print each failed check's count and each block's worst figure "
+                         "as name = number")
     args = ap.parse_args(argv)
     corners = [CORNERS[c] for c in args.corners.split(",")]
     wanted = set(args.blocks.split(",")) if args.blocks else None
@@ -441,7 +444,35 @@ def main(argv=None) -> int:
     print(f"ngspice CPU {cpu:.0f} s ({cpu / 60:.1f} min), wall {time.time() - started:.0f} s")
     bad = [r for r in results if not r.meets()]
     print(f"{len(results) - len(bad)} of {len(results)} block corners work and meet their targets")
+    if args.figures:
+        for name, value in figures(results, runs).items():
+            print(f"{name} = {value:.6g}")
+        return 1 if any(r.problem for r in runs) else 0
     return 1 if bad else 0
+
+
+WORST = {"rx_strobe": ("rx_strobe_duty_ps", r"duty error <= ({n}) ps"),
+         "vref": ("vref_settle_ns", r"settles in ({n}) ns")}
+
+
+def figures(results: list[Result], runs: list[Run]) -> dict[str, float]:
+    """Failed checks, and the worst of each block's main figure, over the corners run."""
+    out = {"failed_checks": float(sum(len(r.failed()) for r in results))}
+    for block, (name, pattern) in WORST.items():
+        values = []
+        for r in results:
+            if r.block != block:
+                continue
+            for text in r.figures:
+                m = re.fullmatch(pattern.format(n=NUMBER), text)
+                if m:
+                    values.append(float(m.group(1)))
+            if not r.figures:
+                raise BenchError(f"{block} at {r.corner}: no figures to read")
+        if values:
+            out[name] = max(values)
+    out["cpu_s"] = float(sum(r.cpu_s or 0 for r in runs))
+    return out
 
 
 if __name__ == "__main__":

@@ -1,15 +1,4 @@
-"""Measurements on the lane's waveforms: bits, latency, eye, centring, energy.
-
-Units: times in seconds, voltages in volts, currents in amperes, as ngspice
-writes them; centring offsets come back in picoseconds and energy in pJ per
-bit, as the specification's rows read.  Every function checks its inputs and
-raises ValueError (TypeError for a wrong kind) rather than guess: a check
-that can't run fails.
-
-The waveforms come from ngspice's `wrdata` with `set wr_singlescale` and
-`set wr_vecnames`: one header line of vector names, `time` first, then one
-row of whitespace-separated numbers per time point.
-"""
+"""Lane waveform measurements."""
 from __future__ import annotations
 
 import math
@@ -18,6 +7,11 @@ import os
 from collections.abc import Mapping, Sequence
 
 import numpy as np
+
+# Units are those that ngspice writes (s, V, A); centring comes back in ps and
+# energy in pJ per bit.  Waveforms are `wrdata` files written with
+# wr_singlescale and wr_vecnames.  Every function checks its inputs and raises
+# rather than guess.
 
 EDGES = ("rise", "fall", "both")
 

@@ -1001,3 +1001,24 @@ def plot_margin_scan(figures: Figures, route_name: str, out, run_name: str,
     fig.savefig(out)
     plt.close(fig)
     return out
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="wendqs model: margin scan of a blocks bench run")
+    ap.add_argument("run", help="a blocks bench run folder (blocks.json and training.json)")
+    ap.add_argument("out", help="the PNG to write")
+    ap.add_argument("--route", default="long", choices=ROUTES)
+    ap.add_argument("--run-name", required=True, help="the run named in the title")
+    args = ap.parse_args(argv)
+    run = Path(args.run)
+    figs = load_figures(run / "blocks.json")
+    trained = json.loads((run / "training.json").read_text())[args.route]
+    path = plot_margin_scan(figs, args.route, args.out, args.run_name, trained["vref0"],
+                            trained["vref1"], trained["dl_code"])
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

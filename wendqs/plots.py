@@ -1,12 +1,4 @@
-"""Plots of the project's runs, for the docs.
-
-    python -m wendqs.plots eye RUN_FOLDER OUT.png [--corner tt] [--run-name "..."]
-
-`eye` folds the lane run's waveform at the sampler input (its lane/lane.dat)
-on one UI from the bench clock's edge and draws two UIs of it with the
-sampler reference, over the PRBS part of the run.  The PNG's title names the
-run folder and says that it is a schematic simulation.
-"""
+"""Plots for the docs."""
 from __future__ import annotations
 
 import argparse

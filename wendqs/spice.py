@@ -1,16 +1,4 @@
-"""Run ngspice on a deck at one PVT corner of the specification.
-
-The header is the same set of kit model files that `signoff` loads
-(libs.tech/combined), so a design bench run here and a signed-off bench see
-the same models.  Every run is single-threaded and has its own folder.
-
-    python -m wendqs.spice --corner tt benches/blocks/tx_drv_tb.sp
-
-A deck names no model file.  Its first line is its title; `$ROOT` in the deck
-stands for the project's root.  The runner inserts, after the title, the
-corner's header and `.include` of every netlist in build/xschem/ (or of the
-cells given with --cells).
-"""
+"""ngspice runner at the PVT corners."""
 from __future__ import annotations
 
 import argparse
