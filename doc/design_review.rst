@@ -1,16 +1,16 @@
-wendqs: review of the plan
-==========================
+wendqs: design review
+=====================
 
-Before design work the plan was reviewed by readers who had no part in it
-and had only the requirements and the plan.  They worked concrete cases
-through it (headroom, range, stability and start-up at the worst corner, the
-logic's sequences, the CPU time of the longest run) and reported faults that
-they could show.  The plan was then fixed.  A second review of the plan (S1
-to S5) came later; its cases are entered here in the project's words.
+Before design work the plan was reviewed by readers who had no part in it and
+had only the requirements and the plan. They worked concrete cases through it
+(headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run) and reported faults that they could
+show. The plan was then fixed. A second reading of the plan (S1 to S5), a
+reading of the first transistor lane (W1 to W7) and a reading of the revised
+plan (V1 to V5) followed, each entered here in the project's words.
 
-Each row names the test or run that covers it.  Where that test is not built
-yet, the row says so and names the part that will cover it; such parts are
-on ``signoff/pending``.
+Each row names the test or run that covers it. Where it is not built yet, the
+row says so and names the pending row on ``signoff/pending``.
 
 First review
 ------------
@@ -27,94 +27,106 @@ First review
    * - R1
      - critical
      - The ladder spans only +-190 mV while the eye is about 1.5 V, so a vref
-       scan at the eye centre never fails and both codes end at the top;
-       one self-synchronising checker over both samplers' bits counts S0's
-       errors against S1 too.
-     - Trim each sampler's tap at the data crossing (strobe parked in a
-       failing band, 1010 then 0101, each code the mean of its two
-       50 %-ones codes); two checkers, one per sampler.
-     - Built: ``vref`` has one tap tree per sampler and the lane sets each
-       sampler's code on its own (``benches/lane.sp``; both at mid-ladder
-       until the logic exists).  Not built yet: the logic bench case with
-       +25/-25 mV offsets and the sampler bench's trim on transistors
-       (``logic_bench``, ``sampler_bench`` on the pending list).
+       scan at the eye centre never fails and both codes end at the top; one
+       self-synchronising checker over both samplers' bits counts S0's errors
+       against S1 too.
+     - Trim each sampler's tap at the data crossing (strobe parked at a
+       crossing code, 1010 then 0101, each code the mean of its two 50 %-ones
+       codes); two checkers, one per sampler.
+     - Logic bench (``python -m wendqs.logic``, row ``logic_bench``): offsets
+       of +25 and -25 mV in both orders, trimmed taps 4 codes apart. Sampler
+       bench (``sampler``, 20 mismatch samples at tt): the trim on transistors
+       leaves up to 89.4 mV, because the sampler's decision instant moves with
+       the reference level; the stretch row ``sampler_offset`` is unmet and
+       listed (``sampler_offset_trim``).
    * - R2
      - critical
-     - A 4-code coarse scan skips the 25-80 ps failing band between eyes at
-       ss, so two eyes merge and the widest run is centred on a crossing.
+     - A 4-code coarse scan skips the 25-80 ps failing band between eyes at ss,
+       so two eyes merge and the widest run is centred on a crossing.
      - Scan every code; re-find each edge within +-8 codes; reject a passing
-       run longer than the failing-run pitch.
-     - Not built yet: the logic bench's code-0 phase sweep over 1 UI with the
-       ss, tt and ff delay maps (``logic_bench``).
+       run longer than the crossing pitch.
+     - Logic bench: ss-, tt- and ff-like delay maps at ten code-0 phases each,
+       trained within one code of the reference centre and exactly at the
+       middle of the edges found again. ``make logic-sweep`` (1 UI in 10 ps
+       steps, three maps, both routes): 300 of 300 trained, worst error one
+       code (``doc/logic.md``).
    * - R3
      - critical
      - Codes turned into sampling times from the delay line alone miss the
-       strobe receiver, buffers, the StrongARM's decision instant and the
-       TX q/qs skew: 120-240 ps in all, so the lane samples off centre.
+       strobe receiver, buffers, the StrongARM's decision instant and the TX
+       q/qs skew: 120-240 ps in all, so the lane samples off centre.
      - Measure the strobe-to-decision map end to end with the lane's loads;
-       DQS_t and DQS_c each leave through a replica of the final 2:1 driving
-       a tx_drv pair like DQ.
-     - Built: the lane bench measures each sampler's decision instant on the
-       whole RX (``benches/lane_tdec.sp``) and the clock phases at every
-       mapped code on the whole lane (``benches/lane.sp``), and prints the
-       predicted and the measured centring; ``benches/blocks/tx_ser_tb.sp``
-       measures the q to qs_t skew (-1.9 to +2.3 ps over every edge at tt, ss, ff).  The
-       centring row at ss waits for the logic's codes (``centring``).
+       DQS_t and DQS_c each leave through a replica of the final 2:1 driving a
+       tx_drv pair like DQ.
+     - ``blocks`` bench: the delay map at every code plus end-to-end offsets on
+       the whole lane at codes 0, 128 and 255 per route (largest residual
+       1.6-3.7 ps at tt, ss and ff). ``lane`` prints predicted and measured
+       centring at every corner (worse sampler: predicted -14.6 / -13.3 / -17.4
+       ps, measured -18.1 / -18.6 / -18.7 ps at tt / ss / ff); row ``centring``
+       met.
    * - R4
      - major
      - 1.8 UI of range at ff leaves no room for a run bounded on both sides in
        10-17 % of strobe phases: NO_EYE on a good channel.
      - Range >= 2.0 UI at ff with every code scanned, 8-bit code.
-     - ``benches/dl.sp`` (the ``dl`` bench) prints the range at each corner.
+     - ``dl`` bench: range 2.49 UI at ff (schematic). Logic bench and ``make
+       logic-sweep`` with the ff-like map. The crossed corners ff_hot_low and
+       ss_rclow give 1.72 and 1.85 UI (pending ``delay_line_crossed``).
    * - R5
      - major
      - MIM fine loads move +22/-19 % with the cap corner while a coarse stage
        moves about 5 %, so coarse boundaries step backwards at ss.
-     - Every code step adds the same MIM unit (coarse and fine alike), so
-       every step is >= 0 at every corner.
-     - ``benches/dl.sp`` prints the largest and the smallest step over all
-       256 codes at each corner.
+     - Every code step adds the same MIM unit (coarse and fine alike), so every
+       step is >= 0 at every corner.
+     - ``dl`` bench: smallest step 2.2 / 3.2 / -1.6 ps at tt / ss / ff; the ff
+       step is unmet (pending ``delay_line_monotonic``) and is mended with the
+       drawn delay line.
    * - R6
      - major
-     - S0 launches on the strobe's rising edge while the demux's divided
-       clock from the same edge races it: hold -110 ps, setup -210 ps.
-     - S0's output is retimed by a latch open while the strobe is low;
-       divider on the rising edge.
-     - ``benches/blocks/deser_tb.sp`` with 110 ps and 300 ps decision delays
-       at tt, ss and ff (0 errors) and ``benches/blocks/deser_window_tb.sp``
-       (at least 160 ps of hold and 300 ps of setup margin beyond them); the lane's PRBS at every corner (``prbs_long``).
+     - S0 launches on the strobe's rising edge while the demux's divided clock
+       from the same edge races it: hold -110 ps, setup -210 ps.
+     - S0's output is retimed by a latch open while the strobe is low; divider
+       on the rising edge.
+     - ``benches/blocks/deser_tb.sp`` with 110 ps and 300 ps decision delays at
+       tt, ss, ff and the four crossed corners (0 errors); the lane's PRBS7 at
+       every corner (row ``prbs_long``).
    * - R7
      - major
      - A self-synchronising checker cannot find the bit slip: every 16-bit
        window of PRBS7 is legal, so words come back rotated.
-     - A framing step with 16'h00FF and slip until 8 words match.
-     - Built: the lane compares the deserialiser's words at one fixed latency.
-       Not built yet: framing in the logic and its bench over latencies
-       0..15 (``rtl``, ``logic_bench``).
+     - A framing step with 16'h00FF and slip until 8 words match, else NO_LOCK.
+     - Logic bench: channel latencies 0 to 15 bits, rx_word equal to tx_word at
+       each; corrupted framing ends in NO_LOCK. The lane compares words at one
+       fixed latency.
    * - R8
      - major
      - The 50 ps centring row had no budget: one whole step, half the duty
        error and the model's transfer error all add.
-     - Centring budget: step + 7.5 ps + transfer <= 42.5 ps; the earliest
-       bounded eye; margin takes a whole step.
-     - Built: the lane prints each sampler's predicted and measured
-       centring.  The row at ss waits for the logic (``centring``).
+     - Centring budget: step + half the duty error + transfer error; the
+       earliest bounded eye; margin takes a whole step.
+     - Row ``centring`` at ss on the logic's codes: 18.6 ps. ``lane`` prints
+       each sampler's predicted and measured centring.
    * - R9
      - major
      - The open-ended route is a lumped RC; crosstalk is charge sharing and the
-       eye about 1.5 V, so "segment B off" moves the margin by only 7 ps and
-       no row catches it.
+       eye about 1.5 V, so "segment B off" moves the margin by only 7 ps and no
+       row catches it.
      - Voltage budget on the lumped RC; the model-moving fault is segment B's
        predriver fed the data's complement.
-     - Not built yet: the fault ``fault_segment_b_complement`` comes with the
-       model.  "B stuck off" stays a known miss.
+     - Fault ``segment_b_complement``
+       (``tests/faults/segment_b_complement.patch``, fails
+       ``spec:margin_long``): the long route has no swing, and ``blocks``
+       prints a margin of -0.043 UI from the edge runs alone (about 1 CPU-
+       minute a corner). "B stuck off" stays a known miss.
    * - R10
      - minor
-     - The energy floor was taken as 0.5 C V^2; PRBS rises on a quarter of
-       the bits, so it is 0.25 C V^2, about 1.0 pJ.
+     - The energy floor was taken as 0.5 C V^2; PRBS rises on a quarter of the
+       bits, so it is 0.25 C V^2, about 1.0 pJ.
      - Energy budget: floor 1.0 pJ, target <= 2.5 pJ/bit with the strobe's
        share.
-     - The lane prints ``energy_pj_per_bit`` (stretch row ``energy``).
+     - ``lane`` prints ``energy_pj_per_bit`` and each supply's share (stretch
+       row ``energy``: 4.38 / 4.09 / 4.81 pJ/bit; target unmet, pending
+       ``energy_target``).
 
 Second review
 -------------
@@ -131,65 +143,172 @@ Second review
    * - S1
      - major
      - At ss the crossing slews at about 9.5 mV/ps, so the +-190 mV ladder
-       reaches only +-20 ps of strobe position; parking one step plus half
-       the duty error off leaves no code where the fraction of ones crosses
-       one half, and one delay code cannot suit both strobe edges.
-     - Trim each sampler at its own delay code, searched near the crossing
-       until 1010 and 0101 both flip inside the ladder; bound the ss step by
-       the ladder window over the slew.
-     - Shown by run: the lane at ss (``signoff run signoff/wendqs.toml``,
-       schematic, long route) prints the sampler input's slew through the
-       reference at the data crossings, 11.4 mV/ps at the slowest (11.7
-       median), so +-190 mV of ladder covers +-16.7 ps of strobe position
-       before any offset; the case holds.  The largest delay-line step at ss
-       is 20.8 ps (``benches/dl.sp``), inside that 33 ps window, so a code
-       whose crossing lies in the ladder exists for each sampler when it is
-       searched at its own code.  Not built yet (training logic, sampler
-       bench): the rule stands in the pending row
-       ``review_trim_at_own_code``.
+       reaches only +-20 ps of strobe position; one delay code cannot suit both
+       strobe edges.
+     - Trim each sampler at its own crossing code, at the code nearest the
+       crossing, searched until 1010 and 0101 both flip inside the ladder.
+     - ``train2d`` trims each sampler at its own crossing (``TRIM_CODE`` holds
+       both codes). Logic bench: every map case checks that S1's crossings lie
+       one duty error from S0's; the sampler bench runs the same trim on
+       transistors. The lane at ss prints the slowest crossing slew, 10.8
+       mV/ps.
    * - S2
      - major
-     - The flow times the logic alone: tx_ser had no input register and the
-       deserialiser's words change just after ck250 rises, so an assumed
-       I/O delay hides a setup miss on TX and a hold race on RX.
-     - tx_ser captures d0..d7 on c4's rising edge, in latches of its 8:4
-       level that close on that edge (a full 4 ns cycle for the logic);
-       deser launches its word on ck250's falling
-       edge (about 2 ns of setup and hold).  The flow's I/O constraints must
-       come from these boundaries' characterised timing.
-     - Circuits built: ``benches/blocks/tx_ser_tb.sp`` (capture at tt, ss, ff)
-       and ``benches/blocks/deser_tb.sp`` (1.86-1.96 ns setup and 1.90-1.93 ns
-       hold to ck250's rise at tt, ss, ff).  Not built yet: the flow's constraints
-       (``review_flow_boundary_timing``).
+     - The flow times the logic alone: an assumed I/O delay hides a setup miss
+       on TX and a hold race on RX.
+     - tx_ser captures d0..d7 on c4's rising edge; deser launches its word on
+       ck250's falling edge; the flow's I/O constraints come from their
+       characterised timing.
+     - Circuits: ``benches/blocks/tx_ser_tb.sp`` and
+       ``benches/blocks/deser_tb.sp`` (1.86-1.96 ns setup and 1.90-1.93 ns hold
+       to ck250's rise). Not built yet: the flow's constraints (pending
+       ``review_flow_boundary_timing``).
    * - S3
      - major
-     - On a clean channel at ss the jitter-free crossing can fall between two
-       20 ps codes: every code passes and training ends in NO_EYE; at ff S0
-       and S1 fail at separate codes and the gap between them is taken for
-       the eye.
+     - On a clean channel the jitter-free crossing can fall between two codes:
+       every code passes and training ends in NO_EYE.
      - Find crossings with 1010 (each sampler's constant output flips there);
-       use PRBS errors only to qualify the run between crossings; reject runs
-       under half a UI.
-     - Not built yet (training logic, logic bench): ``review_crossings_by_1010``.
+       use PRBS only to qualify the run between crossings; reject runs under
+       half a UI.
+     - Logic bench: a clean channel whose crossing falls between two clean
+       codes trains.
    * - S4
      - major
      - When code 0 lies inside a failing run, the visible part of that run is
-       centred 40 ps late, about 380 mV off the crossing, outside the ladder.
-     - If the failing run before the eye includes code 0, park in the
-       complete failing run after it.
-     - Not built yet (training logic, logic bench): ``review_code0_in_failing_run``.
+       centred 40 ps late, outside the ladder.
+     - Codes 0 and 255 bound nothing; park in the complete failing run after
+       the eye.
+     - Logic bench: code 0 inside a failing run trains at the reference centre.
    * - S5
      - major
-     - Changing the delay code with the strobe running can leave a 50 ps
-       pulse on the delay line's output; the deserialiser's divider may count
-       it, giving the ck250 logic a short cycle and corrupting its state.
-     - Hold the ck250 logic in reset (or stop its clock) while the code
-       changes; a transistor run changes codes with the strobe running.
-     - Shown by run: ``make codestep`` (``wendqs/codestep.py``, the whole
-       lane at tt on the schematic, codes 70, 255, 70, 0, 255, 17, 200, 70
-       in 4.5 ns slots with the strobe running) saw a 39 ps high pulse on
-       cks and two ck250 periods under 3.9 ns, the shortest 2.83 ns (the
-       longest 5.37 ns); the case holds.  Not built yet: the sequencer that
-       holds the ck250 logic in reset from before each code change until
-       it has settled, and the logic bench case that checks it
-       (``review_code_change_clock``).
+     - Changing the delay code with the strobe running leaves a runt on the
+       delay line's output and a short ck250 cycle (39 ps and 2.83 ns seen on
+       transistors by ``make codestep``).
+     - Hold the ck250 counters in reset from before each code change until the
+       point has settled.
+     - ``seq`` holds them in reset across every change. Logic bench: a runt and
+       an extra divider count at every code change, no count corrupted.
+
+The first lane
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - W1
+     - minor
+     - Energy 4.0-4.9 pJ/bit against the 2.5 target, printed as one total.
+     - The lane prints each supply's share per bit; the datasheet tabulates it.
+     - ``lane`` prints ``energy_v*_pj_per_bit`` at every corner (datasheet,
+       Energy by supply).
+   * - W2
+     - major
+     - The delay line's output has 33 ps of duty error at tt, more than the 15
+       ps the budget assumes.
+     - The model takes the measured duty error where it exceeds 15 ps; the
+       delay line is mended to <= 5 ps.
+     - ``blocks`` prints the duty error that the model takes (64.5 / 55.2 /
+       46.2 ps end to end over all codes at tt / ss / ff) and the margins
+       include it. The mend comes with the drawn delay line (pending
+       ``delay_line_duty``).
+   * - W3
+     - major
+     - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data
+       path lacks; supply or temperature drift after training can spend the
+       margin unseen.
+     - Print the delay line's sensitivity at the trained code; state the
+       allowed drift.
+     - ``blocks`` prints ``dl_ps_per_pct_vdd``, ``dl_ps_per_10c``,
+       ``drift_vdd_pct`` and ``drift_temp_c`` at the long route's trained code
+       (datasheet, Drift after training: 16 C at ff).
+   * - W4
+     - major
+     - With every bench added, CI nears 4 CPU-hours.
+     - Budget 3.5 CPU-hours, printed stage by stage; the margin fault returns
+       from the edge runs; the lane reuses the block runs.
+     - ``.ci/run`` prints each stage's wall and CPU time and the total.
+       ``blocks`` ends after the edge runs when the eye is closed. ``lane``
+       takes its map and decision instants from the block runs.
+   * - W5
+     - minor
+     - Project files speak of sessions and of the plan, and several open with
+       summaries.
+     - Design targets are the datasheet's; files open with a short title.
+     - Read over ``signoff/pending``, the benches' scripts, ``Makefile``,
+       ``.ci/run`` and ``spice/tx.sp``.
+   * - W6
+     - minor
+     - Kickback ripple on vref is 15 mV p-p at ss against a 12.3 mV step.
+     - The sampler bench trims with the real tap tree and decoupling; the lane
+       prints the ripple at the decision instants.
+     - ``lane`` prints ``vref_ripple_mv``: 5.1 / 4.5 / 6.5 mV at tt / ss / ff,
+       under half a step. The sampler bench sees 12.1-12.4 mV p-p on each tap
+       over a whole cycle.
+   * - W7
+     - minor
+     - The short route with segment A alone was never simulated on transistors.
+     - blocks measures A alone on the short route; a make target runs the
+       transistor lane on the short route at ss.
+     - ``blocks`` measures both routes (``margin_short``). ``make lane-short``
+       at ss: 142 bits with no error, eye 0.979 UI and 1669 mV, centring 22.4
+       ps (datasheet).
+
+The revised plan
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - V1
+     - critical
+     - With 33 ps of duty error, S0's and S1's first crossings can straddle
+       code 0, so each sampler's own earliest span is a different bit pair.
+     - One eye for both samplers: the earliest run clean for both, bounded by a
+       crossing of either, never by code 0 or 255.
+     - Logic bench: two phases of each map put a crossing within the duty error
+       of code 0; all train.
+   * - V2
+     - major
+     - The S5 reset clears the ck250 side of the handshake, so every second
+       point reads zero and crossings appear everywhere.
+     - The toggles stay out of that reset; clk250 requests each count after the
+       settle and takes only that answer.
+     - Logic bench: error counts that differ from point to point, each read at
+       its own point.
+   * - V3
+     - major
+     - The lane waits for the blocks map: one corner's chain reaches 40-49
+       minutes.
+     - Delay map in parallel slices, end-to-end offsets at a few codes, lane
+       near 200 bits.
+     - ``blocks`` runs the map in four slices and the end-to-end runs at three
+       codes; one corner's ``lane`` took 6.5 minutes of wall time and 12-14
+       CPU-minutes here.
+   * - V4
+     - major
+     - A Python call per strobe edge makes the logic bench take 8-23 CPU-
+       minutes.
+     - The bit-level lane is a behavioural SystemVerilog model reading the
+       model's tables.
+     - ``tb/lane_model.sv``; the logic bench takes about 200 CPU-seconds.
+   * - V5
+     - major
+     - At ff a crossing in the middle of an 18.7 ps step leaves no code where
+       both patterns flip: NO_TRIM on a good channel.
+     - Trim at the code nearest the crossing on either side, then retry at the
+       crossing on the other side of the run; step <= 17 ps at ff.
+     - Logic bench: the ff map with an 18.7 ps step straddling a crossing
+       trains. The ff step of 17 ps is a target of the delay line's mend
+       (largest step 18.7 ps at ff today, ``dl`` bench).

@@ -24,53 +24,83 @@ and driver, so TX skew between DQ and DQS tracks over PVT.
                               +-> sampler S1 (StrongARM, strobe falling, ref vref1) -+      (S0 retimed by a latch open while ck is low)
  DQS_t/c --> pad_esd --> rx_strobe --> delay_line (8-bit code) --> cks (S0, deser ck), cksb (S1, deser ckb)
  vref: res_high_po ladder, 32 taps over 400 mV about VDD/2; one transmission-gate tap tree per sampler (code0 -> vref0, code1 -> vref1)
+ ------------------------------------------------------------------------------------------------------------------------------
+                                 logic (rtl/wendqs_logic.sv), clk250 = c4 and ck250
+ tx_word[15:0] --> gearbox_tx 16:8 (or PRBS7 / 1010 / 0101 / 16'h00FF) --> d0..d7
+ q0..q7, ck250 --> two PRBS7 checkers (S0's bits, S1's bits), ones counters, gearbox_rx 8:16 with slip --> rx_word[15:0]
+ regs, seq (reset, bias, ladder settle, train, run), train2d --> delay code dl0..dl7, vref codes s0c, s1c, en_rx, deser reset
 ```
 
 The nine leaf blocks are xschem schematics in `xschem/` (netlisted into
 `build/xschem/`); the levels above them (`spice/tx.sp`, `spice/rx.sp`) and the
-benches (`benches/`) are hand-written SPICE.  The routes are the project's own
+benches (`benches/`) are hand-written SPICE.  The logic is synthesisable
+SystemVerilog; it trains the lane by itself (delay code and one reference tap
+a sampler) and meets the analog lane only at the pins of `spice/tx.sp` and
+`spice/rx.sp`.  The routes are the project's own
 coupled RLGC ladders with skin and dielectric loss, written by
 `wendqs/channel.py`; no compliance with any standard is claimed.
 
 ## Results
 
-Every figure below names the run that made it and its source.  "Schematic"
-means the transistor netlists of the xschem schematics, simulated in ngspice
-with the kit's models, junction areas and estimated wire loads; nothing here
-is from an extracted layout yet, and there is no model yet.
+Every figure names the run that made it and its source.  "Schematic" means
+the transistor netlists of the xschem schematics, simulated in ngspice with
+the kit's models, junction areas and estimated wire loads; "model" means the
+peak-distortion model built from block runs at the same corner
+([`doc/model.md`](doc/model.md)).  Nothing here is from an extracted layout
+yet: the delay line is not drawn.
 
-The lane figures come from one `signoff run signoff/wendqs.toml` on
-2026-12-20 (the run CI makes), its `lane` bench at each corner: one DQ, the
-strobe pair and two PRBS7 neighbours over the long route, every block on
-transistors.  Its delay and vref codes are chosen by short block runs at the
-corner, a stand-in for the training logic, which is not built yet.
+The runs are the `lane` and `blocks` benches of `signoff/wendqs.toml`, one
+corner each (`signoff sim signoff/wendqs.toml BENCH --corner C`, the benches
+that `signoff run` makes in CI; tt's `blocks` figures from
+`python -m wendqs.blocks --corner tt`).  `lane` runs the block measurements
+of the long route, builds the model, trains the RTL on the model's bit-level
+lane in Icarus, and carries PRBS7 through the whole transistor lane (one DQ,
+the strobe pair and two PRBS7 neighbours on each route) on the codes that the
+logic found.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bits compared after the 1010 preamble | 143 | 143 | 142 | >= 127 | `lane` | schematic |
+| PRBS7 bits compared after the 1010 preamble | 143 | 142 | 143 | >= 127 | `lane` | schematic |
 | bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic |
 | word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic |
-| eye width at the sampler input (UI) | 0.985 | 0.976 | 0.985 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
-| eye height at the sampler input (mV) | 1744 | 1667 | 1824 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
-| centring error, worse sampler (ps) | 12.4 | 8.6 | 18.3 | <= 50 at ss, codes found by the logic | `lane` | schematic, codes from block runs |
-| delay code chosen | 70 | 17 | 244 | | `lane` | schematic |
-| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.38 | 4.01 | 4.90 | none (plan's target 2.5: unmet) | `lane` | schematic |
-| slowest slew through the reference at a data crossing (mV/ps) | 15.5 | 11.4 | 21.1 | | `lane` | schematic |
-| delay line, largest step over 256 codes (ps) | 17.3 | 20.8 | 18.7 | <= 25 at ss, extracted | `dl` (tt: `signoff sim ... dl --corner tt`) | schematic (not drawn yet) |
-| delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | plan: >= 0 at every corner (unmet at ff) | `dl` | schematic |
-| delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted (plan: 2.0) | `dl` | schematic (not drawn yet) |
+| eye width at the sampler input (UI) | 0.985 | 0.970 | 0.990 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
+| eye height at the sampler input (mV) | 1746 | 1668 | 1820 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
+| delay code found by the logic | 69 | 107 | 140 | | `lane` (RTL on the model) | model |
+| vref codes found by the logic, S0 / S1 | 12 / 13 | 10 / 11 | 18 / 18 | | `lane` (RTL on the model) | model |
+| centring error, worse sampler (ps) | 18.1 | 18.6 | 18.7 | <= 50 at ss, the logic's codes | `lane` | schematic |
+| centring predicted, S0 / S1 (ps) | +2.9 / -14.6 | +7.4 / -13.3 | +9.0 / -17.4 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | -1.9 / -18.1 | +4.1 / -18.6 | +7.1 / -18.7 | | `lane` | schematic |
+| model eye width error against the lane (%) | 0.16 | 0.55 | 0.49 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 2.9 | 2.4 | 3.7 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.299 | 0.283 | 0.322 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.297 | 0.282 | 0.326 | >= 0.25 | `blocks` | model (estimate) |
+| training time, long route (us) | 78.2 | 88.1 | 89.9 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| vref ripple at the decision instants (mV p-p) | 5.1 | 4.5 | 6.5 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.38 | 4.09 | 4.81 | none (target 2.5: unmet) | `lane` | schematic |
+| delay line, largest step over 256 codes (ps) | 17.3 | 20.8 | 18.7 | <= 25 at ss, extracted | `dl` | schematic (not drawn yet) |
+| delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | target >= 0 (unmet at ff) | `dl` | schematic |
+| delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted | `dl` | schematic (not drawn yet) |
+| sampler offset after the trim, worst of 20 mismatch samples (mV) | 89.4 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
-| lane simulation cost (CPU s a simulated bit) | 3.5 | 3.2 | 3.6 | plan's target 1 (unmet) | `lane` | schematic (ngspice, one thread a run) |
 
-Not built yet, so no figure: the peak-distortion model and its margins
-(`margin_long`, `margin_short`, `model_eye_*`), the training logic and its
-benches, the logic's flow, the Liberty view, and the drawn delay line.  Block
-figures are in [`doc/datasheet.md`](doc/datasheet.md); the eye at tt is
-[`doc/plots/lane_eye_tt.png`](doc/plots/lane_eye_tt.png) and the routes'
-loss [`doc/plots/channel_loss.png`](doc/plots/channel_loss.png).
+The delay line's figures are from the previous `dl` runs (the block is
+unchanged).  The short route on transistors at ss (`make lane-short`): 142
+bits, no error, eye 0.979 UI and 1669 mV, centring 22.4 ps.  The logic's
+flow and the Liberty view are not built yet, so the flow rows have no figure.
+Block figures, the register map, the timing budget at each corner, energy by
+supply and the drift that the margin allows are in
+[`doc/datasheet.md`](doc/datasheet.md); the logic in
+[`doc/logic.md`](doc/logic.md); the crossed corners in
+[`doc/crossed.md`](doc/crossed.md).  Plots: the eye at tt
+([`doc/plots/lane_eye_tt.png`](doc/plots/lane_eye_tt.png)), the routes' loss
+([`doc/plots/channel_loss.png`](doc/plots/channel_loss.png)), a training
+trace at ss ([`doc/plots/training_trace_ss.png`](doc/plots/training_trace_ss.png))
+and the model's margin scan at ss
+([`doc/plots/margin_scan_ss.png`](doc/plots/margin_scan_ss.png)).
 
 What is not met or not built yet is in [`signoff/pending`](signoff/pending),
-which CI prints; the plan's review and its coverage are in
+which CI prints; the design review and its coverage are in
 [`doc/design_review.rst`](doc/design_review.rst); design failures and their
 fixes are in [`doc/notes/`](doc/notes/).
 
@@ -79,12 +109,15 @@ fixes are in [`doc/notes/`](doc/notes/).
 Two commands, each doing its own set-up on a fresh machine (a Python
 environment with the pinned packages, the netlists and the channel ladders):
 
-    make lane     # the main job: the transistor lane at tt through signoff (bits compared, bit errors, eye, centring, energy)
+    make lane     # the main job: block runs, model, training, then the transistor lane at tt
     make test     # the project's tests
 
 `make lane` runs `signoff sim signoff/wendqs.toml lane --corner tt`.  CI
 (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole
-on each configuration in `signoff/`, and prints `signoff/pending`.
+on each configuration in `signoff/`, prints `signoff/pending`, and prints the
+wall and CPU time of each stage.  Longer runs outside CI: `make logic-sweep`
+(the training over 1 UI of code-0 phases), `make crossed` (crossed corners),
+`make lane-short` (the short route at ss) and `make codestep`.
 
 ## Tools the project needs
 
@@ -93,9 +126,9 @@ on each configuration in `signoff/`, and prints `signoff/pending`.
   to its limit in `signoff/wendqs.limits.toml` (an equal copy of the locked
   limits).  Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
   means that everything that failed is on the pending list.
-- ngspice 45, xschem, GNU make, Python 3.11 (numpy, scipy, matplotlib, pytest
-  and cocotb, pinned in `pyproject.toml`), and the sky130A kit under
-  `$PDK_ROOT`.
+- ngspice 45, xschem, Icarus Verilog 13, Yosys (its built-in `read_slang`),
+  GNU make, Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb, pinned
+  in `pyproject.toml`), and the sky130A kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -104,9 +137,10 @@ on each configuration in `signoff/`, and prints `signoff/pending`.
 | `xschem/` | the nine leaf blocks, one schematic each |
 | `spice/tx.sp`, `spice/rx.sp` | TX and RX above the leaves |
 | `spice/behavioural/` | behavioural stand-ins used to bring the lane up; never signed off |
-| `benches/lane.sp`, `benches/lane_tdec.sp` | the lane deck and the samplers' decision-instant deck |
-| `benches/blocks/` | design benches of each block |
-| `wendqs/` | channel generator, lane bench script, code-step bench (`make codestep`), measurement, PRBS, ngspice runner |
-| `tests/` | tests of the channel, the measurement and the lane bench's analysis |
-| `signoff/` | sign-off configuration, the locked limits' copy, the pending list |
-| `doc/` | design review table, datasheet, notes, plots |
+| `rtl/` | the word-side logic (SystemVerilog): gearboxes, PRBS, checkers, registers, sequencer, training |
+| `tb/` | the behavioural bit-level lane and the cocotb cases of the logic bench |
+| `benches/` | the lane, block-run and sampler decks; `benches/blocks/` the design benches of each block |
+| `wendqs/` | the benches' scripts (lane, blocks, logic, sampler, crossed corners, code steps), the model, channel generator, measurement, PRBS, ngspice runner |
+| `tests/` | tests of the measurements, the model, the logic and the benches' analysis; `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits' copies, the pending list |
+| `doc/` | datasheet, logic, model, channel, crossed corners, design review, notes, plots |

@@ -1,15 +1,18 @@
-# wendqs datasheet (first cut)
+# wendqs datasheet
 
-One HBM-style write data slice lane in SKY130 1.8 V: DQ at 2 Gb/s DDR on a
-forwarded 1 GHz differential strobe, over the project's own short (1 dB) and
-long (3 dB) interposer route models.  Supply 1.8 V +-5 %, junction -40 to
-125 C; corners tt (1.80 V, 27 C), ss (1.71 V, 125 C, resistors and
-capacitors high), ff (1.89 V, -40 C, low).
+wendqs is one HBM-style write data slice lane in SKY130 1.8 V: DQ at 2 Gb/s
+DDR on a forwarded 1 GHz differential strobe, over the project's own short
+(1 dB) and long (3 dB) interposer route models. It trains itself: the logic
+sets the strobe's delay code and one reference tap for each sampler. The
+supply is 1.8 V +-5 % and the junction range -40 to 125 C. The corners are tt
+(1.80 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
+(1.89 V, -40 C, low).
 
-Every figure here is from a **schematic** simulation (the xschem leaves'
-transistor netlists with the kit's models, junction areas and estimated wire
-loads) and names the deck that made it.  Nothing is from an extracted layout
-or from a model yet.  Figures of the whole lane are in the README's table.
+Every figure names the run that made it and its source. "Schematic" means the
+xschem leaves' transistor netlists with the kit's models, junction areas and
+estimated wire loads. "Model" means the peak-distortion model (`doc/model.md`)
+built from block runs at the same corner. Nothing here is from an extracted
+layout yet. The lane's figures against the specification are in the README.
 
 ## Pins of the lane (levels above the leaves)
 
@@ -25,7 +28,7 @@ or from a model yet.  Figures of the whole lane are in the README's table.
 | `en_rx` | in | strobe receiver enable |
 | `rst` (RX) | in | deserialiser reset, active high |
 | `dl0`..`dl7` | in | delay code, LSB first |
-| `s0c0`..`s0c4`, `s1c0`..`s1c4` | in | reference codes of samplers S0 and S1, LSB first (about 0.28 pF on bit 0) |
+| `s0c0`..`s0c4`, `s1c0`..`s1c4` | in | reference codes of samplers S0 and S1, LSB first (0.27 to 0.28 pF on bit 0) |
 | `q0`..`q7` | out | received byte in time order; changes on ck250's falling edge |
 | `ck250` | out | RX word clock (strobe / 4) |
 
@@ -63,8 +66,180 @@ pending list; the specification's limits (step <= 25 ps at ss, range >=
 1.1 UI at ff) are met on the schematic.  Delay against code:
 `doc/plots/dl_delay_vs_code.png`.
 
+## Logic
+
+The word-side logic (`rtl/`, top `wendqs_logic`) is described in
+`doc/logic.md`, with its pins. Its registers are 16 bits on a synchronous port
+in `clk250`, read one cycle after the address. Unlisted addresses read 0.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | R | 0x57D0 | identifier |
+| 0x01 | CTRL | RW | 0x0004 | bit 0 trains again, bit 1 runs framing alone (both read 0), bit 2 `en_b`, bit 3 DL and VREF drive the pins in run, bits 6:4 what is sent in run (0 word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 framing word) |
+| 0x02 | STATUS | R | 0 | status code 2:0, done 3, training step 8:4, sequencer state 11:9 |
+| 0x03 | DL | RW | 0 | delay code on `dl` |
+| 0x04 | VREF | RW | 0x1010 | taps on `s0c` (4:0) and `s1c` (12:8) |
+| 0x05, 0x06 | ERR0, ERR1 | R | 0 | PRBS7 errors of S0 and S1 at the last training point |
+| 0x07, 0x08 | ONES0, ONES1 | R | 0 | ones of S0 and S1 at the last training point |
+| 0x09 | FRAME | R | 0 | slip 3:0, locked 4, longest run of framing words 15:8 |
+| 0x0A | EYE | R | 0 | first (7:0) and last (15:8) code of the eye run |
+| 0x0B | EDGE | R | 0 | common edges found again in step 5 |
+| 0x0C, 0x0D | EDGE0, EDGE1 | R | 0 | the same for S0 and S1 alone |
+| 0x0E | TRIM_CODE | R | 0 | delay code at which S0 (7:0) and S1 (15:8) were trimmed |
+| 0x0F | CROSS_N | R | 0 | crossings of S0 (3:0) and S1 (7:4), crossing pitch in codes (15:8) |
+| 0x10 | TIME | R | 0 | `clk250` cycles from reset release (or the last command) to run |
+| 0x11, 0x12 | FINAL0, FINAL1 | R | 0 | PRBS7 errors of S0 and S1 at the trained codes |
+| 0x18 | WAIT | RW | 0x1020 | bias wait (7:0) and ladder settle (15:8), `clk250` cycles |
+| 0x19 | SETTLE | RW | 0x2010 | settle of each point (7:0) and its answer's time-out margin (15:8), `clk250` cycles |
+| 0x1A | WINDOW | RW | 0x1004 | counting window of a crossing point (7:0) and a PRBS7 point (15:8), `ck250` cycles |
+| 0x1B | WINDOW2 | RW | 0x1803 | trim window, log2 of `ck250` cycles (2:0), and the framing window (15:8) |
+| 0x1C | CLOCK_TO | RW | 0x0040 | time-out of step 1, `clk250` cycles |
+| 0x20..0x27 | CROSS0 | R | 0 | crossing codes of S0 |
+| 0x28..0x2F | CROSS1 | R | 0 | crossing codes of S1 |
+
+| status | name | meaning |
+|---|---|---|
+| 0 | BUSY | training has not ended |
+| 1 | TRAINED | every step passed; the lane runs on the trained codes |
+| 2 | NO_CLOCK | `ck250` did not toggle within CLOCK_TO, or a point's answer timed out |
+| 3 | NO_EYE | no run clean for both samplers between two crossings, between half a UI and a UI long |
+| 4 | NO_TRIM | 1010 or 0101 never flipped across the 32 taps at the codes beside either crossing |
+| 5 | NO_LOCK | no slip gave 8 framing words in a row |
+
+### Training
+
+After reset the sequencer enables the strobe receiver (128 ns of bias wait),
+releases the deserialiser and lets both taps settle at mid-ladder (64 ns).
+Training then runs six steps: the clock check, the crossings of each sampler
+with 1010 at every code, the eye found by PRBS7 between crossings, the trim
+of each sampler's tap at its own crossing (1010 then 0101), the edges found
+again with the trimmed taps, and framing on 16'h00FF. Every point holds the
+`ck250` counters in reset across its code change and settles for 64 ns, and
+every wait on `ck250` has a time-out. `doc/logic.md` gives each step.
+
+Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench,
+`signoff sim signoff/wendqs.toml blocks --corner C`):
+
+| corner | route | delay code | vref codes S0 / S1 | training time (us) |
+|---|---|---|---|---|
+| tt | long | 69 | 12 / 13 | 78.2 |
+| tt | short | 67 | 14 / 15 | 78.0 |
+| ss | long | 107 | 10 / 11 | 88.1 |
+| ss | short | 105 | 14 / 14 | 77.7 |
+| ff | long | 140 | 18 / 18 | 89.9 |
+| ff | short | 139 | 19 / 19 | 79.7 |
+
+The tt row is from `python -m wendqs.blocks --corner tt`, the same bench run
+outside signoff. The stretch limit is 100 us on the long route. The logic
+bench's synthetic maps give 75.8 to 94.3 us, and three phases of the full
+sweep (`make logic-sweep`) take 102 to 112 us on the short route.
+
+## Timing budget (model)
+
+The margin is the lesser of setup and hold over both samplers at the trained
+codes, each less random jitter (2 ps rms at Q = 7.03 for an estimated BER of
+1e-12), half the duty error (the larger of 15 ps and the measured one), half
+the aperture and one delay step (the largest). These are estimates from the
+model with those assumptions and 1 mV rms of input noise. No supply noise is
+counted. Long route, `blocks` bench:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| eye width at S0's threshold, peak distortion (ps) | 480.8 | 470.6 | 485.7 |
+| eye height, peak distortion (mV) | 1477 | 1385 | 1563 |
+| crosstalk at its worst phase, peak (mV) | 167 | 164 | 170 |
+| random jitter, both edges at Q 7.03 (ps) | 28.1 | 28.1 | 28.1 |
+| duty error taken (ps, measured over all codes) | 64.5 | 55.2 | 46.2 |
+| sampler aperture (ps) | 23.4 | 35.4 | 16.4 |
+| delay step, largest (ps) | 17.6 | 21.4 | 19.4 |
+| S0 setup / hold margin (ps) | 167.7 / 161.9 | 162.0 / 147.2 | 187.2 / 169.1 |
+| S1 setup / hold margin (ps) | 149.5 / 178.7 | 141.4 / 167.9 | 160.8 / 195.5 |
+| margin, long route (UI; limit 0.15) | 0.299 | 0.283 | 0.322 |
+| margin, short route (UI; limit 0.25) | 0.297 | 0.282 | 0.326 |
+| voltage margin at the instants (mV) | 695 | 621 | 717 |
+
+The duty error taken is the largest deviation of S1's instant from half a
+strobe period after S0's over all 256 codes of the end-to-end map, which the
+delay line dominates (pending row `delay_line_duty`). The margin scan at ss is
+`doc/plots/margin_scan_ss.png`.
+
+## Drift after training
+
+The strobe path carries 2.1 to 3.8 ns of delay line that the data path does
+not. Its delay falls as the supply rises and as the junction warms. The
+`blocks` bench measures it at the long route's trained code, and the drift
+that spends the whole long-route margin follows from it:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| code | 69 | 107 | 140 |
+| delay line, ps per 1 % of VDD | -29.2 | -33.1 | -26.8 |
+| delay line, ps per 10 C | -52.5 | -33.9 | -98.0 |
+| supply drift that spends the margin (%) | 5.1 | 4.3 | 6.0 |
+| temperature drift that spends the margin (C) | 28 | 42 | 16 |
+
+Retrain (CTRL bit 0) before the supply moves by that much or the junction by
+that many degrees. At ff the margin allows only 16 C, so a slice that warms
+from a cold start must be retrained.
+
+## Energy by supply (schematic)
+
+One DQ with one eighth of what the slice's 8 DQ share (the strobe pair, its
+receiver and delay line, the TX clocks), long route, PRBS7, from the `lane`
+bench (`signoff sim signoff/wendqs.toml lane --corner C`):
+
+| supply | tt | ss | ff |
+|---|---|---|---|
+| DQ drivers and pad (VDD_DQ) | 1.90 | 1.75 | 2.05 |
+| strobe drivers and pads, shared (VDD_DQS) | 0.82 | 0.76 | 0.89 |
+| strobe receiver and delay line, shared (VDD_STB) | 0.68 | 0.70 | 0.78 |
+| samplers, vref and deserialiser (VDD_RX) | 0.62 | 0.56 | 0.71 |
+| serialiser (VDD_SER) | 0.30 | 0.28 | 0.32 |
+| TX clocks, shared (VDD_CLK) | 0.06 | 0.06 | 0.07 |
+| total (pJ/bit) | 4.38 | 4.09 | 4.81 |
+
+The target is 2.5 pJ/bit, unmet (pending row `energy_target`). On the short
+route at ss (segment A alone) the total is 3.09 pJ/bit.
+
+## Short route on transistors
+
+`make lane-short` runs the whole transistor lane on the short route with
+segment A alone, at ss, on the codes that the logic found on the model. The
+last run (`python -m wendqs.lane --corner ss --route short`, schematic) gave
+142 PRBS7 bits with no error, an eye of 0.979 UI and 1669 mV at the sampler
+input, a centring error of 22.4 ps (model 16.7 ps), and model agreement of
+0.03 % on width and 1.9 % on height.
+
+## Crossed corners
+
+`make crossed` runs each leaf block's shortest bench at ss_cold (ss, 1.71 V,
+-40 C, rc high), ff_hot_low (ff, 1.71 V, 125 C, rc low), ss_rclow (ss,
+1.71 V, 125 C, rc low) and ff_rchigh (ff, 1.89 V, -40 C, rc high), on the
+schematic. Its tables are in `doc/crossed.md`. The vref tap tree stopped
+conducting at ss_cold and the strobe receiver's duty error reached 5.5 ps
+there, and both were mended. They are held at ss_cold by
+`signoff/crossed.toml`. These remain:
+
+| block | corners | failure | row |
+|---|---|---|---|
+| delay_line | ss_cold, ff_rchigh | the strobe pulse dies in the line from code 38 and from code 101 | `delay_line_crossed` |
+| delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `delay_line_crossed` |
+| delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | `delay_line_monotonic`, `delay_line_duty` |
+| sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | `sampler_aperture_ss` |
+
+## Sampler offset after the trim (schematic, mismatch)
+
+The `sampler` bench runs the trim of training step 4 on transistors, with
+both samplers, their tap trees and decoupling, at tt over 20 fixed-seed
+mismatch samples. The samplers' own offsets scatter with 4.8 mV rms about
++7 mV. The trim leaves 49 to 89 mV below the crossing level, 89.4 mV at the
+worst sample, against the 15 mV stretch limit. The sampler's decision
+instant moves with the reference level (49 ps at 750 mV, 17 ps at 1050 mV,
+rising data), so the mean of the two patterns does not cancel the slew
+(`doc/notes/sampler_trim.md`).
+
 ## Not yet characterised
 
-Mismatch beyond one exploratory sampler run, SF/FS corners, supply noise,
-ESD stress, the short route in the lane, and anything extracted from a
-layout.  The pending list (`signoff/pending`) holds every row not met.
+Mismatch in any block but the samplers, SF/FS corners, supply noise, ESD
+stress, and anything extracted from a layout. The pending list
+(`signoff/pending`) holds every row not met.

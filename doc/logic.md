@@ -57,49 +57,12 @@ on the wire, and S0 and S1 each see every second bit. The orders are those of
 `wendqs/prbs.py`. Note that the register port follows the synchronised reset,
 so a write in the first two `clk250` cycles after `rst_n` rises is lost.
 
-## Registers
+## Registers and status codes
 
-All registers are 16 bits. Unlisted addresses read 0. Read-only registers
-ignore writes.
-
-| addr | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x00 | ID | R | 0x57D0 | identifier |
-| 0x01 | CTRL | RW | 0x0004 | A 1 in bit 0 trains again from the bias step, a 1 in bit 1 runs framing alone at the codes in force (both in run, both read 0). Bit 2 is `en_b`. Bit 3 lets DL and VREF drive the pins in run. Bits 6:4 choose what is sent in run (0 the word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 the framing word). |
-| 0x02 | STATUS | R | 0 | status code in 2:0, done in 3, the training step (state of `train2d`) in 8:4, the sequencer state in 11:9 (0 reset, 1 bias, 2 ladder, 3 train, 4 run) |
-| 0x03 | DL | RW | 0 | manual delay code when written, the code on `dl` when read |
-| 0x04 | VREF | RW | 0x1010 | manual taps when written, the taps on `s0c` and `s1c` when read (S0 in 4:0, S1 in 12:8) |
-| 0x05, 0x06 | ERR0, ERR1 | R | 0 | PRBS7 errors of S0 and S1 at the last training point |
-| 0x07, 0x08 | ONES0, ONES1 | R | 0 | ones of S0 and S1 at the last training point |
-| 0x09 | FRAME | R | 0 | slip in 3:0, locked in 4, longest run of framing words at the last point in 15:8 |
-| 0x0A | EYE | R | 0 | first (7:0) and last (15:8) code of the run found in step 3 |
-| 0x0B | EDGE | R | 0 | lower (7:0) and upper (15:8) edge common to both samplers, found again in step 5 |
-| 0x0C, 0x0D | EDGE0, EDGE1 | R | 0 | the same for S0 alone and S1 alone |
-| 0x0E | TRIM_CODE | R | 0 | delay code at which S0 (7:0) and S1 (15:8) were trimmed |
-| 0x0F | CROSS_N | R | 0 | crossings of S0 (3:0) and S1 (7:4), 8 at most each, and the crossing pitch in codes (15:8) |
-| 0x10 | TIME | R | 0 | `clk250` cycles from reset release, or from the last command, to run |
-| 0x11, 0x12 | FINAL0, FINAL1 | R | 0 | PRBS7 errors of S0 and S1 at the trained codes |
-| 0x18 | WAIT | RW | 0x1020 | bias wait (7:0) and ladder settle (15:8) in `clk250` cycles |
-| 0x19 | SETTLE | RW | 0x2010 | settle of each point (7:0) and the margin of its answer's time-out over the window (15:8), in `clk250` cycles |
-| 0x1A | WINDOW | RW | 0x1004 | counting window of a crossing point (7:0) and of a PRBS7 point (15:8) in `ck250` cycles |
-| 0x1B | WINDOW2 | RW | 0x1803 | trim window as the log2 of its `ck250` cycles (2:0, at most 5) and the framing window (15:8) |
-| 0x1C | CLOCK_TO | RW | 0x0040 | time-out of step 1 in `clk250` cycles |
-| 0x20..0x27 | CROSS0 | R | 0 | crossing codes of S0, in order |
-| 0x28..0x2F | CROSS1 | R | 0 | crossing codes of S1, in order |
-
-A setting takes effect the next time the sequencer or the training uses it.
-The defaults give the point times in the table of the next section.
-
-## Status codes
-
-| code | name | meaning |
-|---|---|---|
-| 0 | BUSY | training has not ended |
-| 1 | TRAINED | every step passed and the logic runs with the trained codes |
-| 2 | NO_CLOCK | `ck250` did not toggle within CLOCK_TO cycles, or a point's answer did not come within its time-out |
-| 3 | NO_EYE | no run of codes clean for both samplers between two crossings, at least half a UI and at most a UI long, or no common run once the edges were found again |
-| 4 | NO_TRIM | at both codes beside the sampler's crossing on each side of the run, 1010 or 0101 never flipped across the 32 taps |
-| 5 | NO_LOCK | no slip gave 8 framing words in a row |
+The register map and the status codes are tables in the datasheet
+(`doc/datasheet.md`, Logic). A setting takes effect the next time the
+sequencer or the training uses it, and the defaults give the point times in
+the table of the next section.
 
 ## Training
 
