@@ -36,7 +36,7 @@ First review
      - Logic bench (``python -m wendqs.logic``, row ``logic_bench``): offsets
        of +25 and -25 mV in both orders, trimmed taps 4 codes apart. Sampler
        bench (``sampler``, 20 mismatch samples at tt): the trim on transistors
-       leaves up to 89.4 mV, because the sampler's decision instant moves with
+       leaves up to 86.0 mV (CI run), because the sampler's decision instant moves with
        the reference level; the stretch row ``sampler_offset`` is unmet and
        listed (``sampler_offset_trim``).
    * - R2
@@ -247,7 +247,7 @@ The first lane
      - Kickback ripple on vref is 15 mV p-p at ss against a 12.3 mV step.
      - The sampler bench trims with the real tap tree and decoupling; the lane
        prints the ripple at the decision instants.
-     - ``lane`` prints ``vref_ripple_mv``: 5.1 / 4.5 / 6.5 mV at tt / ss / ff,
+     - ``lane`` prints ``vref_ripple_mv``: 4.6 / 4.5 / 6.5 mV at tt / ss / ff,
        under half a step. The sampler bench sees 12.1-12.4 mV p-p on each tap
        over a whole cycle.
    * - W7

@@ -49,14 +49,12 @@ peak-distortion model built from block runs at the same corner
 ([`doc/model.md`](doc/model.md)).  Nothing here is from an extracted layout
 yet: the delay line is not drawn.
 
-The runs are the `lane` and `blocks` benches of `signoff/wendqs.toml`, one
-corner each (`signoff sim signoff/wendqs.toml BENCH --corner C`, the benches
-that `signoff run` makes in CI; tt's `blocks` figures from
-`python -m wendqs.blocks --corner tt`).  `lane` runs the block measurements
-of the long route, builds the model, trains the RTL on the model's bit-level
-lane in Icarus, and carries PRBS7 through the whole transistor lane (one DQ,
-the strobe pair and two PRBS7 neighbours on each route) on the codes that the
-logic found.
+The figures come from one `signoff run signoff/wendqs.toml`, the run that CI
+makes, in a fresh clone on 2026-12-20: its `lane`, `blocks`, `sampler` and
+`logic` benches.  `lane` runs the block measurements of the long route, builds
+the model, trains the RTL on the model's bit-level lane in Icarus, and carries
+PRBS7 through the whole transistor lane (one DQ, the strobe pair and two PRBS7
+neighbours on each route) on the codes that the logic found.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -75,18 +73,20 @@ logic found.
 | timing margin at 1e-12, long route (UI) | 0.299 | 0.283 | 0.322 | >= 0.15 | `blocks` | model (estimate) |
 | timing margin at 1e-12, short route (UI) | 0.297 | 0.282 | 0.326 | >= 0.25 | `blocks` | model (estimate) |
 | training time, long route (us) | 78.2 | 88.1 | 89.9 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
-| vref ripple at the decision instants (mV p-p) | 5.1 | 4.5 | 6.5 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
+| vref ripple at the decision instants (mV p-p) | 4.6 | 4.5 | 6.5 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
 | energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.38 | 4.09 | 4.81 | none (target 2.5: unmet) | `lane` | schematic |
 | delay line, largest step over 256 codes (ps) | 17.3 | 20.8 | 18.7 | <= 25 at ss, extracted | `dl` | schematic (not drawn yet) |
 | delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | target >= 0 (unmet at ff) | `dl` | schematic |
 | delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted | `dl` | schematic (not drawn yet) |
-| sampler offset after the trim, worst of 20 mismatch samples (mV) | 89.4 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
-The delay line's figures are from the previous `dl` runs (the block is
-unchanged).  The short route on transistors at ss (`make lane-short`): 142
-bits, no error, eye 0.979 UI and 1669 mV, centring 22.4 ps.  The logic's
+The `dl` bench runs at ss and ff only, the corners of its rows; its tt column
+is from `signoff sim signoff/wendqs.toml dl --corner tt` on the same delay line.
+The short route on transistors at ss (`make lane-short`): 142 bits, no error,
+eye 0.979 UI and 1669 mV, centring 22.4 ps.  The CI run took 23.7 minutes and
+2.30 CPU-hours on 8 cores (`.ci/run` prints each stage).  The logic's
 flow and the Liberty view are not built yet, so the flow rows have no figure.
 Block figures, the register map, the timing budget at each corner, energy by
 supply and the drift that the margin allows are in

@@ -129,8 +129,7 @@ Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench,
 | ff | long | 140 | 18 / 18 | 89.9 |
 | ff | short | 139 | 19 / 19 | 79.7 |
 
-The tt row is from `python -m wendqs.blocks --corner tt`, the same bench run
-outside signoff. The stretch limit is 100 us on the long route. The logic
+The same codes came out of the CI run's `blocks` and `lane` benches. The stretch limit is 100 us on the long route. The logic
 bench's synthetic maps give 75.8 to 94.3 us, and three phases of the full
 sweep (`make logic-sweep`) take 102 to 112 us on the short route.
 
@@ -232,8 +231,8 @@ there, and both were mended. They are held at ss_cold by
 The `sampler` bench runs the trim of training step 4 on transistors, with
 both samplers, their tap trees and decoupling, at tt over 20 fixed-seed
 mismatch samples. The samplers' own offsets scatter with 4.8 mV rms about
-+7 mV. The trim leaves 49 to 89 mV below the crossing level, 89.4 mV at the
-worst sample, against the 15 mV stretch limit. The sampler's decision
++7 mV. In the CI run the trim left 66.5 to 86.0 mV (the worst sample) below the
+crossing level, against the 15 mV stretch limit. The sampler's decision
 instant moves with the reference level (49 ps at 750 mV, 17 ps at 1050 mV,
 rising data), so the mean of the two patterns does not cancel the slew
 (`doc/notes/sampler_trim.md`).
