@@ -63,36 +63,14 @@ class BlocksError(RuntimeError):
 
 def make_setup(corner: str = "tt", rundir: Path | None = None, workers: int = 4) -> lane.Setup:
     """The corner's header and netlists, under signoff or alone (as the lane bench)."""
-    corner = os.environ.get("SIGNOFF_CORNER") or corner
-    if corner not in spice.CORNERS:
-        raise BlocksError(f"unknown corner {corner!r}")
-    c = spice.CORNERS[corner]
-    vdd = float(os.environ.get("SIGNOFF_VDD", c.vdd))
-    if rundir is None:
-        rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"blocks.{corner}")
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        header = Path(header)
-    else:
-        header = rundir / "header.spice"
-        header.write_text(spice.header(c))
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        netlist = Path(netlist)
-    else:
-        netlist = rundir / "cells.spice"
-        parts = []
-        for cell in lane.CELLS:
-            f = ROOT / "build" / "xschem" / f"{cell}.spice"
-            if not f.is_file():
-                raise BlocksError(f"missing netlist {f.relative_to(ROOT)} (run make netlists)")
-            parts.append(f.read_text())
-        netlist.write_text("\n".join(parts))
+    args = argparse.Namespace(corner=corner, stand_in="", workers=workers)
+    try:
+        setup = lane.make_setup(args, "blocks", rundir)
+    except lane.LaneError as e:
+        raise BlocksError(str(e)) from e
     for r in ROUTES:
         lane.route_file(r)
-    return lane.Setup(corner, vdd, rundir, header, netlist, [], workers)
+    return setup
 
 
 def corner_temp(setup: lane.Setup) -> float:

@@ -48,13 +48,17 @@ class Setup:
     workers: int = 3
 
 
-def make_setup(args) -> Setup:
+def make_setup(args, name: str = "lane", rundir: Path | None = None) -> Setup:
+    """The corner's header and netlists, under signoff or alone; a run alone
+    works in build/runs/NAME.CORNER unless rundir is given."""
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     if corner not in spice.CORNERS:
         raise LaneError(f"unknown corner {corner!r}")
     c = spice.CORNERS[corner]
     vdd = float(os.environ.get("SIGNOFF_VDD", c.vdd))
-    rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"lane.{corner}")
+    if rundir is None:
+        rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / f"{name}.{corner}")
+    rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     stand = [] if not args.stand_in else (CELLS if args.stand_in == "all"
                                           else args.stand_in.split(","))

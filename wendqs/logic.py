@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
@@ -241,43 +243,25 @@ def write_tables(folder: Path, tables: Tables) -> Path:
     return folder
 
 
-def _read_numbers(path: Path, lines: int) -> np.ndarray:
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: missing")
-    rows = path.read_text().split()
-    if len(rows) != lines:
-        raise ValueError(f"{path}: {len(rows)} numbers, needs {lines}")
-    try:
-        values = np.array([float(x) for x in rows])
-    except ValueError as err:
-        raise ValueError(f"{path}: {err}") from None
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: a number is not finite")
-    return values
-
-
 def read_tables(folder: Path) -> Tables:
-    """The tables of one route folder, checked against doc/model.md's formats."""
+    """The tables of one route folder, read by the model's reader and checked
+    further for the behavioural lane."""
     folder = Path(folder)
-    s0 = _read_numbers(folder / "s0_ps.txt", CODES)
-    s1 = _read_numbers(folder / "s1_ps.txt", CODES)
-    lvl = _read_numbers(folder / "lvl_mv.txt", LEVEL_LINES)
-    vref = _read_numbers(folder / "vref_mv.txt", TAPS)
-    params = _read_numbers(folder / "params.txt", 6)
+    t = model.read_tables(folder)
+    s0, s1, vref = t["s0_ps"], t["s1_ps"], t["vref_mv"]
     # A small step back is allowed (the ff delay line has one), a jump of a UI
     # or a fall over the whole range means the map was not unwrapped
-    for name, s in (("s0_ps", s0), ("s1_ps", s1)):
-        if np.any(np.abs(np.diff(s)) >= UI_PS) or s[-1] <= s[0]:
+    for name, x in (("s0_ps", s0), ("s1_ps", s1)):
+        if np.any(np.abs(np.diff(x)) >= UI_PS) or x[-1] <= x[0]:
             raise ValueError(f"{folder}: {name} is not unwrapped to rise with the code")
     if np.any(np.diff(vref) <= 0):
         raise ValueError(f"{folder}: vref_mv does not rise with the code")
-    if params[5] != int(params[5]):
-        raise ValueError(f"{folder}/params.txt: the seed {params[5]} is not an integer")
-    if min(params[2], params[3], params[4]) < 0:
+    if min(t["noise_mv"], t["rj_ps"], t["xtalk_mv"]) < 0:
         raise ValueError(f"{folder}/params.txt: noise, jitter and crosstalk must be >= 0")
-    return Tables(s0_ps=s0, s1_ps=s1, lvl_mv=lvl, vref_mv=vref, offset0_mv=params[0],
-                  offset1_mv=params[1], noise_mv=params[2], jitter_ps=params[3],
-                  xtalk_mv=params[4], seed=int(params[5]))
+    return Tables(s0_ps=s0, s1_ps=s1, lvl_mv=t["lvl_mv"].reshape(-1), vref_mv=vref,
+                  offset0_mv=float(t["offset0_mv"]), offset1_mv=float(t["offset1_mv"]),
+                  noise_mv=float(t["noise_mv"]), jitter_ps=float(t["rj_ps"]),
+                  xtalk_mv=float(t["xtalk_mv"]), seed=int(t["seed"]))
 
 
 # ---------------------------------------------------------------- Icarus runs

@@ -68,7 +68,7 @@ vref at code 16, and ramps `dq_in` by 0.75 mV a cycle after 20 ns at the tap's D
 20 mV; the offset is `dq_in` minus the tap's DC level where the decisions turn, the mean of S0
 and S1. The aperture run is group A of `benches/blocks/sampler_tb.sp` with the lane's load on q.
 
-**Sensitivity.** The delay at `--sens-code` (the lead's trained code once training runs), in
+**Sensitivity.** The delay at `--sens-code` (in the bench, the code that the logic found on the long route), in
 rising to out rising, at nominal, at VDD x 1.01 and at the corner's temperature + 10 C, with
 a tight solver (`reltol=1e-4`), 20 ns of warm-up each.
 

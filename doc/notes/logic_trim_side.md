@@ -8,8 +8,8 @@ move to the far side of the eye where the reference expected the near side
 to flip.
 
 **Cause.** The trim took the first code past each crossing, which can be
-almost a whole step from it, while the plan asks for the code nearest the
-crossing. The room in the ladder was also smaller than the plan's bound
+almost a whole step from it, while the trim belongs at the code nearest the
+crossing. The room in the ladder was also smaller than the trim's bound
 assumes. With rising edges 1.2 (long) to 1.3 (short) times faster than
 falling ones, the crossing level of 1010 and 0101 sits 4 to 6 taps above
 VDD/2. That leaves about 110 to 150 mV above it instead of 200 mV. At 21.1 mV/ps
