@@ -85,8 +85,9 @@ neighbours on each route) on the codes that the logic found.
 The `dl` bench runs at ss and ff only, the corners of its rows; its tt column
 is from `signoff sim signoff/wendqs.toml dl --corner tt` on the same delay line.
 The short route on transistors at ss (`make lane-short`): 142 bits, no error,
-eye 0.979 UI and 1669 mV, centring 22.4 ps.  The CI run took 23.7 minutes and
-2.30 CPU-hours on 8 cores (`.ci/run` prints each stage).  The logic's
+eye 0.979 UI and 1669 mV, centring 22.4 ps.  The last CI run (`.ci/run` in a fresh clone
+with an empty HOME) took 26.9 minutes and 2.69 CPU-hours on 8 cores, and gave
+the same figures; `.ci/run` prints each stage's cost.  The logic's
 flow and the Liberty view are not built yet, so the flow rows have no figure.
 Block figures, the register map, the timing budget at each corner, energy by
 supply and the drift that the margin allows are in
