@@ -166,16 +166,17 @@ def unknown_outputs(dut):
     return bad
 
 
+def quiet_inputs(dut):
+    """Drive every input low, reset asserted."""
+    for name in ("q", "tx_word", "reg_addr", "reg_wr", "reg_wdata", "rst_n"):
+        getattr(dut, name).value = 0
+
+
 @cocotb.test()
 async def reset_outputs(dut):
     """Every output known during reset and after its release, with and without ck250."""
     spec = job()
-    dut.q.value = 0
-    dut.tx_word.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wr.value = 0
-    dut.reg_wdata.value = 0
-    dut.rst_n.value = 0
+    quiet_inputs(dut)
     seen = set()
 
     # Power-on with no clock at all, then clk250 alone
@@ -204,12 +205,7 @@ async def reset_outputs(dut):
 async def registers(dut):
     """Reset values, writes and read-back of every writable register, read-only ones."""
     spec = job()
-    dut.q.value = 0
-    dut.tx_word.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wr.value = 0
-    dut.reg_wdata.value = 0
-    dut.rst_n.value = 0
+    quiet_inputs(dut)
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     await ClockCycles(dut.clk250, 4)
     dut.rst_n.value = 1
