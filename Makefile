@@ -2,10 +2,10 @@
 SHELL := /bin/bash
 PY      := .venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe delay_line sampler vref deser
+CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists channel build test lane lane-short blocks plots codestep clean
+.PHONY: all setup netlists channel build test lane lane-short blocks plots codestep clean layout layout-plot
 all: build
 
 $(PY): pyproject.toml
@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 channel: $(PY)
 	$(PY) -m wendqs.channel --out build/channel
 
-build: setup netlists channel
+build: setup netlists channel extract
 
 test: build
 	$(PY) -m pytest -q tests
@@ -81,3 +81,24 @@ logic-sweep: setup
 	$(PY) -m wendqs.logic --sweep
 logic-plot: setup
 	$(PY) -m wendqs.logic --plot doc/plots/training_trace_ss.png
+
+# Delay line layout: Magic draws every cell from layout/delay_line.tcl and
+# writes the GDS that signoff/delay_line.toml checks
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/delay_line.gds: layout/delay_line.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null
+layout: build/layout/delay_line.gds
+
+# Capacitance extraction of the drawn delay line: Magic's netlist through
+# signoff, then each device's parallel fingers merged for the benches
+.PHONY: extract
+extract: build/extracted/delay_line.merged.spice
+build/extracted/delay_line.merged.spice: build/layout/delay_line.gds spice/delay_line.sp wendqs/extract.py | $(PY)
+	signoff extract signoff/delay_line.toml delay_line -D merged=
+	$(PY) -m wendqs.extract build/extracted/delay_line.spice $@
+
+# Picture of the layout for the docs, from the GDS of the last `make layout`
+PYTHON_EXE ?= python3
+layout-plot: build/layout/delay_line.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/delay_line.gds doc/plots/delay_line_layout.png

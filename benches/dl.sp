@@ -1,16 +1,19 @@
 * dl: strobe delay line, all 256 codes at one corner: largest and smallest step, range, insertion, duty error
 * The strobe runs at 1 GHz (50 ps edges through 100 ohm, about the strobe receiver's output) for the
-* whole sweep, as in the lane: one transient, codes stepped 0..255 on the fly.  Each code is set just
-* after the previous measured edge has left the loaded stages; the edge measured for it is the first
-* rising strobe edge at least 1 ns later (the code lines settle through the block's own RC in about
-* 0.3 ns and every node has then seen a full period with the new loads), so every delay is a
-* steady-state delay with the bias in its running state (20 ns of warm-up at code 0 first).
+* whole sweep, as in the lane: one transient, codes stepped 0..255 on the fly.  Each code is set
+* 0.1 ns after the previous measured edge has passed out; the edge measured for it is the first
+* rising strobe edge at least 1 ns later (the code lines settle in about 0.3 ns and every node has
+* then seen a full period with the new loads), or 12 ns later where bit 4 or above changes (the
+* line takes several ns to settle after 127 -> 128), so every delay is a steady-state delay with
+* the bias in its running state (20 ns of warm-up at code 0 first).  Delays are trig/targ measures:
+* absolute crossing times late in the run carry only about 1 ps of resolution.
 * Delay: in's rising 50 % crossing to out's; skew: outb's falling crossing minus out's rising one;
 * duty: out high time minus in high time at codes 0 64 127 128 192 255.
 * Loads: out and outb each 60 fF, the charge of a sampler clock input + a deser clock input + 8 fF of
 * wire at tt (delay within 1 ps of the instances, see delay_line_tb.sp); the instances themselves
 * would multiply this bench's run time by 5 (the deser alone has 354 devices).
-* Fails (an ngspice error) when an edge is missing, and prints "error:" if a step exceeds 60 ps.
+* Fails (an ngspice error) when an edge is missing.  A step above 40 ps (a slipped edge, a lost
+* pulse, a misplaced code bit) ends the sweep: step_ps is printed, range and insertion are not.
 .options klu
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -41,19 +44,20 @@ let dly = vector(256) * 0
 let skw = vector(256) * 0
 let hig = vector(256) * 0
 let tlv = vector(256) * 0
+let lastc = 0
 let dprev = 0
 let tnext = 20e-9
 set ts = "$&tnext"
 stop when time > $ts
-tran 20p 2u
+tran 5p 3.5u
 set tp = $curplot
 meas tran ti1 when v(in)=$vhs rise=1
 meas tran to1 when v(out)=$vhs rise=1
 let {$acc}.dprev = to1 - ti1
 setplot $acc
 * code c is set at tnext; its edge is launched on the first in rise at least 1 ns later and is
-* measured after the next stop, which falls 0.15 ns before that edge is expected at out
-* (the measured edge has then passed the last loaded node)
+* measured after the next stop, which falls 0.1 ns after that edge is expected at out:
+* a code change while the edge is still in the last stages would kick it
 let c = 0
 while c < 257
   if c < 256
@@ -68,9 +72,13 @@ while c < 257
       end
       let k = k + 1
     end
-    let tl = 0.175e-9 + ceil((tnext + 1.0e-9 - 0.175e-9) / 1e-9) * 1e-9
+    let tsc = 1.0e-9
+    if c - 16 * floor(c / 16) < 0.5
+      let tsc = 12e-9
+    end
+    let tl = 0.175e-9 + ceil((tnext + tsc - 0.175e-9) / 1e-9) * 1e-9
     let tlv[c] = tl
-    let tnext = tl + dprev - 0.15e-9
+    let tnext = tl + dprev + 0.1e-9
     if c = 0 | c = 64 | c = 127 | c = 128 | c = 192 | c = 255
       let tnext = tnext + 0.55e-9
     end
@@ -90,39 +98,39 @@ while c < 257
     let w2 = tl + dprev - 0.35e-9
     set w1s = "$&w1"
     set w2s = "$&w2"
+    set dutyc = 0
+    if cm = 0 | cm = 64 | cm = 127 | cm = 128 | cm = 192 | cm = 255
+      set dutyc = 1
+    end
     setplot $tp
-    meas tran ti when v(in)=$vhs rise=1 td=$w1s
     meas tran to when v(out)=$vhs rise=1 td=$w2s
+    meas tran dd trig v(in) val=$vhs rise=1 td=$w1s targ v(out) val=$vhs rise=1 td=$w2s
     let w3 = to - 0.2e-9
     set w3s = "$&w3"
-    set tos = "$&to"
-    meas tran tb when v(outb)=$vhs fall=1 td=$w3s
-    let {$acc}.dly[{$acc}.cm] = to - ti
-    let {$acc}.skw[{$acc}.cm] = tb - to
-    let {$acc}.dprev = to - ti
+    meas tran sk trig v(out) val=$vhs rise=1 td=$w2s targ v(outb) val=$vhs fall=1 td=$w3s
+    let {$acc}.dly[{$acc}.cm] = dd
+    let {$acc}.skw[{$acc}.cm] = sk
+    let {$acc}.dprev = dd
+    if $dutyc = 1
+      meas tran hi trig v(in) val=$vhs rise=1 td=$w1s targ v(in) val=$vhs fall=1 td=$w1s
+      meas tran ho trig v(out) val=$vhs rise=1 td=$w2s targ v(out) val=$vhs fall=1 td=$w2s
+      let {$acc}.hig[{$acc}.cm] = ho - hi
+    end
     setplot $acc
-    if cm = 0 | cm = 64 | cm = 127 | cm = 128 | cm = 192 | cm = 255
-      setplot $tp
-      meas tran tif when v(in)=$vhs fall=1 td=$w1s
-      meas tran tof when v(out)=$vhs fall=1 td=$tos
-      let {$acc}.hig[{$acc}.cm] = (tof - to) - (tif - ti)
-      setplot $acc
+    let lastc = cm
+    if cm > 0
+      let cmm = cm - 1
+      let stp = dly[cm] - dly[cmm]
+      if abs(stp) > 40e-12
+        let c = 300
+      end
     end
   end
   let c = c + 1
 end
 setplot $acc
-let st = dly[1,255] - dly[0,254]
-let smax = vecmax(st) * 1e12
-let smin = vecmin(st) * 1e12
-let rng = (dly[255] - dly[0]) * 1e12
-let rui = rng / 500
-let ins = dly[0] * 1e12
-let dd = abs(hig) * 1e12
-let de = vecmax(dd)
-let sk = vecmax(abs(skw)) * 1e12
 let i = 0
-while i < 256
+while i < lastc + 1
   let dp = dly[i] * 1e12
   let sp = skw[i] * 1e12
   echo "code $&i delay_ps $&dp skew_ps $&sp"
@@ -132,31 +140,46 @@ foreach q 0 64 127 128 192 255
   let hq = hig[$q] * 1e12
   echo "code $q high_minus_in_ps $&hq"
 end
-let st2 = st * 1e12
-let i = 0
+let smax = -1
+let smin = 1
 let nneg = 0
-while i < 255
-  if st2[i] < 0
+let i = 1
+while i < lastc + 1
+  let im = i - 1
+  let stp = dly[i] - dly[im]
+  if stp > smax
+    let smax = stp
+  end
+  if stp < smin
+    let smin = stp
+  end
+  if stp < 0
     let nneg = nneg + 1
   end
   let i = i + 1
 end
+let smax = smax * 1e12
+let smin = smin * 1e12
+let de = vecmax(abs(hig)) * 1e12
+let sk = vecmax(abs(skw)) * 1e12
 echo "negative_steps = $&nneg"
 echo "step_ps = $&smax"
 echo "min_step_ps = $&smin"
-echo "range_ps = $&rng"
-echo "range_ui = $&rui"
-echo "insertion_ps = $&ins"
 echo "duty_err_ps = $&de"
 echo "skew_ps = $&sk"
+* range and insertion only from a whole sweep
+if lastc > 254
+  let rng = (dly[255] - dly[0]) * 1e12
+  let rui = rng / 500
+  let ins = dly[0] * 1e12
+  echo "range_ps = $&rng"
+  echo "range_ui = $&rui"
+  echo "insertion_ps = $&ins"
+else
+  echo "stopped after code $&lastc: a step above 40 ps (a lost pulse, a slipped edge or a misplaced code bit)"
+end
 let tend = tnext * 1e9
 echo "sim_end_ns = $&tend"
-if smax > 60
-  echo "error: a step above 60 ps (an edge slip or a lost pulse)"
-end
-if smin < -60
-  echo "error: a step below -60 ps (an edge slip or a lost pulse)"
-end
 rusage totcputime
 .endc
 .end

@@ -1,14 +1,15 @@
 * dl_map: delay line alone, one slice of codes: in rise to out rise and in fall to outb rise at each code
 * The method of benches/dl.sp on a range of codes, so that a few of these run side by side: the strobe
-* runs at 1 GHz (50 ps edges through 100 ohm, high for 500 ps + duty, the duty error that the strobe
-* receiver delivers in the lane) for the whole run, warms up at the slice's first code,
+* runs at 1 GHz (high for 500 ps + duty, through 100 ohm, with the duty error and the edges that
+* the strobe receiver delivers in the lane, trise and tfall) for the whole run, warms up at the slice's first code,
 * and the code then steps on the fly.  Each code is set just after the previous code's falling edge
-* has left the loaded stages.  The pair measured for it is the first rising strobe edge at least
+* has passed outb (a change while an edge is in the last stages kicks it).  The pair measured for it is the first rising strobe edge at least
 * tsettle (1 ns) later and the falling edge 0.5 ns after that, so both travel a line that has run a
-* full period at the new code.  A change of bit 5, 6 or 7 (codes 32, 64, ... 224) gets tcarry (12 ns)
+* full period at the new code.  A change of bit 4 or above (codes 16, 32, ... 240) gets tcarry (12 ns)
 * instead: after 191 -> 192 the line is still 5 ps (rise) and 12 ps (fall) off its settled delay 1 ns
 * on (doc/notes/blocks_dl_settling.md).  Loads: 60 fF on out and on outb, as in benches/dl.sp.
-* stim.sp (written by wendqs/blocks.py) holds the solver options, vscale (the supply's scale), duty, a .temp
+* stim.sp (written by wendqs/blocks.py) holds the solver options, vscale (the supply's scale), duty,
+* trise, tfall (linear ramps), a .temp
 * where the run is off the corner's temperature, and as .csparam cfirst and clast (the slice, both
 * measured), twarm (the warm-up), tsettle, tcarry and tstop (a bound on the run).
 * Writes dlmap.txt: code, rise delay, fall delay (s), a line a code.
@@ -16,7 +17,7 @@
 .include stim.sp
 vdd VDD 0 {vdd*vscale}
 vss VSS 0 0
-vck ckx 0 pulse(0 {vdd*vscale} 150p 50p 50p {450p+duty} 1n)
+vck ckx 0 pulse(0 {vdd*vscale} 150p {trise} {tfall} {500p+duty-(trise+tfall)/2} 1n)
 rck ckx in 100
 vc0 code0 0 0
 vc1 code1 0 0
@@ -36,7 +37,7 @@ let vdv = v(vdd)
 let vhv = vdv/2
 set vdds = "$&vdv"
 set vhs = "$&vhv"
-save in out outb x1.x7 x1.x14 x1.x21 x1.x28
+save in out outb x1.y2 x1.y4 x1.y6 x1.y8 x1.y10 x1.y12 x1.y14
 let cf = const.cfirst
 
 * warm-up at the first code
@@ -71,38 +72,31 @@ let dprevf = 0
 let tnext = tw
 set ts = "$&tnext"
 stop when time > $ts
-tran 20p $tstops
+tran 5p $tstops 0 10p
 set tp = $curplot
 
-* seed delays from the warm-up, the edge followed hop by hop (each hop shorter than a period)
+* seed delays from the warm-up, the edge followed through every second stage output
+* (two stages are always shorter than a period, and y2, y4, ... move with in)
 meas tran ti1 when v(in)=$vhs rise=1 td=$w0s
 set hs = "$&ti1"
-meas tran h1 when v(x1.x7)=$vhs fall=1 td=$hs
-set hs = "$&h1"
-meas tran h2 when v(x1.x14)=$vhs rise=1 td=$hs
-set hs = "$&h2"
-meas tran h3 when v(x1.x21)=$vhs fall=1 td=$hs
-set hs = "$&h3"
-meas tran h4 when v(x1.x28)=$vhs rise=1 td=$hs
-set hs = "$&h4"
+foreach k 2 4 6 8 10 12 14
+  meas tran hk when v(x1.y$k)=$vhs rise=1 td=$hs
+  set hs = "$&hk"
+end
 meas tran to1 when v(out)=$vhs rise=1 td=$hs
 set hs = "$&ti1"
 meas tran tf1 when v(in)=$vhs fall=1 td=$hs
 set hs = "$&tf1"
-meas tran g1 when v(x1.x7)=$vhs rise=1 td=$hs
-set hs = "$&g1"
-meas tran g2 when v(x1.x14)=$vhs fall=1 td=$hs
-set hs = "$&g2"
-meas tran g3 when v(x1.x21)=$vhs rise=1 td=$hs
-set hs = "$&g3"
-meas tran g4 when v(x1.x28)=$vhs fall=1 td=$hs
-set hs = "$&g4"
+foreach k 2 4 6 8 10 12 14
+  meas tran gk when v(x1.y$k)=$vhs fall=1 td=$hs
+  set hs = "$&gk"
+end
 meas tran tb1 when v(outb)=$vhs rise=1 td=$hs
 let {$acc}.dprev = to1 - ti1
 let {$acc}.dprevf = tb1 - tf1
 setplot $acc
 
-* step: set code j at tnext, resume to just before its falling edge reaches outb, then measure code j-1
+* step: set code j at tnext, resume until its falling edge has passed outb, then measure code j-1
 let j = 0
 while j < n + 1
   if j < n
@@ -119,12 +113,12 @@ while j < n + 1
       let k = k + 1
     end
     let tsc = tsettle
-    if c - 32 * floor(c / 32) < 0.5
+    if c - 16 * floor(c / 16) < 0.5
       let tsc = tcarry
     end
     let tl = 0.175e-9 + ceil((tnext + tsc - 0.175e-9) / 1e-9) * 1e-9
     let tlv[j] = tl
-    let tnext = tl + 0.5e-9 + dprevf - 0.15e-9
+    let tnext = tl + 0.5e-9 + dprevf + 0.1e-9
   else
     let tnext = tnext + 1.0e-9
   end

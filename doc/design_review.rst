@@ -69,18 +69,23 @@ First review
      - 1.8 UI of range at ff leaves no room for a run bounded on both sides in
        10-17 % of strobe phases: NO_EYE on a good channel.
      - Range >= 2.0 UI at ff with every code scanned, 8-bit code.
-     - ``dl`` bench: range 2.49 UI at ff (schematic). Logic bench and ``make
-       logic-sweep`` with the ff-like map. The crossed corners ff_hot_low and
-       ss_rclow give 1.72 and 1.85 UI (pending ``delay_line_crossed``).
+     - ``dl`` bench (schematic of the second design): 1.50 UI at ff, below
+       the 2.0 UI target (pending ``delay_line_range_ff``). ``dl_ends`` on the
+       drawn line (``signoff/delay_line.toml``, extracted): 2.05 UI at ff.
+       Logic bench and ``make logic-sweep`` with the ff-like map. The crossed
+       corners were not run on the second design (pending
+       ``delay_line_crossed``).
    * - R5
      - major
      - MIM fine loads move +22/-19 % with the cap corner while a coarse stage
        moves about 5 %, so coarse boundaries step backwards at ss.
      - Every code step adds the same MIM unit (coarse and fine alike), so every
        step is >= 0 at every corner.
-     - ``dl`` bench: smallest step 2.2 / 3.2 / -1.6 ps at tt / ss / ff; the ff
-       step is unmet (pending ``delay_line_monotonic``) and is mended with the
-       drawn delay line.
+     - ``dl`` bench on the second design (every unit its own gate, the code
+       bits spread over all 16 stages): smallest step -0.17 / -8.2 / +0.52 ps
+       at tt / ss / ff (schematic; the ss step is at 127 to 128). Extracted
+       sweeps read -1.3 to -8.5 ps at every carry into code4 (pending
+       ``delay_line_monotonic``).
    * - R6
      - major
      - S0 launches on the strobe's rising edge while the demux's divided clock
@@ -213,10 +218,10 @@ The first lane
        ps the budget assumes.
      - The model takes the measured duty error where it exceeds 15 ps; the
        delay line is mended to <= 5 ps.
-     - ``blocks`` prints the duty error that the model takes (64.5 / 55.2 /
-       46.2 ps end to end over all codes at tt / ss / ff) and the margins
-       include it. The mend comes with the drawn delay line (pending
-       ``delay_line_duty``).
+     - ``blocks`` prints the duty error that the model takes, and the margins
+       include it. ``dl`` bench on the second design: 5.5 / 4.9 / 6.4 ps at
+       tt / ss / ff (schematic); ``dl_ends`` on the drawn line: -22.6 / -38.2
+       / -11.6 ps at code 255 (extracted; pending ``delay_line_duty``).
    * - W3
      - major
      - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data
@@ -310,5 +315,6 @@ The revised plan
      - Trim at the code nearest the crossing on either side, then retry at the
        crossing on the other side of the run; step <= 17 ps at ff.
      - Logic bench: the ff map with an 18.7 ps step straddling a crossing
-       trains. The ff step of 17 ps is a target of the delay line's mend
-       (largest step 18.7 ps at ff today, ``dl`` bench).
+       trains. ``dl`` bench on the second design: largest step 4.85 / 5.60 /
+       4.48 ps at tt / ss / ff (schematic); partial extracted sweeps read at
+       most 7.7 ps at ss and 9.7 ps at ff.

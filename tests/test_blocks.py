@@ -656,3 +656,28 @@ def test_closed_eyes_no_swing_known_margin():
     assert got["long"].margin_ui == pytest.approx(-21.569e-12 / UI, rel=1e-3)
     # the cost entry beside the routes is skipped
     assert B.closed_eyes({"_cost": (1.0, 1.0), "long": _rc_edges(100e-12)}, VDD) == {}
+
+
+def _ramped(t, high, tr, tf, period=1e-9, first=0.2e-9):
+    ph = np.mod(t - first, period)
+    return VDD * np.interp(ph, [0, tr, high, high + tf, period], [0, 1, 1, 0, 0])
+
+
+def test_strobe_ramps_rise_and_fall_apart():
+    t = np.arange(0, 12e-9, 0.5e-12)
+    # linear ramps of 150 and 100 ps: 10-90 % is 0.8 of each
+    r, f = B.strobe_ramps(t, _ramped(t, 500e-12, 150e-12, 100e-12), VDD, 4e-9)
+    assert r == pytest.approx(120e-12, abs=0.5e-12) and f == pytest.approx(80e-12, abs=0.5e-12)
+    r, f = B.strobe_ramps(t, _ramped(t, 500e-12, 100e-12, 150e-12), VDD, 4e-9)
+    assert r == pytest.approx(80e-12, abs=0.5e-12) and f == pytest.approx(120e-12, abs=0.5e-12)
+    with pytest.raises(B.BlocksError):
+        B.strobe_ramps(t, _ramped(t, 500e-12, 150e-12, 100e-12), VDD, 11.5e-9)
+    with pytest.raises(B.BlocksError):
+        B.strobe_ramps(t, np.zeros_like(t), VDD, 4e-9)
+
+
+def test_dl_stim_ramps():
+    s = B.dl_stim(0, 3, ramps=(120e-12, 80e-12))
+    assert ".param trise=1.5000e-10" in s and ".param tfall=1.0000e-10" in s
+    with pytest.raises(B.BlocksError):
+        B.dl_stim(0, 3, ramps=(120e-12, 0.0))

@@ -28,13 +28,14 @@ SOLVER = "klu reltol=2e-3 trtol=10"     # the lane's (doc/notes/blocks_dl_solver
 DL_SLICES = 4
 DL_WARM = 20e-9
 DL_SETTLE = 1e-9           # a new code runs this long before its edge is launched
-DL_CARRY = 12e-9           # or this long where bit 5, 6 or 7 changes
-DL_CODE_MAX = 6.5e-9       # bound on the simulated time a code takes past its settling
+DL_CARRY = 12e-9           # or this long where bit 4 or above changes
+DL_CODE_MAX = 10.5e-9      # bound on the simulated time a code takes past its settling
+DL_RAMPS = (40e-12, 40e-12)   # 10-90 % input edges where the lane's are not measured
 DL_OVERLAP_TOL = 10e-12    # a code measured by two slices (blocks_dl_settling.md)
 E2E_CODES = (0, 128, 255)
 E2E_HOLD = 2               # lane map slots a code's run lasts
 E2E_SETTLE = 9e-9          # edges entering the line this long after a change count
-E2E_DMAX = 4.5e-9          # more than the line's longest delay
+E2E_DMAX = 5.5e-9          # more than the line's longest delay
 E2E_MIN_EDGES = 4
 E2E_LIMIT = 5e-12
 SENS_SOLVER = "klu reltol=1e-4"
@@ -315,14 +316,19 @@ def edge_summary(r: RouteEdges) -> dict:
 
 def dl_stim(first: int, last: int, solver: str = SOLVER, vscale: float = 1.0,
             temp: float | None = None, warm: float = DL_WARM, settle: float = DL_SETTLE,
-            carry: float = DL_CARRY, duty: float = 0.0) -> str:
+            carry: float = DL_CARRY, duty: float = 0.0,
+            ramps: tuple[float, float] = DL_RAMPS) -> str:
     if not (0 <= first <= last < NCODES):
         raise BlocksError(f"codes {first}..{last} outside 0..{NCODES - 1}")
     if not abs(duty) < 50e-12:
         raise BlocksError(f"input duty error {duty!r} s is no strobe's")
-    carries = sum(1 for c in range(first + 1, last + 1) if c % 32 == 0)
+    if not all(5e-12 <= r <= 300e-12 for r in ramps):
+        raise BlocksError(f"input ramps {ramps!r} s are no strobe's")
+    carries = sum(1 for c in range(first + 1, last + 1) if c % 16 == 0)
     t_stop = warm + (last - first + 3) * (DL_CODE_MAX + settle) + carries * carry
+    # a linear ramp's 10-90 % time is 0.8 of the whole ramp
     s = (f".options {solver}\n.param vscale={vscale:.6g}\n.param duty={duty:.4e}\n"
+         f".param trise={ramps[0] / 0.8:.4e}\n.param tfall={ramps[1] / 0.8:.4e}\n"
          f".csparam cfirst={first}\n.csparam clast={last}\n"
          f".csparam twarm={warm:.4e}\n.csparam tsettle={settle:.4e}\n.csparam tcarry={carry:.4e}\n"
          f".csparam tstop={t_stop:.4e}\n")
@@ -423,11 +429,12 @@ def step_stats(rise) -> tuple[float, float]:
 
 def dl_slice(setup: lane.Setup, first: int, last: int, tag: str, solver: str = SOLVER,
              vscale: float = 1.0, dtemp: float = 0.0, settle: float = DL_SETTLE,
-             duty: float = 0.0) -> dict[int, tuple[float, float]]:
+             duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS) -> dict[int, tuple[float, float]]:
     """Rise and fall delays of codes first..last in one run of the delay line
-    alone, its input high for 500 ps + duty."""
+    alone, its input high for 500 ps + duty, with the given 10-90 % edges."""
     temp = corner_temp(setup) + dtemp if dtemp else None
-    rd = run(setup, "dl_map.sp", tag, dl_stim(first, last, solver, vscale, temp, settle=settle, duty=duty))
+    rd = run(setup, "dl_map.sp", tag, dl_stim(first, last, solver, vscale, temp, settle=settle,
+                                               duty=duty, ramps=ramps))
     return parse_dl_map(rd / "dlmap.txt", first, last)
 
 
@@ -442,14 +449,15 @@ class DelayMap:
         return step_stats(self.rise)
 
 
-def delay_map(setup: lane.Setup, duty: float = 0.0, slices: int = DL_SLICES) -> DelayMap:
+def delay_map(setup: lane.Setup, duty: float = 0.0, slices: int = DL_SLICES,
+              ramps: tuple[float, float] = DL_RAMPS) -> DelayMap:
     """dl_rise_s and dl_fall_s at every code, the slices run side by side.
     duty is the strobe's duty error at the line's input in the lane
     (EndToEnd.ck_duty): at ss the line turns 4 ps of it into 45 ps of output
     duty error at code 255 (blocks_dl_duty.md)."""
     b = slice_bounds(slices)
-    parts = _threads(setup.workers, lambda k: dl_slice(setup, *b[k], f"dl_map_{k}", duty=duty),
-                     range(slices))
+    parts = _threads(setup.workers, lambda k: dl_slice(setup, *b[k], f"dl_map_{k}", duty=duty,
+                                                       ramps=ramps), range(slices))
     return DelayMap(*merge_slices(parts))
 
 
@@ -718,8 +726,10 @@ def e2e_point(setup: lane.Setup, route: str, code: int) -> tuple[lane.MapPoint, 
     stim, t_stop = e2e_stim(setup.vdd, route, sched)
     rd = run(setup, "lane.sp", f"e2e_{route}_{code}", stim)
     w = measure.read_wrdata(rd / "lane.dat")
+    t_from = t_stop - E2E_MIN_EDGES * TCK
     return (e2e_phases(w, setup.vdd, sched)[0],
-            strobe_duty(w["time"], w["v(xrx.ck)"], setup.vdd, t_stop - E2E_MIN_EDGES * TCK))
+            strobe_duty(w["time"], w["v(xrx.ck)"], setup.vdd, t_from),
+            strobe_ramps(w["time"], w["v(xrx.ck)"], setup.vdd, t_from))
 
 
 def strobe_duty(t, v, vdd: float, t_from: float) -> float:
@@ -732,6 +742,22 @@ def strobe_duty(t, v, vdd: float, t_from: float) -> float:
     if np.any(np.abs(hi - TCK / 2) > 100e-12):
         raise BlocksError("strobe duty: a high pulse 100 ps off half a period")
     return float(np.mean(hi) - TCK / 2)
+
+
+def strobe_ramps(t, v, vdd: float, t_from: float) -> tuple[float, float]:
+    """Mean 10-90 % rise and 90-10 % fall times of v after t_from."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    sel = t >= t_from
+    t, v = t[sel], v[sel]
+    out = []
+    for lo, hi, kind in ((0.1, 0.9, "rise"), (0.9, 0.1, "fall")):
+        a = measure.crossings(t, v, lo * vdd, kind)
+        b = measure.crossings(t, v, hi * vdd, kind)
+        ramps = [x - y for y in a for x in b[(b > y) & (b < y + TCK / 2)][:1]]
+        if len(ramps) < 2:
+            raise BlocksError(f"strobe ramps: {len(ramps)} {kind} edges after {t_from:.3e} s, need 2")
+        out.append(float(np.mean(ramps)))
+    return out[0], out[1]
 
 
 def e2e_points(setup: lane.Setup, route: str, codes=E2E_CODES) -> tuple[list[lane.MapPoint], float]:
@@ -949,9 +975,12 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
                 say(f"  {name}: {c:.0f} CPU s, {w:.0f} s")
             if duty is None and all(t[0] in got for t in first):
                 duty = float(np.mean([got[t[0]][1] for t in first]))
-                say(f"  strobe duty error at the delay line's input: {duty * 1e12:.2f} ps")
+                ramps = tuple(float(np.mean([got[t[0]][2][i] for t in first])) for i in (0, 1))
+                say(f"  strobe duty error at the delay line's input: {duty * 1e12:.2f} ps, "
+                    f"10-90 % edges {ramps[0] * 1e12:.0f} / {ramps[1] * 1e12:.0f} ps")
                 pending |= {ex.submit(_task, f"dl_map_{k}", "dl_slice",
-                                      (setup, a_, b_, f"dl_map_{k}", SOLVER, 1.0, 0.0, DL_SETTLE, duty))
+                                      (setup, a_, b_, f"dl_map_{k}", SOLVER, 1.0, 0.0, DL_SETTLE, duty,
+                                       ramps))
                             for k, (a_, b_) in enumerate(bounds)}
     wall_all = time.time() - t_start
 
@@ -967,7 +996,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
     e2e = {}
     for r in routes:
         pts = [got[f"e2e_{r}_{c}"] for c in E2E_CODES]
-        e2e[r] = e2e_fit(r, [p for p, _ in pts], tdec, dmap, float(np.mean([d for _, d in pts])))
+        e2e[r] = e2e_fit(r, [p[0] for p in pts], tdec, dmap, float(np.mean([p[1] for p in pts])))
     figs = figures(setup, dmap, tdec, smp, sens, got["vref"], got["fingerprint"], edges, e2e)
 
     cost: dict[str, list] = {}

@@ -340,7 +340,7 @@ def simulate(run: Run) -> Run:
         (run.folder / stale).unlink(missing_ok=True)
     head = run.folder / "header.spice"
     head.write_text(spice.header(run.corner))
-    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    cells = spice.cell_netlists()
     deck = (ROOT / run.bench.deck).read_text()
     (run.folder / "run.sp").write_text(spice.compose(deck, head, cells))
     (run.folder / ".spiceinit").write_text(spice.spiceinit())

@@ -83,7 +83,7 @@ def make_setup(args, name: str = "lane", rundir: Path | None = None) -> Setup:
             parts.append((ROOT / "spice" / "behavioural" / "common.sp").read_text())
         for cell in CELLS:
             f = (ROOT / "spice" / "behavioural" / f"{cell}.sp" if cell in stand
-                 else ROOT / "build" / "xschem" / f"{cell}.spice")
+                 else spice.cell_netlist(cell))
             if not f.is_file():
                 raise LaneError(f"missing netlist {f.relative_to(ROOT)} (run make netlists)")
             parts.append(f.read_text())
@@ -243,7 +243,7 @@ def _pool(setup: Setup, fn, items):
 # offset that grows by 5 ps a cycle, and each decision says whether the data
 # crossing came before the sampling instant.
 
-TDEC_WARM = 5e-9          # strobe running and settled before the sweep
+TDEC_WARM = 12e-9         # strobe through the delay line and settled before the sweep
 TDEC_OFFS = [(-30 + 5 * k) * 1e-12 for k in range(25)]   # bench step offsets
 TDEC_RC = 60e-12          # rough delay of the bench's RC to the sampler input
 
@@ -260,16 +260,16 @@ def _tdec_common(vdd: float, code: int, t_stop: float) -> str:
 def tdec_probe(setup: Setup, code: int = 0) -> tuple[float, float]:
     """Phases (mod 1 ns, after the bench strobe's first edge) of cks and cksb."""
     vdd = setup.vdd
-    s = "Vdstep dq_rx_b 0 0\n" + _tdec_common(vdd, code, 6e-9)
+    s = "Vdstep dq_rx_b 0 0\n" + _tdec_common(vdd, code, TDEC_WARM + 4e-9)
     rd = run(setup, "lane_tdec.sp", "tdec_probe", s)
     w = measure.read_wrdata(rd / "tdec.dat")
     t = w["time"]
     out = []
     for name in ("v(xrx.cks)", "v(xrx.cksb)"):
         x = measure.crossings(t, w[name], vdd / 2, "rise")
-        x = x[x > 3e-9]
+        x = x[x > TDEC_WARM]
         if x.size < 2:
-            raise LaneError(f"tdec probe: {x.size} edges of {name} after 3 ns")
+            raise LaneError(f"tdec probe: {x.size} edges of {name} after {TDEC_WARM * 1e9:.0f} ns")
         out.append(circular_mean(_phase(x, T_EDGE0, TCK), TCK))
     return out[0], out[1]
 
@@ -355,7 +355,7 @@ def decision_offsets(setup: Setup) -> tuple[float, float, float]:
 # --------------------------------------------------------------------------
 # Delay code stepped with the strobe running (code-step and end-to-end runs)
 
-MAP_SLOT = 4.5e-9     # longer than the delay line's largest delay + one strobe period
+MAP_SLOT = 6e-9       # longer than the delay line's largest delay + one strobe period
 T_MAP0 = T_RST + 10e-9   # the delay line's bias settles within about 15 ns of the strobe's start
 
 

@@ -105,13 +105,27 @@ def compose(deck_text: str, header_path: Path, cells: list[Path]) -> str:
     return "\n".join(out) + "\n"
 
 
+# Leaves with a hand-written netlist; the rest come from xschem
+HAND_WRITTEN = {"delay_line": ROOT / "spice" / "delay_line.sp"}
+
+
+def cell_netlist(cell: str) -> Path:
+    """One leaf's schematic netlist."""
+    return HAND_WRITTEN.get(cell, ROOT / "build" / "xschem" / f"{cell}.spice")
+
+
+def cell_netlists() -> list[Path]:
+    """Every leaf's schematic netlist."""
+    return sorted((ROOT / "build" / "xschem").glob("*.spice")) + sorted(HAND_WRITTEN.values())
+
+
 def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
              cells: list[Path] | None = None, header_file: Path | None = None,
              netlist_file: Path | None = None, timeout: float | None = None) -> Path:
     """Run one deck at one corner; return its run folder.  Raises on any ngspice error.
 
     header_file and netlist_file, when given, replace the generated header and the
-    build/xschem netlists (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
+    leaves' schematic netlists (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
     """
     deck = Path(deck)
     c = CORNERS[corner]
@@ -124,7 +138,7 @@ def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
     if netlist_file is not None:
         cells = [Path(netlist_file)]
     elif cells is None:
-        cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+        cells = cell_netlists()
     text = compose(deck.read_text(), Path(header_file), [Path(x) for x in cells])
     run = rundir / "run.sp"
     run.write_text(text)

@@ -2,11 +2,10 @@
 * The strobe runs at 1 GHz (50 ps edges through 100 ohm).  out drives sampler S0's clock and the
 * deser's ck, outb sampler S1's clock and the deser's ckb, each with 8 fF of wire (as spice/rx.sp);
 * the samplers decide a fixed 50 mV input, the deser runs out of reset.  Each code is a transient of
-* 24 ns; the edge measured is the strobe's 20th rising edge (the bias has settled, every node has
-* run 19 periods at the code).  The edge is followed through x7, x14, x21, x28 to out, each hop
-* shorter than a period and taken in its own direction (x7 falls when in rises), so a slipped
-* count cannot shift it.  At code 255 also the 10-90 % ramps
-* of every loaded node.  Compare the delays with benches/dl.sp (60 fF load estimate) at the same codes.
+* 32 ns; the edge measured is the strobe's 20th rising edge (the bias has settled, every node has
+* run 19 periods at the code).  The edge is followed through every second stage output (y2, y4,
+* ... y14, each hop shorter than a period and moving with in), so a slipped count cannot shift
+* it.  At code 255 also the 10-90 % ramps of every loaded node.  Compare the delays with benches/dl.sp (60 fF load estimate) at the same codes.
 .options klu
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -40,7 +39,7 @@ set vdds = "$&vdv"
 set vhs = "$&vhv"
 set v1s = "$&v1v"
 set v9s = "$&v9v"
-save in out outb x1.x7 x1.x14 x1.x21 x1.x28 i(vdd) x1.x2 x1.x3 x1.x4 x1.x5 x1.x6 x1.x8 x1.x9 x1.x10 x1.x11 x1.x12 x1.x13 x1.x15 x1.x16 x1.x17 x1.x19 x1.x20 x1.x22 x1.x23 x1.x24 x1.x25 x1.x26 x1.x27 x1.x29 x1.x30 x1.x31 x1.x32 x1.x33 x1.x34
+save in out outb i(vdd) x1.y2 x1.y4 x1.y6 x1.y8 x1.y10 x1.y12 x1.y14 x1.xs1.x x1.xs2.x x1.xs3.x x1.xs4.x x1.xs5.x x1.xs6.x x1.xs7.x x1.xs8.x x1.xs9.x x1.xs10.x x1.xs11.x x1.xs12.x x1.xs13.x x1.xs14.x x1.xs15.x x1.xs16.x
   foreach c 0 127 128 255
     let cc = $c
     let k = 0
@@ -54,19 +53,21 @@ save in out outb x1.x7 x1.x14 x1.x21 x1.x28 i(vdd) x1.x2 x1.x3 x1.x4 x1.x5 x1.x6
       end
       let k = k + 1
     end
-    tran 20p 24.5n
+    tran 20p 32n
     meas tran ti when v(in)=$vhs rise=20
     meas tran tif when v(in)=$vhs fall=1 td=ti
-    meas tran h1 when v(x1.x7)=$vhs fall=1 td=ti
-    meas tran h2 when v(x1.x14)=$vhs rise=1 td=h1
-    meas tran h3 when v(x1.x21)=$vhs fall=1 td=h2
-    meas tran h4 when v(x1.x28)=$vhs rise=1 td=h3
-    meas tran to when v(out)=$vhs rise=1 td=h4
-    meas tran g1 when v(x1.x7)=$vhs rise=1 td=tif
-    meas tran g2 when v(x1.x14)=$vhs fall=1 td=g1
-    meas tran g3 when v(x1.x21)=$vhs rise=1 td=g2
-    meas tran g4 when v(x1.x28)=$vhs fall=1 td=g3
-    meas tran tof when v(out)=$vhs fall=1 td=g4
+    let hs = ti
+    foreach k 2 4 6 8 10 12 14
+      meas tran hk when v(x1.y$k)=$vhs rise=1 td=hs
+      let hs = hk
+    end
+    meas tran to when v(out)=$vhs rise=1 td=hs
+    let hs = tif
+    foreach k 2 4 6 8 10 12 14
+      meas tran gk when v(x1.y$k)=$vhs fall=1 td=hs
+      let hs = gk
+    end
+    meas tran tof when v(out)=$vhs fall=1 td=hs
     let w3 = to - 0.2e-9
     set w3s = "$&w3"
     meas tran tob when v(outb)=$vhs fall=1 td=$w3s
@@ -78,15 +79,15 @@ save in out outb x1.x7 x1.x14 x1.x21 x1.x28 i(vdd) x1.x2 x1.x3 x1.x4 x1.x5 x1.x6
     echo "code $c delay_ps = $&dly skew_ps = $&skw high_minus_in_ps = $&hig idd_ma = $&ima"
       if $c = 255
         let rmax = 0
-        foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
-          meas tran tm when v(x1.x$n)=$vhs rise=1 td=18n
+        foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+          meas tran tm when v(x1.xs$n.x)=$vhs rise=1 td=18n
           let w = tm - 0.35e-9
           set ws = "$&w"
-          meas tran rr trig v(x1.x$n) val=$v1s rise=1 td=$ws targ v(x1.x$n) val=$v9s rise=1 td=$ws
-          meas tran tm when v(x1.x$n)=$vhs fall=1 td=18n
+          meas tran rr trig v(x1.xs$n.x) val=$v1s rise=1 td=$ws targ v(x1.xs$n.x) val=$v9s rise=1 td=$ws
+          meas tran tm when v(x1.xs$n.x)=$vhs fall=1 td=18n
           let w = tm - 0.35e-9
           set ws = "$&w"
-          meas tran rf trig v(x1.x$n) val=$v9s fall=1 td=$ws targ v(x1.x$n) val=$v1s fall=1 td=$ws
+          meas tran rf trig v(x1.xs$n.x) val=$v9s fall=1 td=$ws targ v(x1.xs$n.x) val=$v1s fall=1 td=$ws
           if rr > rmax
             let rmax = rr
           end

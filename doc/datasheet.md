@@ -9,10 +9,12 @@ supply is 1.8 V +-5 % and the junction range -40 to 125 C. The corners are tt
 (1.89 V, -40 C, low).
 
 Every figure names the run that made it and its source. "Schematic" means the
-xschem leaves' transistor netlists with the kit's models, junction areas and
-estimated wire loads. "Model" means the peak-distortion model (`doc/model.md`)
-built from block runs at the same corner. Nothing here is from an extracted
-layout yet. The lane's figures against the specification are in the README.
+leaves' transistor netlists (xschem, and the hand-written delay line) with the
+kit's models, junction areas and estimated wire loads. "Model" means the
+peak-distortion model (`doc/model.md`) built from block runs at the same
+corner. "Extracted" means the drawn delay line's capacitance extraction; it
+appears only in the delay line's own section. The lane's figures against the
+specification are in the README.
 
 ## Pins of the lane (levels above the leaves)
 
@@ -41,30 +43,59 @@ layout yet. The lane's figures against the specification are in the README.
 | tx_drv | 16 | NAND/NOR predriver, push-pull, en low = high-Z | pull-up / pull-down at mid-rail 69.8/70.8, 77.2/95.0, 63.7/56.5 ohm; far-end 20-80 % 84, 100-106, 66-72 ps into the long-route estimate | `benches/blocks/tx_drv_tb.sp` |
 | pad_esd | 2 | gate-grounded NMOS and gate-tied PMOS clamps, pad metal, met4 strap | 199.5 / 208.0 / 190.8 fF small-signal at VDD/2; 201.7 / 211.0 / 192.5 fF over the swing | `benches/blocks/pad_esd_tb.sp` |
 | rx_strobe | 32 | two cross-coupled inverter chains | duty error <= 0.47 / 1.22 / 1.00 ps; delay 238-285 / 294-340 / 192-235 ps; ck/ckb skew <= 1.21 ps | `benches/blocks/rx_strobe_tb.sp` |
-| delay_line | 259 | current-starved stages, every code step adds one MIM unit | see `benches/dl.sp` below | `benches/dl.sp` |
+| delay_line | 343 | 16 starved stages, 16 switched MIM units each, restoring inverters | see Delay line below | `benches/dl.sp`, `benches/dl_ends.sp` |
 | sampler | 23 | StrongARM (lvt input pair 20/0.15), NOR SR latch | ck-to-q at 1 mV 300 / 378 / 218 ps; decision instant 27.5-29.5 / 35.7-39.6 / 18.4-20.3 ps after ck; aperture 23.7 / **35.4** / 16.1 ps (ss over the 25 ps target); offset sigma 4.5 mV by Pelgrom | `benches/blocks/sampler_tb.sp` |
 | vref | 268 | 139-unit res_high_po ladder, 5-level lvt TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; settles to half a step in <= 20 / 29 / 13.5 ns (limit 64); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
 | deser | 155 | S0 retime latch, demux, divider /4, word register on ck250's fall | every word exact with 110 and 300 ps decision delays | `benches/blocks/deser_tb.sp` |
 
-## Delay line (`benches/dl.sp`, all 256 codes, strobe running, 60 fF on each output)
+## Delay line
+
+The delay line (`spice/delay_line.sp`, drawn by `layout/delay_line.tcl`) is 16
+equal stages. Each is a current-starved inverter whose node x carries 16
+switched MIM units of 1 x 1 um, followed by two restoring inverters, so every
+stage sees a sharp input and its delay depends only on its own load. The
+units of a stage sit in five groups on the code bits: 8 on code7, 4 on code6,
+2 on code5, 1 on code4, and 1 on one of the small bits (code3 on 8 stages,
+code2 on 4, code1 on 2, code0 on 1, one unit held off). Every unit has its own
+transmission gate. The loaded nodes alternate in direction from stage to
+stage, and each bit has as many units on rising as on falling nodes. A
+constant-gm core biases the starve devices; the PMOS side runs 1.5 times the
+NMOS current.
+
+Schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
+--schematic`, 60 fF on each output):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| largest step (ps) | 17.3 | 20.8 | 18.7 |
-| smallest step (ps) | 2.2 | 3.2 | **-1.6** (code 63 to 64) |
-| range (ps, UI) | 1391.7, 2.78 | 1425.8, 2.85 | 1244.3, 2.49 |
-| insertion delay at code 0 (ps) | 2125 | 2318 | 1883 |
-| duty error of out (ps) | **33.2** | **10.9** | **23.9** |
-| out to outb skew (ps) | 3.0 | 2.0 | 4.8 |
+| largest step (ps) | 4.85 | 5.60 | 4.48 |
+| smallest step (ps) | -0.17 | -8.23 (127 to 128) | 0.52 |
+| range (UI) | 1.68 | 2.00 | 1.50 |
+| insertion delay at code 0 (ps) | 1813 | 2277 | 1461 |
+| duty error of out, codes 0 64 127 128 192 255 (ps) | 5.5 | 4.9 | 6.4 |
+| out to outb skew (ps) | 14.3 | 18.4 | 3.2 |
 
-35 current-starved stages (two mirrored halves of 16 loaded nodes), 271 MIM
-units of 1 x 1 um behind transmission gates, at most 9 a node; every code
-step adds at least one unit, coarse and fine alike.  Bias: a constant-gm
-core copied ten times into stiff lines, 1.27 mA static.  The ff step at code
-63 to 64, the duty error and the ss step's 20 ps target are unmet and on the
-pending list; the specification's limits (step <= 25 ps at ss, range >=
-1.1 UI at ff) are met on the schematic.  Delay against code:
-`doc/plots/dl_delay_vs_code.png`.
+Drawn block (`signoff run signoff/delay_line.toml`): 287.2 x 93.1 um
+(26,738 um2), 6,156 fF of wiring capacitance (Magic, capacitance only), DRC
+clean in the kit's KLayout deck and Magic's full rules, LVS matched. Its
+extraction, codes 0 and 255 (`dl_ends`, 60 fF a side), beside the schematic:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| range, schematic / extracted (UI) | 1.68 / 2.34 | 2.00 / 2.42 | 1.50 / 2.05 |
+| insertion delay, schematic / extracted (ps) | 1813 / 2812 | 2277 / 3536 | 1461 / 2301 |
+| duty error at code 0, schematic / extracted (ps) | 2.9 / 1.5 | 4.7 / 1.7 | -3.1 / 1.5 |
+| duty error at code 255, schematic / extracted (ps) | 5.5 / **-22.6** | -1.2 / **-38.2** | -6.4 / **-11.6** |
+
+The wiring adds 18 fF to each node x, 7 fF to each stage output and up to
+33 fF to each starve node, so the extracted line is slower and its range
+larger. At code 255 its nodes take most of a half period at ss, and the
+output's duty error grows to 38 ps: the mend's 5 ps target is met on the
+schematic only (pending row `delay_line_duty`). Full extracted sweeps at tt
+and ff read steps of -2 to -6 ps at every carry into code4 (15 to 16, 31 to
+32 and so on): the small bits' units add about 14 % more delay each than
+code4's (pending row `delay_line_monotonic`). The lane's benches simulate the
+schematic; the extraction goes into them once their delay maps fit the CPU
+budget (pending row `delay_line_extracted_in_lane`).
 
 ## Logic
 
