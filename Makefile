@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 channel: $(PY)
 	$(PY) -m wendqs.channel --out build/channel
 
-build: setup netlists channel extract
+build: setup netlists channel extract estimated
 
 test: build
 	$(PY) -m pytest -q tests
@@ -89,6 +89,13 @@ build/layout/delay_line.gds: layout/delay_line.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null
 layout: build/layout/delay_line.gds
+
+# The delay line's netlist for the lane's benches: the schematic with the
+# drawn block's plate wiring as estimated loads (LVS keeps the plain netlist)
+.PHONY: estimated
+estimated: build/estimated/delay_line.sp
+build/estimated/delay_line.sp: spice/delay_line.sp wendqs/estimate.py | $(PY)
+	$(PY) -m wendqs.estimate spice/delay_line.sp $@
 
 # Capacitance extraction of the drawn delay line: Magic's netlist through
 # signoff, then each device's parallel fingers merged for the benches

@@ -105,8 +105,9 @@ def compose(deck_text: str, header_path: Path, cells: list[Path]) -> str:
     return "\n".join(out) + "\n"
 
 
-# Leaves with a hand-written netlist; the rest come from xschem
-HAND_WRITTEN = {"delay_line": ROOT / "spice" / "delay_line.sp"}
+# Leaves with a hand-written netlist (as the benches take it: `make estimated`);
+# the rest come from xschem
+HAND_WRITTEN = {"delay_line": ROOT / "build" / "estimated" / "delay_line.sp"}
 
 
 def cell_netlist(cell: str) -> Path:

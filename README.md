@@ -31,9 +31,12 @@ and driver, so TX skew between DQ and DQS tracks over PVT.
  regs, seq (reset, bias, ladder settle, train, run), train2d --> delay code dl0..dl7, vref codes s0c, s1c, en_rx, deser reset
 ```
 
-The nine leaf blocks are xschem schematics in `xschem/` (netlisted into
-`build/xschem/`); the levels above them (`spice/tx.sp`, `spice/rx.sp`) and the
-benches (`benches/`) are hand-written SPICE.  The logic is synthesisable
+Eight leaf blocks are xschem schematics in `xschem/` (netlisted into
+`build/xschem/`); the delay line is a hand-written netlist
+(`spice/delay_line.sp`) and is drawn (`layout/delay_line.tcl`, a Magic script:
+DRC and LVS clean, capacitance extracted). The levels above the leaves
+(`spice/tx.sp`, `spice/rx.sp`) and the benches (`benches/`) are hand-written
+SPICE.  The logic is synthesisable
 SystemVerilog; it trains the lane by itself (delay code and one reference tap
 a sampler) and meets the analog lane only at the pins of `spice/tx.sp` and
 `spice/rx.sp`.  The routes are the project's own
@@ -43,11 +46,14 @@ coupled RLGC ladders with skin and dielectric loss, written by
 ## Results
 
 Every figure names the run that made it and its source.  "Schematic" means
-the transistor netlists of the xschem schematics, simulated in ngspice with
-the kit's models, junction areas and estimated wire loads; "model" means the
-peak-distortion model built from block runs at the same corner
-([`doc/model.md`](doc/model.md)).  Nothing here is from an extracted layout
-yet: the delay line is not drawn.
+the leaves' transistor netlists (xschem, and the hand-written delay line),
+simulated in ngspice with the kit's models, junction areas and estimated wire
+loads; "model" means the peak-distortion model built from block runs at the
+same corner ([`doc/model.md`](doc/model.md)); "extracted" means the drawn
+delay line's capacitance extraction.  The lane's benches still simulate the
+delay line's schematic: its extraction is judged by its own configuration
+(`signoff/delay_line.toml`) and is not yet in the lane (pending row
+`delay_line_extracted_in_lane`).
 
 The figures come from one `signoff run signoff/wendqs.toml`, the run that CI
 makes, in a fresh clone on 2026-12-20: its `lane`, `blocks`, `sampler` and
@@ -108,7 +114,8 @@ fixes are in [`doc/notes/`](doc/notes/).
 ## Running it
 
 Two commands, each doing its own set-up on a fresh machine (a Python
-environment with the pinned packages, the netlists and the channel ladders):
+environment with the pinned packages, the netlists, the channel ladders, and
+the delay line's GDS and extraction):
 
     make lane     # the main job: block runs, model, training, then the transistor lane at tt
     make test     # the project's tests
@@ -116,7 +123,9 @@ environment with the pinned packages, the netlists and the channel ladders):
 `make lane` runs `signoff sim signoff/wendqs.toml lane --corner tt`.  CI
 (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole
 on each configuration in `signoff/`, prints `signoff/pending`, and prints the
-wall and CPU time of each stage.  Longer runs outside CI: `make logic-sweep`
+wall and CPU time of each stage.  `make layout` draws the delay line
+(`build/layout/delay_line.gds`), `make extract` extracts it, and `signoff run
+signoff/delay_line.toml` judges the drawn block.  Longer runs outside CI: `make logic-sweep`
 (the training over 1 UI of code-0 phases), `make crossed` (crossed corners),
 `make lane-short` (the short route at ss) and `make codestep`.
 
@@ -127,7 +136,7 @@ wall and CPU time of each stage.  Longer runs outside CI: `make logic-sweep`
   to its limit in `signoff/wendqs.limits.toml` (an equal copy of the locked
   limits).  Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN
   means that everything that failed is on the pending list.
-- ngspice 45, xschem, Icarus Verilog 13, Yosys (its built-in `read_slang`),
+- ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys (its built-in `read_slang`),
   GNU make, Python 3.11 (numpy, scipy, matplotlib, pytest and cocotb, pinned
   in `pyproject.toml`), and the sky130A kit under `$PDK_ROOT`.
 
@@ -135,7 +144,9 @@ wall and CPU time of each stage.  Longer runs outside CI: `make logic-sweep`
 
 | path | what |
 |---|---|
-| `xschem/` | the nine leaf blocks, one schematic each |
+| `xschem/` | eight leaf blocks, one schematic each |
+| `spice/delay_line.sp` | the delay line's netlist (stage, switched MIM units, bias, code drivers, output) |
+| `layout/` | the delay line's layout script (Magic Tcl) and its plot |
 | `spice/tx.sp`, `spice/rx.sp` | TX and RX above the leaves |
 | `spice/behavioural/` | behavioural stand-ins used to bring the lane up; never signed off |
 | `rtl/` | the word-side logic (SystemVerilog): gearboxes, PRBS, checkers, registers, sequencer, training |

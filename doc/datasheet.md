@@ -74,8 +74,8 @@ Schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
 | duty error of out, codes 0 64 127 128 192 255 (ps) | 5.5 | 4.9 | 6.4 |
 | out to outb skew (ps) | 14.3 | 18.4 | 3.2 |
 
-Drawn block (`signoff run signoff/delay_line.toml`): 287.2 x 93.1 um
-(26,738 um2), 6,156 fF of wiring capacitance (Magic, capacitance only), DRC
+Drawn block (`signoff run signoff/delay_line.toml`, the CI run): 287.2 x 93.1 um
+(26,738 um2), 6,188 fF of wiring capacitance (Magic, capacitance only), DRC
 clean in the kit's KLayout deck and Magic's full rules, LVS matched. Its
 extraction, codes 0 and 255 (`dl_ends`, 60 fF a side), beside the schematic:
 
@@ -85,6 +85,7 @@ extraction, codes 0 and 255 (`dl_ends`, 60 fF a side), beside the schematic:
 | insertion delay, schematic / extracted (ps) | 1813 / 2812 | 2277 / 3536 | 1461 / 2301 |
 | duty error at code 0, schematic / extracted (ps) | 2.9 / 1.5 | 4.7 / 1.7 | -3.1 / 1.5 |
 | duty error at code 255, schematic / extracted (ps) | 5.5 / **-22.6** | -1.2 / **-38.2** | -6.4 / **-11.6** |
+| supply current at code 0 and 255, extracted (mA) | 5.0, 7.6 | 5.0, 7.8 | 5.1, 7.4 |
 
 The wiring adds 18 fF to each node x, 7 fF to each stage output and up to
 33 fF to each starve node, so the extracted line is slower and its range

@@ -67,6 +67,25 @@ insertion 1.6 / 2.0 / 1.3 ns, and a strobe-rate current of 2.7 to 4.9 mA. A
 node carries up to 16 units, so its ramp is about 1.4 times the 32-stage
 line's, still well inside a half period.
 
+## Attempt 5: the 16-stage line extracted at ss
+
+Failure: extracted, the 16-stage line lost its pulse at ss from code 239 up
+(the duty error of out was 10 ps at code 127, 44 ps at 191 and 136 ps at 223),
+and at tt from code 255. A loaded node took 335 ps to rise from 10 to 90 %:
+near the top the PMOS switch, not the starve device, set the current, and the
+starve node sat within 0.1 V of VDD. Changing the PMOS/NMOS bias ratio (XMB7
+m = 4 to 10) or thinner unit gates did not help.
+
+Fix: switches of 16/8 um (were 8/4) and the bias copied eight times (XMB5
+m = 8). The extracted line then carries every code at tt, ss and ff (dl_ends:
+range 2.34 / 2.42 / 2.05 UI, duty error at code 255 -22.6 / -38.2 / -11.6 ps),
+so the duty target is met only on the schematic.
+
+Also: the code drivers were sized for their gate loads (0.42 um NMOS on the
+small bits), but each code line carries about 0.3 pF of wire once drawn, so a
+code change took several ns to settle and the on-the-fly sweep read bits 3
+and 4 at a fraction of their weight. Every driver is now 8/4 um.
+
 ## Model bin
 
 The start-up pull-up MS1 at L = 20 um stopped ngspice at ss (the model's bin
