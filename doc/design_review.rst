@@ -69,9 +69,11 @@ First review
      - 1.8 UI of range at ff leaves no room for a run bounded on both sides in
        10-17 % of strobe phases: NO_EYE on a good channel.
      - Range >= 2.0 UI at ff with every code scanned, 8-bit code.
-     - ``dl`` bench (schematic of the second design): 1.50 UI at ff, below
-       the 2.0 UI target (pending ``delay_line_range_ff``). ``dl_ends`` on the
+     - ``dl`` bench on the second design (the lane's netlist, schematic with
+       estimated plate loads, CI run): 2.04 UI at ff. ``dl_ends`` on the
        drawn line (``signoff/delay_line.toml``, extracted): 2.05 UI at ff.
+       The bare schematic reached only 1.68 / 1.50 UI at tt / ff, and the
+       lane's training ended NO_EYE there (delay_line_second_design.md).
        Logic bench and ``make logic-sweep`` with the ff-like map. The crossed
        corners were not run on the second design (pending
        ``delay_line_crossed``).
@@ -82,10 +84,9 @@ First review
      - Every code step adds the same MIM unit (coarse and fine alike), so every
        step is >= 0 at every corner.
      - ``dl`` bench on the second design (every unit its own gate, the code
-       bits spread over all 16 stages): smallest step -0.17 / -8.2 / +0.52 ps
-       at tt / ss / ff (schematic; the ss step is at 127 to 128). Extracted
-       sweeps read -1.3 to -8.5 ps at every carry into code4 (pending
-       ``delay_line_monotonic``).
+       bits spread over all 16 stages, CI run): smallest step -7.9 ps at ss
+       (127 to 128) and +0.50 ps at ff. Sweeps of the extraction read -1.3 to
+       -8.5 ps at every carry into code4 (pending ``delay_line_monotonic``).
    * - R6
      - major
      - S0 launches on the strobe's rising edge while the demux's divided clock
@@ -218,10 +219,11 @@ The first lane
        ps the budget assumes.
      - The model takes the measured duty error where it exceeds 15 ps; the
        delay line is mended to <= 5 ps.
-     - ``blocks`` prints the duty error that the model takes, and the margins
-       include it. ``dl`` bench on the second design: 5.5 / 4.9 / 6.4 ps at
-       tt / ss / ff (schematic); ``dl_ends`` on the drawn line: -22.6 / -38.2
-       / -11.6 ps at code 255 (extracted; pending ``delay_line_duty``).
+     - ``blocks`` prints the duty error that the model takes (12.9 / 14.5 /
+       7.9 ps end to end at tt / ss / ff, CI run; the budget takes 15 ps).
+       ``dl`` bench on the second design: 4.7 / 6.5 ps at ss / ff; ``dl_ends``
+       on the drawn line: -22.6 / -38.2 / -11.6 ps at code 255 (extracted;
+       pending ``delay_line_duty``).
    * - W3
      - major
      - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data
@@ -231,15 +233,17 @@ The first lane
        allowed drift.
      - ``blocks`` prints ``dl_ps_per_pct_vdd``, ``dl_ps_per_10c``,
        ``drift_vdd_pct`` and ``drift_temp_c`` at the long route's trained code
-       (datasheet, Drift after training: 16 C at ff).
+       (datasheet, Drift after training; CI run with the second design:
+       3.6 % of supply and 622 C at ss, 8.1 % and 67 C at ff).
    * - W4
      - major
      - With every bench added, CI nears 4 CPU-hours.
      - Budget 3.5 CPU-hours, printed stage by stage; the margin fault returns
        from the edge runs; the lane reuses the block runs.
      - ``.ci/run`` prints each stage's wall and CPU time and the total.
-       ``blocks`` ends after the edge runs when the eye is closed. ``lane``
-       takes its map and decision instants from the block runs.
+       ``blocks`` ends after the edge runs when the eye is closed. With the
+       second delay line the last CI run took 4.29 CPU-hours, over the
+       budget (pending ``ci_cpu_budget``).
    * - W5
      - minor
      - Project files speak of sessions and of the plan, and several open with
@@ -315,6 +319,6 @@ The revised plan
      - Trim at the code nearest the crossing on either side, then retry at the
        crossing on the other side of the run; step <= 17 ps at ff.
      - Logic bench: the ff map with an 18.7 ps step straddling a crossing
-       trains. ``dl`` bench on the second design: largest step 4.85 / 5.60 /
-       4.48 ps at tt / ss / ff (schematic); partial extracted sweeps read at
-       most 7.7 ps at ss and 9.7 ps at ff.
+       trains. ``dl`` bench on the second design (CI run): largest step 6.44 /
+       5.99 ps at ss / ff; sweeps of the extraction read at most 7.7 ps at ss
+       and 9.7 ps at ff.

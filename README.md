@@ -56,44 +56,48 @@ delay line's schematic: its extraction is judged by its own configuration
 `delay_line_extracted_in_lane`).
 
 The figures come from one `signoff run signoff/wendqs.toml`, the run that CI
-makes, in a fresh clone on 2026-12-20: its `lane`, `blocks`, `sampler` and
-`logic` benches.  `lane` runs the block measurements of the long route, builds
+makes, in a fresh clone on 2026-12-20: its `lane`, `blocks`, `dl`, `sampler`
+and `logic` benches, and from `signoff run signoff/delay_line.toml` for the
+drawn delay line.  `lane` runs the block measurements of the long route, builds
 the model, trains the RTL on the model's bit-level lane in Icarus, and carries
 PRBS7 through the whole transistor lane (one DQ, the strobe pair and two PRBS7
 neighbours on each route) on the codes that the logic found.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bits compared after the 1010 preamble | 143 | 142 | 143 | >= 127 | `lane` | schematic |
+| PRBS7 bits compared after the 1010 preamble | 143 | 142 | 142 | >= 127 | `lane` | schematic |
 | bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic |
 | word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic |
-| eye width at the sampler input (UI) | 0.985 | 0.970 | 0.990 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
-| eye height at the sampler input (mV) | 1746 | 1668 | 1820 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line not drawn yet) |
-| delay code found by the logic | 69 | 107 | 140 | | `lane` (RTL on the model) | model |
-| vref codes found by the logic, S0 / S1 | 12 / 13 | 10 / 11 | 18 / 18 | | `lane` (RTL on the model) | model |
-| centring error, worse sampler (ps) | 18.1 | 18.6 | 18.7 | <= 50 at ss, the logic's codes | `lane` | schematic |
-| centring predicted, S0 / S1 (ps) | +2.9 / -14.6 | +7.4 / -13.3 | +9.0 / -17.4 | | `lane` | model |
-| centring measured, S0 / S1 (ps) | -1.9 / -18.1 | +4.1 / -18.6 | +7.1 / -18.7 | | `lane` | schematic |
-| model eye width error against the lane (%) | 0.16 | 0.55 | 0.49 | <= 20 | `lane` | model and schematic |
-| model eye height error against the lane (%) | 2.9 | 2.4 | 3.7 | <= 20 | `lane` | model and schematic |
-| timing margin at 1e-12, long route (UI) | 0.299 | 0.283 | 0.322 | >= 0.15 | `blocks` | model (estimate) |
-| timing margin at 1e-12, short route (UI) | 0.297 | 0.282 | 0.326 | >= 0.25 | `blocks` | model (estimate) |
-| training time, long route (us) | 78.2 | 88.1 | 89.9 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
-| vref ripple at the decision instants (mV p-p) | 4.6 | 4.5 | 6.5 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
-| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.38 | 4.09 | 4.81 | none (target 2.5: unmet) | `lane` | schematic |
-| delay line, largest step over 256 codes (ps) | 17.3 | 20.8 | 18.7 | <= 25 at ss, extracted | `dl` | schematic (not drawn yet) |
-| delay line, smallest step (ps) | 2.2 | 3.2 | **-1.6** | target >= 0 (unmet at ff) | `dl` | schematic |
-| delay line range (UI) | 2.78 | 2.85 | 2.49 | >= 1.1 at ff, extracted | `dl` | schematic (not drawn yet) |
+| eye width at the sampler input (UI) | 0.983 | 0.970 | 0.989 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line: schematic with estimated plate loads) |
+| eye height at the sampler input (mV) | 1744 | 1692 | 1813 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line: schematic with estimated plate loads) |
+| delay code found by the logic | 163 | 137 | 152 | | `lane` (RTL on the model) | model |
+| vref codes found by the logic, S0 / S1 | 12 / 12 | 10 / 11 | 17 / 18 | | `lane` (RTL on the model) | model |
+| centring error, worse sampler (ps) | 24.3 | 33.8 | 4.5 | <= 50 at ss, the logic's codes | `lane` | schematic (delay line: schematic with estimated plate loads) |
+| centring predicted, S0 / S1 (ps) | +19.6 / +27.1 | -31.1 / -18.0 | -0.6 / -1.1 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | +15.4 / +24.3 | -33.8 / -21.7 | -4.5 / -2.5 | | `lane` | schematic |
+| model eye width error against the lane (%) | 0.10 | 0.55 | 0.47 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 3.0 | 1.0 | 4.1 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.342 | 0.317 | 0.408 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.348 | 0.317 | 0.405 | >= 0.25 | `blocks` | model (estimate) |
+| training time, long route (us) | 93.6 | 91.1 | 83.6 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| vref ripple at the decision instants (mV p-p) | 4.3 | 4.3 | 6.4 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.33 | 3.98 | 4.67 | none (target 2.5: unmet) | `lane` | schematic |
+| delay line, largest step over 256 codes (ps) | | 6.44 | 5.99 | <= 25 at ss, extracted | `dl` | schematic with estimated plate loads (extraction not in the lane yet) |
+| delay line, smallest step (ps) | | **-7.9** | 0.50 | target >= 0 (unmet at ss) | `dl` | schematic with estimated plate loads |
+| delay line range (UI) | | 2.36 | 2.04 | >= 1.1 at ff, extracted | `dl` | schematic with estimated plate loads (extraction not in the lane yet) |
+| drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
+| drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
-The `dl` bench runs at ss and ff only, the corners of its rows; its tt column
-is from `signoff sim signoff/wendqs.toml dl --corner tt` on the same delay line.
-The short route on transistors at ss (`make lane-short`): 142 bits, no error,
-eye 0.979 UI and 1669 mV, centring 22.4 ps.  The last CI run (`.ci/run` in a fresh clone
-with an empty HOME) took 26.9 minutes and 2.69 CPU-hours on 8 cores, and gave
-the same figures; `.ci/run` prints each stage's cost.  The logic's
+The `dl` bench runs at ss and ff only, the corners of its rows.  The short
+route on transistors at ss (`make lane-short`) was last run with the first
+delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV, centring
+22.4 ps.  The last CI run (`.ci/run` in a fresh clone with an empty HOME)
+took 41.7 minutes and 4.29 CPU-hours on 8 cores, over the 30 minutes and 3.5
+CPU-hours that CI aims at (pending row `ci_cpu_budget`), and gave the same
+figures; `.ci/run` prints each stage's cost.  The logic's
 flow and the Liberty view are not built yet, so the flow rows have no figure.
 Block figures, the register map, the timing budget at each corner, energy by
 supply and the drift that the margin allows are in

@@ -62,8 +62,8 @@ stage, and each bit has as many units on rising as on falling nodes. A
 constant-gm core biases the starve devices; the PMOS side runs 1.5 times the
 NMOS current.
 
-Schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
---schematic`, 60 fF on each output):
+Bare schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
+--schematic` before the estimated plate loads went in, 60 fF on each output):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -73,6 +73,19 @@ Schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
 | insertion delay at code 0 (ps) | 1813 | 2277 | 1461 |
 | duty error of out, codes 0 64 127 128 192 255 (ps) | 5.5 | 4.9 | 6.4 |
 | out to outb skew (ps) | 14.3 | 18.4 | 3.2 |
+
+The lane's benches simulate the schematic with the drawn block's plate wiring
+as estimated loads, 1.5 fF a unit (`make estimated`). Its sweeps in the CI run
+of 2026-12-20 (`dl`, the corners of its rows):
+
+| | ss | ff |
+|---|---|---|
+| largest step (ps) | 6.44 | 5.99 |
+| smallest step (ps) | -7.94 (127 to 128) | 0.50 |
+| range (UI) | 2.36 | 2.04 |
+| insertion delay at code 0 (ps) | 2277 | 1461 |
+| duty error of out, codes 0 64 127 128 192 255 (ps) | 4.7 | 6.5 |
+| out to outb skew (ps) | 18.4 | 3.2 |
 
 Drawn block (`signoff run signoff/delay_line.toml`, the CI run): 287.2 x 93.1 um
 (26,738 um2), 6,188 fF of wiring capacitance (Magic, capacitance only), DRC
@@ -94,9 +107,9 @@ output's duty error grows to 38 ps: the mend's 5 ps target is met on the
 schematic only (pending row `delay_line_duty`). Full extracted sweeps at tt
 and ff read steps of -2 to -6 ps at every carry into code4 (15 to 16, 31 to
 32 and so on): the small bits' units add about 14 % more delay each than
-code4's (pending row `delay_line_monotonic`). The lane's benches simulate the
-schematic; the extraction goes into them once their delay maps fit the CPU
-budget (pending row `delay_line_extracted_in_lane`).
+code4's (pending row `delay_line_monotonic`). The extraction goes into the lane's
+benches once their delay maps fit the CPU budget (pending row
+`delay_line_extracted_in_lane`).
 
 ## Logic
 
@@ -180,54 +193,56 @@ counted. Long route, `blocks` bench:
 | eye height, peak distortion (mV) | 1477 | 1385 | 1563 |
 | crosstalk at its worst phase, peak (mV) | 167 | 164 | 170 |
 | random jitter, both edges at Q 7.03 (ps) | 28.1 | 28.1 | 28.1 |
-| duty error taken (ps, measured over all codes) | 64.5 | 55.2 | 46.2 |
+| duty error taken (ps; the larger of 15 and the measured one over all codes) | 15 (12.9) | 15 (14.5) | 15 (7.9) |
 | sampler aperture (ps) | 23.4 | 35.4 | 16.4 |
-| delay step, largest (ps) | 17.6 | 21.4 | 19.4 |
-| S0 setup / hold margin (ps) | 167.7 / 161.9 | 162.0 / 147.2 | 187.2 / 169.1 |
-| S1 setup / hold margin (ps) | 149.5 / 178.7 | 141.4 / 167.9 | 160.8 / 195.5 |
-| margin, long route (UI; limit 0.15) | 0.299 | 0.283 | 0.322 |
-| margin, short route (UI; limit 0.25) | 0.297 | 0.282 | 0.326 |
-| voltage margin at the instants (mV) | 695 | 621 | 717 |
+| delay step, largest (ps) | 9.1 | 6.4 | 7.9 |
+| S0 setup / hold margin (ps) | 217.7 / 178.4 | 158.6 / 220.7 | 204.9 / 206.1 |
+| S1 setup / hold margin (ps) | 225.3 / 170.8 | 171.7 / 207.7 | 204.1 / 206.3 |
+| margin, long route (UI; limit 0.15) | 0.342 | 0.317 | 0.408 |
+| margin, short route (UI; limit 0.25) | 0.348 | 0.317 | 0.405 |
+| voltage margin at the instants (mV) | 695 | 625 | 718 |
 
 The duty error taken is the largest deviation of S1's instant from half a
-strobe period after S0's over all 256 codes of the end-to-end map, which the
-delay line dominates (pending row `delay_line_duty`). The margin scan at ss is
+strobe period after S0's over all 256 codes of the end-to-end map, or 15 ps
+where that is larger. The figures are from the CI run of 2026-12-20 with the
+delay line's second design (schematic with estimated plate loads). The margin scan at ss is
 `doc/plots/margin_scan_ss.png`.
 
 ## Drift after training
 
-The strobe path carries 2.1 to 3.8 ns of delay line that the data path does
-not. Its delay falls as the supply rises and as the junction warms. The
-`blocks` bench measures it at the long route's trained code, and the drift
-that spends the whole long-route margin follows from it:
+The strobe path carries 1.5 to 3.4 ns of delay line that the data path does
+not. Its delay falls as the supply rises, and the constant-gm bias keeps it
+nearly flat with temperature at ss. The `blocks` bench measures it at the
+long route's trained code, and the drift that spends the whole long-route
+margin follows from it (CI run of 2026-12-20):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| code | 69 | 107 | 140 |
-| delay line, ps per 1 % of VDD | -29.2 | -33.1 | -26.8 |
-| delay line, ps per 10 C | -52.5 | -33.9 | -98.0 |
-| supply drift that spends the margin (%) | 5.1 | 4.3 | 6.0 |
-| temperature drift that spends the margin (C) | 28 | 42 | 16 |
+| code | 163 | 137 | 152 |
+| delay line, ps per 1 % of VDD | -28.1 | -43.9 | -25.1 |
+| delay line, ps per 10 C | -15.8 | -2.6 | -30.4 |
+| supply drift that spends the margin (%) | 6.1 | 3.6 | 8.1 |
+| temperature drift that spends the margin (C) | 108 | 622 | 67 |
 
-Retrain (CTRL bit 0) before the supply moves by that much or the junction by
-that many degrees. At ff the margin allows only 16 C, so a slice that warms
-from a cold start must be retrained.
+Retrain (CTRL bit 0) before the supply moves by that much. At ss the margin
+allows only 3.6 % of supply drift, so a slice whose supply can sag after
+training must be retrained.
 
 ## Energy by supply (schematic)
 
 One DQ with one eighth of what the slice's 8 DQ share (the strobe pair, its
 receiver and delay line, the TX clocks), long route, PRBS7, from the `lane`
-bench (`signoff sim signoff/wendqs.toml lane --corner C`):
+bench in the CI run of 2026-12-20:
 
 | supply | tt | ss | ff |
 |---|---|---|---|
 | DQ drivers and pad (VDD_DQ) | 1.90 | 1.75 | 2.05 |
 | strobe drivers and pads, shared (VDD_DQS) | 0.82 | 0.76 | 0.89 |
-| strobe receiver and delay line, shared (VDD_STB) | 0.68 | 0.70 | 0.78 |
-| samplers, vref and deserialiser (VDD_RX) | 0.62 | 0.56 | 0.71 |
+| strobe receiver and delay line, shared (VDD_STB) | 0.63 | 0.58 | 0.64 |
+| samplers, vref and deserialiser (VDD_RX) | 0.62 | 0.56 | 0.70 |
 | serialiser (VDD_SER) | 0.30 | 0.28 | 0.32 |
 | TX clocks, shared (VDD_CLK) | 0.06 | 0.06 | 0.07 |
-| total (pJ/bit) | 4.38 | 4.09 | 4.81 |
+| total (pJ/bit) | 4.33 | 3.98 | 4.67 |
 
 The target is 2.5 pJ/bit, unmet (pending row `energy_target`). On the short
 route at ss (segment A alone) the total is 3.09 pJ/bit.

@@ -86,6 +86,18 @@ small bits), but each code line carries about 0.3 pF of wire once drawn, so a
 code change took several ns to settle and the on-the-fly sweep read bits 3
 and 4 at a fraction of their weight. Every driver is now 8/4 um.
 
+## The lane on the bare schematic
+
+Failure: with the bare schematic in the lane's benches (ranges 1.68 / 2.00 /
+1.50 UI at tt / ss / ff), training ended NO_EYE at tt and ff on both routes
+in CI: a run bounded on both sides needs about 1.95 UI.
+
+Fix: the benches take the schematic with the drawn block's plate wiring as
+estimated loads, 1.5 fF a unit (`make estimated`, `wendqs/estimate.py`),
+which brings the range to about 2.2 / 2.35 / 2.04 UI at codes 0 and 255 in
+scratch runs. The plain netlist stays the LVS schematic, because signoff's
+LVS refuses ideal capacitors.
+
 ## Model bin
 
 The start-up pull-up MS1 at L = 20 um stopped ngspice at ss (the model's bin
