@@ -69,7 +69,7 @@ codestep: build
 # ss_rclow, ff_rchigh), two ngspice runs at once; prints one row a block and
 # corner.  Outside CI; results recorded in doc/crossed.md.
 .PHONY: crossed
-crossed: setup netlists
+crossed: setup netlists estimated
 	$(PY) -m wendqs.crossed
 
 # Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep

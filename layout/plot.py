@@ -6,13 +6,16 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("plot: PDK_ROOT is not set")
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 print(f"plot: reading {gds}")
 view = lay.LayoutView()
+if not os.path.exists(layers):
+    sys.exit(f"plot: no layer properties at {layers}")
 view.load_layout(gds, True)
-if os.path.exists(layers):
-    view.load_layer_props(layers)
+view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 

@@ -713,10 +713,11 @@ def e2e_stim(vdd: float, route: str, schedule: list[int]) -> tuple[str, float]:
     return s, t_stop
 
 
-def e2e_point(setup: lane.Setup, route: str, code: int) -> tuple[lane.MapPoint, float]:
+def e2e_point(setup: lane.Setup, route: str, code: int
+              ) -> tuple[lane.MapPoint, float, tuple[float, float]]:
     """Clock phases of cks and cksb (mod 1 ns after the bench clock's first
-    rising crossing) at one code, and the duty error of the delay line's
-    input, from a run of the whole lane deck with the code held from the
+    rising crossing) at one code, and the duty error and 10-90 % edges of the
+    delay line's input, from a run of the whole lane deck with the code held from the
     start.  A code change moves the delay line's bias and leaves its delay
     drifting for many ns (blocks_dl_settling.md), while the line settles
     within 15 ns of the strobe's start, so each code gets a run of its own."""

@@ -25,6 +25,17 @@ def _params(words: list[str], line: str) -> dict[str, str]:
     return out
 
 
+def _single(words: list[str], line: str) -> dict[str, str]:
+    """A device's parameters, with w and l, not yet multiplied."""
+    p = _params(words, line)
+    for k in ("w", "l"):
+        if k not in p:
+            raise ExtractError(f"no {k} in: {line}")
+    if p.get("m", "1") not in ("1", "1.0"):
+        raise ExtractError(f"already multiplied: {line}")
+    return p
+
+
 def merge(text: str) -> tuple[str, int, int]:
     """Merge MOS fingers that share gate, bulk, model, w and l and join the same two
     nets (either way round) into one instance with m = count, and MIM units of
@@ -47,24 +58,14 @@ def merge(text: str) -> tuple[str, int, int]:
         words = line.split()
         if i < ends and words and words[0][0] in "Xx" and len(words) >= 6 and MOS.match(words[5]):
             before += 1
-            p = _params(words[6:], line)
-            for k in ("w", "l"):
-                if k not in p:
-                    raise ExtractError(f"no {k} in: {line}")
-            if p.get("m", "1") not in ("1", "1.0"):
-                raise ExtractError(f"already multiplied: {line}")
+            p = _single(words[6:], line)
             d, g, s, b, model = words[1:6]
             key = (tuple(sorted((d, s))), g, b, model, p["w"], p["l"])
             groups.setdefault(key, []).append(p)
             first.setdefault(key, words[1:6])
         elif i < ends and words and words[0][0] in "Xx" and len(words) >= 4 and MIM.match(words[3]):
             before += 1
-            p = _params(words[4:], line)
-            for k in ("w", "l"):
-                if k not in p:
-                    raise ExtractError(f"no {k} in: {line}")
-            if p.get("m", "1") not in ("1", "1.0"):
-                raise ExtractError(f"already multiplied: {line}")
+            p = _single(words[4:], line)
             top, bottom, model = words[1:4]
             key = ((top, bottom), model, p["w"], p["l"])
             groups.setdefault(key, []).append(p)

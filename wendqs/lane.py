@@ -85,7 +85,7 @@ def make_setup(args, name: str = "lane", rundir: Path | None = None) -> Setup:
             f = (ROOT / "spice" / "behavioural" / f"{cell}.sp" if cell in stand
                  else spice.cell_netlist(cell))
             if not f.is_file():
-                raise LaneError(f"missing netlist {f.relative_to(ROOT)} (run make netlists)")
+                raise LaneError(f"missing netlist {f.relative_to(ROOT)} (run make build)")
             parts.append(f.read_text())
         netlist.write_text("\n".join(parts))
     route_file("long")
