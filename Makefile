@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 channel: $(PY)
 	$(PY) -m wendqs.channel --out build/channel
 
-build: setup netlists channel extract estimated
+build: setup netlists channel extract
 
 test: build
 	$(PY) -m pytest -q tests
@@ -69,7 +69,7 @@ codestep: build
 # ss_rclow, ff_rchigh), two ngspice runs at once; prints one row a block and
 # corner.  Outside CI; results recorded in doc/crossed.md.
 .PHONY: crossed
-crossed: setup netlists estimated
+crossed: setup netlists extract
 	$(PY) -m wendqs.crossed
 
 # Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep
@@ -90,15 +90,9 @@ build/layout/delay_line.gds: layout/delay_line.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null
 layout: build/layout/delay_line.gds
 
-# The delay line's netlist for the lane's benches: the schematic with the
-# drawn block's plate wiring as estimated loads (LVS keeps the plain netlist)
-.PHONY: estimated
-estimated: build/estimated/delay_line.sp
-build/estimated/delay_line.sp: spice/delay_line.sp wendqs/estimate.py | $(PY)
-	$(PY) -m wendqs.estimate spice/delay_line.sp $@
-
 # Capacitance extraction of the drawn delay line: Magic's netlist through
-# signoff, then each device's parallel fingers merged for the benches
+# signoff, then each device's parallel fingers merged; every bench simulates
+# this netlist (LVS keeps the hand-written schematic)
 .PHONY: extract
 extract: build/extracted/delay_line.merged.spice
 build/extracted/delay_line.merged.spice: build/layout/delay_line.gds spice/delay_line.sp wendqs/extract.py | $(PY)

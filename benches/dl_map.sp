@@ -12,7 +12,8 @@
 * trise, tfall (linear ramps), a .temp
 * where the run is off the corner's temperature, and as .csparam cfirst and clast (the slice, both
 * measured), twarm (the warm-up), tsettle, tcarry and tstop (a bound on the run).
-* Writes dlmap.txt: code, rise delay, fall delay (s), a line a code.
+* Writes dlmap.txt: code, rise delay, fall delay (s), a line a code; and dlout.txt: code and in fall
+* to out fall (s), whose difference from the rise delay is the line's own duty error at that code.
 * Fails (an ngspice error) when an edge is missing.
 .include stim.sp
 vdd VDD 0 {vdd*vscale}
@@ -66,6 +67,7 @@ set w0s = "$&w0"
 * one spare element each: a vector of one is a scalar and cannot be indexed
 let dly = vector(n + 1) * 0
 let dlf = vector(n + 1) * 0
+let dlo = vector(n + 1) * 0
 let tlv = vector(n + 1) * 0
 let dprev = 0
 let dprevf = 0
@@ -144,8 +146,10 @@ while j < n + 1
     meas tran to when v(out)=$vhs rise=1 td=$w2s
     meas tran tf when v(in)=$vhs fall=1 td=$w3s
     meas tran tb when v(outb)=$vhs rise=1 td=$w4s
+    meas tran tof when v(out)=$vhs fall=1 td=$w4s
     let {$acc}.dly[{$acc}.jm] = to - ti
     let {$acc}.dlf[{$acc}.jm] = tb - tf
+    let {$acc}.dlo[{$acc}.jm] = tof - tf
     let {$acc}.dprev = to - ti
     let {$acc}.dprevf = tb - tf
     setplot $acc
@@ -161,6 +165,8 @@ setscale code
 set wr_singlescale
 set wr_vecnames
 wrdata dlmap.txt code rise fall
+let out_fall = dlo[0,nm]
+wrdata dlout.txt code out_fall
 let tend = tnext * 1e9
 echo "dlmap_sim_ns $&tend"
 rusage totcputime

@@ -225,6 +225,25 @@ def test_dl_map_garbled_fails(case):
         B.parse_dl_map(CASES / case, 10, 13)
 
 
+def test_dl_out_reads_its_one_column():
+    d = B.parse_dl_map(CASES / "blocks_dlout_good.txt", 10, 13, ("out_fall",))
+    assert d[12] == (pytest.approx(2.215e-9),)
+    # the map's file has two columns: reading it as the out-fall file fails
+    with pytest.raises(B.BlocksError):
+        B.parse_dl_map(CASES / "blocks_dlmap_good.txt", 10, 13, ("out_fall",))
+
+
+def test_merge_columns_keeps_three_and_refuses_a_short_row():
+    a = {c: (1e-9 + c * 1e-12, 1.1e-9, 1.2e-9) for c in range(0, 129)}
+    b = {c: (1e-9 + c * 1e-12, 1.1e-9, 1.2e-9) for c in range(128, 256)}
+    cols, worst = B.merge_columns([a, b], 3)
+    assert cols.shape == (256, 3) and worst == 0.0
+    assert cols[200, 0] == pytest.approx(1.2e-9) and cols[200, 2] == pytest.approx(1.2e-9)
+    b[130] = (1e-9, 1.1e-9)
+    with pytest.raises(B.BlocksError):
+        B.merge_columns([a, b], 3)
+
+
 def test_dl_map_other_slice_fails():
     with pytest.raises(B.BlocksError):
         B.parse_dl_map(CASES / "blocks_dlmap_good.txt", 10, 14)

@@ -365,20 +365,21 @@ def read_table(path: Path, columns: list[str]) -> dict[str, np.ndarray]:
     return {c: a[:, k] for k, c in enumerate(columns)}
 
 
-def parse_dl_map(path: Path, first: int, last: int) -> dict[int, tuple[float, float]]:
-    """{code: (rise delay, fall delay)} of one slice; every code once, in order,
-    each delay between 0.2 and 10 ns."""
-    tab = read_table(path, ["code", "rise", "fall"])
+def parse_dl_map(path: Path, first: int, last: int,
+                 columns: tuple[str, ...] = ("rise", "fall")) -> dict[int, tuple[float, ...]]:
+    """{code: (rise delay, fall delay)} of one slice (or the columns named);
+    every code once, in order, each delay between 0.2 and 10 ns."""
+    tab = read_table(path, ["code", *columns])
     codes = tab["code"]
     if codes.size != last - first + 1 or np.any(codes != np.arange(first, last + 1)):
         raise BlocksError(f"{path}: codes {codes[:3]}.. do not run {first}..{last}")
-    for name in ("rise", "fall"):
+    for name in columns:
         bad = (tab[name] < 0.2e-9) | (tab[name] > 10e-9)
         if np.any(bad):
             c = int(codes[np.argmax(bad)])
             raise BlocksError(f"{path}: code {c}: delay {tab[name][np.argmax(bad)]:.4e} s is no delay "
                               "of this line (an edge missed)")
-    return {int(c): (float(r), float(f)) for c, r, f in zip(codes, tab["rise"], tab["fall"])}
+    return {int(c): tuple(float(tab[n][k]) for n in columns) for k, c in enumerate(codes)}
 
 
 def slice_bounds(n_slices: int, ncodes: int = NCODES) -> list[tuple[int, int]]:
@@ -392,13 +393,23 @@ def slice_bounds(n_slices: int, ncodes: int = NCODES) -> list[tuple[int, int]]:
 def merge_slices(slices: list[dict], ncodes: int = NCODES,
                  tol: float = DL_OVERLAP_TOL) -> tuple[np.ndarray, np.ndarray, float]:
     """Every code's rise and fall delay from slices {code: (rise, fall)}, in
+    code order (merge_columns with two columns)."""
+    cols, worst = merge_columns(slices, 2, ncodes, tol)
+    return cols[:, 0], cols[:, 1], worst
+
+
+def merge_columns(slices: list[dict], width: int, ncodes: int = NCODES,
+                  tol: float = DL_OVERLAP_TOL) -> tuple[np.ndarray, float]:
+    """Every code's delays (width of them) from slices {code: (d, ...)}, in
     code order.  Where two slices share a code the later one's reading is
     kept: that slice has run 20 ns at it, the earlier one stepped into it.
     The two must agree within tol (a slipped edge is hundreds of ps); every
-    code must be measured.  Returns (rise, fall, largest disagreement)."""
+    code must be measured.  Returns (delays[code, column], largest disagreement)."""
     got: dict[int, list] = {}
     for sl in slices:
         for c, d in sl.items():
+            if len(d) != width:
+                raise BlocksError(f"delay map: code {c} has {len(d)} delays, expected {width}")
             got.setdefault(int(c), []).append(d)
     missing = [c for c in range(ncodes) if c not in got]
     if missing:
@@ -406,7 +417,7 @@ def merge_slices(slices: list[dict], ncodes: int = NCODES,
     extra = sorted(set(got) - set(range(ncodes)))
     if extra:
         raise BlocksError(f"delay map: codes {extra[:5]} outside 0..{ncodes - 1}")
-    rise, fall = np.zeros(ncodes), np.zeros(ncodes)
+    out = np.zeros((ncodes, width))
     worst = 0.0
     for c in range(ncodes):
         d = np.array(got[c])
@@ -414,8 +425,8 @@ def merge_slices(slices: list[dict], ncodes: int = NCODES,
         if spread > tol:
             raise BlocksError(f"delay map: code {c} measured by two slices {spread * 1e12:.2f} ps apart")
         worst = max(worst, spread)
-        rise[c], fall[c] = d[-1]
-    return rise, fall, worst
+        out[c] = d[-1]
+    return out, worst
 
 
 def step_stats(rise) -> tuple[float, float]:
@@ -429,13 +440,19 @@ def step_stats(rise) -> tuple[float, float]:
 
 def dl_slice(setup: lane.Setup, first: int, last: int, tag: str, solver: str = SOLVER,
              vscale: float = 1.0, dtemp: float = 0.0, settle: float = DL_SETTLE,
-             duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS) -> dict[int, tuple[float, float]]:
+             duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS,
+             out_fall: bool = False) -> dict[int, tuple[float, ...]]:
     """Rise and fall delays of codes first..last in one run of the delay line
-    alone, its input high for 500 ps + duty, with the given 10-90 % edges."""
+    alone, its input high for 500 ps + duty, with the given 10-90 % edges;
+    with out_fall, each code's in-fall to out-fall delay as a third."""
     temp = corner_temp(setup) + dtemp if dtemp else None
     rd = run(setup, "dl_map.sp", tag, dl_stim(first, last, solver, vscale, temp, settle=settle,
                                                duty=duty, ramps=ramps))
-    return parse_dl_map(rd / "dlmap.txt", first, last)
+    got = parse_dl_map(rd / "dlmap.txt", first, last)
+    if not out_fall:
+        return got
+    of = parse_dl_map(rd / "dlout.txt", first, last, ("out_fall",))
+    return {c: got[c] + of[c] for c in got}
 
 
 @dataclass
@@ -443,6 +460,7 @@ class DelayMap:
     rise: np.ndarray
     fall: np.ndarray
     overlap: float            # largest disagreement of two slices at a shared code
+    out_fall: np.ndarray | None = None   # in fall to out fall, where measured
 
     @property
     def steps(self) -> tuple[float, float]:
@@ -450,15 +468,18 @@ class DelayMap:
 
 
 def delay_map(setup: lane.Setup, duty: float = 0.0, slices: int = DL_SLICES,
-              ramps: tuple[float, float] = DL_RAMPS) -> DelayMap:
+              ramps: tuple[float, float] = DL_RAMPS, out_fall: bool = False) -> DelayMap:
     """dl_rise_s and dl_fall_s at every code, the slices run side by side.
     duty is the strobe's duty error at the line's input in the lane
     (EndToEnd.ck_duty): at ss the line turns 4 ps of it into 45 ps of output
     duty error at code 255 (blocks_dl_duty.md)."""
     b = slice_bounds(slices)
     parts = _threads(setup.workers, lambda k: dl_slice(setup, *b[k], f"dl_map_{k}", duty=duty,
-                                                       ramps=ramps), range(slices))
-    return DelayMap(*merge_slices(parts))
+                                                       ramps=ramps, out_fall=out_fall), range(slices))
+    if not out_fall:
+        return DelayMap(*merge_slices(parts))
+    cols, worst = merge_columns(parts, 3)
+    return DelayMap(cols[:, 0], cols[:, 1], worst, cols[:, 2])
 
 
 # --------------------------------------------------------------------------
@@ -951,10 +972,14 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
         raise BlocksError(f"code {sens_code} outside 0..{NCODES - 1}")
     edges = dict(edges or {})
     bounds = slice_bounds(DL_SLICES)
-    # code 0 of each route first: its run gives the strobe duty the delay map needs
-    first = [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES[:1]]
+    # code 0 of the long route first: its run gives the strobe duty and edges
+    # that the delay map's input copies.  One route only, so that the blocks,
+    # lane and dl benches ask for the same map (and share its runs: runcache)
+    map_route = "long" if "long" in routes else routes[0]
+    first = [(f"e2e_{map_route}_{E2E_CODES[0]}", "e2e_point", (setup, map_route, E2E_CODES[0]))]
     tasks = [("tdec", "decision_instants", (setup,))]
-    tasks += [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES[1:]]
+    tasks += [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES
+              if (r, c) != (map_route, E2E_CODES[0])]
     tasks += [(f"edges_{r}", "route_edges", (setup, r)) for r in routes if r not in edges]
     tasks += [("sampler_offset", "sampler_offsets", (setup,))]
     if sens_code is not None:
@@ -1311,7 +1336,7 @@ def run_bench(setup: lane.Setup, routes, say=print) -> int:
     # the pools' workers have been joined, so their ngspice children are counted here
     out["bench_cpu_s"] = (cpu1.children_user + cpu1.children_system
                           - cpu0.children_user - cpu0.children_system)
-    say(f"figures at {setup.corner} (schematic netlists of every block; margins from the model):")
+    say(f"figures at {setup.corner} (schematic netlists of the blocks, the delay line extracted; margins from the model):")
     say(model.budget(figs, routes[0], trained[routes[0]]["dl_code"], trained[routes[0]]["vref0"],
                      trained[routes[0]]["vref1"]).assumes)
     for k, v in out.items():
@@ -1339,7 +1364,7 @@ def main(argv=None) -> int:
         if args.runs_only:
             runs = run_parts(setup, routes, args.sens_code)
             path = write_json(runs.figures, setup.rundir / "blocks.json")
-            print(f"figures (schematic netlists of every block), written to {path}:")
+            print(f"figures (schematic netlists of the blocks, the delay line extracted), written to {path}:")
             for k, v in printed_figures(runs).items():
                 print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
             problems = check_figures(runs.figures, routes)

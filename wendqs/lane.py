@@ -617,7 +617,7 @@ def main(argv=None) -> int:
 
         def child(a, b):
             return (b.children_user + b.children_system) - (a.children_user + a.children_system)
-        say("figures (schematic netlists of every block" +
+        say("figures (schematic netlists of the blocks, the delay line extracted" +
             (", with stand-ins" if setup.stand_ins else "") + "; model figures from the model):")
         say(f"model eye of this run: {me['assumes']}")
         figs_out = dict(res.figures)
