@@ -1,22 +1,4 @@
-"""wendqs dl bench: the delay line over all 256 codes at one corner.
-
-The delay map of the blocks bench (benches/dl_map.sp, four slices side by
-side): the line alone with the lane's clock loads (60 fF on out and on outb),
-driven through 100 ohm by a strobe with the duty error and 10-90 % edges that
-the lane's strobe receiver delivers at this corner (read from the lane run
-at code 0 of the long route, as the blocks bench does).  Every code runs a
-full period before its edges are measured, and 12 ns where bit 4 or above
-changes.  The runs are the blocks bench's own, so where that bench has run
-at this corner they are reused (wendqs/runcache.py) and not simulated again.
-
-Prints, from the rise delay (in rising to out rising):
-  step_ps, min_step_ps, negative_steps   the largest and smallest step
-  range_ps, range_ui                     code 255 less code 0
-  insertion_ps, delay_255_ps             the two ends
-and fall_step_ps (in falling to outb rising, the second sampler's clock),
-duty_err_ps (the line's own duty error: the largest |in-fall-to-out-fall less
-the rise delay| over the codes, at duty_err_code).
-"""
+"""dl bench: the delay line over all 256 codes."""
 from __future__ import annotations
 
 import argparse
@@ -36,7 +18,10 @@ class DlError(RuntimeError):
 
 
 def dl_figures(rise, fall, out_fall) -> dict[str, float]:
-    """Figures of a whole map (seconds in, ps out); each array has one delay a code."""
+    """Figures of a whole map (seconds in, ps out); each array has one delay a
+    code.  Steps, range and insertion come from the rise delay (in rising to
+    out rising); the duty error is the line's own, in-fall-to-out-fall less
+    the rise delay, at its worst code."""
     arrs = []
     for name, a in (("rise", rise), ("fall", fall), ("out_fall", out_fall)):
         a = np.asarray(a, float)
@@ -64,6 +49,7 @@ def dl_figures(rise, fall, out_fall) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
+    # the blocks bench's delay map, its input strobe read off the lane at code 0
     ap = argparse.ArgumentParser(description="wendqs dl bench: the delay line over all 256 codes")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--workers", type=int, default=4)
@@ -78,9 +64,6 @@ def main(argv=None) -> int:
               f"{duty * 1e12:.2f} ps, 10-90 % edges {ramps[0] * 1e12:.0f} / {ramps[1] * 1e12:.0f} ps")
         dmap = blocks.delay_map(setup, duty, ramps=ramps, out_fall=True)
         figs = dl_figures(dmap.rise, dmap.fall, dmap.out_fall)
-        reused = sorted(p.parent.name for p in setup.rundir.glob("*/reused.txt"))
-        if reused:
-            print(f"runs reused from an earlier bench with the same inputs: {', '.join(reused)}")
         cpu1 = os.times()
         figs["input_duty_err_ps"] = duty * 1e12
         figs["slice_overlap_ps"] = dmap.overlap * 1e12

@@ -3,13 +3,10 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-
-from . import runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -126,8 +123,7 @@ def cell_netlists() -> list[Path]:
 
 def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
              cells: list[Path] | None = None, header_file: Path | None = None,
-             netlist_file: Path | None = None, timeout: float | None = None,
-             reuse: bool = True) -> Path:
+             netlist_file: Path | None = None, timeout: float | None = None) -> Path:
     """Run one deck at one corner; return its run folder.  Raises on any ngspice error.
 
     header_file and netlist_file, when given, replace the generated header and the
@@ -150,32 +146,15 @@ def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
     run.write_text(text)
     (rundir / ".spiceinit").write_text(spiceinit())
     log = rundir / "run.log"
-
-    def simulate() -> None:
-        with open(log, "w") as fh:
-            env = dict(os.environ, SPICE_USERINIT_DIR=str(rundir), PDK="sky130A")
-            proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout, env=env)
-        bad = log_errors(log.read_text(errors="replace"))
-        if proc.returncode != 0 or bad:
-            raise RuntimeError(f"ngspice failed on {deck} at {corner} (see {log}): "
-                               + "; ".join(bad[:3]))
-
-    runcache.reuse_or_run(_key(run, rundir) if reuse else None, rundir, ROOT, simulate)
+    with open(log, "w") as fh:
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(rundir), PDK="sky130A")
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, stdout=fh,
+                              stderr=subprocess.STDOUT, timeout=timeout, env=env)
+    bad = log_errors(log.read_text(errors="replace"))
+    if proc.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck} at {corner} (see {log}): "
+                           + "; ".join(bad[:3]))
     return rundir
-
-
-def _key(run: Path, rundir: Path) -> str | None:
-    """The run's cache key, or None where an input cannot be read."""
-    ng = shutil.which("ngspice")
-    if ng is None:
-        raise RuntimeError("ngspice is not installed")
-    st = Path(ng).resolve().stat()
-    try:
-        return runcache.run_key(run, rundir, [ROOT], pdk_root(),
-                                extra=f"{Path(ng).resolve()}:{st.st_size}:{st.st_mtime_ns}")
-    except (runcache.Uncacheable, OSError):
-        return None
 
 
 def main(argv: list[str] | None = None) -> int:

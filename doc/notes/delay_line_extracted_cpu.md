@@ -17,3 +17,15 @@ line a 22 ns transient at tt took 51 s against 36 s on the schematic; the
 
 Tried: moving coupling capacitors under 0.05 fF to ground (4,609 of them,
 48 fF in all) saved only 17 % more, so it was left out.
+
+## In the lane's benches
+
+The estimate that kept the extraction out of the lane (about five times the
+schematic's CPU) was read from the unmerged netlist. Measured on the merged
+one: a delay-map slice of codes 192 to 255 at ss took 246 CPU s, against 160
+on the schematic with 1.5 fF of estimated wire a unit, and a 22 ns transient
+at code 255 at tt 12.8 s of analysis against 10.1. The extracted delays are
+about 40 % longer (4.44 against 3.15 ns at code 192 at ss): the estimate of
+the plate wiring was far too small, and the unit's switch and the stage
+nodes carry wire that it left out. With the extraction in every bench, CI
+goes over its CPU budget (`ci_cpu_extracted.md`).
