@@ -69,11 +69,11 @@ First review
      - 1.8 UI of range at ff leaves no room for a run bounded on both sides in
        10-17 % of strobe phases: NO_EYE on a good channel.
      - Range >= 2.0 UI at ff with every code scanned, 8-bit code.
-     - ``dl`` bench on the second design (the lane's netlist, schematic with
-       estimated plate loads, CI run): 2.04 UI at ff. ``dl_ends`` on the
-       drawn line (``signoff/delay_line.toml``, extracted): 2.05 UI at ff.
-       The bare schematic reached only 1.68 / 1.50 UI at tt / ff, and the
-       lane's training ended NO_EYE there (delay_line_second_design.md).
+     - ``dl`` bench on the drawn line's extraction, which every bench of the
+       lane now simulates: 2.04 UI at ff (2.42 UI at ss). ``dl_ends``
+       (``signoff/delay_line.toml``, extracted): 2.05 UI at ff. The bare
+       schematic reached only 1.68 / 1.50 UI at tt / ff, and the lane's
+       training ended NO_EYE there (delay_line_second_design.md).
        Logic bench and ``make logic-sweep`` with the ff-like map. The crossed
        corners were not run on the second design (pending
        ``delay_line_crossed``).
@@ -83,10 +83,11 @@ First review
        moves about 5 %, so coarse boundaries step backwards at ss.
      - Every code step adds the same MIM unit (coarse and fine alike), so every
        step is >= 0 at every corner.
-     - ``dl`` bench on the second design (every unit its own gate, the code
-       bits spread over all 16 stages, CI run): smallest step -7.9 ps at ss
-       (127 to 128) and +0.50 ps at ff. Sweeps of the extraction read -1.3 to
-       -8.5 ps at every carry into code4 (pending ``delay_line_monotonic``).
+     - ``dl`` bench on the extraction (every unit its own gate, the code bits
+       spread over all 16 stages): every carry into code4 steps back, smallest
+       step -6.2 ps at ss and -8.7 ps at ff, 15 steps below zero at each
+       corner (pending ``delay_line_monotonic``; the schematic with estimated
+       plate loads was monotonic at ff).
    * - R6
      - major
      - S0 launches on the strobe's rising edge while the demux's divided clock
@@ -219,11 +220,12 @@ The first lane
        ps the budget assumes.
      - The model takes the measured duty error where it exceeds 15 ps; the
        delay line is mended to <= 5 ps.
-     - ``blocks`` prints the duty error that the model takes (12.9 / 14.5 /
-       7.9 ps end to end at tt / ss / ff, CI run; the budget takes 15 ps).
-       ``dl`` bench on the second design: 4.7 / 6.5 ps at ss / ff; ``dl_ends``
-       on the drawn line: -22.6 / -38.2 / -11.6 ps at code 255 (extracted;
-       pending ``delay_line_duty``).
+     - ``blocks`` prints the duty error that the model takes (26.2 / 45.0 /
+       17.6 ps end to end at tt / ss / ff on the extraction; the model takes the
+       measured figure where it exceeds 15 ps). ``dl`` bench on the extraction:
+       the line's own duty error reaches -47.0 ps at ss (code 254) and +14.4 ps
+       at ff (code 134); under 5 ps up to code 128 at ss (pending
+       ``delay_line_duty``).
    * - W3
      - major
      - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data
@@ -319,6 +321,5 @@ The revised plan
      - Trim at the code nearest the crossing on either side, then retry at the
        crossing on the other side of the run; step <= 17 ps at ff.
      - Logic bench: the ff map with an 18.7 ps step straddling a crossing
-       trains. ``dl`` bench on the second design (CI run): largest step 6.44 /
-       5.99 ps at ss / ff; sweeps of the extraction read at most 7.7 ps at ss
-       and 9.7 ps at ff.
+       trains. ``dl`` bench on the extraction: largest step 8.8 / 9.6 ps at ss
+       / ff.
