@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 channel: $(PY)
 	$(PY) -m wendqs.channel --out build/channel
 
-build: setup netlists channel extract
+build: setup netlists channel extract liberty
 
 test: build
 	$(PY) -m pytest -q tests
@@ -103,3 +103,43 @@ build/extracted/delay_line.merged.spice: build/layout/delay_line.gds spice/delay
 PYTHON_EXE ?= python3
 layout-plot: build/layout/delay_line.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/delay_line.gds doc/plots/delay_line_layout.png
+
+# Logic through the OpenROAD flow at the slow and fast corners (the flow bench),
+# then a picture of the routed block for the docs
+FLOW_GDS = build/flow/results/sky130hd/wendqs_logic/base/6_final.gds
+.PHONY: flow flow-plot
+flow: setup
+	$(PY) -m wendqs.flow
+	$(MAKE) flow-plot
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/plots/flow_routed.png
+
+# Setup check of the logic after the flow's own synthesis, at the slow corner
+# with the flow's constraints and a wire-load estimate; outside CI, recorded in
+# doc/notes/logic_slow_corner_timing.md
+STA_WORK    = build/sta_synth
+STA_NETLIST = build/flow/results/sky130hd/wendqs_logic/sta_synth/1_2_yosys.v
+.PHONY: sta-synth
+sta-synth: setup
+	@test -n "$(FLOW_HOME)" || { echo "sta-synth: FLOW_HOME is not set"; exit 1; }
+	@mkdir -p $(STA_WORK)
+	$(PY) -c 'import sys; from pathlib import Path; from wendqs import flow; libs = [Path(p) for p in sys.argv[2:]]; \
+	  Path(sys.argv[1]).write_text(flow.io_sdc(flow.port_timing([flow.read_lane(p) for p in libs]), libs))' \
+	  $(STA_WORK)/io.sdc lib/wendqs_ss.lib lib/wendqs_ff.lib
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk FLOW_VARIANT=sta_synth clean_synth > $(STA_WORK)/synth.log 2>&1
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk FLOW_VARIANT=sta_synth \
+	  WENDQS_IO_SDC=$(CURDIR)/$(STA_WORK)/io.sdc NUM_CORES=3 synth >> $(STA_WORK)/synth.log 2>&1 \
+	  || { tail -20 $(STA_WORK)/synth.log; exit 1; }
+	set -o pipefail; STA_NETLIST=$(STA_NETLIST) WENDQS_SDC=flow/constraint.sdc WENDQS_IO_SDC=$(STA_WORK)/io.sdc \
+	  sta -no_splash -exit flow/sta_synth.tcl | tee $(STA_WORK)/sta.rpt
+
+# Liberty view of the word-side pins, one file a corner (doc/datasheet.md,
+# "Liberty view"); lib/ holds the committed copies, which must equal these
+.PHONY: liberty liberty-commit
+LIBERTY_DEPS := wendqs/liberty.py wendqs/spice.py wendqs/measure.py $(wildcard benches/liberty/*.sp) \
+  build/xschem/tx_clkgen.spice build/xschem/tx_ser.spice build/xschem/deser.spice
+liberty: build/liberty/wendqs_tt.lib
+build/liberty/wendqs_tt.lib: $(LIBERTY_DEPS) | $(PY)
+	$(PY) -m wendqs.liberty --out build/liberty
+liberty-commit: liberty
+	cp build/liberty/wendqs_tt.lib build/liberty/wendqs_ss.lib build/liberty/wendqs_ff.lib lib/

@@ -30,11 +30,16 @@ module rx_meter (
     logic       window_done;
     logic       req_s;
     logic       run_s;
+    logic [8:0] count_last;
 
     logic [11:0] count_err0, count_err1, count_ones0, count_ones1;
+    logic [11:0] final_err0, final_err1, final_ones0, final_ones1;
+    logic [7:0]  final_frame;
     logic [7:0]  match_now, match_best;
     logic [15:0] word;
     logic        word_valid;
+    logic        frame_hit, frame_seen;
+    logic        run_ahead, run_full;
 
     // Reset the counters with hold, the handshake with power-on reset only.
     // An answer is then never taken from a counter that hold has just
@@ -56,27 +61,45 @@ module rx_meter (
         end
     end
 
-    // Count for window cycles once FILL cycles have loaded the checkers and the gearbox
-    assign counting    = (cycle >= FILL) && (cycle < FILL + {1'b0, window});
-    assign window_done = (cycle == FILL + {1'b0, window});
+    // Take the window's last cycle in ck250.  The window changes only while
+    // hold keeps the counters cleared, so it has settled before they count.
+    always_ff @(posedge ck250 or negedge rst_n) begin
+        if (!rst_n)
+            count_last <= FILL - 9'd1;
+        else
+            count_last <= FILL + {1'b0, window} - 9'd1;
+    end
 
+    // Count for window cycles once FILL cycles have loaded the checkers and
+    // the gearbox (cycles FILL to FILL + window - 1), and answer from
+    // FILL + window.  The cycle only rises from 0, so each flag is set a
+    // cycle ahead by an equality.
     always_ff @(posedge ck250 or negedge clear_n) begin
-        if (!clear_n)
-            cycle <= 9'd0;
-        else if (!window_done)
+        if (!clear_n) begin
+            cycle       <= 9'd0;
+            counting    <= 1'b0;
+            window_done <= 1'b0;
+        end else if (!window_done) begin
             cycle <= cycle + 9'd1;
+            if (cycle == count_last) begin
+                counting    <= 1'b0;
+                window_done <= 1'b1;
+            end else if (cycle == FILL - 9'd1) begin
+                counting <= 1'b1;
+            end
+        end
     end
 
     // Check each sampler's bits (S0 took q0 q2 q4 q6, S1 q1 q3 q5 q7)
     prbs7_check u_check0 (
         .clk(ck250), .rst_n(clear_n),
         .bits({q_r[6], q_r[4], q_r[2], q_r[0]}), .count(counting),
-        .errors(count_err0), .ones(count_ones0)
+        .errors(count_err0), .ones(count_ones0), .errors_next(final_err0), .ones_next(final_ones0)
     );
     prbs7_check u_check1 (
         .clk(ck250), .rst_n(clear_n),
         .bits({q_r[7], q_r[5], q_r[3], q_r[1]}), .count(counting),
-        .errors(count_err1), .ones(count_ones1)
+        .errors(count_err1), .ones(count_ones1), .errors_next(final_err1), .ones_next(final_ones1)
     );
 
     gearbox_rx u_gearbox (
@@ -84,24 +107,41 @@ module rx_meter (
         .word(word), .valid(word_valid)
     );
 
-    // Count the longest run of words equal to 16'h00FF
+    // Count the longest run of words equal to 16'h00FF, one cycle after the
+    // word, so the run due at the next edge is given too.  A word comes every
+    // second cycle, so the run comparisons are taken a cycle ahead from
+    // counts that cannot change in between.
     always_ff @(posedge ck250 or negedge clear_n) begin
         if (!clear_n) begin
+            frame_hit  <= 1'b0;
+            frame_seen <= 1'b0;
+            run_ahead  <= 1'b1;
+            run_full   <= 1'b0;
             match_now  <= 8'd0;
             match_best <= 8'd0;
-        end else if (counting && word_valid) begin
-            if (word == 16'h00FF) begin
-                if (match_now != 8'hFF)
-                    match_now <= match_now + 8'd1;
-                if (match_now + 8'd1 > match_best && match_now != 8'hFF)
-                    match_best <= match_now + 8'd1;
-            end else begin
-                match_now <= 8'd0;
+        end else begin
+            frame_hit  <= word == 16'h00FF;
+            frame_seen <= counting && word_valid;
+            run_ahead  <= match_now >= match_best;
+            run_full   <= match_now == 8'hFF;
+            if (frame_seen) begin
+                if (frame_hit) begin
+                    if (!run_full)
+                        match_now <= match_now + 8'd1;
+                    // match_now + 1 > match_best
+                    if (run_ahead && !run_full)
+                        match_best <= match_now + 8'd1;
+                end else begin
+                    match_now <= 8'd0;
+                end
             end
         end
     end
 
-    // Answer a request once the window is complete
+    assign final_frame = (frame_seen && frame_hit && run_ahead && !run_full) ? match_now + 8'd1 : match_best;
+
+    // Answer a request once the window is complete, with the counts that
+    // include the window's last cycle
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             ack       <= 1'b0;
@@ -112,11 +152,11 @@ module rx_meter (
             frame_run <= 8'd0;
         end else if (req_s != ack && window_done) begin
             ack       <= req_s;
-            err0      <= count_err0;
-            err1      <= count_err1;
-            ones0     <= count_ones0;
-            ones1     <= count_ones1;
-            frame_run <= match_best;
+            err0      <= final_err0;
+            err1      <= final_err1;
+            ones0     <= final_ones0;
+            ones1     <= final_ones1;
+            frame_run <= final_frame;
         end
     end
 

@@ -74,6 +74,7 @@ module seq (
     logic [1:0] pt_state;
     logic [7:0] wait_count;
     logic [9:0] timer;
+    logic       wait_over, timer_over;
 
     logic [7:0] code_r;
     logic [4:0] v0_r, v1_r;
@@ -116,6 +117,8 @@ module seq (
             pt_state     <= PT_IDLE;
             wait_count   <= 8'd0;
             timer        <= 10'd0;
+            wait_over    <= 1'b1;
+            timer_over   <= 1'b1;
             en_rx        <= 1'b0;
             deser_rst    <= 1'b1;
             hold         <= 1'b1;
@@ -154,32 +157,36 @@ module seq (
                     deser_rst  <= 1'b1;
                     hold       <= 1'b1;
                     wait_count <= bias_wait;
+                    wait_over  <= bias_wait == 8'd0;
                     state      <= SQ_BIAS;
                 end
 
                 // Bias the strobe receiver, then release the deserialiser
                 SQ_BIAS: begin
                     en_rx <= 1'b1;
-                    if (wait_count == 8'd0) begin
+                    if (wait_over) begin
                         deser_rst  <= 1'b0;
                         code_r     <= 8'd0;
                         v0_r       <= 5'd16;
                         v1_r       <= 5'd16;
                         wait_count <= ladder_wait;
+                        wait_over  <= ladder_wait == 8'd0;
                         state      <= SQ_LADDER;
                     end else begin
                         wait_count <= wait_count - 8'd1;
+                        wait_over  <= wait_count == 8'd1;
                     end
                 end
 
                 // Let both taps settle at mid-ladder
                 SQ_LADDER: begin
-                    if (wait_count == 8'd0) begin
+                    if (wait_over) begin
                         train_start <= 1'b1;
                         pt_state    <= PT_IDLE;
                         state       <= SQ_TRAIN;
                     end else begin
                         wait_count <= wait_count - 8'd1;
+                        wait_over  <= wait_count == 8'd1;
                     end
                 end
 
@@ -219,18 +226,21 @@ module seq (
                             window     <= next_window;
                             slip       <= next_slip;
                             wait_count <= settle;
+                            wait_over  <= settle == 8'd0;
                             pt_state   <= PT_SETTLE;
                         end
 
                         // Settle, then release and ask
                         PT_SETTLE: begin
-                            if (wait_count == 8'd0) begin
-                                hold     <= 1'b0;
-                                req      <= ~req;
-                                timer    <= {2'b00, window} + {2'b00, ack_margin};
-                                pt_state <= PT_WAIT;
+                            if (wait_over) begin
+                                hold       <= 1'b0;
+                                req        <= ~req;
+                                timer      <= {2'b00, window} + {2'b00, ack_margin};
+                                timer_over <= window == 8'd0 && ack_margin == 8'd0;
+                                pt_state   <= PT_WAIT;
                             end else begin
                                 wait_count <= wait_count - 8'd1;
+                                wait_over  <= wait_count == 8'd1;
                             end
                         end
 
@@ -244,11 +254,12 @@ module seq (
                                 pt_frame <= res_frame;
                                 pt_done  <= 1'b1;
                                 pt_state <= PT_IDLE;
-                            end else if (timer == 10'd0) begin
+                            end else if (timer_over) begin
                                 pt_timeout <= 1'b1;
                                 pt_state   <= PT_IDLE;
                             end else begin
-                                timer <= timer - 10'd1;
+                                timer      <= timer - 10'd1;
+                                timer_over <= timer == 10'd1;
                             end
                         end
 

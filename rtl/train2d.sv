@@ -93,13 +93,21 @@ module train2d (
     localparam logic [4:0] T_FINAL_W  = 5'd19;
     localparam logic [4:0] T_DONE     = 5'd20;
 
+    // Cycles that the derived values below take to follow a change of the
+    // registers they come from (the longest chain is the trim's pick, 5
+    // stages), one bit a cycle
+    localparam logic [4:0] SETTLE      = 5'b11111;
+    localparam logic [4:0] TAP_SETTLE  = 5'b00011;
+    localparam logic [4:0] TRIM_SETTLE = 5'b00111;
+
     logic [4:0] state_now;
     logic [7:0] code;
     logic [7:0] timer;
     logic [3:0] toggles;
     logic       toggle_prev;
     logic       prev0, prev1;
-    logic [2:0] index;
+    logic [7:0] last0, last1;
+    logic [7:0] widest;
 
     logic [3:0] i0, i1;
     logic [7:0] xa, xb;
@@ -117,7 +125,7 @@ module train2d (
     logic [7:0]  trim_code;
     logic        trim_pattern;
     logic [4:0]  tap;
-    logic [15:0] sum, sum_first;
+    logic [15:0] sum;
     logic        high_at_0;
 
     logic       upper_window;
@@ -125,92 +133,304 @@ module train2d (
     logic [8:0] lo0, lo1, hi0, hi1;
     logic       open0, open1;
 
-    // Wires
-    logic [7:0]  gap0, gap1;
-    logic [7:0]  head0, head1;
-    logic        take0, more;
-    logic [7:0]  next_x;
+    logic [4:0] settle_left;
+    logic       point_in;
+    logic       waiting;
+    logic       ready;
+
+    // Derived from the point's counts, one stage after pt_done
     logic        vote0, vote1;
-    logic        clean;
-    logic [7:0]  start_here;
-    logic [8:0]  len_here;
+    logic        bad0, bad1;
+    logic [11:0] ones_own;
+    logic        above_half, below_half;
+    logic        framed;
+
+    // Derived from the point's counts, stages 2 to 4 (trim)
+    logic [8:0]  sum_low;
+    logic [7:0]  sum_high;
+    logic [15:0] sum_next;
+    logic [4:0]  trimmed;
+
+    // Derived from the training's own registers
+    logic [8:0]  code_next;
+    logic        code_zero, code_last;
+    logic [7:0]  slot0, slot1;
+    logic        has_last0, has_last1;
+    logic [4:0]  gap0_low, gap1_low;
+    logic [3:0]  gap0_high, gap1_high;
+    logic [7:0]  gap0, gap1;
+    logic        wider0, wider1, gap0_first;
+    logic [7:0]  head0, head1;
+    logic        in0, in1, head0_first;
+    logic        take0, more;
+    logic [7:0]  next_x, next_dist;
+    logic        next_same, next_wide;
+    logic [4:0]  span_low;
+    logic [4:0]  span_high;
+    logic [8:0]  run_span, len_here;
+    logic        tap_first, tap_last;
+    logic [4:0]  tap_next;
+    logic        longer;
+    logic [7:0]  xb_less1;
+    logic        eye_last;
+    logic        eye_fits;
     logic [63:0] own_list;
     logic [3:0]  own_count;
-    logic [8:0]  below_xa, above_xb;
-    logic [11:0] ones_own;
-    logic [11:0] half_trim;
-    logic [15:0] sum_total;
-    logic [4:0]  trimmed;
-    logic [8:0]  edge_lo_w, edge_hi_w;
+    logic [7:0]  at_or_below, at_or_above;
+    logic [7:0]  pick_below, pick_above;
+    logic        found_below, found_above;
+    logic [7:0]  below_xa, above_xb;
+    logic        below_found, above_found;
+    logic [7:0]  below_less1, above_less1, second_less1;
+    logic [7:0]  xa_plus8, eye_lo_plus8, eye_lo_less8, eye_hi_less8;
+    logic [8:0]  eye_hi_plus8;
+    logic        low_room, low_span, high_room, high_span;
     logic [7:0]  low_first_w, low_last_w, high_first_w, high_last_w;
+    logic [8:0]  high_first_less1;
+    logic        low_last_hit, high_last_hit;
+    logic        lo0_above, hi0_below;
+    logic [8:0]  edge_lo_w, edge_hi_w;
+    logic        no_common;
+    logic        merge_end;
+    logic [8:0]  mid_sum;
 
-    // Find the largest entry <= limit of an ascending list (bit 8 set if found)
-    function automatic logic [8:0] last_at_or_below(input logic [63:0] list, input logic [3:0] count,
-                                                    input logic [7:0] limit);
-        logic [8:0] found;
-        found = 9'd0;
+    logic [7:0]  start_here;
+    logic [11:0] half_trim;
+    logic [2:0]  trim_shift;
+
+    // Take the entry of a list marked by a one-hot pick
+    function automatic logic [7:0] pick_entry(input logic [63:0] list, input logic [7:0] pick);
+        logic [7:0] value;
+        value = 8'd0;
         for (int i = 0; i < 8; i++)
-            if (i < count && list[8*i +: 8] <= limit)
-                found = {1'b1, list[8*i +: 8]};
-        return found;
+            value = value | (list[8*i +: 8] & {8{pick[i]}});
+        return value;
     endfunction
 
-    // Find the smallest entry >= limit of an ascending list (bit 8 set if found)
-    function automatic logic [8:0] first_at_or_above(input logic [63:0] list, input logic [3:0] count,
-                                                     input logic [7:0] limit);
-        logic [8:0] found;
-        found = 9'd0;
-        for (int i = 7; i >= 0; i--)
-            if (i < count && list[8*i +: 8] >= limit)
-                found = {1'b1, list[8*i +: 8]};
-        return found;
-    endfunction
-
-    // Gaps between neighbouring crossings of one sampler
-    assign gap0 = ({1'b0, index} + 4'd1 < n_cross0) ?
-                  cross0[8*(index+3'd1) +: 8] - cross0[8*index +: 8] : 8'd0;
-    assign gap1 = ({1'b0, index} + 4'd1 < n_cross1) ?
-                  cross1[8*(index+3'd1) +: 8] - cross1[8*index +: 8] : 8'd0;
-
-    // Next crossing of either sampler in code order
-    assign head0  = cross0[8*i0[2:0] +: 8];
-    assign head1  = cross1[8*i1[2:0] +: 8];
-    assign take0  = (i0 < n_cross0) && ((i1 >= n_cross1) || (head0 <= head1));
-    assign more   = (i0 < n_cross0) || (i1 < n_cross1);
-    assign next_x = take0 ? head0 : head1;
-
-    // Majority of ones over 4 * window bits
-    assign vote0 = pt_ones0 > {3'd0, win_cross, 1'b0};
-    assign vote1 = pt_ones1 > {3'd0, win_cross, 1'b0};
-
-    // Eye run bookkeeping
-    assign clean      = (pt_err0 == 12'd0) && (pt_err1 == 12'd0);
+    assign step       = state_now;
+    assign ready      = !settle_left[0];
     assign start_here = in_run ? run_lo : code;
-    assign len_here   = {1'b0, code} - {1'b0, start_here} + 9'd1;
+    assign waiting    = (state_now == T_CROSS_W) || (state_now == T_EYE_W) || (state_now == T_TRIM_W) ||
+                        (state_now == T_EDGE_W) || (state_now == T_FRAME_W) || (state_now == T_FINAL_W);
 
-    // Own crossings on each side of the run, fraction of ones
-    assign own_list  = sampler ? cross1 : cross0;
-    assign own_count = sampler ? n_cross1 : n_cross0;
-    assign below_xa  = last_at_or_below(own_list, own_count, xa);
-    assign above_xb  = first_at_or_above(own_list, own_count, xb);
-    assign ones_own  = sampler ? pt_ones1 : pt_ones0;
-    assign half_trim = 12'd2 << win_trim_log2;
-    assign sum_total = sum_first + sum + {4'd0, ones_own};
-    // The half-ones code of each pattern is sum / bits - 1/2, so their mean,
-    // rounded, is (sum_a + sum_b) / (2 * bits).
-    assign trimmed   = 5'(sum_total >> (win_trim_log2 + 3'd3));
+    // Pipeline the decisions
+    // Every value here is a register, so that no decision of the state
+    // machine below goes through more than a few cells.  The state machine
+    // reads them SETTLE cycles after each of its own moves, and one cycle
+    // (up to TRIM_SETTLE on a trim) after each point's answer.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            vote0            <= 1'b0;
+            vote1            <= 1'b0;
+            bad0             <= 1'b0;
+            bad1             <= 1'b0;
+            ones_own         <= 12'd0;
+            above_half       <= 1'b0;
+            below_half       <= 1'b0;
+            framed           <= 1'b0;
+            sum_low          <= 9'd0;
+            sum_high         <= 8'd0;
+            sum_next         <= 16'd0;
+            trimmed          <= 5'd0;
+            code_next        <= 9'd0;
+            code_zero        <= 1'b0;
+            code_last        <= 1'b0;
+            slot0            <= 8'd0;
+            slot1            <= 8'd0;
+            has_last0        <= 1'b0;
+            has_last1        <= 1'b0;
+            gap0_low         <= 5'd0;
+            gap1_low         <= 5'd0;
+            gap0_high        <= 4'd0;
+            gap1_high        <= 4'd0;
+            gap0             <= 8'd0;
+            gap1             <= 8'd0;
+            wider0           <= 1'b0;
+            wider1           <= 1'b0;
+            gap0_first       <= 1'b0;
+            half_trim        <= 12'd0;
+            trim_shift       <= 3'd0;
+            head0            <= 8'd0;
+            head1            <= 8'd0;
+            in0              <= 1'b0;
+            in1              <= 1'b0;
+            head0_first      <= 1'b0;
+            take0            <= 1'b0;
+            more             <= 1'b0;
+            next_x           <= 8'd0;
+            next_dist        <= 8'd0;
+            next_same        <= 1'b0;
+            next_wide        <= 1'b0;
+            span_low         <= 5'd0;
+            span_high        <= 5'd0;
+            run_span         <= 9'd0;
+            tap_first        <= 1'b0;
+            tap_next         <= 5'd0;
+            tap_last         <= 1'b0;
+            len_here         <= 9'd0;
+            longer           <= 1'b0;
+            xb_less1         <= 8'd0;
+            eye_last         <= 1'b0;
+            eye_fits         <= 1'b0;
+            own_list         <= 64'd0;
+            own_count        <= 4'd0;
+            at_or_below      <= 8'd0;
+            at_or_above      <= 8'd0;
+            pick_below       <= 8'd0;
+            pick_above       <= 8'd0;
+            found_below      <= 1'b0;
+            found_above      <= 1'b0;
+            below_xa         <= 8'd0;
+            above_xb         <= 8'd0;
+            below_found      <= 1'b0;
+            above_found      <= 1'b0;
+            below_less1      <= 8'd0;
+            above_less1      <= 8'd0;
+            second_less1     <= 8'd0;
+            xa_plus8         <= 8'd0;
+            eye_lo_plus8     <= 8'd0;
+            eye_lo_less8     <= 8'd0;
+            eye_hi_less8     <= 8'd0;
+            eye_hi_plus8     <= 9'd0;
+            low_room         <= 1'b0;
+            low_span         <= 1'b0;
+            high_room        <= 1'b0;
+            high_span        <= 1'b0;
+            low_first_w      <= 8'd0;
+            low_last_w       <= 8'd0;
+            high_first_w     <= 8'd0;
+            high_last_w      <= 8'd0;
+            high_first_less1 <= 9'd0;
+            low_last_hit     <= 1'b0;
+            high_last_hit    <= 1'b0;
+            lo0_above        <= 1'b0;
+            hi0_below        <= 1'b0;
+            merge_end        <= 1'b0;
+            edge_lo_w        <= 9'd0;
+            edge_hi_w        <= 9'd0;
+            no_common        <= 1'b0;
+            mid_sum          <= 9'd0;
+        end else begin
+            // Trim settings from the register port, taken a cycle late
+            half_trim  <= 12'd2 << win_trim_log2;
+            trim_shift <= win_trim_log2 + 3'd3;
 
-    // Common edges of both samplers
-    assign edge_lo_w = (lo0 > lo1) ? lo0 : lo1;
-    assign edge_hi_w = (hi0 < hi1) ? hi0 : hi1;
+            // Point counts: majority of ones over 4 * window bits, errors, trim fraction
+            vote0      <= pt_ones0 > {3'd0, win_cross, 1'b0};
+            vote1      <= pt_ones1 > {3'd0, win_cross, 1'b0};
+            bad0       <= pt_err0 != 12'd0;
+            bad1       <= pt_err1 != 12'd0;
+            ones_own   <= sampler ? pt_ones1 : pt_ones0;
+            above_half <= ones_own > half_trim;
+            below_half <= ones_own < half_trim;
+            framed     <= pt_frame >= 8'd8;
 
-    // Windows of +-8 codes about each edge, inside the crossings
-    assign low_first_w  = (eye_lo >= xa + 8'd8) ? eye_lo - 8'd8 : xa;
-    assign low_last_w   = (eye_lo + 8'd8 < eye_hi) ? eye_lo + 8'd8 : eye_hi;
-    assign high_first_w = (eye_hi >= eye_lo + 8'd8) ? eye_hi - 8'd8 : eye_lo;
-    assign high_last_w  = ({1'b0, eye_hi} + 9'd8 < {1'b0, xb}) ? eye_hi + 8'd8 : xb - 8'd1;
+            // Trim taps
+            tap_first <= tap == 5'd0;
+            tap_next  <= tap + 5'd1;
+            tap_last  <= tap == 5'd31;
 
-    assign step = state_now;
+            // Trim sums over both patterns.  The half-ones code of each
+            // pattern is sum / bits - 1/2, so their mean, rounded, is the
+            // sum over both divided by 2 * bits.
+            sum_low  <= {1'b0, sum[7:0]} + {1'b0, ones_own[7:0]};
+            sum_high <= sum[15:8] + {4'd0, ones_own[11:8]};
+            sum_next <= {sum_high + {7'd0, sum_low[8]}, sum_low[7:0]};
+            trimmed  <= 5'(sum_next >> trim_shift);
+
+            // Crossing scan
+            code_next <= {1'b0, code} + 9'd1;
+            code_zero <= code == 8'd0;
+            code_last <= code == 8'd255;
+            slot0     <= (n_cross0 != 4'd8) ? 8'd1 << n_cross0[2:0] : 8'd0;
+            slot1     <= (n_cross1 != 4'd8) ? 8'd1 << n_cross1[2:0] : 8'd0;
+
+            // Gap from each sampler's last crossing to this code
+            has_last0  <= n_cross0 != 4'd0;
+            has_last1  <= n_cross1 != 4'd0;
+            gap0_low   <= {1'b0, code[3:0]} - {1'b0, last0[3:0]};
+            gap1_low   <= {1'b0, code[3:0]} - {1'b0, last1[3:0]};
+            gap0_high  <= code[7:4] - last0[7:4];
+            gap1_high  <= code[7:4] - last1[7:4];
+            gap0       <= {gap0_high - {3'd0, gap0_low[4]}, gap0_low[3:0]};
+            gap1       <= {gap1_high - {3'd0, gap1_low[4]}, gap1_low[3:0]};
+            wider0     <= gap0 > widest;
+            wider1     <= gap1 > widest;
+            gap0_first <= gap0 >= gap1;
+
+            // Next crossing of either sampler in code order
+            head0       <= cross0[8*i0[2:0] +: 8];
+            head1       <= cross1[8*i1[2:0] +: 8];
+            in0         <= i0 < n_cross0;
+            in1         <= i1 < n_cross1;
+            head0_first <= head0 <= head1;
+            take0       <= in0 && (!in1 || head0_first);
+            more        <= in0 || in1;
+            next_x      <= (in0 && (!in1 || head0_first)) ? head0 : head1;
+            next_dist   <= next_x - xa;
+            next_same   <= next_x == xa;
+            next_wide   <= next_dist >= {1'b0, pitch[7:1]} && !next_same;
+            merge_end   <= pitch == 8'd0 || !more;
+
+            // Eye run bookkeeping
+            span_low  <= {1'b0, code[3:0]} - {1'b0, run_lo[3:0]};
+            span_high <= {1'b0, code[7:4]} - {1'b0, run_lo[7:4]};
+            run_span  <= {span_high - {4'd0, span_low[4]}, span_low[3:0]};
+            len_here  <= in_run ? run_span + 9'd1 : 9'd1;
+            longer    <= len_here > best_len;
+            xb_less1  <= xb - 8'd1;
+            eye_last  <= code == xb_less1;
+            eye_fits  <= best_len != 9'd0 && best_len >= {2'b00, pitch[7:1]} && best_len <= {1'b0, pitch};
+
+            // Own crossings on each side of the run.  The list ascends, so
+            // the last entry <= xa and the first >= xb are picked one-hot.
+            own_list  <= sampler ? cross1 : cross0;
+            own_count <= sampler ? n_cross1 : n_cross0;
+            for (int i = 0; i < 8; i++) begin
+                at_or_below[i] <= i < own_count && own_list[8*i +: 8] <= xa;
+                at_or_above[i] <= i < own_count && own_list[8*i +: 8] >= xb;
+            end
+            for (int i = 0; i < 8; i++) begin
+                pick_below[i] <= at_or_below[i] && (at_or_below >> (i + 1)) == 8'd0;
+                pick_above[i] <= at_or_above[i] && (at_or_above << (8 - i)) == 8'd0;
+            end
+            found_below  <= at_or_below != 8'd0;
+            found_above  <= at_or_above != 8'd0;
+            below_xa     <= pick_entry(own_list, pick_below);
+            above_xb     <= pick_entry(own_list, pick_above);
+            below_found  <= found_below;
+            above_found  <= found_above;
+            below_less1  <= below_xa - 8'd1;
+            above_less1  <= above_xb - 8'd1;
+            second_less1 <= second_code - 8'd1;
+
+            // Windows of +-8 codes about each edge, inside the crossings
+            xa_plus8         <= xa + 8'd8;
+            eye_lo_plus8     <= eye_lo + 8'd8;
+            eye_lo_less8     <= eye_lo - 8'd8;
+            eye_hi_less8     <= eye_hi - 8'd8;
+            eye_hi_plus8     <= {1'b0, eye_hi} + 9'd8;
+            low_room         <= eye_lo >= xa_plus8;
+            low_span         <= eye_lo_plus8 < eye_hi;
+            high_room        <= eye_hi >= eye_lo_plus8;
+            high_span        <= eye_hi_plus8 < {1'b0, xb};
+            low_first_w      <= low_room ? eye_lo_less8 : xa;
+            low_last_w       <= low_span ? eye_lo_plus8 : eye_hi;
+            high_first_w     <= high_room ? eye_hi_less8 : eye_lo;
+            high_last_w      <= high_span ? eye_hi_plus8[7:0] : xb_less1;
+            high_first_less1 <= {1'b0, high_first_w} - 9'd1;
+            low_last_hit     <= code == low_last;
+            high_last_hit    <= code == high_last;
+
+            // Common edges of both samplers
+            lo0_above <= lo0 > lo1;
+            hi0_below <= hi0 < hi1;
+            edge_lo_w <= lo0_above ? lo0 : lo1;
+            edge_hi_w <= hi0_below ? hi0 : hi1;
+            no_common <= edge_hi_w < edge_lo_w || edge_lo_w[8];
+            mid_sum   <= edge_lo_w + edge_hi_w;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -254,7 +474,9 @@ module train2d (
             toggle_prev  <= 1'b0;
             prev0        <= 1'b0;
             prev1        <= 1'b0;
-            index        <= 3'd0;
+            last0        <= 8'd0;
+            last1        <= 8'd0;
+            widest       <= 8'd0;
             i0           <= 4'd0;
             i1           <= 4'd0;
             xa           <= 8'd0;
@@ -273,7 +495,6 @@ module train2d (
             trim_pattern <= 1'b0;
             tap          <= 5'd0;
             sum          <= 16'd0;
-            sum_first    <= 16'd0;
             high_at_0    <= 1'b0;
             upper_window <= 1'b0;
             low_last     <= 8'd0;
@@ -285,116 +506,116 @@ module train2d (
             hi1          <= 9'd0;
             open0        <= 1'b0;
             open1        <= 1'b0;
+            settle_left  <= 5'd0;
+            point_in     <= 1'b0;
         end else begin
             pt_go  <= 1'b0;
             finish <= 1'b0;
 
-            if (start) begin
-                // Start at step 1 and clear every result of an earlier run
-                busy        <= 1'b1;
-                done        <= 1'b0;
-                status      <= ST_BUSY;
-                n_cross0    <= 4'd0;
-                n_cross1    <= 4'd0;
-                cross0      <= 64'd0;
-                cross1      <= 64'd0;
-                pitch       <= 8'd0;
-                vref0       <= 5'd16;
-                vref1       <= 5'd16;
-                locked      <= 1'b0;
-                timer       <= 8'd0;
-                toggles     <= 4'd0;
-                toggle_prev <= ck_toggle_s;
-                state_now   <= T_CLOCK;
-            end else if (frame_only) begin
-                // Run step 6 alone at the codes in force
-                busy      <= 1'b1;
-                done      <= 1'b0;
-                status    <= ST_BUSY;
-                locked    <= 1'b0;
-                code      <= code_now;
-                vref0     <= v0_now;
-                vref1     <= v1_now;
-                pt_slip   <= 4'd0;
-                state_now <= T_FRAME;
-            end else begin
-                case (state_now)
-                    T_IDLE: ;
+            // Count down the settling, and note each point's answer.  A trim
+            // point needs its sum (stage 3), and the last point of a trim
+            // its tap (stage 4).
+            settle_left <= settle_left >> 1;
+            if (pt_done && waiting) begin
+                point_in <= 1'b1;
+                if (state_now == T_TRIM_W)
+                    settle_left <= (settle_left >> 1) | ((tap_last && trim_pattern) ? TRIM_SETTLE : TAP_SETTLE);
+            end
 
-                    // Wait for ck250 to toggle within its time-out (step 1)
-                    T_CLOCK: begin
-                        timer       <= timer + 8'd1;
-                        toggle_prev <= ck_toggle_s;
-                        if (ck_toggle_s != toggle_prev)
-                            toggles <= toggles + 4'd1;
-                        if (toggles == 4'd8) begin
-                            code      <= 8'd0;
-                            state_now <= T_CROSS;
-                        end else if (timer == clock_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end
+            case (state_now)
+                T_IDLE: ;
+
+                // Wait for ck250 to toggle within its time-out (step 1)
+                T_CLOCK: begin
+                    timer       <= timer + 8'd1;
+                    toggle_prev <= ck_toggle_s;
+                    if (ck_toggle_s != toggle_prev)
+                        toggles <= toggles + 4'd1;
+                    if (toggles == 4'd8) begin
+                        code        <= 8'd0;
+                        settle_left <= SETTLE;
+                        state_now   <= T_CROSS;
+                    end else if (timer == clock_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    // Scan every code with 1010, both taps at mid (step 2)
-                    T_CROSS: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= code;
-                        pt_v0      <= 5'd16;
-                        pt_v1      <= 5'd16;
-                        pt_pattern <= PAT_CLK10;
-                        pt_window  <= win_cross;
-                        pt_slip    <= 4'd0;
-                        state_now  <= T_CROSS_W;
-                    end
+                // Scan every code with 1010, both taps at mid (step 2)
+                T_CROSS: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= code;
+                    pt_v0      <= 5'd16;
+                    pt_v1      <= 5'd16;
+                    pt_pattern <= PAT_CLK10;
+                    pt_window  <= win_cross;
+                    pt_slip    <= 4'd0;
+                    state_now  <= T_CROSS_W;
+                end
 
-                    T_CROSS_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            if (code != 8'd0) begin
-                                if (vote0 != prev0 && n_cross0 != 4'd8) begin
-                                    cross0[8*n_cross0[2:0] +: 8] <= code;
-                                    n_cross0 <= n_cross0 + 4'd1;
-                                end
-                                if (vote1 != prev1 && n_cross1 != 4'd8) begin
-                                    cross1[8*n_cross1[2:0] +: 8] <= code;
-                                    n_cross1 <= n_cross1 + 4'd1;
-                                end
+                T_CROSS_W: begin
+                    if (point_in && ready) begin
+                        point_in    <= 1'b0;
+                        settle_left <= SETTLE;
+                        // Record each change, and keep the widest gap
+                        // between one sampler's neighbouring crossings as
+                        // the scan goes
+                        if (!code_zero) begin
+                            if (vote0 != prev0 && slot0 != 8'd0) begin
+                                for (int i = 0; i < 8; i++)
+                                    if (slot0[i])
+                                        cross0[8*i +: 8] <= code;
+                                n_cross0 <= n_cross0 + 4'd1;
+                                last0    <= code;
                             end
-                            prev0 <= vote0;
-                            prev1 <= vote1;
-                            if (code == 8'd255) begin
-                                index     <= 3'd0;
-                                pitch     <= 8'd0;
-                                state_now <= T_PITCH;
-                            end else begin
-                                code      <= code + 8'd1;
-                                state_now <= T_CROSS;
+                            if (vote1 != prev1 && slot1 != 8'd0) begin
+                                for (int i = 0; i < 8; i++)
+                                    if (slot1[i])
+                                        cross1[8*i +: 8] <= code;
+                                n_cross1 <= n_cross1 + 4'd1;
+                                last1    <= code;
                             end
+                            if (vote0 != prev0 && slot0 != 8'd0 && has_last0 && wider0 &&
+                                (!(vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1) || gap0_first))
+                                widest <= gap0;
+                            else if (vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1)
+                                widest <= gap1;
                         end
-                    end
-
-                    // Take the widest gap between one sampler's crossings as the UI
-                    T_PITCH: begin
-                        if (gap0 > pitch && gap0 >= gap1)
-                            pitch <= gap0;
-                        else if (gap1 > pitch)
-                            pitch <= gap1;
-                        index <= index + 3'd1;
-                        if (index == 3'd6) begin
-                            i0        <= 4'd0;
-                            i1        <= 4'd0;
-                            have_xa   <= 1'b0;
-                            state_now <= T_MERGE;
+                        prev0 <= vote0;
+                        prev1 <= vote1;
+                        if (code_last) begin
+                            pitch     <= 8'd0;
+                            state_now <= T_PITCH;
+                        end else begin
+                            code       <= code_next[7:0];
+                            pt_go      <= 1'b1;
+                            pt_code    <= code_next[7:0];
+                            pt_window  <= win_cross;
                         end
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    // Walk the merged crossings and scan each gap of at least
-                    // half a UI with PRBS7 (step 3)
-                    T_MERGE: begin
-                        if (pitch == 8'd0 || !more) begin
+                // Take the widest gap between one sampler's crossings as the UI
+                T_PITCH: begin
+                    if (ready) begin
+                        settle_left <= SETTLE;
+                        pitch       <= widest;
+                        i0          <= 4'd0;
+                        i1          <= 4'd0;
+                        have_xa     <= 1'b0;
+                        state_now   <= T_MERGE;
+                    end
+                end
+
+                // Walk the merged crossings and scan each gap of at least
+                // half a UI with PRBS7 (step 3)
+                T_MERGE: begin
+                    if (ready) begin
+                        settle_left <= SETTLE;
+                        if (merge_end) begin
                             status    <= ST_NO_EYE;
                             state_now <= T_DONE;
                         end else begin
@@ -405,7 +626,7 @@ module train2d (
                             if (!have_xa) begin
                                 xa      <= next_x;
                                 have_xa <= 1'b1;
-                            end else if (next_x - xa >= {1'b0, pitch[7:1]} && next_x != xa) begin
+                            end else if (next_wide) begin
                                 xb        <= next_x;
                                 code      <= xa;
                                 in_run    <= 1'b0;
@@ -416,46 +637,53 @@ module train2d (
                             end
                         end
                     end
+                end
 
-                    T_EYE: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= code;
-                        pt_v0      <= 5'd16;
-                        pt_v1      <= 5'd16;
-                        pt_pattern <= PAT_PRBS7;
-                        pt_window  <= win_prbs;
-                        pt_slip    <= 4'd0;
-                        state_now  <= T_EYE_W;
-                    end
+                T_EYE: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= code;
+                    pt_v0      <= 5'd16;
+                    pt_v1      <= 5'd16;
+                    pt_pattern <= PAT_PRBS7;
+                    pt_window  <= win_prbs;
+                    pt_slip    <= 4'd0;
+                    state_now  <= T_EYE_W;
+                end
 
-                    T_EYE_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            if (clean) begin
-                                in_run <= 1'b1;
-                                run_lo <= start_here;
-                                if (len_here > best_len) begin
-                                    best_lo  <= start_here;
-                                    best_hi  <= code;
-                                    best_len <= len_here;
-                                end
-                            end else begin
-                                in_run <= 1'b0;
+                T_EYE_W: begin
+                    if (point_in && ready) begin
+                        point_in    <= 1'b0;
+                        settle_left <= SETTLE;
+                        if (!bad0 && !bad1) begin
+                            in_run <= 1'b1;
+                            run_lo <= start_here;
+                            if (longer) begin
+                                best_lo  <= start_here;
+                                best_hi  <= code;
+                                best_len <= len_here;
                             end
-                            if (code == xb - 8'd1) begin
-                                state_now <= T_EYE_END;
-                            end else begin
-                                code      <= code + 8'd1;
-                                state_now <= T_EYE;
-                            end
+                        end else begin
+                            in_run <= 1'b0;
                         end
+                        if (eye_last) begin
+                            state_now <= T_EYE_END;
+                        end else begin
+                            code      <= code_next[7:0];
+                            pt_go     <= 1'b1;
+                            pt_code   <= code_next[7:0];
+                            pt_window <= win_prbs;
+                        end
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    // Take a run between half a UI and a UI as the eye, else go on
-                    T_EYE_END: begin
-                        if (best_len != 9'd0 && best_len >= {2'b00, pitch[7:1]} && best_len <= {1'b0, pitch}) begin
+                // Take a run between half a UI and a UI as the eye, else go on
+                T_EYE_END: begin
+                    if (ready) begin
+                        settle_left <= SETTLE;
+                        if (eye_fits) begin
                             eye_lo    <= best_lo;
                             eye_hi    <= best_hi;
                             sampler   <= 1'b0;
@@ -466,233 +694,294 @@ module train2d (
                             state_now <= T_MERGE;
                         end
                     end
+                end
 
-                    // Trim each sampler at its own crossing next to the run (step 4).
-                    // The code nearest the crossing is the first past it or the
-                    // last before it, so both are tried (attempt bit 0), then
-                    // the crossing on the other side of the run (attempt bit 1).
-                    T_TRIM_SEL: begin
+                // Trim each sampler at its own crossing next to the run (step 4).
+                // The code nearest the crossing is the first past it or the
+                // last before it, so both are tried (attempt bit 0), then
+                // the crossing on the other side of the run (attempt bit 1).
+                T_TRIM_SEL: begin
+                    if (ready) begin
+                        settle_left  <= SETTLE;
                         trim_pattern <= 1'b0;
                         tap          <= 5'd0;
                         sum          <= 16'd0;
-                        sum_first    <= 16'd0;
                         if (!attempt[1]) begin
-                            if (below_xa[8]) begin
-                                trim_code   <= below_xa[7:0] - {7'd0, attempt[0]};
-                                has_second  <= above_xb[8];
-                                second_code <= above_xb[7:0];
+                            if (below_found) begin
+                                trim_code   <= attempt[0] ? below_less1 : below_xa;
+                                has_second  <= above_found;
+                                second_code <= above_xb;
                                 state_now   <= T_TRIM;
-                            end else if (above_xb[8]) begin
-                                trim_code   <= above_xb[7:0] - {7'd0, attempt[0]};
-                                has_second  <= 1'b0;
-                                state_now   <= T_TRIM;
+                            end else if (above_found) begin
+                                trim_code  <= attempt[0] ? above_less1 : above_xb;
+                                has_second <= 1'b0;
+                                state_now  <= T_TRIM;
                             end else begin
                                 status    <= ST_NO_TRIM;
                                 state_now <= T_DONE;
                             end
                         end else if (has_second) begin
-                            trim_code <= second_code - {7'd0, attempt[0]};
+                            trim_code <= attempt[0] ? second_less1 : second_code;
                             state_now <= T_TRIM;
                         end else begin
                             status    <= ST_NO_TRIM;
                             state_now <= T_DONE;
                         end
                     end
+                end
 
-                    T_TRIM: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= trim_code;
-                        pt_v0      <= sampler ? vref0 : tap;
-                        pt_v1      <= sampler ? tap : vref1;
-                        pt_pattern <= trim_pattern ? PAT_CLK01 : PAT_CLK10;
-                        pt_window  <= 8'd1 << win_trim_log2;
-                        pt_slip    <= 4'd0;
-                        state_now  <= T_TRIM_W;
-                    end
+                T_TRIM: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= trim_code;
+                    pt_v0      <= sampler ? vref0 : tap;
+                    pt_v1      <= sampler ? tap : vref1;
+                    pt_pattern <= trim_pattern ? PAT_CLK01 : PAT_CLK10;
+                    pt_window  <= 8'd1 << win_trim_log2;
+                    pt_slip    <= 4'd0;
+                    state_now  <= T_TRIM_W;
+                end
 
-                    T_TRIM_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            if (tap == 5'd0)
-                                high_at_0 <= ones_own > half_trim;
-                            if (tap != 5'd31) begin
-                                sum       <= sum + {4'd0, ones_own};
-                                tap       <= tap + 5'd1;
-                                state_now <= T_TRIM;
-                            end else if (!high_at_0 || !(ones_own < half_trim)) begin
-                                // Try the next code, this pattern never flips here
-                                if (attempt == 2'd3) begin
-                                    status    <= ST_NO_TRIM;
-                                    state_now <= T_DONE;
-                                end else begin
-                                    attempt   <= attempt + 2'd1;
-                                    state_now <= T_TRIM_SEL;
-                                end
-                            end else if (!trim_pattern) begin
-                                sum_first    <= sum + {4'd0, ones_own};
-                                sum          <= 16'd0;
-                                trim_pattern <= 1'b1;
-                                tap          <= 5'd0;
-                                state_now    <= T_TRIM;
-                            end else if (!sampler) begin
-                                vref0      <= trimmed;
-                                trim_code0 <= trim_code;
-                                sampler    <= 1'b1;
-                                attempt    <= 2'd0;
-                                state_now  <= T_TRIM_SEL;
+                T_TRIM_W: begin
+                    if (point_in && ready) begin
+                        point_in    <= 1'b0;
+                        settle_left <= SETTLE;
+                        if (tap_first)
+                            high_at_0 <= above_half;
+                        if (!tap_last) begin
+                            sum       <= sum_next;
+                            tap       <= tap_next;
+                            pt_go     <= 1'b1;
+                            pt_v0     <= sampler ? vref0 : tap_next;
+                            pt_v1     <= sampler ? tap_next : vref1;
+                            pt_window <= 8'd1 << win_trim_log2;
+                        end else if (!high_at_0 || !below_half) begin
+                            // Try the next code, this pattern never flips here
+                            if (attempt == 2'd3) begin
+                                status    <= ST_NO_TRIM;
+                                state_now <= T_DONE;
                             end else begin
-                                vref1        <= trimmed;
-                                trim_code1   <= trim_code;
-                                low_last     <= low_last_w;
-                                high_first   <= high_first_w;
-                                high_last    <= high_last_w;
-                                upper_window <= 1'b0;
-                                code         <= low_first_w;
-                                lo0          <= {1'b0, low_first_w};
-                                lo1          <= {1'b0, low_first_w};
-                                hi0          <= {1'b0, high_first_w} - 9'd1;
-                                hi1          <= {1'b0, high_first_w} - 9'd1;
-                                open0        <= 1'b1;
-                                open1        <= 1'b1;
-                                state_now    <= T_EDGE;
+                                attempt   <= attempt + 2'd1;
+                                state_now <= T_TRIM_SEL;
+                            end
+                        end else if (!trim_pattern) begin
+                            sum          <= sum_next;
+                            trim_pattern <= 1'b1;
+                            tap          <= 5'd0;
+                            pt_go        <= 1'b1;
+                            pt_v0        <= sampler ? vref0 : 5'd0;
+                            pt_v1        <= sampler ? 5'd0 : vref1;
+                            pt_pattern   <= PAT_CLK01;
+                            pt_window    <= 8'd1 << win_trim_log2;
+                        end else if (!sampler) begin
+                            vref0      <= trimmed;
+                            trim_code0 <= trim_code;
+                            sampler    <= 1'b1;
+                            attempt    <= 2'd0;
+                            state_now  <= T_TRIM_SEL;
+                        end else begin
+                            vref1        <= trimmed;
+                            trim_code1   <= trim_code;
+                            low_last     <= low_last_w;
+                            high_first   <= high_first_w;
+                            high_last    <= high_last_w;
+                            upper_window <= 1'b0;
+                            code         <= low_first_w;
+                            lo0          <= {1'b0, low_first_w};
+                            lo1          <= {1'b0, low_first_w};
+                            hi0          <= high_first_less1;
+                            hi1          <= high_first_less1;
+                            open0        <= 1'b1;
+                            open1        <= 1'b1;
+                            state_now    <= T_EDGE;
+                        end
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
+                    end
+                end
+
+                // Find both edges again by PRBS7 with the trimmed taps (step 5)
+                T_EDGE: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= code;
+                    pt_v0      <= vref0;
+                    pt_v1      <= vref1;
+                    pt_pattern <= PAT_PRBS7;
+                    pt_window  <= win_prbs;
+                    pt_slip    <= 4'd0;
+                    state_now  <= T_EDGE_W;
+                end
+
+                T_EDGE_W: begin
+                    if (point_in && ready) begin
+                        point_in    <= 1'b0;
+                        settle_left <= SETTLE;
+                        if (!upper_window) begin
+                            if (bad0)
+                                lo0 <= code_next;
+                            if (bad1)
+                                lo1 <= code_next;
+                            if (low_last_hit) begin
+                                upper_window <= 1'b1;
+                                code         <= high_first;
+                                pt_code      <= high_first;
+                            end else begin
+                                code    <= code_next[7:0];
+                                pt_code <= code_next[7:0];
+                            end
+                            pt_go     <= 1'b1;
+                            pt_window <= win_prbs;
+                        end else begin
+                            if (!bad0 && open0)
+                                hi0 <= {1'b0, code};
+                            if (bad0)
+                                open0 <= 1'b0;
+                            if (!bad1 && open1)
+                                hi1 <= {1'b0, code};
+                            if (bad1)
+                                open1 <= 1'b0;
+                            if (high_last_hit) begin
+                                state_now <= T_CENTRE;
+                            end else begin
+                                code      <= code_next[7:0];
+                                pt_go     <= 1'b1;
+                                pt_code   <= code_next[7:0];
+                                pt_window <= win_prbs;
                             end
                         end
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    // Find both edges again by PRBS7 with the trimmed taps (step 5)
-                    T_EDGE: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= code;
-                        pt_v0      <= vref0;
-                        pt_v1      <= vref1;
-                        pt_pattern <= PAT_PRBS7;
-                        pt_window  <= win_prbs;
-                        pt_slip    <= 4'd0;
-                        state_now  <= T_EDGE_W;
-                    end
-
-                    T_EDGE_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            if (!upper_window) begin
-                                if (pt_err0 != 12'd0)
-                                    lo0 <= {1'b0, code} + 9'd1;
-                                if (pt_err1 != 12'd0)
-                                    lo1 <= {1'b0, code} + 9'd1;
-                                if (code == low_last) begin
-                                    upper_window <= 1'b1;
-                                    code         <= high_first;
-                                end else begin
-                                    code <= code + 8'd1;
-                                end
-                                state_now <= T_EDGE;
-                            end else begin
-                                if (pt_err0 == 12'd0 && open0)
-                                    hi0 <= {1'b0, code};
-                                if (pt_err0 != 12'd0)
-                                    open0 <= 1'b0;
-                                if (pt_err1 == 12'd0 && open1)
-                                    hi1 <= {1'b0, code};
-                                if (pt_err1 != 12'd0)
-                                    open1 <= 1'b0;
-                                if (code == high_last) begin
-                                    state_now <= T_CENTRE;
-                                end else begin
-                                    code      <= code + 8'd1;
-                                    state_now <= T_EDGE;
-                                end
-                            end
-                        end
-                    end
-
-                    // Set the code with the largest lesser margin of S0 and S1,
-                    // which is the middle of the common run
-                    T_CENTRE: begin
-                        edge_lo  <= edge_lo_w[7:0];
-                        edge_hi  <= edge_hi_w[7:0];
-                        edge0_lo <= lo0[7:0];
-                        edge0_hi <= hi0[7:0];
-                        edge1_lo <= lo1[7:0];
-                        edge1_hi <= hi1[7:0];
-                        if (edge_hi_w < edge_lo_w || edge_lo_w[8]) begin
+                // Set the code with the largest lesser margin of S0 and S1,
+                // which is the middle of the common run
+                T_CENTRE: begin
+                    if (ready) begin
+                        settle_left <= SETTLE;
+                        edge_lo     <= edge_lo_w[7:0];
+                        edge_hi     <= edge_hi_w[7:0];
+                        edge0_lo    <= lo0[7:0];
+                        edge0_hi    <= hi0[7:0];
+                        edge1_lo    <= lo1[7:0];
+                        edge1_hi    <= hi1[7:0];
+                        if (no_common) begin
                             status    <= ST_NO_EYE;
                             state_now <= T_DONE;
                         end else begin
-                            centre    <= 8'((edge_lo_w + edge_hi_w) >> 1);
-                            code      <= 8'((edge_lo_w + edge_hi_w) >> 1);
+                            centre    <= mid_sum[8:1];
+                            code      <= mid_sum[8:1];
                             pt_slip   <= 4'd0;
                             state_now <= T_FRAME;
                         end
                     end
+                end
 
-                    // Slip until the framing word comes back 8 times in a row (step 6)
-                    T_FRAME: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= code;
-                        pt_v0      <= vref0;
-                        pt_v1      <= vref1;
-                        pt_pattern <= PAT_FRAME;
-                        pt_window  <= win_frame;
-                        state_now  <= T_FRAME_W;
-                    end
+                // Slip until the framing word comes back 8 times in a row (step 6)
+                T_FRAME: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= code;
+                    pt_v0      <= vref0;
+                    pt_v1      <= vref1;
+                    pt_pattern <= PAT_FRAME;
+                    pt_window  <= win_frame;
+                    state_now  <= T_FRAME_W;
+                end
 
-                    T_FRAME_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
+                T_FRAME_W: begin
+                    if (point_in && ready) begin
+                        point_in    <= 1'b0;
+                        settle_left <= SETTLE;
+                        if (framed) begin
+                            locked    <= 1'b1;
+                            slip_lock <= pt_slip;
+                            state_now <= T_FINAL;
+                        end else if (pt_slip == 4'd15) begin
+                            status    <= ST_NO_LOCK;
                             state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            if (pt_frame >= 8'd8) begin
-                                locked    <= 1'b1;
-                                slip_lock <= pt_slip;
-                                state_now <= T_FINAL;
-                            end else if (pt_slip == 4'd15) begin
-                                status    <= ST_NO_LOCK;
-                                state_now <= T_DONE;
-                            end else begin
-                                pt_slip   <= pt_slip + 4'd1;
-                                state_now <= T_FRAME;
-                            end
+                        end else begin
+                            pt_slip   <= pt_slip + 4'd1;
+                            pt_go     <= 1'b1;
+                            pt_window <= win_frame;
                         end
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    // Check PRBS7 in both checkers at the trained codes
-                    T_FINAL: begin
-                        pt_go      <= 1'b1;
-                        pt_code    <= code;
-                        pt_v0      <= vref0;
-                        pt_v1      <= vref1;
-                        pt_pattern <= PAT_PRBS7;
-                        pt_window  <= win_prbs;
-                        state_now  <= T_FINAL_W;
+                // Check PRBS7 in both checkers at the trained codes
+                T_FINAL: begin
+                    pt_go      <= 1'b1;
+                    pt_code    <= code;
+                    pt_v0      <= vref0;
+                    pt_v1      <= vref1;
+                    pt_pattern <= PAT_PRBS7;
+                    pt_window  <= win_prbs;
+                    state_now  <= T_FINAL_W;
+                end
+
+                T_FINAL_W: begin
+                    if (point_in && ready) begin
+                        point_in   <= 1'b0;
+                        final_err0 <= pt_err0;
+                        final_err1 <= pt_err1;
+                        status     <= ST_TRAINED;
+                        state_now  <= T_DONE;
+                    end else if (pt_timeout) begin
+                        status    <= ST_NO_CLOCK;
+                        state_now <= T_DONE;
                     end
+                end
 
-                    T_FINAL_W: begin
-                        if (pt_timeout) begin
-                            status    <= ST_NO_CLOCK;
-                            state_now <= T_DONE;
-                        end else if (pt_done) begin
-                            final_err0 <= pt_err0;
-                            final_err1 <= pt_err1;
-                            status     <= ST_TRAINED;
-                            state_now  <= T_DONE;
-                        end
+                // Report once
+                T_DONE: begin
+                    if (busy) begin
+                        busy   <= 1'b0;
+                        done   <= 1'b1;
+                        finish <= 1'b1;
                     end
+                end
 
-                    // Report once
-                    T_DONE: begin
-                        if (busy) begin
-                            busy   <= 1'b0;
-                            done   <= 1'b1;
-                            finish <= 1'b1;
-                        end
-                    end
+                default: state_now <= T_IDLE;
+            endcase
 
-                    default: state_now <= T_IDLE;
-                endcase
+            // Commands last, so that they win over any step.  They only come
+            // while the steps are idle or done.
+            if (start) begin
+                // Start at step 1 and clear every result of an earlier run
+                busy        <= 1'b1;
+                done        <= 1'b0;
+                status      <= ST_BUSY;
+                n_cross0    <= 4'd0;
+                n_cross1    <= 4'd0;
+                cross0      <= 64'd0;
+                cross1      <= 64'd0;
+                pitch       <= 8'd0;
+                widest      <= 8'd0;
+                vref0       <= 5'd16;
+                vref1       <= 5'd16;
+                locked      <= 1'b0;
+                timer       <= 8'd0;
+                toggles     <= 4'd0;
+                toggle_prev <= ck_toggle_s;
+                point_in    <= 1'b0;
+                settle_left <= SETTLE;
+                state_now   <= T_CLOCK;
+            end else if (frame_only) begin
+                // Run step 6 alone at the codes in force
+                busy        <= 1'b1;
+                done        <= 1'b0;
+                status      <= ST_BUSY;
+                locked      <= 1'b0;
+                code        <= code_now;
+                vref0       <= v0_now;
+                vref1       <= v1_now;
+                pt_slip     <= 4'd0;
+                point_in    <= 1'b0;
+                settle_left <= SETTLE;
+                state_now   <= T_FRAME;
             end
         end
     end

@@ -1,0 +1,462 @@
+/* wendqs_ss.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
+/* Corner ss: 1.71 V, 125 C, transistor netlists of tx_clkgen, tx_ser and deser in ngspice. */
+library (wendqs_ss) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, ff);
+  slew_lower_threshold_pct_rise : 30;
+  slew_upper_threshold_pct_rise : 70;
+  slew_lower_threshold_pct_fall : 30;
+  slew_upper_threshold_pct_fall : 70;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  nom_process : 1;
+  nom_voltage : 1.71;
+  nom_temperature : 125;
+  operating_conditions (ss_1p71v_125c) {
+    process : 1;
+    voltage : 1.71;
+    temperature : 125;
+    tree_type : balanced_tree;
+  }
+  default_operating_conditions : ss_1p71v_125c;
+  lu_table_template (wendqs_load) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("2.0000, 5.0000, 15.0000, 40.0000");
+  }
+  cell (wendqs_lane) {
+    area : 0;
+    dont_touch : true;
+    dont_use : true;
+    pin (ck_p) {
+      direction : input;
+      clock : true;
+      capacitance : 7.5981;
+      rise_capacitance : 7.5934;
+      fall_capacitance : 7.6027;
+    }
+    pin (ck_n) {
+      direction : input;
+      clock : true;
+      capacitance : 6.2736;
+      rise_capacitance : 6.2692;
+      fall_capacitance : 6.2780;
+    }
+    /* c4 and ck250 are inout only because OpenSTA warns on a timing group whose
+       related pin is an output; the macro drives both and takes nothing in. */
+    pin (c4) {
+      direction : inout;
+      clock : true;
+      capacitance : 0;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (wendqs_load) {
+          values ("0.4798, 0.4850, 0.5019, 0.5433");
+        }
+        cell_fall (wendqs_load) {
+          values ("0.5356, 0.5401, 0.5546, 0.5899");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0801, 0.0844, 0.0990, 0.1359");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0625, 0.0658, 0.0770, 0.1055");
+        }
+      }
+    }
+    pin (cw) {
+      direction : output;
+      clock : true;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (wendqs_load) {
+          values ("0.6884, 0.6955, 0.7185, 0.7743");
+        }
+        cell_fall (wendqs_load) {
+          values ("0.7459, 0.7521, 0.7720, 0.8198");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0568, 0.0625, 0.0816, 0.1313");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0452, 0.0496, 0.0646, 0.1034");
+        }
+      }
+    }
+    /* ck250 comes from the strobe through the RX; it has no arc from ck_p. */
+    pin (ck250) {
+      direction : inout;
+      clock : true;
+      capacitance : 0;
+    }
+    pin (d0) {
+      direction : input;
+      capacitance : 4.0703;
+      rise_capacitance : 3.9395;
+      fall_capacitance : 4.2011;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0651");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0345");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0487");
+        }
+        fall_constraint (scalar) {
+          values ("0.0422");
+        }
+      }
+    }
+    pin (d1) {
+      direction : input;
+      capacitance : 4.0858;
+      rise_capacitance : 3.9695;
+      fall_capacitance : 4.2022;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0631");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0345");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0487");
+        }
+        fall_constraint (scalar) {
+          values ("0.0422");
+        }
+      }
+    }
+    pin (d2) {
+      direction : input;
+      capacitance : 4.0725;
+      rise_capacitance : 3.9361;
+      fall_capacitance : 4.2089;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0631");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0345");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0487");
+        }
+        fall_constraint (scalar) {
+          values ("0.0422");
+        }
+      }
+    }
+    pin (d3) {
+      direction : input;
+      capacitance : 4.0703;
+      rise_capacitance : 3.9389;
+      fall_capacitance : 4.2017;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0651");
+        }
+        fall_constraint (scalar) {
+          values ("-0.0345");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-0.0487");
+        }
+        fall_constraint (scalar) {
+          values ("0.0422");
+        }
+      }
+    }
+    pin (d4) {
+      direction : input;
+      capacitance : 1.5593;
+      rise_capacitance : 1.5631;
+      fall_capacitance : 1.5554;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0083");
+        }
+        fall_constraint (scalar) {
+          values ("0.1526");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.0169");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1489");
+        }
+      }
+    }
+    pin (d5) {
+      direction : input;
+      capacitance : 1.5586;
+      rise_capacitance : 1.5621;
+      fall_capacitance : 1.5552;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0083");
+        }
+        fall_constraint (scalar) {
+          values ("0.1526");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.0169");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1508");
+        }
+      }
+    }
+    pin (d6) {
+      direction : input;
+      capacitance : 1.5602;
+      rise_capacitance : 1.5631;
+      fall_capacitance : 1.5573;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0083");
+        }
+        fall_constraint (scalar) {
+          values ("0.1526");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.0169");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1508");
+        }
+      }
+    }
+    pin (d7) {
+      direction : input;
+      capacitance : 1.5593;
+      rise_capacitance : 1.5631;
+      fall_capacitance : 1.5554;
+      timing () {
+        related_pin : "c4";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.0083");
+        }
+        fall_constraint (scalar) {
+          values ("0.1526");
+        }
+      }
+      timing () {
+        related_pin : "c4";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.0169");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1508");
+        }
+      }
+    }
+    pin (q0) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0471, -0.0291, 0.0195, 0.1295");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0325, -0.0072, 0.0575, 0.1948");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0222, 0.0332, 0.0715, 0.1730");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0301, 0.0440, 0.0864, 0.1969");
+        }
+      }
+    }
+    pin (q1) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0476, -0.0297, 0.0187, 0.1283");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0043, 0.0214, 0.0872, 0.2269");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0220, 0.0330, 0.0714, 0.1729");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0295, 0.0436, 0.0861, 0.1968");
+        }
+      }
+    }
+    pin (q2) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0471, -0.0291, 0.0195, 0.1292");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0045, 0.0211, 0.0868, 0.2255");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0222, 0.0332, 0.0715, 0.1730");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0294, 0.0435, 0.0860, 0.1968");
+        }
+      }
+    }
+    pin (q3) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0476, -0.0298, 0.0187, 0.1283");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0044, 0.0213, 0.0871, 0.2259");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0220, 0.0330, 0.0714, 0.1729");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0295, 0.0436, 0.0861, 0.1969");
+        }
+      }
+    }
+    pin (q4) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0472, -0.0292, 0.0194, 0.1291");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0047, 0.0209, 0.0866, 0.2262");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0222, 0.0331, 0.0715, 0.1730");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0294, 0.0435, 0.0859, 0.1968");
+        }
+      }
+    }
+    pin (q5) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0477, -0.0299, 0.0185, 0.1281");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0046, 0.0211, 0.0869, 0.2266");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0220, 0.0330, 0.0714, 0.1729");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0295, 0.0436, 0.0861, 0.1968");
+        }
+      }
+    }
+    pin (q6) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0461, -0.0278, 0.0210, 0.1307");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0003, 0.0255, 0.0920, 0.2316");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0225, 0.0333, 0.0717, 0.1732");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0303, 0.0442, 0.0868, 0.1975");
+        }
+      }
+    }
+    pin (q7) {
+      direction : output;
+      timing () {
+        related_pin : "ck250";
+        timing_type : falling_edge;
+        cell_rise (wendqs_load) {
+          values ("-0.0234, -0.0039, 0.0467, 0.1582");
+        }
+        cell_fall (wendqs_load) {
+          values ("-0.0682, -0.0449, 0.0173, 0.1531");
+        }
+        rise_transition (wendqs_load) {
+          values ("0.0242, 0.0355, 0.0732, 0.1737");
+        }
+        fall_transition (wendqs_load) {
+          values ("0.0252, 0.0388, 0.0816, 0.1944");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,207 @@
+"""Tests of the flow bench's readers."""
+import json
+import shutil
+
+import pytest
+
+from wendqs import flow
+from wendqs.flow import CASES_DIR, FlowError, Layout
+
+SS = CASES_DIR / "flow_lane_sample.lib"
+FF = CASES_DIR / "flow_lane_sample_ff.lib"
+
+
+# ---------------------------------------------------------------- Liberty
+
+def test_ss_sample_known_values():
+    view = flow.read_lane(SS)
+    assert view.library == "wendqs_lane_ss"
+    assert max(view.setup_ns.values()) == pytest.approx(0.200)
+    assert max(view.setup_ns, key=view.setup_ns.get) == "d1"
+    assert view.hold_ns["d1"] == pytest.approx(0.050)
+    assert view.clock_to_q_ns["q0"] == pytest.approx((0.390, 0.630))
+    assert view.clock_to_q_ns["q7"] == pytest.approx((0.425, 0.665))
+
+
+def test_ff_sample_known_values():
+    view = flow.read_lane(FF)
+    assert max(view.setup_ns.values()) == pytest.approx(0.114)
+    assert view.hold_ns["d3"] == pytest.approx(0.070)
+    assert max(view.hold_ns, key=view.hold_ns.get) == "d3"
+    assert view.clock_to_q_ns["q0"] == pytest.approx((0.180, 0.300))
+
+
+@pytest.mark.parametrize("order", [(SS, FF), (FF, SS)])
+def test_worst_of_both_corners_in_either_order(order):
+    timing = flow.port_timing([flow.read_lane(p) for p in order])
+    assert timing.setup_ns == pytest.approx(0.200) and timing.setup_from == SS.name
+    assert timing.hold_ns == pytest.approx(0.070) and timing.hold_from == FF.name
+    assert timing.clock_to_q_max_ns == pytest.approx(0.665) and timing.max_from == SS.name
+    assert timing.clock_to_q_min_ns == pytest.approx(0.180) and timing.min_from == FF.name
+
+
+def test_io_sdc_signs_and_edges():
+    timing = flow.port_timing([flow.read_lane(SS), flow.read_lane(FF)])
+    lines = [l for l in flow.io_sdc(timing, [SS, FF]).splitlines() if l and not l.startswith("#")]
+    assert lines == [
+        "set_output_delay -clock clk250 -max 0.2000 [get_ports {d[*]}]",
+        "set_output_delay -clock clk250 -min -0.0700 [get_ports {d[*]}]",
+        "set_input_delay -clock ck250 -clock_fall -max 0.6650 [get_ports {q[*]}]",
+        "set_input_delay -clock ck250 -clock_fall -min 0.1800 [get_ports {q[*]}]",
+    ]
+
+
+def test_time_unit_scales_every_value(tmp_path):
+    path = tmp_path / "ps.lib"
+    path.write_text(SS.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    view = flow.read_lane(path)
+    assert max(view.setup_ns.values()) == pytest.approx(0.200e-3)
+    assert view.clock_to_q_ns["q7"] == pytest.approx((0.425e-3, 0.665e-3))
+
+
+def test_one_corner_twice_is_refused():
+    with pytest.raises(FlowError, match="both library"):
+        flow.port_timing([flow.read_lane(SS), flow.read_lane(SS)])
+    with pytest.raises(FlowError, match="ss and ff"):
+        flow.port_timing([flow.read_lane(SS)])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flow_lane_no_hold.lib", "pin d3 has no hold_rising"),
+    ("flow_lane_no_q5.lib", "no pin q5"),
+    ("flow_lane_garbled.lib", "'0.4.85' is not a number"),
+    ("flow_lane_truncated.lib", "file ends inside"),
+    ("flow_lane_missing.lib", "no such Liberty file"),
+])
+def test_broken_views_fail(case, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_lane(CASES_DIR / case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', "", "time_unit"),
+    ('time_unit : "1ns"', 'time_unit : "1fs"', "time_unit"),
+    ('related_pin : "c4";', 'related_pin : "ck250";', "setup_rising timing group related to c4"),
+    ("cell (wendqs_lane)", "cell (other_lane)", "one cell wendqs_lane"),
+    ('values ("0.455, 0.505, 0.665");', 'values ("-0.455, 0.505, 0.665");', "clock-to-output delay of -0.455"),
+    ('values ("0.455, 0.505, 0.665");', 'values ("0.455, 0.505");', None),
+    ('values ("0.110, 0.140", \\', 'values ("0.110, nan", \\', "not finite"),
+    ("", "", "empty file"),
+])
+def test_edited_views_fail(tmp_path, old, new, message):
+    text = SS.read_text()
+    if old:
+        assert old in text
+        text = text.replace(old, new, 1)
+    else:
+        text = ""
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    if message is None:
+        # a shorter row of cell_rise is still a table, so only the values change
+        assert flow.read_lane(path).clock_to_q_ns["q7"] == pytest.approx((0.425, 0.625))
+        return
+    with pytest.raises(FlowError, match=message):
+        flow.read_lane(path)
+
+
+# ---------------------------------------------------------------- reports
+
+FINISH = CASES_DIR / "flow_finish.rpt"
+
+
+def test_final_report_known_slack():
+    assert flow.read_final_report(FINISH) == pytest.approx((-10.24, 0.07))
+
+
+def test_final_report_refuses_a_slack_against_its_mark(tmp_path):
+    path = tmp_path / "swapped.rpt"
+    path.write_text(FINISH.read_text().replace("0.07   slack (MET)", "-0.07   slack (MET)", 1))
+    with pytest.raises(FlowError, match="hold slack -0.07 marked MET"):
+        flow.read_final_report(path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flow_finish_no_worst_slack.rpt", "one report_worst_slack section, found 0"),
+    ("flow_finish_garbled.rpt", "is not a number"),
+    ("flow_finish_no_hold.rpt", "one report_checks -path_delay min section, found 0"),
+    ("flow_finish_missing.rpt", "no final report"),
+])
+def test_broken_final_reports_fail(case, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_final_report(CASES_DIR / case)
+
+
+def test_router_report_counts():
+    assert flow.read_drc_report(CASES_DIR / "flow_route_drc_three.rpt") == 3
+    assert flow.read_drc_report(CASES_DIR / "flow_route_drc_clean.rpt") == 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("flow_route_drc_garbled.rpt", "cannot read"),
+    ("flow_route_drc_missing.rpt", "no router DRC report"),
+])
+def test_broken_router_reports_fail(case, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_drc_report(CASES_DIR / case)
+
+
+def test_metrics():
+    assert flow.metric({"a": 3}, "a", "here") == 3
+    for metrics, message in (({}, "no metric a"), ({"a": "3"}, "not a number"), ({"a": True}, "not a number"),
+                             ({"a": float("nan")}, "is nan")):
+        with pytest.raises(FlowError, match=message):
+            flow.metric(metrics, "a", "here")
+    with pytest.raises(FlowError, match="not JSON"):
+        flow.read_metrics(CASES_DIR / "flow_metrics_truncated.json")
+
+
+# ---------------------------------------------------------------- figures of a run
+
+def fake_run(tmp_path, drc="flow_route_drc_three.rpt", route_errors=3, finish=FINISH, placement=2):
+    layout = Layout(tmp_path)
+    for folder in (layout.reports, layout.logs):
+        folder.mkdir(parents=True)
+    shutil.copy(finish, layout.reports / "6_finish.rpt")
+    shutil.copy(CASES_DIR / drc, layout.reports / "5_route_drc.rpt")
+    (layout.logs / "3_5_place_dp.json").write_text(json.dumps({"detailedplace__design__violations": placement}))
+    (layout.logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": route_errors}))
+    (layout.logs / "6_report.json").write_text(json.dumps({
+        "finish__timing__setup__ws": -10.2412, "finish__timing__hold__ws": 0.0712,
+        "finish__design__instance__count__stdcell": 7000}))
+    return layout
+
+
+def test_figures_of_a_run(tmp_path):
+    figures = flow.read_figures(fake_run(tmp_path))
+    assert (figures.violations, figures.cells) == (5, 7000)
+    assert (figures.setup_slack_ns, figures.hold_slack_ns) == pytest.approx((-10.2412, 0.0712))
+
+
+def test_figures_refuse_disagreeing_counts(tmp_path):
+    with pytest.raises(FlowError, match="lists 3 violations and its metrics 0"):
+        flow.read_figures(fake_run(tmp_path, route_errors=0))
+
+
+def test_figures_refuse_disagreeing_slack(tmp_path):
+    layout = fake_run(tmp_path)
+    metrics = json.loads((layout.logs / "6_report.json").read_text())
+    metrics["finish__timing__hold__ws"] = -0.0712
+    (layout.logs / "6_report.json").write_text(json.dumps(metrics))
+    with pytest.raises(FlowError, match="finish__timing__hold__ws = -0.0712 disagrees"):
+        flow.read_figures(layout)
+
+
+def test_figures_need_the_final_report(tmp_path):
+    layout = fake_run(tmp_path)
+    (layout.reports / "6_finish.rpt").unlink()
+    with pytest.raises(FlowError, match="no final report"):
+        flow.read_figures(layout)
+
+
+def test_bench_prints_no_figure_without_liberty(tmp_path, capsys):
+    code = flow.main(["--liberty", str(tmp_path / "none_ss.lib"), str(FF), "--work", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert code == 1
+    assert "no such Liberty file" in err
+    assert " = " not in out

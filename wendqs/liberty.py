@@ -1,0 +1,812 @@
+"""Liberty view of the word-side pins."""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = spice.ROOT
+DECKS = ROOT / "benches" / "liberty"
+CELL = "wendqs_lane"
+GENERATOR = "wendqs/liberty.py"
+COMMAND = ".venv/bin/python -m wendqs.liberty --out build/liberty"
+PINS = 8
+MAX_RUNS = 2
+
+# thresholds, as shares of the supply
+SLEW_LOW = 0.3
+SLEW_HIGH = 0.7
+DELAY_LEVEL = 0.5
+
+# output loads of every delay and transition table (fF)
+LOADS_FF = (2.0, 5.0, 15.0, 40.0)
+
+# capture bench (benches/liberty/capture.sp)
+C4_PERIOD = 4e-9
+RESET_RELEASE = 2.25e-9
+DATA_RAMP = 100e-12            # 0-100 % ramp of the data sources
+STEPS = 8                      # bisection steps over a 0.5 ns range, about 2 ps
+TESTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+RANGES = {"setup_rise": (-0.2e-9, 0.3e-9), "setup_fall": (-0.2e-9, 0.3e-9),
+          "hold_rise": (-0.3e-9, 0.2e-9), "hold_fall": (-0.3e-9, 0.2e-9)}
+REFERENCE_WORDS = ("10110100", "01001011", "11010010", "00101101")   # d0 first
+REFERENCE_EDGE = 1.8e-9        # reference data change after each 4 ns step, in c4's low phase
+MAX_LATENCY_UI = 8
+CAP_WINDOW = (-0.1e-9, 0.8e-9)
+
+# deser bench (benches/liberty/deser_q.sp): words whose ck250 fall comes after this
+DESER_FROM = 8e-9
+# clock bench (benches/liberty/clock_arcs.sp): c4 edges come every second ck_p rise, cw every
+# fourth.  cw's first edge after reset is kept to save a run's length: at tt it lay within 1 ps
+# of the later ones.
+STRIDES = {"c4": 2, "cw": 4}
+SKIP = {"c4": 1, "cw": 0}
+
+
+class LibertyError(RuntimeError):
+    """A characterisation run, a measurement or a Liberty file is wrong."""
+
+
+# --------------------------------------------------------------------------
+# Measurements (times in s, voltages in V, currents in A)
+
+
+def crossing(t, v, level: float, edge: str, t_from: float, t_to: float) -> float:
+    """First crossing of level by an edge of the given sense inside [t_from, t_to]."""
+    c = measure.crossings(t, v, level, edge)
+    c = c[(c >= t_from) & (c <= t_to)]
+    if c.size == 0:
+        raise LibertyError(f"no {edge} crossing of {level:.3f} V between "
+                           f"{t_from * 1e9:.3f} and {t_to * 1e9:.3f} ns")
+    return float(c[0])
+
+
+@dataclass(frozen=True)
+class Edge:
+    sense: str      # "rise" or "fall"
+    time: float     # at DELAY_LEVEL
+    slew: float     # SLEW_LOW to SLEW_HIGH
+
+
+def edge_in(t, v, vdd: float, t_from: float, t_to: float) -> Edge:
+    """The single edge of v inside [t_from, t_to], with its 50 % time and 30-70 % slew."""
+    mid = DELAY_LEVEL * vdd
+    both = measure.crossings(t, v, mid, "both")
+    both = both[(both >= t_from) & (both <= t_to)]
+    if both.size != 1:
+        raise LibertyError(f"{both.size} crossings of {mid:.3f} V between {t_from * 1e9:.3f} "
+                           f"and {t_to * 1e9:.3f} ns, expected one edge")
+    t50 = float(both[0])
+    rises = measure.crossings(t, v, mid, "rise")
+    sense = "rise" if np.any(np.isclose(rises, t50, rtol=0, atol=1e-15)) else "fall"
+    return Edge(sense, t50, slew_at(t, v, vdd, sense, t50))
+
+
+def slew_at(t, v, vdd: float, sense: str, t50: float) -> float:
+    """30-70 % time of the edge of v whose mid-point is t50."""
+    first, last = (SLEW_LOW, SLEW_HIGH) if sense == "rise" else (SLEW_HIGH, SLEW_LOW)
+    a = measure.crossings(t, v, first * vdd, sense)
+    b = measure.crossings(t, v, last * vdd, sense)
+    a = a[a <= t50]
+    b = b[b >= t50]
+    if a.size == 0 or b.size == 0:
+        raise LibertyError(f"the {sense} edge at {t50 * 1e9:.4f} ns does not span "
+                           f"{SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of the supply")
+    return float(b[0] - a[-1])
+
+
+def charge_capacitance_ff(t, current_in, v, t_from: float, t_to: float) -> float:
+    """Charge into a pin over [t_from, t_to] divided by its swing there, in fF."""
+    t, i = measure._waveform(t, current_in)
+    t, v = measure._waveform(t, v)
+    if t_from < t[0] or t_to > t[-1] or t_to <= t_from:
+        raise LibertyError(f"charge window {t_from * 1e9:.3f}-{t_to * 1e9:.3f} ns lies "
+                           f"outside the waveform")
+    grid = np.union1d(t[(t > t_from) & (t < t_to)], [t_from, t_to])
+    ig = np.interp(grid, t, i)
+    charge = float(np.sum((ig[1:] + ig[:-1]) * np.diff(grid)) / 2)
+    swing = float(np.interp(t_to, t, v) - np.interp(t_from, t, v))
+    if abs(swing) < 0.1:
+        raise LibertyError(f"the pin swings {swing * 1e3:.1f} mV in the charge window, no edge")
+    return charge / swing * 1e15
+
+
+def worst(values, name: str) -> float:
+    """The largest of a list of measured figures; an empty list fails."""
+    values = [float(x) for x in values]
+    if not values:
+        raise LibertyError(f"no {name} measured")
+    if not all(math.isfinite(x) for x in values):
+        raise LibertyError(f"{name}: a value is not finite")
+    return max(values)
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One output's worst delays and transitions at one load (s)."""
+    cell_rise: float
+    cell_fall: float
+    rise_transition: float
+    fall_transition: float
+
+
+def arc_from_edges(delays: list[tuple[Edge, float]], name: str) -> Arc:
+    """Worst delay and transition of each output sense from (edge, delay) pairs."""
+    rise = [(e, d) for e, d in delays if e.sense == "rise"]
+    fall = [(e, d) for e, d in delays if e.sense == "fall"]
+    return Arc(worst([d for _, d in rise], f"{name} rising delay"),
+               worst([d for _, d in fall], f"{name} falling delay"),
+               worst([e.slew for e, _ in rise], f"{name} rising transition"),
+               worst([e.slew for e, _ in fall], f"{name} falling transition"))
+
+
+def clock_to_output(w: dict, clock: str, out: str, vdd: float, t_from: float,
+                    before: float = 1e-9, after: float = 1e-9) -> Arc:
+    """Delay from each falling edge of clock after t_from to the one edge of out near it.
+
+    The output may change a little before the clock's own edge (both come from one
+    internal node), so each edge is looked for from `before` ahead of the clock edge.
+    """
+    t, v_out = w["time"], w[out]
+    falls = measure.crossings(t, w[clock], DELAY_LEVEL * vdd, "fall")
+    falls = falls[(falls >= t_from) & (falls + after <= t[-1])]
+    pairs = []
+    for tf in falls:
+        e = edge_in(t, v_out, vdd, tf - before, tf + after)
+        pairs.append((e, e.time - tf))
+    return arc_from_edges(pairs, f"{out} from {clock}")
+
+
+def divided_clock_arc(w: dict, clock: str, out: str, vdd: float, stride: int,
+                      t_from: float = RESET_RELEASE, skip: int = 1) -> Arc:
+    """Delay from the launching rising edge of clock to each edge of a divided output.
+
+    After reset, the output's n-th edge (both senses, from 0) is launched by the clock's
+    (stride * n)-th rising edge after t_from; the first `skip` edges are left out.
+    """
+    t = w["time"]
+    mid = DELAY_LEVEL * vdd
+    launch = measure.crossings(t, w[clock], mid, "rise")
+    launch = launch[launch >= t_from]
+    outs = measure.crossings(t, w[out], mid, "both")
+    outs = outs[outs >= t_from]
+    if outs.size < skip + 2 or skip < 0:
+        raise LibertyError(f"{out}: {outs.size} edges after reset, expected at least {skip + 2}")
+    if outs[0] - launch[0] <= 0 or outs[0] - launch[0] >= stride * (launch[1] - launch[0]) / 2:
+        raise LibertyError(f"{out}: first edge {outs[0] * 1e9:.3f} ns is not launched by the "
+                           f"clock edge at {launch[0] * 1e9:.3f} ns")
+    pairs = []
+    for n in range(skip, outs.size):
+        if stride * n >= launch.size:
+            raise LibertyError(f"{out}: edge {n} has no launching clock edge")
+        lo = outs[n - 1] if n else launch[0]
+        e = edge_in(t, w[out], vdd, (lo + outs[n]) / 2, outs[n] + 1e-12)
+        pairs.append((e, e.time - launch[stride * n]))
+    return arc_from_edges(pairs, f"{out} from {clock}")
+
+
+def supply(w: dict, name: str, vdd: float) -> float:
+    """The supply's level in a run, which must be the corner's."""
+    v = float(np.median(w[name]))
+    if abs(v - vdd) > 0.01 * vdd:
+        raise LibertyError(f"{name} is {v:.3f} V, not the corner's {vdd:.3f} V")
+    return v
+
+
+# --------------------------------------------------------------------------
+# Capture of d0..d7 on c4: bits on q
+
+
+def c4_rises(w: dict, vdd: float, count: int = 5) -> np.ndarray:
+    """The first `count` rising edges of c4 after reset (T0, T1, ...)."""
+    r = measure.crossings(w["time"], w["v(c4)"], DELAY_LEVEL * vdd, "rise")
+    r = r[r >= RESET_RELEASE]
+    if r.size < count:
+        raise LibertyError(f"c4 rises {r.size} times after reset, expected {count}")
+    steps = np.diff(r[:count])
+    if np.any(np.abs(steps - C4_PERIOD) > 0.05 * C4_PERIOD):
+        raise LibertyError(f"c4 period {steps * 1e9} ns, expected {C4_PERIOD * 1e9:.0f} ns")
+    return r[:count]
+
+
+def captured_words(w: dict, vdd: float, rises, latency: int, cycles) -> dict[int, str]:
+    """The bits on q of each capture cycle, d0 first: slot `latency + pin` after the first
+    UI start (a qs_t edge) that follows the cycle's c4 rise, sampled mid-UI."""
+    t = w["time"]
+    starts = measure.crossings(t, w["v(qs_t)"], DELAY_LEVEL * vdd, "both")
+    words = {}
+    for k in cycles:
+        first = int(np.searchsorted(starts, rises[k], side="right"))
+        last = first + latency + PINS
+        if last >= starts.size:
+            raise LibertyError(f"q ends before the bits of capture cycle {k}")
+        mids = (starts[first + latency:last] + starts[first + latency + 1:last + 1]) / 2
+        words[k] = "".join(map(str, measure.sample_bits(t, w["v(q)"], mids, DELAY_LEVEL * vdd)))
+    return words
+
+
+def find_latency(w: dict, vdd: float, rises, expected: dict[int, str]) -> int:
+    """The one slot offset at which every expected word comes out on q."""
+    hits = []
+    for lat in range(MAX_LATENCY_UI + 1):
+        try:
+            if captured_words(w, vdd, rises, lat, expected) == expected:
+                hits.append(lat)
+        except LibertyError:
+            break
+    if len(hits) != 1:
+        raise LibertyError(f"reference words match q at {len(hits)} latencies {hits}, expected one")
+    return hits[0]
+
+
+def pwl_source(pin: int, events: list[tuple[float, int]], vdd: float) -> str:
+    """One data source behind 1 kohm: low at 0, then each (time, level) as a ramp centred there."""
+    points = [(0.0, 0.0)]
+    level = 0
+    for tc, new in sorted(events):
+        if new == level:
+            continue
+        a, b = tc - DATA_RAMP / 2, tc + DATA_RAMP / 2
+        if a <= points[-1][0]:
+            raise LibertyError(f"d{pin}: data changes at {tc * 1e9:.4f} ns overlap")
+        points += [(a, level * vdd), (b, new * vdd)]
+        level = new
+    body = " ".join(f"{p * 1e12:.3f}p {x:.4f}" for p, x in points)
+    return f"Vd{pin} d{pin}_s 0 PWL({body})\nRd{pin} d{pin}_s d{pin} 1k\n"
+
+
+def reference_stim(vdd: float) -> str:
+    """Data that changes well inside c4's low phase: the reference words on T1..T4."""
+    out = ["* reference words, changed in c4's low phase"]
+    for pin in range(PINS):
+        ev = [(REFERENCE_EDGE + C4_PERIOD * k, int(REFERENCE_WORDS[k - 1][pin])) for k in range(1, 5)]
+        ev.append((REFERENCE_EDGE + C4_PERIOD * 5, 0))
+        out.append(pwl_source(pin, ev, vdd))
+    return "\n".join(out)
+
+
+def probe_stim(rises, probes: list[dict[str, float]], vdd: float) -> str:
+    """Setup of a rise on T1, of a fall on T2, hold against a rise on T3 and a fall on T4."""
+    out = ["* capture probes: setup rise T1, setup fall T2, hold rise T3, hold fall T4"]
+    for pin, p in enumerate(probes):
+        ev = [(rises[1] - p["setup_rise"], 1), (rises[2] - p["setup_fall"], 0),
+              (rises[3] + p["hold_rise"], 1), (rises[4] + p["hold_fall"], 0)]
+        out.append(pwl_source(pin, ev, vdd))
+    return "\n".join(out)
+
+
+# what each test must capture, and on which cycle
+TEST_CYCLE = {"setup_rise": (1, "1"), "setup_fall": (2, "0"), "hold_rise": (3, "0"),
+              "hold_fall": (4, "1")}
+
+
+def probe_results(w: dict, vdd: float, latency: int) -> tuple[dict, dict]:
+    """Pass or fail of each (pin, test), and the offset it really had at the pins:
+    c4 rise less the data's 50 % time for setup, the reverse for hold."""
+    t = w["time"]
+    rises = c4_rises(w, vdd)
+    words = captured_words(w, vdd, rises, latency, range(1, 5))
+    passed, offsets = {}, {}
+    for pin in range(PINS):
+        for test, (k, want) in TEST_CYCLE.items():
+            sense = "rise" if test.endswith("rise") else "fall"
+            lo = rises[k - 1] + C4_PERIOD / 2 if test.startswith("setup") else rises[k] - 1.2e-9
+            hi = rises[k] + 1.2e-9 if test.startswith("setup") else rises[k] + C4_PERIOD / 2
+            td = crossing(t, w[f"v(d{pin})"], DELAY_LEVEL * vdd, sense, lo, hi)
+            passed[pin, test] = words[k][pin] == want
+            offsets[pin, test] = rises[k] - td if test.startswith("setup") else td - rises[k]
+    return passed, offsets
+
+
+def input_capacitance(w: dict, vdd: float) -> list[tuple[float, float]]:
+    """(rise, fall) charge over swing of each d pin on the reference run's edges, in fF."""
+    t = w["time"]
+    caps = []
+    for pin in range(PINS):
+        v = w[f"v(d{pin})"]
+        i_in = -w[f"i(vd{pin})"]
+        rise, fall = [], []
+        for k in range(1, 6):
+            tc = REFERENCE_EDGE + C4_PERIOD * k
+            near = measure.crossings(t, v, DELAY_LEVEL * vdd, "both")
+            if not np.any(np.abs(near - tc) < DATA_RAMP):
+                continue
+            c = charge_capacitance_ff(t, i_in, v, tc + CAP_WINDOW[0], tc + CAP_WINDOW[1])
+            (rise if v[np.searchsorted(t, tc + CAP_WINDOW[1])] > vdd / 2 else fall).append(c)
+        caps.append((worst(rise, f"d{pin} rising charge"), worst(fall, f"d{pin} falling charge")))
+    return caps
+
+
+@dataclass
+class Bracket:
+    fail: float
+    passes: float
+    offset: float | None = None     # the offset measured on the passing probe
+    seen_pass: bool = False
+    seen_fail: bool = False
+
+    def probe(self) -> float:
+        return (self.fail + self.passes) / 2
+
+    def record(self, x: float, ok: bool, offset: float) -> None:
+        if ok:
+            self.passes, self.offset, self.seen_pass = x, offset, True
+        else:
+            self.fail, self.seen_fail = x, True
+
+    def result(self, name: str) -> float:
+        if not (self.seen_pass and self.seen_fail):
+            raise LibertyError(f"{name}: the search range holds no "
+                               f"{'pass' if not self.seen_pass else 'fail'}")
+        return self.offset
+
+
+def bisect(simulate, steps: int = STEPS, ranges=None, say=print) -> dict:
+    """Bisect every (pin, test) at once; simulate(probes) returns (passed, offsets)."""
+    ranges = ranges or RANGES
+    brackets = {(pin, test): Bracket(*ranges[test]) for pin in range(PINS) for test in TESTS}
+    for step in range(steps):
+        probes = [{test: brackets[pin, test].probe() for test in TESTS} for pin in range(PINS)]
+        passed, offsets = simulate(probes, step)
+        for key, b in brackets.items():
+            b.record(probes[key[0]][key[1]], passed[key], offsets[key])
+        say(f"  step {step + 1}/{steps}: {sum(passed.values())} of {len(passed)} probes pass")
+    return {key: b.result(f"d{key[0]} {key[1]}") for key, b in brackets.items()}
+
+
+# --------------------------------------------------------------------------
+# Runs
+
+
+@dataclass
+class Runner:
+    corner: spice.Corner
+    folder: Path
+    say: object = print
+    cpu_s: float = 0.0
+
+    def run(self, deck: str, name: str, stim: str) -> dict:
+        """One ngspice run of a deck in benches/liberty with its stim.sp; its waveforms."""
+        rd = self.folder / name
+        rd.mkdir(parents=True, exist_ok=True)
+        for stale in rd.glob("*.txt"):
+            stale.unlink()
+        head = self.folder / "header.spice"
+        if not head.exists():
+            head.write_text(spice.header(self.corner))
+        cells = [spice.cell_netlist(c) for c in ("tx_clkgen", "tx_ser", "deser")]
+        for c in cells:
+            if not c.is_file():
+                raise LibertyError(f"no netlist {c} (run make netlists)")
+        (rd / "stim.sp").write_text(stim + "\n")
+        (rd / "run.sp").write_text(spice.compose((DECKS / deck).read_text(), head, cells))
+        (rd / ".spiceinit").write_text(spice.spiceinit())
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(rd), PDK="sky130A")
+        with open(rd / "run.log", "w") as log:
+            try:
+                proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=rd, stdout=log,
+                                        stderr=subprocess.STDOUT, env=env)
+            except OSError as e:
+                raise LibertyError(f"ngspice did not start: {e}") from e
+            _, status, usage = os.wait4(proc.pid, 0)
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu_s += cpu
+        code = os.waitstatus_to_exitcode(status)
+        bad = spice.log_errors((rd / "run.log").read_text(errors="replace"))
+        if code != 0 or bad:
+            raise LibertyError(f"ngspice failed on {deck} at {self.corner.name} "
+                               f"(exit {code}, see {rd / 'run.log'}): " + "; ".join(bad[:3]))
+        self.say(f"{self.corner.name} {name}: {cpu:.1f} CPU s")
+        return measure.read_wrdata(rd / (Path(deck).stem + ".txt"))
+
+
+@dataclass
+class Library:
+    """One corner's figures in Liberty units (ns, fF)."""
+    corner: spice.Corner
+    loads_ff: tuple
+    ck_cap_ff: dict                 # pin: (rise, fall)
+    d_cap_ff: list                  # per pin: (rise, fall)
+    constraints_ns: dict            # (pin, test): value
+    q_arcs: list                    # per pin: list of Arc (ns) per load
+    clock_arcs: dict                # "c4", "cw": list of Arc (ns) per load
+    notes: dict = field(default_factory=dict)
+
+
+def _ns(a: Arc) -> Arc:
+    return Arc(*(x * 1e9 for x in (a.cell_rise, a.cell_fall, a.rise_transition, a.fall_transition)))
+
+
+def characterise(corner: spice.Corner, folder: Path, say=print) -> tuple[Library, float]:
+    """Every run of one corner; the library and the CPU seconds spent."""
+    r = Runner(corner, folder, say)
+    vdd = corner.vdd
+
+    # reference capture: c4 edges, q latency, d charge
+    w = r.run("capture.sp", "capture_ref", reference_stim(vdd))
+    supply(w, "v(vdd_ser)", vdd)
+    rises = c4_rises(w, vdd)
+    expected = {k: REFERENCE_WORDS[k - 1] for k in range(1, 5)}
+    latency = find_latency(w, vdd, rises, expected)
+    d_cap = input_capacitance(w, vdd)
+    say(f"{corner.name} capture latency {latency} UI after the first qs_t edge past c4")
+
+    # setup and hold by bisection
+    def simulate(probes, step):
+        wp = r.run("capture.sp", f"capture_{step + 1}", probe_stim(rises, probes, vdd))
+        return probe_results(wp, vdd, latency)
+    found = bisect(simulate, say=say)
+
+    # c4 and cw against load, ck_p and ck_n charge
+    clock = {"c4": [], "cw": []}
+    ck_cap = {}
+    for n, load in enumerate(LOADS_FF):
+        wc = r.run("clock_arcs.sp", f"clock_{n}", f".param load={load:g}f")
+        supply(wc, "v(vdd_clk)", vdd)
+        for pin, node in (("c4", "v(c4a)"), ("cw", "v(cwb)")):
+            arc = divided_clock_arc(wc, "v(ck_p)", node, vdd, STRIDES[pin], skip=SKIP[pin])
+            clock[pin].append(_ns(arc))
+        if n == 0:
+            ck_cap = clock_input_capacitance(wc, vdd)
+
+    # q against load, from ck250 falling
+    q_arcs = [[] for _ in range(PINS)]
+    for n, load in enumerate(LOADS_FF):
+        wd = r.run("deser_q.sp", f"deser_{n}", f".param load={load:g}f")
+        supply(wd, "v(vdd)", vdd)
+        for pin in range(PINS):
+            q_arcs[pin].append(_ns(clock_to_output(wd, "v(ck250)", f"v(q{pin})", vdd, DESER_FROM)))
+
+    lib = Library(corner, LOADS_FF, ck_cap, d_cap,
+                  {key: v * 1e9 for key, v in found.items()}, q_arcs, clock,
+                  {"latency_ui": latency})
+    return lib, r.cpu_s
+
+
+def clock_input_capacitance(w: dict, vdd: float) -> dict:
+    """(rise, fall) charge over swing of ck_p and ck_n, on their edges near 9 ns, in fF."""
+    t = w["time"]
+    out = {}
+    for pin in ("ck_p", "ck_n"):
+        v, i_in = w[f"v({pin})"], -w[f"i(v{pin.replace('_', '')})"]
+        caps = {}
+        for tc in (9.0e-9, 9.5e-9):
+            c = charge_capacitance_ff(t, i_in, v, tc - 0.1e-9, tc + 0.4e-9)
+            caps["rise" if np.interp(tc + 0.4e-9, t, v) > vdd / 2 else "fall"] = c
+        if set(caps) != {"rise", "fall"}:
+            raise LibertyError(f"{pin}: no rising and falling edge at 9 and 9.5 ns")
+        out[pin] = (caps["rise"], caps["fall"])
+    return out
+
+
+# --------------------------------------------------------------------------
+# Writer
+
+
+def _num(x: float) -> str:
+    x = round(float(x), 4)
+    if not math.isfinite(x):
+        raise LibertyError(f"value {x} is not finite")
+    return f"{x + 0.0:.4f}"
+
+
+def _row(values) -> str:
+    return '"' + ", ".join(_num(x) for x in values) + '"'
+
+
+def condition_name(c: spice.Corner) -> str:
+    t = f"{'m' if c.temp < 0 else ''}{abs(c.temp):g}c"
+    return f"{c.name}_{c.vdd:.2f}v_{t}".replace(".", "p")
+
+
+def _table(kind: str, values, ind: str) -> list[str]:
+    return [f"{ind}{kind} (wendqs_load) {{", f"{ind}  values ({_row(values)});", f"{ind}}}"]
+
+
+def _arc_group(related: str, timing_type: str, arcs: list[Arc], ind: str) -> list[str]:
+    lines = [f"{ind}timing () {{", f'{ind}  related_pin : "{related}";',
+             f"{ind}  timing_type : {timing_type};"]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        lines += _table(kind, [getattr(a, kind) for a in arcs], ind + "  ")
+    return lines + [f"{ind}}}"]
+
+
+def write_library(lib: Library) -> str:
+    """The corner's Liberty file."""
+    c = lib.corner
+    cond = condition_name(c)
+    loads = ", ".join(_num(x) for x in lib.loads_ff)
+    ind = "    "
+    out = [
+        f"/* wendqs_{c.name}.lib, written by {GENERATOR}: {COMMAND} */",
+        f"/* Corner {c.name}: {c.vdd:.2f} V, {c.temp:g} C, transistor netlists of tx_clkgen, "
+        f"tx_ser and deser in ngspice. */",
+        f"library (wendqs_{c.name}) {{",
+        "  technology (cmos);",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1nW";',
+        '  pulling_resistance_unit : "1kohm";',
+        "  capacitive_load_unit (1, ff);",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LOW * 100:.0f};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_HIGH * 100:.0f};",
+        f"  slew_lower_threshold_pct_fall : {SLEW_LOW * 100:.0f};",
+        f"  slew_upper_threshold_pct_fall : {SLEW_HIGH * 100:.0f};",
+        f"  input_threshold_pct_rise : {DELAY_LEVEL * 100:.0f};",
+        f"  input_threshold_pct_fall : {DELAY_LEVEL * 100:.0f};",
+        f"  output_threshold_pct_rise : {DELAY_LEVEL * 100:.0f};",
+        f"  output_threshold_pct_fall : {DELAY_LEVEL * 100:.0f};",
+        "  nom_process : 1;",
+        f"  nom_voltage : {c.vdd:.2f};",
+        f"  nom_temperature : {c.temp:g};",
+        f"  operating_conditions ({cond}) {{",
+        "    process : 1;",
+        f"    voltage : {c.vdd:.2f};",
+        f"    temperature : {c.temp:g};",
+        "    tree_type : balanced_tree;",
+        "  }",
+        f"  default_operating_conditions : {cond};",
+        "  lu_table_template (wendqs_load) {",
+        "    variable_1 : total_output_net_capacitance;",
+        f'    index_1 ("{loads}");',
+        "  }",
+        f"  cell ({CELL}) {{",
+        "    area : 0;",
+        "    dont_touch : true;",
+        "    dont_use : true;",
+    ]
+
+    # clock inputs
+    for pin in ("ck_p", "ck_n"):
+        rise, fall = lib.ck_cap_ff[pin]
+        out += [f"{ind}pin ({pin}) {{", f"{ind}  direction : input;", f"{ind}  clock : true;",
+                f"{ind}  capacitance : {_num((rise + fall) / 2)};",
+                f"{ind}  rise_capacitance : {_num(rise)};",
+                f"{ind}  fall_capacitance : {_num(fall)};", f"{ind}}}"]
+
+    # divided clocks
+    out += [f"{ind}/* c4 and ck250 are inout only because OpenSTA warns on a timing group whose",
+            f"{ind}   related pin is an output; the macro drives both and takes nothing in. */",
+            f"{ind}pin (c4) {{", f"{ind}  direction : inout;", f"{ind}  clock : true;",
+            f"{ind}  capacitance : 0;"]
+    out += _arc_group("ck_p", "rising_edge", lib.clock_arcs["c4"], ind + "  ")
+    out += [f"{ind}}}", f"{ind}pin (cw) {{", f"{ind}  direction : output;", f"{ind}  clock : true;"]
+    out += _arc_group("ck_p", "rising_edge", lib.clock_arcs["cw"], ind + "  ")
+    out += [f"{ind}}}",
+            f"{ind}/* ck250 comes from the strobe through the RX; it has no arc from ck_p. */",
+            f"{ind}pin (ck250) {{", f"{ind}  direction : inout;", f"{ind}  clock : true;",
+            f"{ind}  capacitance : 0;", f"{ind}}}"]
+
+    # word inputs
+    for pin in range(PINS):
+        rise, fall = lib.d_cap_ff[pin]
+        k = lib.constraints_ns
+        out += [f"{ind}pin (d{pin}) {{", f"{ind}  direction : input;",
+                f"{ind}  capacitance : {_num((rise + fall) / 2)};",
+                f"{ind}  rise_capacitance : {_num(rise)};",
+                f"{ind}  fall_capacitance : {_num(fall)};"]
+        for check in ("setup", "hold"):
+            out += [f"{ind}  timing () {{", f'{ind}    related_pin : "c4";',
+                    f"{ind}    timing_type : {check}_rising;",
+                    f"{ind}    rise_constraint (scalar) {{",
+                    f'{ind}      values ("{_num(k[pin, check + "_rise"])}");', f"{ind}    }}",
+                    f"{ind}    fall_constraint (scalar) {{",
+                    f'{ind}      values ("{_num(k[pin, check + "_fall"])}");', f"{ind}    }}",
+                    f"{ind}  }}"]
+        out.append(f"{ind}}}")
+
+    # word outputs
+    for pin in range(PINS):
+        out += [f"{ind}pin (q{pin}) {{", f"{ind}  direction : output;"]
+        out += _arc_group("ck250", "falling_edge", lib.q_arcs[pin], ind + "  ")
+        out.append(f"{ind}}}")
+    out += ["  }", "}"]
+    return "\n".join(out) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Reader (enough of Liberty for this project's files)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)      # simple attributes, quotes removed
+    complex: dict = field(default_factory=dict)    # name: list of argument lists
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, *args) -> list:
+        return [g for g in self.groups if g.kind == kind and (not args or list(args) == g.args)]
+
+    def one(self, kind: str, *args) -> "Group":
+        hits = self.find(kind, *args)
+        if len(hits) != 1:
+            raise LibertyError(f"{len(hits)} groups {kind}{tuple(args)} in {self.kind}, expected one")
+        return hits[0]
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def _tokens(text: str) -> list[str]:
+    out, pos = [], 0
+    while pos < len(text):
+        m = TOKEN.match(text, pos)
+        if not m:
+            raise LibertyError(f"unreadable text at character {pos}: {text[pos:pos + 20]!r}")
+        s = m.group(0)
+        pos = m.end()
+        if s.isspace() or s.startswith(("/*", "//", "\\")):
+            continue
+        out.append(s)
+    return out
+
+
+def _unquote(s: str) -> str:
+    return s[1:-1] if s.startswith('"') else s
+
+
+def parse(text: str) -> Group:
+    """The library group of a Liberty text; anything malformed raises LibertyError."""
+    toks = _tokens(text)
+    pos = 0
+
+    def expect(s):
+        nonlocal pos
+        if pos >= len(toks) or toks[pos] != s:
+            got = toks[pos] if pos < len(toks) else "end of file"
+            raise LibertyError(f"expected {s!r}, got {got!r}")
+        pos += 1
+
+    def body(group: Group):
+        nonlocal pos
+        while True:
+            if pos >= len(toks):
+                raise LibertyError(f"group {group.kind} is not closed")
+            if toks[pos] == "}":
+                pos += 1
+                return
+            name = toks[pos]
+            if name in "(){}:;,":
+                raise LibertyError(f"unexpected {name!r} in {group.kind}")
+            pos += 1
+            if pos < len(toks) and toks[pos] == ":":
+                pos += 1
+                if pos >= len(toks) or toks[pos] in "(){}:;,":
+                    raise LibertyError(f"attribute {name} has no value")
+                group.attrs[name] = _unquote(toks[pos])
+                pos += 1
+                expect(";")
+                continue
+            expect("(")
+            args = []
+            while pos < len(toks) and toks[pos] != ")":
+                if toks[pos] != ",":
+                    if toks[pos] in "(){}:;":
+                        raise LibertyError(f"unexpected {toks[pos]!r} in the arguments of {name}")
+                    args.append(_unquote(toks[pos]))
+                pos += 1
+            expect(")")
+            if pos < len(toks) and toks[pos] == "{":
+                pos += 1
+                child = Group(name, args)
+                body(child)
+                group.groups.append(child)
+            else:
+                expect(";")
+                group.complex.setdefault(name, []).append(args)
+
+    if len(toks) < 4 or toks[0] != "library":
+        raise LibertyError("the text does not start with a library group")
+    pos = 1
+    expect("(")
+    name = _unquote(toks[pos])
+    pos += 1
+    expect(")")
+    expect("{")
+    lib = Group("library", [name])
+    body(lib)
+    if pos != len(toks):
+        raise LibertyError(f"text after the library group: {toks[pos]!r}")
+    return lib
+
+
+def numbers(s: str) -> list[float]:
+    """The numbers of a values or index string."""
+    try:
+        return [float(x) for x in s.split(",")]
+    except ValueError as e:
+        raise LibertyError(f"not a list of numbers: {s!r}") from e
+
+
+# --------------------------------------------------------------------------
+# Main
+
+
+def summary(lib: Library) -> list[str]:
+    c = lib.corner.name
+    k = lib.constraints_ns
+    lines = []
+    for check in ("setup", "hold"):
+        for sense in ("rise", "fall"):
+            vals = [k[p, f"{check}_{sense}"] * 1e3 for p in range(PINS)]
+            lines.append(f"{c} d {check} {sense}: {min(vals):.1f} to {max(vals):.1f} ps over d0..d7")
+    for kind in ("cell_rise", "cell_fall"):
+        vals = [getattr(a, kind) * 1e3 for arcs in lib.q_arcs for a in arcs]
+        lines.append(f"{c} q {kind} from ck250 fall: {min(vals):.1f} to {max(vals):.1f} ps "
+                     f"({lib.loads_ff[0]:g} to {lib.loads_ff[-1]:g} fF)")
+    for pin in ("c4", "cw"):
+        arcs = lib.clock_arcs[pin]
+        lines.append(f"{c} {pin} from ck_p rise: rise {arcs[0].cell_rise * 1e3:.1f} to "
+                     f"{arcs[-1].cell_rise * 1e3:.1f} ps, fall {arcs[0].cell_fall * 1e3:.1f} to "
+                     f"{arcs[-1].cell_fall * 1e3:.1f} ps")
+    caps = [x for pair in lib.d_cap_ff for x in pair]
+    lines.append(f"{c} d capacitance {min(caps):.2f} to {max(caps):.2f} fF; ck_p "
+                 f"{lib.ck_cap_ff['ck_p'][0]:.2f}/{lib.ck_cap_ff['ck_p'][1]:.2f} fF, ck_n "
+                 f"{lib.ck_cap_ff['ck_n'][0]:.2f}/{lib.ck_cap_ff['ck_n'][1]:.2f} fF (rise/fall)")
+    return lines
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/liberty")
+    ap.add_argument("--corners", default=",".join(spice.CORNERS))
+    ap.add_argument("--jobs", type=int, default=MAX_RUNS, choices=range(1, MAX_RUNS + 1))
+    args = ap.parse_args(argv)
+    out = Path(args.out)
+    if not out.is_absolute():
+        out = ROOT / out
+    names = args.corners.split(",")
+    for n in names:
+        if n not in spice.CORNERS:
+            raise SystemExit(f"unknown corner {n!r}")
+    out.mkdir(parents=True, exist_ok=True)
+
+    # characterise the corners, two ngspice runs at once
+    started = time.time()
+    print(f"liberty: {len(names)} corners, {args.jobs} at once, runs in {out / 'runs'}", flush=True)
+
+    def one(name):
+        corner = spice.CORNERS[name]
+        return characterise(corner, out / "runs" / name, say=lambda s: print(s, flush=True))
+
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        done = list(pool.map(one, names))
+
+    # write one file a corner
+    cpu = 0.0
+    lines = []
+    for (lib, cpu_s) in done:
+        text = write_library(lib)
+        parse(text)
+        path = out / f"wendqs_{lib.corner.name}.lib"
+        path.write_text(text)
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+        lines += summary(lib)
+        cpu += cpu_s
+    lines.append(f"ngspice CPU {cpu:.0f} s ({cpu / 60:.1f} min), wall {time.time() - started:.0f} s")
+    print("\n".join(lines))
+    (out / "summary.txt").write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except LibertyError as e:
+        print(f"liberty: {e}", file=sys.stderr)
+        sys.exit(1)

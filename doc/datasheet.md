@@ -74,23 +74,36 @@ Bare schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
 | duty error of out, codes 0 64 127 128 192 255 (ps) | 5.5 | 4.9 | 6.4 |
 | out to outb skew (ps) | 14.3 | 18.4 | 3.2 |
 
-The lane's benches simulate the schematic with the drawn block's plate wiring
-as estimated loads, 1.5 fF a unit (`make estimated`). Its sweeps in the CI run
-of 2026-12-20 (`dl`, the corners of its rows):
+Every bench of the lane simulates the drawn block's extraction (`make
+extract`: Magic's capacitance extraction with parallel fingers merged), with
+60 fF on each output. All 256 codes, from the `dl` bench at ss and ff and from
+the `blocks` bench's delay map at tt (`signoff sim signoff/wendqs.toml BENCH
+--corner C` on commit 96afa26, extracted; the same deck and stimulus as the
+CI run, the strobe at the line's input copied from the lane at code 0):
 
-| | ss | ff |
-|---|---|---|
-| largest step (ps) | 6.44 | 5.99 |
-| smallest step (ps) | -7.94 (127 to 128) | 0.50 |
-| range (UI) | 2.36 | 2.04 |
-| insertion delay at code 0 (ps) | 2277 | 1461 |
-| duty error of out, codes 0 64 127 128 192 255 (ps) | 4.7 | 6.5 |
-| out to outb skew (ps) | 18.4 | 3.2 |
+| | tt | ss | ff |
+|---|---|---|---|
+| largest step (ps) | 7.4 | 8.8 | 9.6 |
+| smallest step (ps) | -6.1 | -6.2 | -8.7 |
+| steps below zero (each a carry into code4) | 15 | 15 | 15 |
+| range (UI) | 2.33 | 2.42 | 2.04 |
+| insertion delay at code 0 (ps) | 2828 | 3561 | 2311 |
+| delay at code 255 (ps) | 3995 | 4769 | 3332 |
+| own duty error, worst code (ps) | -26.4 (255) | -47.0 (254) | +14.4 (134) |
+| own duty error at codes 0 and 128 (ps) | +2.4, -5.2 | -0.2, -4.4 | +2.9, +13.5 |
 
-Drawn block (`signoff run signoff/delay_line.toml`, the CI run): 287.2 x 93.1 um
+The own duty error is the in-fall-to-out-fall delay less the in-rise-to-out-rise
+delay at each code. The datasheet targets (every step >= 0, duty error at most
+5 ps) are missed on the extraction and stay on `signoff/pending`
+(`delay_line_monotonic`, `delay_line_duty`). The specification's rows hold:
+the largest step at ss is 8.8 ps against 25 ps, and the range at ff is 2.04 UI
+against 1.1 UI.
+
+Drawn block (`signoff run signoff/delay_line.toml`, CI): 287.2 x 93.1 um
 (26,738 um2), 6,188 fF of wiring capacitance (Magic, capacitance only), DRC
-clean in the kit's KLayout deck and Magic's full rules, LVS matched. Its
-extraction, codes 0 and 255 (`dl_ends`, 60 fF a side), beside the schematic:
+clean in the kit's KLayout deck and Magic's full rules, LVS matched. Codes 0
+and 255 alone (`dl_ends`, 60 fF a side, 50 ps input edges), schematic beside
+extracted:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -101,15 +114,20 @@ extraction, codes 0 and 255 (`dl_ends`, 60 fF a side), beside the schematic:
 | supply current at code 0 and 255, extracted (mA) | 5.0, 7.6 | 5.0, 7.8 | 5.1, 7.4 |
 
 The wiring adds 18 fF to each node x, 7 fF to each stage output and up to
-33 fF to each starve node, so the extracted line is slower and its range
-larger. At code 255 its nodes take most of a half period at ss, and the
-output's duty error grows to 38 ps: the mend's 5 ps target is met on the
-schematic only (pending row `delay_line_duty`). Full extracted sweeps at tt
-and ff read steps of -2 to -6 ps at every carry into code4 (15 to 16, 31 to
-32 and so on): the small bits' units add about 14 % more delay each than
-code4's (pending row `delay_line_monotonic`). The extraction goes into the lane's
-benches once their delay maps fit the CPU budget (pending row
-`delay_line_extracted_in_lane`).
+33 fF to each starve node, so the extracted line is about 40 % slower than
+its schematic and its range larger. At the top codes its nodes take most of a
+half period at ss, so the output's duty error grows to 47 ps. Every carry into
+code4 (15 to 16, 31 to 32 and so on) steps back 4 to 9 ps, because the small
+bits' units add about 14 % more delay each than code4's. At ff the step size
+also wanders between 1 and 9.6 ps above code 144.
+
+Sensitivity at the long route's trained code (`blocks`, extracted, same runs):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| code | 145 | 72 | 195 |
+| ps per 1 % of VDD | -48.6 | -58.0 | -44.8 |
+| ps per 10 C | -26.9 | -6.9 | -56.0 |
 
 ## Logic
 
@@ -289,3 +307,69 @@ rising data), so the mean of the two patterns does not cancel the slew
 Mismatch in any block but the samplers, SF/FS corners, supply noise, ESD
 stress, and anything extracted from a layout. The pending list
 (`signoff/pending`) holds every row not met.
+
+## Liberty view
+
+The word side of the lane is described for static timing by one cell,
+`wendqs_lane`, in one Liberty file a corner: `lib/wendqs_tt.lib`,
+`lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`. Each library holds exactly one
+operating condition, at the corner's SPICE voltage and temperature (tt 1.80 V
+27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), and it is the default. Times are in
+ns and capacitances in fF. Slews are taken at 30 and 70 % of the supply and
+delays at 50 %. The area is 0 because the cell carries timing only.
+
+`make liberty` runs `wendqs/liberty.py`, which simulates the transistor
+netlists of tx_clkgen, tx_ser and deser in ngspice (decks in
+`benches/liberty/`) and writes `build/liberty/wendqs_CORNER.lib`. It took 271
+CPU seconds of ngspice for the three corners, two runs at once, on a machine
+shared with a CI run. The files in `lib/` must equal the built ones, so copy
+them with `make liberty-commit` after any change to the decks, the netlists
+or the generator.
+
+| pin | direction | timing group | table |
+|---|---|---|---|
+| `ck_p`, `ck_n` | input, clock | none | `capacitance`, `rise_capacitance`, `fall_capacitance` |
+| `c4` | inout, clock | `related_pin : "ck_p"`, `timing_type : rising_edge` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` against load |
+| `cw` | output, clock | as `c4` | as `c4` |
+| `ck250` | inout, clock | none (no arc from `ck_p`) | |
+| `d0` to `d7` | input | `related_pin : "c4"`, `timing_type : setup_rising`, and a second group with `hold_rising` | `rise_constraint (scalar)` and `fall_constraint (scalar)` |
+| `q0` to `q7` | output | `related_pin : "ck250"`, `timing_type : falling_edge` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` against load |
+
+Every delay and transition table uses the template `wendqs_load`, indexed by
+`total_output_net_capacitance` at 2, 5, 15 and 40 fF. A constraint's
+`rise_constraint` holds the figure for a rising data edge and
+`fall_constraint` the one for a falling edge. `c4` and `ck250` are declared
+inout although the macro only drives them, because OpenSTA warns on a timing
+group whose related pin is an output (`doc/notes/liberty_output_related_pin.md`).
+Pins are single bits named as in `spice/tx.sp` and `spice/rx.sp`, so no bus
+type is needed and both OpenSTA and Yosys read the files with no warning.
+
+The setup and hold of each d pin are found by bisection, eight steps over
+0.5 ns (about 2 ps), on tx_ser clocked by tx_clkgen, so c4 is the real clock.
+The data sources have 100 ps ramps behind 1 kohm, and c4 and cw carry 10 fF.
+A capture passes when its bit comes out right on q. The figure is the offset
+between the 50 % points of c4 and of the data at the pins on the last passing
+probe. The q tables are measured on deser with 50 fF on ck250, and they are
+referred to ck250 at that load. A lighter load on ck250 makes its edge come
+earlier, so q appears later against it. q can change slightly before ck250
+falls, so some delays at light load are negative.
+
+| figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| d setup, rising data (d0 to d7) | -16.8 to 50.6 | -8.3 to 65.1 | -17.1 to 24.9 |
+| d setup, falling data | -23.4 to 132.4 | -34.5 to 152.6 | -13.0 to 113.8 |
+| d hold, rising data | -27.7 to 22.3 | -48.7 to 16.9 | -20.4 to 21.5 |
+| d hold, falling data | -131.0 to 26.3 | -150.8 to 42.2 | -111.3 to 17.0 |
+| q rising from ck250 falling, 2 to 40 fF | -36.2 to 138.3 | -47.7 to 158.2 | -31.8 to 122.4 |
+| q falling from ck250 falling, 2 to 40 fF | -56.2 to 161.4 | -68.2 to 231.6 | -48.7 to 109.2 |
+| c4 rising / falling from ck_p rising, 2 fF | 379.4 / 417.9 | 479.8 / 535.6 | 301.7 / 332.8 |
+| c4 rising / falling from ck_p rising, 40 fF | 435.2 / 458.3 | 543.3 / 589.9 | 349.7 / 364.9 |
+| cw rising / falling from ck_p rising, 2 fF | 541.6 / 582.2 | 688.4 / 745.9 | 429.1 / 459.3 |
+| cw rising / falling from ck_p rising, 40 fF | 617.3 / 636.7 | 774.3 / 819.8 | 496.7 / 502.1 |
+| d capacitance (fF) | 1.55 to 3.95 | 1.56 to 4.21 | 1.57 to 3.79 |
+
+d0 to d3 enter through tx_ser's transmission-gate latches and show the larger
+capacitance, while d4 to d7 enter master-slave stages and show the larger
+setup and hold spread. The hold of d0 to d3 against rising data depends on
+the search range by about 15 ps at tt (`doc/notes/liberty_hold_search.md`).
+The ck_p and ck_n capacitances are about 7.6 and 6.2 fF at every corner.

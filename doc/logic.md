@@ -121,25 +121,68 @@ the run moves the code by up to half that step.
 | step | points | time a point (ns) | time (us) |
 |---|---|---|---|
 | crossings | 256 | 137 | 35.1 |
-| eye | 88 | 185 | 16.2 |
-| trim | 128 | 152 | 19.5 |
-| edges | 21 | 184 | 3.9 |
-| framing and last point | 13 | 214 | 2.8 |
-| from reset release | | | 77.4 |
+| eye | 88 | 185 | 16.3 |
+| trim | 128 | 161 | 20.6 |
+| edges | 21 | 185 | 3.9 |
+| framing and last point | 13 | 216 | 2.8 |
+| from reset release | | | 78.6 |
 
 The table is the trace of the logic bench's ss-like case at a code-0 phase of
-31 ps (`make logic-plot`, RTL in Icarus on the behavioural lane). Over the
-bench's trainings the time from reset release to TRAINED was 76.0 to 88.2 us
-at the ss-like map, 75.8 to 87.1 us at tt and 77.1 to 94.3 us at ff. It grows
-with the gap scanned in step 3 and with each code the trim tries again. The
-longest is the V5 case, where S0's trim fails at both codes beside the 18.7 ps
-step and moves to the far side of the run.
+31 ps (`python -m wendqs.logic --plot`, RTL in Icarus on the behavioural
+lane). Over the bench's trainings the time from reset release to TRAINED was
+77.4 to 89.7 us at the ss-like map, 77.3 to 88.7 us at tt and 78.2 to 91.2 us
+at ff. It grows with the gap scanned in step 3 and with each code the trim
+tries again. The longest is the V5 case, where S0's trim fails at both codes
+beside the 18.7 ps step and moves to the far side of the run.
 
 ![Training trace at ss](plots/training_trace_ss.png)
 
 The figure shows the delay code and both taps against time for the same run.
 It comes from the behavioural lane with synthetic ss-like tables, not from
-transistors.
+transistors. It was drawn before the changes for the slow corner (next
+section), which made the trim 1.1 us longer, and it was not drawn again.
+
+## Timing
+
+Both clocks run at 4 ns, and the logic must meet setup at the slow corner of
+the cell library (`sky130_fd_sc_hd__ss_100C_1v60`, 5 % derate). A cell takes
+0.3 to 0.6 ns there, so a register-to-register path can hold only about 7 to
+9 cells. The RTL is written for that, and no multicycle path is used.
+
+- `train2d` keeps every comparison, sum and list lookup that a step decides
+  on in registers of its own, up to five stages deep, and decides only when
+  they have settled. After each of its moves it waits 5 cycles. An answer is
+  read one cycle after `pt_done`, three cycles after on a trim point and four
+  after the last point of a trim. The next point of a scan is sent from the
+  wait state itself.
+- `prbs7_check` registers the check of each four bits before the saturating
+  add. It also gives the sums due at the next edge (`errors_next`,
+  `ones_next`), and `rx_meter` answers with them at cycle `FILL + window`, so
+  the register adds no time to a point.
+- `seq` and `rx_meter` keep the end of each wait in a flag register beside
+  its counter.
+
+To check it after synthesis, run `make sta-synth` with `FLOW_HOME` set. It
+runs the flow's own synthesis step (variant `sta_synth`, under `build/flow`)
+and then OpenSTA on the netlist with the slow Liberty, `flow/constraint.sdc`
+with ideal clocks and the Liberty's `Small` wire-load model. It lists every
+register below +0.8 ns, prints the worst register path and port path of each
+clock and the cell count, and exits with an error when any of them is below
++0.8 ns. The report is `build/sta_synth/sta.rpt`. The last run, with 7039
+cells, gave these worst slacks:
+
+| clock | register paths (ns) | port paths (ns) |
+|---|---|---|
+| `clk250` | -0.78 | -1.67 |
+| `ck250` | -0.40 | +1.47 |
+
+The check therefore fails. The worst `clk250` register paths go from the
+step decode of `train2d` to the enables of its registers, and the worst port
+paths from `reg_addr` through the write decode. The flow bench routed this
+RTL with -1.44 ns worst setup and +0.093 ns worst hold. Its register paths
+were at -0.82 ns (`clk250`) and -0.65 ns (`ck250`), and the rest of the miss
+was on the register port's inputs and on the outputs to the lane. Each
+attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
 
 ## The behavioural lane
 
@@ -250,12 +293,13 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 | S5, V2 | `+runt` at every code change, and `+comb` | With runts, no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
 | latency (R7) | one training, then framing again at latencies 0 to 15 | TRAINED and words equal at each | 1 passed |
 | failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
-| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.21 |
+| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.15 |
 | registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
 | reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
 
 Last run: `make logic` on this machine, `failures = 0`, `x_outputs = 0`,
-193 CPU seconds (up to 260 while other simulations loaded the machine).
+318 and 368 CPU seconds in two runs on a loaded machine (193 CPU seconds
+before the changes for the slow corner, on a quiet machine).
 
 ### Full phase sweep
 
@@ -268,24 +312,27 @@ and `doc/notes/logic_reference_edges.md`, failed 10 of the 300 trainings. Eight
 ended in NO_TRIM (7 on the short route) because the trim used only the first
 code past each crossing. Two (tt at 240 ps, both routes) were judged 1.5 codes
 off by a reference whose fixed noise margin put an edge two codes away. The
-run after those fixes gave the results below.
+second run, after those fixes, trained every phase. Of its 600 trims, 487 used
+the first code past the crossing, 107 the last code before it and 6 the
+crossing on the other side of the run.
+
+The last run, with the RTL described under Timing, gave the results below.
 
 | map | route | trainings | failures | largest distance of the code from the centre (codes) | training time (us) |
 |---|---|---|---|---|---|
-| ss | long | 50 | 0 | 1.0 | 75.2 to 91.0 |
-| ss | short | 50 | 0 | 1.0 | 75.6 to 110.7 |
-| tt | long | 50 | 0 | 1.0 | 73.9 to 87.5 |
-| tt | short | 50 | 0 | 1.0 | 74.5 to 95.3 |
-| ff | long | 50 | 0 | 0.5 | 76.7 to 92.1 |
-| ff | short | 50 | 0 | 1.0 | 77.1 to 111.8 |
+| ss | long | 50 | 0 | 1.0 | 76.4 to 92.8 |
+| ss | short | 50 | 0 | 1.0 | 76.8 to 104.6 |
+| tt | long | 50 | 0 | 1.0 | 75.1 to 88.4 |
+| tt | short | 50 | 0 | 1.0 | 75.7 to 90.3 |
+| ff | long | 50 | 0 | 1.0 | 77.7 to 93.5 |
+| ff | short | 50 | 0 | 1.0 | 78.3 to 104.6 |
 
 Every phase trained, and the mean of the code less the reference's centre was
--0.22 codes over the 300 trainings. The run took 1315 CPU seconds. Of the 600
-trims, 487 used the first code past the crossing, 107 the last code before it
-and 6 the crossing on the other side of the run. Three trainings on the short
-route took longer than 100 us (ss at 280 and 290 ps, ff at 290 ps), each with
-one sampler trimmed at its fourth code. On the long route the longest took
-92.1 us.
+-0.23 codes over the 300 trainings. The run took 2363 CPU seconds on a loaded
+machine. Three trainings on the short route took longer than 100 us (ss at
+280 and 290 ps, ff at 290 ps, 103.5 to 104.6 us), the same three phases whose
+sampler the second run trimmed at its fourth code. On the long route the
+longest took 93.5 us.
 
 ### The training fault
 
