@@ -49,6 +49,9 @@ Xs1 dq_in vref1 cksb q_s1 qb_s1 VDD_RX 0 sampler
 Cw_qs0 q_s0 0 4f
 Cw_qs1 q_s1 0 4f
 
+* keep only what is written: the whole deck saved takes about 1 GB a run
+.save v(ck_p) v(c4) v(xtx.q) v(dq_tx) v(dq_in) v(ag1_tx) v(ag2_tx)
+
 .control
 run
 set wr_singlescale

@@ -57,6 +57,12 @@ Cw_q6 q6 0 5f
 Cw_q7 q7 0 5f
 Cw_ck250 ck250 0 50f
 
+* keep only what is written: the whole deck saved takes about 1 GB a run
+.save v(ck_p) v(ck_n) v(c4) v(rst) v(xtx.q) v(dq_tx) v(xrx.dq_in) v(xrx.vref0)
+.save v(xrx.vref1) v(xrx.st_in) v(xrx.sc_in) v(xrx.ck) v(xrx.cks) v(xrx.cksb) v(xrx.q_s0) v(xrx.q_s1)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(ck250) i(vclk) i(vser) i(vdq) i(vdqs) i(vstb) i(vrx)
+
 .control
 run
 set wr_singlescale

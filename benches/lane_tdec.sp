@@ -46,6 +46,9 @@ Cw_q6 q6 0 5f
 Cw_q7 q7 0 5f
 Cw_ck250 ck250 0 50f
 
+* keep only what is written: the whole deck saved takes about 1 GB a run
+.save v(xrx.dq_in) v(xrx.vref0) v(xrx.vref1) v(xrx.cks) v(xrx.cksb) v(xrx.q_s0) v(xrx.q_s1)
+
 .control
 run
 set wr_singlescale

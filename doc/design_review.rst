@@ -168,8 +168,12 @@ Second review
        characterised timing.
      - Circuits: ``benches/blocks/tx_ser_tb.sp`` and
        ``benches/blocks/deser_tb.sp`` (1.86-1.96 ns setup and 1.90-1.93 ns hold
-       to ck250's rise). Not built yet: the flow's constraints (pending
-       ``review_flow_boundary_timing``).
+       to ck250's rise). Constraints: ``make liberty`` characterises d's setup
+       and hold against c4 and q's clock-to-output from ck250's fall on the
+       transistors at each corner (``lib/``, held equal to the build by
+       ``[[rebuilt]]``); the ``flow`` bench writes ``io.sdc`` from the ss and ff
+       files (``tests/test_flow.py``). The routed logic misses setup at the slow
+       corner (pending ``wendqs:spec:flow_setup``).
    * - S3
      - major
      - On a clean channel the jitter-free crossing can fall between two codes:

@@ -22,6 +22,15 @@ view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 
+# Show the routing metals alone; cells and fill hide the wires otherwise
+routing = {(68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
+it = view.begin_layers()
+while not it.at_end():
+    props = it.current()
+    props.visible = (props.source_layer, props.source_datatype) in routing
+    view.set_layer_properties(it, props)
+    it.next()
+
 # Keep the block's aspect
 box = view.active_cellview().layout().top_cell().dbbox()
 height = max(200, int(width * box.height() / box.width()))

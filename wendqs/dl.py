@@ -49,7 +49,8 @@ def dl_figures(rise, fall, out_fall) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    # the blocks bench's delay map, its input strobe read off the lane at code 0
+    # the blocks bench's delay map with a clean strobe (no duty error, 40 ps
+    # edges), so that the bench needs no run of the whole lane
     ap = argparse.ArgumentParser(description="wendqs dl bench: the delay line over all 256 codes")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--workers", type=int, default=4)
@@ -58,14 +59,9 @@ def main(argv=None) -> int:
     try:
         setup = blocks.make_setup(args.corner, workers=args.workers)
         print(f"wendqs dl at corner {setup.corner} (vdd {setup.vdd} V, {blocks.corner_temp(setup)} C)")
-        point = blocks.e2e_point(setup, "long", blocks.E2E_CODES[0])
-        duty, ramps = point[1], point[2]
-        print(f"strobe at the line's input (lane, long route, code {blocks.E2E_CODES[0]}): duty error "
-              f"{duty * 1e12:.2f} ps, 10-90 % edges {ramps[0] * 1e12:.0f} / {ramps[1] * 1e12:.0f} ps")
-        dmap = blocks.delay_map(setup, duty, ramps=ramps, out_fall=True)
+        dmap = blocks.delay_map(setup, 0.0, ramps=blocks.DL_RAMPS, out_fall=True)
         figs = dl_figures(dmap.rise, dmap.fall, dmap.out_fall)
         cpu1 = os.times()
-        figs["input_duty_err_ps"] = duty * 1e12
         figs["slice_overlap_ps"] = dmap.overlap * 1e12
         figs["bench_cpu_s"] = (cpu1.children_user + cpu1.children_system
                                - cpu0.children_user - cpu0.children_system)

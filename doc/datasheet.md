@@ -302,12 +302,6 @@ instant moves with the reference level (49 ps at 750 mV, 17 ps at 1050 mV,
 rising data), so the mean of the two patterns does not cancel the slew
 (`doc/notes/sampler_trim.md`).
 
-## Not yet characterised
-
-Mismatch in any block but the samplers, SF/FS corners, supply noise, ESD
-stress, and anything extracted from a layout. The pending list
-(`signoff/pending`) holds every row not met.
-
 ## Liberty view
 
 The word side of the lane is described for static timing by one cell,
@@ -373,3 +367,49 @@ capacitance, while d4 to d7 enter master-slave stages and show the larger
 setup and hold spread. The hold of d0 to d3 against rising data depends on
 the search range by about 15 ps at tt (`doc/notes/liberty_hold_search.md`).
 The ck_p and ck_n capacitances are about 7.6 and 6.2 fF at every corner.
+
+## Routed logic
+
+The word-side logic (`wendqs_logic`) is placed and routed by the kit's
+OpenROAD flow on sky130hd (`make flow`, the `flow` bench). The flow repairs
+timing at two corners, slow (`sky130_fd_sc_hd__ss_100C_1v60`) and fast
+(`sky130_fd_sc_hd__ff_n40C_1v95`), with a 5 % early and late derate, a
+0.1 ns hold margin and a 0.05 ns setup margin. The kit has no 1.71 V library,
+so the slow corner is taken at 1.60 V. Both clocks, `clk250` and `ck250`, have
+a 4 ns period and are asynchronous to each other.
+
+The lane's pins are constrained from the Liberty view (`wendqs/flow.py`
+writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
+
+| port | constraint | from |
+|---|---|---|
+| `d[7:0]` | output delay 0.153 ns max, -0.042 ns min, against `clk250` (c4 at the macro, no tree) | largest setup and hold, ss |
+| `q[7:0]` | input delay after `ck250` falls, 0.232 ns max, -0.068 ns min | clock-to-output range, ss |
+| word side (`tx_word`, `reg_*`, `rx_word`, `done`, `status`, ...) | 40 % of the period in and out, from the tree's mean arrival | budget |
+| lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | 40 % of the period against the `clk250` port | budget |
+| `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
+
+Routed result (`make flow` on commit ab79c3d, 6 threads: 713 s wall, 2,793
+CPU s):
+
+| figure | value | limit |
+|---|---|---|
+| routing and placement violations | 0 | 0 |
+| worst setup slack, both corners (ns) | **-1.437** | >= 0 |
+| worst hold slack, both corners (ns) | +0.093 | >= 0 |
+| standard cells | 11,172 | |
+| die | 473 x 473 um | |
+
+Setup is not met at the slow corner. The worst paths are the register read
+decode from `reg_addr` against its 1.6 ns input budget (-1.45 ns), the lane
+settings, whose registers sit about 2 ns down the `clk250` tree while their
+budget counts from the port (-1.15 ns), and register paths in `train2d` and
+the checkers' counts (-0.82 and -0.65 ns). The first run missed by 8.7 ns;
+`doc/notes/logic_slow_corner_timing.md` lists the retiming that recovered
+most of it. The routed block is pictured in `doc/plots/flow_routed.png`.
+
+## Not yet characterised
+
+Mismatch in any block but the samplers, SF/FS corners, supply noise, ESD
+stress, and layout of any block but the delay line. The pending list
+(`signoff/pending`) holds every row not met.
