@@ -70,7 +70,7 @@ First review
        10-17 % of strobe phases: NO_EYE on a good channel.
      - Range >= 2.0 UI at ff with every code scanned, 8-bit code.
      - ``dl`` bench on the drawn line's extraction, which every bench of the
-       lane now simulates: 2.04 UI at ff (2.42 UI at ss). ``dl_ends``
+       lane now simulates (CI run): 2.05 UI at ff (2.41 UI at ss). ``dl_ends``
        (``signoff/delay_line.toml``, extracted): 2.05 UI at ff. The bare
        schematic reached only 1.68 / 1.50 UI at tt / ff, and the lane's
        training ended NO_EYE there (delay_line_second_design.md).
@@ -84,8 +84,8 @@ First review
      - Every code step adds the same MIM unit (coarse and fine alike), so every
        step is >= 0 at every corner.
      - ``dl`` bench on the extraction (every unit its own gate, the code bits
-       spread over all 16 stages): every carry into code4 steps back, smallest
-       step -6.2 ps at ss and -8.7 ps at ff, 15 steps below zero at each
+       spread over all 16 stages, CI run): every carry into code4 steps back,
+       smallest step -5.7 ps at ss and -8.5 ps at ff, 15 steps below zero at each
        corner (pending ``delay_line_monotonic``; the schematic with estimated
        plate loads was monotonic at ff).
    * - R6
@@ -227,9 +227,8 @@ The first lane
      - ``blocks`` prints the duty error that the model takes (26.2 / 45.0 /
        17.6 ps end to end at tt / ss / ff on the extraction; the model takes the
        measured figure where it exceeds 15 ps). ``dl`` bench on the extraction:
-       the line's own duty error reaches -47.0 ps at ss (code 254) and +14.4 ps
-       at ff (code 134); under 5 ps up to code 128 at ss (pending
-       ``delay_line_duty``).
+       the line's own duty error reaches -36.9 ps at ss (code 254) and +12.6 ps
+       at ff (code 134), CI run (pending ``delay_line_duty``).
    * - W3
      - major
      - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data
@@ -239,8 +238,8 @@ The first lane
        allowed drift.
      - ``blocks`` prints ``dl_ps_per_pct_vdd``, ``dl_ps_per_10c``,
        ``drift_vdd_pct`` and ``drift_temp_c`` at the long route's trained code
-       (datasheet, Drift after training; CI run with the second design:
-       3.6 % of supply and 622 C at ss, 8.1 % and 67 C at ff).
+       (datasheet, Drift after training; CI run with the delay line
+       extracted: 2.9 % of supply and 248 C at ss, 3.8 % and 30 C at ff).
    * - W4
      - major
      - With every bench added, CI nears 4 CPU-hours.
@@ -248,8 +247,9 @@ The first lane
        from the edge runs; the lane reuses the block runs.
      - ``.ci/run`` prints each stage's wall and CPU time and the total.
        ``blocks`` ends after the edge runs when the eye is closed. With the
-       second delay line the last CI run took 4.29 CPU-hours, over the
-       budget (pending ``ci_cpu_budget``).
+       delay line extracted in every bench and the flow added, the last CI run
+       took 5.86 CPU-hours, over the budget (pending ``ci_cpu_budget``,
+       ci_cpu_extracted.md).
    * - W5
      - minor
      - Project files speak of sessions and of the plan, and several open with
@@ -325,5 +325,5 @@ The revised plan
      - Trim at the code nearest the crossing on either side, then retry at the
        crossing on the other side of the run; step <= 17 ps at ff.
      - Logic bench: the ff map with an 18.7 ps step straddling a crossing
-       trains. ``dl`` bench on the extraction: largest step 8.8 / 9.6 ps at ss
-       / ff.
+       trains. ``dl`` bench on the extraction (CI run): largest step 9.6 /
+       10.5 ps at ss / ff.

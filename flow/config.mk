@@ -45,7 +45,8 @@ export SETUP_SLACK_MARGIN     = 0.05
 # Global routing's incremental repair stops with DRT-9419 on a far-missed clock
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# Two threads at most while CI shares the machine, one fixed seed
+# Four threads at most, because CI runs the flow beside the lane's benches;
+# one fixed seed
 NPROC := $(shell nproc 2>/dev/null || echo 1)
-export NUM_CORES ?= $(shell [ $(NPROC) -lt 2 ] && echo $(NPROC) || echo 2)
+export NUM_CORES ?= $(shell [ $(NPROC) -lt 4 ] && echo $(NPROC) || echo 4)
 export OR_SEED    = 1

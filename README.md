@@ -54,7 +54,7 @@ built from block runs at the same corner ([`doc/model.md`](doc/model.md)).
 Lane figures are "schematic, delay line extracted".
 
 The figures come from one `signoff run signoff/wendqs.toml`, the run that CI
-makes, in a fresh clone on 2026-12-20 (commit ab79c3d): its `lane`, `blocks`,
+makes, in a fresh clone on 2026-12-20 (commit 42ab9af): its `lane`, `blocks`,
 `dl`, `sampler`, `logic` and `flow` benches, and from `signoff run
 signoff/delay_line.toml` for the drawn delay line.  `lane` runs the block
 measurements of the long route, builds the model, trains the RTL on the
@@ -64,50 +64,73 @@ route) on the codes that the logic found.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bits compared after the 1010 preamble | 143 | 142 | 142 | >= 127 | `lane` | schematic |
-| bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic |
-| word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic |
-| eye width at the sampler input (UI) | 0.983 | 0.970 | 0.989 | >= 0.5 at ss, extracted delay line | `lane` | schematic (delay line: schematic with estimated plate loads) |
-| eye height at the sampler input (mV) | 1744 | 1692 | 1813 | >= 500 at ss, extracted delay line | `lane` | schematic (delay line: schematic with estimated plate loads) |
-| delay code found by the logic | 163 | 137 | 152 | | `lane` (RTL on the model) | model |
-| vref codes found by the logic, S0 / S1 | 12 / 12 | 10 / 11 | 17 / 18 | | `lane` (RTL on the model) | model |
-| centring error, worse sampler (ps) | 24.3 | 33.8 | 4.5 | <= 50 at ss, the logic's codes | `lane` | schematic (delay line: schematic with estimated plate loads) |
-| centring predicted, S0 / S1 (ps) | +19.6 / +27.1 | -31.1 / -18.0 | -0.6 / -1.1 | | `lane` | model |
-| centring measured, S0 / S1 (ps) | +15.4 / +24.3 | -33.8 / -21.7 | -4.5 / -2.5 | | `lane` | schematic |
-| model eye width error against the lane (%) | 0.10 | 0.55 | 0.47 | <= 20 | `lane` | model and schematic |
-| model eye height error against the lane (%) | 3.0 | 1.0 | 4.1 | <= 20 | `lane` | model and schematic |
-| timing margin at 1e-12, long route (UI) | 0.342 | 0.317 | 0.408 | >= 0.15 | `blocks` | model (estimate) |
-| timing margin at 1e-12, short route (UI) | 0.348 | 0.317 | 0.405 | >= 0.25 | `blocks` | model (estimate) |
-| training time, long route (us) | 93.6 | 91.1 | 83.6 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
-| vref ripple at the decision instants (mV p-p) | 4.3 | 4.3 | 6.4 | half a step: 6.5 / 6.2 / 6.8 | `lane` | schematic |
-| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.33 | 3.98 | 4.67 | none (target 2.5: unmet) | `lane` | schematic |
-| delay line, largest step over 256 codes (ps) | | 6.44 | 5.99 | <= 25 at ss, extracted | `dl` | schematic with estimated plate loads (extraction not in the lane yet) |
-| delay line, smallest step (ps) | | **-7.9** | 0.50 | target >= 0 (unmet at ss) | `dl` | schematic with estimated plate loads |
-| delay line range (UI) | | 2.36 | 2.04 | >= 1.1 at ff, extracted | `dl` | schematic with estimated plate loads (extraction not in the lane yet) |
+| PRBS7 bits compared after the 1010 preamble | 143 | 142 | 142 | >= 127 | `lane` | schematic, delay line extracted |
+| bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic, delay line extracted |
+| word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic, delay line extracted |
+| eye width at the sampler input (UI) | 0.983 | 0.970 | 0.990 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| eye height at the sampler input (mV) | 1750 | 1675 | 1868 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| delay code found by the logic | 145 | 72 | 195 | | `lane` (RTL on the model) | model |
+| vref codes found by the logic, S0 / S1 | 12 / 12 | 10 / 11 | 18 / 18 | | `lane` (RTL on the model) | model |
+| centring error, worse sampler (ps) | 11.6 | 5.8 | 30.5 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
+| centring predicted, S0 / S1 (ps) | -3.5 / -8.4 | -1.6 / +0.4 | +32.9 / +26.8 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | -6.7 / -11.6 | -3.0 / -5.8 | +30.5 / +24.5 | | `lane` | schematic, delay line extracted |
+| model eye width error against the lane (%) | 0.10 | 0.57 | 0.43 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 2.7 | 1.9 | 1.0 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.372 | 0.341 | 0.339 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.381 | 0.350 | 0.333 | >= 0.25 | `blocks` | model (estimate) |
+| training time, long route (us) | 87.7 | 82.7 | 87.9 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| vref ripple at the decision instants (mV p-p) | 4.6 | 4.9 | 7.0 | half a step | `lane` | schematic, delay line extracted |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.06 | 4.89 | none (target 2.5: unmet) | `lane` | schematic, delay line extracted |
+| delay line, largest step over 256 codes (ps) | | 9.60 | 10.50 | <= 25 at ss, extracted | `dl` | extracted |
+| delay line, smallest step (ps) | | **-5.70** | **-8.50** | target >= 0 (unmet) | `dl` | extracted |
+| delay line range (UI) | | 2.414 | 2.045 | >= 1.1 at ff, extracted | `dl` | extracted |
+| delay line's own duty error, worst code (ps) | | -36.9 | 12.6 | target 5 (unmet) | `dl` | extracted |
 | drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | None; **nan** / nan | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
-The `dl` bench runs at ss and ff only, the corners of its rows.  The short
-route on transistors at ss (`make lane-short`) was last run with the first
-delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV, centring
-22.4 ps.  The last CI run (`.ci/run` in a fresh clone with an empty HOME)
-took 41.7 minutes and 4.29 CPU-hours on 8 cores, over the 30 minutes and 3.5
-CPU-hours that CI aims at (pending row `ci_cpu_budget`), and gave the same
-figures; `.ci/run` prints each stage's cost.  The logic's
-flow and the Liberty view are not built yet, so the flow rows have no figure.
+The `dl` bench runs at ss and ff only, the corners of its rows; its strobe is
+a clean one (40 ps edges through 100 ohm), while the blocks bench's delay map
+takes the lane's strobe at code 0.  The short route on transistors at ss
+(`make lane-short`) was last run with the first delay line design: 142 bits,
+no error, eye 0.979 UI and 1669 mV, centring 22.4 ps.
+
+CI (`.ci/run` in a fresh clone with an empty HOME) took 75 minutes and 5.86
+CPU-hours on 8 cores in that run, over the 30 minutes and 3.5 CPU-hours that
+it aims at (pending row `ci_cpu_budget`); `.ci/run` prints each stage's cost.
+`signoff/crossed.toml` and `signoff/delay_line.toml` ended SIGNOFF PASS, and
+`signoff/wendqs.toml` ended **SIGNOFF FAIL**: every row but the flow's was
+met, but the `flow` bench had not finished after its 40 minutes, and the
+`train2d_slip` patch no longer applied to the retimed RTL (the other two
+faults were caught).  Both were mended afterwards (the flow on four threads
+with 90 minutes, checked by `signoff sim signoff/wendqs.toml flow`; the patch
+made again, and the logic bench run on a patched copy), but no whole CI run
+has been made since.  The routed logic misses setup at the
+slow corner (pending row `wendqs:spec:flow_setup`).  `signoff run --release`
+was tried on two of the three configurations: `signoff/delay_line.toml`
+ended SIGNOFF PASS, and `signoff/crossed.toml` ended SIGNOFF FAIL because its
+ss_cold bench had not finished after 10 minutes while CI ran beside it (it
+passes in CI in under 3 minutes).  `signoff/wendqs.toml` was not tried: its
+rows are open, and a whole run takes over an hour.
+
 Block figures, the register map, the timing budget at each corner, energy by
-supply and the drift that the margin allows are in
-[`doc/datasheet.md`](doc/datasheet.md); the logic in
+supply, the drift that the margin allows, the Liberty view and the routed
+logic are in [`doc/datasheet.md`](doc/datasheet.md); the logic in
 [`doc/logic.md`](doc/logic.md); the crossed corners in
 [`doc/crossed.md`](doc/crossed.md).  Plots: the eye at tt
 ([`doc/plots/lane_eye_tt.png`](doc/plots/lane_eye_tt.png)), the routes' loss
 ([`doc/plots/channel_loss.png`](doc/plots/channel_loss.png)), a training
-trace at ss ([`doc/plots/training_trace_ss.png`](doc/plots/training_trace_ss.png))
-and the model's margin scan at ss
-([`doc/plots/margin_scan_ss.png`](doc/plots/margin_scan_ss.png)).
+trace at ss ([`doc/plots/training_trace_ss.png`](doc/plots/training_trace_ss.png)),
+the model's margin scan at ss
+([`doc/plots/margin_scan_ss.png`](doc/plots/margin_scan_ss.png)), the drawn
+delay line ([`doc/plots/delay_line_layout.png`](doc/plots/delay_line_layout.png))
+and the routed logic ([`doc/plots/flow_routed.png`](doc/plots/flow_routed.png)).
+The eye, trace and margin-scan plots were drawn before the delay line's
+extraction went into the lane.
 
 What is not met or not built yet is in [`signoff/pending`](signoff/pending),
 which CI prints; the design review and its coverage are in

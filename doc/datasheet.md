@@ -76,27 +76,27 @@ Bare schematic, all 256 codes (`signoff sim signoff/wendqs.toml dl --corner C
 
 Every bench of the lane simulates the drawn block's extraction (`make
 extract`: Magic's capacitance extraction with parallel fingers merged), with
-60 fF on each output. All 256 codes, from the `dl` bench at ss and ff and from
-the `blocks` bench's delay map at tt (`signoff sim signoff/wendqs.toml BENCH
---corner C` on commit 96afa26, extracted; the same deck and stimulus as the
-CI run, the strobe at the line's input copied from the lane at code 0):
+60 fF on each output. All 256 codes at ss and ff come from the `dl` bench in
+the CI run of 2026-12-20 (a clean strobe, 40 ps edges through 100 ohm); tt
+comes from the `blocks` bench's delay map (`signoff sim signoff/wendqs.toml
+blocks --corner tt` on commit 96afa26, the strobe copied from the lane at
+code 0). All extracted:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| largest step (ps) | 7.4 | 8.8 | 9.6 |
-| smallest step (ps) | -6.1 | -6.2 | -8.7 |
+| largest step (ps) | 7.4 | 9.6 | 10.5 |
+| smallest step (ps) | -6.1 | -5.7 | -8.5 |
 | steps below zero (each a carry into code4) | 15 | 15 | 15 |
-| range (UI) | 2.33 | 2.42 | 2.04 |
-| insertion delay at code 0 (ps) | 2828 | 3561 | 2311 |
-| delay at code 255 (ps) | 3995 | 4769 | 3332 |
-| own duty error, worst code (ps) | -26.4 (255) | -47.0 (254) | +14.4 (134) |
-| own duty error at codes 0 and 128 (ps) | +2.4, -5.2 | -0.2, -4.4 | +2.9, +13.5 |
+| range (UI) | 2.33 | 2.41 | 2.05 |
+| insertion delay at code 0 (ps) | 2828 | 3540 | 2307 |
+| delay at code 255 (ps) | 3995 | 4747 | 3330 |
+| own duty error, worst code (ps) | -26.4 (255) | -36.9 (254) | +12.6 (134) |
 
 The own duty error is the in-fall-to-out-fall delay less the in-rise-to-out-rise
 delay at each code. The datasheet targets (every step >= 0, duty error at most
 5 ps) are missed on the extraction and stay on `signoff/pending`
 (`delay_line_monotonic`, `delay_line_duty`). The specification's rows hold:
-the largest step at ss is 8.8 ps against 25 ps, and the range at ff is 2.04 UI
+the largest step at ss is 9.6 ps against 25 ps, and the range at ff is 2.05 UI
 against 1.1 UI.
 
 Drawn block (`signoff run signoff/delay_line.toml`, CI): 287.2 x 93.1 um
@@ -116,18 +116,11 @@ extracted:
 The wiring adds 18 fF to each node x, 7 fF to each stage output and up to
 33 fF to each starve node, so the extracted line is about 40 % slower than
 its schematic and its range larger. At the top codes its nodes take most of a
-half period at ss, so the output's duty error grows to 47 ps. Every carry into
+half period at ss, so the output's duty error grows to 37 ps (47 ps with the
+lane's slower strobe edges). Every carry into
 code4 (15 to 16, 31 to 32 and so on) steps back 4 to 9 ps, because the small
 bits' units add about 14 % more delay each than code4's. At ff the step size
-also wanders between 1 and 9.6 ps above code 144.
-
-Sensitivity at the long route's trained code (`blocks`, extracted, same runs):
-
-| | tt | ss | ff |
-|---|---|---|---|
-| code | 145 | 72 | 195 |
-| ps per 1 % of VDD | -48.6 | -58.0 | -44.8 |
-| ps per 10 C | -26.9 | -6.9 | -56.0 |
+also wanders between 1 and 10.5 ps above code 144.
 
 ## Logic
 
@@ -180,21 +173,23 @@ again with the trimmed taps, and framing on 16'h00FF. Every point holds the
 `ck250` counters in reset across its code change and settles for 64 ns, and
 every wait on `ck250` has a time-out. `doc/logic.md` gives each step.
 
-Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench,
-`signoff sim signoff/wendqs.toml blocks --corner C`):
+Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
+the CI run of 2026-12-20, delay line extracted):
 
 | corner | route | delay code | vref codes S0 / S1 | training time (us) |
 |---|---|---|---|---|
-| tt | long | 69 | 12 / 13 | 78.2 |
-| tt | short | 67 | 14 / 15 | 78.0 |
-| ss | long | 107 | 10 / 11 | 88.1 |
-| ss | short | 105 | 14 / 14 | 77.7 |
-| ff | long | 140 | 18 / 18 | 89.9 |
-| ff | short | 139 | 19 / 19 | 79.7 |
+| tt | long | 145 | 12 / 12 | 87.7 |
+| tt | short | 144 | 14 / 14 | 82.5 |
+| ss | long | 72 | 10 / 11 | 82.7 |
+| ss | short | 71 | 13 / 14 | 82.6 |
+| ff | long | 195 | 18 / 18 | 87.9 |
+| ff | short | 194 | 18 / 19 | 82.0 |
 
 The same codes came out of the CI run's `blocks` and `lane` benches. The stretch limit is 100 us on the long route. The logic
-bench's synthetic maps give 75.8 to 94.3 us, and three phases of the full
-sweep (`make logic-sweep`) take 102 to 112 us on the short route.
+bench's synthetic maps give 77.3 to 91.2 us with the retimed logic, and in
+the full sweep (`make logic-sweep`) all 300 phases train, the long route's
+longest in 93.5 us, while three phases take 103.5 to 104.6 us on the short
+route.
 
 ## Timing budget (model)
 
@@ -207,28 +202,28 @@ counted. Long route, `blocks` bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| eye width at S0's threshold, peak distortion (ps) | 480.8 | 470.6 | 485.7 |
+| eye width at S0's threshold, peak distortion (ps) | 480.9 | 470.6 | 485.7 |
 | eye height, peak distortion (mV) | 1477 | 1385 | 1563 |
 | crosstalk at its worst phase, peak (mV) | 167 | 164 | 170 |
 | random jitter, both edges at Q 7.03 (ps) | 28.1 | 28.1 | 28.1 |
-| duty error taken (ps; the larger of 15 and the measured one over all codes) | 15 (12.9) | 15 (14.5) | 15 (7.9) |
+| duty error taken (ps; the larger of 15 and the measured one over all codes) | 26.2 | 45.0 | 17.6 |
 | sampler aperture (ps) | 23.4 | 35.4 | 16.4 |
-| delay step, largest (ps) | 9.1 | 6.4 | 7.9 |
-| S0 setup / hold margin (ps) | 217.7 / 178.4 | 158.6 / 220.7 | 204.9 / 206.1 |
-| S1 setup / hold margin (ps) | 225.3 / 170.8 | 171.7 / 207.7 | 204.1 / 206.3 |
-| margin, long route (UI; limit 0.15) | 0.342 | 0.317 | 0.408 |
-| margin, short route (UI; limit 0.25) | 0.348 | 0.317 | 0.405 |
-| voltage margin at the instants (mV) | 695 | 625 | 718 |
+| delay step, largest (ps) | 7.4 | 8.8 | 9.6 |
+| S0 setup / hold margin (ps) | 190.7 / 197.6 | 170.7 / 173.8 | 235.1 / 169.3 |
+| S1 setup / hold margin (ps) | 185.8 / 202.5 | 172.7 / 171.9 | 229.0 / 175.3 |
+| margin, long route (UI; limit 0.15) | 0.372 | 0.341 | 0.339 |
+| margin, short route (UI; limit 0.25) | 0.381 | 0.350 | 0.333 |
+| voltage margin at the instants (mV) | 695 | 622 | 713 |
 
 The duty error taken is the largest deviation of S1's instant from half a
 strobe period after S0's over all 256 codes of the end-to-end map, or 15 ps
 where that is larger. The figures are from the CI run of 2026-12-20 with the
-delay line's second design (schematic with estimated plate loads). The margin scan at ss is
-`doc/plots/margin_scan_ss.png`.
+delay line extracted. The margin scan at ss (`doc/plots/margin_scan_ss.png`)
+was drawn before the extraction went in.
 
 ## Drift after training
 
-The strobe path carries 1.5 to 3.4 ns of delay line that the data path does
+The strobe path carries 2.3 to 4.8 ns of delay line that the data path does
 not. Its delay falls as the supply rises, and the constant-gm bias keeps it
 nearly flat with temperature at ss. The `blocks` bench measures it at the
 long route's trained code, and the drift that spends the whole long-route
@@ -236,31 +231,32 @@ margin follows from it (CI run of 2026-12-20):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| code | 163 | 137 | 152 |
-| delay line, ps per 1 % of VDD | -28.1 | -43.9 | -25.1 |
-| delay line, ps per 10 C | -15.8 | -2.6 | -30.4 |
-| supply drift that spends the margin (%) | 6.1 | 3.6 | 8.1 |
-| temperature drift that spends the margin (C) | 108 | 622 | 67 |
+| code | 145 | 72 | 195 |
+| delay line, ps per 1 % of VDD | -48.6 | -58.0 | -44.8 |
+| delay line, ps per 10 C | -26.9 | -6.9 | -56.0 |
+| supply drift that spends the margin (%) | 3.8 | 2.9 | 3.8 |
+| temperature drift that spends the margin (C) | 69 | 248 | 30 |
 
-Retrain (CTRL bit 0) before the supply moves by that much. At ss the margin
-allows only 3.6 % of supply drift, so a slice whose supply can sag after
-training must be retrained.
+Retrain (CTRL bit 0) before the supply moves by that much. The extracted line
+is slower than its schematic and moves more with supply, so the margin allows
+only 2.9 % of supply drift at ss and 30 C of temperature drift at ff: a slice
+whose supply or temperature can move after training must be retrained.
 
 ## Energy by supply (schematic)
 
 One DQ with one eighth of what the slice's 8 DQ share (the strobe pair, its
 receiver and delay line, the TX clocks), long route, PRBS7, from the `lane`
-bench in the CI run of 2026-12-20:
+bench in the CI run of 2026-12-20 (delay line extracted):
 
 | supply | tt | ss | ff |
 |---|---|---|---|
 | DQ drivers and pad (VDD_DQ) | 1.90 | 1.75 | 2.05 |
 | strobe drivers and pads, shared (VDD_DQS) | 0.82 | 0.76 | 0.89 |
-| strobe receiver and delay line, shared (VDD_STB) | 0.63 | 0.58 | 0.64 |
-| samplers, vref and deserialiser (VDD_RX) | 0.62 | 0.56 | 0.70 |
+| strobe receiver and delay line, shared (VDD_STB) | 0.77 | 0.66 | 0.86 |
+| samplers, vref and deserialiser (VDD_RX) | 0.62 | 0.55 | 0.70 |
 | serialiser (VDD_SER) | 0.30 | 0.28 | 0.32 |
 | TX clocks, shared (VDD_CLK) | 0.06 | 0.06 | 0.07 |
-| total (pJ/bit) | 4.33 | 3.98 | 4.67 |
+| total (pJ/bit) | 4.48 | 4.06 | 4.89 |
 
 The target is 2.5 pJ/bit, unmet (pending row `energy_target`). On the short
 route at ss (segment A alone) the total is 3.09 pJ/bit.

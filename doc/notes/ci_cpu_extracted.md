@@ -36,3 +36,8 @@ What would meet it: a line with less insertion delay (each nanosecond off the
 delay saves about 15 % of a map), or a whole-lane end-to-end run without the
 DQ path. Both are changes to the design or its benches beyond this issue, so
 the row `ci_cpu_budget` stays on `signoff/pending` with the CI run's figure.
+
+The CI run of 2026-12-20 with the extraction in every bench, the Liberty
+view and the flow took 5.86 CPU-hours and 75 minutes: `blocks` 2,471 to
+2,620 CPU s a corner, `lane` 2,304 to 2,421, `dl` 1,559 to 1,751, and the flow
+40 minutes on two threads before it timed out (`flow_ci_timeout.md`).
