@@ -89,7 +89,7 @@ route) on the codes that the logic found.
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | None; **nan** / nan | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; **-1.437** / 0.093 | | | 0; >= 0 / >= 0 | `make flow` on the RTL of ab79c3d (the CI run's `flow` bench timed out) | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
