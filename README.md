@@ -89,7 +89,7 @@ route) on the codes that the logic found.
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; **-1.437** / 0.093 | | | 0; >= 0 / >= 0 | `make flow` on the RTL of ab79c3d (the CI run's `flow` bench timed out) | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; **-1.437** / 0.093 | | | 0; >= 0 / >= 0 | `make flow` and `signoff sim signoff/wendqs.toml flow` on the RTL of ab79c3d (the CI run's `flow` bench timed out) | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
@@ -107,7 +107,8 @@ it aims at (pending row `ci_cpu_budget`); `.ci/run` prints each stage's cost.
 met, but the `flow` bench had not finished after its 40 minutes, and the
 `train2d_slip` patch no longer applied to the retimed RTL (the other two
 faults were caught).  Both were mended afterwards (the flow on four threads
-with 90 minutes, checked by `signoff sim signoff/wendqs.toml flow`; the patch
+with 90 minutes, where `signoff sim signoff/wendqs.toml flow` finished in 35
+minutes with the figures above; the patch
 made again, and the logic bench run on a patched copy), but no whole CI run
 has been made since.  The routed logic misses setup at the
 slow corner (pending row `wendqs:spec:flow_setup`).  `signoff run --release`
