@@ -973,8 +973,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
     edges = dict(edges or {})
     bounds = slice_bounds(DL_SLICES)
     # code 0 of the long route first: its run gives the strobe duty and edges
-    # that the delay map's input copies (the same in the blocks, lane and dl
-    # benches)
+    # that the delay map's input copies (the same in the blocks and lane benches)
     map_route = "long" if "long" in routes else routes[0]
     first = [(f"e2e_{map_route}_{E2E_CODES[0]}", "e2e_point", (setup, map_route, E2E_CODES[0]))]
     tasks = [("tdec", "decision_instants", (setup,))]
