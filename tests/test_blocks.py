@@ -268,12 +268,17 @@ def test_slice_codes_and_strides():
             B.slice_codes(*args)
 
 
-def test_slice_bounds_cover_every_code_once_but_the_shared_ends():
-    b = B.slice_bounds(4)
+@pytest.mark.parametrize("n", [4, B.DL_SLICES])
+def test_slice_bounds_cover_every_code_once_but_the_shared_ends(n):
+    b = B.slice_bounds(n)
+    assert len(b) == n
     assert b[0][0] == 0 and b[-1][1] == 255
-    assert all(b[k][1] == b[k + 1][0] for k in range(3))
+    assert all(b[k][1] == b[k + 1][0] for k in range(n - 1))
     covered = sorted({c for a, z in b for c in range(a, z + 1)})
     assert covered == list(range(256))
+
+
+def test_slice_bounds_refuse_no_slice():
     with pytest.raises(B.BlocksError):
         B.slice_bounds(0)
 

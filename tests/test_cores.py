@@ -156,3 +156,61 @@ def test_a_whole_take_goes_ahead_of_single_runs_waiting(tmp_path):
     for t in threads:
         t.join(10)
     assert order == ["wide", "single"]
+
+
+def test_a_lead_run_goes_ahead_of_single_runs_but_behind_whole_takes(tmp_path):
+    order = []
+
+    def run(tag, whole, lead):
+        with cores.take(2 if whole else 1, size=2, folder=tmp_path, whole=whole, lead=lead):
+            order.append(tag)
+            time.sleep(0.1)
+
+    holders = [cores.core(size=2, folder=tmp_path) for _ in range(2)]
+    for h in holders:
+        h.__enter__()
+    threads = []
+    # asked in this order: a single run, a lead run, a whole take
+    for tag, whole, lead in (("single", False, False), ("lead", False, True), ("wide", True, False)):
+        threads.append(threading.Thread(target=run, args=(tag, whole, lead)))
+        threads[-1].start()
+        time.sleep(0.3)
+    for h in holders:
+        h.__exit__(None, None, None)
+    for t in threads:
+        t.join(10)
+    assert order == ["wide", "lead", "single"]
+
+
+def test_lead_runs_among_themselves_keep_their_order(tmp_path):
+    order = []
+
+    def run(tag):
+        with cores.take(1, size=1, folder=tmp_path, lead=True):
+            order.append(tag)
+            time.sleep(0.1)
+
+    holder = cores.core(size=1, folder=tmp_path)
+    holder.__enter__()
+    threads = []
+    for tag in ("first", "second"):
+        threads.append(threading.Thread(target=run, args=(tag,)))
+        threads[-1].start()
+        time.sleep(0.3)
+    holder.__exit__(None, None, None)
+    for t in threads:
+        t.join(10)
+    assert order == ["first", "second"]
+
+
+@pytest.mark.parametrize("value, lead", [("", False), ("0", False), ("1", True)])
+def test_lead_follows_the_environment(monkeypatch, value, lead):
+    monkeypatch.setenv("WENDQS_LEAD", value)
+    assert cores.lead_default() is lead
+
+
+def test_a_garbled_lead_setting_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("WENDQS_LEAD", "yes")
+    with pytest.raises(cores.CoresError):
+        with cores.core(size=1, folder=tmp_path):
+            pass

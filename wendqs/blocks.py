@@ -25,7 +25,7 @@ ROUTES = lane.ROUTES
 NCODES = 256
 
 SOLVER = "klu reltol=2e-3 trtol=10"     # the lane's (doc/notes/blocks_dl_solver.md)
-DL_SLICES = 4
+DL_SLICES = 8               # a whole map in eight runs side by side
 DL_WARM = 20e-9
 DL_SETTLE = 1e-9           # a new code runs this long before its edge is launched
 DL_CARRY = 12e-9           # or this long where bit 4 or above changes

@@ -39,11 +39,23 @@ def _try_lock(path: Path, mode: int = fcntl.LOCK_EX) -> int | None:
     return fd
 
 
-def _join_queue(queue: Path, whole: bool) -> tuple[int, str]:
-    """A locked ticket in the queue, named by its class and its arrival, so
-    that names sort in the order of service.  It is locked before it is
-    published, so no other run can take it for a dead one."""
-    name = f"{0 if whole else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+def lead_default() -> bool:
+    """Whether this process's runs are a lead bench's: WENDQS_LEAD=1, set by
+    the bench whose chain ends a sign-off run (the lane), and inherited by
+    its workers."""
+    v = os.environ.get("WENDQS_LEAD", "")
+    if v not in ("", "0", "1"):
+        raise CoresError(f"WENDQS_LEAD={v!r}: 0 or 1")
+    return v == "1"
+
+
+def _join_queue(queue: Path, whole: bool, lead: bool = False) -> tuple[int, str]:
+    """A locked ticket in the queue, named by its class (0 whole, 1 lead,
+    2 the rest) and its arrival, so that names sort in the order of service.
+    It is locked before it is published, so no other run can take it for a
+    dead one."""
+    cls = 0 if whole else 1 if lead else 2
+    name = f"{cls}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     draft = queue / f".{name}"
     fd = _try_lock(draft)
     if fd is None:
@@ -68,16 +80,18 @@ def _first_in_queue(queue: Path, name: str) -> bool:
 
 @contextlib.contextmanager
 def take(most: int = 1, size: int | None = None, folder: Path | None = None,
-         whole: bool = False):
+         whole: bool = False, lead: bool | None = None):
     """Hold one of the pool's cores and up to most - 1 more that are free at
     that moment; yields how many.  Runs are served in the order they asked,
     so none waits behind later ones.  With whole, the run goes ahead of every
     single run waiting and, at the head of the queue, keeps taking cores until
     it holds most (or the whole pool) before it starts, so that a
     multi-threaded tool or a bench of short runs gets its cores on a busy
-    machine.  A lock dies with its process, so a killed run frees its cores
-    and its place."""
+    machine.  A lead run (lead, or by default WENDQS_LEAD=1) goes ahead of
+    the other single runs waiting, behind the whole takes.  A lock dies with
+    its process, so a killed run frees its cores and its place."""
     size = count() if size is None else size
+    lead = lead_default() if lead is None else lead
     folder = pool_dir() if folder is None else Path(folder)
     if most < 1 or size < 1:
         raise CoresError(f"take up to {most} of {size} cores")
@@ -90,7 +104,7 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
         raise CoresError(f"no pool of cores at {folder}: {e}") from e
     slots = [folder / f"core{k}" for k in range(size)]
     held: list[int] = []
-    ticket, name = _join_queue(queue, whole)
+    ticket, name = _join_queue(queue, whole, lead)
     try:
         while True:
             if _first_in_queue(queue, name):

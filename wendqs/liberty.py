@@ -22,7 +22,7 @@ CELL = "wendqs_lane"
 GENERATOR = "wendqs/liberty.py"
 COMMAND = ".venv/bin/python -m wendqs.liberty --out build/liberty"
 PINS = 8
-MAX_RUNS = 2
+MAX_RUNS = 3                # a corner each; every ngspice run takes a core of the pool
 
 # thresholds, as shares of the supply
 SLEW_LOW = 0.3
@@ -776,7 +776,7 @@ def main(argv=None) -> int:
             raise SystemExit(f"unknown corner {n!r}")
     out.mkdir(parents=True, exist_ok=True)
 
-    # characterise the corners, two ngspice runs at once
+    # characterise the corners side by side
     started = time.time()
     print(f"liberty: {len(names)} corners, {args.jobs} at once, runs in {out / 'runs'}", flush=True)
 
