@@ -311,9 +311,11 @@ The revised plan
        minutes.
      - Delay map in parallel slices, end-to-end offsets at a few codes, lane
        near 200 bits.
-     - ``blocks`` runs the map in four slices and the end-to-end runs at three
-       codes; one corner's ``lane`` took 6.5 minutes of wall time and 12-14
-       CPU-minutes here.
+     - ``blocks`` and ``lane`` run the sparse map in four runs side by side
+       and the end-to-end runs at two codes; the lane's runs go first in the
+       pool of cores. ``.ci/run``'s stage table and the signoff log's times
+       (run of c346abc: the last lane bench ended 34.5 minutes into the
+       signoff stage).
    * - V4
      - major
      - A Python call per strobe edge makes the logic bench take 8-23 CPU-
@@ -365,7 +367,9 @@ The drawn delay line, the flow and the Liberty view
        all benches and configurations; the flow on the threads its stages
        can use; the configurations side by side.
      - ``.ci/run``'s stage table, peak load and 2-core estimate
-       (CIRUN_X2); ``dl`` prints ``map_model_err_ps`` at ss (goal 5 ps);
+       (run of c346abc: 73.5 minutes, 8.54
+       CPU-hours, peak load 10.11; the CPU budget is still missed);
+       ``dl`` prints ``map_model_err_ps`` at ss (goal 5 ps);
        ``make map-compare`` (``doc/notes/sparse_delay_map.md``).
    * - X3
      - major
@@ -436,7 +440,8 @@ The revision for CI and the clock domains
      - dl at ff prints the range from codes 0 and 255, the ff step is
        ``make dl-ff`` (recorded in the datasheet), each bench's minutes
        follow its measured CPU.
-     - ``.ci/run``'s stage table (CIRUN_Y3); the CPU budget is on
+     - ``.ci/run``'s stage table (run of c346abc: dl 2,940 CPU s at ss
+       and 107 at ff, the faults 4,550 CPU s); the CPU budget is on
        ``signoff/pending`` as ``ci_cpu_budget`` while it is missed.
    * - Y4
      - major

@@ -135,72 +135,45 @@ def test_a_killed_waiter_leaves_the_queue(tmp_path):
     assert got == [1]
 
 
-def test_a_whole_take_goes_ahead_of_single_runs_waiting(tmp_path):
+def _served(folder, size, asks):
+    """The order in which runs are served that ask, 0.3 s apart, while the
+    whole pool is held; asks are (tag, most, whole, lead)."""
     order = []
 
-    def run(tag, whole):
-        with cores.take(2 if whole else 1, size=2, folder=tmp_path, whole=whole):
+    def run(tag, most, whole, lead):
+        with cores.take(most, size=size, folder=folder, whole=whole, lead=lead):
             order.append(tag)
             time.sleep(0.1)
 
-    holders = [cores.core(size=2, folder=tmp_path) for _ in range(2)]
+    holders = [cores.core(size=size, folder=folder) for _ in range(size)]
     for h in holders:
         h.__enter__()
     threads = []
-    for tag, whole in (("single", False), ("wide", True)):
-        threads.append(threading.Thread(target=run, args=(tag, whole)))
+    for ask in asks:
+        threads.append(threading.Thread(target=run, args=ask))
         threads[-1].start()
         time.sleep(0.3)
     for h in holders:
         h.__exit__(None, None, None)
     for t in threads:
         t.join(10)
-    assert order == ["wide", "single"]
+    return order
+
+
+def test_a_whole_take_goes_ahead_of_single_runs_waiting(tmp_path):
+    asks = [("single", 1, False, False), ("wide", 2, True, False)]
+    assert _served(tmp_path, 2, asks) == ["wide", "single"]
 
 
 def test_a_lead_run_goes_ahead_of_single_runs_but_behind_whole_takes(tmp_path):
-    order = []
-
-    def run(tag, whole, lead):
-        with cores.take(2 if whole else 1, size=2, folder=tmp_path, whole=whole, lead=lead):
-            order.append(tag)
-            time.sleep(0.1)
-
-    holders = [cores.core(size=2, folder=tmp_path) for _ in range(2)]
-    for h in holders:
-        h.__enter__()
-    threads = []
     # asked in this order: a single run, a lead run, a whole take
-    for tag, whole, lead in (("single", False, False), ("lead", False, True), ("wide", True, False)):
-        threads.append(threading.Thread(target=run, args=(tag, whole, lead)))
-        threads[-1].start()
-        time.sleep(0.3)
-    for h in holders:
-        h.__exit__(None, None, None)
-    for t in threads:
-        t.join(10)
-    assert order == ["wide", "lead", "single"]
+    asks = [("single", 1, False, False), ("lead", 1, False, True), ("wide", 2, True, False)]
+    assert _served(tmp_path, 2, asks) == ["wide", "lead", "single"]
 
 
 def test_lead_runs_among_themselves_keep_their_order(tmp_path):
-    order = []
-
-    def run(tag):
-        with cores.take(1, size=1, folder=tmp_path, lead=True):
-            order.append(tag)
-            time.sleep(0.1)
-
-    holder = cores.core(size=1, folder=tmp_path)
-    holder.__enter__()
-    threads = []
-    for tag in ("first", "second"):
-        threads.append(threading.Thread(target=run, args=(tag,)))
-        threads[-1].start()
-        time.sleep(0.3)
-    holder.__exit__(None, None, None)
-    for t in threads:
-        t.join(10)
-    assert order == ["first", "second"]
+    asks = [("first", 1, False, True), ("second", 1, False, True)]
+    assert _served(tmp_path, 1, asks) == ["first", "second"]
 
 
 @pytest.mark.parametrize("value, lead", [("", False), ("0", False), ("1", True)])

@@ -54,7 +54,7 @@ built from block runs at the same corner ([`doc/model.md`](doc/model.md)).
 Lane figures are "schematic, delay line extracted".
 
 The figures come from one `.ci/run` in a fresh clone with an empty HOME on
-2026-12-21 (commit FINALCOMMIT): the `lane`, `blocks`, `dl`, `sampler`, `logic`
+2026-12-21 (commit c346abc): the `lane`, `blocks`, `dl`, `sampler`, `logic`
 and `flow` benches of `signoff run signoff/wendqs.toml`, and `signoff run
 signoff/delay_line.toml` for the drawn delay line.  `lane` runs the block
 measurements of the long route, builds the model, trains the RTL on the
@@ -90,7 +90,7 @@ from that target's last run, outside CI.
 | sparse delay map's largest error against every code (ps) | | 3.53 | 4.55 | target 5 (goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
-| sampler offset after the trim, worst of 20 mismatch samples (mV) | SAMPLERWORST | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; **-1.437** / 0.093 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
@@ -107,13 +107,16 @@ short route on transistors at ss (`make lane-short`) was last run with the
 first delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV,
 centring 22.4 ps.
 
-CI (`.ci/run`) took CIWALL minutes and CICPU CPU-hours on 8 cores in that run,
-with a peak load of CILOAD: within its 60 minutes, over the 3.5 CPU-hours that
-it aims at (pending row `ci_cpu_budget`, with the attempts in
+CI (`.ci/run`) took 73.5 minutes and 8.54 CPU-hours on 8 cores in that run,
+with a peak load of 10.11.  It aims at 30 minutes and at most 3.5 CPU-hours;
+the CPU is over (pending row `ci_cpu_budget`, with the attempts and the
+machine's speed from hour to hour in
 [`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).  Its
 configurations run side by side and every simulation takes a core from one
 pool shared by all of them (`wendqs/cores.py`), so the load stays near the
-core count; `.ci/run` prints each stage's wall and CPU, the peak load and
+core count (runs are served in the order they asked, the flow's and the
+logic bench's whole takes first, then the lane bench's runs, whose chain
+ends the run); `.ci/run` prints each stage's wall and CPU, the peak load and
 an estimate of the wall on a 2-core machine.  `signoff/crossed.toml` and
 `signoff/delay_line.toml` ended SIGNOFF PASS, and `signoff/wendqs.toml`
 SIGNOFF OPEN: every row but `flow_setup` met, the goal on the sparse map met,

@@ -393,8 +393,9 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 | lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | 40 % of the period against the `clk250` port | budget |
 | `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
 
-Routed result (`make flow` on commit ab79c3d, 6 threads: 713 s wall, 2,793
-CPU s):
+Routed result (the `flow` bench in the CI run of c346abc, pin access and
+routing on four threads: 1,605 s wall, 4,090 CPU s; `make flow` on commit
+ab79c3d, on six threads, gave the same figures):
 
 | figure | value | limit |
 |---|---|---|

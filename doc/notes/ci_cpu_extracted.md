@@ -82,7 +82,9 @@ What was built:
 |---|---|---|---|
 | fresh clone of the landed main | 159 min | 13.4 h | 23 |
 | `.ci/run` of ac7ddf8 (fresh clone, empty HOME) | 59 min | 4.27 h | 8.4 |
-| `.ci/run` of the final commit | CIRUN_WALL | CIRUN_CPU | CIRUN_LOAD |
+| `.ci/run` of 80c0351 (fresh clone, empty HOME) | 47.4 min | 4.70 h | 8.73 |
+| `.ci/run` of 8d14513, the landed main (fresh clone, empty HOME) | 67.1 min | 6.64 h | 9.75 |
+| `.ci/run` of c346abc (fresh clone, empty HOME) | 73.5 min | 8.54 h | 10.11 |
 
 In the run of ac7ddf8 the flow's routing still got one core of the busy pool
 and ran 30 minutes alone after every other bench had ended, and the logic
@@ -105,3 +107,83 @@ lanes), dl's every code at ss and the same again for the dl_step fault (about
 fewer whole-lane runs (an end-to-end run at one code, which drops the check of
 the map's range against the lane), a smaller pool than the machine's cores
 (less CPU a run, more wall), or a cheaper line to simulate.
+
+## The same work, a slower machine: the run of 8d14513
+
+The landed main (8d14513) ran `.ci/run` in a fresh clone with an empty HOME
+on 2026-12-21 in 67.1 minutes and 23,914 CPU s (6.64 CPU-hours), peak load
+9.75, with every figure of the run of 80c0351 unchanged (all rows but
+`flow_setup` met, the goal met, three faults caught). Its stages: build 296 s
+of wall and 416 CPU s, tests 50 and 49, `signoff/crossed.toml` 258 and 245,
+`signoff/delay_line.toml` 164 and 337, `signoff/wendqs.toml` 3,678 and 22,866
+(spec 2,696 s of wall, faults 981 s). By bench, in CPU s: `blocks` 1,782 /
+1,758 / 1,948 at tt / ss / ff, `lane` 1,872 / 1,885 / 1,984, `dl` 1,682 at
+ss and 67 at ff, the sampler's 20 samples 61 to 90 each (1,498), `logic` 404,
+the flow 3,259 (detailed routing 2,312 on four threads), and the faults
+3,091 (`dl_fine_reversed`, dl at ss), 750 (`train2d_slip`) and 736
+(`segment_b_complement`, the edge runs at three corners). The sparse map
+took 600 to 700 CPU s a bench and corner, against 285 at ss on a quiet
+machine (`sparse_delay_map.md`).
+
+Cause: the machine ran slower that hour, and by an amount that changes from
+hour to hour. One fixed deck (`benches/dl_map.sp` at ss, codes 250 to 255,
+112 ns), run alone on the idle machine after that CI run, took 130, 84 and
+101 CPU s within 40 minutes, and a fixed Python loop took 1.63 to 1.82 s.
+Beside copies of itself, the same deck took:
+
+| copies at once | CPU s each | against one alone | runs' worth of work a second |
+|---|---|---|---|
+| 1 | 84 | 1.00 | 1.0 |
+| 2 | 81 | 0.97 | 2.0 |
+| 4 | 91 to 98 | 1.13 | 3.5 |
+| 6 | 106 to 111 | 1.30 | 4.6 |
+| 8 | 130 to 132 | 1.57 | 5.1 |
+
+So eight simulations at once cost 1.57 times the CPU of one, six 1.30
+times, and the eighth core adds little work done. On that run's machine
+the benches' work is about 16,000 CPU s before the load adds its share,
+well over the 12,600 of the budget.
+
+Attempts in this round:
+
+4. A smaller pool than the cores (six of eight): from the table, about 17 %
+   less CPU for about 10 % less work a second. On the run of 8d14513 that
+   is still about 19,800 CPU s, and its wall would pass 60 minutes. Not
+   taken.
+5. The extraction's smallest capacitors left out (`ext2spice`'s threshold,
+   tried by filtering the merged netlist: the 2,227 of 3,358 capacitors
+   under 0.1 fF): 22 % less CPU in the deck above, but the delay at code 250
+   moved by 72 ps (1.5 %), more than the map's largest step. Not taken.
+6. Wall, not CPU: the lane bench's runs go ahead of the other benches'
+   single runs in the pool's queue (`WENDQS_LEAD`, set by `wendqs.lane`),
+   since its chain (block runs, training, one transistor run of about ten
+   minutes) ends the spec stage; the every-code map of `dl` runs in eight
+   runs (its ss figures the same: step 9.6 ps, smallest -5.7 ps, range
+   2.414 UI, duty error -36.9 ps at code 254, the sparse model's error
+   3.53 ps; 7 % more simulated time for the extra warm-ups), so that the
+   `dl_fine_reversed` fault, alone at the end, uses the free cores; the
+   Liberty corners side by side. Measured by the run of c346abc in the table
+   above: 73.5 minutes and 30,731 CPU s (8.54 CPU-hours), on a slower hour
+   again: the two configurations that these changes do not touch took 1.4 to
+   1.6 times the CPU of the run of 8d14513 (`signoff/crossed.toml` 384
+   against 245 CPU s, `signoff/delay_line.toml` 469 against 337), and the
+   benches of `signoff/wendqs.toml` about 1.4 times (`blocks` 2,532 / 2,493
+   / 2,726 at tt / ss / ff, `lane` 2,149 / 2,071 / 2,378, `dl` 2,940 at ss
+   and 107 at ff, the sampler's samples 93 to 131 each, `logic` 621, the
+   flow 4,090), with every figure the same. The lane benches ended 30.0,
+   30.7 and 34.5 minutes into the signoff stage (42.5 to 44.7 before) and
+   the blocks benches last, at 54.6 to 56.9 minutes; the spec stage took
+   3,430 s (2,696 before) and the faults 648 s (981 before; the
+   `dl_fine_reversed` fault's dl 10.0 minutes against 15.5). Scaled by the
+   untouched configurations' 1.5, the run comes to about 20,500 CPU s and 49
+   minutes at the earlier hour's speed. The faults' stage is shorter;
+   whether the lane's lead shortens the spec stage is within the machine's
+   drift and is not shown, and the blocks benches now wait behind the lanes
+   (55 to 57 minutes of wall against their 75, raised to 90).
+
+What would meet the budget is less simulation, not a different schedule:
+the end-to-end runs at one code (dropping the check of the map's range
+against the lane), a delay line with fewer switched units to simulate, or
+the transistor lane's DQ path left out of the runs that only time the strobe.
+Each changes what a bench checks, so each is for the plan to decide; until
+then `ci_cpu_budget` stays on `signoff/pending` with the run's figure.
