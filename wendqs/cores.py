@@ -41,8 +41,8 @@ def _try_lock(path: Path, mode: int = fcntl.LOCK_EX) -> int | None:
 
 def lead_default() -> bool:
     """Whether this process's runs are a lead bench's: WENDQS_LEAD=1, set by
-    the bench whose chain ends a sign-off run (the lane), and inherited by
-    its workers."""
+    the bench with the longest chain of a sign-off run (the lane), and
+    inherited by its workers."""
     v = os.environ.get("WENDQS_LEAD", "")
     if v not in ("", "0", "1"):
         raise CoresError(f"WENDQS_LEAD={v!r}: 0 or 1")

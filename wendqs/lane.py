@@ -613,8 +613,8 @@ def main(argv=None) -> int:
     t_start = time.time()
     cpu0 = os.times()
     # the lane's chain (block runs, training, then one long transistor run)
-    # ends a sign-off run: its runs go ahead of the other benches' in the
-    # pool's queue (wendqs/cores.py), and its workers inherit this
+    # is the longest of a sign-off run: its runs go ahead of the other
+    # benches' in the pool's queue (wendqs/cores.py), and its workers inherit this
     os.environ["WENDQS_LEAD"] = "1"
     try:
         setup = make_setup(args)

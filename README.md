@@ -116,7 +116,7 @@ configurations run side by side and every simulation takes a core from one
 pool shared by all of them (`wendqs/cores.py`), so the load stays near the
 core count (runs are served in the order they asked, the flow's and the
 logic bench's whole takes first, then the lane bench's runs, whose chain
-ends the run); `.ci/run` prints each stage's wall and CPU, the peak load and
+is the longest); `.ci/run` prints each stage's wall and CPU, the peak load and
 an estimate of the wall on a 2-core machine.  `signoff/crossed.toml` and
 `signoff/delay_line.toml` ended SIGNOFF PASS, and `signoff/wendqs.toml`
 SIGNOFF OPEN: every row but `flow_setup` met, the goal on the sparse map met,

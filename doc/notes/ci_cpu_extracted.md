@@ -157,11 +157,11 @@ Attempts in this round:
 6. Wall, not CPU: the lane bench's runs go ahead of the other benches'
    single runs in the pool's queue (`WENDQS_LEAD`, set by `wendqs.lane`),
    since its chain (block runs, training, one transistor run of about ten
-   minutes) ends the spec stage; the every-code map of `dl` runs in eight
-   runs (its ss figures the same: step 9.6 ps, smallest -5.7 ps, range
-   2.414 UI, duty error -36.9 ps at code 254, the sparse model's error
-   3.53 ps; 7 % more simulated time for the extra warm-ups), so that the
-   `dl_fine_reversed` fault, alone at the end, uses the free cores; the
+   minutes) is the longest of the spec stage; the every-code map of `dl`
+   runs in eight runs (its ss figures the same: step 9.6 ps, smallest -5.7
+   ps, range 2.414 UI, duty error -36.9 ps at code 254, the sparse model's
+   error 3.53 ps; 7 % more simulated time for the extra warm-ups), so that
+   the `dl_fine_reversed` fault, alone at the end, uses the free cores; the
    Liberty corners side by side. Measured by the run of c346abc in the table
    above: 73.5 minutes and 30,731 CPU s (8.54 CPU-hours), on a slower hour
    again: the two configurations that these changes do not touch took 1.4 to
