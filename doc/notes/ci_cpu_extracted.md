@@ -85,6 +85,7 @@ What was built:
 | `.ci/run` of 80c0351 (fresh clone, empty HOME) | 47.4 min | 4.70 h | 8.73 |
 | `.ci/run` of 8d14513, the landed main (fresh clone, empty HOME) | 67.1 min | 6.64 h | 9.75 |
 | `.ci/run` of c346abc (fresh clone, empty HOME) | 73.5 min | 8.54 h | 10.11 |
+| `.ci/run` of 8f171f8 (fresh clone, empty HOME; only bench minutes, tests and docs changed since c346abc) | 81.2 min | 9.30 h | 10.88 |
 
 In the run of ac7ddf8 the flow's routing still got one core of the busy pool
 and ran 30 minutes alone after every other bench had ended, and the logic
@@ -187,3 +188,7 @@ against the lane), a delay line with fewer switched units to simulate, or
 the transistor lane's DQ path left out of the runs that only time the strobe.
 Each changes what a bench checks, so each is for the plan to decide; until
 then `ci_cpu_budget` stays on `signoff/pending` with the run's figure.
+
+The run of 8f171f8 ended as that of c346abc (the same verdicts and figures,
+no bench cut by its time-out) on a slower hour again: `signoff/crossed.toml`
+took 495 CPU s (245 in the run of 8d14513) and `signoff/wendqs.toml` 31,663.
