@@ -175,8 +175,8 @@ Second review
        and hold against c4 and q's clock-to-output from ck250's fall on the
        transistors at each corner (``lib/``, held equal to the build by
        ``[[rebuilt]]``); the ``flow`` bench writes ``io.sdc`` from the ss and ff
-       files (``tests/test_flow.py``). The routed logic misses setup at the slow
-       corner (pending ``wendqs:spec:flow_setup``).
+       files (``tests/test_flow.py``). The routed logic meets setup and hold
+       at the slow and fast corners with them (``flow`` bench rows).
    * - S3
      - major
      - On a clean channel the jitter-free crossing can fall between two codes:
@@ -354,9 +354,11 @@ The drawn delay line, the flow and the Liberty view
      - Control on the 125 MHz word clock cw, the register port registered
        both ways, the lane settings constrained as static levels inside the
        settle, ck250 keeping only the checkers, framing and gearbox_rx.
-     - Not built yet: ``flow_setup`` stays on ``signoff/pending`` (-1.437 ns
-       in the flow bench, ``flow`` rows ``flow_violations`` and
-       ``flow_hold`` met).
+     - ``flow`` bench rows ``flow_setup``, ``flow_hold`` and
+       ``flow_violations`` (``python -m wendqs.flow`` on this RTL: +0.213 ns,
+       +0.107 ns, 0 violations; -1.437 ns before); logic bench settle check in
+       every case (no count within 72 ns of a setting's change); the register
+       tests of ``tests/test_logic_rtl.py`` through the registered port.
    * - X2
      - critical
      - A fresh-clone CI run passed its 120 minutes: six 256-code delay maps
@@ -424,14 +426,19 @@ The revision for CI and the clock domains
      - critical
      - A clock-presence toggle that flips on every ck250 rise is a 125 MHz
        wave that cw samples at one phase, so it never sees it change.
-     - The toggle changes every fourth ck250 cycle.
-     - Not built yet: the control stays at 250 MHz until X1 is built.
+     - The toggle changes every fourth ck250 cycle (``rtl/rx_meter.sv``).
+     - Logic bench (``python -m wendqs.logic``, control on cw): every trained
+       case passes step 1 and trains; the no-strobe and strobe-lost cases end
+       in NO_CLOCK; the registers test (``tests/test_logic_rtl.py``) ends in
+       NO_CLOCK with no ck250.
    * - Y2
      - major
      - rx_word captured into cw at the same rate sits at a phase set by the
        route, the code and drift.
-     - rx_word and rx_valid stay on ck250.
-     - Not built yet: with X1.
+     - rx_word and rx_valid stay on ck250 (``rtl/rx_meter.sv``); the flow's
+       constraints time them against ck250.
+     - Logic bench latency case: framing again at eight channel latencies,
+       200 words back equal and in order at each; ``flow`` bench.
    * - Y3
      - major
      - With an 18-code map CI still needs about 4.4 CPU-hours: dl's full
@@ -447,14 +454,30 @@ The revision for CI and the clock domains
      - major
      - With the control on cw the checkers' saturating add stays on a 4 ns
        cycle.
-     - Counts without saturation, the mismatch bits registered first.
-     - Not built yet: with X1.
+     - Counts without saturation; the mismatch bits and the bits registered,
+       then summed and registered, then added with the carry out of the low
+       four bits registered (``rtl/prbs7_check.sv``); the answer taken from
+       the count registers.
+     - ``tests/test_logic_rtl.py`` checker tests (a clean stream counts no
+       error, one flipped bit three, stuck streams every bit); logic bench;
+       ``flow`` bench ``flow_setup``.
    * - Y5
      - minor
      - At 8 ns a control cycle training at ss grows past 100 us.
-     - The settle stated in ns, counting opened 64 ns after a change, a
-       coarse crossing scan refined at each flip.
-     - Not built yet: with X1 (``train_time`` is met today at 250 MHz).
+     - The settle stated in ns (registers in cw cycles of 8 ns); the
+       counters released one cw cycle before the settle ends, so that no
+       count opens within 72 ns of a setting's change at the logic's pins
+       (64 ns, and 8 ns that the flow allows the settings to the pins); the
+       crossing scan steps 4 codes and scans every code where a coarse point
+       flipped (``rtl/train2d.sv``).
+     - Logic bench: every case fails where a window opens sooner (none of
+       15,913 did; least 76.0 ns); ``tests/test_logic_rtl.py``: the known
+       least (75 to 81 ns) and a planted early release
+       (``tests/cases/logic/settle_early.patch``) caught. Training time:
+       ``blocks`` ``train_time_us`` in CI; ``make logic-sweep``, recorded in
+       ``doc/logic.md``: 300 of 300 trained, 63.2 to 103.9 us, one phase
+       over 100 us (ff, long route, a trim moved to the far side of the
+       run).
 
 Plans not built yet: reads and the master DLL
 ---------------------------------------------

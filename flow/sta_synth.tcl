@@ -62,7 +62,7 @@ proc worst_of {ends} {
             set start $pin
         }
     }
-    if {$cells == 0 || [get_full_name [lindex $pins end]] ni {clk250 ck250}} {
+    if {$cells == 0 || [get_full_name [lindex $pins end]] ni {clk250 cw ck250}} {
         set start [lindex $pins end]
     }
     return [list [expr {[$worst slack] * 1e9}] [expr {max($cells - 1, 0)}] \
@@ -72,7 +72,7 @@ proc worst_of {ends} {
 # Judge register paths and port paths of each clock
 set failed 0
 set rows {}
-foreach clock {clk250 ck250} {
+foreach clock {clk250 cw ck250} {
     set registers [all_registers -clock $clock]
     if {[llength $registers] == 0} {
         puts "sta-synth: FAIL: no register in clock $clock"
@@ -129,7 +129,7 @@ dict for {name found} $seen {
 }
 
 # Show the worst path of each clock
-foreach clock {clk250 ck250} {
+foreach clock {clk250 cw ck250} {
     report_checks -path_group $clock -path_delay max -fields {fanout} -digits 3
 }
 

@@ -17,6 +17,7 @@ module prbs (
     logic [6:0]  state7, state7_next;
     logic [14:0] state15, state15_next;
     logic [15:0] bits7, bits15;
+    logic [15:0] word_now;
 
     // Step PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1) by one word,
     // bit 0 first, new bit shifted in at bit 0 as in wendqs/prbs.py
@@ -43,22 +44,29 @@ module prbs (
 
     always_comb begin
         case (mode)
-            PAT_PRBS7:  word = bits7;
-            PAT_PRBS15: word = bits15;
-            PAT_CLK10:  word = 16'h5555;
-            PAT_CLK01:  word = 16'hAAAA;
-            PAT_FRAME:  word = 16'h00FF;
-            default:    word = 16'h0000;
+            PAT_PRBS7:  word_now = bits7;
+            PAT_PRBS15: word_now = bits15;
+            PAT_CLK10:  word_now = 16'h5555;
+            PAT_CLK01:  word_now = 16'hAAAA;
+            PAT_FRAME:  word_now = 16'h00FF;
+            default:    word_now = 16'h0000;
         endcase
     end
 
+    // The state steps where a word is taken (every second cycle), and the
+    // word is registered in the cycle between, so the gearbox takes it from
+    // a register.  A change of mode shows one word later.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state7  <= 7'h7F;
             state15 <= 15'h7FFF;
-        end else if (advance) begin
-            state7  <= state7_next;
-            state15 <= state15_next;
+            word    <= 16'h0000;
+        end else begin
+            if (advance) begin
+                state7  <= state7_next;
+                state15 <= state15_next;
+            end
+            word <= word_now;
         end
     end
 endmodule

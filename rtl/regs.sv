@@ -1,4 +1,6 @@
-// Registers (clk250)
+// Registers and the register port (cw, 125 MHz).  The port is registered
+// both ways: a write lands one cw cycle after it is presented, and a read
+// answers two cycles after its address.
 `timescale 1ns/1ps
 
 module regs (
@@ -89,8 +91,27 @@ module regs (
     localparam logic [2:0] SQ_RUN = 3'd4;
 
     logic [15:0] train_cycles;
+    logic [5:0]  addr_r;
+    logic        wr_r;
+    logic [15:0] wdata_r;
 
-    // Write, with CTRL bits 0 and 1 as one-cycle commands
+    // The port's inputs, registered as they arrive
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            addr_r  <= 6'd0;
+            wr_r    <= 1'b0;
+            wdata_r <= 16'h0;
+        end else begin
+            addr_r  <= addr;
+            wr_r    <= wr;
+            wdata_r <= wdata;
+        end
+    end
+
+    // Write, with CTRL bits 0 and 1 as one-cycle commands.  Waits, the
+    // settle, the margin and the time-out count cw cycles (8 ns): the
+    // defaults keep the times of the earlier 4 ns cycles (bias 128 ns,
+    // ladder 64 ns, settle 64 ns, margin 128 ns, clock time-out 256 ns).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmd_start     <= 1'b0;
@@ -101,56 +122,56 @@ module regs (
             manual_dl     <= 8'd0;
             manual_v0     <= 5'd16;
             manual_v1     <= 5'd16;
-            bias_wait     <= 8'd32;
-            ladder_wait   <= 8'd16;
-            settle        <= 8'd16;
-            ack_margin    <= 8'd32;
+            bias_wait     <= 8'd16;
+            ladder_wait   <= 8'd8;
+            settle        <= 8'd8;
+            ack_margin    <= 8'd16;
             win_cross     <= 8'd4;
             win_prbs      <= 8'd16;
             win_trim_log2 <= 3'd3;
             win_frame     <= 8'd24;
-            clock_timeout <= 8'd64;
+            clock_timeout <= 8'd32;
         end else begin
             cmd_start <= 1'b0;
             cmd_frame <= 1'b0;
-            if (wr) begin
-                case (addr)
+            if (wr_r) begin
+                case (addr_r)
                     A_CTRL: begin
-                        cmd_start  <= wdata[0];
-                        cmd_frame  <= wdata[1];
-                        en_b       <= wdata[2];
-                        manual     <= wdata[3];
-                        run_source <= wdata[6:4];
+                        cmd_start  <= wdata_r[0];
+                        cmd_frame  <= wdata_r[1];
+                        en_b       <= wdata_r[2];
+                        manual     <= wdata_r[3];
+                        run_source <= wdata_r[6:4];
                     end
-                    A_DL:       manual_dl <= wdata[7:0];
+                    A_DL:       manual_dl <= wdata_r[7:0];
                     A_VREF: begin
-                        manual_v0 <= wdata[4:0];
-                        manual_v1 <= wdata[12:8];
+                        manual_v0 <= wdata_r[4:0];
+                        manual_v1 <= wdata_r[12:8];
                     end
                     A_WAIT: begin
-                        bias_wait   <= wdata[7:0];
-                        ladder_wait <= wdata[15:8];
+                        bias_wait   <= wdata_r[7:0];
+                        ladder_wait <= wdata_r[15:8];
                     end
                     A_SETTLE: begin
-                        settle     <= wdata[7:0];
-                        ack_margin <= wdata[15:8];
+                        settle     <= wdata_r[7:0];
+                        ack_margin <= wdata_r[15:8];
                     end
                     A_WINDOW: begin
-                        win_cross <= wdata[7:0];
-                        win_prbs  <= wdata[15:8];
+                        win_cross <= wdata_r[7:0];
+                        win_prbs  <= wdata_r[15:8];
                     end
                     A_WINDOW2: begin
-                        win_trim_log2 <= (wdata[2:0] > 3'd5) ? 3'd5 : wdata[2:0];
-                        win_frame     <= wdata[15:8];
+                        win_trim_log2 <= (wdata_r[2:0] > 3'd5) ? 3'd5 : wdata_r[2:0];
+                        win_frame     <= wdata_r[15:8];
                     end
-                    A_CLOCK_TO: clock_timeout <= wdata[7:0];
+                    A_CLOCK_TO: clock_timeout <= wdata_r[7:0];
                     default: ;
                 endcase
             end
         end
     end
 
-    // Count clk250 cycles from reset release or the last command until run
+    // Count cw cycles from reset release or the last command until run
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             train_cycles <= 16'd0;
@@ -160,12 +181,13 @@ module regs (
             train_cycles <= train_cycles + 16'd1;
     end
 
-    // Read, one cycle after addr
+    // Read from the registered address: rdata holds the register two cycles
+    // after addr is presented
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rdata <= 16'h0;
         end else begin
-            case (addr)
+            case (addr_r)
                 A_ID:        rdata <= ID;
                 A_CTRL:      rdata <= {9'd0, run_source, manual, en_b, 2'b00};
                 A_STATUS:    rdata <= {4'd0, seq_state, step, done, status};
@@ -191,10 +213,10 @@ module regs (
                 A_WINDOW2:   rdata <= {win_frame, 5'd0, win_trim_log2};
                 A_CLOCK_TO:  rdata <= {8'd0, clock_timeout};
                 default: begin
-                    if (addr[5:3] == 3'b100)
-                        rdata <= {8'd0, cross0[8*addr[2:0] +: 8]};
-                    else if (addr[5:3] == 3'b101)
-                        rdata <= {8'd0, cross1[8*addr[2:0] +: 8]};
+                    if (addr_r[5:3] == 3'b100)
+                        rdata <= {8'd0, cross0[8*addr_r[2:0] +: 8]};
+                    else if (addr_r[5:3] == 3'b101)
+                        rdata <= {8'd0, cross1[8*addr_r[2:0] +: 8]};
                     else
                         rdata <= 16'h0;
                 end

@@ -1,4 +1,5 @@
-// ck250 side of the training
+// ck250 side of the training: the checkers' compare and count, framing,
+// gearbox_rx, and the received words, which leave the macro on ck250
 `timescale 1ns/1ps
 
 module rx_meter (
@@ -31,10 +32,11 @@ module rx_meter (
     logic       req_s;
     logic       run_s;
     logic [8:0] count_last;
+    logic [1:0] toggle_div;
 
     logic [11:0] count_err0, count_err1, count_ones0, count_ones1;
-    logic [11:0] final_err0, final_err1, final_ones0, final_ones1;
-    logic [7:0]  final_frame;
+    logic [1:0]  done_late;
+    logic        answer_ready;
     logic [7:0]  match_now, match_best;
     logic [15:0] word;
     logic        word_valid;
@@ -50,14 +52,19 @@ module rx_meter (
     sync2 u_req (.clk(ck250), .rst_n(rst_n), .d(req), .q(req_s));
     sync2 u_run (.clk(ck250), .rst_n(rst_n), .d(run), .q(run_s));
 
-    // Capture q (it changes on ck250's fall)
+    // Capture q (it changes on ck250's fall).  The clock-presence toggle
+    // changes every fourth cycle (16 ns a level): a change every cycle would
+    // be a 125 MHz wave that cw samples at one fixed phase and never sees move.
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
-            q_r       <= 8'h00;
-            ck_toggle <= 1'b0;
+            q_r         <= 8'h00;
+            toggle_div  <= 2'd0;
+            ck_toggle   <= 1'b0;
         end else begin
-            q_r       <= q;
-            ck_toggle <= ~ck_toggle;
+            q_r         <= q;
+            toggle_div  <= toggle_div + 2'd1;
+            if (toggle_div == 2'd3)
+                ck_toggle <= ~ck_toggle;
         end
     end
 
@@ -94,12 +101,12 @@ module rx_meter (
     prbs7_check u_check0 (
         .clk(ck250), .rst_n(clear_n),
         .bits({q_r[6], q_r[4], q_r[2], q_r[0]}), .count(counting),
-        .errors(count_err0), .ones(count_ones0), .errors_next(final_err0), .ones_next(final_ones0)
+        .errors(count_err0), .ones(count_ones0)
     );
     prbs7_check u_check1 (
         .clk(ck250), .rst_n(clear_n),
         .bits({q_r[7], q_r[5], q_r[3], q_r[1]}), .count(counting),
-        .errors(count_err1), .ones(count_ones1), .errors_next(final_err1), .ones_next(final_ones1)
+        .errors(count_err1), .ones(count_ones1)
     );
 
     gearbox_rx u_gearbox (
@@ -108,9 +115,8 @@ module rx_meter (
     );
 
     // Count the longest run of words equal to 16'h00FF, one cycle after the
-    // word, so the run due at the next edge is given too.  A word comes every
-    // second cycle, so the run comparisons are taken a cycle ahead from
-    // counts that cannot change in between.
+    // word.  A word comes every second cycle, so the run comparisons are
+    // taken a cycle ahead from counts that cannot change in between.
     always_ff @(posedge ck250 or negedge clear_n) begin
         if (!clear_n) begin
             frame_hit  <= 1'b0;
@@ -138,10 +144,21 @@ module rx_meter (
         end
     end
 
-    assign final_frame = (frame_seen && frame_hit && run_ahead && !run_full) ? match_now + 8'd1 : match_best;
+    // Answer a request from the registered counts.  The checkers' counts
+    // are whole three edges after the one that sets window_done (the framing
+    // run takes its last word one edge after it); answer_ready is set at that
+    // third edge, so the answer, taken at the next, holds whole counts, and
+    // nothing adds after it.
+    always_ff @(posedge ck250 or negedge clear_n) begin
+        if (!clear_n) begin
+            done_late    <= 2'b00;
+            answer_ready <= 1'b0;
+        end else begin
+            done_late    <= {done_late[0], window_done};
+            answer_ready <= done_late[1];
+        end
+    end
 
-    // Answer a request once the window is complete, with the counts that
-    // include the window's last cycle
     always_ff @(posedge ck250 or negedge rst_n) begin
         if (!rst_n) begin
             ack       <= 1'b0;
@@ -150,13 +167,13 @@ module rx_meter (
             ones0     <= 12'd0;
             ones1     <= 12'd0;
             frame_run <= 8'd0;
-        end else if (req_s != ack && window_done) begin
+        end else if (req_s != ack && answer_ready) begin
             ack       <= req_s;
-            err0      <= final_err0;
-            err1      <= final_err1;
-            ones0     <= final_ones0;
-            ones1     <= final_ones1;
-            frame_run <= final_frame;
+            err0      <= count_err0;
+            err1      <= count_err1;
+            ones0     <= count_ones0;
+            ones1     <= count_ones1;
+            frame_run <= match_best;
         end
     end
 

@@ -1,4 +1,4 @@
-// Sequencer and training points
+// Sequencer and training points (cw, 125 MHz)
 `timescale 1ns/1ps
 
 module seq (
@@ -71,10 +71,19 @@ module seq (
 
     localparam logic [2:0] PAT_CLK10 = 3'd2;
 
+    // The counters are released this many cw cycles before the settle ends.
+    // The ck250 side opens its count no sooner than 20 ns after the release
+    // (reset synchroniser and fill, 5 ck250 cycles), so with the settle of
+    // 8 cycles the count opens at least 76 ns after the settings changed at
+    // their registers: 64 ns of settle for the lane even where the settings
+    // take the 8 ns that the flow allows them from cw's edge to the pins.
+    localparam logic [7:0] EARLY = 8'd1;
+
     logic [1:0] pt_state;
     logic [7:0] wait_count;
     logic [9:0] timer;
     logic       wait_over, timer_over;
+    logic [7:0] settle_early;
 
     logic [7:0] code_r;
     logic [4:0] v0_r, v1_r;
@@ -87,6 +96,7 @@ module seq (
     logic [3:0] next_slip;
 
     assign run = (state == SQ_RUN);
+    assign settle_early = (settle > EARLY) ? settle - EARLY : 8'd0;
 
     // Drive the codes in force, or the register codes in run when manual
     always_ff @(posedge clk or negedge rst_n) begin
@@ -191,9 +201,10 @@ module seq (
                 end
 
                 // Serve training points.  Hold the ck250 counters in reset,
-                // change the codes one cycle later, settle, release, then
-                // ask with a toggle of req and take only the answer whose
-                // ack equals it.  Every wait ends in a time-out.
+                // change the codes one cycle later, settle, release (EARLY
+                // cycles before the settle ends), then ask with a toggle of
+                // req and take only the answer whose ack equals it.  Every
+                // wait ends in a time-out.
                 SQ_TRAIN: begin
                     if (train_finish)
                         state <= SQ_RUN;
@@ -225,18 +236,19 @@ module seq (
                             pattern_r  <= next_pattern;
                             window     <= next_window;
                             slip       <= next_slip;
-                            wait_count <= settle;
-                            wait_over  <= settle == 8'd0;
+                            wait_count <= settle_early;
+                            wait_over  <= settle_early == 8'd0;
                             pt_state   <= PT_SETTLE;
                         end
 
-                        // Settle, then release and ask
+                        // Settle, then release and ask.  The window counts
+                        // ck250 cycles, two to a cw cycle.
                         PT_SETTLE: begin
                             if (wait_over) begin
                                 hold       <= 1'b0;
                                 req        <= ~req;
-                                timer      <= {2'b00, window} + {2'b00, ack_margin};
-                                timer_over <= window == 8'd0 && ack_margin == 8'd0;
+                                timer      <= {3'b000, window[7:1]} + {2'b00, ack_margin};
+                                timer_over <= window[7:1] == 7'd0 && ack_margin == 8'd0;
                                 pt_state   <= PT_WAIT;
                             end else begin
                                 wait_count <= wait_count - 8'd1;

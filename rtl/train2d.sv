@@ -106,6 +106,8 @@ module train2d (
     logic [3:0] toggles;
     logic       toggle_prev;
     logic       prev0, prev1;
+    logic       refining;
+    logic [7:0] done_code, coarse_to;
     logic [7:0] last0, last1;
     logic [7:0] widest;
 
@@ -154,6 +156,8 @@ module train2d (
     // Derived from the training's own registers
     logic [8:0]  code_next;
     logic        code_zero, code_last;
+    logic [7:0]  code_coarse, code_refine;
+    logic        code_adjacent, code_at_target;
     logic [7:0]  slot0, slot1;
     logic        has_last0, has_last1;
     logic [4:0]  gap0_low, gap1_low;
@@ -235,6 +239,10 @@ module train2d (
             code_next        <= 9'd0;
             code_zero        <= 1'b0;
             code_last        <= 1'b0;
+            code_coarse      <= 8'd0;
+            code_refine      <= 8'd0;
+            code_adjacent    <= 1'b0;
+            code_at_target   <= 1'b0;
             slot0            <= 8'd0;
             slot1            <= 8'd0;
             has_last0        <= 1'b0;
@@ -338,10 +346,16 @@ module train2d (
             sum_next <= {sum_high + {7'd0, sum_low[8]}, sum_low[7:0]};
             trimmed  <= 5'(sum_next >> trim_shift);
 
-            // Crossing scan
-            code_next <= {1'b0, code} + 9'd1;
-            code_zero <= code == 8'd0;
-            code_last <= code == 8'd255;
+            // Crossing scan: coarse steps of 4 codes (the last to 255), and
+            // the codes after the last one scanned, one by one, where a
+            // coarse point flipped
+            code_next      <= {1'b0, code} + 9'd1;
+            code_zero      <= code == 8'd0;
+            code_last      <= code == 8'd255;
+            code_coarse    <= (code >= 8'd252) ? 8'd255 : code + 8'd4;
+            code_refine    <= done_code + 8'd1;
+            code_adjacent  <= code == done_code + 8'd1;
+            code_at_target <= code == coarse_to;
             slot0     <= (n_cross0 != 4'd8) ? 8'd1 << n_cross0[2:0] : 8'd0;
             slot1     <= (n_cross1 != 4'd8) ? 8'd1 << n_cross1[2:0] : 8'd0;
 
@@ -474,6 +488,9 @@ module train2d (
             toggle_prev  <= 1'b0;
             prev0        <= 1'b0;
             prev1        <= 1'b0;
+            refining     <= 1'b0;
+            done_code    <= 8'd0;
+            coarse_to    <= 8'd0;
             last0        <= 8'd0;
             last1        <= 8'd0;
             widest       <= 8'd0;
@@ -541,7 +558,8 @@ module train2d (
                     end
                 end
 
-                // Scan every code with 1010, both taps at mid (step 2)
+                // Scan the codes with 1010, both taps at mid (step 2): 4 codes a
+                // step, and every code where a step flipped
                 T_CROSS: begin
                     pt_go      <= 1'b1;
                     pt_code    <= code;
@@ -557,40 +575,60 @@ module train2d (
                     if (point_in && ready) begin
                         point_in    <= 1'b0;
                         settle_left <= SETTLE;
-                        // Record each change, and keep the widest gap
-                        // between one sampler's neighbouring crossings as
-                        // the scan goes
-                        if (!code_zero) begin
-                            if (vote0 != prev0 && slot0 != 8'd0) begin
-                                for (int i = 0; i < 8; i++)
-                                    if (slot0[i])
-                                        cross0[8*i +: 8] <= code;
-                                n_cross0 <= n_cross0 + 4'd1;
-                                last0    <= code;
-                            end
-                            if (vote1 != prev1 && slot1 != 8'd0) begin
-                                for (int i = 0; i < 8; i++)
-                                    if (slot1[i])
-                                        cross1[8*i +: 8] <= code;
-                                n_cross1 <= n_cross1 + 4'd1;
-                                last1    <= code;
-                            end
-                            if (vote0 != prev0 && slot0 != 8'd0 && has_last0 && wider0 &&
-                                (!(vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1) || gap0_first))
-                                widest <= gap0;
-                            else if (vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1)
-                                widest <= gap1;
-                        end
-                        prev0 <= vote0;
-                        prev1 <= vote1;
-                        if (code_last) begin
-                            pitch     <= 8'd0;
-                            state_now <= T_PITCH;
+                        if (!code_zero && !code_adjacent && (vote0 != prev0 || vote1 != prev1)) begin
+                            // A coarse point flipped: scan the codes after the
+                            // last one scanned, one by one, up to this code,
+                            // which is then measured again and recorded
+                            refining  <= 1'b1;
+                            coarse_to <= code;
+                            code      <= code_refine;
+                            pt_go     <= 1'b1;
+                            pt_code   <= code_refine;
+                            pt_window <= win_cross;
                         end else begin
-                            code       <= code_next[7:0];
-                            pt_go      <= 1'b1;
-                            pt_code    <= code_next[7:0];
-                            pt_window  <= win_cross;
+                            // Record each change, and keep the widest gap
+                            // between one sampler's neighbouring crossings as
+                            // the scan goes
+                            if (!code_zero) begin
+                                if (vote0 != prev0 && slot0 != 8'd0) begin
+                                    for (int i = 0; i < 8; i++)
+                                        if (slot0[i])
+                                            cross0[8*i +: 8] <= code;
+                                    n_cross0 <= n_cross0 + 4'd1;
+                                    last0    <= code;
+                                end
+                                if (vote1 != prev1 && slot1 != 8'd0) begin
+                                    for (int i = 0; i < 8; i++)
+                                        if (slot1[i])
+                                            cross1[8*i +: 8] <= code;
+                                    n_cross1 <= n_cross1 + 4'd1;
+                                    last1    <= code;
+                                end
+                                if (vote0 != prev0 && slot0 != 8'd0 && has_last0 && wider0 &&
+                                    (!(vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1) || gap0_first))
+                                    widest <= gap0;
+                                else if (vote1 != prev1 && slot1 != 8'd0 && has_last1 && wider1)
+                                    widest <= gap1;
+                            end
+                            prev0     <= vote0;
+                            prev1     <= vote1;
+                            done_code <= code;
+                            if (code_at_target)
+                                refining <= 1'b0;
+                            if (code_last) begin
+                                pitch     <= 8'd0;
+                                state_now <= T_PITCH;
+                            end else if (refining && !code_at_target) begin
+                                code      <= code_next[7:0];
+                                pt_go     <= 1'b1;
+                                pt_code   <= code_next[7:0];
+                                pt_window <= win_cross;
+                            end else begin
+                                code      <= code_coarse;
+                                pt_go     <= 1'b1;
+                                pt_code   <= code_coarse;
+                                pt_window <= win_cross;
+                            end
                         end
                     end else if (pt_timeout) begin
                         status    <= ST_NO_CLOCK;
@@ -958,6 +996,9 @@ module train2d (
                 n_cross1    <= 4'd0;
                 cross0      <= 64'd0;
                 cross1      <= 64'd0;
+                refining    <= 1'b0;
+                done_code   <= 8'd0;
+                coarse_to   <= 8'd0;
                 pitch       <= 8'd0;
                 widest      <= 8'd0;
                 vref0       <= 5'd16;

@@ -1,8 +1,15 @@
-// wendqs word-side logic
+// wendqs word-side logic.  Three clocks (doc/logic.md):
+//   cw, 125 MHz (tx_clkgen's /8): control (regs, seq, train2d), the register
+//     port and tx_word;
+//   clk250, c4 of the same divider chain: the pattern generator and the TX
+//     gearbox, which feed d every 4 ns;
+//   ck250, the deserialiser's clock (mesochronous): the checkers, framing,
+//     gearbox_rx and the received words.
 `timescale 1ns/1ps
 
 module wendqs_logic (
     input  logic        clk250,
+    input  logic        cw,
     input  logic        rst_n,
 
     output logic [7:0]  d,
@@ -28,7 +35,12 @@ module wendqs_logic (
     output logic        done,
     output logic [2:0]  status
 );
-    logic rst250_n;
+    logic rstw_n, rst250_n;
+    logic [15:0] tx_word_r;
+    logic        word_taken, cw_phase, phase_seen, phase_last, load;
+    logic [15:0] next_word, word_c;
+    logic        taken_c;
+    logic [2:0]  pattern_c;
 
     logic        cmd_start, cmd_frame, manual;
     logic [2:0]  run_source;
@@ -54,7 +66,7 @@ module wendqs_logic (
     logic [7:0]  res_frame;
 
     logic [2:0]  pattern, seq_state;
-    logic        use_words, take;
+    logic        use_words;
     logic [15:0] pattern_word;
 
     logic        busy, locked;
@@ -67,14 +79,15 @@ module wendqs_logic (
     logic [4:0]  vref0, vref1;
     logic [11:0] final_err0, final_err1;
 
-    reset_sync u_rst (.clk(clk250), .arst_n(rst_n), .rst_n(rst250_n));
+    reset_sync u_rst_w   (.clk(cw),     .arst_n(rst_n), .rst_n(rstw_n));
+    reset_sync u_rst_250 (.clk(clk250), .arst_n(rst_n), .rst_n(rst250_n));
 
-    // clk250 side of the crossings
-    sync2 u_ack    (.clk(clk250), .rst_n(rst250_n), .d(ack),       .q(ack_s));
-    sync2 u_toggle (.clk(clk250), .rst_n(rst250_n), .d(ck_toggle), .q(ck_toggle_s));
+    // cw side of the crossings from ck250
+    sync2 u_ack    (.clk(cw), .rst_n(rstw_n), .d(ack),       .q(ack_s));
+    sync2 u_toggle (.clk(cw), .rst_n(rstw_n), .d(ck_toggle), .q(ck_toggle_s));
 
     regs u_regs (
-        .clk(clk250), .rst_n(rst250_n),
+        .clk(cw), .rst_n(rstw_n),
         .addr(reg_addr), .wr(reg_wr), .wdata(reg_wdata), .rdata(reg_rdata),
         .cmd_start(cmd_start), .cmd_frame(cmd_frame), .en_b(en_b), .manual(manual),
         .run_source(run_source), .manual_dl(manual_dl), .manual_v0(manual_v0), .manual_v1(manual_v1),
@@ -93,7 +106,7 @@ module wendqs_logic (
     );
 
     seq u_seq (
-        .clk(clk250), .rst_n(rst250_n),
+        .clk(cw), .rst_n(rstw_n),
         .bias_wait(bias_wait), .ladder_wait(ladder_wait), .settle(settle), .ack_margin(ack_margin),
         .cmd_start(cmd_start), .cmd_frame(cmd_frame), .manual(manual),
         .manual_dl(manual_dl), .manual_v0(manual_v0), .manual_v1(manual_v1), .run_source(run_source),
@@ -111,7 +124,7 @@ module wendqs_logic (
     );
 
     train2d u_train (
-        .clk(clk250), .rst_n(rst250_n), .start(train_start), .frame_only(train_frame),
+        .clk(cw), .rst_n(rstw_n), .start(train_start), .frame_only(train_frame),
         .ck_toggle_s(ck_toggle_s), .clock_timeout(clock_timeout),
         .win_cross(win_cross), .win_prbs(win_prbs), .win_trim_log2(win_trim_log2),
         .win_frame(win_frame), .code_now(dl), .v0_now(s0c), .v1_now(s1c),
@@ -129,19 +142,61 @@ module wendqs_logic (
         .final_err0(final_err0), .final_err1(final_err1)
     );
 
-    // Send the pattern or the word side, 16:8
+    // The word side on cw: tx_word is registered at the port, and a word is
+    // taken at every cw edge where tx_ready (seq's use_words) is high;
+    // word_taken marks the registered word as one taken
+    always_ff @(posedge cw or negedge rstw_n) begin
+        if (!rstw_n) begin
+            tx_word_r  <= 16'h0;
+            word_taken <= 1'b0;
+            cw_phase   <= 1'b0;
+        end else begin
+            tx_word_r  <= tx_word;
+            word_taken <= use_words;
+            cw_phase   <= ~cw_phase;
+        end
+    end
+
+    assign tx_ready = use_words;
+
+    // Send the pattern or the word side, 16:8, on clk250.  cw and clk250
+    // leave one divider chain, so these cw-to-clk250 paths are synchronous
+    // and timed, across the two clock trees: each cw register that clk250
+    // reads goes straight into a clk250 register.  cw_phase changes at every
+    // cw edge; phase_seen takes it half-way through the cw cycle and
+    // phase_last a cycle later, so load rises once a cw cycle.  The word
+    // taken on cw, its flag and the pattern are taken at every clk250 edge,
+    // next_word is chosen from them, and the gearbox loads next_word where
+    // load is high: every word taken on cw goes out once, in order.
+    always_ff @(posedge clk250 or negedge rst250_n) begin
+        if (!rst250_n) begin
+            phase_seen <= 1'b0;
+            phase_last <= 1'b0;
+            load       <= 1'b0;
+            word_c     <= 16'h0;
+            taken_c    <= 1'b0;
+            pattern_c  <= 3'd2;
+            next_word  <= 16'h0;
+        end else begin
+            phase_seen <= cw_phase;
+            phase_last <= phase_seen;
+            load       <= phase_seen ^ phase_last;
+            word_c     <= tx_word_r;
+            taken_c    <= word_taken;
+            pattern_c  <= pattern;
+            next_word  <= taken_c ? word_c : pattern_word;
+        end
+    end
+
     prbs u_prbs (
-        .clk(clk250), .rst_n(rst250_n), .advance(take), .mode(pattern), .word(pattern_word)
+        .clk(clk250), .rst_n(rst250_n), .advance(load), .mode(pattern_c), .word(pattern_word)
     );
 
     gearbox_tx u_gearbox_tx (
-        .clk(clk250), .rst_n(rst250_n), .word(use_words ? tx_word : pattern_word),
-        .take(take), .d(d)
+        .clk(clk250), .rst_n(rst250_n), .load(load), .word(next_word), .d(d)
     );
 
-    assign tx_ready = take & use_words;
-
-    // ck250 side
+    // ck250 side; its handshake with cw is in rx_meter and seq
     rx_meter u_meter (
         .ck250(ck250), .por_n(rst_n), .hold(hold), .q(q), .window(window), .slip(slip),
         .run(run), .req(req), .ack(ack), .ck_toggle(ck_toggle),

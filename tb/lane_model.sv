@@ -3,6 +3,7 @@
 
 module lane_model (
     output reg        clk250,
+    output reg        cw,
     input      [7:0]  d,
     input             en_b,
     input             en_rx,
@@ -214,10 +215,22 @@ module lane_model (
         ck250 = 1'b0;
     end
 
-    // TX clock (c4)
+    // TX clocks: c4, and cw (the /8 word clock, which tx_clkgen makes from
+    // c4: it rises at every second rise of c4, 200 ps later, as in the
+    // Liberty view at ss)
     initial begin
         clk250 = 1'b0;
         forever #2000 clk250 = ~clk250;
+    end
+
+    initial begin
+        cw = 1'b0;
+        #2200;
+        forever begin
+            cw = 1'b1;
+            #4000 cw = 1'b0;
+            #4000;
+        end
     end
 
     // Serialise d, d0 first (bit m of the data grid occupies [500 m, 500 m + 500) ps)

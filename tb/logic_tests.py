@@ -32,20 +32,25 @@ def save(spec, result):
         json.dump(result, f, indent=1)
 
 
+# The register port runs on cw and is registered both ways: a write lands one
+# cw cycle after the edge that takes it, and rdata holds the register two
+# cycles after the edge that takes the address.
 async def write_reg(dut, addr, value):
-    await FallingEdge(dut.clk250)
+    await FallingEdge(dut.cw)
     dut.reg_addr.value = addr
     dut.reg_wdata.value = value
     dut.reg_wr.value = 1
-    await FallingEdge(dut.clk250)
+    await FallingEdge(dut.cw)
     dut.reg_wr.value = 0
+    await FallingEdge(dut.cw)
 
 
 async def read_reg(dut, addr):
-    await FallingEdge(dut.clk250)
+    await FallingEdge(dut.cw)
     dut.reg_addr.value = addr
-    await RisingEdge(dut.clk250)
-    await FallingEdge(dut.clk250)
+    await RisingEdge(dut.cw)
+    await RisingEdge(dut.cw)
+    await FallingEdge(dut.cw)
     return int(dut.reg_rdata.value)
 
 
@@ -54,10 +59,10 @@ def low_high(value):
 
 
 async def wait_done(dut, budget):
-    """Wait for done within budget clk250 cycles; False on time-out."""
+    """Wait for done within budget cw cycles; False on time-out."""
     if int(dut.done.value) == 1:
         return True
-    await First(RisingEdge(dut.done), ClockCycles(dut.clk250, budget))
+    await First(RisingEdge(dut.done), ClockCycles(dut.cw, budget))
     return int(dut.done.value) == 1
 
 
@@ -90,12 +95,13 @@ async def read_result(dut):
 async def count_words(dut, words):
     """Clear the word checker, let words go by, return (good, bad, seen).
 
-    The first 20 cycles let the framing words still in the pipeline out."""
-    await ClockCycles(dut.clk250, 20)
+    The first 10 cw cycles let the framing words still in the pipeline out;
+    a word goes at every cw cycle."""
+    await ClockCycles(dut.cw, 10)
     dut.word_clear.value = 1
     await Timer(1, unit="ns")
     dut.word_clear.value = 0
-    await ClockCycles(dut.clk250, 2 * words + 40)
+    await ClockCycles(dut.cw, words + 20)
     return (int(dut.words_good.value), int(dut.words_bad.value), int(dut.words_seen.value))
 
 
@@ -108,15 +114,15 @@ async def train(dut):
     dut.reg_wr.value = 0
     dut.reg_wdata.value = 0
     dut.word_clear.value = 1
-    await ClockCycles(dut.clk250, 8)
-    await FallingEdge(dut.clk250)
+    await ClockCycles(dut.cw, 4)
+    await FallingEdge(dut.cw)
     dut.rst_n.value = 1
     released = get_sim_time("ns")
 
     # Set segment B for the route once the reset synchroniser has
     # let go, while the sequencer is still biasing
     if spec["route"] == "short":
-        await ClockCycles(dut.clk250, 4)
+        await ClockCycles(dut.cw, 2)
         await write_reg(dut, REG["CTRL"], 0)
 
     finished = await wait_done(dut, spec["budget_cycles"])
@@ -133,9 +139,10 @@ async def train(dut):
     result["latencies"] = []
     for latency in spec.get("latencies", []):
         dut.lane.latency.value = latency
-        await ClockCycles(dut.clk250, 4)
+        await ClockCycles(dut.cw, 2)
         await write_reg(dut, REG["CTRL"], CTRL_FRAME | (CTRL_EN_B if spec["route"] == "long" else 0))
-        await ClockCycles(dut.clk250, 4)
+        # the command reaches train2d three cw edges after write_reg returns
+        await ClockCycles(dut.cw, 4)
         ok = await wait_done(dut, spec["frame_budget_cycles"])
         status = await read_reg(dut, REG["STATUS"])
         frame = await read_reg(dut, REG["FRAME"])
@@ -148,6 +155,9 @@ async def train(dut):
 
     result["lane"] = {"edges_s0": int(dut.lane.edges_s0.value), "runts": int(dut.lane.runts.value),
                       "flipped": int(dut.lane.decisions_flipped.value)}
+    result["settle"] = {"violations": int(dut.settle_violations.value),
+                        "windows": int(dut.settle_windows.value),
+                        "least_ns": float(dut.settle_least_ns.value)}
     save(spec, result)
 
 
@@ -172,6 +182,12 @@ def quiet_inputs(dut):
         getattr(dut, name).value = 0
 
 
+def start_tx_clocks(dut):
+    """clk250 (4 ns) and cw (8 ns), rising together, for the logic alone."""
+    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
+    cocotb.start_soon(Clock(dut.cw, 8, unit="ns").start())
+
+
 @cocotb.test()
 async def reset_outputs(dut):
     """Every output known during reset and after its release, with and without ck250."""
@@ -179,24 +195,24 @@ async def reset_outputs(dut):
     quiet_inputs(dut)
     seen = set()
 
-    # Power-on with no clock at all, then clk250 alone
+    # Power-on with no clock at all, then the TX clocks alone
     await Timer(20, unit="ns")
     seen.update(unknown_outputs(dut))
-    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
-    await ClockCycles(dut.clk250, 4)
+    start_tx_clocks(dut)
+    await ClockCycles(dut.cw, 4)
     seen.update(unknown_outputs(dut))
     dut.rst_n.value = 1
-    await ClockCycles(dut.clk250, 40)
+    await ClockCycles(dut.cw, 20)
     seen.update(unknown_outputs(dut))
 
     # ck250 running, reset again and released
     cocotb.start_soon(Clock(dut.ck250, 4, unit="ns", period_high=2).start(start_high=False))
     dut.rst_n.value = 0
-    await ClockCycles(dut.clk250, 4)
+    await ClockCycles(dut.cw, 2)
     seen.update(unknown_outputs(dut))
     dut.rst_n.value = 1
     for _ in range(10):
-        await ClockCycles(dut.clk250, 20)
+        await ClockCycles(dut.cw, 10)
         seen.update(unknown_outputs(dut))
     save(spec, {"x_outputs": sorted(seen), "checked": OUTPUTS})
 
@@ -206,8 +222,8 @@ async def registers(dut):
     """Reset values, writes and read-back of every writable register, read-only ones."""
     spec = job()
     quiet_inputs(dut)
-    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
-    await ClockCycles(dut.clk250, 4)
+    start_tx_clocks(dut)
+    await ClockCycles(dut.cw, 2)
     dut.rst_n.value = 1
     checks = []
 
@@ -215,17 +231,17 @@ async def registers(dut):
         checks.append({"name": name, "got": got, "want": want, "ok": got == want})
 
     # Check the bias step (strobe receiver on, deserialiser held)
-    await ClockCycles(dut.clk250, 6)
+    await ClockCycles(dut.cw, 6)
     check("en_rx on in bias", int(dut.en_rx.value), 1)
     check("deser_rst held in bias", int(dut.deser_rst.value), 1)
 
     check("ID", await read_reg(dut, REG["ID"]), 0x57D0)
     check("CTRL reset", await read_reg(dut, REG["CTRL"]), CTRL_EN_B)
-    check("WAIT reset", await read_reg(dut, REG["WAIT"]), 16 << 8 | 32)
-    check("SETTLE reset", await read_reg(dut, REG["SETTLE"]), 32 << 8 | 16)
+    check("WAIT reset", await read_reg(dut, REG["WAIT"]), 8 << 8 | 16)
+    check("SETTLE reset", await read_reg(dut, REG["SETTLE"]), 16 << 8 | 8)
     check("WINDOW reset", await read_reg(dut, REG["WINDOW"]), 16 << 8 | 4)
     check("WINDOW2 reset", await read_reg(dut, REG["WINDOW2"]), 24 << 8 | 3)
-    check("CLOCK_TO reset", await read_reg(dut, REG["CLOCK_TO"]), 64)
+    check("CLOCK_TO reset", await read_reg(dut, REG["CLOCK_TO"]), 32)
 
     for name, value, want in (("WAIT", 0x2A15, 0x2A15), ("SETTLE", 0x1B22, 0x1B22),
                               ("WINDOW", 0x1207, 0x1207), ("WINDOW2", 0x3004, 0x3004),
@@ -243,7 +259,16 @@ async def registers(dut):
     await write_reg(dut, REG["CTRL"], CTRL_EN_B)
     check("en_b pin on", int(dut.en_b.value), 1)
 
-    # Read-only registers ignore writes
+    # Wait for NO_CLOCK, as there is no ck250 here
+    finished = await wait_done(dut, 2000)
+    status = await read_reg(dut, REG["STATUS"])
+    check("done without ck250", finished, True)
+    check("STATUS NO_CLOCK and done", status & 0xF, 0x8 | 2)
+
+    # Read-only registers ignore writes.  The sequence starts again first,
+    # so that TIME counts on through these checks (the bias now lasts the
+    # 255 cw cycles written above)
+    await write_reg(dut, REG["CTRL"], CTRL_START | CTRL_EN_B)
     for name in ("ID", "STATUS", "ERR0", "EYE", "TIME"):
         before = await read_reg(dut, REG[name])
         await write_reg(dut, REG[name], 0xFFFF ^ before)
@@ -252,10 +277,4 @@ async def registers(dut):
             check("TIME counts on", after > before, True)
         else:
             check(f"{name} read-only", after, before)
-
-    # Wait for NO_CLOCK, as there is no ck250 here
-    finished = await wait_done(dut, 2000)
-    status = await read_reg(dut, REG["STATUS"])
-    check("done without ck250", finished, True)
-    check("STATUS NO_CLOCK and done", status & 0xF, 0x8 | 2)
     save(spec, {"checks": checks})

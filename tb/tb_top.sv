@@ -9,7 +9,7 @@ module tb_top;
     wire [15:0] reg_rdata;
     reg         word_clear;
 
-    wire        clk250, ck250;
+    wire        clk250, cw, ck250;
     wire [7:0]  d, dl, q;
     wire [4:0]  s0c, s1c;
     wire        en_b, en_rx, deser_rst;
@@ -19,12 +19,12 @@ module tb_top;
     reg  [15:0] tx_word;
 
     lane_model lane (
-        .clk250(clk250), .d(d), .en_b(en_b), .en_rx(en_rx), .deser_rst(deser_rst),
+        .clk250(clk250), .cw(cw), .d(d), .en_b(en_b), .en_rx(en_rx), .deser_rst(deser_rst),
         .dl(dl), .s0c(s0c), .s1c(s1c), .q(q), .ck250(ck250)
     );
 
     wendqs_logic dut (
-        .clk250(clk250), .rst_n(rst_n),
+        .clk250(clk250), .cw(cw), .rst_n(rst_n),
         .d(d), .en_b(en_b), .en_rx(en_rx), .deser_rst(deser_rst),
         .dl(dl), .s0c(s0c), .s1c(s1c), .ck250(ck250), .q(q),
         .tx_word(tx_word), .tx_ready(tx_ready), .rx_word(rx_word), .rx_valid(rx_valid),
@@ -42,10 +42,10 @@ module tb_top;
         end
     endfunction
 
-    // Send a 16-bit xorshift sequence on the word side
+    // Send a 16-bit xorshift sequence on the word side (cw)
     reg [15:0] sent [0:255];
     reg [7:0]  sent_at;
-    always @(posedge clk250 or negedge rst_n) begin
+    always @(posedge cw or negedge rst_n) begin
         if (!rst_n) begin
             tx_word <= 16'hACE1;
             sent_at <= 8'd0;
@@ -88,6 +88,31 @@ module tb_top;
         end
     end
 
+    // The settle: a counting window must not open within SETTLE_NS of a
+    // change of any lane setting at the logic's pins: the lane's 64 ns, and
+    // the 8 ns (one cw cycle) that the flow's constraints allow the settings
+    // from cw's edge to the pins.  settle_violations counts the windows that
+    // opened sooner; settle_least_ns is the shortest time from a change to
+    // the opening of a window (a large number if no window opened).
+    localparam real SETTLE_NS = 72.0;
+    real    last_change_ns, settle_least_ns;
+    integer settle_violations, settle_windows;
+    initial begin
+        last_change_ns = -1.0e9;
+        settle_least_ns = 1.0e9;
+        settle_violations = 0;
+        settle_windows = 0;
+    end
+    always @(dl or s0c or s1c or en_b or en_rx or deser_rst)
+        last_change_ns = $realtime;
+    always @(posedge dut.u_meter.counting) begin
+        settle_windows = settle_windows + 1;
+        if ($realtime - last_change_ns < settle_least_ns)
+            settle_least_ns = $realtime - last_change_ns;
+        if ($realtime - last_change_ns < SETTLE_NS)
+            settle_violations = settle_violations + 1;
+    end
+
     // Write one line a training point to +trace=FILE
     integer trace_fd;
     string  trace_path;
@@ -102,7 +127,7 @@ module tb_top;
         end
     end
 
-    always @(posedge clk250) begin
+    always @(posedge cw) begin
         if (trace_fd != 0 && dut.u_seq.pt_done)
             $fwrite(trace_fd, "%0.1f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                     $realtime, dut.u_train.step, dut.u_seq.code_r, dut.u_seq.v0_r, dut.u_seq.v1_r,
@@ -111,7 +136,7 @@ module tb_top;
     end
 
     // Flush the trace at the end of a training
-    always @(posedge clk250) begin
+    always @(posedge cw) begin
         if (trace_fd != 0 && dut.u_train.finish)
             $fflush(trace_fd);
     end

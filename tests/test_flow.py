@@ -23,6 +23,7 @@ def test_ss_sample_known_values():
     assert view.hold_ns["d1"] == pytest.approx(0.050)
     assert view.clock_to_q_ns["q0"] == pytest.approx((0.390, 0.630))
     assert view.clock_to_q_ns["q7"] == pytest.approx((0.425, 0.665))
+    assert view.cw_lag_ns == pytest.approx((0.210, 0.220))
 
 
 def test_ff_sample_known_values():
@@ -31,6 +32,7 @@ def test_ff_sample_known_values():
     assert view.hold_ns["d3"] == pytest.approx(0.070)
     assert max(view.hold_ns, key=view.hold_ns.get) == "d3"
     assert view.clock_to_q_ns["q0"] == pytest.approx((0.180, 0.300))
+    assert view.cw_lag_ns == pytest.approx((0.130, 0.135))
 
 
 @pytest.mark.parametrize("order", [(SS, FF), (FF, SS)])
@@ -40,6 +42,7 @@ def test_worst_of_both_corners_in_either_order(order):
     assert timing.hold_ns == pytest.approx(0.070) and timing.hold_from == FF.name
     assert timing.clock_to_q_max_ns == pytest.approx(0.665) and timing.max_from == SS.name
     assert timing.clock_to_q_min_ns == pytest.approx(0.180) and timing.min_from == FF.name
+    assert (timing.cw_lag_min_ns, timing.cw_lag_max_ns) == pytest.approx((0.130, 0.220))
 
 
 def test_io_sdc_signs_and_edges():
@@ -50,6 +53,8 @@ def test_io_sdc_signs_and_edges():
         "set_output_delay -clock clk250 -min -0.0700 [get_ports {d[*]}]",
         "set_input_delay -clock ck250 -clock_fall -max 0.6650 [get_ports {q[*]}]",
         "set_input_delay -clock ck250 -clock_fall -min 0.1800 [get_ports {q[*]}]",
+        "set_clock_latency -source -min 0.1300 [get_clocks cw]",
+        "set_clock_latency -source -max 0.2200 [get_clocks cw]",
     ]
 
 
@@ -88,6 +93,9 @@ def test_broken_views_fail(case, message):
     ('values ("0.455, 0.505, 0.665");', 'values ("-0.455, 0.505, 0.665");', "clock-to-output delay of -0.455"),
     ('values ("0.455, 0.505, 0.665");', 'values ("0.455, 0.505");', None),
     ('values ("0.110, 0.140", \\', 'values ("0.110, nan", \\', "not finite"),
+    ('values ("0.690, 0.700, 0.720");', 'values ("0.290, 0.300, 0.320");', "cw rises 0.1900 ns before c4"),
+    ('values ("0.690, 0.700, 0.720");', 'values ("0.690, 0.700");', "differ in size"),
+    ("pin (cw) {", "pin (cw_other) {", "no pin cw"),
     ("", "", "empty file"),
 ])
 def test_edited_views_fail(tmp_path, old, new, message):

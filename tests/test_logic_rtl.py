@@ -165,11 +165,49 @@ def test_train_returns_a_trained_lane_near_the_true_centre(tt_tables, tmp_path):
     assert abs(r["dl_code"] - ref.centre) <= 1.0
     assert 50.0 < r["train_time_us"] < 100.0
     assert r["words"]["bad"] == 0 and r["words"]["good"] > 100
+    # the settle: the counters are released 56 ns after the settings reach the
+    # pins, and the ck250 side opens its count 20 to 24 ns later
+    settle = r["settle"]
+    assert settle["windows"] > 300 and settle["violations"] == 0
+    assert 75.0 <= settle["least_ns"] < 81.0
+    assert logic.settle_misses(r) == []
     trace = logic.read_trace(r["trace"])
-    assert len(trace) > 400
+    assert len(trace) > 300
     assert set(np.unique(trace["step"])) >= {3, 7, 11, 14, 17, 19}
     # the seed reaches the lane through the copy of the tables
     assert (tmp_path / "tables" / "params.txt").read_text().split()[-1] == "5"
+
+
+def test_settle_check_catches_counters_released_too_early(tt_tables, tmp_path, monkeypatch):
+    # tests/cases/logic/settle_early.patch (a deliberate test bug) applied to a copy of rtl/
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy)
+    patch = HARNESS / "settle_early.patch"
+    code, out = run([tool("patch"), "-p1", "-d", str(tmp_path), "-i", str(patch)])
+    assert code == 0, out
+    monkeypatch.setattr(logic, "RTL", copy)
+    r = logic.train(tt_tables, tmp_path / "run", "long")
+    assert r["settle"]["violations"] > 300
+    assert 56.0 <= r["settle"]["least_ns"] < 65.0
+    misses = logic.settle_misses(r)
+    assert len(misses) == 1 and "within 72 ns" in misses[0]
+
+
+@pytest.mark.parametrize("settle, expected, missed", [
+    ({"violations": 0, "windows": 500, "least_ns": 76.0}, True, False),
+    ({"violations": 3, "windows": 500, "least_ns": 60.0}, True, True),
+    ({"violations": 0, "windows": 500, "least_ns": 71.9}, True, True),    # a count and its least disagree
+    ({"violations": 0, "windows": 0, "least_ns": 1e9}, True, True),
+    ({"violations": 0, "windows": 0, "least_ns": 1e9}, False, False),     # no strobe: no window can open
+])
+def test_settle_misses_known_records(settle, expected, missed):
+    assert bool(logic.settle_misses({"settle": settle}, windows_expected=expected)) == missed
+
+
+@pytest.mark.parametrize("result", [{}, {"settle": None}, {"settle": {"violations": 0, "windows": 3}}])
+def test_settle_misses_refuses_a_missing_record(result):
+    with pytest.raises(ValueError, match="settle"):
+        logic.settle_misses(result)
 
 
 def test_train_refuses_a_folder_with_a_table_missing(tt_tables, tmp_path):

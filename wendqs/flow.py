@@ -28,6 +28,7 @@ VARIANT = "base"
 Q_LEAD_LIMIT_NS = -0.25
 LANE_CELL = "wendqs_lane"
 D_PINS = [f"d{i}" for i in range(8)]
+CLOCK_PINS = ["c4", "cw"]               # from the bench clock ck_p; cw is made from c4
 Q_PINS = [f"q{i}" for i in range(8)]
 
 TIME_UNITS_NS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "1us": 1e3}
@@ -191,6 +192,7 @@ class LaneView:
     setup_ns: dict[str, float]              # largest setup of each d pin to c4's rise
     hold_ns: dict[str, float]               # largest hold of each d pin
     clock_to_q_ns: dict[str, tuple[float, float]]   # least and most of each q pin after ck250's fall
+    cw_lag_ns: tuple[float, float]          # least and most of cw's rise after c4's, load by load
 
 
 def read_lane(path: Path) -> LaneView:
@@ -212,7 +214,7 @@ def read_lane(path: Path) -> LaneView:
         if len(pin.args) != 1:
             raise FlowError(f"{where}:{pin.line}: pin group with {len(pin.args)} names")
         pins[pin.args[0]] = pin
-    missing = [p for p in D_PINS + Q_PINS if p not in pins]
+    missing = [p for p in D_PINS + Q_PINS + CLOCK_PINS if p not in pins]
     if missing:
         raise FlowError(f"{where}: cell {LANE_CELL} has no pin {', '.join(missing)}")
 
@@ -227,7 +229,16 @@ def read_lane(path: Path) -> LaneView:
         if min(delays) < Q_LEAD_LIMIT_NS:
             raise FlowError(f"{where}: pin {p} has a clock-to-output delay of {min(delays)} ns")
         clock_to_q[p] = (min(delays), max(delays))
-    return LaneView(path, library.args[0] if library.args else "", setup, hold, clock_to_q)
+    # cw toggles on c4's rise, so it rises after c4 at every load; a lead is a misread arc
+    c4 = _arc(pins["c4"], "ck_p", "rising_edge", ("cell_rise",), where)
+    cw = _arc(pins["cw"], "ck_p", "rising_edge", ("cell_rise",), where)
+    if len(c4) != len(cw):
+        raise FlowError(f"{where}: the cell_rise tables of c4 and cw differ in size")
+    lag = [scale * (b - a) for a, b in zip(c4, cw)]
+    if min(lag) < 0:
+        raise FlowError(f"{where}: cw rises {-min(lag):.4f} ns before c4, which makes it")
+    return LaneView(path, library.args[0] if library.args else "", setup, hold, clock_to_q,
+                    (min(lag), max(lag)))
 
 
 @dataclass
@@ -240,6 +251,8 @@ class PortTiming:
     max_from: str
     clock_to_q_min_ns: float
     min_from: str
+    cw_lag_min_ns: float
+    cw_lag_max_ns: float
 
 
 def port_timing(views: list[LaneView]) -> PortTiming:
@@ -256,7 +269,8 @@ def port_timing(views: list[LaneView]) -> PortTiming:
     hold = worst([(max(v.hold_ns.values()), v.path.name) for v in views], max)
     latest = worst([(max(t[1] for t in v.clock_to_q_ns.values()), v.path.name) for v in views], max)
     earliest = worst([(min(t[0] for t in v.clock_to_q_ns.values()), v.path.name) for v in views], min)
-    return PortTiming(setup[0], setup[1], hold[0], hold[1], latest[0], latest[1], earliest[0], earliest[1])
+    return PortTiming(setup[0], setup[1], hold[0], hold[1], latest[0], latest[1], earliest[0], earliest[1],
+                      min(v.cw_lag_ns[0] for v in views), max(v.cw_lag_ns[1] for v in views))
 
 
 def io_sdc(timing: PortTiming, sources: list[Path]) -> str:
@@ -274,6 +288,11 @@ def io_sdc(timing: PortTiming, sources: list[Path]) -> str:
         f"to {timing.clock_to_q_max_ns:.4f} ns ({timing.max_from})",
         f"set_input_delay -clock ck250 -clock_fall -max {timing.clock_to_q_max_ns:.4f} [get_ports {{q[*]}}]",
         f"set_input_delay -clock ck250 -clock_fall -min {timing.clock_to_q_min_ns:.4f} [get_ports {{q[*]}}]",
+        "",
+        "# cw rises at every second rise of c4 (the clk250 port), after it by the",
+        "# difference of their delays from the bench clock",
+        f"set_clock_latency -source -min {timing.cw_lag_min_ns:.4f} [get_clocks cw]",
+        f"set_clock_latency -source -max {timing.cw_lag_max_ns:.4f} [get_clocks cw]",
         "",
     ])
 

@@ -612,8 +612,9 @@ def reference(tables: Tables, latency: int = 0, crossings: list[list[int]] | Non
 # ---------------------------------------------------------------- training
 
 CENTRE_BIAS_MAX = 0.5
-TRAIN_BUDGET_CYCLES = 40000        # 160 us of clk250, against 75-95 us a training
-FRAME_BUDGET_CYCLES = 4000
+TRAIN_BUDGET_CYCLES = 20000        # 160 us of cw (8 ns), against 80-100 us a training
+FRAME_BUDGET_CYCLES = 2000
+SETTLE_NS = 72.0                   # no count opens sooner after a lane setting changed (64 ns + 8 ns to the pins)
 WORDS = 200
 
 TRACE_COLUMNS = ("time_ns", "step", "code", "vref0", "vref1", "pattern", "slip",
@@ -668,7 +669,7 @@ def train(tables: Path, workdir: Path, route: str, seed: int = 1) -> dict:
     # Each training builds in its own folder, so trainings may run side by side
     result = _simulate(Simulator(workdir / "sim"), folder, workdir, route, [])
     if not result["finished"]:
-        raise SimulationError(f"training did not end within {TRAIN_BUDGET_CYCLES} clk250 cycles; "
+        raise SimulationError(f"training did not end within {TRAIN_BUDGET_CYCLES} cw cycles; "
                               f"trace {result['trace']}")
     return {
         "status": result["status"],
@@ -684,6 +685,7 @@ def train(tables: Path, workdir: Path, route: str, seed: int = 1) -> dict:
         "slip": result["slip"],
         "final_errors": [result["final_err0"], result["final_err1"]],
         "words": result.get("words"),
+        "settle": result["settle"],
         "route": route,
         "trace": result["trace"],
     }
@@ -815,17 +817,33 @@ def crossings_agree(got: list[int], want: list[int]) -> bool:
     return all(w <= END_CODES or w >= CODES - 1 - END_CODES for w in unmatched_want)
 
 
+def settle_misses(result: dict, windows_expected: bool = True) -> list[str]:
+    """The settle (X1): no counting window opens within SETTLE_NS of a change
+    of a lane setting at the pins, and, where windows_expected, at least one
+    window opened (with no strobe, ck250 stops and none can)."""
+    settle = result.get("settle")
+    if not isinstance(settle, dict) or not {"violations", "windows", "least_ns"} <= settle.keys():
+        raise ValueError(f"the bench gave no settle record: {settle!r}")
+    if settle["windows"] < 1:
+        return ["no counting window opened"] if windows_expected else []
+    if settle["violations"] or settle["least_ns"] < SETTLE_NS:
+        return [f"{settle['violations']} counting windows opened within {SETTLE_NS:.0f} ns of a setting "
+                f"change (least {settle['least_ns']:.1f} ns)"]
+    return []
+
+
 def judge(case: Case, tables: Tables, physics: Reference, result: dict, dmap: DelayMap,
           latency: int) -> tuple[list[str], Reference | None]:
     """Every way the result misses the case (empty when it passes), and the
     reference on the run's own crossings."""
     misses = []
     if not result["finished"]:
-        return [f"no status within {TRAIN_BUDGET_CYCLES} clk250 cycles"], None
+        return [f"no status within {TRAIN_BUDGET_CYCLES} cw cycles"], None
     if result["status"] != case.expect:
         misses.append(f"status {result['status']}, expected {case.expect}")
     if result["en_b"] != (1 if case.route == "long" else 0):
         misses.append(f"en_b {result['en_b']} on the {case.route} route")
+    misses += settle_misses(result, windows_expected=case.expect != "NO_CLOCK")
     ref = None
 
     if case.expect == "TRAINED" and result["status"] == "TRAINED":
@@ -929,8 +947,11 @@ def _trace_checks(case: Case, tables: Tables, ref: Reference, result: dict, trac
     eye_points = trace[trace["step"] == STEP_EYE]
     clean = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
     if "s5" in case.checks:
-        if result["lane"]["runts"] < 256:
-            misses.append(f"only {result['lane']['runts']} runts in the lane")
+        # a runt at every code change of the training (one between each two
+        # points of the trace whose codes differ), and enough changes to matter
+        changes = int(np.count_nonzero(np.diff(trace["code"]) != 0))
+        if changes < 150 or result["lane"]["runts"] < changes:
+            misses.append(f"{result['lane']['runts']} runts in the lane for {changes} code changes")
         full = 4 * 4
         for row in crossing_points:
             code = int(row["code"])

@@ -20,9 +20,26 @@ library (wendqs_lane_ss) {
 
   cell (wendqs_lane) {
     pin (c4) {
-      direction : input;
+      direction : output;
       clock : true;
-      capacitance : 0.004;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (delay_1x3) {
+          values ("0.480, 0.485, 0.500");
+        }
+      }
+    }
+    pin (cw) {
+      direction : output;
+      clock : true;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (delay_1x3) {
+          values ("0.690, 0.700, 0.720");
+        }
+      }
     }
     pin (ck250) {
       direction : output;

@@ -19,8 +19,26 @@ library (wendqs_lane_ff) {
 
   cell (wendqs_lane) {
     pin (c4) {
-      direction : input;
+      direction : output;
       clock : true;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (delay_1x3) {
+          values ("0.300, 0.305, 0.320");
+        }
+      }
+    }
+    pin (cw) {
+      direction : output;
+      clock : true;
+      timing () {
+        related_pin : "ck_p";
+        timing_type : rising_edge;
+        cell_rise (delay_1x3) {
+          values ("0.430, 0.440, 0.450");
+        }
+      }
     }
     pin (ck250) {
       direction : output;

@@ -26,6 +26,9 @@ module check_tb;
         end
         @(negedge clk);
         count = 0;
+        // the counts are whole three edges after count falls
+        @(negedge clk);
+        @(negedge clk);
         @(negedge clk);
         $display("errors %0d ones %0d counted %0d", errors, ones, 4 * (n / 4 - 2));
         $finish;

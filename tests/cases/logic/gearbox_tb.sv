@@ -4,12 +4,12 @@
 module gearbox_tb;
     reg clk = 0, rst_n = 0;
     reg [15:0] word;
-    wire take;
+    reg load;
     wire [7:0] d;
     reg [7:0] history [0:3];
     wire [31:0] stream = {d, history[0], history[1], history[2]};
 
-    gearbox_tx u_tx (.clk(clk), .rst_n(rst_n), .word(word), .take(take), .d(d));
+    gearbox_tx u_tx (.clk(clk), .rst_n(rst_n), .load(load), .word(word), .d(d));
 
     function [15:0] successor(input [15:0] x);
         reg [15:0] y;
@@ -26,9 +26,12 @@ module gearbox_tb;
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word <= 16'hACE1;
+            load <= 1'b1;
             history[0] <= 0; history[1] <= 0; history[2] <= 0; history[3] <= 0;
         end else begin
-            if (take) word <= successor(word);
+            // a word is loaded every second cycle, as cw's phase gives it
+            load <= ~load;
+            if (load) word <= successor(word);
             history[0] <= d;
             history[1] <= history[0];
             history[2] <= history[1];

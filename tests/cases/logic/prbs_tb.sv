@@ -13,13 +13,19 @@ module prbs_tb;
 
     always #2 clk = ~clk;
 
+    // advance every second cycle, as the TX gearbox's load, and read the
+    // word at each edge where it is taken
     integer k;
     initial begin
         #5 rst_n = 1;
-        for (k = 0; k < 12; k = k + 1) begin
+        k = 0;
+        while (k < 12) begin
             @(negedge clk);
-            $display("word %0d %h %h %h %h %h", k, w7, w15, w10, w01, wframe);
-            advance = 1'b1;
+            advance = ~advance;
+            if (advance) begin
+                $display("word %0d %h %h %h %h %h", k, w7, w15, w10, w01, wframe);
+                k = k + 1;
+            end
         end
         $finish;
     end

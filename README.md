@@ -25,10 +25,11 @@ and driver, so TX skew between DQ and DQS tracks over PVT.
  DQS_t/c --> pad_esd --> rx_strobe --> delay_line (8-bit code) --> cks (S0, deser ck), cksb (S1, deser ckb)
  vref: res_high_po ladder, 32 taps over 400 mV about VDD/2; one transmission-gate tap tree per sampler (code0 -> vref0, code1 -> vref1)
  ------------------------------------------------------------------------------------------------------------------------------
-                                 logic (rtl/wendqs_logic.sv), clk250 = c4 and ck250
- tx_word[15:0] --> gearbox_tx 16:8 (or PRBS7 / 1010 / 0101 / 16'h00FF) --> d0..d7
- q0..q7, ck250 --> two PRBS7 checkers (S0's bits, S1's bits), ones counters, gearbox_rx 8:16 with slip --> rx_word[15:0]
- regs, seq (reset, bias, ladder settle, train, run), train2d --> delay code dl0..dl7, vref codes s0c, s1c, en_rx, deser reset
+                                 logic (rtl/wendqs_logic.sv): control on cw, TX path on clk250 = c4, RX path on ck250
+ tx_word[15:0] (cw) --> gearbox_tx 16:8 on clk250 (or PRBS7 / 1010 / 0101 / 16'h00FF) --> d0..d7
+ q0..q7, ck250 --> two PRBS7 checkers (S0's bits, S1's bits), ones counters, gearbox_rx 8:16 with slip --> rx_word[15:0] (ck250)
+ regs (port registered both ways), seq (reset, bias, ladder settle, train, run), train2d, all on cw
+     --> delay code dl0..dl7, vref codes s0c, s1c, en_b, en_rx, deser reset (static levels)
 ```
 
 Eight leaf blocks are xschem schematics in `xschem/` (netlisted into
@@ -92,7 +93,7 @@ from that target's last run, outside CI.
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; **-1.437** / 0.093 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.213 / +0.107 | | | 0; >= 0 / >= 0 | `flow` (`python -m wendqs.flow` on the control on `cw`, outside CI) | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
@@ -120,9 +121,11 @@ is the longest); `.ci/run` prints each stage's wall and CPU, the peak load and
 an estimate of the wall on a 2-core machine.  `signoff/crossed.toml` and
 `signoff/delay_line.toml` ended SIGNOFF PASS, and `signoff/wendqs.toml`
 SIGNOFF OPEN: every row but `flow_setup` met, the goal on the sparse map met,
-and the three faults caught.  The routed logic misses setup at the slow
-corner (pending row `wendqs:spec:flow_setup`).  `signoff run --release` was
-last tried on the configurations of 2026-12-20 and not since.
+and the three faults caught.  The routed logic missed setup at the slow
+corner by 1.437 ns in that run; with its control moved to the 125 MHz word
+clock since (`doc/logic.md`), the flow bench routed it with +0.213 ns
+of setup slack outside CI.  `signoff run --release` was last tried on the
+configurations of 2026-12-20 and not since.
 
 Block figures, the register map, the timing budget at each corner, energy by
 supply, the drift that the margin allows, the Liberty view and the routed

@@ -133,8 +133,13 @@ also wanders between 1 and 10.5 ps above code 144.
 ## Logic
 
 The word-side logic (`rtl/`, top `wendqs_logic`) is described in
-`doc/logic.md`, with its pins. Its registers are 16 bits on a synchronous port
-in `clk250`, read one cycle after the address. Unlisted addresses read 0.
+`doc/logic.md`, with its pins. Its control runs on the 125 MHz word clock
+`cw`; the pattern generator and the TX gearbox on `clk250` (c4); the checkers,
+framing, the RX gearbox and `rx_word` with `rx_valid` on `ck250`. The
+registers are 16 bits on a synchronous port in `cw`, registered both ways: a
+write presented at one rising edge of `cw` lands at the next, and `reg_rdata`
+holds the register at an address two edges after the edge that takes the
+address. Unlisted addresses read 0.
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
@@ -151,13 +156,13 @@ in `clk250`, read one cycle after the address. Unlisted addresses read 0.
 | 0x0C, 0x0D | EDGE0, EDGE1 | R | 0 | the same for S0 and S1 alone |
 | 0x0E | TRIM_CODE | R | 0 | delay code at which S0 (7:0) and S1 (15:8) were trimmed |
 | 0x0F | CROSS_N | R | 0 | crossings of S0 (3:0) and S1 (7:4), crossing pitch in codes (15:8) |
-| 0x10 | TIME | R | 0 | `clk250` cycles from reset release (or the last command) to run |
+| 0x10 | TIME | R | 0 | `cw` cycles (8 ns) from reset release (or the last command) to run |
 | 0x11, 0x12 | FINAL0, FINAL1 | R | 0 | PRBS7 errors of S0 and S1 at the trained codes |
-| 0x18 | WAIT | RW | 0x1020 | bias wait (7:0) and ladder settle (15:8), `clk250` cycles |
-| 0x19 | SETTLE | RW | 0x2010 | settle of each point (7:0) and its answer's time-out margin (15:8), `clk250` cycles |
+| 0x18 | WAIT | RW | 0x0810 | bias wait (7:0) and ladder settle (15:8), `cw` cycles |
+| 0x19 | SETTLE | RW | 0x1008 | settle of each point (7:0), from the codes' change to the count's release one cycle before its end, and its answer's time-out margin (15:8), `cw` cycles |
 | 0x1A | WINDOW | RW | 0x1004 | counting window of a crossing point (7:0) and a PRBS7 point (15:8), `ck250` cycles |
 | 0x1B | WINDOW2 | RW | 0x1803 | trim window, log2 of `ck250` cycles (2:0), and the framing window (15:8) |
-| 0x1C | CLOCK_TO | RW | 0x0040 | time-out of step 1, `clk250` cycles |
+| 0x1C | CLOCK_TO | RW | 0x0020 | time-out of step 1, `cw` cycles |
 | 0x20..0x27 | CROSS0 | R | 0 | crossing codes of S0 |
 | 0x28..0x2F | CROSS1 | R | 0 | crossing codes of S1 |
 
@@ -178,8 +183,11 @@ Training then runs six steps: the clock check, the crossings of each sampler
 with 1010 at every code, the eye found by PRBS7 between crossings, the trim
 of each sampler's tap at its own crossing (1010 then 0101), the edges found
 again with the trimmed taps, and framing on 16'h00FF. Every point holds the
-`ck250` counters in reset across its code change and settles for 64 ns, and
-every wait on `ck250` has a time-out. `doc/logic.md` gives each step.
+`ck250` counters in reset across its code change, and no count opens within
+72 ns of a change of a lane setting at the logic's pins (64 ns for the delay
+line and the ladder, and 8 ns that the settings may take from `cw`'s edge to
+the lane; the logic bench checks it in every case). Every wait on `ck250`
+has a time-out. `doc/logic.md` gives each step.
 
 Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
 the CI run of 2026-12-20, delay line extracted):
@@ -379,8 +387,9 @@ OpenROAD flow on sky130hd (`make flow`, the `flow` bench). The flow repairs
 timing at two corners, slow (`sky130_fd_sc_hd__ss_100C_1v60`) and fast
 (`sky130_fd_sc_hd__ff_n40C_1v95`), with a 5 % early and late derate, a
 0.1 ns hold margin and a 0.05 ns setup margin. The kit has no 1.71 V library,
-so the slow corner is taken at 1.60 V. Both clocks, `clk250` and `ck250`, have
-a 4 ns period and are asynchronous to each other.
+so the slow corner is taken at 1.60 V. Three clocks: `cw` at 8 ns and
+`clk250` at 4 ns, synchronous (one divider chain; `cw` lags `clk250` by its
+extra delay in the Liberty view), and `ck250` at 4 ns, asynchronous to both.
 
 The lane's pins are constrained from the Liberty view (`wendqs/flow.py`
 writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
@@ -389,29 +398,31 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 |---|---|---|
 | `d[7:0]` | output delay 0.153 ns max, -0.042 ns min, against `clk250` (c4 at the macro, no tree) | largest setup and hold, ss |
 | `q[7:0]` | input delay after `ck250` falls, 0.232 ns max, -0.068 ns min | clock-to-output range, ss |
-| word side (`tx_word`, `reg_*`, `rx_word`, `done`, `status`, ...) | 40 % of the period in and out, from the tree's mean arrival | budget |
-| lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | 40 % of the period against the `clk250` port | budget |
+| `cw` against `clk250` | source latency 0.127 ns min, 0.231 ns max | cw's rise less c4's from ck_p, ff and ss |
+| word side on `cw` (`tx_word`, `tx_ready`, `reg_*`, `done`, `status`) | 40 % of the 8 ns period in and out, from the tree's mean arrival | budget |
+| `rx_word`, `rx_valid` | 40 % of the 4 ns period, from `ck250`'s tree's mean arrival | budget |
+| lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels, with no count within 72 ns of a change (logic bench) | settle |
 | `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
 
-Routed result (the `flow` bench in the CI run of c346abc, pin access and
-routing on four threads: 1,605 s wall, 4,090 CPU s; `make flow` on commit
-ab79c3d, on six threads, gave the same figures):
+Routed result (`python -m wendqs.flow` on this machine on the RTL of this
+revision, detailed routing on four threads; the same RTL's run in CI is in
+the README):
 
 | figure | value | limit |
 |---|---|---|
 | routing and placement violations | 0 | 0 |
-| worst setup slack, both corners (ns) | **-1.437** | >= 0 |
-| worst hold slack, both corners (ns) | +0.093 | >= 0 |
-| standard cells | 11,172 | |
-| die | 473 x 473 um | |
+| worst setup slack, both corners (ns) | +0.213 | >= 0 |
+| worst hold slack, both corners (ns) | +0.107 | >= 0 |
+| standard cells | 11,088 | |
+| die | 490 x 490 um | |
 
-Setup is not met at the slow corner. The worst paths are the register read
-decode from `reg_addr` against its 1.6 ns input budget (-1.45 ns), the lane
-settings, whose registers sit about 2 ns down the `clk250` tree while their
-budget counts from the port (-1.15 ns), and register paths in `train2d` and
-the checkers' counts (-0.82 and -0.65 ns). The first run missed by 8.7 ns;
-`doc/notes/logic_slow_corner_timing.md` lists the retiming that recovered
-most of it. The routed block is pictured in `doc/plots/flow_routed.png`.
+Worst setup slack of each group at the slow corner, from the flow's final
+report: `ck250` +0.21 ns (the checkers' low count and its carry), `clk250`
++0.86 ns (the PRBS7 word), `cw` +1.22 ns (`train2d`), the lane settings
++3.54 ns against their 8 ns, and reset recovery +1.77 ns. The run before the
+control moved to `cw` missed setup by 1.437 ns; `doc/notes/logic_slow_corner_timing.md`
+lists every attempt. The routed block is pictured in
+`doc/plots/flow_routed.png`.
 
 ## Not yet characterised
 

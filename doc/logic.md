@@ -6,12 +6,27 @@ bytes, and after reset it trains the lane by itself. It sets the delay code of
 the strobe and one reference tap for each sampler, finds the word boundary,
 and then passes 16-bit words both ways.
 
-Two clocks run in the logic. `clk250` is c4 from the TX clock generator and
-clocks the registers, the sequencer, the training and the TX path. `ck250`
-comes from the deserialiser (the strobe divided by 4) and clocks the capture of
-`q`, the two PRBS7 checkers, the ones counters, framing and the RX gearbox. The
-two are mesochronous. Because `ck250` stops when there is no strobe, every wait
-on it in `clk250` ends in a time-out.
+Three clocks run in the logic (the plan's clock domains, after review X1):
+
+- `cw`, 125 MHz, the word clock (the TX clock generator's /8): the registers
+  and the register port, the sequencer, the training, and `tx_word` with
+  `tx_ready`. The training decides at most once every hundred ns or so, so
+  nothing it does needs 250 MHz.
+- `clk250`, 250 MHz, c4 of the same divider chain: only the pattern
+  generator and the TX gearbox, which must feed `d` every 4 ns. `cw` rises at
+  every second rise of c4, 0.13 to 0.23 ns after it (the lane's Liberty view
+  at ff and ss), so the paths between `cw` and `clk250` are synchronous and
+  timed. Every `cw` register that `clk250` reads (the word taken, its flag,
+  the pattern, and a phase bit that flips at every `cw` edge) goes straight
+  into a `clk250` register, and the gearbox loads one word a `cw` cycle where
+  the phase bit's copy has changed.
+- `ck250`, from the deserialiser (the strobe divided by 4), mesochronous with
+  the other two: the capture of `q`, the two PRBS7 checkers and their counts,
+  framing, the RX gearbox, and `rx_word` with `rx_valid`, which leave the
+  macro on `ck250` (a capture into `cw` at the same rate would sit at a phase
+  set by the route, the trained code and drift). Counts cross to `cw` by the
+  toggle handshake. Because `ck250` stops when there is no strobe, every wait
+  on it in `cw` ends in a time-out.
 
 | file | module | what it does |
 |---|---|---|
@@ -34,28 +49,34 @@ warning), and `tests/test_logic_rtl.py` checks both on the whole of `rtl/`.
 | pin | dir | clock | function |
 |---|---|---|---|
 | `clk250` | in | | c4 of the TX clock generator, 250 MHz |
+| `cw` | in | | the TX clock generator's word clock, 125 MHz, rising at every second rise of c4 |
 | `rst_n` | in | | power-on reset, active low, asserted at once and released two edges later in each clock |
 | `d[7:0]` | out | `clk250` | byte to the serialiser, `d0` sent first; the serialiser captures it on c4's rise |
-| `en_b` | out | `clk250` | segment B of every driver (CTRL bit 2) |
-| `en_rx` | out | `clk250` | strobe receiver enable, on from the bias step |
-| `deser_rst` | out | `clk250` | deserialiser reset, active high, released at the end of the bias step |
-| `dl[7:0]` | out | `clk250` | delay code of the strobe |
-| `s0c[4:0]`, `s1c[4:0]` | out | `clk250` | reference taps of S0 and S1 (16 is mid-ladder) |
+| `en_b` | out | `cw` | segment B of every driver (CTRL bit 2); a static level |
+| `en_rx` | out | `cw` | strobe receiver enable, on from the bias step; a static level |
+| `deser_rst` | out | `cw` | deserialiser reset, active high, released at the end of the bias step; a static level |
+| `dl[7:0]` | out | `cw` | delay code of the strobe; a static level |
+| `s0c[4:0]`, `s1c[4:0]` | out | `cw` | reference taps of S0 and S1 (16 is mid-ladder); static levels |
 | `ck250` | in | | RX word clock from the deserialiser |
 | `q[7:0]` | in | `ck250` | received byte in time order, `q0` from S0, changing on `ck250`'s fall and captured on its rise |
-| `tx_word[15:0]` | in | `clk250` | word to send, bit 0 first, taken in a cycle where `tx_ready` is high |
-| `tx_ready` | out | `clk250` | the word on `tx_word` is taken in this cycle (every second cycle, in run with CTRL source 0) |
+| `tx_word[15:0]` | in | `cw` | word to send, bit 0 first, taken at a rising edge where `tx_ready` is high |
+| `tx_ready` | out | `cw` | the word on `tx_word` is taken at this edge (every cycle, in run with CTRL source 0) |
 | `rx_word[15:0]` | out | `ck250` | received word, bit 0 first |
 | `rx_valid` | out | `ck250` | `rx_word` is new (every second cycle, in run) |
-| `reg_addr[5:0]`, `reg_wr`, `reg_wdata[15:0]` | in | `clk250` | register port, written on the rising edge where `reg_wr` is high |
-| `reg_rdata[15:0]` | out | `clk250` | the register at `reg_addr`, one cycle later |
-| `done` | out | `clk250` | training has ended (any status) |
-| `status[2:0]` | out | `clk250` | status code |
+| `reg_addr[5:0]`, `reg_wr`, `reg_wdata[15:0]` | in | `cw` | register port, registered at the port; a write presented at one rising edge lands at the next |
+| `reg_rdata[15:0]` | out | `cw` | from a register: the register at the `reg_addr` taken at one edge, two edges later |
+| `done` | out | `cw` | training has ended (any status) |
+| `status[2:0]` | out | `cw` | status code |
 
 A word goes out as byte 0 (bits 0..7) then byte 1, so bit 0 is the first bit
 on the wire, and S0 and S1 each see every second bit. The orders are those of
 `wendqs/prbs.py`. Note that the register port follows the synchronised reset,
-so a write in the first two `clk250` cycles after `rst_n` rises is lost.
+so a write in the first two `cw` cycles after `rst_n` rises is lost.
+
+The lane settings (`dl`, `s0c`, `s1c`, `en_b`, `en_rx`, `deser_rst`) are
+static levels into the analog blocks, which capture none of them. The
+sequencer changes them only while the `ck250` counters are held, and no count
+opens within 64 ns of a change: the logic bench checks that in every case.
 
 ## Registers and status codes
 
@@ -67,15 +88,22 @@ the table of the next section.
 ## Training
 
 After reset the sequencer holds the deserialiser in reset, enables the strobe
-receiver for the bias wait (128 ns), releases the deserialiser, lets both taps
-settle at mid-ladder (64 ns) and starts the training. You can start it again
+receiver for the bias wait (16 `cw` cycles, 128 ns), releases the
+deserialiser, lets both taps settle at mid-ladder (8 cycles, 64 ns) and starts
+the training. Every wait and time-out of the registers counts `cw` cycles of
+8 ns. You can start it again
 with CTRL bit 0, or run the framing step alone at the codes in force with
 CTRL bit 1.
 
 Every training step is made of points. A point holds the `ck250` checkers and
-counters in reset, changes the codes one cycle later, waits 64 ns for the
-delay line and the ladder to settle, and releases the counters. The checkers
-load for 4 `ck250` cycles and then count over the window. The `clk250` side
+counters in reset, changes the codes one cycle later (they reach the pins a
+cycle after that), and releases the counters two `cw` cycles before the settle
+(SETTLE, 8 cycles) ends: the `ck250` side's reset synchroniser and fill take
+at least 20 ns, so the count opens at least 68 ns after the settings changed
+at the pins and never within the 64 ns that the delay line and the ladder
+need. The checkers load for 4 `ck250` cycles and then count over the window;
+the window's last counts are whole two cycles after it ends, and the answer
+is taken from the count registers. The `cw` side
 asks for the counts with a toggle of its own request and takes only the answer
 whose acknowledge equals it. The toggles are outside the counters' reset, and
 only power-on reset clears them, on both sides together. A short `ck250` cycle
@@ -83,10 +111,16 @@ or a runt on the sampler clocks at a code change therefore falls inside the
 reset, and no answer can come from a counter that has just been cleared.
 
 1. Clock. `ck250` must toggle 8 times within CLOCK_TO, else NO_CLOCK.
-2. Crossings. The TX sends 1010 with both taps at mid-ladder. Every code from
-   0 to 255 is visited, and each sampler's majority of ones is compared with
-   the previous code's. Each change is a crossing of that sampler, recorded at
-   the first code past it, however narrow it is. The crossing pitch (the UI in
+2. Crossings. The TX sends 1010 with both taps at mid-ladder. The scan steps
+   4 codes at a time (0, 4, ... 252, then 255). Where either sampler's
+   majority of ones differs from that at the last code scanned, the codes in
+   between are scanned one by one and the coarse code is measured again, so
+   each sampler's vote is compared with the previous code's at every code
+   around a flip. Each change is a crossing of that sampler, recorded at the
+   first code past it, however narrow it is. A sampler's own crossings are a
+   UI (about 50 codes) apart, so a coarse step can hold at most one of them;
+   a flip and a flip back within one step (noise at a crossing with no
+   crossing under it) is not seen. The crossing pitch (the UI in
    codes) is the widest gap between one sampler's neighbouring crossings.
 3. Eye. The crossings of both samplers are merged in code order. Each gap of
    at least half a pitch is scanned with PRBS7, and its longest run of codes
@@ -120,45 +154,65 @@ the run moves the code by up to half that step.
 
 | step | points | time a point (ns) | time (us) |
 |---|---|---|---|
-| crossings | 256 | 137 | 35.1 |
-| eye | 88 | 185 | 16.3 |
-| trim | 128 | 161 | 20.6 |
-| edges | 21 | 185 | 3.9 |
-| framing and last point | 13 | 216 | 2.8 |
-| from reset release | | | 78.6 |
+| crossings | 77 | 168 | 12.8 |
+| eye | 88 | 218 | 19.2 |
+| trim | 128 | 201 | 25.8 |
+| edges | 21 | 218 | 4.6 |
+| framing and last point | 11 | 257 | 2.7 |
+| from reset release | | | 65.6 |
 
 The table is the trace of the logic bench's ss-like case at a code-0 phase of
-31 ps (`python -m wendqs.logic --plot`, RTL in Icarus on the behavioural
-lane). Over the bench's trainings the time from reset release to TRAINED was
-77.4 to 89.7 us at the ss-like map, 77.3 to 88.7 us at tt and 78.2 to 91.2 us
-at ff. It grows with the gap scanned in step 3 and with each code the trim
-tries again. The longest is the V5 case, where S0's trim fails at both codes
-beside the 18.7 ps step and moves to the far side of the run.
+31 ps (`python -m wendqs.logic`, RTL in Icarus on the behavioural lane, with
+the control on `cw`). Over the bench's trainings the time from reset release
+to TRAINED was 64.9 to 81.0 us at the ss-like map, 65.9 to 82.6 us at tt and
+67.2 to 102.5 us at ff; on the long route 64.9 to 72.6 us but for the V5 case
+(102.5 us). At 4 ns a control cycle and with every code scanned in step 2 it
+was 77.3 to 91.2 us. A point takes about 30 ns more than at 4 ns a cycle: each
+of the control's own cycles, the handshake's synchroniser into `cw` and
+`train2d`'s five-cycle wait after its moves are twice as long, and the answer
+comes three `ck250` cycles after the window, from the count registers; the
+counters' early release wins 8 ns of it back. The coarse scan of step 2 takes
+77 points where every code took 256. The time grows with the gap scanned in
+step 3 and with each code the trim tries again. The longest is the V5 case,
+where S0's trim fails at both codes beside the largest step and moves to the
+far side of the run.
 
 ![Training trace at ss](plots/training_trace_ss.png)
 
 The figure shows the delay code and both taps against time for the same run.
 It comes from the behavioural lane with synthetic ss-like tables, not from
 transistors. It was drawn before the changes for the slow corner (next
-section), which made the trim 1.1 us longer, and it was not drawn again.
+section) and before the control moved to `cw` with the coarse crossing scan,
+which made the training 13 us shorter; it was not drawn again.
 
 ## Timing
 
-Both clocks run at 4 ns, and the logic must meet setup at the slow corner of
-the cell library (`sky130_fd_sc_hd__ss_100C_1v60`, 5 % derate). A cell takes
-0.3 to 0.6 ns there, so a register-to-register path can hold only about 7 to
-9 cells. The RTL is written for that, and no multicycle path is used.
+`clk250` and `ck250` run at 4 ns and `cw` at 8 ns, and the logic must meet
+setup at the slow corner of the cell library
+(`sky130_fd_sc_hd__ss_100C_1v60`, 5 % derate). A cell takes 0.3 to 0.6 ns
+there, so a 4 ns register-to-register path can hold only about 7 to 9
+cells. The RTL is written for that, and no multicycle path is used.
 
-- `train2d` keeps every comparison, sum and list lookup that a step decides
-  on in registers of its own, up to five stages deep, and decides only when
-  they have settled. After each of its moves it waits 5 cycles. An answer is
-  read one cycle after `pt_done`, three cycles after on a trim point and four
-  after the last point of a trim. The next point of a scan is sent from the
-  wait state itself.
-- `prbs7_check` registers the check of each four bits before the saturating
-  add. It also gives the sums due at the next edge (`errors_next`,
-  `ones_next`), and `rx_meter` answers with them at cycle `FILL + window`, so
-  the register adds no time to a point.
+- The control (`regs`, `seq`, `train2d`) runs on `cw`, so its deepest paths
+  have 8 ns. `train2d` still keeps every comparison, sum and list lookup that
+  a step decides on in registers of its own, up to five stages deep, and
+  decides only when they have settled (5 cycles after each of its moves). An
+  answer is read one cycle after `pt_done`, three cycles after on a trim
+  point and four after the last point of a trim. The next point of a scan is
+  sent from the wait state itself.
+- The register port is registered both ways, so no port path holds more than
+  a register and a buffer.
+- Every `cw` register that `clk250` reads goes straight into a `clk250`
+  register: the `cw` tree is deeper than `clk250`'s (about 2.3 against 0.7 ns
+  at the slow corner), which leaves those paths about 2 ns.
+- `prbs7_check` registers the mismatch bits and the bits, sums them and
+  registers the sums, and adds them to counts whose low four bits and high
+  eight are added apart, with the carry between them registered. The counts
+  need no saturation (a window of at most 255 cycles counts at most 1,020).
+  `rx_meter` answers from the count registers three cycles after the window.
+- `gearbox_rx` registers its 16:1 selection at every cycle and takes the word
+  a cycle later.
+- `prbs` registers its word between the cycles where the gearbox takes one.
 - `seq` and `rx_meter` keep the end of each wait in a flag register beside
   its counter.
 
@@ -168,27 +222,29 @@ and then OpenSTA on the netlist with the slow Liberty, `flow/constraint.sdc`
 with ideal clocks and the Liberty's `Small` wire-load model. It lists every
 register below +0.8 ns, prints the worst register path and port path of each
 clock and the cell count, and exits with an error when any of them is below
-+0.8 ns. The report is `build/sta_synth/sta.rpt`. The last run, with 7039
++0.8 ns. The report is `build/sta_synth/sta.rpt`. The last run, with 7467
 cells, gave these worst slacks:
 
 | clock | register paths (ns) | port paths (ns) |
 |---|---|---|
-| `clk250` | -0.78 | -1.67 |
-| `ck250` | -0.40 | +1.47 |
+| `clk250` | +0.88 | +3.04 |
+| `cw` | +3.00 | +3.84 |
+| `ck250` | +0.29 | +1.47 |
 
-The check therefore fails. The worst `clk250` register paths go from the
-step decode of `train2d` to the enables of its registers, and the worst port
-paths from `reg_addr` through the write decode. The flow bench routed this
-RTL with -1.44 ns worst setup and +0.093 ns worst hold. Its register paths
-were at -0.82 ns (`clk250`) and -0.65 ns (`ck250`), and the rest of the miss
-was on the register port's inputs and on the outputs to the lane. Each
-attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
+The check still fails on `ck250`: the answer registers' enable from the
+request's synchroniser (+0.29 ns) and the checkers' low counts (+0.41 ns)
+are below the aim. With ideal clocks the check sees none of the skew between
+the `cw` and `clk250` trees. The flow bench routed this RTL with +0.213 ns
+worst setup and +0.107 ns worst hold over both corners (`doc/datasheet.md`,
+Routed logic); before the control moved to `cw` it missed setup by
+1.437 ns. Each attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
 
 ## The behavioural lane
 
 `tb/lane_model.sv` is a bench model of the analog lane for Icarus. It is never
 synthesised. It reads the tables of `doc/model.md` from the folder given by
-`+tables=DIR`, generates `clk250` and the 1 GHz strobe, and meets the logic
+`+tables=DIR`, generates `clk250`, `cw` (rising 200 ps after every second
+rise of `clk250`) and the 1 GHz strobe, and meets the logic
 only at the pins above. The serialiser captures `d` on `clk250`'s rise and
 places its bits on the data grid 32 bits plus the channel latency later.
 A strobe edge enters the delay line every 500 ps and leaves it at the
@@ -238,10 +294,11 @@ from `route` (`"long"` or `"short"`), and returns a dictionary:
 | `edges` | the common edges found again in step 5 |
 | `trim_codes` | delay code at which each sampler was trimmed |
 | `slip`, `final_errors`, `words` | framing slip, PRBS7 errors at the trained codes, words sent back after training |
+| `settle` | counting windows opened, those within 72 ns of a change of a lane setting, and the least time from a change to a window |
 | `trace` | path of the trace (time in ns, step, delay code, both taps, pattern, slip, counts) |
 
 It raises `SimulationError` when the build or the simulation fails or when the
-training does not end within 40000 `clk250` cycles, and `ValueError` or
+training does not end within 20000 `cw` cycles (160 us), and `ValueError` or
 `FileNotFoundError` on a folder that breaks the format. It never returns a
 default.
 
@@ -281,6 +338,13 @@ trained case passes when:
 - the trained codes read PRBS7 without error, and 200 words from the word
   side come back equal and in order.
 
+Every case, trained or not, fails where a counting window opened within
+72 ns of a change of a lane setting at the logic's pins (the settle, X1: the
+lane's 64 ns, and the 8 ns that the flow allows the settings from `cw`'s edge
+to the pins), and every case that expects a clock fails where no window
+opened at all. The bench counts the windows in `tb/tb_top.sv`. In the last
+run no window of 15,913 opened sooner than 76.0 ns after a change.
+
 Over all trained cases the mean of the code less the reference's centre must
 lie within half a code (it is about -1/4 because the middle is rounded down).
 
@@ -290,10 +354,10 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 | ss-, tt- and ff-like maps | 8 phases over 1 UI each, two that put a crossing of S0 or S1 within the duty error of code 0 (V1), and at ff the 18.7 ps step with S0's crossing in its middle (V5). Routes alternate, and the latency is 7 k mod 16 for the k-th case. | S1's crossings one duty error below S0's, and at V5 the trim taken at the crossing above the run | 31 passed |
 | offsets (R1) | +25 / -25 mV and -25 / +25 mV | trimmed taps differ by 4 +- 1 | 2 passed |
 | S3, S4 | a clean channel with S0's crossing inside the 20.8 ps step and no failing code at it, and code 0 inside a failing run | the case does what it says | 2 passed |
-| S5, V2 | `+runt` at every code change, and `+comb` | With runts, no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
+| S5, V2 | `+runt` at every code change, and `+comb` | With runts, a runt at each of the training's code changes (at least 150 of them), no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
 | latency (R7) | one training, then framing again at latencies 0 to 15 | TRAINED and words equal at each | 1 passed |
 | failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
-| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.15 |
+| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.28 |
 | registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
 | reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
 
@@ -303,9 +367,10 @@ each case's lines in case order once it and the cases before it are done, and
 ends with `wall_s`, `cpu_s`, `failures` and `x_outputs`. `--workers 1` runs
 one case at a time, with the same output but for its cost lines.
 
-Last run: `python -m wendqs.logic` on this machine with the load at 6 to 8,
-`failures = 0`, `x_outputs = 0`: 129 s of wall and 448 CPU s with 4 workers,
-610 s and 427 CPU s with one.
+Last run, with the control on `cw` and the coarse crossing scan:
+`python -m wendqs.logic` on this machine beside the flow bench's run,
+`failures = 0`, `x_outputs = 0`, 141 s of wall and 536 CPU s with 4 workers
+(the serial run was not repeated for this RTL).
 
 ### Full phase sweep
 
@@ -322,23 +387,26 @@ second run, after those fixes, trained every phase. Of its 600 trims, 487 used
 the first code past the crossing, 107 the last code before it and 6 the
 crossing on the other side of the run.
 
-The last run, with the RTL described under Timing, gave the results below.
+The last run, with the control on `cw` and the coarse crossing scan (RTL
+described under Timing), gave the results below.
 
 | map | route | trainings | failures | largest distance of the code from the centre (codes) | training time (us) |
 |---|---|---|---|---|---|
-| ss | long | 50 | 0 | 1.0 | 76.4 to 92.8 |
-| ss | short | 50 | 0 | 1.0 | 76.8 to 104.6 |
-| tt | long | 50 | 0 | 1.0 | 75.1 to 88.4 |
-| tt | short | 50 | 0 | 1.0 | 75.7 to 90.3 |
-| ff | long | 50 | 0 | 1.0 | 77.7 to 93.5 |
-| ff | short | 50 | 0 | 1.0 | 78.3 to 104.6 |
+| ss | long | 50 | 0 | 1.0 | 63.4 to 78.9 |
+| ss | short | 50 | 0 | 1.0 | 63.4 to 99.1 |
+| tt | long | 50 | 0 | 1.0 | 63.2 to 81.1 |
+| tt | short | 50 | 0 | 1.0 | 63.3 to 83.0 |
+| ff | long | 50 | 0 | 1.0 | 66.4 to 103.9 |
+| ff | short | 50 | 0 | 1.0 | 66.2 to 99.5 |
 
 Every phase trained, and the mean of the code less the reference's centre was
--0.23 codes over the 300 trainings. The run took 2363 CPU seconds on a loaded
-machine. Three trainings on the short route took longer than 100 us (ss at
-280 and 290 ps, ff at 290 ps, 103.5 to 104.6 us), the same three phases whose
-sampler the second run trimmed at its fourth code. On the long route the
-longest took 93.5 us.
+-0.26 codes over the 300 trainings. The run took 789 s of wall and 3,040 CPU
+seconds (4 at a time, beside the flow bench). One training took longer than
+100 us: ff on the long route at 290 ps (103.9 us), where S0's trim fails at
+both codes beside the largest step and moves to the far side of the run. The
+run before, with the control at 250 MHz and every code scanned in step 2,
+took up to 93.5 us on the long route and 104.6 us on the short route (three
+phases over 100 us).
 
 ### The training fault
 

@@ -24,3 +24,9 @@ steps once every several cycles anyway, and register `new_errors` and
 `new_ones` in `prbs7_check` before the add. The flow itself needs no change
 for that. A multicycle path was not used, because nothing yet proves that
 `train2d` holds its operands for two cycles.
+
+**Closed.** After the retiming of `logic_slow_corner_timing.md` (attempts 3
+to 12, -1.44 ns) the plan moved the control to the 125 MHz word clock and
+constrained the lane settings as static levels (revision X, attempt 13 in that
+note). The flow bench then routed the block with +0.213 ns worst setup and
++0.107 ns worst hold over both corners, with no violation.

@@ -110,3 +110,50 @@ saturating add and the checkers' `new_errors_r`. The outputs to the lane are
 timed against the `clk250` port, which has no tree, while their registers
 sit 1.85 ns down the built tree. That part of the miss comes from the
 constraints and cannot be cut in the RTL.
+
+## Revision X: the control on cw (attempt 13)
+
+**Cause of what was left.** The routed miss of -1.44 ns had three parts that
+the RTL alone could not cut at 4 ns: the register port's decode against a
+1.6 ns input budget, the lane settings timed as if c4 captured them while
+their registers sit about 2 ns down the tree, and the control's decisions
+(`train2d`) on a 4 ns cycle. The checkers' saturating add was a fourth.
+
+**Change** (the plan's clock domains after review X1, with Y1, Y2, Y4, Y5):
+
+- `regs`, `seq`, `train2d`, `tx_word` and the register port on `cw` (8 ns);
+  `clk250` keeps only the pattern generator and the TX gearbox; `ck250` the
+  checkers, framing, `gearbox_rx` and `rx_word`.
+- The register port registered both ways (a write lands one `cw` cycle after
+  it is presented, a read answers two cycles after its address).
+- The lane settings constrained as the static levels they are: at most 8 ns
+  from `cw`'s edge at the port to the pin, no hold, and the logic bench fails
+  any case where a count opens within 72 ns of a change at the pins.
+- `cw` to `clk250`: each `cw` register that `clk250` reads goes straight into
+  a `clk250` register. The first try fed the gearbox's load (`cw`'s phase
+  bit through an XOR to 49 enables) and the pattern (into the PRBS word)
+  straight from `cw`: with the `cw` tree 1.6 ns later than `clk250`'s at the
+  slow corner, those paths stood at -0.95 and -0.66 ns after the tree and
+  -0.16 and -0.04 ns after its repair.
+- `ck250`: the clock-presence toggle every fourth cycle (Y1); counts with no
+  saturation, the mismatch bits and the bits registered, then summed and
+  registered, then added as four low bits and eight high bits with the carry
+  registered (Y4); the answer from the count registers three cycles after
+  the window; `gearbox_rx`'s selection registered before the word.
+- Training time (Y5): the counters released one `cw` cycle before the settle
+  ends, and the crossing scan in steps of 4 codes with every code scanned
+  where a coarse point flipped (77 points where 256 were).
+
+`make sta-synth` after synthesis, slow corner, ideal clocks, 7467 cells:
+`clk250` registers +0.88 ns, ports +3.04; `cw` +3.00 and +3.84; `ck250`
++0.29 and +1.47 (against -0.78 / -1.67 and -0.40 / +1.47 before).
+
+**Result.** The flow bench (`python -m wendqs.flow`, four threads for
+routing) routed the block with 11,088 cells, no violation, +0.213 ns worst
+setup and +0.107 ns worst hold over both corners. Worst setup at the slow
+corner by group: `ck250` +0.21 ns (the low count's add into its carry),
+`clk250` +0.86, `cw` +1.22, the lane settings +3.54 against their 8 ns.
+`flow_setup` is met. The logic bench (46 cases, reset and registers) and
+`make logic-sweep` (300 of 300 trained) pass on this RTL; training on the
+long route takes 63 to 81 us but for phases where a trim moves to the far
+side of the run (up to 103.9 us, one phase of the sweep).
