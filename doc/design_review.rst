@@ -301,7 +301,8 @@ The revised plan
      - major
      - The S5 reset clears the ck250 side of the handshake, so every second
        point reads zero and crossings appear everywhere.
-     - The toggles stay out of that reset; clk250 requests each count after the
+     - The toggles stay out of that reset; the control (clk250, cw since
+       revision X) requests each count after the
        settle and takes only that answer.
      - Logic bench: error counts that differ from point to point, each read at
        its own point.
@@ -355,8 +356,8 @@ The drawn delay line, the flow and the Liberty view
        both ways, the lane settings constrained as static levels inside the
        settle, ck250 keeping only the checkers, framing and gearbox_rx.
      - ``flow`` bench rows ``flow_setup``, ``flow_hold`` and
-       ``flow_violations`` (``python -m wendqs.flow`` on this RTL: +0.213 ns,
-       +0.107 ns, 0 violations; -1.437 ns before); logic bench settle check in
+       ``flow_violations`` (CI run of 58ab307: +0.213 ns, +0.107 ns, 0
+       violations; -1.437 ns before); logic bench settle check in
        every case (no count within 72 ns of a setting's change); the register
        tests of ``tests/test_logic_rtl.py`` through the registered port.
    * - X2
@@ -369,8 +370,8 @@ The drawn delay line, the flow and the Liberty view
        all benches and configurations; the flow on the threads its stages
        can use; the configurations side by side.
      - ``.ci/run``'s stage table, peak load and 2-core estimate
-       (run of c346abc: 73.5 minutes, 8.54
-       CPU-hours, peak load 10.11; the CPU budget is still missed);
+       (run of 58ab307: 72.9 minutes, 8.50
+       CPU-hours, peak load 10.57; the CPU budget is still missed);
        ``dl`` prints ``map_model_err_ps`` at ss (goal 5 ps);
        ``make map-compare`` (``doc/notes/sparse_delay_map.md``).
    * - X3

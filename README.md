@@ -55,7 +55,7 @@ built from block runs at the same corner ([`doc/model.md`](doc/model.md)).
 Lane figures are "schematic, delay line extracted".
 
 The figures come from one `.ci/run` in a fresh clone with an empty HOME on
-2026-12-21 (commit c346abc): the `lane`, `blocks`, `dl`, `sampler`, `logic`
+2026-12-21 (commit 58ab307): the `lane`, `blocks`, `dl`, `sampler`, `logic`
 and `flow` benches of `signoff run signoff/wendqs.toml`, and `signoff run
 signoff/delay_line.toml` for the drawn delay line.  `lane` runs the block
 measurements of the long route, builds the model, trains the RTL on the
@@ -69,20 +69,20 @@ from that target's last run, outside CI.
 | PRBS7 bits compared after the 1010 preamble | 143 | 142 | 142 | >= 127 | `lane` | schematic, delay line extracted |
 | bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic, delay line extracted |
 | word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic, delay line extracted |
-| eye width at the sampler input (UI) | 0.984 | 0.970 | 0.989 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
-| eye height at the sampler input (mV) | 1750 | 1675 | 1867 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| eye width at the sampler input (UI) | 0.984 | 0.968 | 0.990 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| eye height at the sampler input (mV) | 1749 | 1675 | 1867 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
 | delay code found by the logic | 145 | 72 | 195 | | `lane` (RTL on the model) | model |
-| vref codes found by the logic, S0 / S1 | 13 / 12 | 10 / 12 | 18 / 17 | | `lane` (RTL on the model) | model |
-| centring error, worse sampler (ps) | 11.7 | 5.7 | 30.4 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
-| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / +0.7 | +34.4 / +25.6 | | `lane` | model |
-| centring measured, S0 / S1 (ps) | -7.0 / -11.7 | -3.1 / -5.7 | +30.4 / +24.3 | | `lane` | schematic, delay line extracted |
-| model eye width error against the lane (%) | 0.13 | 0.58 | 0.43 | <= 20 | `lane` | model and schematic |
-| model eye height error against the lane (%) | 2.7 | 2.0 | 1.1 | <= 20 | `lane` | model and schematic |
-| timing margin at 1e-12, long route (UI) | 0.372 | 0.344 | 0.336 | >= 0.15 | `blocks` | model (estimate) |
-| timing margin at 1e-12, short route (UI) | 0.382 | 0.353 | 0.336 | >= 0.25 | `blocks` | model (estimate) |
-| training time, long route (us) | 87.7 | 82.7 | 82.5 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| vref codes found by the logic, S0 / S1 | 12 / 13 | 10 / 10 | 18 / 18 | | `lane` (RTL on the model) | model |
+| centring error, worse sampler (ps) | 11.7 | 6.4 | 30.4 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
+| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / -0.7 | +34.4 / +25.8 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | -7.0 / -11.7 | -3.8 / -6.4 | +30.4 / +24.2 | | `lane` | schematic, delay line extracted |
+| model eye width error against the lane (%) | 0.12 | 0.71 | 0.45 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 2.7 | 1.9 | 1.1 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.371 | 0.344 | 0.336 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.380 | 0.353 | 0.356 | >= 0.25 | `blocks` | model (estimate) |
+| training time, long route (us) | 83.1 | 85.3 | 83.2 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
 | end-to-end runs against the delay map, largest residual, long / short (ps) | 1.8 / 1.8 | 3.9 / 4.0 | 2.0 / 2.1 | 5 (the bench's own check) | `blocks` | schematic, delay line extracted |
-| vref ripple at the decision instants (mV p-p) | 4.8 | 5.1 | 6.8 | half a step | `lane` | schematic, delay line extracted |
+| vref ripple at the decision instants (mV p-p) | 4.7 | 4.7 | 6.9 | half a step | `lane` | schematic, delay line extracted |
 | energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.06 | 4.89 | none (target 2.5: unmet) | `lane` | schematic, delay line extracted |
 | delay line, largest step over 256 codes (ps) | | 9.60 | 10.50 | <= 25 at ss, extracted; target 17 at ff | `dl` (ss), `make dl-ff` (ff) | extracted |
 | delay line, smallest step (ps) | | **-5.70** | **-8.50** | target >= 0 (unmet) | `dl` (ss), `make dl-ff` (ff) | extracted |
@@ -93,7 +93,7 @@ from that target's last run, outside CI.
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.213 / +0.107 | | | 0; >= 0 / >= 0 | `flow` (`python -m wendqs.flow` on the control on `cw`, outside CI) | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.213 / +0.107 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
@@ -108,8 +108,8 @@ short route on transistors at ss (`make lane-short`) was last run with the
 first delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV,
 centring 22.4 ps.
 
-CI (`.ci/run`) took 73.5 minutes and 8.54 CPU-hours on 8 cores in that run,
-with a peak load of 10.11.  It aims at 30 minutes and at most 3.5 CPU-hours;
+CI (`.ci/run`) took 72.9 minutes and 8.50 CPU-hours on 8 cores in that run,
+with a peak load of 10.57.  It aims at 30 minutes and at most 3.5 CPU-hours;
 the CPU is over (pending row `ci_cpu_budget`, with the attempts and the
 machine's speed from hour to hour in
 [`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).  Its
@@ -118,14 +118,13 @@ pool shared by all of them (`wendqs/cores.py`), so the load stays near the
 core count (runs are served in the order they asked, the flow's and the
 logic bench's whole takes first, then the lane bench's runs, whose chain
 is the longest); `.ci/run` prints each stage's wall and CPU, the peak load and
-an estimate of the wall on a 2-core machine.  `signoff/crossed.toml` and
-`signoff/delay_line.toml` ended SIGNOFF PASS, and `signoff/wendqs.toml`
-SIGNOFF OPEN: every row but `flow_setup` met, the goal on the sparse map met,
-and the three faults caught.  The routed logic missed setup at the slow
-corner by 1.437 ns in that run; with its control moved to the 125 MHz word
-clock since (`doc/logic.md`), the flow bench routed it with +0.213 ns
-of setup slack outside CI.  `signoff run --release` was last tried on the
-configurations of 2026-12-20 and not since.
+an estimate of the wall on a 2-core machine.  All three configurations ended
+SIGNOFF PASS: in `signoff/wendqs.toml` every row of the specification met, the
+goal on the sparse map met, and the three faults caught.  The logic runs on
+three clocks since that commit (`doc/logic.md`): its control on the 125 MHz
+word clock, which closed the routed logic's setup at the slow corner (-1.437
+ns before).  `signoff run --release` was last tried on the configurations of
+2026-12-20 and not since.
 
 Block figures, the register map, the timing budget at each corner, energy by
 supply, the drift that the margin allows, the Liberty view and the routed

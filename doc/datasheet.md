@@ -190,22 +190,23 @@ the lane; the logic bench checks it in every case). Every wait on `ck250`
 has a time-out. `doc/logic.md` gives each step.
 
 Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
-the CI run of 2026-12-20, delay line extracted):
+the CI run of commit 58ab307, delay line extracted, control on `cw`):
 
 | corner | route | delay code | vref codes S0 / S1 | training time (us) |
 |---|---|---|---|---|
-| tt | long | 145 | 12 / 12 | 87.7 |
-| tt | short | 144 | 14 / 14 | 82.5 |
-| ss | long | 72 | 10 / 11 | 82.7 |
-| ss | short | 71 | 13 / 14 | 82.6 |
-| ff | long | 195 | 18 / 18 | 87.9 |
-| ff | short | 194 | 18 / 19 | 82.0 |
+| tt | long | 145 | 12 / 13 | 83.1 |
+| tt | short | 144 | 14 / 15 | 69.7 |
+| ss | long | 72 | 10 / 10 | 85.3 |
+| ss | short | 71 | 13 / 13 | 71.8 |
+| ff | long | 195 | 18 / 18 | 83.2 |
+| ff | short | 192 | 19 / 19 | 70.7 |
 
-The same codes came out of the CI run's `blocks` and `lane` benches. The stretch limit is 100 us on the long route. The logic
-bench's synthetic maps give 77.3 to 91.2 us with the retimed logic, and in
-the full sweep (`make logic-sweep`) all 300 phases train, the long route's
-longest in 93.5 us, while three phases take 103.5 to 104.6 us on the short
-route.
+The same codes came out of the CI run's `blocks` and `lane` benches. The
+stretch limit is 100 us on the long route. The logic bench's synthetic maps
+give 64.9 to 102.5 us, and in the full sweep (`make logic-sweep`, recorded in
+`doc/logic.md`) all 300 phases train, in 63.2 to 103.9 us; one phase (ff,
+long route, 290 ps, a trim moved to the far side of the run) takes longer
+than 100 us.
 
 ## Timing budget (model)
 
@@ -404,9 +405,9 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 | lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels, with no count within 72 ns of a change (logic bench) | settle |
 | `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
 
-Routed result (`python -m wendqs.flow` on this machine on the RTL of this
-revision, detailed routing on four threads; the same RTL's run in CI is in
-the README):
+Routed result (the `flow` bench in the CI run of commit 58ab307, detailed
+routing on four threads: 1,682 s of wall and 4,419 CPU s; `python -m
+wendqs.flow` on the same RTL outside CI gave the same figures):
 
 | figure | value | limit |
 |---|---|---|

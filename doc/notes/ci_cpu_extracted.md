@@ -86,6 +86,7 @@ What was built:
 | `.ci/run` of 8d14513, the landed main (fresh clone, empty HOME) | 67.1 min | 6.64 h | 9.75 |
 | `.ci/run` of c346abc (fresh clone, empty HOME) | 73.5 min | 8.54 h | 10.11 |
 | `.ci/run` of 8f171f8 (fresh clone, empty HOME; only bench minutes, tests and docs changed since c346abc) | 81.2 min | 9.30 h | 10.88 |
+| `.ci/run` of 58ab307 (fresh clone, empty HOME; the logic on three clocks, the coarse crossing scan) | 72.9 min | 8.50 h | 10.57 |
 
 In the run of ac7ddf8 the flow's routing still got one core of the busy pool
 and ran 30 minutes alone after every other bench had ended, and the logic
@@ -192,3 +193,15 @@ then `ci_cpu_budget` stays on `signoff/pending` with the run's figure.
 The run of 8f171f8 ended as that of c346abc (the same verdicts and figures,
 no bench cut by its time-out) on a slower hour again: `signoff/crossed.toml`
 took 495 CPU s (245 in the run of 8d14513) and `signoff/wendqs.toml` 31,663.
+
+The run of 58ab307 (the logic's control on the word clock, with the coarse
+crossing scan of step 2) ended with all three configurations SIGNOFF PASS,
+every row met, on an hour like that of c346abc (`signoff/crossed.toml` 407
+CPU s): 72.9 minutes and 30,583 CPU s. By bench, in CPU s: `blocks` 2,359 /
+2,232 / 2,596 at tt / ss / ff, `lane` 2,481 / 2,391 / 2,690, `dl` 3,090 at
+ss and 119 at ff, the sampler's 20 samples 2,002, `logic` 517 (621 in the
+run of c346abc, with every code scanned), the flow 4,419, and the faults'
+stage 541 s of wall (`dl_fine_reversed` 2,968 CPU s, `train2d_slip` 549).
+The training on the model takes 8 to 29 CPU s a bench and corner. The
+logic's change leaves the cost where it was: the budget is still missed by
+the benches' simulations of the extracted line and the whole lane.

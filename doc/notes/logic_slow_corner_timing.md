@@ -144,6 +144,21 @@ their registers sit about 2 ns down the tree, and the control's decisions
   ends, and the crossing scan in steps of 4 codes with every code scanned
   where a coarse point flipped (77 points where 256 were).
 
+Two tries on the way did not hold:
+
+- The settings first had 4 ns from `cw`'s edge at the port to the pins, with
+  the counters released two cycles early (the count opening at least 68 ns
+  after a change at zero delay). The `cw` tree alone takes 2.3 ns at the slow
+  corner, so the settings' paths stood at -0.55 ns after the tree, and 68 ns
+  less a longer allowance would leave the lane less than its 64 ns. Now the
+  settings have 8 ns, the counters are released one cycle early (76 ns at
+  zero delay), and the bench fails any count within 72 ns.
+- With the coarse scan the training changes the code about 200 times instead
+  of over 256, so the bench's check that the `+runt` case put a runt at every
+  code change, which asked for 256 runts, failed with 199 runts for 199
+  changes. The check now counts the changes in the trace and asks for a runt
+  at each (and at least 150 changes).
+
 `make sta-synth` after synthesis, slow corner, ideal clocks, 7467 cells:
 `clk250` registers +0.88 ns, ports +3.04; `cw` +3.00 and +3.84; `ck250`
 +0.29 and +1.47 (against -0.78 / -1.67 and -0.40 / +1.47 before).
@@ -153,7 +168,8 @@ routing) routed the block with 11,088 cells, no violation, +0.213 ns worst
 setup and +0.107 ns worst hold over both corners. Worst setup at the slow
 corner by group: `ck250` +0.21 ns (the low count's add into its carry),
 `clk250` +0.86, `cw` +1.22, the lane settings +3.54 against their 8 ns.
-`flow_setup` is met. The logic bench (46 cases, reset and registers) and
+`flow_setup` is met; the flow bench in the CI run of commit 58ab307 gave the
+same figures. The logic bench (46 cases, reset and registers) and
 `make logic-sweep` (300 of 300 trained) pass on this RTL; training on the
 long route takes 63 to 81 us but for phases where a trim moves to the far
 side of the run (up to 103.9 us, one phase of the sweep).
