@@ -612,7 +612,7 @@ def reference(tables: Tables, latency: int = 0, crossings: list[list[int]] | Non
 # ---------------------------------------------------------------- training
 
 CENTRE_BIAS_MAX = 0.5
-TRAIN_BUDGET_CYCLES = 20000        # 160 us of cw (8 ns), against 80-100 us a training
+TRAIN_BUDGET_CYCLES = 20000        # 160 us of cw (8 ns), against 63-104 us a training
 FRAME_BUDGET_CYCLES = 2000
 SETTLE_NS = 72.0                   # no count opens sooner after a lane setting changed (64 ns + 8 ns to the pins)
 WORDS = 200
