@@ -6,7 +6,7 @@ CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists channel build test lane lane-short blocks plots codestep clean layout layout-plot \
-  map-compare dl-ff
+  map-compare dl-ff reference
 all: build
 
 $(PY): pyproject.toml
@@ -34,9 +34,21 @@ build: setup netlists channel extract liberty
 test: build
 	$(PY) -m pytest -q tests
 
-# Transistor lane at tt on the logic's codes, through signoff
+# Transistor lane at tt on the logic's codes, through signoff.  signoff sim
+# prints only the figures at the end, so the bench's own log is followed
+# while it runs.
+LANE_LOG = build/signoff/wendqs.sim.lane/spec/lane/tt/command.log
 lane: build
-	signoff sim signoff/wendqs.toml lane --corner tt
+	@rm -rf build/signoff/wendqs.sim.lane
+	@PYTHONUNBUFFERED=1 signoff sim signoff/wendqs.toml lane --corner tt & sim=$$!; \
+	  while [ ! -f $(LANE_LOG) ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	  if [ -f $(LANE_LOG) ]; then tail -n +1 -f --pid=$$sim $(LANE_LOG) & fi; \
+	  wait $$sim; rc=$$?; wait; exit $$rc
+
+# The reference deck alone (benches/reference.sp): the machine's speed, which
+# CI prints beside its CPU so that runs on different machines compare
+reference: setup
+	$(PY) -m wendqs.reference run
 
 # Short route (segment A alone) at ss on the transistor lane; outside CI,
 # recorded in doc/datasheet.md

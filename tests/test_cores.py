@@ -187,3 +187,39 @@ def test_a_garbled_lead_setting_fails(monkeypatch, tmp_path):
     with pytest.raises(cores.CoresError):
         with cores.core(size=1, folder=tmp_path):
             pass
+
+
+def test_a_waiting_run_says_so_once_with_the_runs_ahead(tmp_path):
+    said = {"first": [], "second": []}
+
+    def waiter(tag):
+        with cores.core(size=1, folder=tmp_path, say=said[tag].append):
+            time.sleep(0.1)
+
+    holder = cores.core(size=1, folder=tmp_path)
+    holder.__enter__()
+    threads = []
+    for tag in ("first", "second"):
+        threads.append(threading.Thread(target=waiter, args=(tag,)))
+        threads[-1].start()
+        time.sleep(0.8)                          # several polls each while they wait
+    holder.__exit__(None, None, None)
+    for t in threads:
+        t.join(10)
+    assert said["first"] == [cores.wait_message(0, tmp_path)]
+    assert said["second"] == [cores.wait_message(1, tmp_path)]
+    assert "1 run ahead" in said["second"][0]
+
+
+def test_a_run_served_at_once_says_nothing(tmp_path):
+    said = []
+    with cores.core(size=2, folder=tmp_path, say=said.append):
+        with cores.core(size=2, folder=tmp_path, say=said.append):
+            pass
+    assert said == []
+
+
+def test_wait_message_counts_runs(tmp_path):
+    assert "0 runs ahead" in cores.wait_message(0, tmp_path)
+    assert "3 runs ahead" in cores.wait_message(3, tmp_path)
+    assert str(tmp_path) in cores.wait_message(3, tmp_path)

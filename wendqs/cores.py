@@ -64,23 +64,39 @@ def _join_queue(queue: Path, whole: bool, lead: bool = False) -> tuple[int, str]
     return fd, name
 
 
-def _first_in_queue(queue: Path, name: str) -> bool:
-    """Whether no live ticket came before this one; dead ones are cleared."""
+def _ahead(queue: Path, name: str, count_all: bool = False) -> int:
+    """Live tickets that came before this one (dead ones are cleared); without
+    count_all it stops at the first, so 0 means first in the queue."""
+    ahead = 0
     for other in sorted(p.name for p in queue.iterdir() if not p.name.startswith(".")):
         if other >= name:
-            return True
+            break
         fd = _try_lock(queue / other, fcntl.LOCK_SH)
         if fd is None:
-            return False
+            ahead += 1
+            if not count_all:
+                break
+            continue
         with contextlib.suppress(FileNotFoundError):
             (queue / other).unlink()
         os.close(fd)
-    return True
+    return ahead
+
+
+def _first_in_queue(queue: Path, name: str) -> bool:
+    """Whether no live ticket came before this one; dead ones are cleared."""
+    return _ahead(queue, name) == 0
+
+
+def wait_message(ahead: int, folder: Path) -> str:
+    """What a run prints, once, when it has to wait for the pool."""
+    runs = "run" if ahead == 1 else "runs"
+    return f"waiting for a core of the pool at {folder}: {ahead} {runs} ahead in the queue"
 
 
 @contextlib.contextmanager
 def take(most: int = 1, size: int | None = None, folder: Path | None = None,
-         whole: bool = False, lead: bool | None = None):
+         whole: bool = False, lead: bool | None = None, say=None):
     """Hold one of the pool's cores and up to most - 1 more that are free at
     that moment; yields how many.  Runs are served in the order they asked,
     so none waits behind later ones.  With whole, the run goes ahead of every
@@ -89,7 +105,9 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
     multi-threaded tool or a bench of short runs gets its cores on a busy
     machine.  A lead run (lead, or by default WENDQS_LEAD=1) goes ahead of
     the other single runs waiting, behind the whole takes.  A lock dies with
-    its process, so a killed run frees its cores and its place."""
+    its process, so a killed run frees its cores and its place.  A run that
+    has to wait says so once through say (print by default), with the number
+    of runs ahead of it."""
     size = count() if size is None else size
     lead = lead_default() if lead is None else lead
     folder = pool_dir() if folder is None else Path(folder)
@@ -104,7 +122,9 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
         raise CoresError(f"no pool of cores at {folder}: {e}") from e
     slots = [folder / f"core{k}" for k in range(size)]
     held: list[int] = []
+    say = (lambda text: print(text, flush=True)) if say is None else say
     ticket, name = _join_queue(queue, whole, lead)
+    waited = False
     try:
         while True:
             if _first_in_queue(queue, name):
@@ -116,6 +136,9 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
                         held.append(fd)
                 if len(held) >= need:
                     break
+            if not waited:
+                say(wait_message(_ahead(queue, name, count_all=True), folder))
+                waited = True
             time.sleep(POLL_S * (0.5 + _ORDER.random()))
         with contextlib.suppress(FileNotFoundError):
             (queue / name).unlink()
@@ -132,6 +155,6 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
             os.close(fd)
 
 
-def core(size: int | None = None, folder: Path | None = None):
+def core(size: int | None = None, folder: Path | None = None, say=None):
     """One core of the pool for one simulation."""
-    return take(1, size, folder)
+    return take(1, size, folder, say=say)

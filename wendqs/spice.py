@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
 import os
 import subprocess
 import sys
@@ -125,11 +126,13 @@ def cell_netlists() -> list[Path]:
 
 def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
              cells: list[Path] | None = None, header_file: Path | None = None,
-             netlist_file: Path | None = None, timeout: float | None = None) -> Path:
+             netlist_file: Path | None = None, timeout: float | None = None,
+             take_core: bool = True) -> Path:
     """Run one deck at one corner; return its run folder.  Raises on any ngspice error.
 
     header_file and netlist_file, when given, replace the generated header and the
     leaves' schematic netlists (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
+    Without take_core the run takes no core of the pool: its caller holds them.
     """
     deck = Path(deck)
     c = CORNERS[corner]
@@ -148,7 +151,8 @@ def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
     run.write_text(text)
     (rundir / ".spiceinit").write_text(spiceinit())
     log = rundir / "run.log"
-    with open(log, "w") as fh, cores.core():
+    held = cores.core() if take_core else contextlib.nullcontext()
+    with open(log, "w") as fh, held:
         env = dict(os.environ, SPICE_USERINIT_DIR=str(rundir), PDK="sky130A")
         proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, stdout=fh,
                               stderr=subprocess.STDOUT, timeout=timeout, env=env)
