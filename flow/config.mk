@@ -48,6 +48,10 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # Detailed routing on global routing's access points
 export PRE_DETAIL_ROUTE_TCL = $(WENDQS_FLOW_DIR)/pre_route.tcl
 
+# Crossings between cw and ck250 reported after the final report, and the
+# finish stage stopped where one has no bound
+export POST_FINAL_REPORT_TCL = $(WENDQS_FLOW_DIR)/crossings.tcl
+
 # wendqs.flow passes NUM_CORES for each stage from the pool of cores. A run by
 # hand takes four threads at most, with one fixed seed
 NPROC := $(shell nproc 2>/dev/null || echo 1)

@@ -1,6 +1,8 @@
 """Tests of the flow bench."""
 import contextlib
 import json
+import os
+import re
 import shutil
 import subprocess
 
@@ -350,3 +352,128 @@ def test_route_hook_skips_pin_access_once():
 def test_config_sources_the_route_hook():
     text = flow.CONFIG.read_text()
     assert "export PRE_DETAIL_ROUTE_TCL = $(WENDQS_FLOW_DIR)/pre_route.tcl" in text
+
+
+# ---------------------------------------------------------------- crossings
+
+CROSSINGS = CASES_DIR / "flow_crossings.v"
+CELL_LIBS = ("slow", "sky130_fd_sc_hd__ss_100C_1v60.lib"), ("fast", "sky130_fd_sc_hd__ff_n40C_1v95.lib")
+HOLD_PAIRS = {"u_seq.hold -> u_meter.u_clear.rst_n", "u_seq.hold -> u_meter.u_clear.stage"}
+EIGHT_NS_PAIRS = {
+    "u_seq.window -> u_meter.count_last",
+    "u_seq.slip -> u_meter.u_gearbox.word_pre",
+    "u_seq.req -> u_meter.u_req.meta",
+    "u_seq.state -> u_meter.u_run.meta",
+    "u_meter.err0 -> u_seq.pt_err0",
+    "u_meter.err1 -> u_seq.pt_err1",
+    "u_meter.ones0 -> u_seq.pt_ones0",
+    "u_meter.ones1 -> u_seq.pt_ones1",
+    "u_meter.frame_run -> u_seq.pt_frame",
+    "u_meter.ack -> u_ack.meta",
+    "u_meter.ck_toggle -> u_toggle.meta",
+}
+ROW = re.compile(r"crossings: (\w+)\s+(\S+ -> \S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+CLEAR = re.compile(r"crossings: (\w+)\s+hold to the last of (\d+) counters' clears (\S+) ns")
+
+
+def run_crossings(tmp_path, netlist, corners="slow fast"):
+    """OpenSTA on a netlist with the flow's constraints, propagated clocks as
+    after the tree, and its crossing report."""
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is needed to time the crossings"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is needed for the cell library"
+    lib_dir = f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    io_path = tmp_path / "io.sdc"
+    io_path.write_text(flow.io_sdc(flow.port_timing([flow.read_lane(SS), flow.read_lane(FF)]), [SS, FF]))
+    script = tmp_path / "crossings_test.tcl"
+    script.write_text("\n".join([
+        "define_corners slow fast",
+        *[f"read_liberty -corner {corner} {{{lib_dir}/{name}}}" for corner, name in CELL_LIBS],
+        f"read_verilog {{{netlist}}}",
+        "link_design wendqs_logic",
+        "set ::clock_tree_built 1",
+        f"source {{{flow.ROOT / 'flow' / 'constraint.sdc'}}}",
+        f"source {{{flow.ROOT / 'flow' / 'crossings.tcl'}}}",
+    ]))
+    env = dict(os.environ, WENDQS_IO_SDC=str(io_path), REPORTS_DIR=str(tmp_path))
+    env.pop("CORNERS", None)
+    if corners is not None:
+        env["CORNERS"] = corners
+    print(f"crossings: timing {netlist.name}")
+    return subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def crossings_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crossings")
+    result = run_crossings(folder, CROSSINGS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = {}
+    for line in result.stdout.splitlines():
+        match = ROW.match(line.strip())
+        if match and match.group(1) != "corner":
+            corner, pair = match.group(1), match.group(2)
+            rows[corner, pair] = tuple(float(v) for v in match.group(3, 4, 5))
+    clears = {m.group(1): (int(m.group(2)), float(m.group(3)))
+              for m in map(CLEAR.match, map(str.strip, result.stdout.splitlines())) if m}
+    return rows, clears, folder
+
+
+def test_every_crossing_has_its_bound(crossings_run):
+    rows, _, _ = crossings_run
+    assert set(rows) == {(c, p) for c in ("slow", "fast") for p in HOLD_PAIRS | EIGHT_NS_PAIRS}
+    for (corner, pair), (bound, arrival, slack) in rows.items():
+        assert bound == pytest.approx(4.0 if pair in HOLD_PAIRS else 8.0, abs=1e-3), (corner, pair)
+        # the slack is the bound less the arrival and a setup or recovery time of the library
+        assert 0.1 < arrival < 2.0, (corner, pair)
+        assert abs(bound - arrival - slack) < 0.6, (corner, pair)
+
+
+def test_slow_corner_is_the_slower(crossings_run):
+    rows, _, _ = crossings_run
+    for pair in HOLD_PAIRS | EIGHT_NS_PAIRS:
+        assert rows["fast", pair][1] < 0.8 * rows["slow", pair][1], pair
+
+
+def test_hold_clear_passes_reset_sync(crossings_run):
+    rows, clears, _ = crossings_run
+    assert set(clears) == {"slow", "fast"}
+    for corner, (counters, spread) in clears.items():
+        assert counters == 1
+        # beyond hold's path into reset_sync by the clear arc and the clear's net
+        hold = rows[corner, "u_seq.hold -> u_meter.u_clear.rst_n"][1]
+        assert hold + 0.1 < spread < 8.0, corner
+    assert clears["fast"][1] < clears["slow"][1]
+
+
+def test_report_holds_the_worst_paths(crossings_run):
+    _, _, folder = crossings_run
+    text = (folder / "6_crossings.rpt").read_text()
+    assert text.startswith("corner crossing")
+    assert text.count("Startpoint:") == 4
+    assert "Path Group: path delay" in text
+
+
+def test_crossing_without_bound_stops_the_report(tmp_path):
+    result = run_crossings(tmp_path, CASES_DIR / "flow_crossings_unbounded.v")
+    assert result.returncode != 0
+    assert "paths with no bound: u_meter.extra -> u_seq.extra_r" in result.stdout + result.stderr
+
+
+def test_missing_register_stops_the_constraints(tmp_path):
+    result = run_crossings(tmp_path, CASES_DIR / "flow_crossings_no_hold.v")
+    assert result.returncode != 0
+    assert "no register matches u_seq.hold$*" in result.stdout + result.stderr
+
+
+def test_report_needs_the_corners(tmp_path):
+    result = run_crossings(tmp_path, CROSSINGS, corners=None)
+    assert result.returncode != 0
+    assert "CORNERS is not set" in result.stdout + result.stderr
+    assert not (tmp_path / "6_crossings.rpt").exists()
+
+
+def test_config_runs_the_crossing_report():
+    text = flow.CONFIG.read_text()
+    assert "export POST_FINAL_REPORT_TCL = $(WENDQS_FLOW_DIR)/crossings.tcl" in text
