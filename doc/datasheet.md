@@ -390,7 +390,8 @@ timing at two corners, slow (`sky130_fd_sc_hd__ss_100C_1v60`) and fast
 0.1 ns hold margin and a 0.05 ns setup margin. The kit has no 1.71 V library,
 so the slow corner is taken at 1.60 V. Three clocks: `cw` at 8 ns and
 `clk250` at 4 ns, synchronous (one divider chain; `cw` lags `clk250` by its
-extra delay in the Liberty view), and `ck250` at 4 ns, asynchronous to both.
+extra delay in the Liberty view), and `ck250` at 4 ns, with no fixed phase
+to either.
 
 The lane's pins are constrained from the Liberty view (`wendqs/flow.py`
 writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
@@ -405,25 +406,58 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 | lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels, with no count within 72 ns of a change (logic bench) | settle |
 | `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
 
-Routed result (the `flow` bench in the CI run of commit 58ab307, detailed
-routing on four threads: 1,682 s of wall and 4,419 CPU s; `python -m
-wendqs.flow` on the same RTL outside CI gave the same figures):
+Every path between `cw` and `ck250` passes the toggle handshake or
+`reset_sync`. Each has a bound on its delay from the launching register's
+clock pin, with both clock trees left out (`set_max_delay
+-ignore_clock_latency`), and none has a hold check. Clock groups would
+override these bounds, so the constraints have none, and a path between the
+two clocks that no bound names stops the flow.
+
+| crossing | bound | reason |
+|---|---|---|
+| answer bus (`err0`, `err1`, `ones0`, `ones1`, `frame_run`; 56 bits), `ck250` to `cw` | 8 ns | loaded at the edge that toggles `ack`, taken two `cw` edges after `sync2` first samples the toggle |
+| `window`, `slip`, `cw` to `ck250` | 8 ns | changed while `hold` keeps the counters clear, used at least 20 ns later |
+| `hold` into `reset_sync` | 4 ns | the codes change one `cw` cycle after `hold` rises, and the clear must reach every counter first |
+| `req`, `run`, `ack` and the clock-presence toggle into `sync2` | 8 ns | the point's time-out allows one `cw` cycle each |
+
+Routed result, with parasitics extracted from the routed layout (the `flow`
+bench, `signoff sim signoff/wendqs.toml flow` on commit dfa370d outside CI,
+detailed routing on four threads: 1,604 s of wall and 4,421 CPU s):
 
 | figure | value | limit |
 |---|---|---|
 | routing and placement violations | 0 | 0 |
-| worst setup slack, both corners (ns) | +0.213 | >= 0 |
-| worst hold slack, both corners (ns) | +0.107 | >= 0 |
-| standard cells | 11,088 | |
+| worst setup slack, both corners (ns) | +0.184 | >= 0 |
+| worst hold slack, both corners (ns) | +0.139 | >= 0 |
+| standard cells | 11,080 | |
 | die | 490 x 490 um | |
 
 Worst setup slack of each group at the slow corner, from the flow's final
-report: `ck250` +0.21 ns (the checkers' low count and its carry), `clk250`
-+0.86 ns (the PRBS7 word), `cw` +1.22 ns (`train2d`), the lane settings
-+3.54 ns against their 8 ns, and reset recovery +1.77 ns. The run before the
-control moved to `cw` missed setup by 1.437 ns; `doc/notes/logic_slow_corner_timing.md`
-lists every attempt. The routed block is pictured in
-`doc/plots/flow_routed.png`.
+report: `ck250` +0.18 ns (the checkers' error count and its carry), `clk250`
++0.89 ns (the PRBS7 word), `cw` +1.32 ns (`train2d`), the bounded paths
++3.20 ns (`hold` into `reset_sync`; the lane settings +3.61 ns against their
+8 ns), and reset recovery +1.77 ns. The worst hold slack is the removal of
+`reset_sync`'s clear at the `ck250` counters, at the fast corner.
+
+The flow's crossing report (`6_crossings.rpt`, written by `flow/crossings.tcl`
+after the final report) gives the worst slack of each crossing in the same
+run:
+
+| crossing | slow (ns) | fast (ns) |
+|---|---|---|
+| answer bus | +6.35 | +7.50 |
+| `window` | +5.05 | +7.10 |
+| `slip` | +3.51 | +6.64 |
+| `hold` into `reset_sync` | +3.20 | +3.72 |
+| `req`, `run`, `ack`, toggle into `sync2` | +4.32 (`run`) | +6.81 (`run`) |
+| `hold` to the last of 132 counters' clears, through `reset_sync` (at most 8 ns) | 3.13 ns | 1.02 ns |
+
+The CI run of commit 58ab307, with `ck250` in asynchronous clock groups and
+so no bound on these paths, gave +0.213 ns setup, +0.107 ns hold and 11,088
+cells. The run before the control moved to `cw` missed setup by 1.437 ns;
+`doc/notes/logic_slow_corner_timing.md` lists every attempt. The routed
+block is pictured in `doc/plots/flow_routed.png` from an earlier run, and
+was not drawn again for this one.
 
 ## Not yet characterised
 
