@@ -13,7 +13,7 @@ module regs (
 
     output logic        cmd_start,
     output logic        cmd_frame,
-    output logic        en_b,
+    output logic        ctrl_en_b,
     output logic        manual,
     output logic [2:0]  run_source,
     output logic [7:0]  manual_dl,
@@ -90,6 +90,10 @@ module regs (
 
     localparam logic [2:0] SQ_RUN = 3'd4;
 
+    // Least settle that keeps 64 ns from the settings at the pins to the
+    // oldest decision a count uses (seq and rx_meter)
+    localparam logic [7:0] SETTLE_MIN = 8'd10;
+
     logic [15:0] train_cycles;
     logic [5:0]  addr_r;
     logic        wr_r;
@@ -109,14 +113,14 @@ module regs (
     end
 
     // Write, with CTRL bits 0 and 1 as one-cycle commands.  Waits, the
-    // settle, the margin and the time-out count cw cycles (8 ns): the
-    // defaults keep the times of the earlier 4 ns cycles (bias 128 ns,
-    // ladder 64 ns, settle 64 ns, margin 128 ns, clock time-out 256 ns).
+    // settle, the margin and the time-out count cw cycles (8 ns): bias
+    // 128 ns, ladder 64 ns, settle 80 ns, margin 128 ns, clock time-out
+    // 256 ns by default.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmd_start     <= 1'b0;
             cmd_frame     <= 1'b0;
-            en_b          <= 1'b1;
+            ctrl_en_b     <= 1'b1;
             manual        <= 1'b0;
             run_source    <= 3'd0;
             manual_dl     <= 8'd0;
@@ -124,7 +128,7 @@ module regs (
             manual_v1     <= 5'd16;
             bias_wait     <= 8'd16;
             ladder_wait   <= 8'd8;
-            settle        <= 8'd8;
+            settle        <= SETTLE_MIN;
             ack_margin    <= 8'd16;
             win_cross     <= 8'd4;
             win_prbs      <= 8'd16;
@@ -139,7 +143,7 @@ module regs (
                     A_CTRL: begin
                         cmd_start  <= wdata_r[0];
                         cmd_frame  <= wdata_r[1];
-                        en_b       <= wdata_r[2];
+                        ctrl_en_b  <= wdata_r[2];
                         manual     <= wdata_r[3];
                         run_source <= wdata_r[6:4];
                     end
@@ -153,7 +157,7 @@ module regs (
                         ladder_wait <= wdata_r[15:8];
                     end
                     A_SETTLE: begin
-                        settle     <= wdata_r[7:0];
+                        settle     <= (wdata_r[7:0] < SETTLE_MIN) ? SETTLE_MIN : wdata_r[7:0];
                         ack_margin <= wdata_r[15:8];
                     end
                     A_WINDOW: begin
@@ -189,7 +193,7 @@ module regs (
         end else begin
             case (addr_r)
                 A_ID:        rdata <= ID;
-                A_CTRL:      rdata <= {9'd0, run_source, manual, en_b, 2'b00};
+                A_CTRL:      rdata <= {9'd0, run_source, manual, ctrl_en_b, 2'b00};
                 A_STATUS:    rdata <= {4'd0, seq_state, step, done, status};
                 A_DL:        rdata <= {8'd0, dl_now};
                 A_VREF:      rdata <= {3'd0, v1_now, 3'd0, v0_now};

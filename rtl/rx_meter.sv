@@ -22,12 +22,18 @@ module rx_meter (
     output logic        rx_valid
 );
     localparam logic [8:0] FILL = 9'd4;
+    // The RX gearbox is not cleared by hold, and a word holds bytes taken up
+    // to five cycles before it.  The framing count opens this many cycles
+    // after the checkers' count, so that no word it takes reaches further
+    // back than the checkers' history (two bytes).
+    localparam logic [8:0] FRAME_LAG = 9'd3;
 
     logic       rst_n;
     logic       clear_n;
     logic [7:0] q_r;
     logic [8:0] cycle;
     logic       counting;
+    logic       framing;
     logic       window_done;
     logic       req_s;
     logic       run_s;
@@ -77,22 +83,27 @@ module rx_meter (
             count_last <= FILL + {1'b0, window} - 9'd1;
     end
 
-    // Count for window cycles once FILL cycles have loaded the checkers and
-    // the gearbox (cycles FILL to FILL + window - 1), and answer from
-    // FILL + window.  The cycle only rises from 0, so each flag is set a
-    // cycle ahead by an equality.
+    // Count for window cycles once FILL cycles have loaded the checkers
+    // (cycles FILL to FILL + window - 1), and answer from FILL + window.
+    // Framing counts from FILL + FRAME_LAG to the same end.  The cycle only
+    // rises from 0, so each flag is set a cycle ahead by an equality.
     always_ff @(posedge ck250 or negedge clear_n) begin
         if (!clear_n) begin
             cycle       <= 9'd0;
             counting    <= 1'b0;
+            framing     <= 1'b0;
             window_done <= 1'b0;
         end else if (!window_done) begin
             cycle <= cycle + 9'd1;
             if (cycle == count_last) begin
                 counting    <= 1'b0;
+                framing     <= 1'b0;
                 window_done <= 1'b1;
-            end else if (cycle == FILL - 9'd1) begin
-                counting <= 1'b1;
+            end else begin
+                if (cycle == FILL - 9'd1)
+                    counting <= 1'b1;
+                if (cycle == FILL + FRAME_LAG - 9'd1)
+                    framing <= 1'b1;
             end
         end
     end
@@ -127,7 +138,7 @@ module rx_meter (
             match_best <= 8'd0;
         end else begin
             frame_hit  <= word == 16'h00FF;
-            frame_seen <= counting && word_valid;
+            frame_seen <= framing && word_valid;
             run_ahead  <= match_now >= match_best;
             run_full   <= match_now == 8'hFF;
             if (frame_seen) begin

@@ -13,6 +13,7 @@ module seq (
     input  logic        cmd_start,
     input  logic        cmd_frame,
     input  logic        manual,
+    input  logic        ctrl_en_b,
     input  logic [7:0]  manual_dl,
     input  logic [4:0]  manual_v0,
     input  logic [4:0]  manual_v1,
@@ -49,6 +50,7 @@ module seq (
     output logic [3:0]  slip,
     output logic        run,
 
+    output logic        en_b,
     output logic        en_rx,
     output logic        deser_rst,
     output logic [7:0]  dl,
@@ -64,28 +66,30 @@ module seq (
     localparam logic [2:0] SQ_TRAIN  = 3'd3;
     localparam logic [2:0] SQ_RUN    = 3'd4;
 
-    localparam logic [1:0] PT_IDLE   = 2'd0;
-    localparam logic [1:0] PT_HOLD   = 2'd1;
-    localparam logic [1:0] PT_SETTLE = 2'd2;
-    localparam logic [1:0] PT_WAIT   = 2'd3;
+    localparam logic [2:0] PT_IDLE   = 3'd0;
+    localparam logic [2:0] PT_HOLD   = 3'd1;
+    localparam logic [2:0] PT_SETTLE = 3'd2;
+    localparam logic [2:0] PT_WAIT   = 3'd3;
+    localparam logic [2:0] PT_DRAIN  = 3'd4;
 
     localparam logic [2:0] PAT_CLK10 = 3'd2;
 
     // The counters are released this many cw cycles before the settle ends.
-    // The ck250 side opens its count no sooner than 20 ns after the release
-    // (reset synchroniser and fill, 5 ck250 cycles), so with the settle of
-    // 8 cycles the count opens at least 76 ns after the settings changed at
-    // their registers: 64 ns of settle for the lane even where the settings
-    // take the 8 ns that the flow allows them from cw's edge to the pins.
+    // The count opens more than 20 ns after the release, and the checkers'
+    // history reaches 14 ns further back, so with SETTLE at 10 every decision
+    // that a count uses is sampled more than 78 ns after the settings change
+    // at their registers: over 64 ns at the lane even where the settings take
+    // the 8 ns that the flow allows them to the pins.
     localparam logic [7:0] EARLY = 8'd1;
 
-    logic [1:0] pt_state;
+    logic [2:0] pt_state;
     logic [7:0] wait_count;
     logic [9:0] timer;
     logic       wait_over, timer_over;
     logic [7:0] settle_early;
 
     logic [7:0] code_r;
+    logic       en_b_r;
     logic [4:0] v0_r, v1_r;
     logic [2:0] pattern_r;
 
@@ -101,18 +105,21 @@ module seq (
     // Drive the codes in force, or the register codes in run when manual
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            en_b      <= 1'b1;
             dl        <= 8'd0;
             s0c       <= 5'd16;
             s1c       <= 5'd16;
             pattern   <= PAT_CLK10;
             use_words <= 1'b0;
         end else if (state == SQ_RUN) begin
+            en_b      <= en_b_r;
             dl        <= manual ? manual_dl : code_r;
             s0c       <= manual ? manual_v0 : v0_r;
             s1c       <= manual ? manual_v1 : v1_r;
             pattern   <= run_source - 3'd1;
             use_words <= (run_source == 3'd0);
         end else begin
+            en_b      <= en_b_r;
             dl        <= code_r;
             s0c       <= v0_r;
             s1c       <= v1_r;
@@ -136,6 +143,7 @@ module seq (
             window       <= 8'd4;
             slip         <= 4'd0;
             code_r       <= 8'd0;
+            en_b_r       <= 1'b1;
             v0_r         <= 5'd16;
             v1_r         <= 5'd16;
             pattern_r    <= PAT_CLK10;
@@ -161,8 +169,10 @@ module seq (
             pt_timeout  <= 1'b0;
 
             case (state)
-                // Strobe receiver off, deserialiser in reset
+                // Strobe receiver off, deserialiser in reset, segment B
+                // from CTRL
                 SQ_RESET: begin
+                    en_b_r     <= ctrl_en_b;
                     en_rx      <= 1'b0;
                     deser_rst  <= 1'b1;
                     hold       <= 1'b1;
@@ -210,27 +220,50 @@ module seq (
                         state <= SQ_RUN;
 
                     case (pt_state)
-                        // Take a request, unless the last one was never answered (ck250 stopped)
+                        // Take a request.  A request left unanswered when
+                        // ck250 stopped is drained first.
                         PT_IDLE: begin
                             if (pt_go) begin
+                                next_code    <= pt_code;
+                                next_v0      <= pt_v0;
+                                next_v1      <= pt_v1;
+                                next_pattern <= pt_pattern;
+                                next_window  <= pt_window;
+                                next_slip    <= pt_slip;
                                 if (ack_s != req) begin
-                                    pt_timeout <= 1'b1;
+                                    hold       <= 1'b0;
+                                    timer      <= {3'b000, window[7:1]} + {2'b00, ack_margin};
+                                    timer_over <= window[7:1] == 7'd0 && ack_margin == 8'd0;
+                                    pt_state   <= PT_DRAIN;
                                 end else begin
-                                    hold         <= 1'b1;
-                                    next_code    <= pt_code;
-                                    next_v0      <= pt_v0;
-                                    next_v1      <= pt_v1;
-                                    next_pattern <= pt_pattern;
-                                    next_window  <= pt_window;
-                                    next_slip    <= pt_slip;
-                                    pt_state     <= PT_HOLD;
+                                    hold     <= 1'b1;
+                                    pt_state <= PT_HOLD;
                                 end
                             end
                         end
 
-                        // Change the codes with the counters already held
+                        // Let ck250 answer the stale request with the window
+                        // in force and drop the answer.  The counters must
+                        // be out of reset for it, because an answer is only
+                        // taken from a finished count.
+                        PT_DRAIN: begin
+                            if (ack_s == req) begin
+                                hold     <= 1'b1;
+                                pt_state <= PT_HOLD;
+                            end else if (timer_over) begin
+                                pt_timeout <= 1'b1;
+                                pt_state   <= PT_IDLE;
+                            end else begin
+                                timer      <= timer - 10'd1;
+                                timer_over <= timer == 10'd1;
+                            end
+                        end
+
+                        // Change the codes with the counters already held.
+                        // en_b is taken from CTRL here and in SQ_RESET only.
                         PT_HOLD: begin
                             code_r     <= next_code;
+                            en_b_r     <= ctrl_en_b;
                             v0_r       <= next_v0;
                             v1_r       <= next_v1;
                             pattern_r  <= next_pattern;

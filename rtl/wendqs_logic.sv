@@ -42,7 +42,7 @@ module wendqs_logic (
     logic        taken_c;
     logic [2:0]  pattern_c;
 
-    logic        cmd_start, cmd_frame, manual;
+    logic        cmd_start, cmd_frame, manual, ctrl_en_b;
     logic [2:0]  run_source;
     logic [7:0]  manual_dl;
     logic [4:0]  manual_v0, manual_v1;
@@ -89,7 +89,7 @@ module wendqs_logic (
     regs u_regs (
         .clk(cw), .rst_n(rstw_n),
         .addr(reg_addr), .wr(reg_wr), .wdata(reg_wdata), .rdata(reg_rdata),
-        .cmd_start(cmd_start), .cmd_frame(cmd_frame), .en_b(en_b), .manual(manual),
+        .cmd_start(cmd_start), .cmd_frame(cmd_frame), .ctrl_en_b(ctrl_en_b), .manual(manual),
         .run_source(run_source), .manual_dl(manual_dl), .manual_v0(manual_v0), .manual_v1(manual_v1),
         .bias_wait(bias_wait), .ladder_wait(ladder_wait), .settle(settle), .ack_margin(ack_margin),
         .win_cross(win_cross), .win_prbs(win_prbs), .win_trim_log2(win_trim_log2),
@@ -108,7 +108,7 @@ module wendqs_logic (
     seq u_seq (
         .clk(cw), .rst_n(rstw_n),
         .bias_wait(bias_wait), .ladder_wait(ladder_wait), .settle(settle), .ack_margin(ack_margin),
-        .cmd_start(cmd_start), .cmd_frame(cmd_frame), .manual(manual),
+        .cmd_start(cmd_start), .cmd_frame(cmd_frame), .manual(manual), .ctrl_en_b(ctrl_en_b),
         .manual_dl(manual_dl), .manual_v0(manual_v0), .manual_v1(manual_v1), .run_source(run_source),
         .train_start(train_start), .train_frame(train_frame), .train_finish(train_finish),
         .pt_go(pt_go), .pt_code(pt_code), .pt_v0(pt_v0), .pt_v1(pt_v1),
@@ -119,7 +119,7 @@ module wendqs_logic (
         .hold(hold), .req(req), .ack_s(ack_s),
         .res_err0(res_err0), .res_err1(res_err1), .res_ones0(res_ones0), .res_ones1(res_ones1),
         .res_frame(res_frame), .window(window), .slip(slip), .run(run),
-        .en_rx(en_rx), .deser_rst(deser_rst), .dl(dl), .s0c(s0c), .s1c(s1c),
+        .en_b(en_b), .en_rx(en_rx), .deser_rst(deser_rst), .dl(dl), .s0c(s0c), .s1c(s1c),
         .pattern(pattern), .use_words(use_words), .state(seq_state)
     );
 

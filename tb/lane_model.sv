@@ -14,6 +14,10 @@ module lane_model (
     output reg [7:0]  q,
     output reg        ck250
 );
+    // Sampling time (ns) of the oldest decision in the byte on q
+    real    q_oldest_ns;
+    real    group_oldest;
+
     localparam integer UI = 500;
     localparam integer GRID = 8192;
     localparam integer PIPE_BITS = 32;
@@ -34,6 +38,7 @@ module lane_model (
     reg     runt, no_strobe, frame_corrupt, closed, comb, clean;
     integer stuck_bit, stuck_value;
     real    stop_ps;
+    reg     strobe_cut;
 
     reg     grid [0:GRID-1];
 
@@ -141,6 +146,7 @@ module lane_model (
                 end
             end
 
+            // Tag each byte with its oldest decision's sampling time
             if (deser_rst) begin
                 slot  = 3;
                 ck250 <= 1'b0;
@@ -148,15 +154,21 @@ module lane_model (
                 edges_s0 = edges_s0 + 1;
                 slot = (slot + 1) % 4;
                 if (slot == 0) begin
-                    ck250 <= #(after) 1'b0;
-                    q     <= #(after + 80.0) stuck(group);
+                    ck250       <= #(after) 1'b0;
+                    q           <= #(after + 80.0) stuck(group);
+                    q_oldest_ns <= #(after + 80.0) group_oldest / 1000.0;
+                    group_oldest = t;
                 end else if (slot == 2) begin
                     ck250 <= #(after) 1'b1;
                 end
                 group[2 * slot] = bit_value;
+                if (t < group_oldest)
+                    group_oldest = t;
             end else begin
                 edges_s1 = edges_s1 + 1;
                 group[2 * slot + 1] = bit_value;
+                if (t < group_oldest)
+                    group_oldest = t;
             end
         end
     endtask
@@ -212,6 +224,9 @@ module lane_model (
         v0_to = vref_mv[MID_TAP]; v0_from = v0_to; v0_since = -1.0e9;
         v1_to = vref_mv[MID_TAP]; v1_from = v1_to; v1_since = -1.0e9;
         q = 8'h00;
+        q_oldest_ns = 0.0;
+        group_oldest = 0.0;
+        strobe_cut = 1'b0;
         ck250 = 1'b0;
     end
 
@@ -262,12 +277,13 @@ module lane_model (
     // Enter a strobe edge every 500 ps.  S0's edge k at k * 1000 ps decides at
     // k * 1000 + s0_ps[code], S1's 500 ps later at k * 1000 + s1_ps[code].
     // The code is read 1 ps after the edge, clear of the logic's own update.
+    // The bench may stop the strobe and restart it with strobe_cut.
     initial begin : strobe
         integer k;
         k = 0;
         #1;
         forever begin
-            if (en_rx && !no_strobe && $realtime < stop_ps) begin
+            if (en_rx && !no_strobe && !strobe_cut && $realtime < stop_ps) begin
                 if (k % 2 == 0)
                     edge_out((k / 2) * 1000.0 + s0_ps[dl] + shift_ps, 0, 0, dl);
                 else

@@ -105,6 +105,69 @@ async def count_words(dut, words):
     return (int(dut.words_good.value), int(dut.words_bad.value), int(dut.words_seen.value))
 
 
+PT_HOLD, PT_WAIT = 1, 3
+
+
+def route_ctrl(spec):
+    return CTRL_EN_B if spec["route"] == "long" else 0
+
+
+async def train_again(dut, spec, budget):
+    """Start training with CTRL bit 0 and wait for done; (finished, start time in ns).
+    done falls when the training's first step starts, after the bias and
+    ladder waits."""
+    await write_reg(dut, REG["CTRL"], CTRL_START | route_ctrl(spec))
+    started = get_sim_time("ns")
+    if int(dut.done.value) == 1:
+        await First(FallingEdge(dut.done), ClockCycles(dut.cw, 1000))
+    return await wait_done(dut, budget), started
+
+
+async def lose_strobe(dut, spec):
+    """Train again and stop the strobe while a point waits for its answer,
+    train again without it, then bring it back.  Returns what each training
+    gave."""
+    record = {}
+    await write_reg(dut, REG["CTRL"], CTRL_START | route_ctrl(spec))
+    await ClockCycles(dut.cw, spec["lose_after_cycles"])
+    for _ in range(1000):
+        if int(dut.dut.u_seq.pt_state.value) == PT_WAIT:
+            break
+        await RisingEdge(dut.cw)
+    dut.lane.strobe_cut.value = 1
+    record["cut_in_wait"] = int(dut.dut.u_seq.pt_state.value) == PT_WAIT
+    record["cut_ns"] = get_sim_time("ns")
+    finished = await wait_done(dut, spec["budget_cycles"])
+    record["lost"] = {"finished": finished, "status": (await read_result(dut))["status"],
+                      "unanswered": int(dut.dut.ack_s.value) != int(dut.dut.req.value)}
+    finished, _ = await train_again(dut, spec, spec["budget_cycles"])
+    record["without"] = {"finished": finished, "status": (await read_result(dut))["status"],
+                         "hold": int(dut.dut.hold.value),
+                         "unanswered": int(dut.dut.ack_s.value) != int(dut.dut.req.value)}
+    dut.lane.strobe_cut.value = 0
+    await ClockCycles(dut.cw, 20)
+    return record
+
+
+async def write_ctrl_during(dut, spec, writes):
+    """Write CTRL at every offset from a point's code change, en_b off and
+    on and the run source changing, ending with the route's en_b."""
+    for k in range(spec["ctrl_writes"]):
+        for _ in range(spec["points_between_writes"]):
+            while int(dut.dut.u_seq.pt_state.value) != PT_HOLD:
+                await RisingEdge(dut.cw)
+            await RisingEdge(dut.cw)
+        if k % 17:
+            await ClockCycles(dut.cw, k % 17)
+        if int(dut.done.value):
+            break
+        value = (CTRL_EN_B if k % 2 else 0) | ((k % 6) << 4)
+        await write_reg(dut, REG["CTRL"], value)
+        writes.append(value)
+    await write_reg(dut, REG["CTRL"], route_ctrl(spec))
+    writes.append(route_ctrl(spec))
+
+
 @cocotb.test()
 async def train(dut):
     """Reset, train on the lane, read the result, send words."""
@@ -118,6 +181,7 @@ async def train(dut):
     await FallingEdge(dut.cw)
     dut.rst_n.value = 1
     released = get_sim_time("ns")
+    result = {}
 
     # Set segment B for the route once the reset synchroniser has
     # let go, while the sequencer is still biasing
@@ -125,11 +189,35 @@ async def train(dut):
         await ClockCycles(dut.cw, 2)
         await write_reg(dut, REG["CTRL"], 0)
 
+    # Ask for no settle at all, then write CTRL all through the training
+    writes = []
+    en_b_moves = []
+    if spec.get("ctrl_writes"):
+        await ClockCycles(dut.cw, 2)
+        await write_reg(dut, REG["SETTLE"], spec["settle_written"])
+        result["settle_read"] = await read_reg(dut, REG["SETTLE"])
+        cocotb.start_soon(write_ctrl_during(dut, spec, writes))
+
+        async def follow_en_b():
+            while True:
+                await First(RisingEdge(dut.en_b), FallingEdge(dut.en_b))
+                en_b_moves.append(get_sim_time("ns"))
+        cocotb.start_soon(follow_en_b())
+
     finished = await wait_done(dut, spec["budget_cycles"])
-    result = {"finished": finished}
+
+    # Train undisturbed, lose the strobe, then train again from the start
+    if finished and spec.get("lose_after_cycles"):
+        result["undisturbed"] = await read_result(dut)
+        result["strobe_loss"] = await lose_strobe(dut, spec)
+        finished, released = await train_again(dut, spec, spec["budget_cycles"])
+
+    result["finished"] = finished
     if finished:
         result["train_time_us"] = (get_sim_time("ns") - released) / 1000.0
     result.update(await read_result(dut))
+    if spec.get("ctrl_writes"):
+        result["ctrl"] = {"writes": len(writes), "en_b_moves": len(en_b_moves)}
 
     if finished and result["status"] == "TRAINED" and spec.get("words", 0):
         good, bad, seen = await count_words(dut, spec["words"])
@@ -140,7 +228,7 @@ async def train(dut):
     for latency in spec.get("latencies", []):
         dut.lane.latency.value = latency
         await ClockCycles(dut.cw, 2)
-        await write_reg(dut, REG["CTRL"], CTRL_FRAME | (CTRL_EN_B if spec["route"] == "long" else 0))
+        await write_reg(dut, REG["CTRL"], CTRL_FRAME | route_ctrl(spec))
         # the command reaches train2d three cw edges after write_reg returns
         await ClockCycles(dut.cw, 4)
         ok = await wait_done(dut, spec["frame_budget_cycles"])
@@ -157,7 +245,9 @@ async def train(dut):
                       "flipped": int(dut.lane.decisions_flipped.value)}
     result["settle"] = {"violations": int(dut.settle_violations.value),
                         "windows": int(dut.settle_windows.value),
-                        "least_ns": float(dut.settle_least_ns.value)}
+                        "moved": int(dut.settle_moved.value),
+                        "least_ns": float(dut.settle_least_ns.value),
+                        "least_at_ns": float(dut.settle_least_at_ns.value)}
     save(spec, result)
 
 
@@ -238,12 +328,13 @@ async def registers(dut):
     check("ID", await read_reg(dut, REG["ID"]), 0x57D0)
     check("CTRL reset", await read_reg(dut, REG["CTRL"]), CTRL_EN_B)
     check("WAIT reset", await read_reg(dut, REG["WAIT"]), 8 << 8 | 16)
-    check("SETTLE reset", await read_reg(dut, REG["SETTLE"]), 16 << 8 | 8)
+    check("SETTLE reset", await read_reg(dut, REG["SETTLE"]), 16 << 8 | 10)
     check("WINDOW reset", await read_reg(dut, REG["WINDOW"]), 16 << 8 | 4)
     check("WINDOW2 reset", await read_reg(dut, REG["WINDOW2"]), 24 << 8 | 3)
     check("CLOCK_TO reset", await read_reg(dut, REG["CLOCK_TO"]), 32)
 
-    for name, value, want in (("WAIT", 0x2A15, 0x2A15), ("SETTLE", 0x1B22, 0x1B22),
+    for name, value, want in (("WAIT", 0x2A15, 0x2A15), ("SETTLE", 0x1B00, 0x1B0A),
+                              ("SETTLE", 0x0909, 0x090A), ("SETTLE", 0x0B0B, 0x0B0B), ("SETTLE", 0x1B22, 0x1B22),
                               ("WINDOW", 0x1207, 0x1207), ("WINDOW2", 0x3004, 0x3004),
                               ("WINDOW2", 0x3007, 0x3005), ("CLOCK_TO", 0x0055, 0x0055),
                               ("WAIT", 0x10FF, 0x10FF)):
@@ -255,9 +346,6 @@ async def registers(dut):
     check("CTRL <- source 3, en_b", await read_reg(dut, REG["CTRL"]), 0x0030 | CTRL_EN_B)
     await write_reg(dut, REG["CTRL"], 0x0008)
     check("CTRL <- manual, en_b off", await read_reg(dut, REG["CTRL"]), 0x0008)
-    check("en_b pin off", int(dut.en_b.value), 0)
-    await write_reg(dut, REG["CTRL"], CTRL_EN_B)
-    check("en_b pin on", int(dut.en_b.value), 1)
 
     # Wait for NO_CLOCK, as there is no ck250 here
     finished = await wait_done(dut, 2000)
@@ -265,10 +353,25 @@ async def registers(dut):
     check("done without ck250", finished, True)
     check("STATUS NO_CLOCK and done", status & 0xF, 0x8 | 2)
 
+    # en_b reaches its pin in the reset step or at a point's code change only
+    check("en_b pin held after CTRL", int(dut.en_b.value), 1)
+    await ClockCycles(dut.cw, 10)
+    check("en_b pin held in run", int(dut.en_b.value), 1)
+    await write_reg(dut, REG["CTRL"], CTRL_START)
+    await ClockCycles(dut.cw, 4)
+    check("en_b pin off from the reset step", int(dut.en_b.value), 0)
+    await write_reg(dut, REG["CTRL"], CTRL_EN_B)
+    await ClockCycles(dut.cw, 10)
+    check("en_b pin held in bias", int(dut.en_b.value), 0)
+    await First(RisingEdge(dut.done), ClockCycles(dut.cw, 2000))
+    check("done without ck250 again", int(dut.done.value), 1)
+
     # Read-only registers ignore writes.  The sequence starts again first,
     # so that TIME counts on through these checks (the bias now lasts the
     # 255 cw cycles written above)
     await write_reg(dut, REG["CTRL"], CTRL_START | CTRL_EN_B)
+    await ClockCycles(dut.cw, 4)
+    check("en_b pin on from the reset step", int(dut.en_b.value), 1)
     for name in ("ID", "STATUS", "ERR0", "EYE", "TIME"):
         before = await read_reg(dut, REG[name])
         await write_reg(dut, REG[name], 0xFFFF ^ before)

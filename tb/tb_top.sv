@@ -18,9 +18,30 @@ module tb_top;
     wire [2:0]  status;
     reg  [15:0] tx_word;
 
+    // Settings reach the lane settings_ns after the logic's pins, the whole
+    // of the cw cycle that the flow allows them (+settings_ps=N to change it)
+    real       settings_ns;
+    integer    settings_ps;
+    reg  [7:0] dl_lane;
+    reg  [4:0] s0c_lane, s1c_lane;
+    reg        en_b_lane, en_rx_lane, deser_rst_lane;
+    initial begin
+        if (!$value$plusargs("settings_ps=%d", settings_ps))
+            settings_ps = 8000;
+        settings_ns = settings_ps / 1000.0;
+        dl_lane = 8'd0; s0c_lane = 5'd16; s1c_lane = 5'd16;
+        en_b_lane = 1'b1; en_rx_lane = 1'b0; deser_rst_lane = 1'b1;
+    end
+    always @(dl)        dl_lane        <= #(settings_ns) dl;
+    always @(s0c)       s0c_lane       <= #(settings_ns) s0c;
+    always @(s1c)       s1c_lane       <= #(settings_ns) s1c;
+    always @(en_b)      en_b_lane      <= #(settings_ns) en_b;
+    always @(en_rx)     en_rx_lane     <= #(settings_ns) en_rx;
+    always @(deser_rst) deser_rst_lane <= #(settings_ns) deser_rst;
+
     lane_model lane (
-        .clk250(clk250), .cw(cw), .d(d), .en_b(en_b), .en_rx(en_rx), .deser_rst(deser_rst),
-        .dl(dl), .s0c(s0c), .s1c(s1c), .q(q), .ck250(ck250)
+        .clk250(clk250), .cw(cw), .d(d), .en_b(en_b_lane), .en_rx(en_rx_lane), .deser_rst(deser_rst_lane),
+        .dl(dl_lane), .s0c(s0c_lane), .s1c(s1c_lane), .q(q), .ck250(ck250)
     );
 
     wendqs_logic dut (
@@ -88,29 +109,141 @@ module tb_top;
         end
     end
 
-    // The settle: a counting window must not open within SETTLE_NS of a
-    // change of any lane setting at the logic's pins: the lane's 64 ns, and
-    // the 8 ns (one cw cycle) that the flow's constraints allow the settings
-    // from cw's edge to the pins.  settle_violations counts the windows that
-    // opened sooner; settle_least_ns is the shortest time from a change to
-    // the opening of a window (a large number if no window opened).
-    localparam real SETTLE_NS = 72.0;
-    real    last_change_ns, settle_least_ns;
-    integer settle_violations, settle_windows;
-    initial begin
-        last_change_ns = -1.0e9;
+    // The settle: every decision that a count uses, the checkers' history
+    // included, is sampled at least SETTLE_NS after the last change of a
+    // lane setting at the lane, and no setting changes from that decision
+    // to the count's end.  The lane tags each byte on q with its oldest
+    // decision's sampling time.  This block follows the tags through
+    // rx_meter: the byte in q_r and the two before it (the checkers'
+    // history at the count's opening), and the bytes of each word that the
+    // framing count takes.  It runs at ck250's rise and reads the logic's
+    // registers before they update.
+    localparam real SETTLE_NS = 64.0;
+    localparam integer RING = 16;
+    real    change_ns [0:RING-1];
+    integer change_next;
+    real    tag0, tag1, tag2;
+    real    gear_tag [0:3];
+    real    word_pre_tag, word_tag, frame_tag;
+    real    count_oldest, count_settle, count_end_ns;
+    reg     count_open;
+    real    settle_least_ns, settle_least_at_ns;
+    integer settle_violations, settle_windows, settle_moved;
+
+    initial begin : settle_start
+        integer k;
+        for (k = 0; k < RING; k = k + 1)
+            change_ns[k] = -1.0e9;
+        change_next = 0;
+        tag0 = 0.0; tag1 = 0.0; tag2 = 0.0;
+        for (k = 0; k < 4; k = k + 1)
+            gear_tag[k] = 0.0;
+        word_pre_tag = 0.0; word_tag = 0.0; frame_tag = 0.0;
+        count_open = 1'b0;
+        count_oldest = 0.0;
+        count_settle = 1.0e9;
+        count_end_ns = 0.0;
         settle_least_ns = 1.0e9;
+        settle_least_at_ns = 0.0;
         settle_violations = 0;
         settle_windows = 0;
+        settle_moved = 0;
     end
-    always @(dl or s0c or s1c or en_b or en_rx or deser_rst)
-        last_change_ns = $realtime;
-    always @(posedge dut.u_meter.counting) begin
-        settle_windows = settle_windows + 1;
-        if ($realtime - last_change_ns < settle_least_ns)
-            settle_least_ns = $realtime - last_change_ns;
-        if ($realtime - last_change_ns < SETTLE_NS)
-            settle_violations = settle_violations + 1;
+
+    // Keep the last changes at the lane
+    always @(dl_lane or s0c_lane or s1c_lane or en_b_lane or en_rx_lane or deser_rst_lane) begin
+        change_ns[change_next] = $realtime;
+        change_next = (change_next + 1) % RING;
+    end
+
+    function automatic real last_change_by(input real t);
+        integer k;
+        real    latest;
+        begin
+            latest = -1.0e9;
+            for (k = 0; k < RING; k = k + 1)
+                if (change_ns[k] <= t && change_ns[k] > latest)
+                    latest = change_ns[k];
+            last_change_by = latest;
+        end
+    endfunction
+
+    function automatic integer changes_within(input real from_ns, input real to_ns);
+        integer k, n;
+        begin
+            n = 0;
+            for (k = 0; k < RING; k = k + 1)
+                if (change_ns[k] > from_ns && change_ns[k] <= to_ns)
+                    n = n + 1;
+            changes_within = n;
+        end
+    endfunction
+
+    function automatic real least(input real a, input real b);
+        least = (a < b) ? a : b;
+    endfunction
+
+    // Take a decision into the count and its settle
+    task take_oldest(input real t);
+        begin
+            if (t < count_oldest) begin
+                count_oldest = t;
+                count_settle = t - last_change_by(t);
+            end
+        end
+    endtask
+
+    always @(negedge dut.u_meter.counting or negedge dut.u_meter.frame_seen)
+        count_end_ns = $realtime;
+
+    always @(posedge ck250) begin : settle_follow
+        integer k, first, last;
+        real    gear_next [0:3];
+        real    oldest;
+
+        // Close a count once neither flag counts
+        if (count_open && !dut.u_meter.counting && !dut.u_meter.frame_seen) begin
+            count_open = 1'b0;
+            if (changes_within(count_oldest, count_end_ns) > 0)
+                settle_moved = settle_moved + 1;
+            if (count_settle < settle_least_ns) begin
+                settle_least_ns = count_settle;
+                settle_least_at_ns = count_oldest;
+            end
+            if (count_settle < SETTLE_NS)
+                settle_violations = settle_violations + 1;
+        end
+
+        // Open one: the counted byte in q_r and the checkers' history
+        if (dut.u_meter.counting && !count_open) begin
+            count_open = 1'b1;
+            settle_windows = settle_windows + 1;
+            count_oldest = 1.0e18;
+            count_settle = 1.0e9;
+            take_oldest(least(tag0, least(tag1, tag2)));
+        end
+        if (count_open && dut.u_meter.frame_seen)
+            take_oldest(frame_tag);
+
+        // Follow the bytes into the RX gearbox: bit b of its history is in
+        // byte b / 8, byte 3 the newest
+        for (k = 0; k < 3; k = k + 1)
+            gear_next[k] = gear_tag[k + 1];
+        gear_next[3] = tag0;
+        first = dut.u_meter.slip / 8;
+        last = (dut.u_meter.slip + 15) / 8;
+        frame_tag <= word_tag;
+        if (dut.u_meter.u_gearbox.phase_r)
+            word_tag <= word_pre_tag;
+        oldest = gear_next[first];
+        for (k = first + 1; k <= last; k = k + 1)
+            oldest = least(oldest, gear_next[k]);
+        word_pre_tag <= oldest;
+        for (k = 0; k < 4; k = k + 1)
+            gear_tag[k] <= gear_next[k];
+        tag2 <= tag1;
+        tag1 <= tag0;
+        tag0 <= lane.q_oldest_ns;
     end
 
     // Write one line a training point to +trace=FILE

@@ -165,11 +165,13 @@ def test_train_returns_a_trained_lane_near_the_true_centre(tt_tables, tmp_path):
     assert abs(r["dl_code"] - ref.centre) <= 1.0
     assert 50.0 < r["train_time_us"] < 100.0
     assert r["words"]["bad"] == 0 and r["words"]["good"] > 100
-    # the settle: the counters are released 56 ns after the settings reach the
-    # pins, and the ck250 side opens its count 20 to 24 ns later
+    # the settle: the settings reach the lane 8 ns after their registers, the
+    # counters are released 72 ns after the registers, the count opens 20 to
+    # 24 ns later, and the checkers' history reaches back 14 ns from there to
+    # its oldest decision: 70 to 74 ns at the lane
     settle = r["settle"]
-    assert settle["windows"] > 300 and settle["violations"] == 0
-    assert 75.0 <= settle["least_ns"] < 81.0
+    assert settle["windows"] > 300 and settle["violations"] == 0 and settle["moved"] == 0
+    assert 70.0 < settle["least_ns"] <= 74.0
     assert logic.settle_misses(r) == []
     trace = logic.read_trace(r["trace"])
     assert len(trace) > 300
@@ -178,36 +180,84 @@ def test_train_returns_a_trained_lane_near_the_true_centre(tt_tables, tmp_path):
     assert (tmp_path / "tables" / "params.txt").read_text().split()[-1] == "5"
 
 
-def test_settle_check_catches_counters_released_too_early(tt_tables, tmp_path, monkeypatch):
-    # tests/cases/logic/settle_early.patch (a deliberate test bug) applied to a copy of rtl/
+def settle_in(tables, workdir, plusargs=(), rtl=None, monkeypatch=None):
+    """The settle record of one training on the bench, with plusargs."""
+    if rtl is not None:
+        monkeypatch.setattr(logic, "RTL", rtl)
+    folder = workdir / "tables"
+    shutil.copytree(tables, folder)
+    result = logic._simulate(logic.Simulator(workdir / "sim"), folder, workdir, "long", list(plusargs))
+    assert result["finished"] and result["status"] == "TRAINED", result["status"]
+    return result
+
+
+@pytest.fixture(scope="module")
+def settle_base(tt_tables, tmp_path_factory):
+    return settle_in(tt_tables, tmp_path_factory.mktemp("settle_base"))
+
+
+def test_settle_counts_from_the_settings_at_the_lane(tt_tables, settle_base, tmp_path):
+    # the settings at the lane with no delay after their registers: every
+    # count's oldest decision is the same, 8 ns further from the change
+    r = settle_in(tt_tables, tmp_path, ["+settings_ps=0"])
+    base = settle_base["settle"]
+    print(f"least settle {base['least_ns']:.3f} ns with 8 ns to the lane, {r['settle']['least_ns']:.3f} ns with 0")
+    assert r["settle"]["least_ns"] - base["least_ns"] == pytest.approx(8.0, abs=0.01)
+    assert r["settle"]["least_at_ns"] == pytest.approx(base["least_at_ns"], abs=0.01)
+    assert r["settle"]["windows"] == base["windows"]
+
+
+def test_settle_check_catches_a_count_opened_too_early(tt_tables, settle_base, tmp_path, monkeypatch):
+    # tests/cases/logic/settle_early.patch (a deliberate test bug) applied to
+    # a copy of rtl/: the counters are released one cw cycle sooner
     copy = tmp_path / "rtl"
     shutil.copytree(RTL, copy)
     patch = HARNESS / "settle_early.patch"
     code, out = run([tool("patch"), "-p1", "-d", str(tmp_path), "-i", str(patch)])
     assert code == 0, out
-    monkeypatch.setattr(logic, "RTL", copy)
-    r = logic.train(tt_tables, tmp_path / "run", "long")
+    r = settle_in(tt_tables, tmp_path / "run", rtl=copy, monkeypatch=monkeypatch)
+    base = settle_base["settle"]["least_ns"]
+    print(f"least settle {r['settle']['least_ns']:.3f} ns with the patch, {base:.3f} ns without")
+    assert r["settle"]["least_ns"] == pytest.approx(base - 8.0, abs=0.01)
     assert r["settle"]["violations"] > 300
-    assert 56.0 <= r["settle"]["least_ns"] < 65.0
     misses = logic.settle_misses(r)
-    assert len(misses) == 1 and "within 72 ns" in misses[0]
+    assert len(misses) == 1 and "within 64 ns" in misses[0]
 
 
 @pytest.mark.parametrize("settle, expected, missed", [
-    ({"violations": 0, "windows": 500, "least_ns": 76.0}, True, False),
-    ({"violations": 3, "windows": 500, "least_ns": 60.0}, True, True),
-    ({"violations": 0, "windows": 500, "least_ns": 71.9}, True, True),    # a count and its least disagree
-    ({"violations": 0, "windows": 0, "least_ns": 1e9}, True, True),
-    ({"violations": 0, "windows": 0, "least_ns": 1e9}, False, False),     # no strobe: no window can open
+    ({"violations": 0, "windows": 500, "moved": 0, "least_ns": 66.0}, True, False),
+    ({"violations": 0, "windows": 500, "moved": 0, "least_ns": 64.0}, True, False),
+    ({"violations": 3, "windows": 500, "moved": 0, "least_ns": 60.0}, True, True),
+    ({"violations": 0, "windows": 500, "moved": 0, "least_ns": 63.9}, True, True),   # a count and its least disagree
+    ({"violations": 0, "windows": 500, "moved": 1, "least_ns": 70.0}, True, True),   # a setting moved inside a count
+    ({"violations": 0, "windows": 0, "moved": 0, "least_ns": 1e9}, True, True),
+    ({"violations": 0, "windows": 0, "moved": 0, "least_ns": 1e9}, False, False),    # no strobe: no count can open
 ])
 def test_settle_misses_known_records(settle, expected, missed):
     assert bool(logic.settle_misses({"settle": settle}, windows_expected=expected)) == missed
 
 
-@pytest.mark.parametrize("result", [{}, {"settle": None}, {"settle": {"violations": 0, "windows": 3}}])
+@pytest.mark.parametrize("result", [{}, {"settle": None}, {"settle": {"violations": 0, "windows": 3, "moved": 0}},
+                                    {"settle": {"violations": 0, "windows": 3, "least_ns": 70.0}}])
 def test_settle_misses_refuses_a_missing_record(result):
     with pytest.raises(ValueError, match="settle"):
         logic.settle_misses(result)
+
+
+def record(least, windows=10):
+    return {"settle": {"violations": 0, "windows": windows, "moved": 0, "least_ns": least}}
+
+
+@pytest.mark.parametrize("values", [(70.0, 65.5), (65.5, 70.0)])
+def test_settle_min_takes_the_least_in_either_order(values):
+    assert logic.settle_min([record(v) for v in values]) == 65.5
+
+
+def test_settle_min_skips_cases_without_a_count():
+    assert logic.settle_min([record(1e9, windows=0), record(66.0)]) == 66.0
+    assert logic.settle_min([record(1e9, windows=0)]) is None
+    with pytest.raises(KeyError):
+        logic.settle_min([{"settle": {"windows": 3}}])
 
 
 def test_train_refuses_a_folder_with_a_table_missing(tt_tables, tmp_path):

@@ -614,7 +614,10 @@ def reference(tables: Tables, latency: int = 0, crossings: list[list[int]] | Non
 CENTRE_BIAS_MAX = 0.5
 TRAIN_BUDGET_CYCLES = 20000        # 160 us of cw (8 ns), against 63-104 us a training
 FRAME_BUDGET_CYCLES = 2000
-SETTLE_NS = 72.0                   # no count opens sooner after a lane setting changed (64 ns + 8 ns to the pins)
+SETTLE_NS = 64.0                   # least time from a setting's change at the lane to a decision a count uses
+SETTLE_MIN_CYCLES = 10             # SETTLE's least value (rtl/regs.sv)
+SETTLE_WRITTEN = 0x1400            # no settle, and a margin of 20 cycles to show that the write landed
+EN_B_MOVES_MIN = 10                # en_b changes at the pin that the CTRL writes must make
 WORDS = 200
 
 TRACE_COLUMNS = ("time_ns", "step", "code", "vref0", "vref1", "pattern", "slip",
@@ -638,13 +641,14 @@ def read_trace(path: Path) -> np.ndarray:
 
 
 def _simulate(sim: Simulator, tables: Path, workdir: Path, route: str, plusargs: list[str],
-              latencies: list[int] = (), words: int = WORDS) -> dict:
+              latencies: list[int] = (), words: int = WORDS, extra: dict | None = None) -> dict:
     if route not in ("long", "short"):
         raise ValueError(f"route {route!r} is neither long nor short")
     workdir = Path(workdir).resolve()
     trace = workdir / "trace.txt"
     job = {"route": route, "budget_cycles": TRAIN_BUDGET_CYCLES, "words": words,
            "latencies": list(latencies), "frame_budget_cycles": FRAME_BUDGET_CYCLES}
+    job.update(extra or {})
     args = [f"+tables={Path(tables).resolve()}", f"+trace={trace}"] + list(plusargs)
     result = sim.run("tb_top", "train", job, workdir, args)
     result["trace"] = str(trace)
@@ -707,6 +711,7 @@ class Case:
     expect: str = "TRAINED"
     checks: tuple[str, ...] = ()
     latencies: tuple[int, ...] = ()
+    job: tuple[tuple[str, int], ...] = ()
 
 
 def _cumulative(dmap: DelayMap, code: float) -> float:
@@ -770,6 +775,11 @@ def bench_cases() -> list[Case]:
              stress=("+comb",), expect="NO_EYE", checks=("v2",)),
         Case("channel latencies 0..15, framing again at each", "latency (R7)", phase_ps=260.0,
              checks=("centre",), latencies=tuple(range(16))),
+        Case("strobe lost in a point, training again without it, then with it", "T1", phase_ps=200.0,
+             checks=("centre", "t1"), job=(("lose_after_cycles", 3000),)),
+        Case("CTRL written all through training, SETTLE written 0", "T3", phase_ps=140.0, latency=5,
+             checks=("centre", "t3"),
+             job=(("ctrl_writes", 60), ("points_between_writes", 4), ("settle_written", SETTLE_WRITTEN))),
         Case("closed channel", "failures", stress=("+closed",), expect="NO_EYE"),
         Case("no strobe", "failures", stress=("+no_strobe",), expect="NO_CLOCK"),
         Case("strobe lost at 40 us, in the eye scan", "failures", stress=("+strobe_stop_ns=40000",),
@@ -818,18 +828,29 @@ def crossings_agree(got: list[int], want: list[int]) -> bool:
 
 
 def settle_misses(result: dict, windows_expected: bool = True) -> list[str]:
-    """The settle (X1): no counting window opens within SETTLE_NS of a change
-    of a lane setting at the pins, and, where windows_expected, at least one
-    window opened (with no strobe, ck250 stops and none can)."""
+    """The settle (T2, T3): every decision that a count uses was sampled at
+    least SETTLE_NS after the last change of a lane setting, no setting
+    changed between that decision and the count's end, and, where
+    windows_expected, at least one count opened (with no strobe none can)."""
     settle = result.get("settle")
-    if not isinstance(settle, dict) or not {"violations", "windows", "least_ns"} <= settle.keys():
+    keys = {"violations", "windows", "moved", "least_ns"}
+    if not isinstance(settle, dict) or not keys <= settle.keys():
         raise ValueError(f"the bench gave no settle record: {settle!r}")
     if settle["windows"] < 1:
-        return ["no counting window opened"] if windows_expected else []
+        return ["no count opened"] if windows_expected else []
+    misses = []
     if settle["violations"] or settle["least_ns"] < SETTLE_NS:
-        return [f"{settle['violations']} counting windows opened within {SETTLE_NS:.0f} ns of a setting "
-                f"change (least {settle['least_ns']:.1f} ns)"]
-    return []
+        misses.append(f"{settle['violations']} of {settle['windows']} counts used a decision sampled within "
+                      f"{SETTLE_NS:.0f} ns of a setting's change (least {settle['least_ns']:.1f} ns)")
+    if settle["moved"]:
+        misses.append(f"a lane setting changed inside {settle['moved']} counts")
+    return misses
+
+
+def settle_min(results: list[dict]) -> float | None:
+    """The least settle over the results that opened a count, None if none did."""
+    values = [r["settle"]["least_ns"] for r in results if r["settle"]["windows"] > 0]
+    return min(values) if values else None
 
 
 def judge(case: Case, tables: Tables, physics: Reference, result: dict, dmap: DelayMap,
@@ -928,6 +949,10 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         clean = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
         if clean[0]:
             misses.append("code 0 is clean: the case does not test S4")
+    if "t1" in checks:
+        misses += _strobe_loss_checks(result)
+    if "t3" in checks:
+        misses += _ctrl_write_checks(case, result)
     if "s5" in checks or "v2" in checks:
         trace = read_trace(result["trace"])
         misses += _trace_checks(case, tables, ref, result, trace)
@@ -937,6 +962,47 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
             misses.append(f"latency {entry['latency']}: {entry['status']}, words {words}")
     if case.latencies and len(result.get("latencies", [])) != len(case.latencies):
         misses.append(f"{len(result.get('latencies', []))} latencies run of {len(case.latencies)}")
+    return misses
+
+
+def _strobe_loss_checks(result: dict) -> list[str]:
+    """T1: the strobe stopped in a point (NO_CLOCK, a request unanswered), a
+    training without it (NO_CLOCK, hold left high), then one with it, whose
+    codes are those of the undisturbed training before."""
+    loss = result.get("strobe_loss")
+    before = result.get("undisturbed")
+    if not loss or not before:
+        return ["the strobe-loss sequence did not run"]
+    misses = []
+    lost, without = loss["lost"], loss["without"]
+    if not loss["cut_in_wait"]:
+        misses.append("the strobe was not stopped while a point waited for its answer")
+    if not (lost["finished"] and lost["status"] == "NO_CLOCK" and lost["unanswered"]):
+        misses.append(f"strobe lost in a point: {lost}, expected NO_CLOCK with the request unanswered")
+    if not (without["finished"] and without["status"] == "NO_CLOCK" and without["hold"] == 1
+            and without["unanswered"]):
+        misses.append(f"training without the strobe: {without}, expected NO_CLOCK, hold high, request unanswered")
+    if before["status"] != "TRAINED":
+        misses.append(f"the undisturbed training ended {before['status']}")
+    codes = [(r["dl_code"], r["vref0"], r["vref1"]) for r in (before, result)]
+    if codes[0] != codes[1]:
+        misses.append(f"codes {codes[1]} after the strobe came back, {codes[0]} undisturbed")
+    return misses
+
+
+def _ctrl_write_checks(case: Case, result: dict) -> list[str]:
+    """T3: SETTLE = 0 reads back its least value, and the CTRL writes reached
+    the en_b pin (the settle check shows that none moved it inside a count)."""
+    misses = []
+    want = SETTLE_WRITTEN | SETTLE_MIN_CYCLES
+    if result.get("settle_read") != want:
+        misses.append(f"SETTLE read {result.get('settle_read')!r} after writing {SETTLE_WRITTEN:#06x}, "
+                      f"expected {want:#06x}")
+    ctrl = result.get("ctrl")
+    wanted = dict(case.job)["ctrl_writes"]
+    if not ctrl or ctrl["writes"] < wanted // 2 or ctrl["en_b_moves"] < EN_B_MOVES_MIN:
+        misses.append(f"CTRL writes during training {ctrl}, expected at least {wanted // 2} writes "
+                      f"moving en_b {EN_B_MOVES_MIN} times")
     return misses
 
 
@@ -1014,7 +1080,8 @@ def run_case(sim: Simulator, case: Case, channel: dict, root: Path,
         plusargs += [f"+off0_uv={round(case.offsets_mv[0] * 1000)}", f"+off1_uv={round(case.offsets_mv[1] * 1000)}"]
     if case.clean:
         plusargs.append("+clean")
-    result = _simulate(sim, folder / "tables", folder, case.route, plusargs, latencies=case.latencies)
+    result = _simulate(sim, folder / "tables", folder, case.route, plusargs, latencies=case.latencies,
+                       extra=dict(case.job))
     physics = reference(tables, case.latency)
     misses, ref = judge(case, tables, physics, result, dmap, case.latency)
     ref = ref or physics
@@ -1089,6 +1156,7 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
     failures = 0
     times = {}
     errors = []
+    results = []
     print(f"logic bench: {len(cases)} training cases, {workers} at a time, then the reset and register tests",
           flush=True)
 
@@ -1098,6 +1166,7 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
         case = item[0]
         misses, result, cost = outcome
         failures += bool(misses)
+        results.append(result)
         summary = (f"{result['status']:8s} code {result['dl_code']:3d} vref {result['vref0']:2d}/{result['vref1']:2d}"
                    f" slip {result['slip']:2d}")
         if result.get("train_time_us") is not None and result["status"] == "TRAINED":
@@ -1105,6 +1174,8 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
             times.setdefault(case.corner, []).append(result["train_time_us"])
         centre = result["reference"]["centre"]
         summary += f" (true centre {centre:.1f})" if centre is not None else ""
+        if result["settle"]["windows"]:
+            summary += f", settle {result['settle']['least_ns']:.1f} ns"
         if "centre" in case.checks and centre is not None and result["status"] == "TRAINED":
             errors.append(result["dl_code"] - centre)
         print(f"[{number:2d}/{len(cases)}] {'PASS' if not misses else 'FAIL'} {case.name}: {summary}, "
@@ -1131,8 +1202,13 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
     for corner, values in sorted(times.items()):
         print(f"training time at the {corner}-like map: {min(values):.1f} to {max(values):.1f} us "
               f"over {len(values)} trainings", flush=True)
+    least = settle_min(results)
     print(f"wall_s = {time.perf_counter() - wall0:.1f}")
     print(f"cpu_s = {_cpu_seconds() - cpu0:.1f}")
+    if least is None:
+        print("settle: no case opened a count", flush=True)
+    else:
+        print(f"settle_min_ns = {least:.2f}")
     print(f"failures = {failures}")
     print(f"x_outputs = {x_count}")
     return failures
