@@ -144,7 +144,7 @@ address. Unlisted addresses read 0.
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x00 | ID | R | 0x57D0 | identifier |
-| 0x01 | CTRL | RW | 0x0004 | bit 0 trains again, bit 1 runs framing alone (both read 0), bit 2 `en_b`, bit 3 DL and VREF drive the pins in run, bits 6:4 what is sent in run (0 word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 framing word) |
+| 0x01 | CTRL | RW | 0x0004 | bit 0 trains again, bit 1 runs framing alone (both read 0), bit 2 `en_b` (reaches the pin at the next training point's code change or in the reset step of bit 0, never at the write), bit 3 DL and VREF drive the pins in run, bits 6:4 what is sent in run (0 word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 framing word) |
 | 0x02 | STATUS | R | 0 | status code 2:0, done 3, training step 8:4, sequencer state 11:9 |
 | 0x03 | DL | RW | 0 | delay code on `dl` |
 | 0x04 | VREF | RW | 0x1010 | taps on `s0c` (4:0) and `s1c` (12:8) |
@@ -159,7 +159,7 @@ address. Unlisted addresses read 0.
 | 0x10 | TIME | R | 0 | `cw` cycles (8 ns) from reset release (or the last command) to run |
 | 0x11, 0x12 | FINAL0, FINAL1 | R | 0 | PRBS7 errors of S0 and S1 at the trained codes |
 | 0x18 | WAIT | RW | 0x0810 | bias wait (7:0) and ladder settle (15:8), `cw` cycles |
-| 0x19 | SETTLE | RW | 0x1008 | settle of each point (7:0), from the codes' change to the count's release one cycle before its end, and its answer's time-out margin (15:8), `cw` cycles |
+| 0x19 | SETTLE | RW | 0x100A | settle of each point (7:0), from the codes' change to the count's release one cycle before its end, at least 10 (a smaller value is taken as 10), and its answer's time-out margin (15:8), `cw` cycles |
 | 0x1A | WINDOW | RW | 0x1004 | counting window of a crossing point (7:0) and a PRBS7 point (15:8), `ck250` cycles |
 | 0x1B | WINDOW2 | RW | 0x1803 | trim window, log2 of `ck250` cycles (2:0), and the framing window (15:8) |
 | 0x1C | CLOCK_TO | RW | 0x0020 | time-out of step 1, `cw` cycles |
@@ -180,14 +180,19 @@ address. Unlisted addresses read 0.
 After reset the sequencer enables the strobe receiver (128 ns of bias wait),
 releases the deserialiser and lets both taps settle at mid-ladder (64 ns).
 Training then runs six steps: the clock check, the crossings of each sampler
-with 1010 at every code, the eye found by PRBS7 between crossings, the trim
-of each sampler's tap at its own crossing (1010 then 0101), the edges found
-again with the trimmed taps, and framing on 16'h00FF. Every point holds the
-`ck250` counters in reset across its code change, and no count opens within
-72 ns of a change of a lane setting at the logic's pins (64 ns for the delay
-line and the ladder, and 8 ns that the settings may take from `cw`'s edge to
-the lane; the logic bench checks it in every case). Every wait on `ck250`
-has a time-out. `doc/logic.md` gives each step.
+with 1010 at every code, the eye found by PRBS7 between crossings, the trim of
+each sampler's tap at its own crossing (1010 then 0101), the edges found again
+with the trimmed taps, and framing on 16'h00FF. Every point holds the `ck250`
+counters in reset across its code change, and `en_b` changes only there and in
+the sequencer's reset step. Every decision that a count uses, the PRBS7
+history included, is sampled at least 64 ns (the delay line's and the ladder's
+settle) after a lane setting changes at the lane, where the settings take the
+8 ns that the flow allows them from `cw`'s edge, and no setting changes during
+a count. The logic bench checks both in every case (least settle 70.05 ns on
+commit 7138644). Every wait on `ck250` has a time-out. A request left open
+when the strobe stopped is answered and dropped before the next point, so a
+training after the strobe comes back trains as usual. `doc/logic.md` gives
+each step.
 
 Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
 the CI run of commit 58ab307, delay line extracted, control on `cw`):

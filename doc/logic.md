@@ -52,7 +52,7 @@ warning), and `tests/test_logic_rtl.py` checks both on the whole of `rtl/`.
 | `cw` | in | | the TX clock generator's word clock, 125 MHz, rising at every second rise of c4 |
 | `rst_n` | in | | power-on reset, active low, asserted at once and released two edges later in each clock |
 | `d[7:0]` | out | `clk250` | byte to the serialiser, `d0` sent first; the serialiser captures it on c4's rise |
-| `en_b` | out | `cw` | segment B of every driver (CTRL bit 2); a static level |
+| `en_b` | out | `cw` | segment B of every driver (CTRL bit 2, taken at a point's code change and in the reset step); a static level |
 | `en_rx` | out | `cw` | strobe receiver enable, on from the bias step; a static level |
 | `deser_rst` | out | `cw` | deserialiser reset, active high, released at the end of the bias step; a static level |
 | `dl[7:0]` | out | `cw` | delay code of the strobe; a static level |
@@ -75,8 +75,12 @@ so a write in the first two `cw` cycles after `rst_n` rises is lost.
 
 The lane settings (`dl`, `s0c`, `s1c`, `en_b`, `en_rx`, `deser_rst`) are
 static levels into the analog blocks, which capture none of them. The
-sequencer changes them only while the `ck250` counters are held, and no count
-opens within 64 ns of a change: the logic bench checks that in every case.
+sequencer changes them only in its reset and bias steps and at a training
+point's code change, while the `ck250` counters are held. Every decision that
+a count uses is sampled at least 64 ns after the last change reaches the lane,
+even where the settings take the whole 8 ns that the flow allows them from
+`cw`'s edge to the pins, and no setting changes while a count uses the lane.
+The logic bench checks both in every case.
 
 ## Registers and status codes
 
@@ -84,6 +88,18 @@ The register map and the status codes are tables in the datasheet
 (`doc/datasheet.md`, Logic). A setting takes effect the next time the
 sequencer or the training uses it, and the defaults give the point times in
 the table of the next section.
+
+`en_b` (CTRL bit 2) is the exception that a write never reaches the pin at
+once. The sequencer loads it into its pin register at the code change of each
+training point and in its reset step, and nowhere else, so it moves with the
+other settings inside a point's hold. A write during training therefore
+reaches the pin at the next point, and a write in run waits for the next
+command (CTRL bit 0 or bit 1). You select the route by writing CTRL before
+the training starts, or with the command that starts it.
+
+SETTLE (bits 7:0) never reads below 10. A smaller value is taken as 10, the
+least settle that keeps the 64 ns of the next section, as WINDOW2 clamps the
+trim window.
 
 ## Training
 
@@ -95,20 +111,51 @@ the training. Every wait and time-out of the registers counts `cw` cycles of
 with CTRL bit 0, or run the framing step alone at the codes in force with
 CTRL bit 1.
 
-Every training step is made of points. A point holds the `ck250` checkers and
-counters in reset, changes the codes one cycle later (they reach the pins a
-cycle after that), and releases the counters two `cw` cycles before the settle
-(SETTLE, 8 cycles) ends: the `ck250` side's reset synchroniser and fill take
-at least 20 ns, so the count opens at least 68 ns after the settings changed
-at the pins and never within the 64 ns that the delay line and the ladder
-need. The checkers load for 4 `ck250` cycles and then count over the window;
-the window's last counts are whole two cycles after it ends, and the answer
-is taken from the count registers. The `cw` side
-asks for the counts with a toggle of its own request and takes only the answer
-whose acknowledge equals it. The toggles are outside the counters' reset, and
-only power-on reset clears them, on both sides together. A short `ck250` cycle
-or a runt on the sampler clocks at a code change therefore falls inside the
-reset, and no answer can come from a counter that has just been cleared.
+Every training step is made of points. A point holds the `ck250` checkers
+and counters in reset, changes the codes and `en_b` one cycle later (they
+reach the pins a cycle after that), and releases the counters one `cw` cycle
+before the settle (SETTLE, 10 cycles) ends. The checkers load for 4 `ck250`
+cycles and then count over the window; the window's last counts are whole two
+cycles after it ends, and the answer is taken from the count registers. The
+`cw` side asks for the counts with a toggle of its own request and takes only
+the answer whose acknowledge equals it. The toggles are outside the counters'
+reset, and only power-on reset clears them, on both sides together. A short
+`ck250` cycle or a runt on the sampler clocks at a code change therefore
+falls inside the reset, and no answer can come from a counter that has just
+been cleared.
+
+The settle runs from the change of a setting at the lane to the sampling edge
+of the oldest decision that a count uses, and it must be at least 64 ns (the
+delay line's and the ladder's). That decision is older than the count's
+opening. The first byte counted is checked against the two bytes before it
+(the PRBS7 history), and the oldest decision of a byte is sampled 6 ns before
+the `ck250` rise that takes it, so the oldest decision comes 14 ns before the
+count opens. The count opens 20 to 24 ns after the release (the reset
+synchroniser's two cycles and the fill), 92 to 96 ns after the settings change
+at their registers. The oldest decision therefore comes 78 to 82 ns after that
+change, and 70 to 74 ns after it reaches the lane where the settings take the
+whole 8 ns that the flow allows them. A SETTLE of 9 would leave 62 ns, so 10
+is its least value. The settle of 10 costs 16 ns a point more than the 8
+cycles of earlier revisions. A settle of 9 with a fill of 5 `ck250` cycles
+also keeps 64 ns, by 2 ns, but it was measured at the same 16 ns a point,
+because the answer reaches `cw` on its 8 ns grid.
+
+The framing count takes its words from the RX gearbox, which keeps the last
+four bytes and is not cleared by the hold. It opens 3 cycles after the
+checkers' count, so that its first word reaches no further back than the
+checkers' history.
+
+A request left unanswered is drained before the next point. When the strobe
+stops during a point, `ck250` stops with it, the point times out and the
+training ends in NO_CLOCK with the request still open. The next point, in
+this training or a later one, finds the acknowledge unequal to the request.
+The sequencer then releases the counters at the settings in force, waits with
+its timer (half the window in force plus the margin of SETTLE, as for any
+answer) for the stale answer, drops it, and then takes the point. Only an
+answer that never comes is a time-out. A training started while the strobe
+is still missing ends in NO_CLOCK at the clock check, and the first point of
+a training after the strobe has come back drains the old request and goes on
+as usual.
 
 1. Clock. `ck250` must toggle 8 times within CLOCK_TO, else NO_CLOCK.
 2. Crossings. The TX sends 1010 with both taps at mid-ladder. The scan steps
@@ -154,28 +201,30 @@ the run moves the code by up to half that step.
 
 | step | points | time a point (ns) | time (us) |
 |---|---|---|---|
-| crossings | 77 | 168 | 12.8 |
-| eye | 88 | 218 | 19.2 |
-| trim | 128 | 201 | 25.8 |
-| edges | 21 | 218 | 4.6 |
-| framing and last point | 11 | 257 | 2.7 |
-| from reset release | | | 65.6 |
+| crossings | 81 | 184 | 14.7 |
+| eye | 88 | 234 | 20.6 |
+| trim | 128 | 217 | 27.8 |
+| edges | 21 | 234 | 4.9 |
+| framing and last point | 11 | 267 | 2.9 |
+| from reset release | | | 71.5 |
 
 The table is the trace of the logic bench's ss-like case at a code-0 phase of
-31 ps (`python -m wendqs.logic`, RTL in Icarus on the behavioural lane, with
-the control on `cw`). Over the bench's trainings the time from reset release
-to TRAINED was 64.9 to 81.0 us at the ss-like map, 65.9 to 82.6 us at tt and
-67.2 to 102.5 us at ff; on the long route 64.9 to 72.6 us but for the V5 case
-(102.5 us). At 4 ns a control cycle and with every code scanned in step 2 it
-was 77.3 to 91.2 us. A point takes about 30 ns more than at 4 ns a cycle: each
-of the control's own cycles, the handshake's synchroniser into `cw` and
-`train2d`'s five-cycle wait after its moves are twice as long, and the answer
-comes three `ck250` cycles after the window, from the count registers; the
-counters' early release wins 8 ns of it back. The coarse scan of step 2 takes
-77 points where every code took 256. The time grows with the gap scanned in
-step 3 and with each code the trim tries again. The longest is the V5 case,
-where S0's trim fails at both codes beside the largest step and moves to the
-far side of the run.
+31 ps (`python -m wendqs.logic` on commit 7138644, RTL in Icarus on the
+behavioural lane). Over the bench's trainings the time from reset release to
+TRAINED was 70.1 to 87.4 us at the ss-like map, 70.3 to 89.1 us at tt and
+73.2 to 89.8 us at ff, 70.1 to 89.8 us on the long route and 71.9 to 89.2 us
+on the short one. Every point takes 16 ns more than with the settle of 8
+cycles before, when the same cases gave 64.9 to 102.5 us. The V5 case is
+shorter now (89.8 us against 102.5 us) because its noise draws differ and its
+trims took 192 points against 288. A point takes about 30 ns
+more than at 4 ns a control cycle: each of the control's own cycles, the
+handshake's synchroniser into `cw` and `train2d`'s five-cycle wait after its
+moves are twice as long, and the answer comes three `ck250` cycles after the
+window, from the count registers; the counters' early release wins 8 ns of it
+back. The coarse scan of step 2 takes about 80 points where every code took
+256. The time grows with the gap scanned in step 3 and with each code the
+trim tries again. The longest is the V5 case, where S0's trim fails at both
+codes beside the largest step and moves to the far side of the run.
 
 ![Training trace at ss](plots/training_trace_ss.png)
 
@@ -254,7 +303,9 @@ At each instant the sampler compares `lvl_mv` (plus jitter, noise and
 crosstalk) with its tap plus its offset, and the taps follow a code change
 with an 8 ns time constant. The model deserialiser pairs S0 and S1 decisions
 into `q` (`q0` from S0) and launches it 80 ps after `ck250`'s fall, `ck250`
-being the strobe divided by 4.
+being the strobe divided by 4. Each byte on `q` carries a tag (`q_oldest_ns`)
+with the sampling time of its oldest decision, which the bench's settle check
+reads.
 
 Noise, jitter and crosstalk come from a table of 4096 `$dist_normal` draws made
 with the seed of `params.txt` and picked by a 32-bit xorshift, so a run
@@ -268,6 +319,7 @@ CPU seconds.
 | `+runt` | one 39 ps pulse on the sampler clocks at every delay-code change, which adds an S0/S1 decision pair of random bits and one divider count, so `ck250` has a short cycle |
 | `+no_strobe` | no strobe at all |
 | `+strobe_stop_ns=N` | the strobe stops N ns into the run |
+| (`strobe_cut`) | a register that the bench sets to stop the strobe and clears to start it again |
 | `+off0_uv=N`, `+off1_uv=N` | sampler offsets in uV, in place of `params.txt`'s |
 | `+stuck_q=N +stuck_value=V` | deserialiser output bit N stuck at V |
 | `+frame_corrupt` | bit 3 of every byte 8'hFF inverted at the serialiser (PRBS7 never sends that byte) |
@@ -275,6 +327,7 @@ CPU seconds.
 | `+comb` | decisions at codes 1 and 2 mod 4 spoiled, one in every 3 to 7 by code |
 | `+clean` | no noise, jitter or crosstalk |
 | `+trace=FILE` | (bench top) one line a training point |
+| `+settings_ps=N` | (bench top) delay of the lane settings from the logic's pins to the lane, 8000 by default |
 
 ## Training from the blocks bench
 
@@ -294,7 +347,7 @@ from `route` (`"long"` or `"short"`), and returns a dictionary:
 | `edges` | the common edges found again in step 5 |
 | `trim_codes` | delay code at which each sampler was trimmed |
 | `slip`, `final_errors`, `words` | framing slip, PRBS7 errors at the trained codes, words sent back after training |
-| `settle` | counting windows opened, those within 72 ns of a change of a lane setting, and the least time from a change to a window |
+| `settle` | counts opened, those that used a decision sampled within 64 ns of a change of a lane setting at the lane, those during which a setting changed, and the least time from a change to a decision that a count used |
 | `trace` | path of the trace (time in ns, step, delay code, both taps, pattern, slip, counts) |
 
 It raises `SimulationError` when the build or the simulation fails or when the
@@ -338,12 +391,23 @@ trained case passes when:
 - the trained codes read PRBS7 without error, and 200 words from the word
   side come back equal and in order.
 
-Every case, trained or not, fails where a counting window opened within
-72 ns of a change of a lane setting at the logic's pins (the settle, X1: the
-lane's 64 ns, and the 8 ns that the flow allows the settings from `cw`'s edge
-to the pins), and every case that expects a clock fails where no window
-opened at all. The bench counts the windows in `tb/tb_top.sv`. In the last
-run no window of 15,913 opened sooner than 76.0 ns after a change.
+Every case, trained or not, checks the settle of every count (see
+Training). The bench delays the lane settings by 8 ns from the logic's pins
+to the lane, the whole of the cycle that the flow allows them from `cw`'s
+edge, and tags each decision with its sampling time. At the opening of each
+count, `tb/tb_top.sv` takes the oldest tag of the byte in `q_r` and of the two
+bytes before it, which the checkers' history holds, and it follows the tags
+through the RX gearbox to each word that the framing count takes. A case fails
+where a count used a decision sampled less than 64 ns after the last change of
+a lane setting at the lane, or where a setting changed between that decision
+and the count's end. A case that expects a clock also fails where no count
+opened. The bench prints the least settle over all cases as `settle_min_ns`,
+and the sign-off run bounds it by a goal of at least 64 ns. In the last run
+the 17,182 counts of the bench's cases gave 70.0 to 71.3 ns at each case's
+least, 70.05 ns over all (the runt case, where the runt's decisions bunch the
+strobe's edges). With the settings at the lane as soon as at the pins
+(`+settings_ps=0`) the least settle is 8.0 ns longer, which
+`tests/test_logic_rtl.py` checks.
 
 Over all trained cases the mean of the code less the reference's centre must
 lie within half a code (it is about -1/4 because the middle is rounded down).
@@ -356,8 +420,10 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 | S3, S4 | a clean channel with S0's crossing inside the 20.8 ps step and no failing code at it, and code 0 inside a failing run | the case does what it says | 2 passed |
 | S5, V2 | `+runt` at every code change, and `+comb` | With runts, a runt at each of the training's code changes (at least 150 of them), no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
 | latency (R7) | one training, then framing again at latencies 0 to 15 | TRAINED and words equal at each | 1 passed |
+| strobe lost (T1) | one training, then another in which the strobe stops while a point waits for its answer, a third started without the strobe, and a fourth once it is back | NO_CLOCK with the request unanswered, NO_CLOCK with the counters held and the request still open, then TRAINED with the first training's codes | 1 passed |
+| CTRL writes (T3) | SETTLE written 0 with the margin at 20, then 61 writes of CTRL through the training, every fourth point and 0 to 16 cycles after its code change, `en_b` off and on and the run source changing | SETTLE reads back 10, `en_b` moves at the pin at least 10 times, and the settle checks above | 1 passed |
 | failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
-| centring | mean of code less centre over 39 trainings | within +-0.5 | -0.28 |
+| centring | mean of code less centre over 41 trainings | within +-0.5 | -0.29 |
 | registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
 | reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
 
@@ -367,10 +433,10 @@ each case's lines in case order once it and the cases before it are done, and
 ends with `wall_s`, `cpu_s`, `failures` and `x_outputs`. `--workers 1` runs
 one case at a time, with the same output but for its cost lines.
 
-Last run, with the control on `cw` and the coarse crossing scan:
-`python -m wendqs.logic` on this machine beside the flow bench's run,
-`failures = 0`, `x_outputs = 0`, 141 s of wall and 536 CPU s with 4 workers
-(the serial run was not repeated for this RTL).
+Last run, on commit 7138644: `python -m wendqs.logic` on this machine beside
+other benches, `failures = 0`, `x_outputs = 0`, `settle_min_ns = 70.05`,
+139 s of wall and 483 CPU s with 4 workers (the serial run was not repeated
+for this RTL).
 
 ### Full phase sweep
 
@@ -412,9 +478,9 @@ phases over 100 us).
 
 `tests/faults/train2d_slip.patch` is a deliberate test bug for `patch -p1`
 from the project root. It sets the delay code one code above the middle of the
-edges found again in step 5. Applied to a copy of the tree, `python -m
-wendqs.logic` printed `failures = 40`. Every one of the 39 trained cases with a
-centre check failed because its code was not the middle of its own edges, 3 of
-them were also more than a code from the reference's centre, and the mean
-centring error was +0.79 codes. Without the patch the same command prints
-`failures = 0`.
+edges found again in step 5. Applied to a copy of commit 7138644, `python -m
+wendqs.logic` printed `failures = 42`. Every one of the 41 trained cases with
+a centre check failed because its code was not the middle of its own edges,
+one of them was also more than a code from the reference's centre, and the
+mean centring error was +0.71 codes. Without the patch the same command
+prints `failures = 0`.
