@@ -206,12 +206,20 @@ the CI run of commit 58ab307, delay line extracted, control on `cw`):
 | ff | long | 195 | 18 / 18 | 83.2 |
 | ff | short | 192 | 19 / 19 | 70.7 |
 
-The same codes came out of the CI run's `blocks` and `lane` benches. The
-stretch limit is 100 us on the long route. The logic bench's synthetic maps
-give 64.9 to 102.5 us, and in the full sweep (`make logic-sweep`, recorded in
-`doc/logic.md`) all 300 phases train, in 63.2 to 103.9 us; one phase (ff,
-long route, 290 ps, a trim moved to the far side of the run) takes longer
-than 100 us.
+The same codes came out of the CI run's `blocks` and `lane` benches. That
+run predates the settle to the oldest decision that a count uses (SETTLE 10,
+16 ns more a point). With it, the `blocks` bench at ss alone (`signoff sim
+signoff/wendqs.toml blocks --corner ss` on commit 7138644, delay line
+extracted) trained the long route to code 72 and vref codes 10 / 11 in
+77.4 us, and the short route to code 71 and 13 / 13 in 77.0 us; the long
+route's training took 355 points, one trim a sampler. The tt and ff corners
+were not run again. The stretch limit is 100 us on the long route. The logic bench's synthetic maps
+give 70.1 to 89.8 us (commit 7138644). In the full sweep (`make
+logic-sweep` on commit 9e2a644, recorded in `doc/logic.md`) all 300 phases
+train, in 67.8 to 121.6 us, and two are centred 1.5 codes from the
+reference's centre. Four phases take longer than 100 us, all on the short
+route, where trims fail at one code or more before one holds; the long
+route's longest is 97.8 us.
 
 ## Timing budget (model)
 

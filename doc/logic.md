@@ -75,12 +75,13 @@ so a write in the first two `cw` cycles after `rst_n` rises is lost.
 
 The lane settings (`dl`, `s0c`, `s1c`, `en_b`, `en_rx`, `deser_rst`) are
 static levels into the analog blocks, which capture none of them. The
-sequencer changes them only in its reset and bias steps and at a training
-point's code change, while the `ck250` counters are held. Every decision that
-a count uses is sampled at least 64 ns after the last change reaches the lane,
-even where the settings take the whole 8 ns that the flow allows them from
-`cw`'s edge to the pins, and no setting changes while a count uses the lane.
-The logic bench checks both in every case.
+sequencer changes them in its reset and bias steps and at a training point's
+code change, while the `ck250` counters are held, and in run DL and VREF drive
+the pins at once where CTRL bit 3 is set. Every decision that a count uses is
+sampled at least 64 ns after the last change reaches the lane, even where the
+settings take the whole 8 ns that the flow allows them from `cw`'s edge to the
+pins, and no setting changes while a count uses the lane. The logic bench
+checks both in every case.
 
 ## Registers and status codes
 
@@ -89,13 +90,13 @@ The register map and the status codes are tables in the datasheet
 sequencer or the training uses it, and the defaults give the point times in
 the table of the next section.
 
-`en_b` (CTRL bit 2) is the exception that a write never reaches the pin at
-once. The sequencer loads it into its pin register at the code change of each
-training point and in its reset step, and nowhere else, so it moves with the
-other settings inside a point's hold. A write during training therefore
-reaches the pin at the next point, and a write in run waits for the next
-command (CTRL bit 0 or bit 1). You select the route by writing CTRL before
-the training starts, or with the command that starts it.
+A write of `en_b` (CTRL bit 2) does not reach its pin at once. The sequencer
+loads it into its pin register at the code change of each training point and
+in its reset step, and nowhere else, so it moves with the other settings
+inside a point's hold. A write during training therefore reaches the pin at
+the next point, and a write in run waits for the next command (CTRL bit 0 or
+bit 1). You select the route by writing CTRL before the training starts, or
+with the command that starts it.
 
 SETTLE (bits 7:0) never reads below 10. A smaller value is taken as 10, the
 least settle that keeps the 64 ns of the next section, as WINDOW2 clamps the
@@ -453,26 +454,50 @@ second run, after those fixes, trained every phase. Of its 600 trims, 487 used
 the first code past the crossing, 107 the last code before it and 6 the
 crossing on the other side of the run.
 
-The last run, with the control on `cw` and the coarse crossing scan (RTL
-described under Timing), gave the results below.
+The last run, `make logic-sweep` on commit 9e2a644 (the settle to the oldest
+decision, SETTLE 10), gave the results below.
 
 | map | route | trainings | failures | largest distance of the code from the centre (codes) | training time (us) |
 |---|---|---|---|---|---|
-| ss | long | 50 | 0 | 1.0 | 63.4 to 78.9 |
-| ss | short | 50 | 0 | 1.0 | 63.4 to 99.1 |
-| tt | long | 50 | 0 | 1.0 | 63.2 to 81.1 |
-| tt | short | 50 | 0 | 1.0 | 63.3 to 83.0 |
-| ff | long | 50 | 0 | 1.0 | 66.4 to 103.9 |
-| ff | short | 50 | 0 | 1.0 | 66.2 to 99.5 |
+| ss | long | 50 | 1 | 1.5 | 68.5 to 85.4 |
+| ss | short | 50 | 0 | 1.0 | 68.2 to 119.2 |
+| tt | long | 50 | 0 | 1.0 | 67.8 to 87.2 |
+| tt | short | 50 | 0 | 1.0 | 68.3 to 89.6 |
+| ff | long | 50 | 0 | 1.0 | 71.7 to 97.8 |
+| ff | short | 50 | 1 | 1.5 | 72.0 to 121.6 |
 
 Every phase trained, and the mean of the code less the reference's centre was
--0.26 codes over the 300 trainings. The run took 789 s of wall and 3,040 CPU
-seconds (4 at a time, beside the flow bench). One training took longer than
-100 us: ff on the long route at 290 ps (103.9 us), where S0's trim fails at
-both codes beside the largest step and moves to the far side of the run. The
-run before, with the control at 250 MHz and every code scanned in step 2,
-took up to 93.5 us on the long route and 104.6 us on the short route (three
-phases over 100 us).
+-0.22 codes over the 300 trainings. The run took 1,683 s of wall and 3,136
+CPU seconds (4 at a time, beside other benches). Of its 600 trims, 500 used
+the first code past the crossing, 94 the last code before it and 6 the
+crossing on the other side of the run.
+
+Two trainings failed, each with its code 1.5 codes below the reference's
+centre: ss on the long route at 410 ps (code 62, centre 63.5) and ff on the
+short route at 330 ps (code 86, centre 87.5). In both, both edges found in
+step 5 came out a code lower than the reference's. The lower edge read clean
+one code early where the reference expects 0.76 and 1.48 wrong bits in the
+window (so no error about a third of the time), and the upper edge read an
+error one code early where it expects 0.009 and 0.47 wrong bits. The middle
+then moved by a code, and rounding down adds half a code. The cases stay in
+the sweep as failures (`doc/notes/logic_sweep_edge_draws.md`).
+
+Four trainings took longer than 100 us: ss on the short route at 280 and
+290 ps (106.7 and 119.2 us), and ff on the short route at 290 and 490 ps
+(121.6 and 101.7 us). In each, trims fail at one code or more before one
+holds. In three of them a sampler's trim fails at both codes beside its
+crossing below the run and moves to the far side, and at the worst (ff,
+short, 290 ps) the trim took 352 points, about 76 us at 217 ns a point. Every point now takes 16 ns
+more, about 9 us of the worst training. The rest of the growth against the
+run before comes from other draws of noise, because the bench now delays the
+settings by 8 ns: the RTL of commit 067ad0f on this bench took 113.1 us at
+ff (short, 290 ps, the same 352 trim points) and 97.8 us at ss (short,
+290 ps, 288 trim points against 352 now). The stretch row is judged on the `blocks` bench (77.4 us at ss, see
+`doc/datasheet.md`). The run before, with the settle of 8 cycles, trained
+every phase in 63.2 to 103.9 us with one training over 100 us (ff on the
+long route at 290 ps), and the one before that, with the control at 250 MHz
+and every code scanned in step 2, took up to 104.6 us (three phases over
+100 us).
 
 ### The training fault
 
