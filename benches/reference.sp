@@ -66,7 +66,7 @@ Xs40 r40 r0 vdd stage
 
 * start the ring from one low node
 .ic v(r0)=0
-.tran 1p 20n
+.tran 1p 16n
 
 .control
 run

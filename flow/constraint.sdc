@@ -57,10 +57,10 @@ set_output_delay {*}$at_ck250 -min 0.0 $rx_out
 # Lane settings
 # Codes, enables and deser_rst are static levels into the analog blocks,
 # which capture none of them. seq changes them only while the ck250 counters
-# are held, and no count opens within 72 ns of a change at their registers
-# (the logic bench checks it in every case), so that the lane has its 64 ns
-# of settle where they take up to one cw cycle from cw's edge at the port to
-# the pins, the tree included. They need no hold.
+# are held, and every decision that a count uses is sampled at least 64 ns
+# after a change at the lane where the settings take this whole cw cycle from
+# cw's edge at the port to the pins, the tree included (the logic bench
+# delays them by 8 ns and checks it in every case). They need no hold.
 set settings [get_ports {en_b en_rx deser_rst dl[*] s0c[*] s1c[*]}]
 set_max_delay $period_w -from [get_clocks cw] -to $settings
 set_false_path -hold -to $settings

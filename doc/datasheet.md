@@ -416,7 +416,7 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 | `cw` against `clk250` | source latency 0.127 ns min, 0.231 ns max | cw's rise less c4's from ck_p, ff and ss |
 | word side on `cw` (`tx_word`, `tx_ready`, `reg_*`, `done`, `status`) | 40 % of the 8 ns period in and out, from the tree's mean arrival | budget |
 | `rx_word`, `rx_valid` | 40 % of the 4 ns period, from `ck250`'s tree's mean arrival | budget |
-| lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels, with no count within 72 ns of a change (logic bench) | settle |
+| lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels; every decision that a count uses is sampled at least 64 ns after a change at the lane, with these 8 ns included (logic bench) | settle |
 | `rst_n` | false path (asynchronous assertion, `reset_sync` releases it) | |
 
 Every path between `cw` and `ck250` passes the toggle handshake or
