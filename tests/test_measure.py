@@ -392,3 +392,139 @@ def test_pulse_widths_fail_without_a_pulse_or_on_garbled_input():
         m.pulse_widths(t, v[:-1], 0.5)
     with pytest.raises(TypeError):
         m.pulse_widths(t, v, "half")
+
+
+# ------------------------------------------------------------------ edge_wander
+
+TCK = 1e-9
+
+
+def clock(rises, tr=40 * PS, high=TCK / 2, vdd=1.8):
+    """A clock with its rising 50 % crossings at `rises`, each pulse `high` long
+    from 50 % to 50 %, linear edges of tr."""
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r - tr / 2, 0.0), (r + tr / 2, vdd), (r + high - tr / 2, vdd), (r + high + tr / 2, 0.0)]
+    pts.append((rises[-1] + TCK, 0.0))
+    return pwl(pts)
+
+
+def test_wander_of_a_sinusoidal_clock():
+    # 10 ps of wander at 1/13 of the clock over 120 edges: 20 ps p-p, 7.07 ps rms
+    k = np.arange(120)
+    rises = 1e-9 + k * TCK + 10 * PS * np.sin(2 * np.pi * k / 13)
+    t, v = clock(rises)
+    print("sinusoidal wander, 10 ps at 1/13 of the clock")
+    w = m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])
+    assert w["n_edges"] == 120
+    assert w["pp_s"] == pytest.approx(20 * PS, rel=0.03)
+    assert w["rms_s"] == pytest.approx(10 * PS / np.sqrt(2), rel=0.03)
+    assert w["period_s"] == pytest.approx(TCK, rel=1e-4)
+
+
+def test_wander_of_alternating_steps_and_the_trend_removed():
+    # every other edge 10 ps late on a clock 0.1 % slow: 10 ps p-p, 5 ps rms, the
+    # slope taken out
+    k = np.arange(100)
+    rises = 1e-9 + k * 1.001 * TCK + 10 * PS * (k % 2)
+    t, v = clock(rises)
+    w = m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])
+    assert w["pp_s"] == pytest.approx(10 * PS, abs=0.4 * PS)
+    assert w["rms_s"] == pytest.approx(5 * PS, abs=0.2 * PS)
+    assert w["period_s"] == pytest.approx(1.001 * TCK, rel=1e-5)
+    # no wander at all on the same slow clock
+    t, v = clock(1e-9 + k * 1.001 * TCK)
+    assert m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])["pp_s"] < 0.01 * PS
+
+
+def test_wander_counts_only_the_window_and_rising_edges():
+    # a 30 ps step outside the window leaves no wander inside it
+    k = np.arange(60)
+    rises = 1e-9 + k * TCK + 30 * PS * (k >= 40)
+    t, v = clock(rises)
+    w = m.edge_wander(t, v, 0.9, TCK, 0.5e-9, 1e-9 + 39.5 * TCK)
+    assert w["n_edges"] == 40 and w["pp_s"] < 0.01 * PS
+    # falling edges that wander do not count
+    t, v = clock(1e-9 + k * TCK, high=0.4 * TCK)
+    assert m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])["pp_s"] < 0.01 * PS
+
+
+def test_wander_fails_on_a_missing_edge_a_short_run_or_garbled_input():
+    k = np.arange(60)
+    rises = 1e-9 + np.delete(k, 30) * TCK
+    t, v = clock(rises)
+    print("a clock with edge 30 missing")
+    with pytest.raises(ValueError, match="missed edge"):
+        m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])
+    t, v = clock(1e-9 + k[:10] * TCK)
+    with pytest.raises(ValueError, match="rising edges"):
+        m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1])
+    with pytest.raises(ValueError, match="outside"):
+        m.edge_wander(t, v, 0.9, TCK, 0.5e-9, t[-1] + 1e-9)
+    with pytest.raises(ValueError):
+        m.edge_wander(t, v[:-1], 0.9, TCK, 0.5e-9, t[-1])
+    with pytest.raises(ValueError):
+        m.edge_wander(t, v, 0.9, -TCK, 0.5e-9, t[-1])
+
+
+# ------------------------------------------------------------------ crossing_level
+
+def skewed_data(rise_late, n=200, tr=100 * PS):
+    """PRBS7 at 0 / 1.8 V whose rising edges sit rise_late after the bit boundary
+    and whose falling edges sit rise_late before it."""
+    bits = prbs7(n)
+    jitter = [0.0] + [rise_late if b > a else -rise_late for a, b in zip(bits[:-1], bits[1:])]
+    t, v = data_wave([1.8 * b for b in bits], jitter, tr=tr)
+    return t, v
+
+
+@pytest.mark.parametrize("rise_late, level", [(10 * PS, 0.72), (-10 * PS, 1.08), (0.0, 0.9),
+                                              (20 * PS, 0.54)])
+def test_crossing_level_of_skewed_edges(rise_late, level):
+    # 100 ps edges of 1.8 V: rising edges 10 ps late and falling 10 ps early meet
+    # 10 ps before their middles, 0.1 of the swing below mid
+    t, v = skewed_data(rise_late)
+    got = m.crossing_level(t, v, UI, 3 * UI, t[-1] - UI, 0.45, 1.35)
+    print(f"rise {rise_late / PS:+.0f} ps: crossing at {got:.4f} V")
+    assert got == pytest.approx(level, abs=1e-3)
+
+
+def test_crossing_level_fails_without_both_edges_or_a_crossing_in_the_bracket():
+    t, v = skewed_data(10 * PS)
+    with pytest.raises(ValueError, match="do not cross"):
+        m.crossing_level(t, v, UI, 3 * UI, t[-1] - UI, 0.8, 1.35)
+    step_t, step_v = pwl([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.8), (3e-9, 1.8)])
+    with pytest.raises(ValueError):
+        m.crossing_level(step_t, step_v, UI, 0.0, 3e-9, 0.45, 1.35)
+    with pytest.raises(ValueError):
+        m.crossing_level(t, v, UI, 3 * UI, t[-1] - UI, 1.35, 0.45)
+    with pytest.raises(ValueError):
+        m.crossing_level(t, v[:-1], UI, 3 * UI, t[-1] - UI, 0.45, 1.35)
+
+
+# ------------------------------------------------------------------ edge_offset, extremes
+
+def test_edge_offset_in_both_orders_across_the_fold():
+    k = np.arange(40)
+    a = 3e-9 + k * UI + 30 * PS
+    b = 3e-9 + k * 2 * UI + 480 * PS
+    assert m.edge_offset(a, b, UI) == pytest.approx(50 * PS, abs=1e-15)
+    assert m.edge_offset(b, a, UI) == pytest.approx(-50 * PS, abs=1e-15)
+    assert m.edge_offset(a + 7 * PS, a, UI) == pytest.approx(7 * PS, abs=1e-15)
+    with pytest.raises(ValueError):
+        m.edge_offset([], b, UI)
+    with pytest.raises(ValueError):
+        m.edge_offset(a, [np.nan], UI)
+
+
+def test_extremes_known_answer_and_window():
+    t, v = pwl([(0.0, 0.0), (1e-9, 2.1), (2e-9, -0.3), (3e-9, 0.9), (4e-9, 1.2)])
+    assert m.extremes(t, v, 0.0, 4e-9) == pytest.approx((-0.3, 2.1))
+    # a window between the corners takes the interpolated ends
+    assert m.extremes(t, v, 2.5e-9, 3.5e-9) == pytest.approx((0.3, 1.05))
+    with pytest.raises(ValueError):
+        m.extremes(t, v, 3e-9, 5e-9)
+    with pytest.raises(ValueError):
+        m.extremes(t, v, 3e-9, 2e-9)
+    with pytest.raises(ValueError):
+        m.extremes(t, v[:-1], 0.0, 4e-9)

@@ -545,3 +545,145 @@ def energy_pj_per_bit(t, currents_by_supply: Mapping, vdd, weights: Mapping,
     """
     return float(sum(energy_by_supply_pj_per_bit(t, currents_by_supply, vdd, weights,
                                                  nbits, t_start, t_stop).values()))
+
+
+# --------------------------------------------------------------------------
+# Clock edge wander
+
+
+def edge_wander(t, v, level: float, period: float, t_start: float, t_stop: float,
+                min_edges: int = 16) -> dict:
+    """Wander of a clock's rising crossings of level against an ideal clock.
+
+    The ideal clock is the straight line fitted by least squares to the edge
+    times against their count, so a constant frequency error is removed with
+    the phase.  Only edges inside [t_start, t_stop] count; each must follow
+    the one before by 0.75 to 1.25 period (a missed edge or a runt raises).
+    Returns pp_s and rms_s of the residuals, the fitted period_s and n_edges.
+    """
+    t, v = _waveform(t, v)
+    level = _real(level, "level")
+    period = _positive(period, "period")
+    t_start = _real(t_start, "t_start")
+    t_stop = _real(t_stop, "t_stop")
+    min_edges = _count(min_edges, "min_edges", 3)
+    if not t_start < t_stop:
+        raise ValueError(f"t_start {t_start!r} must be before t_stop {t_stop!r}")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window [{t_start!r}, {t_stop!r}] reaches outside the waveform "
+                         f"[{t[0]!r}, {t[-1]!r}]")
+
+    # take the rising edges in the window
+    x = crossings(t, v, level, "rise")
+    x = x[(x >= t_start) & (x <= t_stop)]
+    if x.size < min_edges:
+        raise ValueError(f"{x.size} rising edges in the window, need at least {min_edges}")
+    gaps = np.diff(x) / period
+    if np.any((gaps < 0.75) | (gaps > 1.25)):
+        i = int(np.argmax((gaps < 0.75) | (gaps > 1.25)))
+        raise ValueError(f"edge {i + 1} at {x[i + 1]!r} s follows the one before by "
+                         f"{gaps[i]:.3f} periods: a missed edge or a runt")
+
+    # remove the fitted line
+    k = np.arange(x.size, dtype=float)
+    slope, offset = np.polyfit(k, x, 1)
+    r = x - (offset + slope * k)
+    return {"pp_s": float(r.max() - r.min()), "rms_s": float(np.sqrt(np.mean(r ** 2))),
+            "period_s": float(slope), "n_edges": int(x.size)}
+
+
+# --------------------------------------------------------------------------
+# Eye crossing level and edge alignment
+
+
+def _circle_mean(phases: np.ndarray, period: float) -> float:
+    a = 2 * np.pi * phases / period
+    return float(np.arctan2(np.mean(np.sin(a)), np.mean(np.cos(a))) / (2 * np.pi) * period)
+
+
+def _wrapped(x, period: float):
+    return np.mod(np.asarray(x, float) + period / 2, period) - period / 2
+
+
+def crossing_level(t, v, ui: float, t_start: float, t_stop: float, lo: float, hi: float,
+                   tol: float = 1e-4) -> float:
+    """The level at which an eye's rising and falling edges cross, in V.
+
+    At a level L every rising and every falling crossing in [t_start, t_stop]
+    gets its phase on the circle of one UI, taken about the mean phase of all
+    crossings of the middle of lo and hi.  Rising phases grow with L and
+    falling ones shrink, so the mean rising phase less the mean falling one
+    changes sign once between lo and hi; the level where it is zero is found
+    by bisection to tol.  A bracket with no sign change raises.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_start = _real(t_start, "t_start")
+    t_stop = _real(t_stop, "t_stop")
+    lo = _real(lo, "lo")
+    hi = _real(hi, "hi")
+    tol = _positive(tol, "tol")
+    if not lo < hi:
+        raise ValueError(f"lo {lo!r} must be below hi {hi!r}")
+    if not t_start < t_stop:
+        raise ValueError(f"t_start {t_start!r} must be before t_stop {t_stop!r}")
+    sel = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError("fewer than two samples in the window")
+    t, v = t[sel], v[sel]
+
+    # centre the phases on the crossings of the middle level
+    mid = crossings(t, v, 0.5 * (lo + hi), "both")
+    if mid.size < 2:
+        raise ValueError(f"{mid.size} crossings of {0.5 * (lo + hi)!r} V in the window")
+    centre = _circle_mean(np.mod(mid - t_start, ui), ui)
+
+    def skew(level):
+        out = []
+        for edge in ("rise", "fall"):
+            x = crossings(t, v, level, edge)
+            if x.size == 0:
+                raise ValueError(f"no {edge} crossing of {level!r} V in the window")
+            out.append(float(np.mean(_wrapped(x - t_start - centre, ui))))
+        return out[0] - out[1]
+
+    # bisect on the rise-fall phase difference
+    a, b = skew(lo), skew(hi)
+    if not (a < 0 < b):
+        raise ValueError(f"the edges do not cross between {lo!r} and {hi!r} V "
+                         f"(rise less fall {a:.4g} s there and {b:.4g} s)")
+    while hi - lo > tol:
+        m = 0.5 * (lo + hi)
+        if skew(m) < 0:
+            lo = m
+        else:
+            hi = m
+    return 0.5 * (lo + hi)
+
+
+def edge_offset(times, reference, period: float) -> float:
+    """Mean phase of times less the mean phase of reference, on a circle of
+    period, wrapped into [-period/2, period/2): how far one signal's edges
+    sit from another's, whatever whole periods lie between them."""
+    period = _positive(period, "period")
+    x = _vector(times, "times", 1)
+    r = _vector(reference, "reference", 1)
+    return float(_wrapped(_circle_mean(np.mod(x, period), period)
+                          - _circle_mean(np.mod(r, period), period), period))
+
+
+def extremes(t, v, t_start: float, t_stop: float) -> tuple[float, float]:
+    """Lowest and highest sample of v in [t_start, t_stop], with v
+    interpolated at the window's ends."""
+    t, v = _waveform(t, v)
+    t_start = _real(t_start, "t_start")
+    t_stop = _real(t_stop, "t_stop")
+    if not t_start < t_stop:
+        raise ValueError(f"t_start {t_start!r} must be before t_stop {t_stop!r}")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window [{t_start!r}, {t_stop!r}] reaches outside the waveform "
+                         f"[{t[0]!r}, {t[-1]!r}]")
+    inside = v[(t > t_start) & (t < t_stop)]
+    ends = np.interp([t_start, t_stop], t, v)
+    both = np.concatenate((inside, ends))
+    return float(both.min()), float(both.max())
