@@ -62,6 +62,9 @@ Cw_ck250 ck250 0 50f
 .save v(xrx.vref1) v(xrx.st_in) v(xrx.sc_in) v(xrx.ck) v(xrx.cks) v(xrx.cksb) v(xrx.q_s0) v(xrx.q_s1)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(ck250) i(vclk) i(vser) i(vdq) i(vdqs) i(vstb) i(vrx)
+* the strobe's TX pads and one neighbour on each route type, for the pads'
+* extremes and the neighbours' alignment
+.save v(dqs_t_tx) v(dqs_c_tx) v(ag1_tx) v(ag3_tx)
 
 .control
 run
@@ -71,5 +74,6 @@ wrdata lane.dat v(ck_p) v(ck_n) v(c4) v(rst) v(xtx.q) v(dq_tx) v(xrx.dq_in) v(xr
 + v(xrx.st_in) v(xrx.sc_in) v(xrx.ck) v(xrx.cks) v(xrx.cksb) v(xrx.q_s0) v(xrx.q_s1)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck250)
 + i(vclk) i(vser) i(vdq) i(vdqs) i(vstb) i(vrx)
++ v(dqs_t_tx) v(dqs_c_tx) v(ag1_tx) v(ag3_tx)
 .endc
 .end

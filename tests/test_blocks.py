@@ -63,6 +63,7 @@ T_CROSS = 500e-12          # dq_in's mid crossing after the launch
 TAU = 40e-12
 XT_PEAK = 80e-3
 XT_AT = 575e-12            # crosstalk peak after its launch
+D_AGG = 14e-12             # a neighbour's source edge to its TX pad's crossing
 
 
 def _edge(t, t50, tau, rising):
@@ -84,15 +85,19 @@ def synthetic_edges(q_shift=0.0, glitch=False, xt_scale=1.0, dtx=D_TX):
     dq = _edge(t, tr + T_CROSS, TAU, True) - VDD + _edge(t, tf + T_CROSS, TAU, False)
     if glitch:
         w["v(xtx.q)"] = w["v(xtx.q)"] + VDD * ((t > tr - 6e-9) & (t < tr - 5.8e-9))
+    agg = {1: np.zeros_like(t), 2: np.zeros_like(t)}
     for e in ev:
         if e.kind != "xtalk":
             continue
+        at = B.launch_time(e.bit) + B.D_TX_GUESS + D_AGG
+        agg[e.aggressor] += (1 if e.edge == "rise" else -1) * _edge(t, at, 15e-12, True)
         # the neighbour's source crosses at launch + D_TX_GUESS; its grid point is d_tx before
         t0 = B.launch_time(e.bit) + B.D_TX_GUESS - dtx
         sign = 1 if e.edge == "rise" else -1
         amp = xt_scale * XT_PEAK * (1 + 0.05 * e.victim) * (1 if e.aggressor == 1 else 0.5)
         dq = dq + sign * amp * np.exp(-((t - t0 - XT_AT) / 30e-12) ** 2)
     w["v(dq_in)"] = dq
+    w["v(ag1_tx)"], w["v(ag2_tx)"] = agg[1], agg[2]
     return w, ev
 
 
@@ -103,6 +108,7 @@ def test_edges_known_answers():
     assert r.v_high == pytest.approx(VDD, abs=1e-3)
     assert r.d_tx == pytest.approx(D_TX, abs=0.5e-12)
     assert r.q_latency == pytest.approx(Q_LAT, abs=0.5e-12)
+    assert r.d_agg == pytest.approx(D_AGG, abs=0.5e-12)
     for name, wave, rising in (("rise", r.edge_rise, True), ("fall", r.edge_fall, False)):
         tt, vv = np.array(wave["t"]), np.array(wave["v"])
         assert tt[0] == pytest.approx(-UI) and tt[-1] == pytest.approx(B.EDGE_POST * UI)
@@ -156,6 +162,10 @@ def test_edges_glitch_on_q_fails():
 def test_edges_missing_signal_or_short_run_fails():
     w, ev = synthetic_edges()
     del w["v(dq_tx)"]
+    with pytest.raises(KeyError):
+        B.analyse_edges(w, VDD, "long", ev)
+    w, ev = synthetic_edges()
+    del w["v(ag2_tx)"]
     with pytest.raises(KeyError):
         B.analyse_edges(w, VDD, "long", ev)
     w, ev = synthetic_edges()
@@ -762,7 +772,7 @@ def _rc_edges(tau, v_low=0.0, v_high=1.8, route="long"):
     fall = {"t": t.tolist(), "v": (v_high - (v_high - v_low) * s).tolist()}
     xt = [{"aggressor": a, "victim": v, "edge": e, "t": [0.0, 9 * UI], "dv": [0.0, 0.0]}
           for a in (1, 2) for v in (0, 1) for e in ("rise", "fall")]
-    return B.RouteEdges(route, rise, fall, v_low, v_high, xt, 0.3e-9, 0.2e-9)
+    return B.RouteEdges(route, rise, fall, v_low, v_high, xt, 0.3e-9, 0.2e-9, 15e-12)
 
 
 def test_closed_eyes_open_and_slow_routes():

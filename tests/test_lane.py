@@ -26,8 +26,32 @@ def _ramp_clock(t, rises, period, tr=40e-12):
     return v
 
 
+def _nrz(t, bits, phase, tr=100e-12):
+    """NRZ of bits at 0 / VDD: the change into bit k+1 is a linear edge of tr
+    centred on T_EDGE0 + phase + k UI."""
+    k = np.floor((t - lane.T_EDGE0 - phase) / UI).astype(int)
+    frac = (t - lane.T_EDGE0 - phase) - k * UI
+    kk = np.clip(k, 0, len(bits) - 2)
+    a = np.array([bits[x] for x in kk], float)
+    b = np.array([bits[x + 1] for x in kk], float)
+    prev = np.array([bits[max(x - 1, 0)] for x in kk], float)
+    v = np.where(frac < tr / 2, prev + (a - prev) * (frac + tr / 2) / tr, a)
+    v = np.where(frac > UI - tr / 2, a + (b - a) * (frac - (UI - tr / 2)) / tr, v)
+    return v * VDD
+
+
+def _warped(t, rises, period, amp, wander_period):
+    """_ramp_clock with its edges moved by amp * sin(2 pi t / wander_period)."""
+    return _ramp_clock(t - amp * np.sin(2 * np.pi * t / wander_period), rises, period)
+
+
+PAD_PHASE = 465e-12         # the victim's TX pad crossings after each grid point
+AGG_BITS = prbs.prbs7(250, seed=lane.AGG_SEEDS[0])
+
+
 def synthetic(bits, d0=20e-12, d1=-10e-12, tdec0=15e-12, tdec1=25e-12, flip=None,
-              current_ma=1.0):
+              current_ma=1.0, ck_wander=0.0, cks_wander=0.0, taps=(0.0, 0.0),
+              offsets=(12e-12, -20e-12)):
     t = np.arange(0, T_END, DT)
     w = {"time": t}
     ck_first = 2e-9
@@ -53,11 +77,22 @@ def synthetic(bits, d0=20e-12, d1=-10e-12, tdec0=15e-12, tdec1=25e-12, flip=None
     v = np.where(frac < tr / 2, prev + (a - prev) * (frac + tr / 2) / tr, a)
     v = np.where(frac > UI - tr / 2, a + (b - a) * (frac - (UI - tr / 2)) / tr, v)
     w["v(xrx.dq_in)"] = v * VDD
-    w["v(xrx.vref0)"] = np.full_like(t, VDD / 2)
-    w["v(xrx.vref1)"] = np.full_like(t, VDD / 2)
+    w["v(xrx.vref0)"] = np.full_like(t, VDD / 2 + taps[0])
+    w["v(xrx.vref1)"] = np.full_like(t, VDD / 2 + taps[1])
     centre = lane.T_EDGE0 + X_PHASE + UI / 2
-    w["v(xrx.cks)"] = _ramp_clock(t, centre + d0 - tdec0, 1e-9)
+    w["v(xrx.cks)"] = _warped(t, centre + d0 - tdec0, 1e-9, cks_wander, 3.7e-9)
     w["v(xrx.cksb)"] = _ramp_clock(t, centre + UI + d1 - tdec1, 1e-9)
+    w["v(xrx.ck)"] = _warped(t, centre + d0 - tdec0 - 2.5e-9, 1e-9, ck_wander, 3.7e-9)
+    # TX pads: DQ and the strobe's pair on the victim's phase, the neighbours offset
+    w["v(dq_tx)"] = _nrz(t, bits, PAD_PHASE)
+    w["v(ag1_tx)"] = _nrz(t, AGG_BITS, PAD_PHASE + offsets[0], tr=50e-12)
+    w["v(dqs_t_tx)"] = _ramp_clock(t, lane.T_EDGE0 + PAD_PHASE, 1e-9)
+    w["v(dqs_c_tx)"] = VDD - w["v(dqs_t_tx)"]
+    w["v(ag3_tx)"] = _nrz(t, AGG_BITS, PAD_PHASE + offsets[1], tr=50e-12)
+    # RX strobe pads: the review's swing at ss on one, the other inside the rails
+    st = 0.5 * VDD + 0.5 * VDD * np.sin(2 * np.pi * (t - lane.T_EDGE0) / 1e-9)
+    w["v(xrx.st_in)"] = np.where(t > 50e-9, -0.27 + (1.93 + 0.27) * st / VDD, st)
+    w["v(xrx.sc_in)"] = VDD - st
     for s in lane.SUPPLY_WEIGHTS:
         w[f"i({s})"] = np.full_like(t, -current_ma * 1e-3)   # drawn: negative in ngspice
     return w
@@ -86,6 +121,92 @@ def test_clean_lane_known_answers():
     assert f["centring_worst_ps"] == pytest.approx(20, abs=1.0)
     # 1 mA from 1.8 V over one UI is 0.9 pJ; three supplies at weight 1, three at 1/8
     assert f["energy_pj_per_bit"] == pytest.approx(0.9 * (3 + 3 / 8), rel=1e-3)
+
+
+def test_clean_lane_strobe_pads_taps_and_neighbours():
+    f = analyse(synthetic(BITS))
+    print({k: round(v, 3) for k, v in f.items() if "wander" in k or "pad_" in k or "neighbour" in k})
+    for name in ("ck", "cks"):
+        assert f[f"{name}_wander_pp_ps"] < 0.05
+        assert f[f"{name}_wander_rms_ps"] < 0.02
+    # symmetric 100 ps edges cross at mid-swing, where both taps sit
+    assert f["dq_crossing_level_mv"] == pytest.approx(900, abs=0.5)
+    assert f["vref0_minus_crossing_mv"] == pytest.approx(0, abs=0.5)
+    assert f["vref1_minus_crossing_mv"] == pytest.approx(0, abs=0.5)
+    assert f["pad_st_in_min_v"] == pytest.approx(-0.27, abs=1e-3)
+    assert f["pad_st_in_max_v"] == pytest.approx(1.93, abs=1e-3)
+    assert f["pad_sc_in_min_v"] == pytest.approx(0.0, abs=1e-3)
+    assert f["pad_sc_in_max_v"] == pytest.approx(VDD, abs=1e-3)
+    for pad in ("dq_tx", "dqs_t_tx", "dqs_c_tx", "dq_in"):
+        assert f[f"pad_{pad}_min_v"] == pytest.approx(0.0, abs=1e-3), pad
+        assert f[f"pad_{pad}_max_v"] == pytest.approx(VDD, abs=1e-3), pad
+    assert f["neighbour_offset_dq_ps"] == pytest.approx(12, abs=0.1)
+    assert f["neighbour_offset_dqs_ps"] == pytest.approx(-20, abs=0.1)
+
+
+@pytest.mark.parametrize("ck_amp, cks_amp", [(0.0, 8e-12), (8e-12, 0.0), (3e-12, 12e-12)])
+def test_strobe_wander_at_ck_and_cks_in_both_orders(ck_amp, cks_amp):
+    # a sinusoidal wander of amplitude A: 2A peak to peak, A / sqrt 2 rms, within
+    # what the fitted line takes from 23.5 periods of it
+    f = analyse(synthetic(BITS, ck_wander=ck_amp, cks_wander=cks_amp,
+                          d0=0.0, tdec0=0.0, d1=0.0, tdec1=0.0))
+    for name, amp in (("ck", ck_amp), ("cks", cks_amp)):
+        a = amp * 1e12
+        assert f[f"{name}_wander_pp_ps"] == pytest.approx(2 * a, abs=0.05 + 0.1 * a)
+        assert f[f"{name}_wander_rms_ps"] == pytest.approx(a / np.sqrt(2), abs=0.05 + 0.05 * a)
+
+
+@pytest.mark.parametrize("taps", [(-0.068, 0.020), (0.020, -0.068)])
+def test_taps_against_the_crossing_level_in_both_orders(taps):
+    f = analyse(synthetic(BITS, taps=taps))
+    assert f["vref0_minus_crossing_mv"] == pytest.approx(taps[0] * 1e3, abs=0.5)
+    assert f["vref1_minus_crossing_mv"] == pytest.approx(taps[1] * 1e3, abs=0.5)
+    assert f["vref0_mv"] == pytest.approx(900 + taps[0] * 1e3, abs=1e-6)
+
+
+def test_neighbour_offsets_in_both_orders():
+    f = analyse(synthetic(BITS, offsets=(-150e-12, 90e-12)))
+    assert f["neighbour_offset_dq_ps"] == pytest.approx(-150, abs=0.1)
+    assert f["neighbour_offset_dqs_ps"] == pytest.approx(90, abs=0.1)
+
+
+@pytest.mark.parametrize("node", ["v(ag3_tx)", "v(dqs_c_tx)", "v(xrx.ck)", "v(xrx.st_in)"])
+def test_missing_pad_strobe_or_neighbour_fails(node):
+    w = synthetic(BITS)
+    del w[node]
+    with pytest.raises(KeyError):
+        analyse(w)
+
+
+def test_strobe_with_a_lost_edge_fails():
+    w = synthetic(BITS)
+    t = w["time"]
+    w["v(xrx.ck)"] = np.where((t > 50e-9) & (t < 51e-9), 0.0, w["v(xrx.ck)"])
+    with pytest.raises(ValueError, match="missed edge"):
+        analyse(w)
+
+
+def test_neighbour_phase_lines_the_pads_up():
+    assert lane.neighbour_phase(465e-12, 15e-12) == pytest.approx(450e-12)
+    assert lane.neighbour_phase(1093e-12, 15e-12) == pytest.approx(78e-12)
+    assert lane.neighbour_phase(858e-12, 370e-12) == pytest.approx(488e-12)
+
+
+def test_wander_of_an_earlier_run(tmp_path):
+    w = synthetic(BITS, ck_wander=5e-12)
+    names = ["time", "v(ck250)", "v(xrx.ck)", "v(xrx.cks)"]
+    path = tmp_path / "lane.dat"
+    np.savetxt(path, np.column_stack([w[n] for n in names]), fmt="%.9e",
+               header=" ".join(names), comments="")
+    f = lane.wander_of_run(path, VDD)
+    assert f["ck_wander_pp_ps"] == pytest.approx(10, abs=0.5)
+    assert f["cks_wander_pp_ps"] < 0.05
+    assert lane.main(["--corner", "tt", "--wander", str(path)]) == 0
+    path.write_text(path.read_text().replace("v(xrx.ck) ", "v(xrx.ckx) ", 1))
+    with pytest.raises(KeyError):
+        lane.wander_of_run(path, VDD)
+    assert lane.main(["--corner", "tt", "--wander", str(path)]) == 1
+    assert lane.main(["--corner", "tt", "--wander", str(tmp_path / "none.dat")]) == 1
 
 
 def test_one_wrong_bit_is_one_error():

@@ -370,7 +370,7 @@ T_LAUNCH = lane.T_EDGE0 + 20 * UI
 
 def test_agreement_eye_by_hand(rc):
     e = model.agreement_eye(rc.route("long"), PATTERN, T_LAUNCH, lane.T_EDGE0 + 0.35e-9,
-                            T_LAUNCH + 2 * UI, T_LAUNCH + 120 * UI, MID)
+                            T_LAUNCH + 2 * UI, T_LAUNCH + 120 * UI, MID, xtalk_lead=0.0)
     assert e["width_ui"] == pytest.approx((RIGHT - LEFT) / UI, abs=2e-3)
     assert e["centre_phase_s"] == pytest.approx(CENTRE, abs=1 * PS)
     assert e["height_v"] == pytest.approx(2 * RAIL - 1, abs=2e-3)
@@ -384,7 +384,8 @@ def test_agreement_crosstalk_from_the_lane_aggressors():
     route = f.route("long")
     phase = lane.T_EDGE0 + 0.35e-9
     t_end = lane.T_EDGE0 + 60 * UI
-    t, v = model.lane_waveform(route, [1] * 80, lane.T_EDGE0, phase, lane.T_EDGE0, t_end)
+    t, v = model.lane_waveform(route, [1] * 80, lane.T_EDGE0, phase, lane.T_EDGE0, t_end,
+                               xtalk_lead=0.0)
     a = prbs.prbs7(70, seed=lane.AGG_SEEDS[0])
     first = next(i for i in range(1, 70) if a[i] and not a[i - 1])
     peak = phase + first * UI + 150 * PS
@@ -393,7 +394,13 @@ def test_agreement_crosstalk_from_the_lane_aggressors():
     ups = sum(1 for i in range(1, 70) if a[i] and not a[i - 1]
               and phase + i * UI + 250 * PS < t_end)
     assert np.count_nonzero(np.diff((v > 1.05).astype(int)) == 1) == ups
-    t, v = model.lane_waveform(route, [0] * 80, lane.T_EDGE0, phase, lane.T_EDGE0, t_end)
+    # records launched 120 ps before their source edge put every bump 120 ps earlier
+    t, v = model.lane_waveform(route, [1] * 80, lane.T_EDGE0, phase, lane.T_EDGE0, t_end,
+                               xtalk_lead=120 * PS)
+    assert np.interp(peak - 120 * PS, t, v) == pytest.approx(1.1, abs=1e-3)
+    assert np.interp(peak, t, v) == pytest.approx(1.0, abs=1e-3)
+    t, v = model.lane_waveform(route, [0] * 80, lane.T_EDGE0, phase, lane.T_EDGE0, t_end,
+                               xtalk_lead=0.0)
     assert np.max(np.abs(v)) == pytest.approx(0.0, abs=1e-9)
 
 
@@ -402,7 +409,7 @@ def test_first_launch_found_from_crossings(rc):
     bits = lane.sent_stream(16)
     t_launch = lane.T_EDGE0 + 13 * UI
     t, v = model.lane_waveform(route, bits, t_launch, lane.T_EDGE0, lane.T_EDGE0,
-                               t_launch + 120 * UI)
+                               t_launch + 120 * UI, xtalk_lead=0.0)
     rise = measure.crossings(t, v, MID, "rise")
     fall = measure.crossings(t, v, MID, "fall")
     assert model.first_launch(route, bits, rise, fall, MID) == pytest.approx(t_launch, abs=1e-15)
@@ -424,7 +431,7 @@ def test_agreement_errors_both_ways():
 def test_agreement_refuses_short_bits(rc):
     with pytest.raises(ValueError, match="before t_stop"):
         model.agreement_eye(rc.route("long"), [0, 1] * 10, T_LAUNCH, T_LAUNCH,
-                            T_LAUNCH + 2 * UI, T_LAUNCH + 60 * UI, MID)
+                            T_LAUNCH + 2 * UI, T_LAUNCH + 60 * UI, MID, xtalk_lead=0.0)
 
 
 # ------------------------------------------------------------------ plot

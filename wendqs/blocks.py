@@ -219,6 +219,7 @@ class RouteEdges:
     xtalk: list
     d_tx: float               # launch to the TX pad's crossing (mean of both edges)
     q_latency: float          # launch to the serialiser output's crossing
+    d_agg: float              # a neighbour's source edge to its TX pad's crossing
 
     def to_json(self) -> dict:
         return {"edge_rise": self.edge_rise, "edge_fall": self.edge_fall,
@@ -266,13 +267,16 @@ def analyse_edges(w: dict, vdd: float, route: str, events: list[Event]) -> Route
     v_high = level_before(t, dq, t_fall)
     d_tx = float(np.mean(d_tx))
 
-    # crosstalk: each neighbour edge counts as launched d_tx before its source's crossing,
-    # as the lane puts its neighbours' edges on the victim's own TX pad crossings
+    # crosstalk: each neighbour edge counts as launched d_tx before its source's crossing
     xt = []
+    d_agg = []
     for e in events:
         if e.kind != "xtalk":
             continue
-        t0 = launch_time(e.bit) + D_TX_GUESS - d_tx
+        t_src = launch_time(e.bit) + D_TX_GUESS
+        d_agg.append(first_crossing(t, w[f"v(ag{e.aggressor}_tx)"], vdd / 2, e.edge,
+                                    t_src - UI / 2, t_src + UI) - t_src)
+        t0 = t_src - d_tx
         quiet = level_before(t, dq, t0)
         rel, v = window(t, dq, t0)
         entry = {"aggressor": e.aggressor, "victim": e.victim, "edge": e.edge}
@@ -280,7 +284,7 @@ def analyse_edges(w: dict, vdd: float, route: str, events: list[Event]) -> Route
         xt.append(entry)
 
     return RouteEdges(route, _wave(*out["rise"]), _wave(*out["fall"]), v_low, v_high, xt,
-                      d_tx, float(np.mean(lat)))
+                      d_tx, float(np.mean(lat)), float(np.mean(d_agg)))
 
 
 def route_edges(setup: lane.Setup, route: str) -> RouteEdges:
@@ -299,7 +303,8 @@ def edge_summary(r: RouteEdges) -> dict:
     mid = 0.5 * (r.v_low + r.v_high)
     swing = r.v_high - r.v_low
     fig = {"v_low_mv": r.v_low * 1e3, "v_high_mv": r.v_high * 1e3,
-           "tx_pad_delay_ps": r.d_tx * 1e12, "q_latency_ps": r.q_latency * 1e12}
+           "tx_pad_delay_ps": r.d_tx * 1e12, "q_latency_ps": r.q_latency * 1e12,
+           "neighbour_pad_delay_ps": r.d_agg * 1e12}
     for name, wv, sign in (("rise", r.edge_rise, 1), ("fall", r.edge_fall, -1)):
         tt, vv = np.array(wv["t"]), np.array(wv["v"])
         x = measure.crossings(tt, vv, mid, name)

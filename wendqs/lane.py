@@ -26,6 +26,13 @@ SUPPLY_WEIGHTS = {    # one DQ with one eighth of what the slice's 8 DQ share
     "vser": 1.0, "vdq": 1.0, "vrx": 1.0,
     "vclk": 1 / 8, "vdqs": 1 / 8, "vstb": 1 / 8,
 }
+PADS = {              # TX pads, then the RX pads' core side (1.4 ohm of strap away)
+    "dq_tx": "v(dq_tx)", "dqs_t_tx": "v(dqs_t_tx)", "dqs_c_tx": "v(dqs_c_tx)",
+    "dq_in": "v(xrx.dq_in)", "st_in": "v(xrx.st_in)", "sc_in": "v(xrx.sc_in)",
+}
+NEIGHBOURS = {        # one neighbour of each route type against its victim's TX pad
+    "dq": ("v(ag1_tx)", "v(dq_tx)"), "dqs": ("v(ag3_tx)", "v(dqs_t_tx)"),
+}
 
 
 class LaneError(RuntimeError):
@@ -176,6 +183,13 @@ def codes_stim(vdd: float, dl_code: int, c0: int, c1: int) -> str:
 
 def rst_stim(name: str, node: str, t_release: float, vdd: float) -> str:
     return _src_pwl(name, node, [0.0, t_release], [1, 0], vdd, tr=50e-12, rs=200.0)
+
+
+def neighbour_phase(d_tx: float, d_agg: float) -> float:
+    """Where the neighbours' source edges go after each grid point so that
+    their TX pads cross with the victim's: d_tx from the victim's launch to
+    its TX pad, d_agg from a neighbour's source edge to its own pad."""
+    return (d_tx - d_agg) % UI
 
 
 def aggressor_stim(vdd: float, t_phase: float, t_stop: float) -> str:
@@ -471,6 +485,7 @@ def stepped_stim(vdd: float, codes: list[int], xtx_phase: float | None = None,
 
 
 PREAMBLE_BYTES = 4    # 1010 bytes sent before the PRBS7 bits (16 ns)
+FIRST_BIT_AFTER_CAPTURE = 2e-9   # the first bit reaches the sampler input about this late
 RX_START = 14e-9      # words are compared from this long after the first capture
 LANE_SPAN = 92e-9     # simulated from the first capture on
 
@@ -558,6 +573,12 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     worst = measure.worst_centring([c0, c1])
     # reference ripple at each sampler's decision instants (kickback and code feedthrough)
     ripple = [vref_ripple(t, w[n], s) for n, s in (("v(xrx.vref0)", s0), ("v(xrx.vref1)", s1))]
+
+    # trained taps against the level where the data's edges cross
+    crossing = measure.crossing_level(t, w["v(xrx.dq_in)"], UI, t0, t_b, 0.25 * vdd, 0.75 * vdd)
+    inside = (t >= t0) & (t <= t_b)
+    taps = [float(np.mean(w[n][inside])) for n in ("v(xrx.vref0)", "v(xrx.vref1)")]
+
     # energy over whole UIs of PRBS traffic, by supply
     n_ui = int((t_b - t_a) / UI)
     t_e = t_a + n_ui * UI
@@ -584,9 +605,71 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
         "vref1_ripple_mv": ripple[1] * 1e3,
         "crossing_slew_min_mv_per_ps": float(slew.min()) * 1e-9,
         "crossing_slew_median_mv_per_ps": float(np.median(slew)) * 1e-9,
+        "dq_crossing_level_mv": crossing * 1e3,
+        "vref0_mv": taps[0] * 1e3,
+        "vref1_mv": taps[1] * 1e3,
+        "vref0_minus_crossing_mv": (taps[0] - crossing) * 1e3,
+        "vref1_minus_crossing_mv": (taps[1] - crossing) * 1e3,
+        **strobe_wander(w, vdd, t_a, t_b),
+        **pad_extremes(w, T_RST, float(t[-1])),
+        **neighbour_offsets(w, vdd, T_RST, float(t[-1])),
     }
     window = {"t0": t0, "t_stop": t_b, "threshold": thr, "centre_phase_s": centre}
     return LaneResult(fig, notes, window)
+
+
+def strobe_wander(w: dict, vdd: float, t_a: float, t_b: float) -> dict:
+    """Edge wander of the strobe receiver's output (ck) and the delay line's
+    (cks) against a fitted ideal clock, in ps."""
+    out = {}
+    for name in ("ck", "cks"):
+        x = measure.edge_wander(w["time"], w[f"v(xrx.{name})"], vdd / 2, TCK, t_a, t_b)
+        out[f"{name}_wander_pp_ps"] = x["pp_s"] * 1e12
+        out[f"{name}_wander_rms_ps"] = x["rms_s"] * 1e12
+    return out
+
+
+def pad_extremes(w: dict, t_a: float, t_b: float) -> dict:
+    """Lowest and highest voltage at each pad, in V."""
+    out = {}
+    for pad, node in PADS.items():
+        lo, hi = measure.extremes(w["time"], w[node], t_a, t_b)
+        out[f"pad_{pad}_min_v"] = lo
+        out[f"pad_{pad}_max_v"] = hi
+    return out
+
+
+def neighbour_offsets(w: dict, vdd: float, t_a: float, t_b: float) -> dict:
+    """Mean offset of a neighbour's TX pad crossings from its victim's, in ps,
+    on the DQ route and on the DQS_t route."""
+    t = w["time"]
+    out = {}
+    for route, (agg, victim) in NEIGHBOURS.items():
+        xa = measure.crossings(t, w[agg], vdd / 2, "both")
+        xv = measure.crossings(t, w[victim], vdd / 2, "both")
+        xa, xv = xa[(xa > t_a) & (xa < t_b)], xv[(xv > t_a) & (xv < t_b)]
+        if xa.size < 8 or xv.size < 8:
+            raise LaneError(f"{route} route: {xa.size} neighbour and {xv.size} victim crossings "
+                            "at the TX pads")
+        out[f"neighbour_offset_{route}_ps"] = measure.edge_offset(xa, xv, UI) * 1e12
+    return out
+
+
+def prbs_window(w: dict, vdd: float, t_first_bit: float) -> tuple[float, float]:
+    """The span that analyse_lane measures the wander over: from two UI after
+    the first bit to the run's last ck250 edge."""
+    ck250 = measure.crossings(w["time"], w["v(ck250)"], vdd / 2, "rise")
+    if ck250.size == 0:
+        raise LaneError("ck250 never rises")
+    return t_first_bit + 2 * UI, float(ck250[-1])
+
+
+def wander_of_run(path: Path, vdd: float) -> dict:
+    """The strobe's edge wander in a lane run's lane.dat, over the window that
+    the bench itself uses."""
+    w = measure.read_wrdata(path)
+    t_a, t_b = prbs_window(w, vdd, predicted_capture() + FIRST_BIT_AFTER_CAPTURE)
+    return strobe_wander(w, vdd, t_a, t_b)
 
 
 def vref_ripple(t, v, instants) -> float:
@@ -609,7 +692,11 @@ def main(argv=None) -> int:
     ap.add_argument("--route", default="long", choices=ROUTES)
     ap.add_argument("--stand-in", default="", help="blocks to replace by behavioural stand-ins (never signed off)")
     ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--wander", metavar="LANE_DAT", type=Path,
+                    help="only measure the strobe's edge wander in an earlier run's lane.dat")
     args = ap.parse_args(argv)
+    if args.wander:
+        return wander_main(args)
     t_start = time.time()
     cpu0 = os.times()
     # the lane's chain (block runs, training, then one long transistor run)
@@ -651,7 +738,10 @@ def main(argv=None) -> int:
         cks_phase = (runs.figures["routes"][route]["s0_s"][code] - tdec0) % TCK
         base = T_EDGE0 + cks_phase + 0.5 * TCK
         t_rx_release = base + math.ceil((T_RST + 3e-9 - base) / TCK) * TCK
-        agg_phase = blocks.D_TX_GUESS
+        edges = runs.edges[route]
+        agg_phase = neighbour_phase(edges.d_tx, edges.d_agg)
+        say(f"neighbours' source edges {agg_phase * 1e12:.1f} ps after each grid point "
+            f"(TX pad delay {edges.d_tx * 1e12:.1f} ps, neighbour's {edges.d_agg * 1e12:.1f} ps)")
         stim, bits = lane_stim(setup.vdd, code, t_c4, agg_phase, t_rx_release, t_stop, route,
                                (c0, c1))
         rd = run(setup, "lane.sp", "lane", stim)
@@ -661,7 +751,8 @@ def main(argv=None) -> int:
         c4 = c4[c4 > T_RST]
         if c4.size == 0 or abs(c4[0] - t_c4) > 1.2e-9:
             raise LaneError(f"first capture edge at {c4[:1]} s, predicted {t_c4:.3e} s")
-        res = analyse_lane(w, setup.vdd, bits, t_rx_release, tdec0, tdec1, t_c4 + 2e-9, t_c4)
+        res = analyse_lane(w, setup.vdd, bits, t_rx_release, tdec0, tdec1,
+                           t_c4 + FIRST_BIT_AFTER_CAPTURE, t_c4)
 
         # the model's eye of this very run: same bits, neighbours, window and threshold
         rt = figs.route(route)
@@ -671,7 +762,7 @@ def main(argv=None) -> int:
         up = np.interp(xs + 5e-12, w["time"], w["v(xrx.dq_in)"]) > win["threshold"]
         t_launch0 = model.first_launch(rt, bits, xs[up], xs[~up], win["threshold"])
         me = model.agreement_eye(rt, bits, t_launch0, T_EDGE0 + agg_phase, win["t0"],
-                                 win["t_stop"], win["threshold"])
+                                 win["t_stop"], win["threshold"], xtalk_lead=edges.d_tx)
         err = model.agreement_errors(me, res.figures["eye_width_ui"],
                                      res.figures["eye_height_mv"] * 1e-3)
 
@@ -685,6 +776,8 @@ def main(argv=None) -> int:
             "dl_code": code, "vref_code0": c0, "vref_code1": c1,
             "train_time_us": trained["train_time_us"],
             "tdec_s0_ps": tdec0 * 1e12, "tdec_s1_ps": tdec1 * 1e12,
+            "tx_pad_delay_ps": edges.d_tx * 1e12, "neighbour_pad_delay_ps": edges.d_agg * 1e12,
+            "neighbour_phase_ps": agg_phase * 1e12,
             "predicted_centring_s0_ps": pred0, "predicted_centring_s1_ps": pred1,
             "model_eye_width_ui": me["width_ui"], "model_eye_height_mv": me["height_v"] * 1e3,
             "model_width_err_pct": err["model_width_err_pct"],
@@ -702,6 +795,20 @@ def main(argv=None) -> int:
     except (LaneError, ValueError, KeyError, OSError, RuntimeError) as e:
         print(f"lane FAILED: {type(e).__name__}: {e}")
         return 1
+
+
+def wander_main(args) -> int:
+    """Print the edge wander at ck and cks of an earlier lane run at its corner."""
+    vdd = spice.CORNERS[args.corner].vdd
+    print(f"strobe edge wander in {args.wander} at corner {args.corner} (vdd {vdd} V)")
+    try:
+        figs = wander_of_run(args.wander, vdd)
+    except (LaneError, ValueError, KeyError, OSError) as e:
+        print(f"lane wander FAILED: {type(e).__name__}: {e}")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -832,14 +832,18 @@ def _peak_time(rec: Record) -> float:
 
 
 def lane_waveform(route: Route, bits, t_launch0: float, agg_t_phase: float,
-                  t_start: float, t_stop: float, dt: float = 1e-12) -> tuple[np.ndarray, np.ndarray]:
+                  t_start: float, t_stop: float, dt: float = 1e-12, *,
+                  xtalk_lead: float) -> tuple[np.ndarray, np.ndarray]:
     """The sampler input of the lane, by superposition of the measured responses.
 
     bits[n] is launched at t_launch0 + n UI (lane time), bits before bits[0]
     equal it.  The DQ route's aggressors carry lane.AGG_SEEDS[0] and [1]'s
-    PRBS7 with bit i from agg_t_phase + i UI, as lane.aggressor_stim makes
-    them.  Each aggressor transition takes the crosstalk record of the
-    victim level found at its peak.  No jitter and no noise are added.
+    PRBS7 with bit i from agg_t_phase + i UI at their sources, as
+    lane.aggressor_stim makes them.  The crosstalk records count each
+    neighbour edge as launched xtalk_lead before its source edge (the
+    victim's TX delay, blocks.analyse_edges).  Each aggressor transition
+    takes the crosstalk record of the victim level found at its peak.  No
+    jitter and no noise are added.
     """
     ui = route.ui_s
     b = np.asarray(bits)
@@ -863,13 +867,13 @@ def lane_waveform(route: Route, bits, t_launch0: float, agg_t_phase: float,
     victim = v.copy()
 
     # add the DQ route's two aggressors
-    n_agg = int((t_stop - agg_t_phase) / ui) + 2
+    n_agg = int((t_stop - agg_t_phase + xtalk_lead) / ui) + 2
     for agg, seed in zip(AGGRESSORS, lane.AGG_SEEDS[:2]):
         a = prbs.prbs7(n_agg, seed=seed)
         for i in range(1, n_agg):
             if a[i] == a[i - 1]:
                 continue
-            at = agg_t_phase + i * ui
+            at = agg_t_phase - xtalk_lead + i * ui
             edge = "rise" if a[i] else "fall"
             peak = at + _peak_time(route.xtalk[(agg, 1, edge)])
             high = np.interp(peak, t, victim) > route.mid_v
@@ -878,12 +882,14 @@ def lane_waveform(route: Route, bits, t_launch0: float, agg_t_phase: float,
 
 
 def agreement_eye(route: Route, bits, t_launch0: float, agg_t_phase: float, t0: float,
-                  t_stop: float, threshold: float) -> dict:
+                  t_stop: float, threshold: float, *, xtalk_lead: float) -> dict:
     """The model's eye of the lane's own run, measured by measure.eye exactly as the
     lane measures its own (t0, t_stop and threshold as analyse_lane passes them).
-    Returns measure.eye's dict (width_ui, height_v, ...) and what it assumes."""
+    agg_t_phase and xtalk_lead are lane_waveform's.  Returns measure.eye's dict
+    (width_ui, height_v, ...) and what it assumes."""
     ui = route.ui_s
-    t, v = lane_waveform(route, bits, t_launch0, agg_t_phase, t0 - ui, t_stop)
+    t, v = lane_waveform(route, bits, t_launch0, agg_t_phase, t0 - ui, t_stop,
+                         xtalk_lead=xtalk_lead)
     e = measure.eye(t, v, ui, t0, threshold, t_stop=t_stop)
     e["assumes"] = "superposition of the block runs' responses, no added jitter or noise"
     return e

@@ -42,7 +42,7 @@ model.write_tables(figures, "long", "build/runs/blocks.ss/tables/long")
 | `write_tables(figures, route_name, folder, offsets_v=None, noise_v=1e-3, rj_rms_s=2e-12, seed=1)` | the folder of tables for the bit-level lane |
 | `read_tables(folder)` | those tables back as arrays |
 | `crossing_delay(route)`, `context_levels(route)` | `t_x` and the 16 x 500 levels of `lvl_mv.txt`, in V |
-| `agreement_eye(route, bits, t_launch0, agg_t_phase, t0, t_stop, threshold)` | `measure.eye`'s dict for the model's copy of a lane run |
+| `agreement_eye(route, bits, t_launch0, agg_t_phase, t0, t_stop, threshold, xtalk_lead=d_tx)` | `measure.eye`'s dict for the model's copy of a lane run |
 | `first_launch(route, bits, rise_times, fall_times, threshold)` | launch time of `bits[0]` on the TX grid, from the lane's own crossings |
 | `agreement_errors(model_eye, lane_width_ui, lane_height_v)` | `model_width_err_pct`, `model_height_err_pct` |
 | `plot_margin_scan(figures, route_name, out, run_name, vref_code0, vref_code1, trained_code=None, kind="code")` | a PNG of the margin against the code, or of the rails against tau (`kind="rails"`) |
@@ -153,7 +153,9 @@ The specification compares the model's eye with the transistor lane's. The
 model copies the lane's own run: the victim's bits (`lane.sent_stream`), each
 bit launched on the TX grid from `t_launch0`, and the DQ route's two
 aggressors with `lane.AGG_SEEDS[0]` and `[1]`, bit i from
-`agg_t_phase + i UI`, as `lane.aggressor_stim` makes them. The four
+`agg_t_phase + i UI` at their sources, as `lane.aggressor_stim` makes them.
+Their crosstalk records are placed `xtalk_lead` (the victim's TX pad delay)
+before those source edges, following the records' time reference. The four
 aggressors of the strobe routes do not couple to the victim and are left out.
 Each aggressor transition takes the crosstalk record of the victim level
 found at its peak. No jitter or noise is added, and the waveform is measured
@@ -191,8 +193,9 @@ victim is launched by the bench clock's 50 % crossing at t = n UI (UI =
 response with t = 0 is the response to a transition launched at a grid point.
 A strobe edge k of S0 decides at k ns + `s0_s[code]`, and S1 at k ns +
 `s1_s[code]`, on the same grid.  An aggressor transition launched at t = 0 has
-its bench source's ramp centred at t = 0, as `lane.aggressor_stim` places its
-change times.
+its bench source's ramp centred at t = `d_tx`, the victim's delay from its
+launch to its TX pad's crossing. The neighbour's own pad crosses a few ps
+after its source (`neighbour_pad_delay_ps` in the blocks bench).
 
 The bit-level lane counts from the **data grid at the sampler input**: bit m
 occupies [m UI, (m + 1) UI), its boundaries being the mean crossing of the
