@@ -192,21 +192,31 @@ def test_neighbour_phase_lines_the_pads_up():
     assert lane.neighbour_phase(858e-12, 370e-12) == pytest.approx(488e-12)
 
 
-def test_wander_of_an_earlier_run(tmp_path):
-    w = synthetic(BITS, ck_wander=5e-12)
-    names = ["time", "v(ck250)", "v(xrx.ck)", "v(xrx.cks)"]
+def test_remeasure_an_earlier_run(tmp_path):
+    # an older deck's columns: no strobe TX pads and no neighbours
+    w = synthetic(BITS, ck_wander=5e-12, taps=(-0.030, 0.010))
+    names = ["time", "v(ck250)", "v(xrx.ck)", "v(xrx.cks)", "v(xrx.dq_in)", "v(xrx.vref0)",
+             "v(xrx.vref1)", "v(dq_tx)", "v(xrx.st_in)", "v(xrx.sc_in)"]
     path = tmp_path / "lane.dat"
     np.savetxt(path, np.column_stack([w[n] for n in names]), fmt="%.9e",
                header=" ".join(names), comments="")
-    f = lane.wander_of_run(path, VDD)
+    f = lane.remeasure_run(path, VDD)
+    print({k: v for k, v in f.items()})
     assert f["ck_wander_pp_ps"] == pytest.approx(10, abs=0.5)
     assert f["cks_wander_pp_ps"] < 0.05
-    assert lane.main(["--corner", "tt", "--wander", str(path)]) == 0
+    assert f["vref0_minus_crossing_mv"] == pytest.approx(-30, abs=0.5)
+    assert f["vref1_minus_crossing_mv"] == pytest.approx(10, abs=0.5)
+    assert f["pad_st_in_min_v"] == pytest.approx(-0.27, abs=1e-3)
+    assert f["pad_st_in_max_v"] == pytest.approx(1.93, abs=1e-3)
+    assert f["pad_dqs_t_tx_min_v"] is None and f["pad_dqs_c_tx_max_v"] is None
+    assert lane.main(["--corner", "tt", "--remeasure", str(path)]) == 0
+
+    # a run without the strobe's clock, or no run at all, fails
     path.write_text(path.read_text().replace("v(xrx.ck) ", "v(xrx.ckx) ", 1))
     with pytest.raises(KeyError):
-        lane.wander_of_run(path, VDD)
-    assert lane.main(["--corner", "tt", "--wander", str(path)]) == 1
-    assert lane.main(["--corner", "tt", "--wander", str(tmp_path / "none.dat")]) == 1
+        lane.remeasure_run(path, VDD)
+    assert lane.main(["--corner", "tt", "--remeasure", str(path)]) == 1
+    assert lane.main(["--corner", "tt", "--remeasure", str(tmp_path / "none.dat")]) == 1
 
 
 def test_one_wrong_bit_is_one_error():

@@ -555,7 +555,7 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     t_b = float(ck250[-1])
     sel = (t > t_a) & (t < t_b)
     thr = float(np.mean(0.5 * (w["v(xrx.vref0)"][sel] + w["v(xrx.vref1)"][sel])))
-    t0 = T_EDGE0 + math.floor((t_a - T_EDGE0) / UI + 1) * UI
+    t0 = eye_start(t_a)
     e = measure.eye(t[t >= t0 - UI], w["v(xrx.dq_in)"][t >= t0 - UI], UI, t0, thr, t_stop=t_b)
     # slew of the sampler input through the reference at each data crossing
     # (chord over 10 ps): it sets how many ps of strobe position the vref
@@ -573,11 +573,6 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
     worst = measure.worst_centring([c0, c1])
     # reference ripple at each sampler's decision instants (kickback and code feedthrough)
     ripple = [vref_ripple(t, w[n], s) for n, s in (("v(xrx.vref0)", s0), ("v(xrx.vref1)", s1))]
-
-    # trained taps against the level where the data's edges cross
-    crossing = measure.crossing_level(t, w["v(xrx.dq_in)"], UI, t0, t_b, 0.25 * vdd, 0.75 * vdd)
-    inside = (t >= t0) & (t <= t_b)
-    taps = [float(np.mean(w[n][inside])) for n in ("v(xrx.vref0)", "v(xrx.vref1)")]
 
     # energy over whole UIs of PRBS traffic, by supply
     n_ui = int((t_b - t_a) / UI)
@@ -605,17 +600,32 @@ def analyse_lane(w: dict, vdd: float, bits_sent: list[int], t_rx_release: float,
         "vref1_ripple_mv": ripple[1] * 1e3,
         "crossing_slew_min_mv_per_ps": float(slew.min()) * 1e-9,
         "crossing_slew_median_mv_per_ps": float(np.median(slew)) * 1e-9,
-        "dq_crossing_level_mv": crossing * 1e3,
-        "vref0_mv": taps[0] * 1e3,
-        "vref1_mv": taps[1] * 1e3,
-        "vref0_minus_crossing_mv": (taps[0] - crossing) * 1e3,
-        "vref1_minus_crossing_mv": (taps[1] - crossing) * 1e3,
+        **tap_offsets(w, vdd, t0, t_b),
         **strobe_wander(w, vdd, t_a, t_b),
         **pad_extremes(w, T_RST, float(t[-1])),
         **neighbour_offsets(w, vdd, T_RST, float(t[-1])),
     }
     window = {"t0": t0, "t_stop": t_b, "threshold": thr, "centre_phase_s": centre}
     return LaneResult(fig, notes, window)
+
+
+def eye_start(t_a: float) -> float:
+    """The first grid point after t_a, where the eye's folding starts."""
+    return T_EDGE0 + math.floor((t_a - T_EDGE0) / UI + 1) * UI
+
+
+def tap_offsets(w: dict, vdd: float, t0: float, t_b: float) -> dict:
+    """Each trained tap against the level where the data's rising and falling
+    edges cross at the sampler input, in mV."""
+    t = w["time"]
+    crossing = measure.crossing_level(t, w["v(xrx.dq_in)"], UI, t0, t_b, 0.25 * vdd, 0.75 * vdd)
+    inside = (t >= t0) & (t <= t_b)
+    out = {"dq_crossing_level_mv": crossing * 1e3}
+    for k in (0, 1):
+        tap = float(np.mean(w[f"v(xrx.vref{k})"][inside]))
+        out[f"vref{k}_mv"] = tap * 1e3
+        out[f"vref{k}_minus_crossing_mv"] = (tap - crossing) * 1e3
+    return out
 
 
 def strobe_wander(w: dict, vdd: float, t_a: float, t_b: float) -> dict:
@@ -629,10 +639,10 @@ def strobe_wander(w: dict, vdd: float, t_a: float, t_b: float) -> dict:
     return out
 
 
-def pad_extremes(w: dict, t_a: float, t_b: float) -> dict:
+def pad_extremes(w: dict, t_a: float, t_b: float, pads: dict = PADS) -> dict:
     """Lowest and highest voltage at each pad, in V."""
     out = {}
-    for pad, node in PADS.items():
+    for pad, node in pads.items():
         lo, hi = measure.extremes(w["time"], w[node], t_a, t_b)
         out[f"pad_{pad}_min_v"] = lo
         out[f"pad_{pad}_max_v"] = hi
@@ -664,12 +674,21 @@ def prbs_window(w: dict, vdd: float, t_first_bit: float) -> tuple[float, float]:
     return t_first_bit + 2 * UI, float(ck250[-1])
 
 
-def wander_of_run(path: Path, vdd: float) -> dict:
-    """The strobe's edge wander in a lane run's lane.dat, over the window that
-    the bench itself uses."""
+def remeasure_run(path: Path, vdd: float) -> dict:
+    """The strobe's edge wander, the taps against the crossing level and the
+    extremes of every pad that the run saved, from an earlier lane run's
+    lane.dat, over the windows that the bench itself uses.  A pad the run did
+    not save is reported as None."""
     w = measure.read_wrdata(path)
     t_a, t_b = prbs_window(w, vdd, predicted_capture() + FIRST_BIT_AFTER_CAPTURE)
-    return strobe_wander(w, vdd, t_a, t_b)
+    figs = {**strobe_wander(w, vdd, t_a, t_b), **tap_offsets(w, vdd, eye_start(t_a), t_b)}
+    saved = {pad: node for pad, node in PADS.items() if node in w}
+    figs.update(pad_extremes({"time": w["time"], **{n: w[n] for n in saved.values()}},
+                             T_RST, float(w["time"][-1]), saved))
+    for pad in PADS:
+        if pad not in saved:
+            figs[f"pad_{pad}_min_v"] = figs[f"pad_{pad}_max_v"] = None
+    return figs
 
 
 def vref_ripple(t, v, instants) -> float:
@@ -692,11 +711,11 @@ def main(argv=None) -> int:
     ap.add_argument("--route", default="long", choices=ROUTES)
     ap.add_argument("--stand-in", default="", help="blocks to replace by behavioural stand-ins (never signed off)")
     ap.add_argument("--workers", type=int, default=4)
-    ap.add_argument("--wander", metavar="LANE_DAT", type=Path,
-                    help="only measure the strobe's edge wander in an earlier run's lane.dat")
+    ap.add_argument("--remeasure", metavar="LANE_DAT", type=Path,
+                    help="only measure an earlier run's lane.dat again (wander, taps, pads)")
     args = ap.parse_args(argv)
-    if args.wander:
-        return wander_main(args)
+    if args.remeasure:
+        return remeasure_main(args)
     t_start = time.time()
     cpu0 = os.times()
     # the lane's chain (block runs, training, then one long transistor run)
@@ -797,17 +816,17 @@ def main(argv=None) -> int:
         return 1
 
 
-def wander_main(args) -> int:
-    """Print the edge wander at ck and cks of an earlier lane run at its corner."""
+def remeasure_main(args) -> int:
+    """Print the figures of remeasure_run for an earlier lane run at its corner."""
     vdd = spice.CORNERS[args.corner].vdd
-    print(f"strobe edge wander in {args.wander} at corner {args.corner} (vdd {vdd} V)")
+    print(f"lane run {args.remeasure} measured again at corner {args.corner} (vdd {vdd} V)")
     try:
-        figs = wander_of_run(args.wander, vdd)
+        figs = remeasure_run(args.remeasure, vdd)
     except (LaneError, ValueError, KeyError, OSError) as e:
-        print(f"lane wander FAILED: {type(e).__name__}: {e}")
+        print(f"lane remeasure FAILED: {type(e).__name__}: {e}")
         return 1
     for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
+        print(f"{k} = not saved in this run" if v is None else f"{k} = {v:.6g}")
     return 0
 
 
