@@ -278,6 +278,135 @@ bench in the CI run of 2026-12-20 (delay line extracted):
 The target is 2.5 pJ/bit, unmet (pending row `energy_target`). On the short
 route at ss (segment A alone) the total is 3.09 pJ/bit.
 
+## Neighbours, strobe and pads in the lane (schematic)
+
+Each route of the lane couples to two neighbours, bench sources with 35 ohm
+and 50 ps edges. The lane places their source edges so that every
+neighbour's TX pad crosses together with the victim's own TX pad at every
+corner. The blocks bench's edge run of the long route gives the victim's
+delay from its launch to its TX pad and the neighbour's delay from its source
+to its own pad, and the neighbours switch at the difference (modulo one UI)
+after each grid point. The strobe pair leaves through replicas of the data's
+final mux and driver, so the strobe routes' neighbours take the same phase.
+Earlier runs placed every neighbour 0.45 ns after each grid point, which
+lined up with the victim only at tt (`doc/notes/lane_neighbour_phase.md`).
+The model's agreement eye puts its crosstalk at the same phase.
+
+The figures below come from the `lane` bench on commit 7053429
+(`signoff sim signoff/wendqs.toml lane --corner C`, schematic with the delay
+line extracted), called "aligned". The "old phase" figures come from the
+CI run of 067ad0f, fresh clone, 2026-12-21, whose `lane.dat` files were
+measured again with the same measurements (`python -m wendqs.lane --corner C
+--remeasure FILE`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| victim's launch to its TX pad crossing (ps) | 463.5 | 592.2 | 356.1 |
+| neighbour's source to its TX pad crossing (ps) | 19.2 | 19.2 | 19.2 |
+| neighbours' source edges after each grid point (ps) | 444.3 | 73.1 | 336.9 |
+| neighbour less victim at the TX pads, DQ route (ps) | -1.6 | -1.8 | -1.7 |
+| neighbour less victim at the TX pads, DQS_t route (ps) | -1.6 | -1.5 | -1.7 |
+
+The lane's rows hold at both phases:
+
+| figure | tt old / aligned | ss old / aligned | ff old / aligned |
+|---|---|---|---|
+| PRBS7 bits compared, errors | 143, 0 / 143, 0 | 142, 0 / 142, 0 | 142, 0 / 142, 0 |
+| eye width at the sampler input (UI) | 0.984 / 0.980 | 0.968 / 0.979 | 0.990 / 0.979 |
+| eye height (mV) | 1749 / 1750 | 1675 / 1666 | 1867 / 1865 |
+| centring error (ps) | 11.7 / 12.2 | 6.4 / 7.1 | 30.4 / 30.0 |
+| model against lane, width (%) | 0.12 / 1.60 | 0.71 / 1.72 | 0.45 / 1.52 |
+| model against lane, height (%) | 2.7 / 2.6 | 1.9 / 2.5 | 1.1 / 1.0 |
+
+The old phase's model figures carried a second error: the model placed its
+crosstalk records one TX pad delay later than the lane's neighbours, which
+happened to match the lane's eye width more closely. With the records where
+the lane has them, the model's waveform follows the lane's sampler input
+with 18.8 mV rms of difference in the aligned run at tt, against 39.0 mV with
+the records one TX pad delay late.
+
+### Strobe edge wander
+
+The lane prints the wander of the strobe's rising edges at `ck` (the strobe
+receiver's output) and at `cks` (the delay line's output, S0's clock) over
+the PRBS window. It is the spread of the edge times about a straight line
+fitted to them, so a constant frequency error does not count. Measured the
+same way, the bench clock (`ck_p`) wanders by at most 0.03 ps in the aligned
+runs, and the devices are noiseless, so the wander is the neighbours'
+crosstalk on the strobe routes carried through the strobe path.
+
+| wander, peak to peak / rms (ps) | tt | ss | ff |
+|---|---|---|---|
+| `ck`, old phase | 33.4 / 6.5 | 24.1 / 4.5 | 1.7 / 0.4 |
+| `ck`, aligned | 35.1 / 6.8 | 45.9 / 9.0 | 24.4 / 4.7 |
+| `cks`, old phase | 39.0 / 7.5 | 22.8 / 4.8 | 2.8 / 0.5 |
+| `cks`, aligned | 40.8 / 7.8 | 47.8 / 9.8 | 27.1 / 5.6 |
+
+At the old phase the neighbours switched away from the strobe's edges at ss
+and ff, and their crosstalk landed where the strobe was already settled.
+Aligned, it lands on the strobe's own edges and moves them, so the wander
+at `cks` doubles at ss and grows tenfold at ff. The model's timing budget has
+no term for it yet (pending row `strobe_crosstalk`).
+
+### Pad voltages against the kit's rating
+
+These devices connect to each pad (`spice/tx.sp`, `spice/rx.sp` and the leaf
+netlists):
+
+| pad (node) | supply | devices |
+|---|---|---|
+| TX `dq`, `dqs_t`, `dqs_c` (`dq_tx`, `dqs_t_tx`, `dqs_c_tx`) | VDD_DQ, VDD_DQS | pad_esd's clamps (nfet_01v8 and pfet_01v8 drains), and through the strap the output pair of both driver segments (pfet_01v8 96/0.15 and nfet_01v8 30/0.15 drains) |
+| RX `dq` (`dq_in`) | VDD_RX | pad_esd's clamps, the gates of both samplers' input devices (nfet_01v8_lvt 20/0.15) |
+| RX `dqs_t`, `dqs_c` (`st_in`, `sc_in`) | VDD_STB | pad_esd's clamps, the strobe receiver's input gates (pfet_01v8 4.5/0.15, nfet_01v8 1/0.15) |
+
+The kit's documentation rates these devices by the range over which their
+SPICE models are valid (SkyWater SKY130 PDK documentation, Device Details,
+sections "1.8V NMOS FET", "1.8V low-VT NMOS FET" and "1.8V PMOS FET",
+Operating Voltages where SPICE models are valid). For the NMOS devices V_DS
+and V_GS run from 0 to 1.95 V and V_BS from +0.3 to -1.95 V. For the PMOS
+devices V_DS and V_GS run from 0 to -1.95 V and V_BS from -0.1 to +1.95 V.
+Every pad carries an NMOS clamp with its source at ground and a PMOS clamp
+with its source at the pad's supply, so a pad keeps every device in range
+while it stays above the larger of -0.3 V (the NMOS clamp's drain junction)
+and VDD - 1.95 V (the PMOS devices' V_DS, and V_GS of the strobe receiver's
+PMOS), and below the smaller of 1.95 V (the NMOS devices' V_DS and V_GS) and
+VDD + 0.1 V (the PMOS clamp's drain junction). That window is -0.15 to 1.90
+V at tt, -0.24 to 1.81 V at ss and -0.06 to 1.95 V at ff. The samplers'
+input gates also see a negative V_GS whenever `dq_in` dips below ground,
+outside the documented range by the dip.
+
+The lane prints the lowest and highest voltage at each pad from the TX's
+reset release to the end of its run (about 92 ns of preamble and PRBS7).
+Figures outside the window are in bold. The old phase's deck did not save
+the strobe's TX pads.
+
+| lowest / highest (V) | tt aligned | tt old | ss aligned | ss old | ff aligned | ff old |
+|---|---|---|---|---|---|---|
+| `dq_tx` | -0.06 / 1.87 | -0.06 / 1.87 | -0.05 / 1.77 | -0.11 / 1.81 | **-0.07 / 1.96** | **-0.07 / 1.96** |
+| `dqs_t_tx` | -0.06 / 1.86 | | -0.05 / 1.76 | | **-0.07 / 1.96** | |
+| `dqs_c_tx` | -0.06 / 1.86 | | -0.05 / 1.76 | | **-0.07 / 1.96** | |
+| `dq_in` | -0.11 / 1.88 | -0.12 / 1.88 | -0.08 / 1.80 | -0.15 / **1.85** | **-0.22 / 2.00** | **-0.17 / 2.02** |
+| `st_in` | **-0.18 / 1.91** | **-0.19 / 1.92** | -0.08 / 1.76 | **-0.27 / 1.93** | **-0.30 / 2.09** | **-0.22 / 2.09** |
+| `sc_in` | **-0.19 / 1.91** | **-0.20 / 1.92** | -0.08 / 1.76 | **-0.27 / 1.93** | **-0.31 / 2.09** | **-0.22 / 2.10** |
+
+The receive pads exceed the rating at every corner at one phase or the
+other, and most at ff. There, with the neighbours aligned, the strobe's
+receive pads reach 0.25 V below the window's floor and 0.14 V above its top
+(-0.31 and 2.09 V), and DQ's receive pad 0.16 V below and 0.05 V above. At
+the old phase ss shows the review's figures: the strobe's receive pads go
+0.03 V below and 0.12 V above the window, and DQ's 0.04 V above. The TX pads
+exceed it only at ff, by at most 0.01 V. This means three things. The clamps'
+junctions are forward biased beyond the models' range (up to 0.31 V for the
+NMOS clamp and 0.20 V for the PMOS), so the simulated pad waveforms there are
+extrapolated. At ff the strobe receiver's input PMOS sees up to 2.20 V from
+gate to source, its NMOS 2.09 V and the samplers' input devices 2.00 V,
+beyond the 1.95 V of the range, and the kit's documents found here give no
+lifetime figure for that. And the figures depend on where the neighbours
+switch, so no single bench phase bounds them. The receive pads are unterminated ends
+of the routes, and the overshoot grows with the fast corner's edges. Until
+the overshoot is reduced (`doc/notes/pad_overshoot.md`), the pads at ff are
+outside the kit's rating.
+
 ## Short route on transistors
 
 `make lane-short` runs the whole transistor lane on the short route with
@@ -304,16 +433,44 @@ there, and both were mended. They are held at ss_cold by
 | delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | `delay_line_monotonic`, `delay_line_duty` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | `sampler_aperture_ss` |
 
-## Sampler offset after the trim (schematic, mismatch)
+## Reference trim on transistors (schematic)
 
-The `sampler` bench runs the trim of training step 4 on transistors, with
-both samplers, their tap trees and decoupling, at tt over 20 fixed-seed
-mismatch samples. The samplers' own offsets scatter with 4.8 mV rms about
-+7 mV. In the CI run the trim left 66.5 to 86.0 mV (the worst sample) below the
-crossing level, against the 15 mV stretch limit. The sampler's decision
-instant moves with the reference level (49 ps at 750 mV, 17 ps at 1050 mV,
-rising data), so the mean of the two patterns does not cancel the slew
-(`doc/notes/sampler_trim.md`).
+Training step 4 trims each sampler's tap at its own crossing code. On
+transistors the trim does not cancel the samplers' offsets. Two runs show
+what it achieves.
+
+The `sampler` bench runs the trim on both samplers, their tap trees and
+decoupling, at tt over 20 fixed-seed mismatch samples. The samplers' own
+offsets scatter with 4.8 mV rms about +7 mV. In the CI run of c346abc the
+trim left the samplers' thresholds 66.5 to 86.0 mV below the crossing level
+over the 20 samples, against the 15 mV stretch limit (pending row
+`sampler_offset_trim`). That bench takes the crossing level as the mean of
+the two patterns' inputs away from every strobe edge. The
+sampler's decision instant moves with the reference level (49 ps at 750 mV,
+17 ps at 1050 mV, rising data), so the mean of the two patterns does not
+cancel the slew (`doc/notes/sampler_trim.md`).
+
+The `lane` bench has matched, noiseless devices, so its trained taps show
+the trim's own error. It prints each tap's voltage against the level where
+the data's rising and falling edges cross at `dq_in` over the PRBS window
+(`vref0_minus_crossing_mv`, `vref1_minus_crossing_mv`). Lane bench on commit
+7053429, aligned neighbours:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vref codes S0 / S1 | 12 / 13 | 10 / 10 | 18 / 18 |
+| crossing level at `dq_in` (mV) | 877.6 | 806.9 | 1010.4 |
+| S0's tap less the crossing level (mV) | -22.8 | -19.8 | -31.6 |
+| S1's tap less the crossing level (mV) | -10.0 | -19.7 | -31.1 |
+
+At the old neighbour phase (CI run of 067ad0f, fresh clone, 2026-12-21,
+measured again from its waveforms) the taps sat -23.0 / -10.3, -17.2 / -17.1
+and -33.4 / -33.0 mV from the crossing. Every tap sits below the crossing
+level, by 0.8 to 2.3 ladder steps. Note that the crossing itself sits 48 mV
+below mid-supply at ss, so the ss taps are 68 mV below VDD/2 but 20 mV below
+the crossing. In short, the trim puts a matched sampler's tap 10 to 33 mV
+below the crossing level and a mismatched one 66.5 to 86.0 mV below it. It
+stays as built until a transistor case shows a method that holds.
 
 ## Liberty view
 
