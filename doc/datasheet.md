@@ -393,19 +393,20 @@ The receive pads exceed the rating at every corner at one phase or the
 other, and most at ff. There, with the neighbours aligned, the strobe's
 receive pads reach 0.25 V below the window's floor and 0.14 V above its top
 (-0.31 and 2.09 V), and DQ's receive pad 0.16 V below and 0.05 V above. At
-the old phase ss shows the review's figures: the strobe's receive pads go
-0.03 V below and 0.12 V above the window, and DQ's 0.04 V above. The TX pads
-exceed it only at ff, by at most 0.01 V. This means three things. The clamps'
+the old phase the strobe's receive pads at ss go 0.03 V below and 0.12 V
+above the window (-0.27 and 1.93 V), and DQ's 0.04 V above. The TX pads
+exceed it only at ff, by at most 12 mV. This means three things. The clamps'
 junctions are forward biased beyond the models' range (up to 0.31 V for the
 NMOS clamp and 0.20 V for the PMOS), so the simulated pad waveforms there are
 extrapolated. At ff the strobe receiver's input PMOS sees up to 2.20 V from
 gate to source, its NMOS 2.09 V and the samplers' input devices 2.00 V,
 beyond the 1.95 V of the range, and the kit's documents found here give no
 lifetime figure for that. And the figures depend on where the neighbours
-switch, so no single bench phase bounds them. The receive pads are unterminated ends
-of the routes, and the overshoot grows with the fast corner's edges. Until
-the overshoot is reduced (`doc/notes/pad_overshoot.md`), the pads at ff are
-outside the kit's rating.
+switch, so no single bench phase bounds them. The receive pads are the
+unterminated ends of the routes, and the overshoot grows with the fast
+corner's edges. Until it is reduced (`doc/notes/pad_overshoot.md`), the
+receive pads are outside the kit's rating at tt and ff, and at ss with
+neighbours at the old phase.
 
 ## Short route on transistors
 
