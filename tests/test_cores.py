@@ -223,3 +223,16 @@ def test_wait_message_counts_runs(tmp_path):
     assert "0 runs ahead" in cores.wait_message(0, tmp_path)
     assert "3 runs ahead" in cores.wait_message(3, tmp_path)
     assert str(tmp_path) in cores.wait_message(3, tmp_path)
+
+
+def test_the_wait_is_said_on_stderr_not_among_the_figures(tmp_path, capsys):
+    holder = cores.core(size=1, folder=tmp_path)
+    holder.__enter__()
+    waiter = threading.Thread(target=lambda: cores.core(size=1, folder=tmp_path).__enter__())
+    waiter.start()
+    time.sleep(0.6)
+    holder.__exit__(None, None, None)
+    waiter.join(5)
+    said = capsys.readouterr()
+    assert said.out == ""
+    assert said.err == cores.wait_message(0, tmp_path) + "\n"

@@ -5,6 +5,7 @@ import contextlib
 import fcntl
 import os
 import random
+import sys
 import threading
 import time
 from pathlib import Path
@@ -106,7 +107,7 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
     machine.  A lead run (lead, or by default WENDQS_LEAD=1) goes ahead of
     the other single runs waiting, behind the whole takes.  A lock dies with
     its process, so a killed run frees its cores and its place.  A run that
-    has to wait says so once through say (print by default), with the number
+    has to wait says so once through say (stderr by default), with the number
     of runs ahead of it."""
     size = count() if size is None else size
     lead = lead_default() if lead is None else lead
@@ -122,7 +123,8 @@ def take(most: int = 1, size: int | None = None, folder: Path | None = None,
         raise CoresError(f"no pool of cores at {folder}: {e}") from e
     slots = [folder / f"core{k}" for k in range(size)]
     held: list[int] = []
-    say = (lambda text: print(text, flush=True)) if say is None else say
+    # stderr, so that a bench's printed figures read the same whether it waited
+    say = (lambda text: print(text, file=sys.stderr, flush=True)) if say is None else say
     ticket, name = _join_queue(queue, whole, lead)
     waited = False
     try:
