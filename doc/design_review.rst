@@ -9,8 +9,10 @@ show. The plan was then fixed. A second reading of the plan (S1 to S5), a
 reading of the first transistor lane (W1 to W7), a reading of the revised
 plan (V1 to V5), a reading of the drawn delay line, the flow and the Liberty
 view (X1 to X7), a reading of the revision that answered it (Y1 to Y5) and
-readings of the plans for reads (Z1 to Z5) and the master DLL (L1 to L5)
-followed, each entered here in the project's words.
+readings of the plans for reads (Z1 to Z5) and the master DLL (L1 to L5),
+a reading of the landed slice (T1 to T8) and of the revision that answered it
+(U1 to U5), and readings of a second read plan (Q1 to Q5) and of DBI-AC (D1 to
+D5) followed, each entered here in the project's words.
 
 Each row names the test or run that covers it. Where it is not built yet, the
 row says so and names the pending row on ``signoff/pending``.
@@ -478,15 +480,181 @@ The revision for CI and the clock domains
        ``blocks`` ``train_time_us`` in CI; ``make logic-sweep``, recorded in
        ``doc/logic.md``: 300 of 300 trained, 63.2 to 103.9 us, one phase
        over 100 us (ff, long route, a trim moved to the far side of the
-       run).
+       run). The settle was later taken to the oldest decision that a count
+       uses (T2, U5).
+
+The landed slice and its revision
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - T1
+     - major
+     - The strobe stops during a point: the point times out (NO_CLOCK) with
+       its request unanswered. A training started while the strobe is still
+       absent raises ``hold`` and times out in the clock check with ``hold``
+       high, so once the strobe returns ``ck250`` can never answer, and every
+       later training ends NO_CLOCK until ``rst_n``.
+     - ``seq`` drains a request left open: at the next point it lowers
+       ``hold``, waits for the stale answer with the answer timer (half the
+       window in force plus the margin), drops it, then takes the point
+       (``PT_DRAIN`` in ``rtl/seq.sv``). Only an answer that never comes is a
+       time-out.
+     - Logic bench case "strobe lost in a point, training again without it,
+       then with it": NO_CLOCK, NO_CLOCK again, then TRAINED at the codes of
+       an undisturbed run. The RTL before the fix ends the last training in
+       NO_CLOCK on the same bench.
+   * - T2
+     - major
+     - Counting opened 76 ns after the settings' registers changed, but the
+       first counted errors are checked against a PRBS7 history of earlier
+       decisions: with the deserialiser's byte latency the oldest decision
+       that a count used came about 55 ns after the pins changed, against
+       64 ns.
+     - The settle runs from the change at the lane to the sampling edge of
+       the oldest decision that a count uses: SETTLE 10 ``cw`` cycles, and
+       the framing count opens three ``ck250`` cycles after the checkers'.
+       The bench delays every setting by the 8 ns that the flow allows it.
+     - Logic bench: each count's settle measured from decisions tagged in
+       the lane model, every case failing below 64 ns, the least printed as
+       ``settle_min_ns`` and held by a ``[[goal]]`` (at least 64);
+       ``tests/test_logic_rtl.py``: the known least and the planted early
+       release (``tests/cases/logic/settle_early.patch``) caught. Training
+       time: ``blocks`` ``train_time_us`` at tt, ss and ff in CI;
+       ``make logic-sweep`` (``doc/logic.md``).
+   * - T3
+     - minor
+     - ``en_b`` went from CTRL straight to its pin, so a CTRL write during
+       training moved segment B inside a count. SETTLE = 0 opened counting
+       20 ns after a change.
+     - ``en_b`` is loaded into its pin register only at a point's code
+       change and in the sequencer's reset step. SETTLE is clamped to 10.
+     - Logic bench case "CTRL written all through training, SETTLE written
+       0": SETTLE reads back 10, no setting changes inside any count (a check
+       of every case); the registers test: ``en_b`` moves at the pin only in
+       the reset step.
+   * - T4
+     - minor
+     - The asynchronous clock groups left the answer bus (56 bits,
+       ``ck250`` to ``cw``) and ``window``, ``slip`` and ``hold`` (``cw`` to
+       ``ck250``) with no bound in the flow.
+     - The clock groups are gone; every ``cw``/``ck250`` crossing has a
+       ``set_max_delay -ignore_clock_latency`` (OpenSTA's form of
+       ``-datapath_only``): the answer bus, ``window``, ``slip`` and the
+       synchronisers' inputs 8 ns, ``hold`` 4 ns; no hold check between the
+       two clocks. The flow's crossing report (``flow/crossings.tcl``) stops
+       the run on a crossing with no bound.
+     - ``flow`` bench: setup and hold met at both corners with the bounds,
+       every crossing's slack in ``6_crossings.rpt``; ``tests/test_flow.py``
+       (the bounds on a small netlist, an unbounded crossing and a renamed
+       register fail).
+   * - T5
+     - minor
+     - The strobe's receive pad swung -0.27 to 1.93 V at ss and DQ's -0.15 to
+       1.85 V; no bench reported it, and the datasheet did not compare it with
+       the kit's rating.
+     - The lane prints each pad's lowest and highest voltage at every corner;
+       the datasheet states them against the kit's device ranges. The receive
+       pads exceed them, most at ff; the overshoot is not reduced yet.
+     - ``lane`` at tt, ss and ff (``pad_*_min_v``, ``pad_*_max_v``); the
+       overshoot: not built yet, ``pad_voltage_rating`` on
+       ``signoff/pending``.
+   * - T6
+     - major
+     - The README opened on a trim that cancels each sampler's offset, while
+       20 mismatch samples leave 66.5 to 86.0 mV against 15 mV and the lane's
+       trained taps sit below the crossing level.
+     - The trim stays as built (U1 to U3); the README and the datasheet
+       state what it achieves.
+     - ``sampler`` bench, 20 samples (stretch row ``sampler_offset``);
+       ``lane`` at tt, ss and ff (``vref0_minus_crossing_mv``,
+       ``vref1_minus_crossing_mv``).
+   * - T7
+     - minor
+     - The same commit's CI took 24 minutes and 2.71 CPU-hours on one
+       machine and 72.9 minutes and 8.50 CPU-hours on another, and the CPU
+       note named only the slower.
+     - ``.ci/run`` times a fixed reference deck (``benches/reference.sp``)
+       alone before the sign-off stage and prints the total CPU in its units
+       too; the CPU note compares runs in those units. A run that waits for
+       the pool says so once, with the runs ahead of it; ``make lane`` shows
+       the bench's log while it runs.
+     - ``.ci/run``'s stage table; ``tests/test_reference.py``,
+       ``tests/test_cores.py``.
+   * - T8
+     - major
+     - The lane's neighbours switched 0.45 ns after each grid point at every
+       corner, so they lined up with the victim's and the strobe's edges
+       only at tt. The strobe's wander at ``cks`` (39 / 23 / 2.4 ps) was
+       that of whatever phase the bench gave.
+     - The lane places its neighbours on the victim's own TX pad crossings
+       at each corner, from the edge run (the TX delay less the neighbour's
+       own source-to-pad delay); the model's agreement eye takes the same
+       phase; the lane prints the alignment and the wander at ``ck`` and
+       ``cks``.
+     - ``lane`` at tt, ss and ff: neighbours within 2 ps of the victim on
+       the DQ and DQS_t routes, rows met, wander printed; the datasheet gives
+       it at the old phase and the aligned one. The budget's term for it is
+       pending (``strobe_crosstalk``).
+   * - U1
+     - critical
+     - A trim taken where both patterns' codes meet reaches about 3 ps of
+       strobe; at a 4.6 ps step about 12 % of good trainings at tt would end
+       NO_TRIM.
+     - Withdrawn before it was built: the trim stays as built.
+     - Nothing to run; the trim as built is covered as in T6.
+   * - U2
+     - major
+     - Inside the ladder the meeting cancels slope and instant only if the
+       sampler decides rising and falling data alike; the bench shows 23.4 /
+       26.3 ps, about 17 mV of error.
+     - Part of U1's withdrawal.
+     - As U1.
+   * - U3
+     - major
+     - Two brackets double the trim and take training to about 110 us.
+     - Part of U1's withdrawal.
+     - ``blocks`` ``train_time_us`` in CI, with the trim as built.
+   * - U4
+     - major
+     - "Judged on a fresh-clone run" only picks the faster machine.
+     - The budget stays 3.5 CPU-hours on the run's own machine; runs
+       compare in reference-deck units.
+     - ``.ci/run``'s stage table; ``doc/notes/ci_cpu_extracted.md``.
+   * - U5
+     - minor
+     - A rule on the first counted decision alone still lets a 55 ns
+       decision count through the PRBS7 history, and an ``en_b`` write in a
+       hold's last cycle reaches the pins about 14 ns before the first
+       counted decision.
+     - The settle runs to the oldest decision that a count uses; ``en_b`` is
+       loaded at a point's code change and in reset only (T2, T3).
+     - Logic bench ``settle_min_ns``, with the history and the framing
+       words in each count's oldest decision; the CTRL-write case.
 
 Plans not built yet: reads and the master DLL
 ---------------------------------------------
 
-The read direction (Z1 to Z5) and the master DLL (L1 to L5) are plans; no
-part of either is built. Each finding is answered in the plan, and each row's
-test is the bench that the plan names for it: the read lane and ``rx_gate``
-bench for Z1 to Z4, ``.ci/run``'s stage table for Z5, the ``dll`` bench for
-L1 to L3, the ``dl`` bench with the loop locked for L4, and the stage table
-for L5. The DLL's rows are on ``signoff/pending`` (``dll``); the reads wait
-for it.
+The read direction (Z1 to Z5, then Q1 to Q5), DBI-AC (D1 to D5) and the
+master DLL (L1 to L5) are plans; no part of any is built. Each finding is
+answered in the plan, and each row's test is the bench that the plan names
+for it: the read lane and ``rx_gate`` bench for Z1 to Z4, ``.ci/run``'s stage
+table for Z5, the ``dll`` bench for L1 to L3, the ``dl`` bench with the loop
+locked for L4, and the stage table for L5. For the second read plan: the read
+lane's bit errors at ss and a logic-bench case on the read path's map (Q1),
+the write lane's rows with a read burst between writes (Q2), the read lane's
+pulse count and widths a burst (Q3), a logic-bench gate training over round
+trips of 2 to 12 ns with the ``rx_gate`` bench at ff (Q4), and the stage table
+with the read lane as a bench of its own (Q5). For DBI-AC: a logic bench of
+nine behavioural lanes at different codes and latencies (D1), the flow on the
+byte's logic at both corners (D2), logic-bench mode changes in run and every
+sent word compared bit for bit with a bit-serial reference (D3, D4), and a make
+target of nine drivers on one supply (D5). The DLL's rows are on
+``signoff/pending`` (``dll``); the reads and DBI-AC wait for it.

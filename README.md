@@ -6,10 +6,14 @@ over a short (1 dB at 1 GHz) or a long (3 dB) interposer route, with 16-bit
 words at 125 MHz on the word side.  The lane that is built and simulated is
 one DQ, the strobe pair and two neighbour aggressors on each route.  Its
 distinguishing technique: each strobe edge has its own StrongARM sampler and
-its own reference-ladder tap, so training can set each tap at the crossing
-level that its sampler sees (cancelling its offset with no offset DAC), and
-the strobe pair leaves the TX through replicas of the data's final 2:1 mux
-and driver, so TX skew between DQ and DQS tracks over PVT.
+its own reference-ladder tap, which training trims at that sampler's own data
+crossing, and the strobe pair leaves the TX through replicas of the data's
+final 2:1 mux and driver, so TX skew between DQ and DQS tracks over PVT.  On
+transistors the trim does not cancel a sampler's offset: in the lane, with
+matched devices, the trained taps sit 10 to 33 mV below the data's crossing
+level at tt, ss and ff, and over 20 mismatch samples at tt the sampler bench
+leaves 66.5 to 86.0 mV against the 15 mV stretch row (datasheet, "Reference
+trim on transistors").
 
 ## Block diagram
 
