@@ -14,14 +14,7 @@ proc say {text} {
     lappend ::lines $text
 }
 
-# Name a register by its signal
-proc signal_of {pin} {
-    set name [get_full_name $pin]
-    regsub {/[^/]*$} $name {} name
-    regsub {\$.*$} $name {} name
-    regsub {\[[0-9]+\]$} $name {} name
-    return $name
-}
+source [file join [file dirname [info script]] names.tcl]
 
 # Find the launching register's output (the pin ahead of its clock pin) or the input port
 proc start_of {path} {

@@ -32,14 +32,7 @@ source $::env(WENDQS_SDC)
 set_wire_load_mode top
 set_wire_load_model -name Small
 
-# Name a register by its signal
-proc signal_of {pin} {
-    set name [get_full_name $pin]
-    regsub {/[^/]*$} $name {} name
-    regsub {\$.*$} $name {} name
-    regsub {\[[0-9]+\]$} $name {} name
-    return $name
-}
+source [file join [file dirname [info script]] names.tcl]
 
 # Worst path of a set, as {slack cells start end}.  A path lists its pins
 # from the end back to the clock port.

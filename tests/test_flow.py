@@ -455,14 +455,24 @@ def test_report_holds_the_worst_paths(crossings_run):
     assert "Path Group: path delay" in text
 
 
+def planted_netlist(tmp_path, patch_name):
+    """A copy of the crossings netlist with a deliberate test bug applied."""
+    folder = tmp_path / "planted"
+    folder.mkdir()
+    shutil.copy(CROSSINGS, folder / CROSSINGS.name)
+    subprocess.run(["patch", "-s", "-p0", "-i", str(CASES_DIR / patch_name)], cwd=folder,
+                   check=True)
+    return folder / CROSSINGS.name
+
+
 def test_crossing_without_bound_stops_the_report(tmp_path):
-    result = run_crossings(tmp_path, CASES_DIR / "flow_crossings_unbounded.v")
+    result = run_crossings(tmp_path, planted_netlist(tmp_path, "flow_crossings_unbounded.patch"))
     assert result.returncode != 0
     assert "paths with no bound: u_meter.extra -> u_seq.extra_r" in result.stdout + result.stderr
 
 
 def test_missing_register_stops_the_constraints(tmp_path):
-    result = run_crossings(tmp_path, CASES_DIR / "flow_crossings_no_hold.v")
+    result = run_crossings(tmp_path, planted_netlist(tmp_path, "flow_crossings_no_hold.patch"))
     assert result.returncode != 0
     assert "no register matches u_seq.hold$*" in result.stdout + result.stderr
 

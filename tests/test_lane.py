@@ -67,16 +67,7 @@ def synthetic(bits, d0=20e-12, d1=-10e-12, tdec0=15e-12, tdec1=25e-12, flip=None
         sel = np.abs(t - edge) < 1.5e-9
         w["v(q3)"][sel] = VDD - w["v(q3)"][sel]
     # data at the sampler input: NRZ with 100 ps linear edges centred on the crossings
-    k = np.floor((t - lane.T_EDGE0 - X_PHASE) / UI).astype(int)
-    frac = (t - lane.T_EDGE0 - X_PHASE) - k * UI
-    kk = np.clip(k, 0, len(bits) - 2)
-    a = np.array([bits[x] for x in kk], float)
-    b = np.array([bits[x + 1] for x in kk], float)
-    prev = np.array([bits[max(x - 1, 0)] for x in kk], float)
-    tr = 100e-12
-    v = np.where(frac < tr / 2, prev + (a - prev) * (frac + tr / 2) / tr, a)
-    v = np.where(frac > UI - tr / 2, a + (b - a) * (frac - (UI - tr / 2)) / tr, v)
-    w["v(xrx.dq_in)"] = v * VDD
+    w["v(xrx.dq_in)"] = _nrz(t, bits, X_PHASE)
     w["v(xrx.vref0)"] = np.full_like(t, VDD / 2 + taps[0])
     w["v(xrx.vref1)"] = np.full_like(t, VDD / 2 + taps[1])
     centre = lane.T_EDGE0 + X_PHASE + UI / 2

@@ -10,7 +10,7 @@ its own reference-ladder tap, which training trims at that sampler's own data
 crossing, and the strobe pair leaves the TX through replicas of the data's
 final 2:1 mux and driver, so TX skew between DQ and DQS tracks over PVT.  On
 transistors the trim does not cancel a sampler's offset: in the lane, with
-matched devices, the trained taps sit 10 to 33 mV below the data's crossing
+matched devices, the trained taps sit 7 to 31 mV below the data's crossing
 level at tt, ss and ff, and over 20 mismatch samples at tt the sampler bench
 leaves 66.5 to 86.0 mV against the 15 mV stretch row (datasheet, "Reference
 trim on transistors").
@@ -59,7 +59,7 @@ built from block runs at the same corner ([`doc/model.md`](doc/model.md)).
 Lane figures are "schematic, delay line extracted".
 
 The figures come from one `.ci/run` in a fresh clone with an empty HOME on
-2026-12-21 (commit 58ab307): the `lane`, `blocks`, `dl`, `sampler`, `logic`
+2026-12-22 (commit 482b7cc): the `lane`, `blocks`, `dl`, `sampler`, `logic`
 and `flow` benches of `signoff run signoff/wendqs.toml`, and `signoff run
 signoff/delay_line.toml` for the drawn delay line.  `lane` runs the block
 measurements of the long route, builds the model, trains the RTL on the
@@ -73,21 +73,27 @@ from that target's last run, outside CI.
 | PRBS7 bits compared after the 1010 preamble | 143 | 142 | 142 | >= 127 | `lane` | schematic, delay line extracted |
 | bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic, delay line extracted |
 | word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic, delay line extracted |
-| eye width at the sampler input (UI) | 0.984 | 0.968 | 0.990 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
-| eye height at the sampler input (mV) | 1749 | 1675 | 1867 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
-| delay code found by the logic | 145 | 72 | 195 | | `lane` (RTL on the model) | model |
-| vref codes found by the logic, S0 / S1 | 12 / 13 | 10 / 10 | 18 / 18 | | `lane` (RTL on the model) | model |
-| centring error, worse sampler (ps) | 11.7 | 6.4 | 30.4 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
-| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / -0.7 | +34.4 / +25.8 | | `lane` | model |
-| centring measured, S0 / S1 (ps) | -7.0 / -11.7 | -3.8 / -6.4 | +30.4 / +24.2 | | `lane` | schematic, delay line extracted |
-| model eye width error against the lane (%) | 0.12 | 0.71 | 0.45 | <= 20 | `lane` | model and schematic |
-| model eye height error against the lane (%) | 2.7 | 1.9 | 1.1 | <= 20 | `lane` | model and schematic |
-| timing margin at 1e-12, long route (UI) | 0.371 | 0.344 | 0.336 | >= 0.15 | `blocks` | model (estimate) |
-| timing margin at 1e-12, short route (UI) | 0.380 | 0.353 | 0.356 | >= 0.25 | `blocks` | model (estimate) |
-| training time, long route (us) | 83.1 | 85.3 | 83.2 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| eye width at the sampler input (UI) | 0.980 | 0.981 | 0.979 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| eye height at the sampler input (mV) | 1751 | 1666 | 1852 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| delay code found by the logic | 145 | 72 | 194 | | `lane` (RTL on the model) | model |
+| vref codes found by the logic, S0 / S1 | 13 / 12 | 10 / 11 | 18 / 18 | | `lane` (RTL on the model) | model |
+| centring error, worse sampler (ps) | 12.1 | 6.9 | 23.8 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
+| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / +0.4 | +29.0 / +23.1 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | -7.4 / -12.1 | -4.7 / -6.9 | +23.8 / +19.8 | | `lane` | schematic, delay line extracted |
+| model eye width error against the lane (%) | 1.58 | 1.44 | 1.55 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 2.6 | 2.5 | 1.8 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.372 | 0.344 | 0.347 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.384 | 0.353 | 0.356 | >= 0.25 | `blocks` | model (estimate) |
+| training time, long route (us) | 75.7 | 77.4 | 76.4 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
 | end-to-end runs against the delay map, largest residual, long / short (ps) | 1.8 / 1.8 | 3.9 / 4.0 | 2.0 / 2.1 | 5 (the bench's own check) | `blocks` | schematic, delay line extracted |
-| vref ripple at the decision instants (mV p-p) | 4.7 | 4.7 | 6.9 | half a step | `lane` | schematic, delay line extracted |
-| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.06 | 4.89 | none (target 2.5: unmet) | `lane` | schematic, delay line extracted |
+| vref ripple at the decision instants (mV p-p) | 4.8 | 4.9 | 6.8 | half a step | `lane` | schematic, delay line extracted |
+| trained taps less the data's crossing level at the sampler input, S0 / S1 (mV) | -9.8 / -22.9 | -19.8 / -7.4 | -31.1 / -30.7 | none (T6) | `lane` | schematic, delay line extracted |
+| neighbours' TX pad crossings less the victim's, DQ route (ps) | -1.6 | -1.8 | -1.7 | lined up | `lane` | schematic, delay line extracted |
+| strobe edge wander at `ck` / `cks`, peak to peak (ps) | 35.1 / 40.8 | 45.9 / 47.8 | 24.1 / 26.6 | none (budget term pending) | `lane` | schematic, delay line extracted |
+| strobe receive pads, lowest / highest (V) | -0.19 / 1.91 | -0.08 / 1.76 | -0.31 / 2.09 | kit's device ranges (exceeded, pending) | `lane` | schematic, delay line extracted |
+| DQ receive pad, lowest / highest (V) | -0.11 / 1.88 | -0.08 / 1.80 | -0.22 / 2.00 | kit's device ranges (exceeded at ff, pending) | `lane` | schematic, delay line extracted |
+| DQ TX pad, lowest / highest (V) | -0.06 / 1.87 | -0.05 / 1.77 | -0.07 / 1.96 | kit's device ranges (exceeded at ff by 12 mV) | `lane` | schematic, delay line extracted |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.07 | 4.89 | none (target 2.5: unmet) | `lane` | schematic, delay line extracted |
 | delay line, largest step over 256 codes (ps) | | 9.60 | 10.50 | <= 25 at ss, extracted; target 17 at ff | `dl` (ss), `make dl-ff` (ff) | extracted |
 | delay line, smallest step (ps) | | **-5.70** | **-8.50** | target >= 0 (unmet) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | delay line range (UI) | | 2.414 | 2.049 | >= 1.1 at ff, extracted | `dl` (every code at ss, codes 0 and 255 at ff) | extracted |
@@ -97,7 +103,8 @@ from that target's last run, outside CI.
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.213 / +0.107 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.202 / +0.106 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
@@ -112,23 +119,26 @@ short route on transistors at ss (`make lane-short`) was last run with the
 first delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV,
 centring 22.4 ps.
 
-CI (`.ci/run`) took 72.9 minutes and 8.50 CPU-hours on 8 cores in that run,
-with a peak load of 10.57.  It aims at 30 minutes and at most 3.5 CPU-hours;
-the CPU is over (pending row `ci_cpu_budget`, with the attempts and the
-machine's speed from hour to hour in
-[`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).  Its
-configurations run side by side and every simulation takes a core from one
-pool shared by all of them (`wendqs/cores.py`), so the load stays near the
-core count (runs are served in the order they asked, the flow's and the
-logic bench's whole takes first, then the lane bench's runs, whose chain
-is the longest); `.ci/run` prints each stage's wall and CPU, the peak load and
-an estimate of the wall on a 2-core machine.  All three configurations ended
-SIGNOFF PASS: in `signoff/wendqs.toml` every row of the specification met, the
-goal on the sparse map met, and the three faults caught.  The logic runs on
-three clocks since that commit (`doc/logic.md`): its control on the 125 MHz
-word clock, which closed the routed logic's setup at the slow corner (-1.437
-ns before).  `signoff run --release` was last tried on the configurations of
-2026-12-20 and not since.
+CI (`.ci/run`) took 68.4 minutes and 8.06 CPU-hours on 8 cores in that run,
+with a peak load of 10.84.  It aims at 30 minutes and at most 3.5 CPU-hours;
+the CPU is over (pending row `ci_cpu_budget`).  Machines differ: the same
+benches took 24 minutes and 2.71 CPU-hours in a fresh-clone run of 067ad0f on
+a faster machine.  So `.ci/run` first times a fixed reference deck
+(`benches/reference.sp`, about a minute) alone and prints the total CPU also
+in units of that deck: 666 decks in the run of 482b7cc, where one deck took
+43.5 CPU s alone, and 536 in the run of e6dfb63 an hour earlier, where it took
+50.3 ([`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).
+Its configurations run side by side and every simulation takes a core from
+one pool shared by all of them (`wendqs/cores.py`), so the load stays near
+the core count (runs are served in the order they asked, the flow's and the
+logic bench's whole takes first, then the lane bench's runs, whose chain is
+the longest); a run that waits for a core says so once, with the number of
+runs ahead of it.  `.ci/run` prints each stage's wall and CPU, the peak load
+and an estimate of the wall on a 2-core machine.  All three configurations
+ended SIGNOFF PASS: in `signoff/wendqs.toml` every row of the specification
+met, both goals met (the sparse map's error and the least settle), and the
+three faults caught.  `signoff run --release` was last tried on the
+configurations of 2026-12-20 and not since.
 
 Block figures, the register map, the timing budget at each corner, energy by
 supply, the drift that the margin allows, the Liberty view and the routed
@@ -159,7 +169,9 @@ the delay line's GDS and extraction):
     make lane     # the main job: block runs, model, training, then the transistor lane at tt
     make test     # the project's tests
 
-`make lane` runs `signoff sim signoff/wendqs.toml lane --corner tt`.  CI
+`make lane` runs `signoff sim signoff/wendqs.toml lane --corner tt` and
+shows the bench's log while it runs (signoff sim itself prints the figures
+at the end).  CI
 (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` whole
 on each configuration in `signoff/`, prints `signoff/pending`, and prints the
 wall and CPU time of each stage.  `make layout` draws the delay line
@@ -168,7 +180,7 @@ signoff/delay_line.toml` judges the drawn block.  `make liberty` writes the
 Liberty view of the word-side pins (`build/liberty/`; `make liberty-commit`
 copies it to `lib/`, which CI holds equal to the build), and `make flow` runs
 the logic through the OpenROAD flow.  Longer runs outside CI: `make logic-sweep`
-(the training over 1 UI of code-0 phases), `make crossed` (crossed corners),
+(the training over 1 UI of code-0 phases), `make crossed` (crossed corners), `make reference` (the reference deck alone),
 `make lane-short` (the short route at ss), `make codestep`, `make dl-ff`
 (every code of the delay line at ff) and `make map-compare` (the sparse delay
 map beside the full one, `MAP_CORNER=ss` by default).

@@ -195,25 +195,21 @@ training after the strobe comes back trains as usual. `doc/logic.md` gives
 each step.
 
 Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
-the CI run of commit 58ab307, delay line extracted, control on `cw`):
+the CI run of commit 482b7cc, delay line extracted, control on `cw`, settle to
+the oldest decision that a count uses):
 
 | corner | route | delay code | vref codes S0 / S1 | training time (us) |
 |---|---|---|---|---|
-| tt | long | 145 | 12 / 13 | 83.1 |
-| tt | short | 144 | 14 / 15 | 69.7 |
-| ss | long | 72 | 10 / 10 | 85.3 |
-| ss | short | 71 | 13 / 13 | 71.8 |
-| ff | long | 195 | 18 / 18 | 83.2 |
-| ff | short | 192 | 19 / 19 | 70.7 |
+| tt | long | 145 | 13 / 12 | 75.7 |
+| tt | short | 143 | 15 / 14 | 75.0 |
+| ss | long | 72 | 10 / 11 | 77.4 |
+| ss | short | 71 | 13 / 13 | 77.0 |
+| ff | long | 194 | 18 / 18 | 76.4 |
+| ff | short | 192 | 19 / 19 | 76.4 |
 
-The same codes came out of the CI run's `blocks` and `lane` benches. That
-run predates the settle to the oldest decision that a count uses (SETTLE 10,
-16 ns more a point). With it, the `blocks` bench at ss alone (`signoff sim
-signoff/wendqs.toml blocks --corner ss` on commit 7138644, delay line
-extracted) trained the long route to code 72 and vref codes 10 / 11 in
-77.4 us, and the short route to code 71 and 13 / 13 in 77.0 us; the long
-route's training took 355 points, one trim a sampler. The tt and ff corners
-were not run again. The stretch limit is 100 us on the long route. The logic bench's synthetic maps
+The same codes came out of the CI run's `lane` bench. The CI run of commit
+58ab307, with the settle of 8 cycles, found the same delay codes within one
+code and vref codes within one tap, in 69.7 to 85.3 us. The stretch limit is 100 us on the long route. The logic bench's synthetic maps
 give 70.1 to 89.8 us (commit 7138644). In the full sweep (`make
 logic-sweep` on commit 9e2a644, recorded in `doc/logic.md`) all 300 phases
 train, in 67.8 to 121.6 us, and two are centred 1.5 codes from the
@@ -421,6 +417,13 @@ corner's edges. Until it is reduced (`doc/notes/pad_overshoot.md`), the
 receive pads are outside the kit's rating at tt and ff, and at ss with
 neighbours at the old phase.
 
+The CI run of commit 482b7cc carries the settle of revision T as well, and
+its logic found vref codes 13 / 12 at tt, 10 / 11 at ss and delay code 194 at
+ff. With the neighbours aligned it gave the same alignment within 0.1 ps,
+wander at `cks` of 40.8 / 47.8 / 26.6 ps peak to peak (7.8 / 9.8 / 5.6 ps
+rms) at tt / ss / ff, and every pad's extremes within 10 mV of the aligned
+figures above.
+
 ## Short route on transistors
 
 `make lane-short` runs the whole transistor lane on the short route with
@@ -479,12 +482,15 @@ the data's rising and falling edges cross at `dq_in` over the PRBS window
 
 At the old neighbour phase (CI run of 067ad0f, fresh clone, 2026-12-21,
 measured again from its waveforms) the taps sat -23.0 / -10.3, -17.2 / -17.1
-and -33.4 / -33.0 mV from the crossing. Every tap sits below the crossing
-level, by 0.8 to 2.3 ladder steps. Note that the crossing itself sits 48 mV
-below mid-supply at ss, so the ss taps are 68 mV below VDD/2 but 20 mV below
-the crossing. In short, the trim puts a matched sampler's tap 10 to 33 mV
-below the crossing level and a mismatched one 66.5 to 86.0 mV below it. It
-stays as built until a transistor case shows a method that holds.
+and -33.4 / -33.0 mV from the crossing. In the CI run of commit 482b7cc,
+whose logic found 13 / 12 at tt and 10 / 11 at ss, the taps sat -9.8 /
+-22.9, -19.8 / -7.4 and -31.1 / -30.7 mV from crossing levels of 877.5,
+806.9 and 1010.0 mV. Every tap sits below the crossing level. Note that the
+crossing itself sits 48 mV below mid-supply at ss, so the ss taps are about
+68 mV below VDD/2 but 7 to 20 mV below the crossing. In short, the trim puts
+a matched sampler's tap 7 to 33 mV below the crossing level and a mismatched
+one 66.5 to 86.0 mV below it. It stays as built until a transistor case shows
+a method that holds.
 
 ## Liberty view
 
@@ -592,38 +598,37 @@ two clocks that no bound names stops the flow.
 | `req`, `run`, `ack` and the clock-presence toggle into `sync2` | 8 ns | the point's time-out allows one `cw` cycle each |
 
 Routed result, with parasitics extracted from the routed layout (the `flow`
-bench, `signoff sim signoff/wendqs.toml flow` on commit dfa370d outside CI,
-detailed routing on four threads: 1,604 s of wall and 4,421 CPU s):
+bench in the CI run of commit 482b7cc, detailed routing on four threads):
 
 | figure | value | limit |
 |---|---|---|
 | routing and placement violations | 0 | 0 |
-| worst setup slack, both corners (ns) | +0.184 | >= 0 |
-| worst hold slack, both corners (ns) | +0.139 | >= 0 |
-| standard cells | 11,080 | |
+| worst setup slack, both corners (ns) | +0.202 | >= 0 |
+| worst hold slack, both corners (ns) | +0.106 | >= 0 |
+| standard cells | 11,173 | |
 | die | 490 x 490 um | |
 
 Worst setup slack of each group at the slow corner, from the flow's final
-report: `ck250` +0.18 ns (the checkers' error count and its carry), `clk250`
-+0.89 ns (the PRBS7 word), `cw` +1.32 ns (`train2d`), the bounded paths
-+3.20 ns (`hold` into `reset_sync`; the lane settings +3.61 ns against their
-8 ns), and reset recovery +1.77 ns. The worst hold slack is the removal of
-`reset_sync`'s clear at the `ck250` counters, at the fast corner.
+report: `ck250` +0.20 ns, `clk250` +0.87 ns, `cw` +1.25 ns, the bounded paths
++2.81 ns (`hold` into `reset_sync`), and reset recovery +1.92 ns. The worst
+hold slack is at the fast corner.
 
-The flow's crossing report (`6_crossings.rpt`, written by `flow/crossings.tcl`
-after the final report) gives the worst slack of each crossing in the same
-run:
+The flow's crossing report (`6_crossings.rpt` and the finish log, written by
+`flow/crossings.tcl` after the final report) gives the worst slack of each
+crossing in the same run:
 
 | crossing | slow (ns) | fast (ns) |
 |---|---|---|
-| answer bus | +6.35 | +7.50 |
-| `window` | +5.05 | +7.10 |
-| `slip` | +3.51 | +6.64 |
-| `hold` into `reset_sync` | +3.20 | +3.72 |
-| `req`, `run`, `ack`, toggle into `sync2` | +4.32 (`run`) | +6.81 (`run`) |
-| `hold` to the last of 132 counters' clears, through `reset_sync` (at most 8 ns) | 3.13 ns | 1.02 ns |
+| answer bus | +6.23 | +7.47 |
+| `window` | +5.02 | +7.09 |
+| `slip` | +2.92 | +6.43 |
+| `hold` into `reset_sync` | +2.81 | +3.57 |
+| `req`, `run`, `ack`, toggle into `sync2` | +4.20 (`run`) | +6.83 (`run`) |
+| `hold` to the last of 133 counters' clears, through `reset_sync` (at most 8 ns) | 3.27 ns | 1.03 ns |
 
-The CI run of commit 58ab307, with `ck250` in asynchronous clock groups and
+The same constraints on the RTL before the drain state and the settle of
+revision T (`signoff sim signoff/wendqs.toml flow` on commit dfa370d) gave
++0.184 ns setup, +0.139 ns hold and 11,080 cells. The CI run of commit 58ab307, with `ck250` in asynchronous clock groups and
 so no bound on these paths, gave +0.213 ns setup, +0.107 ns hold and 11,088
 cells. The run before the control moved to `cw` missed setup by 1.437 ns;
 `doc/notes/logic_slow_corner_timing.md` lists every attempt. The routed

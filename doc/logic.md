@@ -284,10 +284,12 @@ cells, gave these worst slacks:
 The check still fails on `ck250`: the answer registers' enable from the
 request's synchroniser (+0.29 ns) and the checkers' low counts (+0.41 ns)
 are below the aim. With ideal clocks the check sees none of the skew between
-the `cw` and `clk250` trees. The flow bench routed this RTL with +0.213 ns
-worst setup and +0.107 ns worst hold over both corners (`doc/datasheet.md`,
-Routed logic); before the control moved to `cw` it missed setup by
-1.437 ns. Each attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
+the `cw` and `clk250` trees. That last run predates the drain state and the
+settle of revision T, and `make sta-synth` was not run again after them. The
+flow bench in the CI run of commit 482b7cc routed the present RTL, with every
+`cw`/`ck250` crossing bounded, at +0.202 ns worst setup and +0.106 ns worst
+hold over both corners (`doc/datasheet.md`, Routed logic); before the
+control moved to `cw` it missed setup by 1.437 ns. Each attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
 
 ## The behavioural lane
 

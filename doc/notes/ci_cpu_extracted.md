@@ -205,3 +205,67 @@ stage 541 s of wall (`dl_fine_reversed` 2,968 CPU s, `train2d_slip` 549).
 The training on the model takes 8 to 29 CPU s a bench and corner. The
 logic's change leaves the cost where it was: the budget is still missed by
 the benches' simulations of the extracted line and the whole lane.
+
+## Revision T: comparing machines
+
+Failure: the fresh-clone run of 067ad0f at review T took 24 minutes and
+2.71 CPU-hours on 8 cores (peak load 8.4), and the run of 58ab307 recorded
+above, with the same benches, 72.9 minutes and 8.50 CPU-hours. By bench, in
+CPU s at tt / ss / ff, the review's run gave `blocks` 718 / 702 / 835, `lane`
+829 / 761 / 885, `dl` 866 at ss and 38 at ff, `logic` 192 and the flow 1,596.
+This note named only the slower run, and nothing in CI's output told a slower
+machine from heavier work.
+
+Cause: the machines that run CI differ by 2.5 to 3.5 times in speed, bench by
+bench, and one machine drifts by up to 1.5 times from hour to hour (above).
+
+Fix: `.ci/run` times one fixed deck (`benches/reference.sp`, a ring of 41 kit
+inverters with a fan-out of three each, 16 ns at tt, about a minute) alone on
+the pool, after the tests and before the sign-off stage, and prints the total
+CPU also in units of that deck. The budget stays 3.5 CPU-hours on the run's
+own machine; runs on different machines compare in deck units. A change to
+the deck rescales every figure quoted in its units, so it stays fixed.
+
+A fresh-clone run of 067ad0f on this machine, started before the deck existed,
+shared the pool with other work after its first half hour and was stopped
+there: its `lane` bench had taken 1,963 / 1,835 / 2,136 CPU s at tt / ss / ff,
+`logic` 464 and `dl` at ff 90, so this machine ran 2.4 to 2.7 times slower
+than the review's on the same benches.
+
+| run | wall | CPU | reference deck alone | CPU in deck units | peak load |
+|---|---|---|---|---|---|
+| `.ci/run` of 067ad0f at review T (fresh clone, empty HOME) | 24 min | 2.71 h | not run (predates the deck) | about 460 to 510 (estimate below) | 8.4 |
+| `.ci/run` of e6dfb63 (fresh clone, empty HOME) | 63.1 min | 7.49 h | 50.3 CPU s | 536 | 10.60 |
+| `.ci/run` of 482b7cc (fresh clone, empty HOME) | 68.4 min | 8.06 h | 43.5 CPU s | 666 | 10.84 |
+
+The estimate for the review's run takes this machine's deck (50.3 CPU s)
+over the 2.4 to 2.7 times by which its `lane` bench ran slower here, so a
+deck of 19 to 21 CPU s there; no deck was run on that machine.
+
+In the run of e6dfb63 (revision T: the drain of a stale answer, the settle to
+the oldest decision, `en_b` loaded at a code change, the crossings bounded,
+the neighbours lined up, the reference deck) every row was met and the three
+faults caught, and `signoff/wendqs.toml` ended SIGNOFF FAIL on one goal that
+named a bench figure where a goal takes a row's (mended in 482b7cc). By
+bench, in CPU s: `blocks` 2,029 / 1,968 / 2,274 at tt / ss / ff, `lane` 2,237
+/ 2,109 / 2,423, `dl` 2,791 at ss and 91 at ff, the sampler's 20 samples
+1,792, `logic` 452 and the flow 3,650; the faults' stage took 503 s of wall.
+On this machine the budget of 3.5 CPU-hours is 250 reference decks, and the
+work of revision T is about 536. With the estimated deck of 19 to 21 CPU s
+of the review's machine, the same work would be about 2.8 to 3.1 CPU-hours
+there (an estimate), within the budget. `ci_cpu_budget` stays on
+`signoff/pending` with this machine's run: the budget is judged on the
+run's own machine.
+
+The run of 482b7cc, an hour later and with the same simulations (every
+figure of every bench equal to the run of e6dfb63), ended with all three
+configurations SIGNOFF PASS in 68.4 minutes and 29,005 CPU s. By bench, in
+CPU s: `blocks` 2,310 / 2,071 / 2,566, `lane` 2,145 / 2,230 / 2,437, `dl`
+2,839 at ss and 103 at ff, the sampler 2,038, `logic` 475, the flow 3,839;
+the faults' stage took 637 s of wall. Its deck took 43.5 CPU s alone, 14 %
+less than in the run before, while the whole run took 8 % more CPU, so the
+two runs came to 536 and 666 decks, 24 % apart for the same work. The
+deck runs on an idle machine, while the sign-off stage's CPU also grows with
+the load of eight runs at once (the table above), so a run's figure in deck
+units is good to about a quarter. That still tells a machine 2.4 times slower
+from heavier work, which is what the deck is for.
