@@ -91,7 +91,7 @@ First review
      - ``dl`` bench on the extraction (every unit its own gate, the code bits
        spread over all 16 stages, CI run): every carry into code4 steps back,
        smallest step -5.7 ps at ss and -8.5 ps at ff, 15 steps below zero at each
-       corner (pending ``delay_line_monotonic``; the schematic with estimated
+       corner (pending goal ``spec.dl_min_step``; the schematic with estimated
        plate loads was monotonic at ff).
    * - R6
      - major
@@ -138,7 +138,7 @@ First review
        share.
      - ``lane`` prints ``energy_pj_per_bit`` and each supply's share (stretch
        row ``energy``: 4.38 / 4.09 / 4.81 pJ/bit; target unmet, pending
-       ``energy_target``).
+       goal ``spec.energy``).
 
 Second review
 -------------
@@ -233,7 +233,7 @@ The first lane
        17.6 ps end to end at tt / ss / ff on the extraction; the model takes the
        measured figure where it exceeds 15 ps). ``dl`` bench on the extraction:
        the line's own duty error reaches -36.9 ps at ss (code 254) and +12.6 ps
-       at ff (code 134), CI run (pending ``delay_line_duty``).
+       at ff (code 134), CI run (pending goal ``spec.dl_duty``).
    * - W3
      - major
      - The strobe path carries 2.1-3.7 ns of open-loop delay line that the data

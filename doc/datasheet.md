@@ -103,7 +103,7 @@ the 5 ps target, in 930 CPU s.
 The own duty error is the in-fall-to-out-fall delay less the in-rise-to-out-rise
 delay at each code. The datasheet targets (every step >= 0, duty error at most
 5 ps) are missed on the extraction and stay on `signoff/pending`
-(`delay_line_monotonic`, `delay_line_duty`). The specification's rows hold:
+(goals `spec.dl_min_step` and `spec.dl_duty`, pending). The specification's rows hold:
 the largest step at ss is 9.6 ps against 25 ps, and the range at ff is 2.05 UI
 against 1.1 UI.
 
@@ -284,7 +284,7 @@ bench in the CI run of 2026-12-20 (delay line extracted):
 | TX clocks, shared (VDD_CLK) | 0.06 | 0.06 | 0.07 |
 | total (pJ/bit) | 4.48 | 4.06 | 4.89 |
 
-The target is 2.5 pJ/bit, unmet (pending row `energy_target`). On the short
+The target is 2.5 pJ/bit, unmet (goal `spec.energy`, pending). On the short
 route at ss (segment A alone) the total is 3.09 pJ/bit.
 
 ## Neighbours, strobe and pads in the lane (schematic)
@@ -447,8 +447,8 @@ there, and both were mended. They are held at ss_cold by
 |---|---|---|---|
 | delay_line | ss_cold, ff_rchigh | the strobe pulse dies in the line from code 38 and from code 101 | `delay_line_crossed` |
 | delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `delay_line_crossed` |
-| delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | `delay_line_monotonic`, `delay_line_duty` |
-| sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | `sampler_aperture_ss` |
+| delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | goals `spec.dl_min_step`, `spec.dl_duty` |
+| sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | goal `spec.aperture` |
 
 ## Reference trim on transistors (schematic)
 

@@ -15,7 +15,7 @@ memory of the previous edge (delay_line_duty_boundaries.md). It is smaller here 
 the locked corners (33.2, 10.9 and 23.9 ps at tt, ss and ff) because the high current
 shortens the ramps.
 
-Why listed and not fixed here: both rows are already pending (`delay_line_monotonic`,
-`delay_line_duty`) and are mended with the drawn line. The mended line must be checked at
+Why listed and not fixed here: both rows are already pending (goals `spec.dl_min_step`,
+`spec.dl_duty`) and are mended with the drawn line. The mended line must be checked at
 the crossed corners as well, because the carry that comes out short moves with the
 corner.

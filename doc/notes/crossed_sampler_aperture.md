@@ -5,7 +5,7 @@ ps at ss_cold and 35.4 ps at ss_rclow, against 25 ps. ff_hot_low gives 22.5 ps a
 16.1 ps. Every decision is right and the trip, decision-instant and aperture sweeps flip
 once at every crossed corner.
 
-Cause: the ss miss is the open `sampler_aperture_ss` row (sampler_aperture.md). The input
+Cause: the ss miss is the open goal `spec.aperture` (pending) (sampler_aperture.md). The input
 is integrated on dp and dn until they have fallen far enough for the latch to take over,
 which takes longest where the thresholds are highest against VDD. ss_cold (-40 C, 1.71 V)
 is that corner, so it is now the worst: decision instant 39.3 ps after ck and ck-to-q at
