@@ -137,8 +137,10 @@ runs ahead of it.  `.ci/run` prints each stage's wall and CPU, the peak load
 and an estimate of the wall on a 2-core machine.  All three configurations
 ended SIGNOFF PASS: in `signoff/wendqs.toml` every row of the specification
 met, both goals met (the sparse map's error and the least settle), and the
-three faults caught.  `signoff run --release` was last tried on the
-configurations of 2026-12-20 and not since.
+three faults caught.  `signoff run --release` on each configuration of
+06b7782 (a fresh clone, empty HOME, 2026-12-22) ended `SIGNOFF PASS crossed`,
+`SIGNOFF PASS delay_line` and `SIGNOFF PASS wendqs` (wendqs in 105 minutes of
+wall, sharing the machine with other runs).
 
 Block figures, the register map, the timing budget at each corner, energy by
 supply, the drift that the margin allows, the Liberty view and the routed
