@@ -15,13 +15,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, logic, measure, model, prbs, spice
+from . import lanedeck, logic, measure, model, prbs, spice
 
 ROOT = spice.ROOT
-UI = lane.UI
-TCK = lane.TCK
-T_EDGE0 = lane.T_EDGE0
-ROUTES = lane.ROUTES
+UI = lanedeck.UI
+TCK = lanedeck.TCK
+T_EDGE0 = lanedeck.T_EDGE0
+ROUTES = lanedeck.ROUTES
 NCODES = 256
 
 SOLVER = "klu reltol=2e-3 trtol=10"     # the lane's (doc/notes/blocks_dl_solver.md)
@@ -68,24 +68,24 @@ class BlocksError(RuntimeError):
 # Set-up and runs
 
 
-def make_setup(corner: str = "tt", rundir: Path | None = None, workers: int = 4) -> lane.Setup:
+def make_setup(corner: str = "tt", rundir: Path | None = None, workers: int = 4) -> lanedeck.Setup:
     """The corner's header and netlists, under signoff or alone (as the lane bench)."""
     args = argparse.Namespace(corner=corner, stand_in="", workers=workers)
     try:
-        setup = lane.make_setup(args, "blocks", rundir)
-    except lane.LaneError as e:
+        setup = lanedeck.make_setup(args, "blocks", rundir)
+    except lanedeck.LaneError as e:
         raise BlocksError(str(e)) from e
     for r in ROUTES:
-        lane.route_file(r)
+        lanedeck.route_file(r)
     return setup
 
 
-def corner_temp(setup: lane.Setup) -> float:
+def corner_temp(setup: lanedeck.Setup) -> float:
     t = os.environ.get("SIGNOFF_TEMP")
     return float(t) if t else spice.CORNERS[setup.corner].temp
 
 
-def run(setup: lane.Setup, deck: str, sub: str, stim: str | None = None) -> Path:
+def run(setup: lanedeck.Setup, deck: str, sub: str, stim: str | None = None) -> Path:
     try:
         if stim is None:
             rd = setup.rundir / sub
@@ -93,8 +93,8 @@ def run(setup: lane.Setup, deck: str, sub: str, stim: str | None = None) -> Path
             spice.run_deck(ROOT / "benches" / deck, setup.corner, rd,
                            header_file=setup.header, netlist_file=setup.netlist)
             return rd
-        return lane.run(setup, deck, sub, stim)
-    except (lane.LaneError, RuntimeError, OSError) as e:
+        return lanedeck.run(setup, deck, sub, stim)
+    except (lanedeck.LaneError, RuntimeError, OSError) as e:
         raise BlocksError(str(e)) from e
 
 
@@ -175,9 +175,9 @@ def edge_events() -> list[Event]:
 
 def launch_time(bit: int) -> float:
     """Grid point that launches stream bit `bit`: capture on c4's first rising
-    edge (lane.predicted_capture), then 8:4, 4:2 and 2:1 put stream bit 0 on
+    edge (lanedeck.predicted_capture), then 8:4, 4:2 and 2:1 put stream bit 0 on
     the grid point TX_PIPE later, and one bit a UI after it."""
-    return lane.predicted_capture() + TX_PIPE + bit * UI
+    return lanedeck.predicted_capture() + TX_PIPE + bit * UI
 
 
 def victim_bits(events: list[Event]) -> list[int]:
@@ -188,13 +188,13 @@ def victim_bits(events: list[Event]) -> list[int]:
 
 
 def edges_stim(vdd: float, route: str, events: list[Event]) -> tuple[str, float]:
-    t_c4 = lane.predicted_capture()
+    t_c4 = lanedeck.predicted_capture()
     bits = victim_bits(events)
     byts = [bits[8 * k:8 * k + 8] for k in range(len(bits) // 8)]
-    s = f".param tck0={lane.TCK0:.5e}\n" + lane.route_stim(route)
-    s += lane.data_stim(vdd, byts, [t_c4 + (k - 0.5) * 4 * TCK for k in range(len(byts))])
-    s += lane.rst_stim("rst", "rst", lane.T_RST, vdd)
-    s += lane.segment_stim(vdd, route)
+    s = f".param tck0={lanedeck.TCK0:.5e}\n" + lanedeck.route_stim(route)
+    s += lanedeck.data_stim(vdd, byts, [t_c4 + (k - 0.5) * 4 * TCK for k in range(len(byts))])
+    s += lanedeck.rst_stim("rst", "rst", lanedeck.T_RST, vdd)
+    s += lanedeck.segment_stim(vdd, route)
     s += "* neighbours: one edge at a time, 35 ohm sources, 50 ps edges, 200 fF pads\n"
     for agg in (1, 2):
         times, levels = [0.0], [0]
@@ -202,7 +202,7 @@ def edges_stim(vdd: float, route: str, events: list[Event]) -> tuple[str, float]
             if e.kind == "xtalk" and e.aggressor == agg:
                 times.append(launch_time(e.bit) + D_TX_GUESS)
                 levels.append(1 if e.edge == "rise" else 0)
-        s += lane._src_pwl(f"ag{agg}", f"ag{agg}_tx", times, levels, vdd, tr=50e-12, rs=35.0)
+        s += lanedeck._src_pwl(f"ag{agg}", f"ag{agg}_tx", times, levels, vdd, tr=50e-12, rs=35.0)
         s += f"Cag{agg}t ag{agg}_tx 0 200f\nCag{agg}r ag{agg}_rx 0 200f\n"
     t_stop = launch_time(events[-1].bit) + (EDGE_POST + 1) * UI
     s += f".tran 5p {t_stop:.4e} 0 10p\n"
@@ -287,7 +287,7 @@ def analyse_edges(w: dict, vdd: float, route: str, events: list[Event]) -> Route
                       d_tx, float(np.mean(lat)), float(np.mean(d_agg)))
 
 
-def route_edges(setup: lane.Setup, route: str) -> RouteEdges:
+def route_edges(setup: lanedeck.Setup, route: str) -> RouteEdges:
     """Edge and crosstalk responses of one route at the sampler input (one run)."""
     events = edge_events()
     stim, _ = edges_stim(setup.vdd, route, events)
@@ -492,7 +492,7 @@ def step_stats(rise) -> tuple[float, float]:
     return float(st.max()), float(st.min())
 
 
-def dl_slice(setup: lane.Setup, first: int, last: int, tag: str, solver: str = SOLVER,
+def dl_slice(setup: lanedeck.Setup, first: int, last: int, tag: str, solver: str = SOLVER,
              vscale: float = 1.0, dtemp: float = 0.0, settle: float = DL_SETTLE,
              duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS,
              out_fall: bool = False, stride: int = 1) -> dict[int, tuple[float, ...]]:
@@ -544,7 +544,7 @@ def join_map(parts: list[dict], sparse: bool, width: int = 2) -> DelayMap:
                     tuple(sorted(got)))
 
 
-def delay_map(setup: lane.Setup, duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS,
+def delay_map(setup: lanedeck.Setup, duty: float = 0.0, ramps: tuple[float, float] = DL_RAMPS,
               out_fall: bool = False, sparse: bool = False) -> DelayMap:
     """dl_rise_s and dl_fall_s at every code, the runs side by side: every
     code simulated, or the sparse map's codes and the rest from its model.
@@ -587,13 +587,13 @@ def sensitivity(nominal: float, vdd_up: float, hot: float, pct: float = 100 * (S
 SENS_POINTS = {"nominal": (1.0, 0.0), "vdd_up": (SENS_VDD, 0.0), "hot": (1.0, SENS_DTEMP)}
 
 
-def dl_point(setup: lane.Setup, code: int, which: str) -> float:
+def dl_point(setup: lanedeck.Setup, code: int, which: str) -> float:
     vscale, dtemp = SENS_POINTS[which]
     d = dl_slice(setup, code, code, f"dl_sens_{which}", SENS_SOLVER, vscale, dtemp)
     return d[code][0]
 
 
-def dl_sensitivity(setup: lane.Setup, code: int) -> Sensitivity:
+def dl_sensitivity(setup: lanedeck.Setup, code: int) -> Sensitivity:
     """The delay line's delay at `code` at nominal, at vdd x 1.01 and at
     temp + 10 C (three short runs of the line alone, side by side)."""
     if not 0 <= code < NCODES:
@@ -613,12 +613,12 @@ class Tdec:
     uncertainty: float
 
 
-def decision_instants(setup: lane.Setup) -> Tdec:
+def decision_instants(setup: lanedeck.Setup) -> Tdec:
     """Each sampler's decision instant after its clock's crossing: the lane's
     sweep on the RX alone (benches/lane_tdec.sp), a probe and one sweep in turn."""
     try:
-        return Tdec(*lane.decision_offsets(replace(setup, workers=1)))
-    except (lane.LaneError, ValueError) as e:
+        return Tdec(*lanedeck.decision_offsets(replace(setup, workers=1)))
+    except (lanedeck.LaneError, ValueError) as e:
         raise BlocksError(f"decision instants: {e}") from e
 
 
@@ -706,7 +706,7 @@ def analyse_offsets(w: dict, vt0: float, vt1: float, vdd: float) -> tuple[float,
     return res[0], res[1]
 
 
-def sampler_offsets(setup: lane.Setup) -> tuple[float, float]:
+def sampler_offsets(setup: lanedeck.Setup) -> tuple[float, float]:
     rd = run(setup, "sampler_offset.sp", "sampler_offset")
     vt = parse_prints((rd / "run.log").read_text(), ["vt0", "vt1"])
     w = measure.read_wrdata(rd / "sampler_offset.dat")
@@ -740,12 +740,12 @@ def analyse_aperture(w: dict, vdd: float) -> tuple[float, float]:
     return aperture(step[2:] - ck[2:], vs)
 
 
-def sampler_aperture(setup: lane.Setup) -> tuple[float, float]:
+def sampler_aperture(setup: lanedeck.Setup) -> tuple[float, float]:
     rd = run(setup, "sampler_aperture.sp", "sampler_aperture")
     return analyse_aperture(measure.read_wrdata(rd / "sampler_aperture.dat"), setup.vdd)
 
 
-def sampler_figures(setup: lane.Setup) -> SamplerFigures:
+def sampler_figures(setup: lanedeck.Setup) -> SamplerFigures:
     """Aperture and systematic offset of the samplers at the corner (two short runs)."""
     (ap, f50), (o0, o1) = _threads(setup.workers, lambda f: f(setup),
                                    [sampler_aperture, sampler_offsets])
@@ -756,7 +756,7 @@ def sampler_figures(setup: lane.Setup) -> SamplerFigures:
 # Reference taps and the corner fingerprint
 
 
-def vref_taps(setup: lane.Setup) -> np.ndarray:
+def vref_taps(setup: lanedeck.Setup) -> np.ndarray:
     """Each tap's voltage at DC through the ladder and both tap trees."""
     rd = run(setup, "vref_taps.sp", "vref_taps")
     tab = read_table(rd / "vref_taps.txt", ["code", "v0", "v1"])
@@ -770,7 +770,7 @@ def vref_taps(setup: lane.Setup) -> np.ndarray:
     return v
 
 
-def fingerprint(setup: lane.Setup) -> float:
+def fingerprint(setup: lanedeck.Setup) -> float:
     """Saturation current of an nfet_01v8 1 um / 0.15 um at VGS = VDS = vdd."""
     rd = run(setup, "fingerprint.sp", "fingerprint")
     i = parse_prints((rd / "run.log").read_text(), ["idsat"])["idsat"]
@@ -785,23 +785,25 @@ def fingerprint(setup: lane.Setup) -> float:
 
 def e2e_stim(vdd: float, route: str, schedule: list[int]) -> tuple[str, float]:
     """The lane's sources for an end-to-end run: the delay code stepped one
-    lane.MAP_SLOT a schedule entry from lane.T_MAP0 on, as lane.map_run does,
-    the DQ sending the lane's preamble and PRBS7, and the six neighbours held
+    MAP_SLOT a schedule entry from T_MAP0 on, as lane.stepped_stim does, the
+    DQ sending the lane's preamble and PRBS7, and the six neighbours held
     at 0 behind their 35 ohm and pads.  Quiet neighbours keep their crosstalk
     off the strobe routes: with PRBS7 on them the strobe's edges move by about
     +-7 ps and the delay line's memory adds as much again at code 255, more
     than a few edges average out."""
-    slots = [(0.0 if j == 0 else lane.T_MAP0 + j * lane.MAP_SLOT, c) for j, c in enumerate(schedule)]
-    t_stop = lane.T_MAP0 + len(schedule) * lane.MAP_SLOT
-    t_c4 = lane.predicted_capture()
+    slots = [(0.0 if j == 0 else lanedeck.T_MAP0 + j * lanedeck.MAP_SLOT, c)
+             for j, c in enumerate(schedule)]
+    t_stop = lanedeck.T_MAP0 + len(schedule) * lanedeck.MAP_SLOT
+    t_c4 = lanedeck.predicted_capture()
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2
-    bits = lane.sent_stream(n_bytes)
-    s = f".param tck0={lane.TCK0:.5e}\n" + lane.route_stim(route)
-    s += lane.data_stim(vdd, prbs.bytes_from_bits(bits), [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
-    s += lane.rst_stim("rst", "rst", lane.T_RST, vdd)
-    s += lane.rst_stim("rstrx", "rst_rx", lane.T_RST + 1.25e-9, vdd)
-    s += lane.segment_stim(vdd, route) + lane._src_dc("enrx", "en_rx", vdd)
-    s += lane.code_stim(vdd, slots)
+    bits = lanedeck.sent_stream(n_bytes)
+    s = f".param tck0={lanedeck.TCK0:.5e}\n" + lanedeck.route_stim(route)
+    s += lanedeck.data_stim(vdd, prbs.bytes_from_bits(bits),
+                            [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
+    s += lanedeck.rst_stim("rst", "rst", lanedeck.T_RST, vdd)
+    s += lanedeck.rst_stim("rstrx", "rst_rx", lanedeck.T_RST + 1.25e-9, vdd)
+    s += lanedeck.segment_stim(vdd, route) + lanedeck._src_dc("enrx", "en_rx", vdd)
+    s += lanedeck.code_stim(vdd, slots)
     s += "* neighbours held at 0: 35 ohm sources, 200 fF pads\n"
     for k in range(1, 7):
         s += f"Vag{k} ag{k}_tx_s 0 0\nRag{k} ag{k}_tx_s ag{k}_tx 35\n"
@@ -810,8 +812,8 @@ def e2e_stim(vdd: float, route: str, schedule: list[int]) -> tuple[str, float]:
     return s, t_stop
 
 
-def e2e_point(setup: lane.Setup, route: str, code: int
-              ) -> tuple[lane.MapPoint, float, tuple[float, float]]:
+def e2e_point(setup: lanedeck.Setup, route: str, code: int
+              ) -> tuple[lanedeck.MapPoint, float, tuple[float, float]]:
     """Clock phases of cks and cksb (mod 1 ns after the bench clock's first
     rising crossing) at one code, and the duty error and 10-90 % edges of the
     delay line's input, from a run of the whole lane deck with the code held from the
@@ -858,7 +860,7 @@ def strobe_ramps(t, v, vdd: float, t_from: float) -> tuple[float, float]:
     return out[0], out[1]
 
 
-def e2e_points(setup: lane.Setup, route: str, codes=E2E_CODES) -> tuple[list[lane.MapPoint], float]:
+def e2e_points(setup: lanedeck.Setup, route: str, codes=E2E_CODES) -> tuple[list[lanedeck.MapPoint], float]:
     """e2e_point at each code, the runs side by side; the duty error is their mean."""
     codes = [int(c) for c in codes]
     if len(codes) < 2 or len(set(codes)) != len(codes):
@@ -867,17 +869,17 @@ def e2e_points(setup: lane.Setup, route: str, codes=E2E_CODES) -> tuple[list[lan
     return [g[0] for g in got], float(np.mean([g[1] for g in got]))
 
 
-def e2e_phases(w: dict, vdd: float, schedule: list[int]) -> list[lane.MapPoint]:
+def e2e_phases(w: dict, vdd: float, schedule: list[int]) -> list[lanedeck.MapPoint]:
     """Each code's cks and cksb phases (mod 1 ns after T_EDGE0) from a lane
-    run stepped through `schedule` (lane.map_run's slots), each the circular
+    run stepped through `schedule` (lane.stepped_stim's slots), each the circular
     mean over the rising edges that entered the delay line at least
     E2E_SETTLE after the code changed (an edge counts as entered E2E_DMAX
     before it leaves, more than the line's longest delay)."""
     t = w["time"]
     runs = []
     for j, c in enumerate(schedule):
-        t0 = 0.0 if j == 0 else lane.T_MAP0 + j * lane.MAP_SLOT
-        t1 = lane.T_MAP0 + (j + 1) * lane.MAP_SLOT
+        t0 = 0.0 if j == 0 else lanedeck.T_MAP0 + j * lanedeck.MAP_SLOT
+        t1 = lanedeck.T_MAP0 + (j + 1) * lanedeck.MAP_SLOT
         if runs and runs[-1][0] == c:
             runs[-1][2] = t1
         else:
@@ -893,8 +895,8 @@ def e2e_phases(w: dict, vdd: float, schedule: list[int]) -> list[lane.MapPoint]:
             sel = e[(e >= lo) & (e <= t1)]
             if sel.size < E2E_MIN_EDGES:
                 raise BlocksError(f"end to end: code {c}: {sel.size} settled {k} edges, need {E2E_MIN_EDGES}")
-            ph[k] = lane.circular_mean(np.mod(sel - T_EDGE0, TCK), TCK)
-        pts.append(lane.MapPoint(c, ph["cks"], ph["cksb"]))
+            ph[k] = lanedeck.circular_mean(np.mod(sel - T_EDGE0, TCK), TCK)
+        pts.append(lanedeck.MapPoint(c, ph["cks"], ph["cksb"]))
     return pts
 
 
@@ -912,8 +914,8 @@ def fit_offset(codes, phases, dl, period: float = TCK) -> tuple[float, np.ndarra
     if np.any(codes < 0) or np.any(codes >= dl.size):
         raise BlocksError("fit: a code outside the map")
     r = np.mod(ph - dl[codes], period)
-    off = lane.circular_mean(r, period)
-    res = np.array([lane.wrap(x - off, period) for x in r])
+    off = lanedeck.circular_mean(r, period)
+    res = np.array([lanedeck.wrap(x - off, period) for x in r])
     return off, res
 
 
@@ -949,7 +951,7 @@ def unwrap_pair(dl_rise, dl_fall, off0: float, off1: float,
     return s0, s1
 
 
-def e2e_fit(route: str, points: list[lane.MapPoint], tdec: Tdec, dmap: DelayMap,
+def e2e_fit(route: str, points: list[lanedeck.MapPoint], tdec: Tdec, dmap: DelayMap,
             ck_duty: float = 0.0) -> EndToEnd:
     codes = [p.code for p in points]
     ph0 = np.mod([p.s0 + tdec.s0 for p in points], TCK)
@@ -969,7 +971,7 @@ def duty_error(s0, s1, period: float = TCK) -> float:
     return float(np.max(np.abs(s1 - s0 - period / 2)))
 
 
-def e2e_offsets(setup: lane.Setup, route: str, dmap: DelayMap, tdec: Tdec,
+def e2e_offsets(setup: lanedeck.Setup, route: str, dmap: DelayMap, tdec: Tdec,
                 codes=E2E_CODES) -> EndToEnd:
     """Each sampler's decision instant against the code on one route: the
     whole lane at a few codes, fitted to the delay map with one constant per
@@ -1011,7 +1013,7 @@ class BlockRuns:
     wall: float = 0.0
     sparse_dmap: DelayMap | None = None         # the sparse map beside a full one (--compare-maps)
 
-    def with_map(self, setup: lane.Setup, dmap: DelayMap) -> "BlockRuns":
+    def with_map(self, setup: lanedeck.Setup, dmap: DelayMap) -> "BlockRuns":
         """The same runs with another delay map: the end-to-end fits and the
         figures made again on it."""
         e2e = {r: e2e_fit(r, e.points, self.tdec, dmap, e.ck_duty) for r, e in self.e2e.items()}
@@ -1020,7 +1022,7 @@ class BlockRuns:
         return replace(self, figures=figs, dmap=dmap, e2e=e2e, sparse_dmap=None)
 
 
-def figures(setup: lane.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
+def figures(setup: lanedeck.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
             sens: Sensitivity | None, vref, idsat: float, edges: dict, e2e: dict) -> dict:
     """The blocks.json object (doc/model.md) from the parts' results."""
     step_max, step_min = dmap.steps
@@ -1046,7 +1048,7 @@ def sensitivity_figures(sens: Sensitivity) -> dict:
             "dl_ps_per_10c": sens.ps_per_10c}
 
 
-def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say=print,
+def run_parts(setup: lanedeck.Setup, routes=ROUTES, sens_code: int | None = 128, say=print,
               edges: dict | None = None, full_map: bool = False, compare: bool = False) -> BlockRuns:
     """Every block run at the corner, at most setup.workers ngspice runs at
     once, each part in a worker process of its own so that its CPU time is
@@ -1056,7 +1058,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
     the full map's."""
     routes = list(routes)
     for r in routes:
-        lane.route_file(r)
+        lanedeck.route_file(r)
     if sens_code is not None and not 0 <= sens_code < NCODES:
         raise BlocksError(f"code {sens_code} outside 0..{NCODES - 1}")
     edges = dict(edges or {})
@@ -1135,7 +1137,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
                      {k: tuple(v) for k, v in cost.items()}, wall_all, sparse)
 
 
-def run_all(setup: lane.Setup, routes=ROUTES, sens_code: int = 128, say=print) -> dict:
+def run_all(setup: lanedeck.Setup, routes=ROUTES, sens_code: int = 128, say=print) -> dict:
     """Every block run at the corner; returns the blocks.json object."""
     return run_parts(setup, routes, sens_code, say).figures
 
@@ -1295,7 +1297,7 @@ def write_json(figs: dict, path: Path) -> Path:
 # The model and the training on it
 
 
-def edges_first(setup: lane.Setup, routes, say=print) -> dict:
+def edges_first(setup: lanedeck.Setup, routes, say=print) -> dict:
     """The edge and crosstalk runs of every route, side by side."""
     t0 = time.time()
     ctx = multiprocessing.get_context("spawn")
@@ -1344,7 +1346,7 @@ def closed_eyes(edges: dict, vdd: float) -> dict:
     return out
 
 
-def train_routes(setup: lane.Setup, figs: model.Figures, routes, say=print) -> dict:
+def train_routes(setup: lanedeck.Setup, figs: model.Figures, routes, say=print) -> dict:
     """Write each route's tables and train the RTL on them in Icarus, side by side."""
     def one(r):
         work = setup.rundir / f"train_{r}"
@@ -1379,7 +1381,7 @@ def trained_figures(figs: model.Figures, trained: dict) -> dict:
     return p
 
 
-def sparse_comparison(setup: lane.Setup, runs: BlockRuns, routes, say=print) -> dict:
+def sparse_comparison(setup: lanedeck.Setup, runs: BlockRuns, routes, say=print) -> dict:
     """The sparse map beside the full one at this corner: the model and the
     training on each, and the sparse map's largest error against the full map."""
     alt = runs.with_map(setup, runs.sparse_dmap)
@@ -1400,7 +1402,7 @@ def sparse_comparison(setup: lane.Setup, runs: BlockRuns, routes, say=print) -> 
     return out
 
 
-def run_bench(setup: lane.Setup, routes, say=print, full_map: bool = False,
+def run_bench(setup: lanedeck.Setup, routes, say=print, full_map: bool = False,
               compare: bool = False) -> int:
     """The blocks bench: edges first (a closed eye ends it with a negative
     margin), then every block run, the model, the training on it for each
@@ -1502,7 +1504,7 @@ def main(argv=None) -> int:
             return 0
         return run_bench(setup, routes, full_map=args.full_map or args.compare_maps,
                          compare=args.compare_maps)
-    except (BlocksError, lane.LaneError, logic.SimulationError, model.FiguresError,
+    except (BlocksError, lanedeck.LaneError, logic.SimulationError, model.FiguresError,
             ValueError, KeyError, OSError) as e:
         print(f"blocks FAILED: {type(e).__name__}: {e}")
         return 1

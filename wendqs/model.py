@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfcinv
 
-from . import lane, measure, prbs
+from . import lanedeck, measure, prbs
 
 ROUTES = ("long", "short")
 CODES = 256
@@ -634,7 +634,7 @@ class Budget:
 
 def _place(instant: float, centre: float, ui: float) -> float:
     """An instant on the TX grid, moved by whole UIs into the bit whose eye it samples."""
-    return centre + lane.wrap(instant - centre, ui)
+    return centre + lanedeck.wrap(instant - centre, ui)
 
 
 def _sampler(name: str, eye: Eye, instant: float, threshold: float, deduction: float,
@@ -837,9 +837,9 @@ def lane_waveform(route: Route, bits, t_launch0: float, agg_t_phase: float,
     """The sampler input of the lane, by superposition of the measured responses.
 
     bits[n] is launched at t_launch0 + n UI (lane time), bits before bits[0]
-    equal it.  The DQ route's aggressors carry lane.AGG_SEEDS[0] and [1]'s
+    equal it.  The DQ route's aggressors carry lanedeck.AGG_SEEDS[0] and [1]'s
     PRBS7 with bit i from agg_t_phase + i UI at their sources, as
-    lane.aggressor_stim makes them.  The crosstalk records count each
+    lanedeck.aggressor_stim makes them.  The crosstalk records count each
     neighbour edge as launched xtalk_lead before its source edge (the
     victim's TX delay, blocks.analyse_edges).  Each aggressor transition
     takes the crosstalk record of the victim level found at its peak.  No
@@ -868,7 +868,7 @@ def lane_waveform(route: Route, bits, t_launch0: float, agg_t_phase: float,
 
     # add the DQ route's two aggressors
     n_agg = int((t_stop - agg_t_phase + xtalk_lead) / ui) + 2
-    for agg, seed in zip(AGGRESSORS, lane.AGG_SEEDS[:2]):
+    for agg, seed in zip(AGGRESSORS, lanedeck.AGG_SEEDS[:2]):
         a = prbs.prbs7(n_agg, seed=seed)
         for i in range(1, n_agg):
             if a[i] == a[i - 1]:
@@ -899,9 +899,9 @@ def first_launch(route: Route, bits, rise_times, fall_times, threshold: float,
                  t_grid0: float | None = None) -> float:
     """Launch time of bits[0] on the TX grid (t_grid0 + n UI), found from the lane's
     own crossings of threshold at the sampler input: the whole-UI alignment that
-    matches the most transitions of bits.  t_grid0 defaults to lane.T_EDGE0."""
+    matches the most transitions of bits.  t_grid0 defaults to lanedeck.T_EDGE0."""
     ui = route.ui_s
-    t_grid0 = lane.T_EDGE0 if t_grid0 is None else t_grid0
+    t_grid0 = lanedeck.T_EDGE0 if t_grid0 is None else t_grid0
     b = np.asarray(bits)
     dr = measure.crossings(route.edge_rise.t, route.edge_rise.v, threshold, "rise")
     df = measure.crossings(route.edge_fall.t, route.edge_fall.v, threshold, "fall")
