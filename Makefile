@@ -75,14 +75,20 @@ dl-ff: build
 clean:
 	rm -rf build
 
-# Plots for the docs, each naming its run: the routes' loss, the eye of the
-# last `make lane` run, the margin scan of the last `make blocks CORNER=ss`
+# Plots for the docs, each naming its run: the routes' loss, then the eye,
+# delay against code, the training trace and the margin scan at ss from this
+# tree's last `signoff sim` of lane, dl and blocks at ss
+PLOTS_DIR ?= doc/plots
 plots: channel
-	$(PY) -m wendqs.channel --out build/channel --plot doc/plots/channel_loss.png
-	$(PY) -m wendqs.plots eye build/signoff/wendqs.sim.lane/spec/lane/tt doc/plots/lane_eye_tt.png \
-	  --corner tt --run-name "signoff sim lane --corner tt"
-	$(PY) -m wendqs.model build/signoff/wendqs.sim.blocks/spec/blocks/ss doc/plots/margin_scan_ss.png \
-	  --run-name "signoff sim blocks --corner ss"
+	$(PY) -m wendqs.channel --out build/channel --plot $(PLOTS_DIR)/channel_loss.png
+	$(PY) -m wendqs.plots sim $(PLOTS_DIR)
+
+# The same four plots from the build folder that .ci/run leaves in a CI clone:
+# make plots-ci RUN=/path/to/clone
+.PHONY: plots-ci
+plots-ci: setup
+	@test -n "$(RUN)" || { echo "plots-ci: name a CI clone, make plots-ci RUN=/path/to/clone"; exit 1; }
+	$(PY) -m wendqs.plots ci "$(RUN)" $(PLOTS_DIR)
 
 # Delay-code jumps with the strobe running, whole lane at tt: the sampler
 # clocks' narrowest pulses and ck250's shortest period.  Outside CI; recorded
@@ -98,14 +104,15 @@ crossed: setup netlists extract
 	$(PY) -m wendqs.crossed
 
 # Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep
-# (outside CI, its result recorded in doc/logic.md) and the trace at ss
+# (outside CI, its result recorded in doc/logic.md) and a trace on the
+# synthetic ss-like tables (the docs' trace comes from plots-ci)
 .PHONY: logic logic-sweep logic-plot
 logic: setup
 	$(PY) -m wendqs.logic
 logic-sweep: setup
 	$(PY) -m wendqs.logic --sweep
 logic-plot: setup
-	$(PY) -m wendqs.logic --plot doc/plots/training_trace_ss.png
+	$(PY) -m wendqs.logic --plot build/plots/training_trace_synthetic_ss.png
 
 # Delay line layout: Magic draws every cell from layout/delay_line.tcl and
 # writes the GDS that signoff/delay_line.toml checks

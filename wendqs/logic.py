@@ -1285,9 +1285,6 @@ PLOT_CASE = "ss map, long"
 
 def plot_trace(png: Path) -> int:
     """Delay code and both taps against time for the bench's first ss-like case."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     case = next(c for c in bench_cases() if c.name.startswith(PLOT_CASE))
     root = BUILD / "plot"
     root.mkdir(parents=True, exist_ok=True)
@@ -1295,6 +1292,21 @@ def plot_trace(png: Path) -> int:
     if misses:
         raise SimulationError(f"{case.name}: {'; '.join(misses)}")
     trace = read_trace(Path(result["trace"]))
+    title = (f"Training trace, ss-like map, long route, code-0 phase {case.phase_ps:.0f} ps: "
+             f"code {result['dl_code']}, taps {result['vref0']}/{result['vref1']}")
+    note = ("python -m wendqs.logic --plot: RTL in Icarus on the behavioural lane "
+            "(synthetic tables, not transistors)")
+    draw_trace(trace, png, title, note)
+    print(f"training trace: {png} ({Path(png).stat().st_size // 1024} kB), code {result['dl_code']}, "
+          f"{result['train_time_us']:.1f} us")
+    return 0
+
+
+def draw_trace(trace: np.ndarray, png: Path, title: str, note: str) -> Path:
+    """Delay code and both taps of a training trace against time, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     time_us = trace["time_ns"] / 1000.0
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7.0, 4.6), dpi=90,
                                       gridspec_kw={"height_ratios": [3, 2]})
@@ -1314,16 +1326,13 @@ def plot_trace(png: Path) -> int:
         if len(at):
             top.axvline(at[0], color="0.7", lw=0.6)
             top.text(at[0], 250 - 18 * (k % 2), " " + label, fontsize=7, va="top", color="0.3")
-    top.set_title(f"Training trace, ss-like map, long route, code-0 phase {case.phase_ps:.0f} ps: "
-                  f"code {result['dl_code']}, taps {result['vref0']}/{result['vref1']}", fontsize=9)
-    fig.text(0.01, 0.005, "python -m wendqs.logic --plot: RTL in Icarus on the behavioural lane "
-             "(synthetic tables, not transistors)", fontsize=7, color="0.4")
+    top.set_title(title, fontsize=9)
+    fig.text(0.01, 0.005, note, fontsize=7, color="0.4")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png)
-    print(f"training trace: {png} ({Path(png).stat().st_size // 1024} kB), code {result['dl_code']}, "
-          f"{result['train_time_us']:.1f} us")
-    return 0
+    plt.close(fig)
+    return Path(png)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -17,3 +17,22 @@
   `benches/dl_map.sp` writes them, and garbled copies that the reader must refuse.
 - `blocks_dlmap_stride.txt`: every 16th code from 16 to 48, as a run of the sparse
   map's coarse codes writes them.
+
+# Test inputs for the plots of a CI run (wendqs.plots)
+
+`plots_ci/` holds the part of a CI clone's build folder that `make plots-ci`
+reads, at ss, as `signoff run` lays it out (`build/signoff/wendqs/spec/BENCH/ss`).
+`make_plots_ci.py` writes it; the tests copy it into a git repository of its own
+so that the plots can name a commit.
+
+- `lane/ss/lane/lane.dat`: the sampler input as a piecewise-linear PRBS7 from
+  30 ns on, 0.2 to 1.6 V with 100 ps ramps and vref0 at 0.9 V. Rising crossings
+  come 20 ps late and falling ones 20 ps early, so the eye is 0.92 UI wide and
+  1.4 V high.
+- `dl/ss/dl_map_0` to `dl_map_7/dlmap.txt`: the eight slices of a whole map,
+  rise 1.2 ns + 9 ps a code with 3 ps more at code 100, fall 1.21 ns + 9 ps a
+  code with 2 ps less at code 37. The sparse map's model is exact elsewhere, so
+  its largest error is -3 ps (rise, code 100) and the largest step 12 ps.
+- `blocks/ss/blocks.json`: the model's single-pole route of `tests/test_model.py`
+  on a 20 ps grid, marked ss; `training.json` and `train_long/trace.txt`: a
+  training to code 87 with taps 15/17, one point a line as `tb/tb_top.sv` writes it.
