@@ -158,13 +158,16 @@ sta-synth: setup
 	set -o pipefail; STA_NETLIST=$(STA_NETLIST) WENDQS_SDC=flow/constraint.sdc WENDQS_IO_SDC=$(STA_WORK)/io.sdc \
 	  sta -no_splash -exit flow/sta_synth.tcl | tee $(STA_WORK)/sta.rpt
 
-# Liberty view of the word-side pins, one file a corner (doc/datasheet.md,
-# "Liberty view"); lib/ holds the committed copies, which must equal these
+# Liberty view of the lane macro, one file a corner (doc/datasheet.md,
+# "Liberty view"); lib/ holds the committed copies, which must equal these.
+# The settings are measured on the whole macro (spice/wendqs_lane.sp), so
+# every leaf and the extracted delay line are inputs
 .PHONY: liberty liberty-commit
 LIBERTY_DEPS := wendqs/liberty.py wendqs/spice.py wendqs/measure.py $(wildcard benches/liberty/*.sp) \
-  build/xschem/tx_clkgen.spice build/xschem/tx_ser.spice build/xschem/deser.spice
+  spice/wendqs_lane.sp spice/tx.sp spice/rx.sp spice/delay_line.sp $(NETLISTS) \
+  build/extracted/delay_line.merged.spice
 liberty: build/liberty/wendqs_tt.lib
 build/liberty/wendqs_tt.lib: $(LIBERTY_DEPS) | $(PY)
 	$(PY) -m wendqs.liberty --out build/liberty
 liberty-commit: liberty
-	cp build/liberty/wendqs_tt.lib build/liberty/wendqs_ss.lib build/liberty/wendqs_ff.lib lib/
+	cp build/liberty/wendqs_tt.lib build/liberty/wendqs_ss.lib build/liberty/wendqs_ff.lib build/liberty/wendqs_lane.v lib/

@@ -1,4 +1,4 @@
-"""Liberty view of the word-side pins."""
+"""Liberty view of the lane macro."""
 from __future__ import annotations
 
 import argparse
@@ -18,6 +18,7 @@ from . import cores, measure, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "liberty"
+MACRO_NETLIST = ROOT / "spice" / "wendqs_lane.sp"
 CELL = "wendqs_lane"
 GENERATOR = "wendqs/liberty.py"
 COMMAND = ".venv/bin/python -m wendqs.liberty --out build/liberty"
@@ -45,6 +46,13 @@ REFERENCE_EDGE = 1.8e-9        # reference data change after each 4 ns step, in 
 MAX_LATENCY_UI = 8
 CAP_WINDOW = (-0.1e-9, 0.8e-9)
 
+# settings bench (benches/liberty/settings.sp): one setting moves at a time
+SETTINGS = (("rst", "en_b", "en_rx", "rst_rx") + tuple(f"dl{i}" for i in range(8))
+            + tuple(f"s0c{i}" for i in range(5)) + tuple(f"s1c{i}" for i in range(5)))
+SETTING_FIRST = 1e-9
+SETTING_SLOT = 2e-9            # rise at the slot's start, fall half a slot later
+SETTING_WINDOW = (-0.1e-9, 0.9e-9)
+
 # deser bench (benches/liberty/deser_q.sp): words whose ck250 fall comes after this
 DESER_FROM = 8e-9
 # clock bench (benches/liberty/clock_arcs.sp): c4 edges come every second ck_p rise, cw every
@@ -52,6 +60,22 @@ DESER_FROM = 8e-9
 # of the later ones.
 STRIDES = {"c4": 2, "cw": 4}
 SKIP = {"c4": 1, "cw": 0}
+
+
+# macro pins in the order of spice/wendqs_lane.sp, each with the supply it sits on
+TX_PINS = (("ck_p", "VDD_CLK"), ("ck_n", "VDD_CLK"), ("rst", "VDD_CLK"))
+TX_PINS += tuple((f"d{i}", "VDD_SER") for i in range(8))
+TX_PINS += (("en_b", "VDD_DQ"), ("dq_tx", "VDD_DQ"), ("dqs_t_tx", "VDD_DQS"), ("dqs_c_tx", "VDD_DQS"),
+            ("c4", "VDD_CLK"), ("cw", "VDD_CLK"))
+RX_PINS = (("dq_rx", "VDD_RX"), ("dqs_t_rx", "VDD_STB"), ("dqs_c_rx", "VDD_STB"), ("en_rx", "VDD_STB"),
+           ("rst_rx", "VDD_RX"))
+RX_PINS += tuple((f"dl{i}", "VDD_STB") for i in range(8))
+RX_PINS += tuple((f"s{side}c{i}", "VDD_RX") for side in range(2) for i in range(5))
+RX_PINS += tuple((f"q{i}", "VDD_RX") for i in range(8)) + (("ck250", "VDD_RX"),)
+SIGNAL_PINS = dict(TX_PINS + RX_PINS)
+SUPPLIES = ("VDD_CLK", "VDD_SER", "VDD_DQ", "VDD_DQS", "VDD_STB", "VDD_RX")
+GROUND = "VSS"
+PADS = ("dq_tx", "dqs_t_tx", "dqs_c_tx", "dq_rx", "dqs_t_rx", "dqs_c_rx")
 
 
 class LibertyError(RuntimeError):
@@ -328,6 +352,40 @@ def input_capacitance(w: dict, vdd: float) -> list[tuple[float, float]]:
     return caps
 
 
+def settings_stim() -> str:
+    """One ideal source a setting: low, a rise at the start of its slot, a fall half a slot on."""
+    out = ["* settings: one at a time, in slots of "
+           f"{SETTING_SLOT * 1e9:g} ns"]
+    for k, pin in enumerate(SETTINGS):
+        rise = SETTING_FIRST + k * SETTING_SLOT
+        fall = rise + SETTING_SLOT / 2
+        points = [(0, "0"), (rise - DATA_RAMP / 2, "0"), (rise + DATA_RAMP / 2, "{vdd}"),
+                  (fall - DATA_RAMP / 2, "{vdd}"), (fall + DATA_RAMP / 2, "0")]
+        body = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+        out.append(f"V{pin} {pin} 0 PWL({body})")
+    return "\n".join(out)
+
+
+def settings_capacitance(w: dict, vdd: float) -> dict[str, tuple[float, float]]:
+    """(rise, fall) charge over swing of every setting on its own slot's edges, in fF."""
+    t = w["time"]
+    caps = {}
+    for k, pin in enumerate(SETTINGS):
+        v, i_in = w[f"v({pin})"], -w[f"i(v{pin})"]
+        pair = []
+        for edge in (SETTING_FIRST + k * SETTING_SLOT, SETTING_FIRST + (k + 0.5) * SETTING_SLOT):
+            near = measure.crossings(t, v, DELAY_LEVEL * vdd, "both")
+            if not np.any(np.abs(near - edge) < DATA_RAMP):
+                raise LibertyError(f"{pin}: no edge at {edge * 1e9:.2f} ns")
+            after = float(np.interp(edge + SETTING_WINDOW[1], t, v))
+            pair.append((after > vdd / 2, charge_capacitance_ff(
+                t, i_in, v, edge + SETTING_WINDOW[0], edge + SETTING_WINDOW[1])))
+        if [up for up, _ in pair] != [True, False]:
+            raise LibertyError(f"{pin}: expected a rise and then a fall in its slot")
+        caps[pin] = (pair[0][1], pair[1][1])
+    return caps
+
+
 @dataclass
 class Bracket:
     fail: float
@@ -366,6 +424,115 @@ def bisect(simulate, steps: int = STEPS, ranges=None, say=print) -> dict:
 
 
 # --------------------------------------------------------------------------
+# Area while only the delay line is drawn
+
+# the drawn delay line's outline (signoff run signoff/delay_line.toml)
+DRAWN_DL_UM = (287.2, 93.1)
+# the leaves beside the delay line and how many the macro holds
+LEAF_COUNTS = {"tx_clkgen": 1, "tx_ser": 1, "tx_drv": 6, "pad_esd": 6, "rx_strobe": 1,
+               "sampler": 2, "vref": 1, "deser": 1}
+DIFFUSION_UM = 0.29            # source and drain beyond the gate, each side
+RESISTOR_FILL = 0.5            # poly resistor arrays: heads, spacing and their own routing
+
+
+@dataclass(frozen=True)
+class DeviceArea:
+    active_um2: float           # MOS (W by L plus diffusion) and MIM
+    resistor_um2: float
+
+
+def _instance_params(tokens: list[str]) -> tuple[str, dict]:
+    first = next((i for i, x in enumerate(tokens) if "=" in x), len(tokens))
+    params = {}
+    for x in tokens[first:]:
+        if "=" in x:
+            key, value = x.split("=", 1)
+            params[key.lower()] = value.strip("'")
+    return tokens[first - 1], params
+
+
+def _value(params: dict, key: str, default: str | None = None) -> float:
+    text = params.get(key, default)
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise LibertyError(f"device parameter {key}={text!r} is not a number") from None
+
+
+def device_area(text: str, cell: str) -> DeviceArea:
+    """Summed device area of a cell in a SPICE netlist, through its own subcircuits."""
+    lines = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    bodies, current = {}, None
+    for ln in lines:
+        tokens = ln.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt":
+            current = tokens[1]
+            bodies[current] = []
+        elif word == ".ends":
+            current = None
+        elif current and word.startswith("x"):
+            bodies[current].append(tokens)
+    if cell not in bodies:
+        raise LibertyError(f"no subcircuit {cell} in the netlist")
+
+    def walk(name, depth=0):
+        if depth > 20:
+            raise LibertyError(f"subcircuit {name} nests too deep")
+        active = resistor = 0.0
+        for tokens in bodies[name]:
+            model, params = _instance_params(tokens)
+            m = _value(params, "m", "1") * _value(params, "mult", "1")
+            if "fet" in model:
+                active += m * _value(params, "w") * (_value(params, "l") + 2 * DIFFUSION_UM)
+            elif "cap_mim" in model:
+                active += m * _value(params, "w") * _value(params, "l") * _value(params, "mf", "1")
+            elif "res_high" in model or "res_xhigh" in model:
+                resistor += m * _value(params, "w") * _value(params, "l")
+            elif model in bodies:
+                inner = walk(model, depth + 1)
+                active += m * inner.active_um2
+                resistor += m * inner.resistor_um2
+        return DeviceArea(active, resistor)
+
+    return walk(cell)
+
+
+@dataclass(frozen=True)
+class Area:
+    total_um2: float
+    drawn_um2: float
+    fill: float                 # the drawn delay line's device area over its outline
+    leaves: DeviceArea
+
+
+def macro_area(netlists: dict[str, Path] | None = None) -> Area:
+    """The drawn delay line's outline, and every other leaf's device area at the fill
+    that the drawn line reached (resistor arrays at RESISTOR_FILL)."""
+    netlists = netlists or {c: spice.cell_netlist(c) for c in LEAF_COUNTS}
+    schematic = netlists.get("delay_line", ROOT / "spice" / "delay_line.sp")
+    line = device_area(schematic.read_text(), "delay_line")
+    drawn = DRAWN_DL_UM[0] * DRAWN_DL_UM[1]
+    fill = (line.active_um2 + line.resistor_um2) / drawn
+    active = resistor = 0.0
+    for cell, count in LEAF_COUNTS.items():
+        if not netlists[cell].is_file():
+            raise LibertyError(f"no netlist {netlists[cell]} (run make netlists)")
+        a = device_area(netlists[cell].read_text(), cell)
+        active += count * a.active_um2
+        resistor += count * a.resistor_um2
+    total = drawn + active / fill + resistor / RESISTOR_FILL
+    return Area(total, drawn, fill, DeviceArea(active, resistor))
+
+
+# --------------------------------------------------------------------------
 # Runs
 
 
@@ -376,16 +543,19 @@ class Runner:
     say: object = print
     cpu_s: float = 0.0
 
-    def run(self, deck: str, name: str, stim: str) -> dict:
+    header: Path | None = None      # signoff's header in place of the generated one
+
+    def run(self, deck: str, name: str, stim: str, cells: list[Path] | None = None) -> dict:
         """One ngspice run of a deck in benches/liberty with its stim.sp; its waveforms."""
         rd = self.folder / name
         rd.mkdir(parents=True, exist_ok=True)
         for stale in rd.glob("*.txt"):
             stale.unlink()
-        head = self.folder / "header.spice"
+        head = self.header or self.folder / "header.spice"
         if not head.exists():
             head.write_text(spice.header(self.corner))
-        cells = [spice.cell_netlist(c) for c in ("tx_clkgen", "tx_ser", "deser")]
+        if cells is None:
+            cells = [spice.cell_netlist(c) for c in ("tx_clkgen", "tx_ser", "deser")]
         for c in cells:
             if not c.is_file():
                 raise LibertyError(f"no netlist {c} (run make netlists)")
@@ -421,6 +591,8 @@ class Library:
     constraints_ns: dict            # (pin, test): value
     q_arcs: list                    # per pin: list of Arc (ns) per load
     clock_arcs: dict                # "c4", "cw": list of Arc (ns) per load
+    settings_cap_ff: dict           # pin: (rise, fall)
+    area: "Area"
     notes: dict = field(default_factory=dict)
 
 
@@ -468,10 +640,20 @@ def characterise(corner: spice.Corner, folder: Path, say=print) -> tuple[Library
         for pin in range(PINS):
             q_arcs[pin].append(_ns(clock_to_output(wd, "v(ck250)", f"v(q{pin})", vdd, DESER_FROM)))
 
+    # settings on the whole macro
+    settings = measure_settings(r)
+
     lib = Library(corner, LOADS_FF, ck_cap, d_cap,
-                  {key: v * 1e9 for key, v in found.items()}, q_arcs, clock,
-                  {"latency_ui": latency})
+                  {key: v * 1e9 for key, v in found.items()}, q_arcs, clock, settings,
+                  macro_area(), {"latency_ui": latency})
     return lib, r.cpu_s
+
+
+def measure_settings(r: Runner, netlist: Path | None = None) -> dict:
+    """The settings' charge on the macro's netlist (spice/wendqs_lane.sp unless given)."""
+    w = r.run("settings.sp", "settings", settings_stim(), [netlist or MACRO_NETLIST])
+    supply(w, "v(VDD_RX)", r.corner.vdd)
+    return settings_capacitance(w, r.corner.vdd)
 
 
 def clock_input_capacitance(w: dict, vdd: float) -> dict:
@@ -530,8 +712,8 @@ def write_library(lib: Library) -> str:
     ind = "    "
     out = [
         f"/* wendqs_{c.name}.lib, written by {GENERATOR}: {COMMAND} */",
-        f"/* Corner {c.name}: {c.vdd:.2f} V, {c.temp:g} C, transistor netlists of tx_clkgen, "
-        f"tx_ser and deser in ngspice. */",
+        f"/* Corner {c.name}: {c.vdd:.2f} V, {c.temp:g} C, transistor netlists in ngspice: "
+        f"tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */",
         f"library (wendqs_{c.name}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
@@ -563,16 +745,34 @@ def write_library(lib: Library) -> str:
         "    variable_1 : total_output_net_capacitance;",
         f'    index_1 ("{loads}");',
         "  }",
+    ]
+    out += [f"  voltage_map ({name}, {c.vdd:.2f});" for name in SUPPLIES]
+    out += [f"  voltage_map ({GROUND}, 0);"]
+    a = lib.area
+    out += [
         f"  cell ({CELL}) {{",
-        "    area : 0;",
+        f"    /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,",
+        f"       {DRAWN_DL_UM[0]:g} x {DRAWN_DL_UM[1]:g} um ({a.drawn_um2:.0f}), plus the other leaves' "
+        f"MOS and MIM area ({a.leaves.active_um2:.0f})",
+        f"       over the fill that the drawn line reaches ({a.fill:.3f}), plus their poly "
+        f"resistors ({a.leaves.resistor_um2:.0f})",
+        f"       at a fill of {RESISTOR_FILL:g}. The pads' bump landings sit over the circuits on "
+        f"their own shield. */",
+        f"    area : {a.total_um2:.1f};",
         "    dont_touch : true;",
         "    dont_use : true;",
     ]
 
+    # supplies
+    for name in SUPPLIES + (GROUND,):
+        kind = "primary_ground" if name == GROUND else "primary_power"
+        out += [f"{ind}pg_pin ({name}) {{", f"{ind}  voltage_name : {name};",
+                f"{ind}  pg_type : {kind};", f"{ind}}}"]
+
     # clock inputs
     for pin in ("ck_p", "ck_n"):
         rise, fall = lib.ck_cap_ff[pin]
-        out += [f"{ind}pin ({pin}) {{", f"{ind}  direction : input;", f"{ind}  clock : true;",
+        out += [*_pin(pin, ind), f"{ind}  direction : input;", f"{ind}  clock : true;",
                 f"{ind}  capacitance : {_num((rise + fall) / 2)};",
                 f"{ind}  rise_capacitance : {_num(rise)};",
                 f"{ind}  fall_capacitance : {_num(fall)};", f"{ind}}}"]
@@ -580,21 +780,21 @@ def write_library(lib: Library) -> str:
     # divided clocks
     out += [f"{ind}/* c4 and ck250 are inout only because OpenSTA warns on a timing group whose",
             f"{ind}   related pin is an output; the macro drives both and takes nothing in. */",
-            f"{ind}pin (c4) {{", f"{ind}  direction : inout;", f"{ind}  clock : true;",
+            *_pin("c4", ind), f"{ind}  direction : inout;", f"{ind}  clock : true;",
             f"{ind}  capacitance : 0;"]
     out += _arc_group("ck_p", "rising_edge", lib.clock_arcs["c4"], ind + "  ")
-    out += [f"{ind}}}", f"{ind}pin (cw) {{", f"{ind}  direction : output;", f"{ind}  clock : true;"]
+    out += [f"{ind}}}", *_pin("cw", ind), f"{ind}  direction : output;", f"{ind}  clock : true;"]
     out += _arc_group("ck_p", "rising_edge", lib.clock_arcs["cw"], ind + "  ")
     out += [f"{ind}}}",
             f"{ind}/* ck250 comes from the strobe through the RX; it has no arc from ck_p. */",
-            f"{ind}pin (ck250) {{", f"{ind}  direction : inout;", f"{ind}  clock : true;",
+            *_pin("ck250", ind), f"{ind}  direction : inout;", f"{ind}  clock : true;",
             f"{ind}  capacitance : 0;", f"{ind}}}"]
 
     # word inputs
     for pin in range(PINS):
         rise, fall = lib.d_cap_ff[pin]
         k = lib.constraints_ns
-        out += [f"{ind}pin (d{pin}) {{", f"{ind}  direction : input;",
+        out += [*_pin(f"d{pin}", ind), f"{ind}  direction : input;",
                 f"{ind}  capacitance : {_num((rise + fall) / 2)};",
                 f"{ind}  rise_capacitance : {_num(rise)};",
                 f"{ind}  fall_capacitance : {_num(fall)};"]
@@ -610,10 +810,78 @@ def write_library(lib: Library) -> str:
 
     # word outputs
     for pin in range(PINS):
-        out += [f"{ind}pin (q{pin}) {{", f"{ind}  direction : output;"]
+        out += [*_pin(f"q{pin}", ind), f"{ind}  direction : output;"]
         out += _arc_group("ck250", "falling_edge", lib.q_arcs[pin], ind + "  ")
         out.append(f"{ind}}}")
+
+    # settings: static levels, no arc
+    for pin in SETTINGS:
+        rise, fall = lib.settings_cap_ff[pin]
+        out += [*_pin(pin, ind), f"{ind}  direction : input;",
+                f"{ind}  capacitance : {_num((rise + fall) / 2)};",
+                f"{ind}  rise_capacitance : {_num(rise)};",
+                f"{ind}  fall_capacitance : {_num(fall)};", f"{ind}}}"]
+
+    # pads
+    for pin in PADS:
+        out += [*_pin(pin, ind), f"{ind}  direction : inout;", f"{ind}  is_analog : true;",
+                f"{ind}}}"]
     out += ["  }", "}"]
+    return "\n".join(out) + "\n"
+
+
+def _pin(name: str, ind: str) -> list[str]:
+    """A pin group's opening, with the supply and ground it sits on."""
+    if name not in SIGNAL_PINS:
+        raise LibertyError(f"pin {name} is not a pin of the macro")
+    return [f"{ind}pin ({name}) {{", f"{ind}  related_power_pin : {SIGNAL_PINS[name]};",
+            f"{ind}  related_ground_pin : {GROUND};"]
+
+
+# --------------------------------------------------------------------------
+# Verilog view
+
+
+def direction(pin: str) -> str:
+    if pin in PADS or pin in ("c4", "ck250"):
+        return "inout"
+    if pin == "cw" or re.fullmatch(r"q\d", pin):
+        return "output"
+    return "input"
+
+
+def table_range(text: str, pin: str, kind: str) -> tuple[float, float]:
+    """Smallest and largest entry of one arc table of the macro's pin in a Liberty text."""
+    timing = parse(text).one("cell", CELL).one("pin", pin).one("timing")
+    values = numbers(timing.one(kind).complex["values"][0][0])
+    return min(values), max(values)
+
+
+def write_verilog(texts: dict[str, str]) -> str:
+    """The macro's Verilog view from every corner's Liberty text: every pin, supplies
+    behind USE_POWER_PINS, no function, and each arc's delay as min:typ:max."""
+    if set(texts) != set(spice.CORNERS):
+        raise LibertyError(f"the Verilog view needs the libraries of {', '.join(spice.CORNERS)}")
+    out = [f"// wendqs lane macro, written by {GENERATOR}: {COMMAND}", "`timescale 1ns / 1ps", "",
+           "(* blackbox *)", f"module {CELL} (", "`ifdef USE_POWER_PINS"]
+    out += [f"    inout  {name}," for name in SUPPLIES + (GROUND,)]
+    out.append("`endif")
+    names = list(SIGNAL_PINS)
+    for n, pin in enumerate(names):
+        if pin == "dq_rx":
+            out.append("")
+        out.append(f"    {direction(pin):6s} {pin}{',' if n < len(names) - 1 else ''}")
+
+    # the middle of each corner's table, as ff:tt:ss
+    out += [");", "", "    specify"]
+    for related, pins in (("ck_p", ("c4", "cw")), ("ck250", tuple(f"q{i}" for i in range(PINS)))):
+        for pin in pins:
+            delays = []
+            for kind in ("cell_rise", "cell_fall"):
+                mids = [sum(table_range(texts[c], pin, kind)) / 2 for c in ("ff", "tt", "ss")]
+                delays.append(":".join(f"{x:.3f}" for x in mids))
+            out.append(f"        ({related} => {pin}) = ({delays[0]}, {delays[1]});")
+    out += ["    endspecify", "endmodule"]
     return "\n".join(out) + "\n"
 
 
@@ -754,6 +1022,12 @@ def summary(lib: Library) -> list[str]:
         lines.append(f"{c} {pin} from ck_p rise: rise {arcs[0].cell_rise * 1e3:.1f} to "
                      f"{arcs[-1].cell_rise * 1e3:.1f} ps, fall {arcs[0].cell_fall * 1e3:.1f} to "
                      f"{arcs[-1].cell_fall * 1e3:.1f} ps")
+    groups = {}
+    for pin, pair in lib.settings_cap_ff.items():
+        groups.setdefault(re.sub(r"\d+$", "", pin), []).extend(pair)
+    for group, vals in groups.items():
+        lines.append(f"{c} {group} capacitance {min(vals):.2f} to {max(vals):.2f} fF")
+    lines.append(f"{c} area {lib.area.total_um2:.0f} um2")
     caps = [x for pair in lib.d_cap_ff for x in pair]
     lines.append(f"{c} d capacitance {min(caps):.2f} to {max(caps):.2f} fF; ck_p "
                  f"{lib.ck_cap_ff['ck_p'][0]:.2f}/{lib.ck_cap_ff['ck_p'][1]:.2f} fF, ck_n "
@@ -761,12 +1035,75 @@ def summary(lib: Library) -> list[str]:
     return lines
 
 
+def library_settings(text: str) -> dict[str, tuple[float, float]]:
+    """(rise, fall) capacitance of every setting in a Liberty file's macro, in fF."""
+    cell = parse(text).one("cell", CELL)
+    caps = {}
+    for pin in SETTINGS:
+        group = cell.one("pin", pin)
+        try:
+            caps[pin] = (float(group.attrs["rise_capacitance"]), float(group.attrs["fall_capacitance"]))
+        except (KeyError, ValueError) as e:
+            raise LibertyError(f"pin {pin}: no readable rise and fall capacitance") from e
+    return caps
+
+
+def settings_error_pct(library: dict, measured: dict) -> tuple[float, str]:
+    """The largest difference of the file's settings capacitance from a run's, in % of
+    the run's, and where it is."""
+    worst_pct, where = -1.0, ""
+    for pin in SETTINGS:
+        if pin not in library or pin not in measured:
+            raise LibertyError(f"setting {pin} is missing")
+        for n, sense in enumerate(("rise", "fall")):
+            if measured[pin][n] <= 0:
+                raise LibertyError(f"{pin} {sense}: measured {measured[pin][n]:.3f} fF")
+            pct = abs(library[pin][n] - measured[pin][n]) / measured[pin][n] * 100
+            if pct > worst_pct:
+                worst_pct, where = pct, f"{pin} {sense}"
+    return worst_pct, where
+
+
+def check_settings() -> int:
+    """signoff's settings bench: the settings again on signoff's header and netlist,
+    against the committed file of the corner."""
+    try:
+        corner = spice.CORNERS[os.environ["SIGNOFF_CORNER"]]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as e:
+        raise LibertyError(f"{e} is not set: run through signoff") from None
+    path = ROOT / "lib" / f"wendqs_{corner.name}.lib"
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    library = library_settings(path.read_text())
+
+    # measure on signoff's netlist
+    r = Runner(corner, folder, header=header)
+    measured = measure_settings(r, netlist)
+    for pin in SETTINGS:
+        print(f"{corner.name} {pin}: run {measured[pin][0]:.2f} / {measured[pin][1]:.2f} fF, "
+              f"file {library[pin][0]:.2f} / {library[pin][1]:.2f} fF (rise / fall)")
+
+    # compare with the file
+    pct, where = settings_error_pct(library, measured)
+    print(f"largest difference at {where}")
+    print(f"setting_cap_error_pct = {pct:.3f}")
+    print(f"setting_cap_max_ff = {max(max(x) for x in measured.values()):.3f}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/liberty")
     ap.add_argument("--corners", default=",".join(spice.CORNERS))
     ap.add_argument("--jobs", type=int, default=MAX_RUNS, choices=range(1, MAX_RUNS + 1))
+    ap.add_argument("--check-settings", action="store_true",
+                    help="signoff's settings bench: measure again and compare with lib/")
     args = ap.parse_args(argv)
+    if args.check_settings:
+        return check_settings()
     out = Path(args.out)
     if not out.is_absolute():
         out = ROOT / out
@@ -798,6 +1135,10 @@ def main(argv=None) -> int:
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
         lines += summary(lib)
         cpu += cpu_s
+    if len(done) == len(spice.CORNERS):
+        path = out / f"{CELL}.v"
+        path.write_text(write_verilog({lib.corner.name: write_library(lib) for lib, _ in done}))
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     lines.append(f"ngspice CPU {cpu:.0f} s ({cpu / 60:.1f} min), wall {time.time() - started:.0f} s")
     print("\n".join(lines))
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
