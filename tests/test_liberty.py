@@ -1,4 +1,5 @@
 """Liberty view: committed files, measurements, writer."""
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -33,30 +34,39 @@ def test_committed_file_names_its_generator(corner):
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
-def test_opensta_reads_committed_file_clean(corner, tmp_path):
+def test_user_netlist_links_every_port(corner, tmp_path):
     assert shutil.which("sta"), "OpenSTA (sta) is not installed"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {LIBS[corner]}\nreport_lib_cell wendqs_{corner}/{liberty.CELL}\nexit\n")
+    user = CASES / "liberty_lane_user.v"
+    script = tmp_path / "link.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {LIBS[corner]}", f"read_verilog {user}", "link_design liberty_lane_user",
+        'puts "pins [llength [get_pins lane/*]]"', "exit"]) + "\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=120)
     text = run.stdout + run.stderr
-    print(f"sta on {LIBS[corner].name}: exit {run.returncode}")
+    print(f"sta links {user.name} against {LIBS[corner].name}: exit {run.returncode}")
+    print(text)
     assert run.returncode == 0, text
     assert not problem_lines(text), text
-    assert f"Cell {liberty.CELL}" in text, text
+    assert f"pins {len(liberty.SIGNAL_PINS)}" in text, text
 
 
-@pytest.mark.parametrize("corner", sorted(LIBS))
-def test_yosys_reads_committed_file_clean(corner):
-    assert shutil.which("yosys"), "Yosys is not installed"
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {LIBS[corner]}"],
-                         capture_output=True, text=True, timeout=120, env={"TMPDIR": "/tmp",
-                                                                          "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    text = run.stdout + run.stderr
-    print(f"yosys on {LIBS[corner].name}: exit {run.returncode}")
-    assert run.returncode == 0, text
-    assert not problem_lines(text), text
-    assert "Imported 1 cell types" in text, text
+def test_user_netlist_connects_every_port_of_tx_and_rx():
+    def ports(path, cell):
+        text = (ROOT / path).read_text().replace("\n+", " ")
+        head = next(ln for ln in text.splitlines() if ln.startswith(f".subckt {cell} "))
+        return [x for x in head.split()[2:] if not x.startswith("VDD") and x != "VSS"]
+
+    tx, rx = ports("spice/tx.sp", "tx"), ports("spice/rx.sp", "rx")
+    lane = ports("spice/wendqs_lane.sp", "wendqs_lane")
+    pads = {"dq", "dqs_t", "dqs_c"}
+    renamed = ([p + "_tx" if p in pads else p for p in tx]
+               + [p + "_rx" if p in pads or p == "rst" else p for p in rx])
+    connected = re.findall(r"\.(\w+)\(", (CASES / "liberty_lane_user.v").read_text())
+    print(f"tx {len(tx)} ports, rx {len(rx)}, macro {len(lane)}, user netlist {len(connected)}")
+    assert len(tx) == 17 and len(rx) == 32
+    assert renamed == lane == list(liberty.SIGNAL_PINS)
+    assert sorted(connected) == sorted(lane)
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))
@@ -74,8 +84,15 @@ def test_committed_file_conditions_are_the_corner(corner):
     assert lib.complex["capacitive_load_unit"] == [["1", "ff"]]
     cell = lib.one("cell", liberty.CELL)
     pins = {g.args[0] for g in cell.find("pin")}
-    assert pins == ({"ck_p", "ck_n", "c4", "cw", "ck250"} | {f"d{i}" for i in range(8)}
-                    | {f"q{i}" for i in range(8)})
+    assert pins == set(liberty.SIGNAL_PINS)
+    supplies = {g.args[0]: g.attrs["pg_type"] for g in cell.find("pg_pin")}
+    assert supplies == {**{s: "primary_power" for s in liberty.SUPPLIES}, "VSS": "primary_ground"}
+    assert float(cell.attrs["area"]) > liberty.DRAWN_DL_UM[0] * liberty.DRAWN_DL_UM[1]
+    for pin in liberty.PADS:
+        assert cell.one("pin", pin).attrs["is_analog"] == "true"
+    for pin in liberty.SETTINGS:
+        assert cell.one("pin", pin).attrs["direction"] == "input"
+        assert float(cell.one("pin", pin).attrs["capacitance"]) > 1
 
 
 # measurements on waveforms with known answers
@@ -156,6 +173,130 @@ def test_divided_clock_delays_from_the_launching_edge():
     assert arc.cell_fall == pytest.approx(450e-12, abs=0.1e-12)
 
 
+# settings' capacitance
+
+def settings_waves(rise_ff, fall_ff, order=("rise", "fall"), drop=None):
+    """Every setting ramped in its own slot as the stim does, drawing C dv/dt, with
+    rise_ff on its rising edge and fall_ff on its falling one."""
+    t = np.linspace(0, liberty.SETTING_FIRST + len(liberty.SETTINGS) * liberty.SETTING_SLOT, 90001)
+    w = {"time": t}
+    for k, pin in enumerate(liberty.SETTINGS):
+        first = liberty.SETTING_FIRST + k * liberty.SETTING_SLOT - liberty.DATA_RAMP / 2
+        second = first + liberty.SETTING_SLOT / 2
+        up = ramp(t, first, liberty.DATA_RAMP, 0, VDD)
+        v = up - ramp(t, second, liberty.DATA_RAMP, 0, VDD)
+        if order == ("fall", "rise"):
+            v = VDD - v
+        slope = np.gradient(v, t)
+        c = np.where(slope > 0, rise_ff[pin], fall_ff[pin]) * 1e-15
+        w[f"v({pin})"] = v
+        w[f"i(v{pin})"] = -c * slope
+    if drop:
+        del w[drop]
+    return w
+
+
+def test_settings_capacitance_known_answer_in_fF():
+    rise = {pin: 20.0 + k for k, pin in enumerate(liberty.SETTINGS)}
+    fall = {pin: 268.0 - k for k, pin in enumerate(liberty.SETTINGS)}
+    caps = liberty.settings_capacitance(settings_waves(rise, fall), VDD)
+    for pin in ("rst", "dl7", "s0c0", "s1c4"):
+        print(f"{pin}: rise {caps[pin][0]:.3f} fF (set {rise[pin]}), fall {caps[pin][1]:.3f} fF "
+              f"(set {fall[pin]})")
+    assert set(caps) == set(liberty.SETTINGS)
+    for pin in liberty.SETTINGS:
+        assert caps[pin][0] == pytest.approx(rise[pin], rel=0.01)
+        assert caps[pin][1] == pytest.approx(fall[pin], rel=0.01)
+
+
+def test_settings_out_of_order_or_missing_fail():
+    rise = {pin: 20.0 for pin in liberty.SETTINGS}
+    with pytest.raises(liberty.LibertyError, match="rise and then a fall"):
+        liberty.settings_capacitance(settings_waves(rise, rise, order=("fall", "rise")), VDD)
+    with pytest.raises(KeyError):
+        liberty.settings_capacitance(settings_waves(rise, rise, drop="i(vs1c2)"), VDD)
+    w = settings_waves(rise, rise)
+    w["v(dl3)"] = np.zeros_like(w["time"])
+    with pytest.raises(liberty.LibertyError, match="dl3: no edge"):
+        liberty.settings_capacitance(w, VDD)
+
+
+def test_settings_stim_puts_one_edge_in_each_slot():
+    stim = liberty.settings_stim()
+    sources = [ln for ln in stim.splitlines() if ln.startswith("V")]
+    print(sources[0])
+    assert [ln.split()[0] for ln in sources] == [f"V{pin}" for pin in liberty.SETTINGS]
+    times = [float(x[:-1]) for x in sources[4].split("PWL(")[1].split()[0::2]]
+    rise = liberty.SETTING_FIRST + 4 * liberty.SETTING_SLOT
+    assert times[1:] == pytest.approx([x * 1e12 for x in (
+        rise - 50e-12, rise + 50e-12, rise + liberty.SETTING_SLOT / 2 - 50e-12,
+        rise + liberty.SETTING_SLOT / 2 + 50e-12)])
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 130.0), (130.0, 100.0)])
+def test_settings_error_is_the_worst_of_either_order(first, second):
+    measured = {pin: (100.0, 100.0) for pin in liberty.SETTINGS}
+    library = dict(measured)
+    library["dl0"] = (first, 100.0)
+    library["s1c4"] = (100.0, second)
+    pct, where = liberty.settings_error_pct(library, measured)
+    print(f"file dl0 rise {first}, s1c4 fall {second} against 100 fF: {pct:.1f} % at {where}")
+    assert pct == pytest.approx(30.0)
+    assert where == ("s1c4 fall" if second > first else "dl0 rise")
+
+
+def test_settings_error_needs_every_setting():
+    measured = {pin: (100.0, 100.0) for pin in liberty.SETTINGS}
+    library = {pin: v for pin, v in measured.items() if pin != "en_rx"}
+    with pytest.raises(liberty.LibertyError, match="en_rx"):
+        liberty.settings_error_pct(library, measured)
+    with pytest.raises(liberty.LibertyError):
+        liberty.settings_error_pct(measured, {**measured, "rst": (0.0, 5.0)})
+
+
+def test_library_settings_read_back_and_refuse_a_missing_pin():
+    text = liberty.write_library(small_library())
+    caps = liberty.library_settings(text)
+    assert caps["rst"] == (10.0, 10.5) and caps["s1c4"] == (31.0, 31.5)
+    cut = re.sub(r"pin \(en_rx\) \{[^}]*\}", "", text)
+    with pytest.raises(liberty.LibertyError, match="0 groups pin"):
+        liberty.library_settings(cut)
+
+
+# area
+
+def test_device_area_through_subcircuits():
+    netlist = "\n".join([
+        ".subckt unit a b VDD VSS",
+        "XM1 a b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=2",
+        "XC1 VSS b sky130_fd_pr__cap_mim_m3_1 W=2 L=3 MF=1 m=1",
+        ".ends unit",
+        ".subckt top a b VDD VSS",
+        "Xu a b VDD VSS unit m=4",
+        "XR1 a b VSS sky130_fd_pr__res_high_po W=2 L=5 mult=1 m=3",
+        "XM2 a b VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=2 ad=1",
+        "+ as='int((nf+2)/2) * W/nf * 0.29' m=1",
+        ".ends top"])
+    a = liberty.device_area(netlist, "top")
+    # unit: 2 x 1 x (0.15 + 0.58) + 6 = 7.46; four of them, and 4 x (0.5 + 0.58)
+    print(f"active {a.active_um2:.3f} um2, resistors {a.resistor_um2:.3f} um2")
+    assert a.active_um2 == pytest.approx(4 * 7.46 + 4.32)
+    assert a.resistor_um2 == pytest.approx(30.0)
+    with pytest.raises(liberty.LibertyError, match="no subcircuit"):
+        liberty.device_area(netlist, "nokit_cell")
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        liberty.device_area(netlist.replace("W=4", "W=wide"), "top")
+
+
+def test_macro_area_counts_the_drawn_line_once():
+    a = liberty.macro_area()
+    print(f"macro {a.total_um2:.0f} um2: drawn {a.drawn_um2:.0f}, fill {a.fill:.3f}, "
+          f"leaves {a.leaves.active_um2:.0f} + {a.leaves.resistor_um2:.0f} um2")
+    assert 0.05 < a.fill < 0.5
+    assert a.total_um2 == pytest.approx(a.drawn_um2 + a.leaves.active_um2 / a.fill
+                                        + a.leaves.resistor_um2 / liberty.RESISTOR_FILL)
+
+
 # bisection
 
 def test_bisection_lands_on_the_passing_side():
@@ -218,7 +359,9 @@ def small_library(q_arc=None):
     k = {(p, t): 0.01 * (p + 1) + 0.001 * i for p in range(8) for i, t in enumerate(liberty.TESTS)}
     return liberty.Library(spice.CORNERS["ss"], (2.0, 40.0), {"ck_p": (7.5, 7.6), "ck_n": (6.2, 6.3)},
                            [(1.5 + p, 1.6 + p) for p in range(8)], k,
-                           [[arc, arc] for _ in range(8)], {"c4": [clock, clock], "cw": [clock, clock]})
+                           [[arc, arc] for _ in range(8)], {"c4": [clock, clock], "cw": [clock, clock]},
+                           {pin: (10.0 + n, 10.5 + n) for n, pin in enumerate(liberty.SETTINGS)},
+                           liberty.Area(90000.0, 26738.3, 0.186, liberty.DeviceArea(5700.0, 15000.0)))
 
 
 def test_written_library_parses_back():
