@@ -60,6 +60,33 @@ def test_io_sdc_signs_and_edges():
     ]
 
 
+def test_macro_pins_leave_the_word_side_alone(tmp_path):
+    committed = flow.ROOT / "lib" / "wendqs_ss.lib"
+    text = committed.read_text()
+    cell = text[text.index("  cell (wendqs_lane) {"):]
+    added = r"    (pg_pin|pin) \((VDD\w*|VSS|rst\w*|en_\w+|dl\d|s\dc\d|dq\w*)\) \{.*?\n    \}"
+    extra = [m.group(0) for m in re.finditer(added, cell, re.S)]
+    print(f"{len(extra)} supply, setting and pad groups from {committed.name}")
+    assert len(extra) == 7 + 22 + 6
+    maps = [ln for ln in text.splitlines() if ln.startswith("  voltage_map")]
+    sample = SS.read_text()
+    at = sample.index("cell (wendqs_lane)")
+    at = sample.index("{", at) + 1
+    path = tmp_path / "macro.lib"
+    path.write_text(sample[:at] + "\n" + "\n".join(extra) + sample[at:])
+    path.write_text(path.read_text().replace("cell (wendqs_lane)", "\n".join(maps) + "\ncell (wendqs_lane)", 1))
+    plain, whole = flow.read_lane(SS), flow.read_lane(path)
+    assert (whole.setup_ns, whole.hold_ns, whole.clock_to_q_ns, whole.cw_lag_ns) == (
+        plain.setup_ns, plain.hold_ns, plain.clock_to_q_ns, plain.cw_lag_ns)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_committed_macro_views_are_read(corner):
+    view = flow.read_lane(flow.ROOT / "lib" / f"wendqs_{corner}.lib")
+    print(f"{corner}: setup up to {max(view.setup_ns.values()):.4f} ns, cw lag {view.cw_lag_ns}")
+    assert len(view.setup_ns) == 8 and len(view.clock_to_q_ns) == 8
+
+
 def test_time_unit_scales_every_value(tmp_path):
     path = tmp_path / "ps.lib"
     path.write_text(SS.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))

@@ -286,6 +286,8 @@ def test_device_area_through_subcircuits():
         liberty.device_area(netlist, "nokit_cell")
     with pytest.raises(liberty.LibertyError, match="not a number"):
         liberty.device_area(netlist.replace("W=4", "W=wide"), "top")
+    with pytest.raises(liberty.LibertyError, match="no subcircuit nokit_unit"):
+        liberty.device_area(netlist.replace("VSS unit m=4", "VSS nokit_unit m=4"), "top")
 
 
 def test_macro_area_counts_the_drawn_line_once():

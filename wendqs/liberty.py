@@ -500,6 +500,8 @@ def device_area(text: str, cell: str) -> DeviceArea:
                 inner = walk(model, depth + 1)
                 active += m * inner.active_um2
                 resistor += m * inner.resistor_um2
+            elif not model.startswith("sky130_fd_pr__"):
+                raise LibertyError(f"{tokens[0]} in {name}: no subcircuit {model} in the netlist")
         return DeviceArea(active, resistor)
 
     return walk(cell)
