@@ -1,5 +1,5 @@
 /* wendqs_ff.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner ff: 1.89 V, -40 C, transistor netlists of tx_clkgen, tx_ser and deser in ngspice. */
+/* Corner ff: 1.89 V, -40 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
 library (wendqs_ff) {
   technology (cmos);
   delay_model : table_lookup;
@@ -31,11 +31,52 @@ library (wendqs_ff) {
     variable_1 : total_output_net_capacitance;
     index_1 ("2.0000, 5.0000, 15.0000, 40.0000");
   }
+  voltage_map (VDD_CLK, 1.89);
+  voltage_map (VDD_SER, 1.89);
+  voltage_map (VDD_DQ, 1.89);
+  voltage_map (VDD_DQS, 1.89);
+  voltage_map (VDD_STB, 1.89);
+  voltage_map (VDD_RX, 1.89);
+  voltage_map (VSS, 0);
   cell (wendqs_lane) {
-    area : 0;
+    /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
+       287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
+       over the fill that the drawn line reaches (0.186), plus their poly resistors (15012)
+       at a fill of 0.5. The pads' bump landings sit over the circuits on their own shield. */
+    area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    pg_pin (VDD_CLK) {
+      voltage_name : VDD_CLK;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_SER) {
+      voltage_name : VDD_SER;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQ) {
+      voltage_name : VDD_DQ;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQS) {
+      voltage_name : VDD_DQS;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_STB) {
+      voltage_name : VDD_STB;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_RX) {
+      voltage_name : VDD_RX;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
     pin (ck_p) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 7.5858;
@@ -43,6 +84,8 @@ library (wendqs_ff) {
       fall_capacitance : 7.5902;
     }
     pin (ck_n) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 6.2608;
@@ -52,6 +95,8 @@ library (wendqs_ff) {
     /* c4 and ck250 are inout only because OpenSTA warns on a timing group whose
        related pin is an output; the macro drives both and takes nothing in. */
     pin (c4) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
@@ -73,6 +118,8 @@ library (wendqs_ff) {
       }
     }
     pin (cw) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : output;
       clock : true;
       timing () {
@@ -94,11 +141,15 @@ library (wendqs_ff) {
     }
     /* ck250 comes from the strobe through the RX; it has no arc from ck_p. */
     pin (ck250) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
     }
     pin (d0) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.7843;
       rise_capacitance : 3.7940;
@@ -125,6 +176,8 @@ library (wendqs_ff) {
       }
     }
     pin (d1) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.7851;
       rise_capacitance : 3.7950;
@@ -151,6 +204,8 @@ library (wendqs_ff) {
       }
     }
     pin (d2) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.7843;
       rise_capacitance : 3.7940;
@@ -177,6 +232,8 @@ library (wendqs_ff) {
       }
     }
     pin (d3) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.7842;
       rise_capacitance : 3.7939;
@@ -203,6 +260,8 @@ library (wendqs_ff) {
       }
     }
     pin (d4) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5708;
       rise_capacitance : 1.5766;
@@ -229,6 +288,8 @@ library (wendqs_ff) {
       }
     }
     pin (d5) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5708;
       rise_capacitance : 1.5766;
@@ -255,6 +316,8 @@ library (wendqs_ff) {
       }
     }
     pin (d6) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5713;
       rise_capacitance : 1.5766;
@@ -281,6 +344,8 @@ library (wendqs_ff) {
       }
     }
     pin (d7) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5708;
       rise_capacitance : 1.5766;
@@ -307,6 +372,8 @@ library (wendqs_ff) {
       }
     }
     pin (q0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -326,6 +393,8 @@ library (wendqs_ff) {
       }
     }
     pin (q1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -345,6 +414,8 @@ library (wendqs_ff) {
       }
     }
     pin (q2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -364,6 +435,8 @@ library (wendqs_ff) {
       }
     }
     pin (q3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -383,6 +456,8 @@ library (wendqs_ff) {
       }
     }
     pin (q4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -402,6 +477,8 @@ library (wendqs_ff) {
       }
     }
     pin (q5) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -421,6 +498,8 @@ library (wendqs_ff) {
       }
     }
     pin (q6) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -440,6 +519,8 @@ library (wendqs_ff) {
       }
     }
     pin (q7) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -457,6 +538,218 @@ library (wendqs_ff) {
           values ("0.0143, 0.0217, 0.0438, 0.1004");
         }
       }
+    }
+    pin (rst) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 6.3787;
+      rise_capacitance : 6.3290;
+      fall_capacitance : 6.4284;
+    }
+    pin (en_b) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 44.7725;
+      rise_capacitance : 45.8614;
+      fall_capacitance : 43.6836;
+    }
+    pin (en_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 8.6692;
+      rise_capacitance : 8.7495;
+      fall_capacitance : 8.5889;
+    }
+    pin (rst_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 5.5803;
+      rise_capacitance : 5.8148;
+      fall_capacitance : 5.3457;
+    }
+    pin (dl0) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8515;
+      rise_capacitance : 16.8651;
+      fall_capacitance : 16.8379;
+    }
+    pin (dl1) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8411;
+      rise_capacitance : 16.8144;
+      fall_capacitance : 16.8677;
+    }
+    pin (dl2) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8557;
+      rise_capacitance : 16.8389;
+      fall_capacitance : 16.8725;
+    }
+    pin (dl3) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8586;
+      rise_capacitance : 16.8417;
+      fall_capacitance : 16.8756;
+    }
+    pin (dl4) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8716;
+      rise_capacitance : 16.8530;
+      fall_capacitance : 16.8901;
+    }
+    pin (dl5) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9451;
+      rise_capacitance : 16.8646;
+      fall_capacitance : 17.0256;
+    }
+    pin (dl6) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9637;
+      rise_capacitance : 16.8791;
+      fall_capacitance : 17.0483;
+    }
+    pin (dl7) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8795;
+      rise_capacitance : 16.9387;
+      fall_capacitance : 16.8203;
+    }
+    pin (s0c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 274.7148;
+      rise_capacitance : 269.3530;
+      fall_capacitance : 280.0766;
+    }
+    pin (s0c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 186.1865;
+      rise_capacitance : 185.2846;
+      fall_capacitance : 187.0883;
+    }
+    pin (s0c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 115.3067;
+      rise_capacitance : 113.9423;
+      fall_capacitance : 116.6711;
+    }
+    pin (s0c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 79.1242;
+      rise_capacitance : 80.4416;
+      fall_capacitance : 77.8067;
+    }
+    pin (s0c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 55.0800;
+      rise_capacitance : 54.1803;
+      fall_capacitance : 55.9798;
+    }
+    pin (s1c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 272.4025;
+      rise_capacitance : 271.2237;
+      fall_capacitance : 273.5813;
+    }
+    pin (s1c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 183.1695;
+      rise_capacitance : 183.1095;
+      fall_capacitance : 183.2294;
+    }
+    pin (s1c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 113.4414;
+      rise_capacitance : 111.7452;
+      fall_capacitance : 115.1375;
+    }
+    pin (s1c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 78.7566;
+      rise_capacitance : 79.6899;
+      fall_capacitance : 77.8233;
+    }
+    pin (s1c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 55.4678;
+      rise_capacitance : 55.0178;
+      fall_capacitance : 55.9178;
+    }
+    pin (dq_tx) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dq_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
     }
   }
 }

@@ -1,5 +1,5 @@
 /* wendqs_ss.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner ss: 1.71 V, 125 C, transistor netlists of tx_clkgen, tx_ser and deser in ngspice. */
+/* Corner ss: 1.71 V, 125 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
 library (wendqs_ss) {
   technology (cmos);
   delay_model : table_lookup;
@@ -31,11 +31,52 @@ library (wendqs_ss) {
     variable_1 : total_output_net_capacitance;
     index_1 ("2.0000, 5.0000, 15.0000, 40.0000");
   }
+  voltage_map (VDD_CLK, 1.71);
+  voltage_map (VDD_SER, 1.71);
+  voltage_map (VDD_DQ, 1.71);
+  voltage_map (VDD_DQS, 1.71);
+  voltage_map (VDD_STB, 1.71);
+  voltage_map (VDD_RX, 1.71);
+  voltage_map (VSS, 0);
   cell (wendqs_lane) {
-    area : 0;
+    /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
+       287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
+       over the fill that the drawn line reaches (0.186), plus their poly resistors (15012)
+       at a fill of 0.5. The pads' bump landings sit over the circuits on their own shield. */
+    area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    pg_pin (VDD_CLK) {
+      voltage_name : VDD_CLK;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_SER) {
+      voltage_name : VDD_SER;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQ) {
+      voltage_name : VDD_DQ;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQS) {
+      voltage_name : VDD_DQS;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_STB) {
+      voltage_name : VDD_STB;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_RX) {
+      voltage_name : VDD_RX;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
     pin (ck_p) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 7.5981;
@@ -43,6 +84,8 @@ library (wendqs_ss) {
       fall_capacitance : 7.6027;
     }
     pin (ck_n) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 6.2736;
@@ -52,6 +95,8 @@ library (wendqs_ss) {
     /* c4 and ck250 are inout only because OpenSTA warns on a timing group whose
        related pin is an output; the macro drives both and takes nothing in. */
     pin (c4) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
@@ -73,6 +118,8 @@ library (wendqs_ss) {
       }
     }
     pin (cw) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : output;
       clock : true;
       timing () {
@@ -94,11 +141,15 @@ library (wendqs_ss) {
     }
     /* ck250 comes from the strobe through the RX; it has no arc from ck_p. */
     pin (ck250) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
     }
     pin (d0) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 4.0703;
       rise_capacitance : 3.9395;
@@ -125,6 +176,8 @@ library (wendqs_ss) {
       }
     }
     pin (d1) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 4.0858;
       rise_capacitance : 3.9695;
@@ -151,6 +204,8 @@ library (wendqs_ss) {
       }
     }
     pin (d2) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 4.0725;
       rise_capacitance : 3.9361;
@@ -177,6 +232,8 @@ library (wendqs_ss) {
       }
     }
     pin (d3) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 4.0703;
       rise_capacitance : 3.9389;
@@ -203,6 +260,8 @@ library (wendqs_ss) {
       }
     }
     pin (d4) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5593;
       rise_capacitance : 1.5631;
@@ -229,6 +288,8 @@ library (wendqs_ss) {
       }
     }
     pin (d5) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5586;
       rise_capacitance : 1.5621;
@@ -255,6 +316,8 @@ library (wendqs_ss) {
       }
     }
     pin (d6) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5602;
       rise_capacitance : 1.5631;
@@ -281,6 +344,8 @@ library (wendqs_ss) {
       }
     }
     pin (d7) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5593;
       rise_capacitance : 1.5631;
@@ -307,6 +372,8 @@ library (wendqs_ss) {
       }
     }
     pin (q0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -326,6 +393,8 @@ library (wendqs_ss) {
       }
     }
     pin (q1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -345,6 +414,8 @@ library (wendqs_ss) {
       }
     }
     pin (q2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -364,6 +435,8 @@ library (wendqs_ss) {
       }
     }
     pin (q3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -383,6 +456,8 @@ library (wendqs_ss) {
       }
     }
     pin (q4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -402,6 +477,8 @@ library (wendqs_ss) {
       }
     }
     pin (q5) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -421,6 +498,8 @@ library (wendqs_ss) {
       }
     }
     pin (q6) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -440,6 +519,8 @@ library (wendqs_ss) {
       }
     }
     pin (q7) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -457,6 +538,218 @@ library (wendqs_ss) {
           values ("0.0252, 0.0388, 0.0816, 0.1944");
         }
       }
+    }
+    pin (rst) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 6.4713;
+      rise_capacitance : 6.4241;
+      fall_capacitance : 6.5185;
+    }
+    pin (en_b) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 43.4482;
+      rise_capacitance : 44.9420;
+      fall_capacitance : 41.9544;
+    }
+    pin (en_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 8.4108;
+      rise_capacitance : 8.5190;
+      fall_capacitance : 8.3026;
+    }
+    pin (rst_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 5.3692;
+      rise_capacitance : 5.4313;
+      fall_capacitance : 5.3070;
+    }
+    pin (dl0) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7637;
+      rise_capacitance : 16.6760;
+      fall_capacitance : 16.8514;
+    }
+    pin (dl1) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7931;
+      rise_capacitance : 16.8127;
+      fall_capacitance : 16.7735;
+    }
+    pin (dl2) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.8006;
+      rise_capacitance : 16.8300;
+      fall_capacitance : 16.7712;
+    }
+    pin (dl3) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7941;
+      rise_capacitance : 16.8286;
+      fall_capacitance : 16.7596;
+    }
+    pin (dl4) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7808;
+      rise_capacitance : 16.8287;
+      fall_capacitance : 16.7330;
+    }
+    pin (dl5) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7546;
+      rise_capacitance : 16.8287;
+      fall_capacitance : 16.6805;
+    }
+    pin (dl6) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7018;
+      rise_capacitance : 16.8311;
+      fall_capacitance : 16.5725;
+    }
+    pin (dl7) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.6160;
+      rise_capacitance : 16.8377;
+      fall_capacitance : 16.3943;
+    }
+    pin (s0c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 274.9984;
+      rise_capacitance : 269.8922;
+      fall_capacitance : 280.1046;
+    }
+    pin (s0c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 188.6507;
+      rise_capacitance : 183.4615;
+      fall_capacitance : 193.8398;
+    }
+    pin (s0c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 116.3161;
+      rise_capacitance : 113.9332;
+      fall_capacitance : 118.6990;
+    }
+    pin (s0c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 81.7579;
+      rise_capacitance : 80.3001;
+      fall_capacitance : 83.2158;
+    }
+    pin (s0c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 57.8017;
+      rise_capacitance : 57.2203;
+      fall_capacitance : 58.3832;
+    }
+    pin (s1c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 278.0866;
+      rise_capacitance : 274.9552;
+      fall_capacitance : 281.2179;
+    }
+    pin (s1c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 187.8978;
+      rise_capacitance : 182.3462;
+      fall_capacitance : 193.4494;
+    }
+    pin (s1c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 116.1581;
+      rise_capacitance : 113.6585;
+      fall_capacitance : 118.6578;
+    }
+    pin (s1c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 81.7804;
+      rise_capacitance : 80.3114;
+      fall_capacitance : 83.2493;
+    }
+    pin (s1c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 58.0033;
+      rise_capacitance : 57.7820;
+      fall_capacitance : 58.2245;
+    }
+    pin (dq_tx) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dq_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
     }
   }
 }

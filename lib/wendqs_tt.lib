@@ -1,5 +1,5 @@
 /* wendqs_tt.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner tt: 1.80 V, 27 C, transistor netlists of tx_clkgen, tx_ser and deser in ngspice. */
+/* Corner tt: 1.80 V, 27 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
 library (wendqs_tt) {
   technology (cmos);
   delay_model : table_lookup;
@@ -31,11 +31,52 @@ library (wendqs_tt) {
     variable_1 : total_output_net_capacitance;
     index_1 ("2.0000, 5.0000, 15.0000, 40.0000");
   }
+  voltage_map (VDD_CLK, 1.80);
+  voltage_map (VDD_SER, 1.80);
+  voltage_map (VDD_DQ, 1.80);
+  voltage_map (VDD_DQS, 1.80);
+  voltage_map (VDD_STB, 1.80);
+  voltage_map (VDD_RX, 1.80);
+  voltage_map (VSS, 0);
   cell (wendqs_lane) {
-    area : 0;
+    /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
+       287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
+       over the fill that the drawn line reaches (0.186), plus their poly resistors (15012)
+       at a fill of 0.5. The pads' bump landings sit over the circuits on their own shield. */
+    area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    pg_pin (VDD_CLK) {
+      voltage_name : VDD_CLK;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_SER) {
+      voltage_name : VDD_SER;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQ) {
+      voltage_name : VDD_DQ;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_DQS) {
+      voltage_name : VDD_DQS;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_STB) {
+      voltage_name : VDD_STB;
+      pg_type : primary_power;
+    }
+    pg_pin (VDD_RX) {
+      voltage_name : VDD_RX;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
     pin (ck_p) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 7.5430;
@@ -43,6 +84,8 @@ library (wendqs_tt) {
       fall_capacitance : 7.5461;
     }
     pin (ck_n) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : input;
       clock : true;
       capacitance : 6.2254;
@@ -52,6 +95,8 @@ library (wendqs_tt) {
     /* c4 and ck250 are inout only because OpenSTA warns on a timing group whose
        related pin is an output; the macro drives both and takes nothing in. */
     pin (c4) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
@@ -73,6 +118,8 @@ library (wendqs_tt) {
       }
     }
     pin (cw) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
       direction : output;
       clock : true;
       timing () {
@@ -94,11 +141,15 @@ library (wendqs_tt) {
     }
     /* ck250 comes from the strobe through the RX; it has no arc from ck_p. */
     pin (ck250) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : inout;
       clock : true;
       capacitance : 0;
     }
     pin (d0) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.9423;
       rise_capacitance : 3.9412;
@@ -125,6 +176,8 @@ library (wendqs_tt) {
       }
     }
     pin (d1) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.9437;
       rise_capacitance : 3.9444;
@@ -151,6 +204,8 @@ library (wendqs_tt) {
       }
     }
     pin (d2) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.9456;
       rise_capacitance : 3.9426;
@@ -177,6 +232,8 @@ library (wendqs_tt) {
       }
     }
     pin (d3) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 3.9422;
       rise_capacitance : 3.9412;
@@ -203,6 +260,8 @@ library (wendqs_tt) {
       }
     }
     pin (d4) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5565;
       rise_capacitance : 1.5639;
@@ -229,6 +288,8 @@ library (wendqs_tt) {
       }
     }
     pin (d5) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5565;
       rise_capacitance : 1.5638;
@@ -255,6 +316,8 @@ library (wendqs_tt) {
       }
     }
     pin (d6) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5571;
       rise_capacitance : 1.5639;
@@ -281,6 +344,8 @@ library (wendqs_tt) {
       }
     }
     pin (d7) {
+      related_power_pin : VDD_SER;
+      related_ground_pin : VSS;
       direction : input;
       capacitance : 1.5565;
       rise_capacitance : 1.5639;
@@ -307,6 +372,8 @@ library (wendqs_tt) {
       }
     }
     pin (q0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -326,6 +393,8 @@ library (wendqs_tt) {
       }
     }
     pin (q1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -345,6 +414,8 @@ library (wendqs_tt) {
       }
     }
     pin (q2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -364,6 +435,8 @@ library (wendqs_tt) {
       }
     }
     pin (q3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -383,6 +456,8 @@ library (wendqs_tt) {
       }
     }
     pin (q4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -402,6 +477,8 @@ library (wendqs_tt) {
       }
     }
     pin (q5) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -421,6 +498,8 @@ library (wendqs_tt) {
       }
     }
     pin (q6) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -440,6 +519,8 @@ library (wendqs_tt) {
       }
     }
     pin (q7) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
       direction : output;
       timing () {
         related_pin : "ck250";
@@ -457,6 +538,218 @@ library (wendqs_tt) {
           values ("0.0184, 0.0283, 0.0583, 0.1361");
         }
       }
+    }
+    pin (rst) {
+      related_power_pin : VDD_CLK;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 6.3948;
+      rise_capacitance : 6.3473;
+      fall_capacitance : 6.4423;
+    }
+    pin (en_b) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 44.0362;
+      rise_capacitance : 45.4809;
+      fall_capacitance : 42.5914;
+    }
+    pin (en_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 8.4828;
+      rise_capacitance : 8.6260;
+      fall_capacitance : 8.3395;
+    }
+    pin (rst_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 5.6102;
+      rise_capacitance : 5.6532;
+      fall_capacitance : 5.5673;
+    }
+    pin (dl0) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7468;
+      rise_capacitance : 16.6951;
+      fall_capacitance : 16.7985;
+    }
+    pin (dl1) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9085;
+      rise_capacitance : 16.7635;
+      fall_capacitance : 17.0535;
+    }
+    pin (dl2) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9219;
+      rise_capacitance : 16.7786;
+      fall_capacitance : 17.0653;
+    }
+    pin (dl3) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9302;
+      rise_capacitance : 16.7794;
+      fall_capacitance : 17.0811;
+    }
+    pin (dl4) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.9073;
+      rise_capacitance : 16.7824;
+      fall_capacitance : 17.0322;
+    }
+    pin (dl5) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7521;
+      rise_capacitance : 16.7884;
+      fall_capacitance : 16.7158;
+    }
+    pin (dl6) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.7237;
+      rise_capacitance : 16.8035;
+      fall_capacitance : 16.6439;
+    }
+    pin (dl7) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 16.6647;
+      rise_capacitance : 16.7865;
+      fall_capacitance : 16.5428;
+    }
+    pin (s0c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 266.5437;
+      rise_capacitance : 261.5764;
+      fall_capacitance : 271.5111;
+    }
+    pin (s0c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 180.3519;
+      rise_capacitance : 176.6752;
+      fall_capacitance : 184.0286;
+    }
+    pin (s0c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 111.7302;
+      rise_capacitance : 110.7490;
+      fall_capacitance : 112.7115;
+    }
+    pin (s0c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 78.1937;
+      rise_capacitance : 78.4976;
+      fall_capacitance : 77.8898;
+    }
+    pin (s0c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 54.8023;
+      rise_capacitance : 53.7257;
+      fall_capacitance : 55.8788;
+    }
+    pin (s1c0) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 263.7298;
+      rise_capacitance : 257.6562;
+      fall_capacitance : 269.8034;
+    }
+    pin (s1c1) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 178.3343;
+      rise_capacitance : 175.8230;
+      fall_capacitance : 180.8456;
+    }
+    pin (s1c2) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 111.7484;
+      rise_capacitance : 110.6910;
+      fall_capacitance : 112.8059;
+    }
+    pin (s1c3) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 78.2900;
+      rise_capacitance : 78.5773;
+      fall_capacitance : 78.0028;
+    }
+    pin (s1c4) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : input;
+      capacitance : 55.6502;
+      rise_capacitance : 54.1694;
+      fall_capacitance : 57.1310;
+    }
+    pin (dq_tx) {
+      related_power_pin : VDD_DQ;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_tx) {
+      related_power_pin : VDD_DQS;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dq_rx) {
+      related_power_pin : VDD_RX;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_t_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
+    }
+    pin (dqs_c_rx) {
+      related_power_pin : VDD_STB;
+      related_ground_pin : VSS;
+      direction : inout;
+      is_analog : true;
     }
   }
 }

@@ -494,21 +494,63 @@ a method that holds.
 
 ## Liberty view
 
-The word side of the lane is described for static timing by one cell,
-`wendqs_lane`, in one Liberty file a corner: `lib/wendqs_tt.lib`,
-`lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`. Each library holds exactly one
-operating condition, at the corner's SPICE voltage and temperature (tt 1.80 V
-27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), and it is the default. Times are in
-ns and capacitances in fF. Slews are taken at 30 and 70 % of the supply and
-delays at 50 %. The area is 0 because the cell carries timing only.
+The lane is one macro, `wendqs_lane`, described for static timing in one
+Liberty file a corner: `lib/wendqs_tt.lib`, `lib/wendqs_ss.lib` and
+`lib/wendqs_ff.lib`. Each library holds exactly one operating condition, at
+the corner's SPICE voltage and temperature (tt 1.80 V 27 C, ss 1.71 V 125 C,
+ff 1.89 V -40 C), and it is the default. Times are in ns and capacitances in
+fF. Slews are taken at 30 and 70 % of the supply and delays at 50 %.
+
+The cell has every signal pin of `spice/tx.sp` and `spice/rx.sp`, 49 in all.
+The TX and RX pads and the two resets would share names, so the macro gives
+them their own: `dq_tx`, `dqs_t_tx`, `dqs_c_tx` and `rst` on the TX side,
+`dq_rx`, `dqs_t_rx`, `dqs_c_rx` and `rst_rx` on the RX side, as the lane's
+testbench names its nets. The netlist that the view describes is
+`spice/wendqs_lane.sp`, a subcircuit with these pins around `tx` and `rx`, and
+`lib/wendqs_lane.v` is its Verilog view for your netlists (one module, every
+pin, supplies behind `USE_POWER_PINS`, no function). The Verilog view's
+`specify` block gives each arc's delay as min:typ:max, the middle of the ff,
+tt and ss tables. `tests/cases/liberty_lane_user.v` connects every port, and
+a test links it in OpenSTA against each file with no warning.
+
+The supplies are pg_pins, and every signal pin names the supply it sits on
+(`related_power_pin`) and `VSS`:
+
+| pg_pin | type | signal pins on it |
+|---|---|---|
+| `VDD_CLK` | primary_power | `ck_p`, `ck_n`, `rst`, `c4`, `cw` |
+| `VDD_SER` | primary_power | `d0` to `d7` |
+| `VDD_DQ` | primary_power | `en_b`, `dq_tx` |
+| `VDD_DQS` | primary_power | `dqs_t_tx`, `dqs_c_tx` |
+| `VDD_STB` | primary_power | `dqs_t_rx`, `dqs_c_rx`, `en_rx`, `dl0` to `dl7` |
+| `VDD_RX` | primary_power | `dq_rx`, `rst_rx`, `s0c0` to `s1c4`, `q0` to `q7`, `ck250` |
+| `VSS` | primary_ground | every pin |
+
+`en_b` also enables the strobe drivers' segment B on `VDD_DQS`.
+
+The area is an estimate, because only the delay line is drawn. It is the
+drawn line's outline (287.2 x 93.1 um, 26,738 um2), plus the device area of
+every other leaf divided by the fill that the drawn line reaches, plus the
+vref ladder's poly resistors at a fill of 0.5. The drawn line's MOS and MIM
+devices cover 0.186 of its outline, counting each MOS as W by L plus 0.29 um
+of diffusion on each side. The other leaves hold 5,719 um2 of MOS and MIM
+devices and 15,012 um2 of resistors, so the estimate is 87,485 um2. The
+pads' bump landings sit over the circuits on their own shield and add no
+area. `wendqs/liberty.py` computes the figure from the leaves' netlists and
+writes how it was obtained as a comment in each file.
 
 `make liberty` runs `wendqs/liberty.py`, which simulates the transistor
-netlists of tx_clkgen, tx_ser and deser in ngspice (decks in
-`benches/liberty/`) and writes `build/liberty/wendqs_CORNER.lib`. It took 271
-CPU seconds of ngspice for the three corners, two runs at once, on a machine
-shared with a CI run. The files in `lib/` must equal the built ones, so copy
+netlists in ngspice (decks in `benches/liberty/`) and writes
+`build/liberty/wendqs_CORNER.lib` and `build/liberty/wendqs_lane.v`. The
+arcs and constraints come from tx_clkgen, tx_ser and deser, and the settings
+from the whole macro. It took 341 CPU seconds of ngspice for the three
+corners, one run a corner at a time, on a machine shared with other runs
+(130 of them for the settings, 63 at ff). The files in `lib/` must equal the built ones, so copy
 them with `make liberty-commit` after any change to the decks, the netlists
-or the generator.
+or the generator. signoff judges the view (`signoff run
+signoff/liberty.toml`): OpenSTA and Yosys read each file with no warning,
+and the pins, area, conditions and `specify` delays agree with the Verilog
+view and the netlist.
 
 | pin | direction | timing group | table |
 |---|---|---|---|
@@ -518,6 +560,8 @@ or the generator.
 | `ck250` | inout, clock | none (no arc from `ck_p`) | |
 | `d0` to `d7` | input | `related_pin : "c4"`, `timing_type : setup_rising`, and a second group with `hold_rising` | `rise_constraint (scalar)` and `fall_constraint (scalar)` |
 | `q0` to `q7` | output | `related_pin : "ck250"`, `timing_type : falling_edge` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` against load |
+| `rst`, `en_b`, `en_rx`, `rst_rx`, `dl0` to `dl7`, `s0c0` to `s0c4`, `s1c0` to `s1c4` | input | none: static levels | `capacitance`, `rise_capacitance`, `fall_capacitance` |
+| `dq_tx`, `dqs_t_tx`, `dqs_c_tx`, `dq_rx`, `dqs_t_rx`, `dqs_c_rx` | inout, `is_analog : true` | none | |
 
 Every delay and transition table uses the template `wendqs_load`, indexed by
 `total_output_net_capacitance` at 2, 5, 15 and 40 fF. A constraint's
@@ -525,8 +569,9 @@ Every delay and transition table uses the template `wendqs_load`, indexed by
 `fall_constraint` the one for a falling edge. `c4` and `ck250` are declared
 inout although the macro only drives them, because OpenSTA warns on a timing
 group whose related pin is an output (`doc/notes/liberty_output_related_pin.md`).
-Pins are single bits named as in `spice/tx.sp` and `spice/rx.sp`, so no bus
-type is needed and both OpenSTA and Yosys read the files with no warning.
+Pins are single bits, so no bus type is needed. The settings carry no
+timing group, because the logic changes them only between training points
+(their bound is in the flow's constraints below).
 
 The setup and hold of each d pin are found by bisection, eight steps over
 0.5 ns (about 2 ps), on tx_ser clocked by tx_clkgen, so c4 is the real clock.
@@ -552,11 +597,31 @@ falls, so some delays at light load are negative.
 | cw rising / falling from ck_p rising, 40 fF | 617.3 / 636.7 | 774.3 / 819.8 | 496.7 / 502.1 |
 | d capacitance (fF) | 1.55 to 3.95 | 1.56 to 4.21 | 1.57 to 3.79 |
 
+| setting capacitance, rise and fall (fF) | tt | ss | ff |
+|---|---|---|---|
+| `rst` | 6.35 to 6.44 | 6.42 to 6.52 | 6.33 to 6.43 |
+| `en_b` | 42.59 to 45.48 | 41.95 to 44.94 | 43.68 to 45.86 |
+| `en_rx` | 8.34 to 8.63 | 8.30 to 8.52 | 8.59 to 8.75 |
+| `rst_rx` | 5.57 to 5.65 | 5.31 to 5.43 | 5.35 to 5.81 |
+| `dl0` to `dl7` | 16.54 to 17.08 | 16.39 to 16.85 | 16.81 to 17.05 |
+| `s0c0` to `s1c4` | 53.73 to 271.51 | 57.22 to 281.22 | 54.18 to 280.08 |
+
 d0 to d3 enter through tx_ser's transmission-gate latches and show the larger
 capacitance, while d4 to d7 enter master-slave stages and show the larger
 setup and hold spread. The hold of d0 to d3 against rising data depends on
 the search range by about 15 ps at tt (`doc/notes/liberty_hold_search.md`).
 The ck_p and ck_n capacitances are about 7.6 and 6.2 fF at every corner.
+
+The settings' capacitance is measured on the whole macro
+(`benches/liberty/settings.sp` on `spice/wendqs_lane.sp`, schematic leaves
+with the extracted delay line) while the clocks and the strobe stand still.
+Each setting in turn is driven from its own ideal source with 100 ps ramps,
+rising at the start of a 2 ns slot and falling 1 ns later. The charge that
+the source delivers from 0.1 ns before to 0.9 ns after an edge, divided by
+the swing, is that edge's capacitance. The reference codes' bit 0 carries
+the most (about 0.27 pF) and bit 4 the least (about 55 fF). signoff's
+`settings` bench measures the same again with signoff's models and netlist,
+and its row `setting_cap` holds every figure within 5 % of the file.
 
 ## Routed logic
 
