@@ -535,22 +535,27 @@ vref ladder's poly resistors at a fill of 0.5. The drawn line's MOS and MIM
 devices cover 0.186 of its outline, counting each MOS as W by L plus 0.29 um
 of diffusion on each side. The other leaves hold 5,719 um2 of MOS and MIM
 devices and 15,012 um2 of resistors, so the estimate is 87,485 um2. The
-pads' bump landings sit over the circuits on their own shield and add no
-area. `wendqs/liberty.py` computes the figure from the leaves' netlists and
+pads' bump landings are taken to sit over the circuits on their own shield,
+so they add no area. `wendqs/liberty.py` computes the figure from the leaves' netlists and
 writes how it was obtained as a comment in each file.
 
 `make liberty` runs `wendqs/liberty.py`, which simulates the transistor
 netlists in ngspice (decks in `benches/liberty/`) and writes
 `build/liberty/wendqs_CORNER.lib` and `build/liberty/wendqs_lane.v`. The
 arcs and constraints come from tx_clkgen, tx_ser and deser, and the settings
-from the whole macro. It took 341 CPU seconds of ngspice for the three
-corners, one run a corner at a time, on a machine shared with other runs
-(130 of them for the settings, 63 at ff). The files in `lib/` must equal the built ones, so copy
-them with `make liberty-commit` after any change to the decks, the netlists
-or the generator. signoff judges the view (`signoff run
-signoff/liberty.toml`): OpenSTA and Yosys read each file with no warning,
-and the pins, area, conditions and `specify` delays agree with the Verilog
-view and the netlist.
+from the whole macro. The run that made the files in `lib/` took 341 CPU
+seconds of ngspice with the three corners side by side, 130 of them for the
+settings, on a machine shared with other runs. The files in `lib/` must
+equal the built ones, so copy them with `make liberty-commit` after any
+change to the decks, the netlists or the generator.
+
+signoff judges the view with `signoff run signoff/liberty.toml` (77 s of
+wall and 146 CPU seconds on the same machine). Its liberty check reads each
+file with OpenSTA and Yosys with no warning and holds the pins, area,
+conditions and `specify` delays to the Verilog view and the netlist. Its
+logic and arcs checks cannot serve this macro, because `c4` and `ck250` are
+driven inside it and no Liberty function gives its 32 inputs a state, so the
+`settings` bench stands in for them (see below).
 
 | pin | direction | timing group | table |
 |---|---|---|---|
