@@ -65,6 +65,7 @@ module seq (
     localparam logic [2:0] SQ_LADDER = 3'd2;
     localparam logic [2:0] SQ_TRAIN  = 3'd3;
     localparam logic [2:0] SQ_RUN    = 3'd4;
+    localparam logic [2:0] SQ_DRAIN  = 3'd5;
 
     localparam logic [2:0] PT_IDLE   = 3'd0;
     localparam logic [2:0] PT_HOLD   = 3'd1;
@@ -82,11 +83,21 @@ module seq (
     // the 8 ns that the flow allows them to the pins.
     localparam logic [7:0] EARLY = 8'd1;
 
+    // A command in run first drains the words in flight.  tx_ready falls at
+    // once, and run stays high towards ck250 for DRAIN - DRAIN_TAIL cycles
+    // (224 ns, where the logic bench's words take 62 to 70 ns from tx_word
+    // to rx_word).  run falls DRAIN_TAIL cycles before the strobe receiver
+    // and the deserialiser are reset, so that rx_valid falls while ck250
+    // still runs.
+    localparam logic [7:0] DRAIN      = 8'd32;
+    localparam logic [7:0] DRAIN_TAIL = 8'd4;
+
     logic [2:0] pt_state;
     logic [7:0] wait_count;
     logic [9:0] timer;
     logic       wait_over, timer_over;
     logic [7:0] settle_early;
+    logic       drain_frame;
 
     logic [7:0] code_r;
     logic       en_b_r;
@@ -99,7 +110,6 @@ module seq (
     logic [7:0] next_window;
     logic [3:0] next_slip;
 
-    assign run = (state == SQ_RUN);
     assign settle_early = (settle > EARLY) ? settle - EARLY : 8'd0;
 
     // Drive the codes in force, or the register codes in run when manual
@@ -111,13 +121,13 @@ module seq (
             s1c       <= 5'd16;
             pattern   <= PAT_CLK10;
             use_words <= 1'b0;
-        end else if (state == SQ_RUN) begin
+        end else if (state == SQ_RUN || state == SQ_DRAIN) begin
             en_b      <= en_b_r;
             dl        <= manual ? manual_dl : code_r;
             s0c       <= manual ? manual_v0 : v0_r;
             s1c       <= manual ? manual_v1 : v1_r;
             pattern   <= run_source - 3'd1;
-            use_words <= (run_source == 3'd0);
+            use_words <= (state == SQ_RUN) && (run_source == 3'd0);
         end else begin
             en_b      <= en_b_r;
             dl        <= code_r;
@@ -162,6 +172,8 @@ module seq (
             pt_ones0     <= 12'd0;
             pt_ones1     <= 12'd0;
             pt_frame     <= 8'd0;
+            run          <= 1'b0;
+            drain_frame  <= 1'b0;
         end else begin
             train_start <= 1'b0;
             train_frame <= 1'b0;
@@ -172,6 +184,7 @@ module seq (
                 // Strobe receiver off, deserialiser in reset, segment B
                 // from CTRL
                 SQ_RESET: begin
+                    run        <= 1'b0;
                     en_b_r     <= ctrl_en_b;
                     en_rx      <= 1'b0;
                     deser_rst  <= 1'b1;
@@ -312,13 +325,36 @@ module seq (
                     endcase
                 end
 
+                // Pass words until a command, which drains the words in
+                // flight first
                 SQ_RUN: begin
-                    if (cmd_start) begin
-                        state <= SQ_RESET;
-                    end else if (cmd_frame) begin
-                        train_frame <= 1'b1;
-                        pt_state    <= PT_IDLE;
-                        state       <= SQ_TRAIN;
+                    run <= 1'b1;
+                    if (cmd_start || cmd_frame) begin
+                        drain_frame <= !cmd_start;
+                        wait_count  <= DRAIN - 8'd1;
+                        wait_over   <= 1'b0;
+                        state       <= SQ_DRAIN;
+                    end
+                end
+
+                // Let the last words reach rx_word, then end run towards
+                // ck250 and start the command.  A start wins over framing.
+                SQ_DRAIN: begin
+                    if (cmd_start)
+                        drain_frame <= 1'b0;
+                    if (wait_count == DRAIN_TAIL)
+                        run <= 1'b0;
+                    if (wait_over) begin
+                        if (drain_frame) begin
+                            train_frame <= 1'b1;
+                            pt_state    <= PT_IDLE;
+                            state       <= SQ_TRAIN;
+                        end else begin
+                            state <= SQ_RESET;
+                        end
+                    end else begin
+                        wait_count <= wait_count - 8'd1;
+                        wait_over  <= wait_count == 8'd1;
                     end
                 end
 

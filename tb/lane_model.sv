@@ -39,6 +39,7 @@ module lane_model (
     integer stuck_bit, stuck_value;
     real    stop_ps;
     reg     strobe_cut;
+    integer drift_ps;
 
     reg     grid [0:GRID-1];
 
@@ -227,6 +228,7 @@ module lane_model (
         q_oldest_ns = 0.0;
         group_oldest = 0.0;
         strobe_cut = 1'b0;
+        drift_ps = 0;
         ck250 = 1'b0;
     end
 
@@ -277,7 +279,8 @@ module lane_model (
     // Enter a strobe edge every 500 ps.  S0's edge k at k * 1000 ps decides at
     // k * 1000 + s0_ps[code], S1's 500 ps later at k * 1000 + s1_ps[code].
     // The code is read 1 ps after the edge, clear of the logic's own update.
-    // The bench may stop the strobe and restart it with strobe_cut.
+    // The bench may stop the strobe and restart it with strobe_cut, and
+    // move every instant by drift_ps as a drift of the strobe path would.
     initial begin : strobe
         integer k;
         k = 0;
@@ -285,9 +288,9 @@ module lane_model (
         forever begin
             if (en_rx && !no_strobe && !strobe_cut && $realtime < stop_ps) begin
                 if (k % 2 == 0)
-                    edge_out((k / 2) * 1000.0 + s0_ps[dl] + shift_ps, 0, 0, dl);
+                    edge_out((k / 2) * 1000.0 + s0_ps[dl] + shift_ps + drift_ps, 0, 0, dl);
                 else
-                    edge_out((k / 2) * 1000.0 + s1_ps[dl] + shift_ps, 1, 0, dl);
+                    edge_out((k / 2) * 1000.0 + s1_ps[dl] + shift_ps + drift_ps, 1, 0, dl);
             end
             k = k + 1;
             #(UI);

@@ -17,6 +17,7 @@ REG = {
 CTRL_EN_B = 1 << 2
 CTRL_START = 1 << 0
 CTRL_FRAME = 1 << 1
+DRAIN_CYCLES = 32  # seq's drain of the words in flight, cw cycles
 STATUS_NAMES = {0: "BUSY", 1: "TRAINED", 2: "NO_CLOCK", 3: "NO_EYE", 4: "NO_TRIM", 5: "NO_LOCK"}
 
 
@@ -114,8 +115,8 @@ def route_ctrl(spec):
 
 async def train_again(dut, spec, budget):
     """Start training with CTRL bit 0 and wait for done; (finished, start time in ns).
-    done falls when the training's first step starts, after the bias and
-    ladder waits."""
+    done falls when the training's first step starts, after the drain (in
+    run) and the bias and ladder waits."""
     await write_reg(dut, REG["CTRL"], CTRL_START | route_ctrl(spec))
     started = get_sim_time("ns")
     if int(dut.done.value) == 1:
@@ -166,6 +167,38 @@ async def write_ctrl_during(dut, spec, writes):
         writes.append(value)
     await write_reg(dut, REG["CTRL"], route_ctrl(spec))
     writes.append(route_ctrl(spec))
+
+
+async def retrain_running(dut, spec):
+    """Send words, drift the strobe path, start again with CTRL bit 0 while
+    words go, and send words after the training.  The bench logs every word
+    taken and received; returns the start's time and the second training."""
+    record = {}
+    dut.log_tx.value = 1
+    dut.log_rx.value = 1
+    await ClockCycles(dut.cw, spec["retrain_words"])
+
+    # Ramp the drift by 1 ps every 4 cw cycles with words going
+    drift = spec.get("drift_ps", 0)
+    for k in range(1, abs(drift) + 1):
+        dut.lane.drift_ps.value = k if drift > 0 else -k
+        await ClockCycles(dut.cw, 4)
+    await ClockCycles(dut.cw, spec["retrain_words"])
+
+    record["start_ns"] = get_sim_time("ns")
+    finished, _ = await train_again(dut, spec, spec["budget_cycles"])
+    record["finished"] = finished
+    record["done_ns"] = get_sim_time("ns")
+
+    # Stop taking words into the log first, so that every word logged can
+    # come out before the log ends
+    await ClockCycles(dut.cw, spec["retrain_words"])
+    dut.log_tx.value = 0
+    await ClockCycles(dut.cw, 40)
+    dut.log_rx.value = 0
+    record["drift_ps"] = int(dut.lane.drift_ps.value)
+    record["second"] = await read_result(dut)
+    return record
 
 
 @cocotb.test()
@@ -223,14 +256,18 @@ async def train(dut):
         good, bad, seen = await count_words(dut, spec["words"])
         result["words"] = {"good": good, "bad": bad, "seen": seen}
 
+    # Retrain the running slice
+    if finished and result["status"] == "TRAINED" and spec.get("retrain_words"):
+        result["retrain"] = await retrain_running(dut, spec)
+
     # Framing again at each channel latency
     result["latencies"] = []
     for latency in spec.get("latencies", []):
         dut.lane.latency.value = latency
         await ClockCycles(dut.cw, 2)
         await write_reg(dut, REG["CTRL"], CTRL_FRAME | route_ctrl(spec))
-        # the command reaches train2d three cw edges after write_reg returns
-        await ClockCycles(dut.cw, 4)
+        # done falls once the words in flight are drained and framing starts
+        await First(FallingEdge(dut.done), ClockCycles(dut.cw, 1000))
         ok = await wait_done(dut, spec["frame_budget_cycles"])
         status = await read_reg(dut, REG["STATUS"])
         frame = await read_reg(dut, REG["FRAME"])
@@ -358,7 +395,7 @@ async def registers(dut):
     await ClockCycles(dut.cw, 10)
     check("en_b pin held in run", int(dut.en_b.value), 1)
     await write_reg(dut, REG["CTRL"], CTRL_START)
-    await ClockCycles(dut.cw, 4)
+    await ClockCycles(dut.cw, 4 + DRAIN_CYCLES)
     check("en_b pin off from the reset step", int(dut.en_b.value), 0)
     await write_reg(dut, REG["CTRL"], CTRL_EN_B)
     await ClockCycles(dut.cw, 10)
@@ -370,7 +407,7 @@ async def registers(dut):
     # so that TIME counts on through these checks (the bias now lasts the
     # 255 cw cycles written above)
     await write_reg(dut, REG["CTRL"], CTRL_START | CTRL_EN_B)
-    await ClockCycles(dut.cw, 4)
+    await ClockCycles(dut.cw, 4 + DRAIN_CYCLES)
     check("en_b pin on from the reset step", int(dut.en_b.value), 1)
     for name in ("ID", "STATUS", "ERR0", "EYE", "TIME"):
         before = await read_reg(dut, REG[name])

@@ -246,6 +246,37 @@ module tb_top;
         tag0 <= lane.q_oldest_ns;
     end
 
+    // Log every word taken while log_tx is set and every word received while
+    // log_rx is set to +words=FILE: "T ns hex" at cw, "R ns hex" at ck250
+    integer words_fd;
+    string  words_path;
+    reg     log_tx, log_rx;
+    initial begin
+        words_fd = 0;
+        log_tx = 1'b0;
+        log_rx = 1'b0;
+        if ($value$plusargs("words=%s", words_path)) begin
+            words_fd = $fopen(words_path, "w");
+            if (words_fd == 0)
+                $fatal(1, "tb_top: cannot write %0s", words_path);
+        end
+    end
+
+    always @(posedge cw) begin
+        if (words_fd != 0 && log_tx && tx_ready)
+            $fwrite(words_fd, "T %0.3f %04h\n", $realtime, tx_word);
+    end
+
+    always @(posedge ck250) begin
+        if (words_fd != 0 && log_rx && rx_valid)
+            $fwrite(words_fd, "R %0.3f %04h\n", $realtime, rx_word);
+    end
+
+    always @(negedge log_rx) begin
+        if (words_fd != 0)
+            $fflush(words_fd);
+    end
+
     // Write one line a training point to +trace=FILE
     integer trace_fd;
     string  trace_path;

@@ -317,3 +317,91 @@ def test_every_case_gets_a_folder_of_its_own():
 def test_workers_must_be_a_count_of_at_least_one(workers):
     with pytest.raises(SystemExit):
         logic.main(["--only", "no strobe", "--workers", workers])
+
+
+# ---------------------------------------------------------------- retraining
+
+def word_stream(first, count, t0_ns, step_ns=8.0):
+    """count words of the bench's xorshift sequence, taken every step_ns from t0_ns."""
+    out, word = [], first
+    for k in range(count):
+        out.append((t0_ns + k * step_ns, word))
+        word ^= (word << 7) & 0xFFFF
+        word ^= word >> 9
+        word ^= (word << 8) & 0xFFFF
+    return out
+
+
+def retrain_log(lose=0, corrupt=None, pattern_words=5, latency_ns=64.0):
+    """Words taken before a start at 2000 ns and after a 70 us window, and
+    what came out: words from before the log, then the words taken, less the
+    last `lose` before the window, with the pattern between."""
+    stream = word_stream(0xACE1, 500, 0.0)
+    older, taken_before, taken_after = stream[:50], stream[50:300], stream[300:]
+    taken_after = [(t + 70000.0, w) for t, w in taken_after]
+    taken = taken_before + taken_after
+    received = [(t + latency_ns, w) for t, w in older]
+    received += [(t + latency_ns, w) for t, w in taken_before[:len(taken_before) - lose]]
+    end = received[-1][0]
+    received += [(end + 8.0 * (k + 1), 0x5555) for k in range(pattern_words)]
+    received += [(t + latency_ns, w) for t, w in taken_after]
+    if corrupt is not None:
+        t, w = received[corrupt]
+        received[corrupt] = (t, w ^ 0x0400)
+    return taken, received
+
+
+def test_retrain_window_known_answer():
+    taken, received = retrain_log()
+    window, misses = logic.retrain_window(taken, received, 1000.0)
+    assert misses == []
+    assert window["words_before"] == 250 and window["words_after"] == 200
+    assert window["words_between"] == 5
+    assert window["tx_ready_low_us"] == pytest.approx(70.008)
+    assert window["latency_ns"] == [pytest.approx(64.0), pytest.approx(64.0)]
+
+
+def test_retrain_window_finds_words_lost_in_flight():
+    taken, received = retrain_log(lose=3)
+    window, misses = logic.retrain_window(taken, received, 1000.0)
+    assert len(misses) == 1 and "3 of the 250 words taken before" in misses[0]
+
+
+def test_retrain_window_finds_one_flipped_bit_on_either_side():
+    taken, received = retrain_log(corrupt=120)
+    _, misses = logic.retrain_window(taken, received, 1000.0)
+    assert misses and "before the start" in misses[0]
+    taken, received = retrain_log(corrupt=-20)
+    _, misses = logic.retrain_window(taken, received, 1000.0)
+    assert misses and "after the training" in misses[0]
+
+
+def test_retrain_window_must_open_after_the_start():
+    taken, received = retrain_log()
+    _, misses = logic.retrain_window(taken, received, 5000.0)
+    assert misses and "before the start" in misses[0]
+
+
+def test_retrain_window_with_no_words_fails():
+    _, misses = logic.retrain_window([], [], 0.0)
+    assert misses
+
+
+def test_word_log_reads_and_fails_on_garbled_lines(tmp_path):
+    path = tmp_path / "words.txt"
+    path.write_text("T 10.200 ace1\nR 74.200 ace1\n")
+    assert logic.read_word_log(path) == ([(10.2, 0xACE1)], [(74.2, 0xACE1)])
+    for text in ("T 10.2\n", "X 10.2 ace1\n", "R 10.2 zz\n", "T 10.2 1ace1\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            logic.read_word_log(path)
+    with pytest.raises(FileNotFoundError):
+        logic.read_word_log(tmp_path / "none.txt")
+
+
+def test_drifted_code_moves_down_by_the_drift():
+    dmap = logic.DelayMap(corner="tt", insertion_ps=2000.0, range_ps=1275.0, step_max_ps=5.0,
+                          step_max_code=0, duty_error_ps=0.0, steps_ps=np.full(CODES - 1, 5.0))
+    assert logic.drifted_code(dmap, 100, 50.0) == 90
+    assert logic.drifted_code(dmap, 100, -50.0) == 110
+    assert logic.drifted_code(dmap, 100, 0.0) == 100

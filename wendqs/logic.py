@@ -619,6 +619,8 @@ SETTLE_MIN_CYCLES = 10             # SETTLE's least value (rtl/regs.sv)
 SETTLE_WRITTEN = 0x1400            # no settle, and a margin of 20 cycles to show that the write landed
 EN_B_MOVES_MIN = 10                # en_b changes at the pin that the CTRL writes must make
 WORDS = 200
+RETRAIN_WORDS = 200                # words sent before the drift, after it and after the second training
+RETRAIN_CODES = 2                  # the second training's code against the drift's, and its taps against the first's
 
 TRACE_COLUMNS = ("time_ns", "step", "code", "vref0", "vref1", "pattern", "slip",
                  "err0", "err1", "ones0", "ones1", "frame")
@@ -640,6 +642,90 @@ def read_trace(path: Path) -> np.ndarray:
     return np.array(rows, dtype=[(name, float) for name in TRACE_COLUMNS])
 
 
+def read_word_log(path: Path) -> tuple[list[tuple[float, int]], list[tuple[float, int]]]:
+    """Words taken (T) and received (R) from the bench's word log, each as
+    (time in ns, word), in log order."""
+    taken, received = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 3 or fields[0] not in ("T", "R"):
+                raise ValueError
+            entry = (float(fields[1]), int(fields[2], 16))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a word line: {line!r}") from None
+        if not 0 <= entry[1] <= 0xFFFF:
+            raise ValueError(f"{path}:{number}: {fields[2]} is not a 16-bit word")
+        (taken if fields[0] == "T" else received).append(entry)
+    return taken, received
+
+
+def _find(words: list[int], word: int, start: int) -> int | None:
+    for k in range(start, len(words)):
+        if words[k] == word:
+            return k
+    return None
+
+
+def retrain_window(taken: list[tuple[float, int]], received: list[tuple[float, int]],
+                   start_ns: float) -> tuple[dict, list[str]]:
+    """The retraining window from the word log, and every way the words miss.
+
+    The window is the longest gap between two words taken, and it must open
+    after the command written at start_ns.  Every word taken before it must
+    come out in order and equal, then (after any words that were not taken,
+    the pattern sent in the window) every word taken after it.  The received
+    log starts with words taken before the log did, so the first word taken
+    is searched for."""
+    if len(taken) < 2:
+        return {}, [f"{len(taken)} words taken"]
+    gaps = [taken[k + 1][0] - taken[k][0] for k in range(len(taken) - 1)]
+    split = int(np.argmax(gaps)) + 1
+    if taken[split - 1][0] < start_ns:
+        return {}, [f"tx_ready's longest gap opens at {taken[split - 1][0]:.1f} ns, "
+                    f"before the start at {start_ns:.1f} ns"]
+    before = [w for _, w in taken[:split]]
+    after = [w for _, w in taken[split:]]
+    times_before = [t for t, _ in taken[:split]]
+    times_after = [t for t, _ in taken[split:]]
+    words = [w for _, w in received]
+    misses = []
+
+    # Words taken before the start, then those taken after it
+    first = _find(words, before[0], 0)
+    if first is None:
+        return {}, [f"the first word taken ({before[0]:04x}) never came out"]
+    got = words[first:first + len(before)]
+    if got != before:
+        bad = next((k for k in range(len(got)) if got[k] != before[k]), len(got))
+        misses.append(f"{len(before) - bad} of the {len(before)} words taken before the start are missing "
+                      f"or wrong from word {bad} on")
+        return {}, misses
+    last = first + len(before) - 1
+    resume = _find(words, after[0], last + 1)
+    if resume is None:
+        return {}, [f"the first word taken after the training ({after[0]:04x}) never came out"]
+    got = words[resume:resume + len(after)]
+    if got != after:
+        bad = next((k for k in range(len(got)) if got[k] != after[k]), len(got))
+        misses.append(f"{len(after) - bad} of the {len(after)} words taken after the training are missing "
+                      f"or wrong from word {bad} on")
+
+    # Time from taking to coming out, and the window on both sides
+    latency = [received[first + k][0] - times_before[k] for k in range(len(before))]
+    latency += [received[resume + k][0] - times_after[k] for k in range(min(len(after), len(words) - resume))]
+    window = {
+        "tx_ready_low_us": (times_after[0] - times_before[-1]) / 1000.0,
+        "rx_gap_us": (received[resume][0] - received[last][0]) / 1000.0,
+        "words_between": resume - last - 1,
+        "latency_ns": [min(latency), max(latency)],
+        "last_before_out_ns": received[last][0] - start_ns,
+        "words_before": len(before),
+        "words_after": len(after),
+    }
+    return window, misses
+
+
 def _simulate(sim: Simulator, tables: Path, workdir: Path, route: str, plusargs: list[str],
               latencies: list[int] = (), words: int = WORDS, extra: dict | None = None) -> dict:
     if route not in ("long", "short"):
@@ -649,9 +735,11 @@ def _simulate(sim: Simulator, tables: Path, workdir: Path, route: str, plusargs:
     job = {"route": route, "budget_cycles": TRAIN_BUDGET_CYCLES, "words": words,
            "latencies": list(latencies), "frame_budget_cycles": FRAME_BUDGET_CYCLES}
     job.update(extra or {})
-    args = [f"+tables={Path(tables).resolve()}", f"+trace={trace}"] + list(plusargs)
+    words = workdir / "words.txt"
+    args = [f"+tables={Path(tables).resolve()}", f"+trace={trace}", f"+words={words}"] + list(plusargs)
     result = sim.run("tb_top", "train", job, workdir, args)
     result["trace"] = str(trace)
+    result["word_log"] = str(words)
     return result
 
 
@@ -777,6 +865,11 @@ def bench_cases() -> list[Case]:
              checks=("centre",), latencies=tuple(range(16))),
         Case("strobe lost in a point, training again without it, then with it", "T1", phase_ps=200.0,
              checks=("centre", "t1"), job=(("lose_after_cycles", 3000),)),
+        Case("retraining a running slice, undisturbed", "retraining (X4)", phase_ps=230.0, latency=3,
+             checks=("centre", "retrain"), job=(("retrain_words", RETRAIN_WORDS),)),
+        Case("retraining a running slice after a drift of +116 ps", "retraining (X4)", corner="ss",
+             route="short", phase_ps=230.0, latency=11, checks=("centre", "retrain"),
+             job=(("retrain_words", RETRAIN_WORDS), ("drift_ps", 116))),
         Case("CTRL written all through training, SETTLE written 0", "T3", phase_ps=140.0, latency=5,
              checks=("centre", "t3"),
              job=(("ctrl_writes", 60), ("points_between_writes", 4), ("settle_written", SETTLE_WRITTEN))),
@@ -953,6 +1046,8 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         misses += _strobe_loss_checks(result)
     if "t3" in checks:
         misses += _ctrl_write_checks(case, result)
+    if "retrain" in checks:
+        misses += _retrain_checks(case, result, dmap)
     if "s5" in checks or "v2" in checks:
         trace = read_trace(result["trace"])
         misses += _trace_checks(case, tables, ref, result, trace)
@@ -987,6 +1082,43 @@ def _strobe_loss_checks(result: dict) -> list[str]:
     codes = [(r["dl_code"], r["vref0"], r["vref1"]) for r in (before, result)]
     if codes[0] != codes[1]:
         misses.append(f"codes {codes[1]} after the strobe came back, {codes[0]} undisturbed")
+    return misses
+
+
+def drifted_code(dmap: DelayMap, code: int, drift_ps: float) -> int:
+    """The code whose delay is drift_ps less than code's, which the training
+    should find once the strobe path has drifted by drift_ps."""
+    cum = np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
+    return int(np.argmin(np.abs(cum - (cum[code] - drift_ps))))
+
+
+def _retrain_checks(case: Case, result: dict, dmap: DelayMap) -> list[str]:
+    """X4: words equal before and after the second training, TRAINED at its
+    end, its code moved by the drift and its taps where the first put them."""
+    record = result.get("retrain")
+    if not record:
+        return ["the retraining did not run"]
+    misses = []
+    second = record["second"]
+    if not record["finished"] or second["status"] != "TRAINED":
+        misses.append(f"second training: finished {record['finished']}, status {second['status']}")
+    want = dict(case.job).get("drift_ps", 0)
+    if record["drift_ps"] != want:
+        misses.append(f"drift {record['drift_ps']} ps in the lane, the case asks {want}")
+    if result["status"] == "TRAINED" and second["status"] == "TRAINED":
+        expected = drifted_code(dmap, result["dl_code"], want)
+        if abs(second["dl_code"] - expected) > RETRAIN_CODES:
+            misses.append(f"second code {second['dl_code']}, first {result['dl_code']}, "
+                          f"{expected} after a drift of {want} ps")
+        for s in (0, 1):
+            if abs(second[f"vref{s}"] - result[f"vref{s}"]) > RETRAIN_CODES:
+                misses.append(f"second vref{s} {second[f'vref{s}']}, first {result[f'vref{s}']}")
+    taken, received = read_word_log(result["word_log"])
+    window, word_misses = retrain_window(taken, received, record["start_ns"])
+    misses += word_misses
+    if window and (window["words_before"] < RETRAIN_WORDS or window["words_after"] < RETRAIN_WORDS // 2):
+        misses.append(f"{window['words_before']} words before and {window['words_after']} after the training")
+    result["retrain_window"] = window
     return misses
 
 
@@ -1180,6 +1312,14 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
             errors.append(result["dl_code"] - centre)
         print(f"[{number:2d}/{len(cases)}] {'PASS' if not misses else 'FAIL'} {case.name}: {summary}, "
               f"{cost:.1f} CPU s", flush=True)
+        window = result.get("retrain_window")
+        if window:
+            second = result["retrain"]["second"]
+            print(f"        retraining: code {result['dl_code']} to {second['dl_code']}, tx_ready low for "
+                  f"{window['tx_ready_low_us']:.2f} us, {window['rx_gap_us']:.2f} us from the last word before "
+                  f"to the first after at rx_word with {window['words_between']} pattern words between, "
+                  f"{window['words_before']} and {window['words_after']} words equal, latency "
+                  f"{window['latency_ns'][0]:.1f} to {window['latency_ns'][1]:.1f} ns", flush=True)
         for miss in misses:
             print(f"        {miss}", flush=True)
 
