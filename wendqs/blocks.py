@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, logic, measure, model, prbs, spice
+from . import lane, logic, measure, model, prbs, retrain, spice
 
 ROOT = spice.ROOT
 UI = lane.UI
@@ -1454,6 +1454,7 @@ def run_bench(setup: lane.Setup, routes, say=print, full_map: bool = False,
         out["train_time_us"] = trained["long"]["train_time_us"]
     if compare and runs.sparse_dmap is not None:
         out.update(sparse_comparison(setup, runs, routes, say))
+    out["retrain_interval_s"] = retrain.interval_s(out["drift_vdd_pct"], out["drift_temp_c"])
     cpu1 = os.times()
     # the pools' workers have been joined, so their ngspice children are counted here
     out["bench_cpu_s"] = (cpu1.children_user + cpu1.children_system
