@@ -54,11 +54,15 @@ def test_bad_drift_fails(vdd, temp):
         retrain.interval_s(vdd, temp)
 
 
+def test_one_rate_alone():
+    assert retrain.interval_s(3.8, 69.0, Rates(0.0, 1.0)) == pytest.approx(69.0)
+    assert retrain.interval_s(3.8, 69.0, Rates(1.0, 0.0)) == pytest.approx(3.8)
+
+
 def test_bad_rates_fail():
-    with pytest.raises(RetrainError):
-        retrain.interval_s(3.8, 69.0, Rates(0.0, 1.0))
-    with pytest.raises(RetrainError):
-        retrain.interval_s(3.8, 69.0, Rates(1.0, math.inf))
+    for rates in (Rates(-1.0, 1.0), Rates(1.0, math.inf), Rates(math.nan, 1.0), Rates(0.0, 0.0)):
+        with pytest.raises(RetrainError):
+            retrain.interval_s(3.8, 69.0, rates)
 
 
 def test_no_corner_fails():

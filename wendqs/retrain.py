@@ -37,13 +37,12 @@ def interval_s(drift_vdd_pct: float, drift_temp_c: float, rates: Rates = RATES) 
 
     A drift that never spends the margin (inf) adds nothing.
     """
-    for name, value in (("drift_vdd_pct", drift_vdd_pct), ("drift_temp_c", drift_temp_c),
-                        ("supply rate", rates.vdd_pct_per_s), ("temperature rate", rates.temp_c_per_s)):
+    for name, value in (("drift_vdd_pct", drift_vdd_pct), ("drift_temp_c", drift_temp_c)):
         if not isinstance(value, (int, float)) or math.isnan(value) or value <= 0:
             raise RetrainError(f"{name} is {value!r}, needs a positive number")
     for name, value in (("supply rate", rates.vdd_pct_per_s), ("temperature rate", rates.temp_c_per_s)):
-        if math.isinf(value):
-            raise RetrainError(f"{name} is infinite")
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise RetrainError(f"{name} is {value!r}, needs a finite number, 0 or more")
     spent_per_s = rates.vdd_pct_per_s / drift_vdd_pct + rates.temp_c_per_s / drift_temp_c
     if spent_per_s == 0:
         raise RetrainError("neither drift ever spends the margin")

@@ -144,7 +144,7 @@ address. Unlisted addresses read 0.
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x00 | ID | R | 0x57D0 | identifier |
-| 0x01 | CTRL | RW | 0x0004 | bit 0 trains again, bit 1 runs framing alone (both read 0), bit 2 `en_b` (reaches the pin at the next training point's code change or in the reset step of bit 0, never at the write), bit 3 DL and VREF drive the pins in run, bits 6:4 what is sent in run (0 word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 framing word) |
+| 0x01 | CTRL | RW | 0x0004 | bit 0 trains again, bit 1 runs framing alone (both read 0, and in run both drain the words in flight first), bit 2 `en_b` (reaches the pin at the next training point's code change or in the reset step of bit 0, never at the write), bit 3 DL and VREF drive the pins in run, bits 6:4 what is sent in run (0 word side, 1 PRBS7, 2 PRBS15, 3 1010, 4 0101, 5 framing word) |
 | 0x02 | STATUS | R | 0 | status code 2:0, done 3, training step 8:4, sequencer state 11:9 |
 | 0x03 | DL | RW | 0 | delay code on `dl` |
 | 0x04 | VREF | RW | 0x1010 | taps on `s0c` (4:0) and `s1c` (12:8) |
@@ -267,6 +267,52 @@ Retrain (CTRL bit 0) before the supply moves by that much. The extracted line
 is slower than its schematic and moves more with supply, so the margin allows
 only 2.9 % of supply drift at ss and 30 C of temperature drift at ff: a slice
 whose supply or temperature can move after training must be retrained.
+
+## Retraining
+
+Each drift figure above spends the whole long-route margin alone. Where the
+supply and the temperature drift at once, in the direction where their
+delays add, the margin is spent after
+
+interval = 1 / (rate_V / drift_V + rate_T / drift_T)
+
+where drift_V and drift_T are the figures of the table and rate_V and rate_T
+the drift rates. The rates assumed here are 15 mV/s of supply (0.83 % of
+1.8 V a second) and 1 C/s. They are the example rates of the method that
+DDR3 SDRAM data sheets give for the interval between ZQ calibrations, which
+adds sensitivity times rate in the same way (for example the Nanya DDR3(L)
+2Gb SDRAM data sheet, note 23 to its timing parameters). With your own
+rates, run `python -m wendqs.retrain tt=3.8,69 ss=2.9,248 ff=3.8,30
+--mv-per-s RATE --c-per-s RATE`.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| supply drift that spends the margin (%) | 3.8 | 2.9 | 3.8 |
+| temperature drift that spends the margin (C) | 69 | 248 | 30 |
+| longest interval between trainings (s) | 4.28 | 3.43 | 3.96 |
+
+The drift figures are those of the table above, from the CI run of
+2026-12-20: the `blocks` bench's transistor runs of the extracted delay line
+at the trained code and the model's margin. The intervals were computed from
+the rounded figures with `python -m wendqs.retrain`. Retrain at least every
+3.4 s (ss). The supply's drift spends most of the margin at every corner,
+from 87 % at ff to 99 % at ss. The interval spends the whole margin. To keep
+the long route's limit of 0.15 UI, multiply it by the part of the margin
+above the limit, (0.341 - 0.15) / 0.341 at ss, which gives 1.9 s. The
+`blocks` bench prints the
+interval at its corner from its unrounded figures (`retrain_interval_s`);
+no CI run has printed it yet.
+
+A retraining on the logic bench (RTL in Icarus on the behavioural lane,
+commit 3aa9e73) held `tx_ready` low for 73.1 us undisturbed and 70.7 us after
+a drift of +116 ps of the strobe path. That is the window: the drain of the
+words in flight (256 ns), the bias and ladder waits (192 ns) and the
+training. No word is lost. Every word taken before the start and after the
+training reached `rx_word` equal and in order, and the slice takes no word
+inside the window. `rx_valid` also marks words that were never taken at its
+two ends: about 20 words of zeros sent in the drain after the last word, and
+about 7 words of the training's last PRBS7 point ahead of the first word
+after it. `doc/logic.md` (Retraining) gives the sequence.
 
 ## Energy by supply (schematic)
 

@@ -32,7 +32,7 @@ Three clocks run in the logic (the plan's clock domains, after review X1):
 |---|---|---|
 | `wendqs_logic.sv` | `wendqs_logic` | top: the blocks below and the pins |
 | `regs.sv` | `regs` | register port |
-| `seq.sv` | `seq` | reset, bias, ladder settle, train, run; one training point at a time |
+| `seq.sv` | `seq` | reset, bias, ladder settle, train, run and the drain before a command in run; one training point at a time |
 | `train2d.sv` | `train2d` | training steps 1 to 6 |
 | `rx_meter.sv` | `rx_meter` | `ck250` side: capture, checkers, framing count, the handshake's answer |
 | `prbs.sv` | `prbs` | PRBS7, PRBS15, 1010, 0101 and the framing word 16'h00FF, a word at a time |
@@ -60,7 +60,7 @@ warning), and `tests/test_logic_rtl.py` checks both on the whole of `rtl/`.
 | `ck250` | in | | RX word clock from the deserialiser |
 | `q[7:0]` | in | `ck250` | received byte in time order, `q0` from S0, changing on `ck250`'s fall and captured on its rise |
 | `tx_word[15:0]` | in | `cw` | word to send, bit 0 first, taken at a rising edge where `tx_ready` is high |
-| `tx_ready` | out | `cw` | the word on `tx_word` is taken at this edge (every cycle, in run with CTRL source 0) |
+| `tx_ready` | out | `cw` | the word on `tx_word` is taken at this edge (every cycle, in run with CTRL source 0, low from the edge after a command) |
 | `rx_word[15:0]` | out | `ck250` | received word, bit 0 first |
 | `rx_valid` | out | `ck250` | `rx_word` is new (every second cycle, in run) |
 | `reg_addr[5:0]`, `reg_wr`, `reg_wdata[15:0]` | in | `cw` | register port, registered at the port; a write presented at one rising edge lands at the next |
@@ -108,9 +108,8 @@ After reset the sequencer holds the deserialiser in reset, enables the strobe
 receiver for the bias wait (16 `cw` cycles, 128 ns), releases the
 deserialiser, lets both taps settle at mid-ladder (8 cycles, 64 ns) and starts
 the training. Every wait and time-out of the registers counts `cw` cycles of
-8 ns. You can start it again
-with CTRL bit 0, or run the framing step alone at the codes in force with
-CTRL bit 1.
+8 ns. You can start it again with CTRL bit 0, or run the framing step alone
+at the codes in force with CTRL bit 1 (next section).
 
 Every training step is made of points. A point holds the `ck250` checkers
 and counters in reset, changes the codes and `en_b` one cycle later (they
@@ -234,6 +233,70 @@ It comes from the behavioural lane with synthetic ss-like tables, not from
 transistors. It was drawn before the changes for the slow corner (next
 section) and before the control moved to `cw` with the coarse crossing scan,
 which made the training 13 us shorter; it was not drawn again.
+
+## Retraining
+
+The delay of the strobe path moves with supply and temperature after
+training, and the datasheet (Retraining) gives how often the slice must
+train again at each corner. You retrain a running slice by writing CTRL
+with bit 0 set and bit 2 at the route's `en_b`, at any time in run. Words
+that the slice has taken are never lost. The slice takes no word while it
+trains, so you hold your words while `tx_ready` is low.
+
+The sequencer first drains the words in flight and then runs the whole
+sequence of a start after reset. Framing alone (CTRL bit 1) is drained in
+the same way. STATUS bits 11:9 give the sequencer state.
+
+| state | code | `tx_ready` | `rx_valid` | lane settings | length |
+|---|---|---|---|---|---|
+| RESET | 0 | low | low | strobe receiver off, deserialiser in reset, `en_b` from CTRL | 1 cycle |
+| BIAS | 1 | low | low | strobe receiver on | bias wait (16 cycles) |
+| LADDER | 2 | low | low | deserialiser released, code 0, taps at 16 | ladder settle (8 cycles) |
+| TRAIN | 3 | low | low | each point's codes | 70 to 90 us on the bench |
+| RUN | 4 | high (CTRL source 0) | every second `ck250` cycle | trained codes, or DL and VREF where CTRL bit 3 is set | until a command |
+| DRAIN | 5 | low | as in run for 28 cycles, then low | as in run | 32 cycles (256 ns) |
+
+A retraining goes as follows.
+
+1. The CTRL write lands, and at the next `cw` edge the sequencer leaves run
+   for the drain. `tx_ready` falls after the edge that follows, and the
+   word taken at that edge is the last one.
+2. The words taken go on to `rx_word` as usual. `rx_valid` stays as in run
+   for 224 ns after the command, about three times the 62 to 70 ns that a
+   word takes from `tx_word` to `rx_word` on the logic bench. It then falls,
+   32 ns before the reset step stops `ck250`.
+3. The sequencer resets the strobe receiver and the deserialiser and trains
+   as after reset. `done` stays high through the drain, the bias and the
+   ladder settle, and falls when the first training step starts.
+4. The training ends in run: `done` rises, `tx_ready` rises with source 0,
+   and the first word taken reaches `rx_word` after the same latency.
+
+Note that `rx_valid` also marks words that were never taken, at both ends of
+the window. After the last word come the words of zeros sent in the drain
+(about 20 on the bench), and after the training the last few words of its
+final PRBS7 point (about 7) arrive ahead of the first word taken. As after
+the first training, your receiver must find its own words among them.
+
+The logic bench retrains a running slice twice. Both cases send words after
+the first training, start again while words go, and send words after the
+second training. The bench logs every word taken at `tx_word` and every word
+at `rx_word` with `rx_valid`, and it checks that every word taken before the
+start and after the training comes out equal and in order. The second case
+moves every strobe instant of the lane by +116 ps, 1 ps every 4 `cw` cycles,
+with words going between the first training and the start. Its second
+training must find the code whose delay is 116 ps shorter, within 2 codes,
+and both cases must keep their taps within 2 codes.
+
+| case | codes, first and second training | `tx_ready` low (us) | from the last word out to the first word out (us) | words not taken between | latency (ns) |
+|---|---|---|---|---|---|
+| undisturbed, tt-like map, long route | 99 and 99 | 73.14 | 73.14 | 27 (20 in the drain) | 61.5 |
+| +116 ps drift, ss-like map, short route | 95 and 75 | 70.72 | 70.72 | 27 (19 in the drain) | 69.5 to 69.7 |
+
+Both passed in the bench's run on commit 3aa9e73 (RTL in Icarus on the
+behavioural lane), with every word equal: 404 words before the start and
+198 after the training in the first case, 868 and 198 in the second. Before
+the drain was added, a start left run at once and lost the last 3 and 4
+words in flight (`doc/notes/logic_retrain_words_lost.md`).
 
 ## Timing
 
@@ -424,9 +487,10 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 | S5, V2 | `+runt` at every code change, and `+comb` | With runts, a runt at each of the training's code changes (at least 150 of them), no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
 | latency (R7) | one training, then framing again at latencies 0 to 15 | TRAINED and words equal at each | 1 passed |
 | strobe lost (T1) | one training, then another in which the strobe stops while a point waits for its answer, a third started without the strobe, and a fourth once it is back | NO_CLOCK with the request unanswered, NO_CLOCK with the counters held and the request still open, then TRAINED with the first training's codes | 1 passed |
+| retraining (X4) | one training, words, a second start while words go, words again; undisturbed, and after a +116 ps drift of the lane's strobe path | every word taken before the start and after the second training equal and in order, TRAINED at the end, the code moved by the drift within 2 codes and the taps within 2 | 2 passed |
 | CTRL writes (T3) | SETTLE written 0 with the margin at 20, then 61 writes of CTRL through the training, every fourth point and 0 to 16 cycles after its code change, `en_b` off and on and the run source changing | SETTLE reads back 10, `en_b` moves at the pin at least 10 times, and the settle checks above | 1 passed |
 | failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
-| centring | mean of code less centre over 41 trainings | within +-0.5 | -0.29 |
+| centring | mean of code less centre over 43 trainings | within +-0.5 | -0.28 |
 | registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
 | reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
 
@@ -436,10 +500,12 @@ each case's lines in case order once it and the cases before it are done, and
 ends with `wall_s`, `cpu_s`, `failures` and `x_outputs`. `--workers 1` runs
 one case at a time, with the same output but for its cost lines.
 
-Last run, on commit 7138644: `python -m wendqs.logic` on this machine beside
-other benches, `failures = 0`, `x_outputs = 0`, `settle_min_ns = 70.05`,
-139 s of wall and 483 CPU s with 4 workers (the serial run was not repeated
-for this RTL).
+Last run, on commit 3aa9e73: `signoff sim signoff/wendqs.toml logic` on this
+machine beside other benches, `failures = 0`, `x_outputs = 0`,
+`settle_min_ns = 70.05`, 69 s of wall and 261 CPU s with 4 workers. The two
+retraining cases took 8.8 and 8.3 CPU s of it. The run on commit 7138644,
+without them, took 483 CPU s on a busier machine (the serial run was not
+repeated for this RTL).
 
 ### Full phase sweep
 
