@@ -268,11 +268,12 @@ async def train(dut):
         await write_reg(dut, REG["CTRL"], CTRL_FRAME | route_ctrl(spec))
         # done falls once the words in flight are drained and framing starts
         await First(FallingEdge(dut.done), ClockCycles(dut.cw, 1000))
+        started = int(dut.done.value) == 0
         ok = await wait_done(dut, spec["frame_budget_cycles"])
         status = await read_reg(dut, REG["STATUS"])
         frame = await read_reg(dut, REG["FRAME"])
-        entry = {"latency": latency, "finished": ok, "status": STATUS_NAMES.get(status & 7, "?"),
-                 "slip": frame & 0xF}
+        entry = {"latency": latency, "started": started, "finished": ok,
+                 "status": STATUS_NAMES.get(status & 7, "?"), "slip": frame & 0xF}
         if ok and entry["status"] == "TRAINED":
             good, bad, seen = await count_words(dut, spec["words"])
             entry["words"] = {"good": good, "bad": bad, "seen": seen}

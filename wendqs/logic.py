@@ -1053,6 +1053,8 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         misses += _trace_checks(case, tables, ref, result, trace)
     for entry in result.get("latencies", []):
         words = entry.get("words")
+        if not entry["started"]:
+            misses.append(f"latency {entry['latency']}: done did not fall after the framing command")
         if entry["status"] != "TRAINED" or not words or words["bad"] or words["good"] < WORDS // 2:
             misses.append(f"latency {entry['latency']}: {entry['status']}, words {words}")
     if case.latencies and len(result.get("latencies", [])) != len(case.latencies):
