@@ -30,8 +30,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan and placement
+# Floorplan and placement.  The die's pins sit CORE_MARGIN clear of the
+# core, because a met4 strap can fall on the core's edge as the cell count
+# moves, and its met3 via pads then clash with the met3 pins of that edge.
 export CORE_UTILIZATION = 35
+export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 5
 

@@ -299,9 +299,8 @@ the rounded figures with `python -m wendqs.retrain`. Retrain at least every
 from 87 % at ff to 99 % at ss. The interval spends the whole margin. To keep
 the long route's limit of 0.15 UI, multiply it by the part of the margin
 above the limit, (0.341 - 0.15) / 0.341 at ss, which gives 1.9 s. The
-`blocks` bench prints the
-interval at its corner from its unrounded figures (`retrain_interval_s`);
-no CI run has printed it yet.
+`blocks` bench prints the interval at its corner from its unrounded figures
+(`retrain_interval_s`), but no run has printed it yet.
 
 A retraining on the logic bench (RTL in Icarus on the behavioural lane,
 commit 3aa9e73) held `tx_ready` low for 73.1 us undisturbed and 70.7 us after
