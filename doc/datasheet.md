@@ -303,7 +303,7 @@ above the limit, (0.341 - 0.15) / 0.341 at ss, which gives 1.9 s. The
 (`retrain_interval_s`), but no run has printed it yet.
 
 A retraining on the logic bench (RTL in Icarus on the behavioural lane,
-commit 3aa9e73) held `tx_ready` low for 73.1 us undisturbed and 70.7 us after
+commit cbea3a2) held `tx_ready` low for 73.1 us undisturbed and 70.7 us after
 a drift of +116 ps of the strobe path. That is the window: the drain of the
 words in flight (256 ns), the bias and ladder waits (192 ns) and the
 training. No word is lost. Every word taken before the start and after the
@@ -670,6 +670,14 @@ crossing in the same run:
 | `hold` into `reset_sync` | +2.81 | +3.57 |
 | `req`, `run`, `ack`, toggle into `sync2` | +4.20 (`run`) | +6.83 (`run`) |
 | `hold` to the last of 133 counters' clears, through `reset_sync` (at most 8 ns) | 3.27 ns | 1.03 ns |
+
+The RTL with the retraining drain, with the pins 4 um clear of the core
+(`CORE_MARGIN`, `doc/notes/flow_edge_strap_pins.md`), gave 0 violations,
++0.303 ns setup, +0.142 ns hold and 11,287 cells on a die of 497.56 um
+square (`signoff sim signoff/wendqs.toml flow` on commit cbea3a2, 692 s of
+wall and 1,941 CPU s on four threads). Its least crossing slack was
++3.06 ns (`slip`, slow), and `run`, now a register, had +6.58 ns. The CI
+run's figures above were not repeated for it.
 
 The same constraints on the RTL before the drain state and the settle of
 revision T (`signoff sim signoff/wendqs.toml flow` on commit dfa370d) gave

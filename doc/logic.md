@@ -292,7 +292,7 @@ and both cases must keep their taps within 2 codes.
 | undisturbed, tt-like map, long route | 99 and 99 | 73.14 | 73.14 | 27 (20 in the drain) | 61.5 |
 | +116 ps drift, ss-like map, short route | 95 and 75 | 70.72 | 70.72 | 27 (19 in the drain) | 69.5 to 69.7 |
 
-Both passed in the bench's run on commit 3aa9e73 (RTL in Icarus on the
+Both passed in the bench's run on commit cbea3a2 (RTL in Icarus on the
 behavioural lane), with every word equal: 404 words before the start and
 198 after the training in the first case, 868 and 198 in the second. Before
 the drain was added, a start left run at once and lost the last 3 and 4
@@ -353,6 +353,8 @@ flow bench in the CI run of commit 482b7cc routed the present RTL, with every
 `cw`/`ck250` crossing bounded, at +0.202 ns worst setup and +0.106 ns worst
 hold over both corners (`doc/datasheet.md`, Routed logic); before the
 control moved to `cw` it missed setup by 1.437 ns. Each attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
+With the drain state the flow bench routed the RTL of commit cbea3a2 at
++0.303 ns setup and +0.142 ns hold (`doc/datasheet.md`, Routed logic).
 
 ## The behavioural lane
 
@@ -500,10 +502,10 @@ each case's lines in case order once it and the cases before it are done, and
 ends with `wall_s`, `cpu_s`, `failures` and `x_outputs`. `--workers 1` runs
 one case at a time, with the same output but for its cost lines.
 
-Last run, on commit 3aa9e73: `signoff sim signoff/wendqs.toml logic` on this
+Last run, on commit cbea3a2: `signoff sim signoff/wendqs.toml logic` on this
 machine beside other benches, `failures = 0`, `x_outputs = 0`,
-`settle_min_ns = 70.05`, 69 s of wall and 261 CPU s with 4 workers. The two
-retraining cases took 8.8 and 8.3 CPU s of it. The run on commit 7138644,
+`settle_min_ns = 70.05`, 69 s of wall and 263 CPU s with 4 workers. The two
+retraining cases took 8.5 and 8.6 CPU s of it. The run on commit 7138644,
 without them, took 483 CPU s on a busier machine (the serial run was not
 repeated for this RTL).
 
