@@ -382,7 +382,14 @@ The drawn delay line, the flow and the Liberty view
        and area 0, and signoff's liberty check never reads it.
      - Every pin, pg_pins and area; ``signoff/liberty.toml`` gives the view
        to signoff's checks.
-     - Not built yet: ``liberty_view_whole`` on ``signoff/pending``.
+     - ``signoff run signoff/liberty.toml``: signoff's liberty check on the
+       three files and the Verilog view (``lib/wendqs_lane.v``); the settings
+       bench (row ``setting_cap``) stands in for the logic and arcs checks,
+       which signoff cannot serve on this macro (``liberty_arcs`` on
+       ``signoff/pending``, a tool row).
+       ``tests/test_liberty.py::test_user_netlist_links_every_port`` links a
+       netlist of every port in OpenSTA against each file;
+       ``tests/test_flow.py`` shows the flow's I/O constraints unchanged.
    * - X4
      - critical
      - The strobe path's 3.6 to 4.8 ns of open-loop delay moves -58 ps per
@@ -390,9 +397,12 @@ The drawn delay line, the flow and the Liberty view
        warming after training spends the margin.
      - The datasheet states the retraining interval, and the logic bench
        retrains a running slice; beyond that, the master DLL.
-     - ``blocks`` prints the drift figures at every corner; the retraining
-       case and the DLL are not built yet (``retraining``, ``dll`` on
-       ``signoff/pending``).
+     - ``blocks`` prints the drift figures and ``retrain_interval_s`` at
+       every corner (``wendqs/retrain.py``, ``tests/test_retrain.py``), and
+       the datasheet's "Retraining" section gives the interval. The logic
+       bench's retraining cases (a running slice retrained undisturbed and
+       after a +116 ps drift, every word exact before and after the window)
+       pass. The DLL is not built yet (``dll`` on ``signoff/pending``).
    * - X5
      - minor
      - The model's sampler noise is an assumed 1 mV rms.
@@ -404,7 +414,10 @@ The drawn delay line, the flow and the Liberty view
        and margin-scan plots predate the extraction.
      - Constants and the ngspice runner in one lower module; plots redrawn
        from one CI run.
-     - Not built yet: ``model_apart`` on ``signoff/pending``.
+     - ``tests/test_imports.py`` (the model imports neither bench script,
+       and no import circle is left; a planted one is caught);
+       ``make plots-ci RUN=<clone>`` draws the four plots from one CI run,
+       each naming it (``tests/test_plots.py``).
    * - X7
      - major
      - The strobe's routes couple to PRBS neighbours, putting 22 ps peak to
