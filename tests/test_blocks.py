@@ -627,7 +627,7 @@ def complete_figures():
              "xtalk": [{"aggressor": a, "victim": v, "edge": e, **_wave("dv")}
                        for a, v, e in sorted(B.XTALK_CASES, key=str)],
              "s0_s": [k * 5e-12 for k in range(256)], "s1_s": [0.5e-9 + k * 5e-12 for k in range(256)],
-             "e2e_codes": [0, 128, 255], "e2e_residual_s": 1e-12}
+             "e2e_codes": [0, 128, 255], "e2e_residual_s": 1e-12, "strobe": {}}
     return {"corner": "tt", "vdd": 1.8, "temp": 27.0, "ui_s": UI,
             "routes": {"long": dict(route), "short": dict(route)},
             "dl_rise_s": [2e-9] * 256, "dl_fall_s": [2e-9] * 256, "tdec_s0_s": 1e-11,
@@ -650,6 +650,7 @@ def test_check_figures_complete():
     (lambda f: f["routes"]["long"].__setitem__("edge_rise", {"t": [0.0, 1e-9], "v": [0, 1]}), "less than"),
     (lambda f: f["routes"]["short"]["s1_s"].__setitem__(100, 0.0), "falls"),
     (lambda f: f.__setitem__("tdec_s0_s", float("nan")), "tdec_s0_s"),
+    (lambda f: f["routes"]["long"].pop("strobe"), "routes.long.strobe missing"),
 ])
 def test_check_figures_finds_what_is_wrong(damage, says):
     f = complete_figures()

@@ -322,6 +322,216 @@ def edge_summary(r: RouteEdges) -> dict:
 
 
 # --------------------------------------------------------------------------
+# Crosstalk on the strobe pair (benches/strobe_edges.sp)
+
+STROBE_AGGRESSORS = (3, 4, 5, 6)   # 3 and 4 beside DQS_t, 5 and 6 beside DQS_c (benches/lane.sp)
+STROBE_SLOT = 12            # UIs from one neighbour edge to the next
+STROBE_FIRST = 16           # UIs after the first capture to the first neighbour edge
+STROBE_BITS = tuple(range(-2, 11))   # bits from a neighbour edge to a strobe rising edge
+D_AGG_GUESS = 19e-12        # a neighbour's source edge to its pad, to place the edges
+
+
+@dataclass(frozen=True)
+class StrobeEvent:
+    aggressor: int
+    edge: str                 # "rise" or "fall"
+    parity: int               # 0: lined up with a rising edge of DQS_t, 1: with a falling one
+
+
+def strobe_events() -> list[StrobeEvent]:
+    """Each neighbour rises and falls alone, first lined up with DQS_t's
+    rising edges, then with its falling ones."""
+    return [StrobeEvent(a, e, p) for p in (0, 1) for a in STROBE_AGGRESSORS
+            for e in ("rise", "fall")]
+
+
+def strobe_phase(t, v, level: float) -> float:
+    """Phase (mod TCK, after T_EDGE0) of the rising crossings of a strobe pad."""
+    x = measure.crossings(t, v, level, "rise")
+    x = x[x > lane.predicted_capture()]
+    if x.size < 4:
+        raise BlocksError(f"the strobe's TX pad rose {x.size} times after the first capture")
+    return lane.circular_mean(np.mod(x - T_EDGE0, TCK), TCK)
+
+
+def strobe_event_times(events: list[StrobeEvent], tx_phase: float) -> list[float]:
+    """TX pad crossing of each neighbour edge: on the strobe's own pad
+    crossings, STROBE_SLOT UIs apart, rising edges of DQS_t for parity 0."""
+    t_first = lane.predicted_capture() + STROBE_FIRST * UI
+    k0 = math.ceil((t_first - T_EDGE0 - tx_phase) / TCK)
+    base = T_EDGE0 + tx_phase + k0 * TCK
+    if STROBE_SLOT % 2:
+        raise BlocksError("STROBE_SLOT must be even to keep each event's parity")
+    return [base + (i * STROBE_SLOT + e.parity) * UI for i, e in enumerate(events)]
+
+
+def strobe_stim(vdd: float, route: str, pad_times: dict[int, list[tuple[float, str]]],
+                t_stop: float) -> str:
+    """The strobe run's sources: the TX's bits at 0, the receiver on, and each
+    neighbour's edges (pad_times: aggressor -> [(pad crossing, edge)])."""
+    t_c4 = lane.predicted_capture()
+    n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2
+    s = f".param tck0={lane.TCK0:.5e}\n" + lane.route_stim(route)
+    s += lane.data_stim(vdd, [[0] * 8] * n_bytes, [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
+    s += lane.rst_stim("rst", "rst", lane.T_RST, vdd)
+    s += lane.segment_stim(vdd, route) + lane._src_dc("enrx", "en_rx", vdd)
+    s += "* neighbours: 35 ohm sources, 50 ps edges, 200 fF pads\n"
+    for agg in STROBE_AGGRESSORS:
+        times, levels = [0.0], [0]
+        for t_pad, edge in pad_times.get(agg, []):
+            times.append(t_pad - D_AGG_GUESS)
+            levels.append(1 if edge == "rise" else 0)
+        s += lane._src_pwl(f"ag{agg}", f"ag{agg}_tx", times, levels, vdd, tr=50e-12, rs=35.0)
+        s += f"Cag{agg}t ag{agg}_tx 0 200f\nCag{agg}r ag{agg}_rx 0 200f\n"
+    s += f".tran 5p {t_stop:.4e} 0 10p\n"
+    return s
+
+
+def strobe_stop(n_events: int) -> float:
+    return lane.predicted_capture() + (STROBE_FIRST + (n_events + 1) * STROBE_SLOT + 2) * UI + TCK
+
+
+def ck_shifts(t_ck_event, t_ck_quiet, tx_rises, t_pad: float, ck_delay: float,
+              bits=STROBE_BITS) -> list[float]:
+    """Shift of ck's rising edge (s) against the quiet run, for the strobe
+    rising edge at the TX pad that follows a neighbour's pad crossing t_pad
+    by each number of UIs in bits."""
+    t_ck_event = np.asarray(t_ck_event, float)
+    t_ck_quiet = np.asarray(t_ck_quiet, float)
+    out = []
+    for j in bits:
+        t_s = t_pad + j * UI
+        rise = np.asarray(tx_rises, float)
+        k = int(np.argmin(np.abs(rise - t_s)))
+        if abs(rise[k] - t_s) > 0.25 * UI:
+            raise BlocksError(f"no strobe rising edge at the TX pad within {0.25 * UI * 1e12:.0f} ps "
+                              f"of {t_s:.4e} s (neighbour edge {j} UI before it)")
+        want = rise[k] + ck_delay
+        shifts = []
+        for x in (t_ck_event, t_ck_quiet):
+            i = int(np.argmin(np.abs(x - want)))
+            if abs(x[i] - want) > 0.25 * UI:
+                raise BlocksError(f"ck has no rising edge within {0.25 * UI * 1e12:.0f} ps of "
+                                  f"{want:.4e} s")
+            shifts.append(x[i])
+        out.append(shifts[0] - shifts[1])
+    return out
+
+
+@dataclass
+class StrobeEdges:
+    route: str
+    tx_rise: float            # one rising crossing of DQS_t's TX pad (bench time)
+    ck_delay: float           # DQS_t's TX pad crossing to ck's rising crossing
+    d_agg: float              # a neighbour's source edge to its TX pad's crossing
+    offset: float             # mean neighbour pad crossing less the strobe's it was placed on
+    edge: dict                # st, sc and ck around a rising edge, t from DQS_t's TX pad crossing
+    xtalk: list               # per neighbour edge: dv on both legs, t from its TX pad crossing
+    timing: list              # per neighbour edge: ck's shift at each strobe rising edge
+
+    def to_json(self) -> dict:
+        return {"tx_rise_s": self.tx_rise, "ck_delay_s": self.ck_delay, "d_agg_s": self.d_agg,
+                "offset_s": self.offset, "edge": self.edge, "xtalk": self.xtalk,
+                "timing": self.timing}
+
+
+def analyse_strobe(w: dict, quiet: dict, vdd: float, route: str, events: list[StrobeEvent],
+                   pad_times: list[float]) -> StrobeEdges:
+    """Crosstalk and timing responses of the strobe pair from an events run
+    and a quiet run (no neighbour edge) of the same length."""
+    t, tq = w["time"], quiet["time"]
+    if tq[-1] < t[-1] - 1e-12:
+        raise BlocksError(f"{route}: the quiet strobe run ends at {tq[-1]:.4e} s, before the "
+                          f"events run ({t[-1]:.4e} s)")
+    mid = vdd / 2
+    rises = measure.crossings(tq, quiet["v(dqs_t_tx)"], mid, "rise")
+    ck_q = measure.crossings(tq, quiet["v(ck)"], mid, "rise")
+    ck_e = measure.crossings(t, w["v(ck)"], mid, "rise")
+
+    # ck's delay behind the strobe's TX pad, over the quiet run's last edges
+    late = rises[(rises > pad_times[0]) & (rises < tq[-1] - 2 * TCK)]
+    if late.size < 4:
+        raise BlocksError(f"{route}: {late.size} strobe rising edges in the quiet run's span")
+    lag = []
+    for r in late:
+        after = ck_q[ck_q > r]
+        if after.size == 0:
+            raise BlocksError(f"{route}: ck never rises after the strobe edge at {r:.4e} s")
+        lag.append(after[0] - r)
+    ck_delay = float(np.mean(lag))
+    if not 0 < ck_delay < TCK or np.ptp(lag) > 5e-12:
+        raise BlocksError(f"{route}: ck follows the strobe's TX pad by {np.min(lag) * 1e12:.1f} to "
+                          f"{np.max(lag) * 1e12:.1f} ps in the quiet run")
+
+    # one strobe edge of the quiet run
+    t_s = float(late[-1])
+    edge = {"t": None}
+    for key, node in (("st", "v(st_in)"), ("sc", "v(sc_in)"), ("ck", "v(ck)")):
+        rel, v = window(tq, quiet[node], t_s, UI, 4 * UI)
+        edge["t"] = [round(float(x), 16) for x in rel]
+        edge[key] = [round(float(x), 6) for x in v]
+
+    xt, tm, d_agg, offs = [], [], [], []
+    for e, t_pad in zip(events, pad_times):
+        node = f"v(ag{e.aggressor}_tx)"
+        x = first_crossing(t, w[node], mid, e.edge, t_pad - UI / 2, t_pad + UI / 2)
+        d_agg.append(x - (t_pad - D_AGG_GUESS))
+        k = int(np.argmin(np.abs(rises - (x - e.parity * UI))))
+        offs.append(x - e.parity * UI - rises[k])
+        if e.parity == 0:
+            entry = {"aggressor": e.aggressor, "edge": e.edge}
+            rel, st_e = window(t, w["v(st_in)"], x)
+            _, sc_e = window(t, w["v(sc_in)"], x)
+            _, st_q = window(tq, quiet["v(st_in)"], x)
+            _, sc_q = window(tq, quiet["v(sc_in)"], x)
+            entry["t"] = [round(float(y), 16) for y in rel]
+            entry["dv_t"] = [round(float(y), 7) for y in st_e - st_q]
+            entry["dv_c"] = [round(float(y), 7) for y in sc_e - sc_q]
+            xt.append(entry)
+        bits = [j for j in STROBE_BITS if (j - e.parity) % 2 == 0]
+        shifts = ck_shifts(ck_e, ck_q, rises, x, ck_delay, bits)
+        match = next((m for m in tm if m["aggressor"] == e.aggressor and m["edge"] == e.edge), None)
+        if match is None:
+            match = {"aggressor": e.aggressor, "edge": e.edge, "bits": [], "dt": []}
+            tm.append(match)
+        match["bits"] += bits
+        match["dt"] += [round(float(s), 16) for s in shifts]
+    for m in tm:
+        order = np.argsort(m["bits"])
+        m["bits"] = [int(m["bits"][i]) for i in order]
+        m["dt"] = [m["dt"][i] for i in order]
+    return StrobeEdges(route, t_s, ck_delay, float(np.mean(d_agg)), float(np.mean(offs)),
+                       edge, xt, tm)
+
+
+def strobe_edges(setup: lane.Setup, route: str) -> StrobeEdges:
+    """Crosstalk and timing responses of the strobe pair on one route: a
+    quiet run for the strobe's own phase and the reference, then one run
+    with each neighbour edge alone, lined up on the strobe's TX pad."""
+    events = strobe_events()
+    t_stop = strobe_stop(len(events))
+    rd = run(setup, "strobe_edges.sp", f"strobe_{route}_quiet", strobe_stim(setup.vdd, route, {}, t_stop))
+    quiet = measure.read_wrdata(rd / "strobe_edges.dat")
+    tx_phase = strobe_phase(quiet["time"], quiet["v(dqs_t_tx)"], setup.vdd / 2)
+
+    pads = strobe_event_times(events, tx_phase)
+    by_agg: dict[int, list] = {}
+    for e, t_pad in zip(events, pads):
+        by_agg.setdefault(e.aggressor, []).append((t_pad, e.edge))
+    rd = run(setup, "strobe_edges.sp", f"strobe_{route}", strobe_stim(setup.vdd, route, by_agg, t_stop))
+    w = measure.read_wrdata(rd / "strobe_edges.dat")
+    return analyse_strobe(w, quiet, setup.vdd, route, events, pads)
+
+
+def strobe_summary(s: StrobeEdges, route: str) -> dict:
+    """Printed figures of a route's strobe runs: ck's delay, the neighbours'
+    alignment and the largest shift of ck by one neighbour edge."""
+    return {f"{route}_strobe_ck_delay_ps": s.ck_delay * 1e12,
+            f"{route}_strobe_neighbour_offset_ps": s.offset * 1e12,
+            f"{route}_strobe_ck_shift_max_ps": max(max(abs(x) for x in m["dt"]) for m in s.timing) * 1e12}
+
+
+# --------------------------------------------------------------------------
 # Delay map (benches/dl_map.sp)
 
 
@@ -992,7 +1202,7 @@ def _task(name: str, fn: str, args: tuple):
     return name, out, cpu, time.time() - t0
 
 
-PART_OF = {"edges": "edges", "dl_map": "delay map", "tdec": "decision instants",
+PART_OF = {"edges": "edges", "strobe": "strobe crosstalk", "dl_map": "delay map", "tdec": "decision instants",
            "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
            "vref": "vref and fingerprint", "fingerprint": "vref and fingerprint"}
 
@@ -1010,6 +1220,7 @@ class BlockRuns:
     cost: dict = field(default_factory=dict)    # part: (CPU s, wall s)
     wall: float = 0.0
     sparse_dmap: DelayMap | None = None         # the sparse map beside a full one (--compare-maps)
+    strobe: dict = field(default_factory=dict)  # route: StrobeEdges
 
     def with_map(self, setup: lane.Setup, dmap: DelayMap) -> "BlockRuns":
         """The same runs with another delay map: the end-to-end fits and the
@@ -1017,6 +1228,7 @@ class BlockRuns:
         e2e = {r: e2e_fit(r, e.points, self.tdec, dmap, e.ck_duty) for r, e in self.e2e.items()}
         figs = figures(setup, dmap, self.tdec, self.sampler, self.sens, self.figures["vref_v"],
                        self.figures["fingerprint_idsat_a"], self.edges, e2e)
+        attach_strobe(figs, self.strobe)
         return replace(self, figures=figs, dmap=dmap, e2e=e2e, sparse_dmap=None)
 
 
@@ -1038,6 +1250,13 @@ def figures(setup: lane.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
     }
     if sens is not None:
         figs.update(sensitivity_figures(sens))
+    return figs
+
+
+def attach_strobe(figs: dict, strobe: dict) -> dict:
+    """Put each route's strobe figures (route: StrobeEdges) into the figures object."""
+    for r, s in strobe.items():
+        figs["routes"][r]["strobe"] = s.to_json()
     return figs
 
 
@@ -1071,6 +1290,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
     tasks += [(f"e2e_{r}_{c}", "e2e_point", (setup, r, c)) for r in routes for c in E2E_CODES
               if (r, c) != (map_route, E2E_CODES[0])]
     tasks += [(f"edges_{r}", "route_edges", (setup, r)) for r in routes if r not in edges]
+    tasks += [(f"strobe_{r}", "strobe_edges", (setup, r)) for r in routes]
     tasks += [("sampler_offset", "sampler_offsets", (setup,))]
     if sens_code is not None:
         tasks += [(f"dl_sens_{k}", "dl_point", (setup, sens_code, k)) for k in SENS_POINTS]
@@ -1118,6 +1338,8 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
         pts = [got[f"e2e_{r}_{c}"] for c in E2E_CODES]
         e2e[r] = e2e_fit(r, [p[0] for p in pts], tdec, dmap, float(np.mean([p[1] for p in pts])))
     figs = figures(setup, dmap, tdec, smp, sens, got["vref"], got["fingerprint"], edges, e2e)
+    strobe = {r: got[f"strobe_{r}"] for r in routes}
+    attach_strobe(figs, strobe)
 
     cost: dict[str, list] = {}
     for name in cpu:
@@ -1132,7 +1354,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
         f"({setup.workers} runs at once)")
     sparse = join_map([got[f"dl_map_sparse_{k}"] for k in range(len(sparse_parts))], True) if compare else None
     return BlockRuns(figs, dmap, tdec, smp, sens, edges, e2e,
-                     {k: tuple(v) for k, v in cost.items()}, wall_all, sparse)
+                     {k: tuple(v) for k, v in cost.items()}, wall_all, sparse, strobe)
 
 
 def run_all(setup: lane.Setup, routes=ROUTES, sens_code: int = 128, say=print) -> dict:
@@ -1145,7 +1367,7 @@ def run_all(setup: lane.Setup, routes=ROUTES, sens_code: int = 128, say=print) -
 
 
 ROUTE_KEYS = ("edge_rise", "edge_fall", "v_low", "v_high", "xtalk", "s0_s", "s1_s",
-              "e2e_codes", "e2e_residual_s")
+              "e2e_codes", "e2e_residual_s", "strobe")
 TOP_KEYS = ("corner", "vdd", "temp", "ui_s", "routes", "dl_rise_s", "dl_fall_s", "tdec_s0_s",
             "tdec_s1_s", "aperture_s", "duty_error_s", "step_max_s", "step_min_s", "vref_v",
             "sampler_offset_v", "fingerprint_idsat_a")
@@ -1272,6 +1494,8 @@ def printed_figures(runs: BlockRuns) -> dict:
         p[f"{r}_duty_error_ps"] = e.duty_error * 1e12
         p[f"{r}_ck_duty_ps"] = e.ck_duty * 1e12
         p[f"{r}_e2e_residual_ps"] = e.residual * 1e12
+        if r in runs.strobe:
+            p.update(strobe_summary(runs.strobe[r], r))
     v = np.array(figs["vref_v"])
     for k, x in enumerate(v):
         p[f"vref_tap{k:02d}_mv"] = x * 1e3
