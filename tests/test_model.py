@@ -48,7 +48,29 @@ def triangle(peak):
     return {"t": [0.0, 50 * PS, 150 * PS, 250 * PS, 9 * UI], "dv": [0.0, 0.0, peak, 0.0, 0.0]}
 
 
-def route_dict(tau_rise=TAU, tau_fall=TAU, xtalk=None, s1_after=150 * PS, step=0.25 * PS):
+def strobe_dict(shift=None, pad_dv=0.0):
+    """A route's strobe figures: a differential edge through 0 V at 100 ps
+    (1.8 V over 100 ps on each leg: 36 mV/ps), ck 250 ps behind DQS_t's TX
+    pad.  shift maps (aggressor, edge) to ck's shift at bit 0 (every other
+    bit 0); pad_dv is a flat dv on DQS_t from 0 to 400 ps for every rising
+    neighbour edge (falling ones the opposite)."""
+    shift = shift or {}
+    t = (np.arange(-100, 401) * 5 * PS).tolist()
+    st = np.clip((np.array(t) - 50 * PS) / (100 * PS), 0, 1) * 1.8
+    timing, xtalk = [], []
+    for agg, edge in model.STROBE_KINDS:
+        dt = [shift.get((agg, edge), 0.0) if j == 0 else 0.0 for j in model.STROBE_BITS]
+        timing.append({"aggressor": agg, "edge": edge, "bits": list(model.STROBE_BITS), "dt": dt})
+        sign = 1 if edge == "rise" else -1
+        dv = [sign * pad_dv if 0 <= x <= 400 * PS else 0.0 for x in t]
+        xtalk.append({"aggressor": agg, "edge": edge, "t": t, "dv_t": dv, "dv_c": [0.0] * len(t)})
+    return {"tx_rise_s": 2.7e-9, "ck_delay_s": 250 * PS, "d_agg_s": 19 * PS, "offset_s": -1 * PS,
+            "edge": {"t": t, "st": st.tolist(), "sc": (1.8 - st).tolist(), "ck": st.tolist()},
+            "xtalk": xtalk, "timing": timing}
+
+
+def route_dict(tau_rise=TAU, tau_fall=TAU, xtalk=None, s1_after=150 * PS, step=0.25 * PS,
+               strobe=None):
     """A route object of blocks.json.  xtalk maps (aggressor, victim, edge) to a
     peak (triangle bump); missing entries are zero.  s0_s runs from 2 ns in 2 ps
     steps, s1_s lies s1_after plus one UI after it."""
@@ -65,6 +87,7 @@ def route_dict(tau_rise=TAU, tau_fall=TAU, xtalk=None, s1_after=150 * PS, step=0
         "xtalk": items,
         "s0_s": s0.tolist(), "s1_s": (s0 + UI + s1_after).tolist(),
         "e2e_codes": [0, 128, 255], "e2e_residual_s": 3 * PS,
+        "strobe": strobe_dict() if strobe is None else strobe,
     }
 
 

@@ -639,6 +639,28 @@ def strobe_wander(w: dict, vdd: float, t_a: float, t_b: float) -> dict:
     return out
 
 
+def strobe_neighbour_edges(t_phase: float, t_stop: float, d_agg: float) -> dict:
+    """The strobe routes' neighbours (3 to 6) as aggressor_stim makes them:
+    aggressor -> [(TX pad crossing, "rise" or "fall")], each pad d_agg after
+    its source edge."""
+    n = int((t_stop - t_phase) / UI) + 2
+    out = {}
+    for k, seed in enumerate(AGG_SEEDS[2:], start=3):
+        bits = prbs.prbs7(n, seed=seed)
+        out[k] = [(t_phase + i * UI + d_agg, "rise" if bits[i] else "fall")
+                  for i in range(1, n) if bits[i] != bits[i - 1]]
+    return out
+
+
+def predicted_wander(strobe, t_phase: float, t_a: float, t_b: float, line_delay: float) -> dict:
+    """The model's wander of cks over [t_a, t_b]: ck's shifts by the strobe
+    neighbours' own edges, carried through line_delay of delay line."""
+    from . import model
+    edges = strobe_neighbour_edges(t_phase, t_b, strobe.d_agg_s)
+    p = model.predict_strobe_wander(strobe, UI, edges, t_a - line_delay, t_b - line_delay)
+    return {"cks_wander_pred_pp_ps": p["pp_s"] * 1e12, "cks_wander_pred_rms_ps": p["rms_s"] * 1e12}
+
+
 def pad_extremes(w: dict, t_a: float, t_b: float, pads: dict = PADS) -> dict:
     """Lowest and highest voltage at each pad, in V."""
     out = {}
@@ -790,7 +812,13 @@ def main(argv=None) -> int:
         say("figures (schematic netlists of the blocks, the delay line extracted" +
             (", with stand-ins" if setup.stand_ins else "") + "; model figures from the model):")
         say(f"model eye of this run: {me['assumes']}")
-        figs_out = dict(res.figures)
+        pred = predicted_wander(rt.strobe, T_EDGE0 + agg_phase, t_c4 + FIRST_BIT_AFTER_CAPTURE + 2 * UI,
+                                win["t_stop"], float(figs.dl_rise_s[code]))
+        figs_out = {}
+        for k, v in res.figures.items():
+            figs_out[k] = v
+            if k == "cks_wander_rms_ps":
+                figs_out.update(pred)
         figs_out.update({
             "dl_code": code, "vref_code0": c0, "vref_code1": c1,
             "train_time_us": trained["train_time_us"],

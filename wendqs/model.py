@@ -18,6 +18,10 @@ CODES = 256
 TAPS = 32
 AGGRESSORS = (1, 2)
 XTALK_KINDS = [(a, s, e) for a in AGGRESSORS for s in (0, 1) for e in ("rise", "fall")]
+STROBE_AGGRESSORS = (3, 4, 5, 6)      # 3 and 4 beside DQS_t, 5 and 6 beside DQS_c
+STROBE_KINDS = [(a, e) for a in STROBE_AGGRESSORS for e in ("rise", "fall")]
+STROBE_BITS = tuple(range(-2, 11))    # UIs from a neighbour's edge to a strobe rising edge
+STROBE_ALIGN = 0.1     # of a UI: the timing responses hold for neighbours this close to the strobe's edges
 
 BER = 1e-12            # the rate every margin is estimated at
 RJ_RMS_S = 2e-12       # random jitter of each edge
@@ -59,6 +63,7 @@ class Route:
     s1_s: np.ndarray | None
     e2e_codes: tuple | None
     e2e_residual_s: float | None
+    strobe: "Strobe | None" = None
 
     @property
     def mid_v(self) -> float:
@@ -234,8 +239,9 @@ def parse_route(data, ui_s: float, name: str, source: str = "blocks.json",
         if kind not in xtalk:
             r.fail(f"{key}.xtalk", "missing the entry for aggressor {}, victim {}, edge {}".format(*kind))
 
-    s0 = s1 = codes = residual = None
+    s0 = s1 = codes = residual = strobe = None
     if timing:
+        strobe = parse_strobe(r, r.get(data, "strobe", f"{key}.strobe"), f"{key}.strobe", ui_s)
         s0 = r.array(r.get(data, "s0_s", f"{key}.s0_s"), f"{key}.s0_s", CODES)
         s1 = r.array(r.get(data, "s1_s", f"{key}.s1_s"), f"{key}.s1_s", CODES)
         for k, s in (("s0_s", s0), ("s1_s", s1)):
@@ -257,7 +263,7 @@ def parse_route(data, ui_s: float, name: str, source: str = "blocks.json",
                             f"{key}.e2e_residual_s")
         if residual < 0:
             r.fail(f"{key}.e2e_residual_s", f"is negative ({residual!r})")
-    return Route(name, ui_s, rise, fall, v_low, v_high, xtalk, s0, s1, codes, residual)
+    return Route(name, ui_s, rise, fall, v_low, v_high, xtalk, s0, s1, codes, residual, strobe)
 
 
 def parse_figures(data, source: str = "blocks.json", routes=ROUTES) -> Figures:
@@ -501,6 +507,168 @@ def eye_closed(route: Route) -> bool:
 
 
 # --------------------------------------------------------------------------
+# Strobe crosstalk
+
+
+@dataclass(frozen=True)
+class Strobe:
+    """The strobe pair's figures on one route (blocks.strobe_edges)."""
+    tx_rise_s: float       # one rising crossing of DQS_t's TX pad, bench time
+    ck_delay_s: float      # from that crossing to ck's rising crossing
+    d_agg_s: float         # a neighbour's source edge to its own TX pad
+    offset_s: float        # the neighbours' pads against the strobe's, as measured
+    edge_t: np.ndarray     # around a rising edge, t from DQS_t's TX pad crossing
+    edge_st: np.ndarray
+    edge_sc: np.ndarray
+    xtalk: dict            # (aggressor, edge) -> (t from its TX pad, dv on DQS_t, dv on DQS_c)
+    shifts: dict           # (aggressor, edge) -> ck's shift at each of STROBE_BITS
+
+
+def parse_strobe(r: _Reader, data, key: str, ui_s: float) -> Strobe:
+    data = r.obj(data, key)
+
+    def num(name):
+        return r.number(r.get(data, name, f"{key}.{name}"), f"{key}.{name}")
+
+    ck_delay = num("ck_delay_s")
+    if not 0 < ck_delay < 2 * ui_s:
+        r.fail(f"{key}.ck_delay_s", f"{ck_delay!r} s is not within one strobe period")
+    offset = num("offset_s")
+    if abs(offset) > STROBE_ALIGN * ui_s:
+        r.fail(f"{key}.offset_s", f"the neighbours crossed {offset * 1e12:.1f} ps from the strobe's "
+                                  f"edges, more than {STROBE_ALIGN:g} UI")
+
+    # read the strobe's own edge
+    ek = f"{key}.edge"
+    edge = r.record(r.get(data, "edge", ek), ek, "st")
+    sc = r.array(r.get(data["edge"], "sc", f"{ek}.sc"), f"{ek}.sc", edge.t.size)
+
+    # read the voltage and timing responses of each neighbour edge
+    tables = {}
+    for name, value_names in (("xtalk", ("dv_t", "dv_c")), ("timing", ("dt",))):
+        items = r.get(data, name, f"{key}.{name}")
+        if not isinstance(items, list):
+            r.fail(f"{key}.{name}", f"must be a list, got {type(items).__name__}")
+        got = {}
+        for i, item in enumerate(items):
+            k = f"{key}.{name}[{i}]"
+            item = r.obj(item, k)
+            agg = r.get(item, "aggressor", f"{k}.aggressor")
+            edge_name = r.get(item, "edge", f"{k}.edge")
+            if isinstance(agg, bool) or agg not in STROBE_AGGRESSORS:
+                r.fail(f"{k}.aggressor", f"must be one of {STROBE_AGGRESSORS}, got {agg!r}")
+            if edge_name not in ("rise", "fall"):
+                r.fail(f"{k}.edge", f"must be 'rise' or 'fall', got {edge_name!r}")
+            if (agg, edge_name) in got:
+                r.fail(k, f"repeats aggressor {agg}, edge {edge_name}")
+            if name == "xtalk":
+                rec = r.record(item, k, "dv_t")
+                dv_c = r.array(r.get(item, "dv_c", f"{k}.dv_c"), f"{k}.dv_c", rec.t.size)
+                got[(int(agg), edge_name)] = (rec.t, rec.v, dv_c)
+            else:
+                bits = r.get(item, "bits", f"{k}.bits")
+                if bits != list(STROBE_BITS):
+                    r.fail(f"{k}.bits", f"must be {STROBE_BITS[0]}..{STROBE_BITS[-1]}, got {bits!r}")
+                dt = r.array(r.get(item, "dt", f"{k}.dt"), f"{k}.dt", len(STROBE_BITS))
+                if abs(dt[-1]) > SETTLE * float(np.max(np.abs(dt))) + 0.05e-12:
+                    r.fail(f"{k}.dt", f"never settles: {dt[-1] * 1e12:.3g} ps at its last bit")
+                got[(int(agg), edge_name)] = dt
+        for kind in STROBE_KINDS:
+            if kind not in got:
+                r.fail(f"{key}.{name}", "missing the entry for aggressor {}, edge {}".format(*kind))
+        tables[name] = got
+    return Strobe(num("tx_rise_s"), ck_delay, num("d_agg_s"), offset, edge.t, edge.v, sc,
+                  tables["xtalk"], tables["timing"])
+
+
+@dataclass(frozen=True)
+class StrobeJitter:
+    """Worst spread of ck's rising edges with every strobe neighbour at its
+    worst bits: from ck's own shifts (pp_s) and from the pads' differential
+    crossing alone (pad_pp_s)."""
+    pp_s: float
+    pad_pp_s: float
+
+    @property
+    def side_s(self) -> float:
+        """Taken from each side of the eye: the training centres the edges' mean."""
+        return self.pp_s / 2
+
+
+def _spread(shifts: dict) -> float:
+    """Sum over the neighbours of the larger of sum |lone 1| and sum |lone 0|,
+    a lone bit being one edge and the opposite one a UI later."""
+    total = 0.0
+    for agg in STROBE_AGGRESSORS:
+        rise, fall = shifts[(agg, "rise")], shifts[(agg, "fall")]
+        one = np.append(rise, 0.0) + np.insert(fall, 0, 0.0)
+        zero = np.append(fall, 0.0) + np.insert(rise, 0, 0.0)
+        total += max(float(np.sum(np.abs(one))), float(np.sum(np.abs(zero))))
+    return total
+
+
+def strobe_pad_shifts(strobe: Strobe, ui_s: float) -> dict:
+    """The shift of the pads' differential crossing at each of STROBE_BITS:
+    a neighbour's dv on DQS_t less DQS_c there, over the edge's slope."""
+    diff = strobe.edge_st - strobe.edge_sc
+    x = measure.crossings(strobe.edge_t, diff, 0.0, "rise")
+    x = x[x > 0]
+    if x.size == 0:
+        raise FiguresError("the strobe's edge record never crosses at the RX pads")
+    h = 5e-12
+    slope = float(np.diff(np.interp([x[0] - h, x[0] + h], strobe.edge_t, diff))[0]) / (2 * h)
+    if slope <= 0:
+        raise FiguresError("the strobe's differential edge does not rise through its crossing")
+    out = {}
+    for kind, (t, dv_t, dv_c) in strobe.xtalk.items():
+        at = x[0] + np.array(STROBE_BITS) * ui_s
+        out[kind] = -np.interp(at, t, dv_t - dv_c, left=0.0, right=0.0) / slope
+    return out
+
+
+def strobe_jitter(strobe: Strobe, ui_s: float) -> StrobeJitter:
+    return StrobeJitter(_spread(strobe.shifts), _spread(strobe_pad_shifts(strobe, ui_s)))
+
+
+def predict_strobe_wander(strobe: Strobe, ui_s: float, neighbours: dict, t_first: float,
+                          t_last: float, min_edges: int = 16) -> dict:
+    """Wander of ck's rising edges within [t_first, t_last] against a fitted
+    ideal clock, from ck's shifts and the neighbours' own edges (neighbours:
+    aggressor -> [(TX pad crossing, "rise" or "fall")]).  Returns pp_s,
+    rms_s, n_edges and the shifts."""
+    tck = 2 * ui_s
+    k0 = math.ceil((t_first - strobe.ck_delay_s - strobe.tx_rise_s) / tck)
+    k1 = math.floor((t_last - strobe.ck_delay_s - strobe.tx_rise_s) / tck)
+    if k1 - k0 + 1 < min_edges:
+        raise ValueError(f"{max(0, k1 - k0 + 1)} strobe edges in the window, need at least {min_edges}")
+    tx = strobe.tx_rise_s + np.arange(k0, k1 + 1) * tck
+    shift = np.zeros(tx.size)
+
+    # add every neighbour edge that reaches a strobe edge
+    for agg, edges in neighbours.items():
+        if agg not in STROBE_AGGRESSORS:
+            raise ValueError(f"no strobe neighbour {agg!r} (one of {STROBE_AGGRESSORS})")
+        for t_pad, edge in edges:
+            if edge not in ("rise", "fall"):
+                raise ValueError(f"neighbour {agg}: edge {edge!r} is not 'rise' or 'fall'")
+            lag = (tx - t_pad) / ui_s
+            j = np.rint(lag).astype(int)
+            near = (j >= STROBE_BITS[0]) & (j <= STROBE_BITS[-1])
+            if np.any(np.abs(lag - j)[near] > STROBE_ALIGN):
+                raise ValueError(f"neighbour {agg}'s edge at {t_pad!r} s lies "
+                                 f"{float(np.max(np.abs(lag - j)[near])):.2f} UI from the strobe's "
+                                 "edges: the timing responses hold for neighbours lined up with them")
+            shift[near] += strobe.shifts[(agg, edge)][j[near] - STROBE_BITS[0]]
+
+    # remove the fitted line, as measure.edge_wander does
+    k = np.arange(tx.size, dtype=float)
+    slope, offset = np.polyfit(k, shift, 1)
+    res = shift - (offset + slope * k)
+    return {"pp_s": float(res.max() - res.min()), "rms_s": float(np.sqrt(np.mean(res ** 2))),
+            "n_edges": int(tx.size), "shifts": shift}
+
+
+# --------------------------------------------------------------------------
 # Timing and voltage budget
 
 
@@ -554,6 +722,7 @@ class Budget:
     xtalk_peak_v: float
     map_residual_s: float | None
     samplers: tuple
+    strobe: StrobeJitter | None = None
 
     @property
     def rj_edge_s(self) -> float:
@@ -561,9 +730,15 @@ class Budget:
         return self.q * self.rj_rms_s
 
     @property
+    def strobe_side_s(self) -> float:
+        return 0.0 if self.strobe is None else self.strobe.side_s
+
+    @property
     def deduction_s(self) -> float:
-        """Taken from setup and from hold alike: Q sigma + DCD/2 + aperture/2 + step."""
-        return self.rj_edge_s + self.dcd_s / 2 + self.aperture_s / 2 + self.step_s
+        """Taken from setup and from hold alike: Q sigma + DCD/2 + aperture/2 +
+        step + the strobe's crosstalk jitter on each side."""
+        return (self.rj_edge_s + self.dcd_s / 2 + self.aperture_s / 2 + self.step_s
+                + self.strobe_side_s)
 
     @property
     def margin_s(self) -> float:
@@ -593,7 +768,10 @@ class Budget:
                 f"{self.dcd_s * 1e12:.1f} ps{measured}, aperture {self.aperture_s * 1e12:.1f} ps, "
                 f"delay step {self.step_s * 1e12:.1f} ps, input noise {self.noise_rms_v * 1e3:.1f} mV rms, "
                 f"crosstalk at its worst phase (peak {self.xtalk_peak_v * 1e3:.1f} mV), "
-                "no supply noise" + ("" if self.map_residual_s is None else
+                + ("no strobe crosstalk counted, " if self.strobe is None else
+                   f"strobe crosstalk {self.strobe.side_s * 1e12:.1f} ps a side (ck's shifts, "
+                   "every strobe neighbour at its worst bits), ")
+                + "no supply noise" + ("" if self.map_residual_s is None else
                                      f", decision map within {self.map_residual_s * 1e12:.1f} ps "
                                      "of the end-to-end runs"))
 
@@ -613,6 +791,10 @@ class Budget:
             "ladder_step_mv": self.ladder_step_v * 1e3,
             "voltage_margin_mv": self.voltage_margin_v * 1e3,
         }
+        if self.strobe is not None:
+            f["strobe_jitter_ps"] = self.strobe.side_s * 1e12
+            f["strobe_jitter_pp_ps"] = self.strobe.pp_s * 1e12
+            f["strobe_pad_jitter_pp_ps"] = self.strobe.pad_pp_s * 1e12
         for s in self.samplers:
             k = s.name.lower()
             f.update({
@@ -656,12 +838,12 @@ def _sampler(name: str, eye: Eye, instant: float, threshold: float, deduction: f
 def _budget(route: Route, corner: str, eye: Eye, instants, thresholds, aperture_s: float,
             duty_error_s: float | None, step_s: float, ladder_step_v: float,
             rj_rms_s: float, ber: float, noise_v: float,
-            map_residual_s: float | None = None) -> Budget:
+            map_residual_s: float | None = None, strobe: StrobeJitter | None = None) -> Budget:
     q = q_of_ber(ber)
     dcd = DCD_MIN_S if duty_error_s is None else max(DCD_MIN_S, duty_error_s)
     base = Budget(route.name, corner, route.ui_s, ber, q, rj_rms_s, dcd, duty_error_s,
                   aperture_s, step_s, noise_v, ladder_step_v, eye.height_v, eye.xtalk_peak_v,
-                  map_residual_s, ())
+                  map_residual_s, (), strobe)
     samplers = tuple(_sampler(name, eye, x, thr, base.deduction_s, ladder_step_v, q * noise_v)
                      for name, x, thr in zip(("S0", "S1"), instants, thresholds))
     return Budget(**{**base.__dict__, "samplers": samplers})
@@ -688,12 +870,15 @@ def budget(figures: Figures, route_name: str, dl_code: int, vref_code0: int, vre
         raise ValueError(f"delay code {dl_code!r} is not 0..255")
     if route.s0_s is None:
         raise FiguresError(f"{figures.source}: routes.{route_name}: read without its decision map")
+    if route.strobe is None:
+        raise FiguresError(f"{figures.source}: routes.{route_name}: read without its strobe figures")
     eye = pda_eye(route) if eye is None else eye
     thr = _thresholds(figures, vref_code0, vref_code1, offsets_v)
     instants = (float(route.s0_s[dl_code]), float(route.s1_s[dl_code]))
     return _budget(route, figures.corner, eye, instants, thr, figures.aperture_s,
                    figures.duty_error_s, figures.step_max_s, figures.ladder_step_v,
-                   rj_rms_s, ber, noise_v, route.e2e_residual_s)
+                   rj_rms_s, ber, noise_v, route.e2e_residual_s,
+                   strobe_jitter(route.strobe, route.ui_s))
 
 
 def centred_budget(route: Route, aperture_s: float, step_s: float,
@@ -701,14 +886,16 @@ def centred_budget(route: Route, aperture_s: float, step_s: float,
                    ladder_step_v: float = 0.0, corner: str = "", rj_rms_s: float = RJ_RMS_S,
                    ber: float = BER, noise_v: float = NOISE_RMS_V) -> Budget:
     """Budget with both instants at the eye's centre at threshold_v (mid-level by
-    default): margin = (width - 2 Q sigma - DCD - aperture)/2 - step.  A closed
-    eye gives width 0 and a negative margin, with no decision map needed."""
+    default): margin = (width - 2 Q sigma - DCD - aperture)/2 - step, less the
+    strobe's crosstalk on each side where the route holds it.  A closed eye
+    gives width 0 and a negative margin, with no decision map needed."""
     eye = pda_eye(route)
     thr = route.mid_v if threshold_v is None else float(threshold_v)
     op = eye.opening(thr)
     centre = op.centre_s
+    strobe = None if route.strobe is None else strobe_jitter(route.strobe, route.ui_s)
     return _budget(route, corner, eye, (centre, centre), (thr, thr), aperture_s, duty_error_s,
-                   step_s, ladder_step_v, rj_rms_s, ber, noise_v)
+                   step_s, ladder_step_v, rj_rms_s, ber, noise_v, strobe=strobe)
 
 
 def margin_scan(figures: Figures, route_name: str, vref_code0: int, vref_code1: int,
