@@ -817,3 +817,149 @@ def test_dl_stim_ramps():
     assert ".param trise=1.5000e-10" in s and ".param tfall=1.0000e-10" in s
     with pytest.raises(B.BlocksError):
         B.dl_stim(0, 3, ramps=(120e-12, 0.0))
+
+
+# --------------------------------------------------------------------------
+# Crosstalk on the strobe pair
+
+TX_PHASE = 0.46e-9
+CK_DELAY = 250e-12
+AGG_LATE = 1e-12          # the synthetic neighbours' pads cross this late against the plan
+
+
+def test_strobe_events_alternate_and_line_up():
+    ev = B.strobe_events()
+    assert len(ev) == 16 and len(set(ev)) == 16
+    pads = B.strobe_event_times(ev, TX_PHASE)
+    for e, t in zip(ev, pads):
+        phase = (t - B.T_EDGE0 - TX_PHASE - e.parity * UI) % B.TCK
+        assert min(phase, B.TCK - phase) == pytest.approx(0, abs=1e-15)
+    assert all(b - a == pytest.approx(B.STROBE_SLOT * UI + (eb.parity - ea.parity) * UI)
+               for a, b, ea, eb in zip(pads[:-1], pads[1:], ev[:-1], ev[1:]))
+    # each neighbour's own edges alternate, starting from low
+    for agg in B.STROBE_AGGRESSORS:
+        edges = [e.edge for e in ev if e.aggressor == agg]
+        assert edges == ["rise", "fall", "rise", "fall"]
+    assert pads[-1] + (max(B.STROBE_BITS) + 1) * UI + CK_DELAY < B.strobe_stop(len(ev))
+
+
+def test_strobe_stim_places_sources_before_pads():
+    ev = B.strobe_events()
+    pads = B.strobe_event_times(ev, TX_PHASE)
+    by_agg = {}
+    for e, t in zip(ev, pads):
+        by_agg.setdefault(e.aggressor, []).append((t, e.edge))
+    s = B.strobe_stim(VDD, "long", by_agg, B.strobe_stop(len(ev)))
+    assert "route_long" in s and "Venrx" in s and ".tran 5p" in s
+    for agg in B.STROBE_AGGRESSORS:
+        assert f"Vag{agg} ag{agg}_tx_s 0 PWL(" in s and f"Cag{agg}r ag{agg}_rx 0 200f" in s
+    first = pads[0] - B.D_AGG_GUESS
+    assert f"{first - 25e-12:.5e} 0 {first + 25e-12:.5e} 1.8" in s
+    quiet = B.strobe_stim(VDD, "long", {}, B.strobe_stop(len(ev)))
+    assert "Vag3 ag3_tx_s 0 PWL(0.00000e+00 0)" in quiet
+
+
+def _clock(t, rises, delays, vdd=VDD, ramp=40e-12):
+    """A 1 GHz clock: rising edge k at rises[k] + delays[k], falling half a period later."""
+    pts_t, pts_v = [0.0], [0.0]
+    for r, d in zip(rises, delays):
+        for x, v in ((r + d - ramp / 2, 0.0), (r + d + ramp / 2, vdd),
+                     (r + d + UI - ramp / 2, vdd), (r + d + UI + ramp / 2, 0.0)):
+            pts_t.append(x)
+            pts_v.append(v)
+    return np.interp(t, pts_t, pts_v)
+
+
+def _levels(t, times_edges, vdd=VDD, ramp=50e-12):
+    pts_t, pts_v, level = [0.0], [0.0], 0.0
+    for x, edge in sorted(times_edges):
+        new = vdd if edge == "rise" else 0.0
+        pts_t += [x - ramp / 2, x + ramp / 2]
+        pts_v += [level, new]
+        level = new
+    return np.interp(t, pts_t, pts_v)
+
+
+def ck_shift_wanted(e, j):
+    """The synthetic answer: a neighbour edge moves the next strobe rising edge's ck
+    by -a ps when it rises and +a ps when it falls (a its number), half that a UI
+    later (parity 1)."""
+    a = e.aggressor * 1e-12 * (1 if e.edge == "fall" else -1)
+    return a if j == 0 else a / 2 if j == 1 else 0.0
+
+
+def synthetic_strobe_runs():
+    ev = B.strobe_events()
+    pads = B.strobe_event_times(ev, TX_PHASE)
+    t_stop = B.strobe_stop(len(ev))
+    t = np.arange(0.0, t_stop, 2e-12)
+    n = int(t_stop / B.TCK) + 1
+    rises = B.T_EDGE0 + TX_PHASE + np.arange(-1, n) * B.TCK
+    delay = np.full(rises.size, CK_DELAY)
+    for e, x in zip(ev, pads):
+        k = int(np.argmin(np.abs(rises - (x + AGG_LATE - e.parity * UI))))
+        if e.parity == 0:
+            delay[k] += ck_shift_wanted(e, 0)
+        else:
+            delay[k + 1] += ck_shift_wanted(e, 1)
+    stq = _clock(t, rises, np.full(rises.size, 40e-12))
+    quiet = {"time": t, "v(dqs_t_tx)": _clock(t, rises, np.zeros(rises.size)),
+             "v(ck)": _clock(t, rises, np.full(rises.size, CK_DELAY)),
+             "v(st_in)": stq, "v(sc_in)": VDD - stq}
+    w = dict(quiet)
+    w["v(ck)"] = _clock(t, rises, delay)
+    bump = np.zeros(t.size)
+    x0 = pads[0] + AGG_LATE          # neighbour 3 rising, parity 0: 30 mV at 100 ps on DQS_t
+    bump += np.interp(t, [x0 + 50e-12, x0 + 100e-12, x0 + 150e-12], [0, 0.03, 0], left=0, right=0)
+    w["v(st_in)"] = stq + bump
+    for agg in B.STROBE_AGGRESSORS:
+        w[f"v(ag{agg}_tx)"] = _levels(t, [(x + AGG_LATE, e.edge) for e, x in zip(ev, pads)
+                                         if e.aggressor == agg])
+    return w, quiet, ev, pads
+
+
+def test_analyse_strobe_known_answers():
+    w, quiet, ev, pads = synthetic_strobe_runs()
+    s = B.analyse_strobe(w, quiet, VDD, "long", ev, pads)
+    assert s.ck_delay == pytest.approx(CK_DELAY, abs=0.05e-12)
+    assert s.d_agg == pytest.approx(B.D_AGG_GUESS + AGG_LATE, abs=0.05e-12)
+    assert s.offset == pytest.approx(AGG_LATE, abs=0.05e-12)
+    phase = (s.tx_rise - B.T_EDGE0 - TX_PHASE) % B.TCK
+    assert min(phase, B.TCK - phase) == pytest.approx(0, abs=0.05e-12)
+    at = {(m["aggressor"], m["edge"]): dict(zip(m["bits"], m["dt"])) for m in s.timing}
+    assert len(at) == 8 and all(sorted(v) == list(B.STROBE_BITS) for v in at.values())
+    for e in ev:
+        for j in B.STROBE_BITS:
+            assert at[(e.aggressor, e.edge)][j] == pytest.approx(ck_shift_wanted(e, j), abs=0.02e-12)
+    x = next(x for x in s.xtalk if (x["aggressor"], x["edge"]) == (3, "rise"))
+    dv = np.array(x["dv_t"])
+    assert dv.max() == pytest.approx(0.03, abs=1e-4)
+    assert x["t"][int(np.argmax(dv))] == pytest.approx(100e-12 - AGG_LATE, abs=5e-12)
+    assert np.max(np.abs(x["dv_c"])) < 1e-9
+    other = next(x for x in s.xtalk if (x["aggressor"], x["edge"]) == (4, "rise"))
+    assert np.max(np.abs(other["dv_t"])) < 1e-9
+    # the figures read back through the model
+    from wendqs import model
+    st = model.parse_strobe(model._Reader("test"), s.to_json(), "strobe", UI)
+    assert model.strobe_jitter(st, UI).pp_s > 0
+
+
+def test_analyse_strobe_refuses_short_quiet_run():
+    w, quiet, ev, pads = synthetic_strobe_runs()
+    keep = quiet["time"] < quiet["time"][-1] - 5e-9
+    short = {k: v[keep] for k, v in quiet.items()}
+    with pytest.raises(B.BlocksError, match="quiet strobe run ends"):
+        B.analyse_strobe(w, short, VDD, "long", ev, pads)
+
+
+def test_ck_shifts_sign_and_missing_edge():
+    rises = 1e-9 + np.arange(40) * B.TCK
+    quiet = rises + CK_DELAY
+    event = quiet.copy()
+    event[5] += 3e-12
+    got = B.ck_shifts(event, quiet, rises, rises[5], CK_DELAY, bits=(-2, 0, 2))
+    assert got == pytest.approx([0.0, 3e-12, 0.0], abs=1e-18)
+    with pytest.raises(B.BlocksError, match="ck has no rising edge"):
+        B.ck_shifts(np.delete(event, 5), quiet, rises, rises[5], CK_DELAY, bits=(0,))
+    with pytest.raises(B.BlocksError, match="no strobe rising edge"):
+        B.ck_shifts(event, quiet, rises, rises[5] + UI / 2, CK_DELAY, bits=(0,))

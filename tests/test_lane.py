@@ -490,3 +490,19 @@ def test_probe_phases_known_answer():
     del w["v(xrx.cksb)"]
     with pytest.raises(lane.LaneError, match="cksb"):
         lane.probe_phases(w, VDD)
+
+
+def test_strobe_neighbour_edges_follow_the_stim():
+    t_phase, t_stop, d_agg = lane.T_EDGE0 + 444e-12, 30e-9, 19e-12
+    stim = lane.aggressor_stim(1.8, t_phase, t_stop)
+    edges = lane.strobe_neighbour_edges(t_phase, t_stop, d_agg)
+    assert sorted(edges) == [3, 4, 5, 6]
+    for k, got in edges.items():
+        line = next(x for x in stim.splitlines() if x.startswith(f"Vag{k} "))
+        nums = [float(x) for x in line[line.index("(") + 1:line.index(")")].split()]
+        pts = list(zip(nums[2::2], nums[3::2]))
+        want = [(0.5 * (a[0] + b[0]) + d_agg, "rise" if b[1] > a[1] else "fall")
+                for a, b in zip(pts[0::2], pts[1::2])]
+        assert len(got) == len(want) > 10
+        for (tg, eg), (tw, ew) in zip(got, want):
+            assert eg == ew and tg == pytest.approx(tw, abs=1e-16)

@@ -1,6 +1,7 @@
 """Tests of wendqs.model on routes whose answers are worked by hand."""
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -555,3 +556,133 @@ def test_figures_with_one_route():
     assert list(f.routes) == ["long"]
     with pytest.raises(ValueError):
         model.parse_figures(data, routes=["medium"])
+
+
+# ------------------------------------------------------------------ strobe crosstalk
+
+def strobe_of(**kw):
+    return model.parse_strobe(model._Reader("test"), strobe_dict(**kw), "strobe", UI)
+
+
+def test_strobe_jitter_by_hand():
+    # neighbour 3: lone 1 moves ck by -5 then +3 ps, 8 ps of spread; neighbour 5 adds 2 ps
+    s = strobe_of(shift={(3, "rise"): -5 * PS, (3, "fall"): 3 * PS, (5, "rise"): 2 * PS})
+    j = model.strobe_jitter(s, UI)
+    assert j.pp_s == pytest.approx(10 * PS, abs=1e-16)
+    assert j.side_s == pytest.approx(5 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("rise, fall", [
+    ({0: -4 * PS, 1: -2 * PS}, {0: 1 * PS}),
+    ({0: 1 * PS}, {0: -4 * PS, 1: -2 * PS}),
+])
+def test_strobe_jitter_takes_the_worse_lone_bit(rise, fall):
+    # lone 1 = rise(j) + fall(j - 1), lone 0 = fall(j) + rise(j - 1): 5 and 7 ps, either way round
+    data = strobe_dict()
+    for item in data["timing"]:
+        if item["aggressor"] == 3:
+            table = rise if item["edge"] == "rise" else fall
+            item["dt"] = [table.get(b, 0.0) for b in model.STROBE_BITS]
+    s = model.parse_strobe(model._Reader("test"), data, "strobe", UI)
+    assert model.strobe_jitter(s, UI).pp_s == pytest.approx(7 * PS, abs=1e-16)
+
+
+def test_strobe_pad_shift_by_hand():
+    # 36 mV on DQS_t at the crossing of a 36 mV/ps differential edge: -1 ps for a rising
+    # neighbour, +1 ps for a falling one, nothing a UI later; 2 ps of spread a neighbour
+    s = strobe_of(pad_dv=0.036)
+    shifts = model.strobe_pad_shifts(s, UI)
+    at0 = model.STROBE_BITS.index(0)
+    assert shifts[(3, "rise")][at0] == pytest.approx(-1 * PS, rel=1e-3)
+    assert shifts[(6, "fall")][at0] == pytest.approx(1 * PS, rel=1e-3)
+    assert shifts[(3, "rise")][at0 + 1] == 0.0
+    assert model.strobe_jitter(s, UI).pad_pp_s == pytest.approx(8 * PS, rel=1e-3)
+
+
+def test_budget_takes_the_strobe_term_on_each_side(rc):
+    quiet = model.budget(rc, "long", 190, 16, 16)
+    shift = {(4, "rise"): -6 * PS, (4, "fall"): 6 * PS}
+    noisy = model.budget(figures(strobe=strobe_dict(shift=shift)), "long", 190, 16, 16)
+    assert noisy.strobe.side_s == pytest.approx(6 * PS, abs=1e-16)
+    for a, b in zip(quiet.samplers, noisy.samplers):
+        assert a.setup_margin_s - b.setup_margin_s == pytest.approx(6 * PS, abs=1e-15)
+        assert a.hold_margin_s - b.hold_margin_s == pytest.approx(6 * PS, abs=1e-15)
+    f = noisy.figures()
+    assert f["strobe_jitter_ps"] == pytest.approx(6.0) and f["strobe_jitter_pp_ps"] == pytest.approx(12.0)
+    assert "strobe crosstalk 6.0 ps a side" in noisy.assumes
+
+
+def _edges_at(s, ks, agg, edge):
+    return [(s.tx_rise_s + k * 2 * UI, edge) for k in ks]
+
+
+def test_predicted_wander_by_hand():
+    # +a at edges 2 and N-3, -a at 3 and N-4: the fitted line is flat, pp 2a, rms a sqrt(4/N)
+    a = 4 * PS
+    s = strobe_of(shift={(3, "fall"): a, (3, "rise"): -a, (4, "rise"): -a, (4, "fall"): a})
+    n = 20
+    t_first = s.tx_rise_s + s.ck_delay_s - 0.1e-9
+    t_last = t_first + (n - 1) * 2 * UI + 0.2e-9
+    nb = {3: _edges_at(s, [2], 3, "fall") + _edges_at(s, [3], 3, "rise"),
+          4: _edges_at(s, [n - 4], 4, "rise") + _edges_at(s, [n - 3], 4, "fall")}
+    p = model.predict_strobe_wander(s, UI, nb, t_first, t_last)
+    assert p["n_edges"] == n
+    assert p["shifts"][2] == pytest.approx(a) and p["shifts"][3] == pytest.approx(-a)
+    assert p["pp_s"] == pytest.approx(2 * a, rel=1e-9)
+    assert p["rms_s"] == pytest.approx(a * math.sqrt(4 / n), rel=1e-9)
+
+
+def test_predicted_wander_refuses():
+    s = strobe_of(shift={(3, "rise"): -5 * PS})
+    t0 = s.tx_rise_s + s.ck_delay_s
+    with pytest.raises(ValueError, match="lined up"):
+        model.predict_strobe_wander(s, UI, {3: [(s.tx_rise_s + 4e-9 + 0.3 * UI, "rise")]}, t0, t0 + 40e-9)
+    with pytest.raises(ValueError, match="no strobe neighbour"):
+        model.predict_strobe_wander(s, UI, {1: []}, t0, t0 + 40e-9)
+    with pytest.raises(ValueError, match="need at least"):
+        model.predict_strobe_wander(s, UI, {}, t0, t0 + 5e-9)
+    with pytest.raises(ValueError, match="'up'"):
+        model.predict_strobe_wander(s, UI, {3: [(s.tx_rise_s, "up")]}, t0, t0 + 40e-9)
+
+
+def _strobe_damage(case):
+    data = figures_dict(step=5 * PS)
+    st = data["routes"]["long"]["strobe"]
+    if case == "missing":
+        del data["routes"]["long"]["strobe"]
+    elif case == "timing_entry":
+        st["timing"].pop()
+    elif case == "bits":
+        st["timing"][0]["bits"] = st["timing"][0]["bits"][1:]
+    elif case == "unsettled":
+        st["timing"][0]["dt"][-1] = 3 * PS
+    elif case == "offset":
+        st["offset_s"] = 80 * PS
+    elif case == "xtalk_length":
+        st["xtalk"][2]["dv_c"] = st["xtalk"][2]["dv_c"][:-1]
+    elif case == "aggressor":
+        st["xtalk"][0]["aggressor"] = 1
+    elif case == "nan":
+        st["ck_delay_s"] = float("nan")
+    return data
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing", "routes.long.strobe: missing"),
+    ("timing_entry", "routes.long.strobe.timing: missing the entry for aggressor 6, edge fall"),
+    ("bits", "routes.long.strobe.timing[0].bits"),
+    ("unsettled", "routes.long.strobe.timing[0].dt: never settles"),
+    ("offset", "routes.long.strobe.offset_s"),
+    ("xtalk_length", "routes.long.strobe.xtalk[2].dv_c"),
+    ("aggressor", "routes.long.strobe.xtalk[0].aggressor"),
+    ("nan", "routes.long.strobe.ck_delay_s"),
+])
+def test_garbled_strobe_fails(case, says):
+    with pytest.raises(model.FiguresError, match=re.escape(says)):
+        model.parse_figures(_strobe_damage(case), "test")
+
+
+def test_centred_budget_without_strobe_says_so():
+    route = model.parse_route(route_dict(), UI, "long", timing=False)
+    b = model.centred_budget(route, 0.0, 0.0)
+    assert b.strobe is None and "no strobe crosstalk counted" in b.assumes
