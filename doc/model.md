@@ -46,6 +46,9 @@ model.write_tables(figures, "long", "build/runs/blocks.ss/tables/long")
 | `first_launch(route, bits, rise_times, fall_times, threshold)` | launch time of `bits[0]` on the TX grid, from the lane's own crossings |
 | `agreement_errors(model_eye, lane_width_ui, lane_height_v)` | `model_width_err_pct`, `model_height_err_pct` |
 | `plot_margin_scan(figures, route_name, out, run_name, vref_code0, vref_code1, trained_code=None, kind="code")` | a PNG of the margin against the code, or of the rails against tau (`kind="rails"`) |
+| `strobe_jitter(route.strobe, ui_s)` | `StrobeJitter`: `pp_s` and `side_s` from ck's shifts, `pad_pp_s` from the pads' crossing alone |
+| `strobe_pad_shifts(route.strobe, ui_s)` | the shift of the pads' differential crossing for each neighbour edge and bit |
+| `predict_strobe_wander(route.strobe, ui_s, neighbours, t_first, t_last)` | `pp_s`, `rms_s`, `n_edges` and `shifts` of ck's rising edges in the window, for the neighbours' own edges (`{aggressor: [(TX pad crossing, edge)]}`) |
 
 A `Budget` holds every term (`q`, `rj_rms_s`, `dcd_s`, `aperture_s`,
 `step_s`, `noise_rms_v`, `ladder_step_v`, one `SamplerBudget` for each of S0
@@ -106,12 +109,12 @@ one offset for each sampler when you pass `offsets_v`). Then
 
     setup = instant - left edge          hold = right edge - instant
     setup margin = setup - D             hold margin = hold - D
-    D = Q sigma_RJ + DCD/2 + aperture/2 + step
+    D = Q sigma_RJ + DCD/2 + aperture/2 + step + J_strobe
 
 and the margin is the least of the four margins of S0 and S1, in UI. With the
 instant at the opening's centre, setup = hold = width/2 and this is
 
-    margin = (width - 2 Q sigma_RJ - DCD - aperture)/2 - step
+    margin = (width - 2 Q sigma_RJ - DCD - aperture)/2 - step - J_strobe
 
 | term | value | from |
 |---|---|---|
@@ -120,6 +123,28 @@ instant at the opening's centre, setup = hold = width/2 and this is
 | DCD | the larger of 15 ps and `duty_error_s` | specification, measured duty error |
 | aperture | `aperture_s` | sampler bench at the corner |
 | step | `step_max_s`, one whole step, because the logic centres in codes | delay map at the corner |
+| J_strobe | half the peak-distortion spread of ck's rising edges (below) | strobe runs at the corner |
+
+### Strobe crosstalk
+
+The strobe pair's four neighbours (two on each route) move the strobe's
+edges, and with them both samplers' clocks. The blocks bench runs each
+neighbour edge alone, lined up on the strobe's TX pad crossings, and records
+the shift of the strobe receiver's output (`ck`) at each strobe rising edge
+from 2 UI before to 10 UI after it. A lone neighbour bit moves an edge by
+its rising shift at one bit plus its falling shift at the bit before, and
+the spread that a neighbour can cause is the sum of those magnitudes over
+the bits (the larger of lone 1 and lone 0). Summed over the four
+neighbours, this is the peak-to-peak spread. The training centres the
+edges' mean, so half of it is taken from each side of the eye.
+
+The shifts are measured at `ck`, not derived from the pads. A neighbour's
+far-end pulse reaches the RX pad with the strobe's own edge and peaks about
+40 ps after the pads cross, and the receiver is still switching then, so
+`ck` moves about five times as far as the pads' crossing does
+(`doc/notes/strobe_crosstalk_term.md`). `pad_pp_s` gives the pads' figure
+for comparison. The delay line between `ck` and the samplers is taken as
+passing each shift on unchanged.
 
 The margin rows of the specification (`blocks.margin_long_ui`,
 `blocks.margin_short_ui`) are this margin at the codes that the logic found on
@@ -178,6 +203,9 @@ Every estimate rests on these, and `Budget.assumes` names the values used.
   never goes negative, the worst 1 is a lone 1 and the rail is exact.
 - Crosstalk adds to the victim and depends only on the victim's level and
   the aggressor's edge. Both aggressors of a route share one phase.
+- The strobe's neighbours switch lined up with the strobe's edges (as in the
+  lane), and their shifts of `ck` add. The delay line passes them on
+  unchanged.
 - Random jitter is Gaussian, 2 ps rms on each edge. Sampler input noise is
   1 mV rms (assumed). There is no supply noise, no vref kickback and no
   mismatch beyond the offsets given.
@@ -252,6 +280,19 @@ Each route object:
 | `xtalk` | list of `{"aggressor": 1 or 2, "victim": 0 or 1, "edge": "rise" or "fall", "t": [...], "dv": [...]}`: the change of `dq_in` from its quiet level caused by one aggressor transition launched at t = 0 while the victim holds 0 or 1, from t = 0 or before to at least 8 UI after; all eight combinations, each once |
 | `s0_s[256]`, `s1_s[256]` | each sampler's decision instant against the code, end to end (strobe replica, route, pads, rx_strobe, delay line, decision instant), unwrapped so that it rises with the code |
 | `e2e_codes`, `e2e_residual_s` | the codes at which the end-to-end chain was simulated on the whole lane, and the largest difference there between that run and `s*_s` |
+| `strobe` | the strobe pair's figures on this route, below |
+
+The `strobe` object (`benches/strobe_edges.sp`, a quiet run and a run with
+each neighbour edge alone):
+
+| key | what |
+|---|---|
+| `tx_rise_s` | one rising crossing of DQS_t's TX pad, in bench time |
+| `ck_delay_s` | from that crossing to `ck`'s rising crossing |
+| `d_agg_s`, `offset_s` | a neighbour's source edge to its TX pad, and the neighbours' pad crossings less the strobe's that they were placed on |
+| `edge` | `{"t", "st", "sc", "ck"}`: both RX pads and `ck` around a rising edge, t from DQS_t's TX pad crossing |
+| `xtalk` | list of `{"aggressor": 3 to 6, "edge", "t", "dv_t", "dv_c"}`: the change of each RX pad caused by one neighbour edge, t from its TX pad crossing; all eight, each once |
+| `timing` | list of `{"aggressor", "edge", "bits": [-2..10], "dt": [...]}`: the shift of `ck`'s rising edge at the strobe rising edge that follows the neighbour's TX pad crossing by that many UI |
 
 ## Checks on the block figures
 
@@ -270,7 +311,10 @@ with the file and the key in its message (for example
 - `v_high` not above `v_low`, a ladder that is not monotonic, a crosstalk
   entry missing or repeated, a decision map that jumps by a UI or more
   between codes (not unwrapped) or falls from code 0 to 255, a code outside
-  0..255.
+  0..255;
+- a strobe entry missing or repeated, `bits` other than -2 to 10, a shift
+  that has not settled at its last bit, neighbours more than 0.1 UI from the
+  strobe's edges, or `ck_delay_s` outside one strobe period.
 
 Keys beyond these are ignored, so the blocks bench may add figures of its own.
 
