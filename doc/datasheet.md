@@ -222,30 +222,55 @@ route's longest is 97.8 us.
 The margin is the lesser of setup and hold over both samplers at the trained
 codes, each less random jitter (2 ps rms at Q = 7.03 for an estimated BER of
 1e-12), half the duty error (the larger of 15 ps and the measured one), half
-the aperture and one delay step (the largest). These are estimates from the
-model with those assumptions and 1 mV rms of input noise. No supply noise is
-counted. Long route, `blocks` bench:
+the aperture, one delay step (the largest) and the strobe's crosstalk jitter
+(below). These are estimates from the model with those assumptions and 1 mV
+rms of input noise. No supply noise is counted. Long route, `blocks` bench:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| eye width at S0's threshold, peak distortion (ps) | 480.9 | 470.6 | 485.7 |
+| eye width at S0's threshold, peak distortion (ps) | 479.4 | 470.6 | 485.7 |
 | eye height, peak distortion (mV) | 1477 | 1385 | 1563 |
 | crosstalk at its worst phase, peak (mV) | 167 | 164 | 170 |
 | random jitter, both edges at Q 7.03 (ps) | 28.1 | 28.1 | 28.1 |
-| duty error taken (ps; the larger of 15 and the measured one over all codes) | 26.2 | 45.0 | 17.6 |
+| duty error taken (ps; the larger of 15 and the measured one over all codes) | 25.9 | 43.6 | 17.6 |
 | sampler aperture (ps) | 23.4 | 35.4 | 16.4 |
-| delay step, largest (ps) | 7.4 | 8.8 | 9.6 |
-| S0 setup / hold margin (ps) | 190.7 / 197.6 | 170.7 / 173.8 | 235.1 / 169.3 |
-| S1 setup / hold margin (ps) | 185.8 / 202.5 | 172.7 / 171.9 | 229.0 / 175.3 |
-| margin, long route (UI; limit 0.15) | 0.372 | 0.341 | 0.339 |
-| margin, short route (UI; limit 0.25) | 0.381 | 0.350 | 0.333 |
+| delay step, largest (ps) | 7.3 | 7.0 | 9.6 |
+| strobe crosstalk jitter, each side (ps) | 20.2 | 26.6 | not counted |
+| S0 setup / hold margin (ps) | 169.4 / 177.6 | 145.3 / 151.0 | 235.1 / 169.3 |
+| S1 setup / hold margin (ps) | 165.9 / 182.6 | 148.6 / 147.8 | 229.0 / 175.3 |
+| margin, long route (UI; limit 0.15) | 0.332 | 0.291 | 0.339 |
+| margin, short route (UI; limit 0.25) | 0.363 | 0.327 | 0.333 |
 | voltage margin at the instants (mV) | 695 | 622 | 713 |
 
 The duty error taken is the largest deviation of S1's instant from half a
 strobe period after S0's over all 256 codes of the end-to-end map, or 15 ps
-where that is larger. The figures are from the CI run of 2026-12-20 with the
-delay line extracted. The margin scan at ss (`doc/plots/margin_scan_ss.png`)
-was drawn before the extraction went in.
+where that is larger. The tt and ss figures come from `signoff sim
+signoff/wendqs.toml blocks --corner tt` and `--corner ss` on commit 5bd5282
+(schematic, delay line extracted). The ff figures are from the CI run of
+2026-12-20, made before the strobe term existed, so its margins leave the
+term out. The margin scan at ss (`doc/plots/margin_scan_ss.png`) was drawn
+before the extraction went in.
+
+The strobe's four neighbours (two beside each strobe route) move the strobe
+receiver's output `ck`, and both samplers' clocks follow it. The `blocks`
+bench runs each neighbour edge alone, lined up on the strobe's TX pad as in
+the lane, and measures how far it moves `ck` against a quiet run (strobe
+runs, `benches/strobe_edges.sp`). With every neighbour at its worst bits,
+`ck`'s rising edges spread by the peak-to-peak figure below, and the budget
+takes half of it from each side of the eye, because the training centres
+the edges' mean. The same spread read at the pads' differential crossing is
+2.6 to 8.6 times smaller: the receiver is still switching when the
+neighbours' pulses peak, about 40 ps after the pads cross
+(`doc/notes/strobe_crosstalk_term.md`). The term leaves out the delay line
+after `ck`, which carries the shifts on about 10 % larger at tt.
+
+| strobe crosstalk (same runs) | tt | ss |
+|---|---|---|
+| largest shift of `ck` by one neighbour edge, long route (ps) | 5.4 | 7.1 |
+| worst spread of `ck`'s edges, long / short route, peak to peak (ps) | 40.3 / 21.1 | 53.2 / 25.8 |
+| taken from each side, long / short route (ps) | 20.2 / 10.6 | 26.6 / 12.9 |
+| the same spread at the pads' crossing, long / short route (ps) | 9.2 / 8.0 | 6.2 / 7.8 |
+| margin without the term, long / short route (UI) | 0.372 / 0.384 | 0.344 / 0.353 |
 
 ## Drift after training
 
@@ -253,19 +278,20 @@ The strobe path carries 2.3 to 4.8 ns of delay line that the data path does
 not. Its delay falls as the supply rises, and the constant-gm bias keeps it
 nearly flat with temperature at ss. The `blocks` bench measures it at the
 long route's trained code, and the drift that spends the whole long-route
-margin follows from it (CI run of 2026-12-20):
+margin follows from it (tt and ss: the `blocks` runs on commit 5bd5282, with
+the strobe term; ff: the CI run of 2026-12-20, without it):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | code | 145 | 72 | 195 |
 | delay line, ps per 1 % of VDD | -48.6 | -58.0 | -44.8 |
 | delay line, ps per 10 C | -26.9 | -6.9 | -56.0 |
-| supply drift that spends the margin (%) | 3.8 | 2.9 | 3.8 |
-| temperature drift that spends the margin (C) | 69 | 248 | 30 |
+| supply drift that spends the margin (%) | 3.4 | 2.5 | 3.8 |
+| temperature drift that spends the margin (C) | 62 | 212 | 30 |
 
 Retrain (CTRL bit 0) before the supply moves by that much. The extracted line
 is slower than its schematic and moves more with supply, so the margin allows
-only 2.9 % of supply drift at ss and 30 C of temperature drift at ff: a slice
+only 2.5 % of supply drift at ss and 30 C of temperature drift at ff: a slice
 whose supply or temperature can move after training must be retrained.
 
 ## Energy by supply (schematic)
@@ -354,8 +380,29 @@ crosstalk on the strobe routes carried through the strobe path.
 At the old phase the neighbours switched away from the strobe's edges at ss
 and ff, and their crosstalk landed where the strobe was already settled.
 Aligned, it lands on the strobe's own edges and moves them, so the wander
-at `cks` doubles at ss and grows tenfold at ff. The model's timing budget has
-no term for it yet (pending row `strobe_crosstalk`).
+at `cks` doubles at ss and grows tenfold at ff.
+
+The lane prints the model's prediction beside the measured wander
+(`cks_wander_pred_pp_ps`, `cks_wander_pred_rms_ps`). It adds up the shifts of
+`ck` that the strobe runs measured for each neighbour edge, over the lane's
+own neighbour bits in the same window, and passes them through the delay
+line unchanged. From `signoff sim signoff/wendqs.toml lane --corner tt` on
+commit 5bd5282 (schematic, delay line extracted, neighbours aligned):
+
+| wander at tt, peak to peak / rms (ps) | lane | model |
+|---|---|---|
+| `ck` | 35.1 / 6.8 | 35.3 / 6.9 |
+| `cks` | 40.8 / 7.8 | 35.3 / 6.9 |
+
+The model follows `ck` within 1 % peak to peak and 2 % rms, and falls short
+at `cks` by 5.5 ps peak to peak (13 %) and 0.9 ps rms (12 %), which is the
+delay line's own share: a short run of the extracted line at code 145
+carried each shift of `ck` on 1.10 times larger, less 0.13 times the shift
+of the edge before. Taken by hand, that gives 37.5 / 7.6 ps. The lane was
+not run at ss and ff with the prediction. The budget's term (see "Timing
+budget (model)") is half the worst spread at `ck`, 40.3 ps peak to peak at
+tt, and the lane's wander at `cks` already reaches 40.8 ps, so the term is
+optimistic by about the delay line's 10 % (pending row `strobe_crosstalk`).
 
 ### Pad voltages against the kit's rating
 
