@@ -324,10 +324,10 @@ def edge_summary(r: RouteEdges) -> dict:
 # --------------------------------------------------------------------------
 # Crosstalk on the strobe pair (benches/strobe_edges.sp)
 
-STROBE_AGGRESSORS = (3, 4, 5, 6)   # 3 and 4 beside DQS_t, 5 and 6 beside DQS_c (benches/lane.sp)
+STROBE_AGGRESSORS = model.STROBE_AGGRESSORS
+STROBE_BITS = model.STROBE_BITS
 STROBE_SLOT = 12            # UIs from one neighbour edge to the next
 STROBE_FIRST = 16           # UIs after the first capture to the first neighbour edge
-STROBE_BITS = tuple(range(-2, 11))   # bits from a neighbour edge to a strobe rising edge
 D_AGG_GUESS = 19e-12        # a neighbour's source edge to its pad, to place the edges
 
 
@@ -398,10 +398,10 @@ def ck_shifts(t_ck_event, t_ck_quiet, tx_rises, t_pad: float, ck_delay: float,
     by each number of UIs in bits."""
     t_ck_event = np.asarray(t_ck_event, float)
     t_ck_quiet = np.asarray(t_ck_quiet, float)
+    rise = np.asarray(tx_rises, float)
     out = []
     for j in bits:
         t_s = t_pad + j * UI
-        rise = np.asarray(tx_rises, float)
         k = int(np.argmin(np.abs(rise - t_s)))
         if abs(rise[k] - t_s) > 0.25 * UI:
             raise BlocksError(f"no strobe rising edge at the TX pad within {0.25 * UI * 1e12:.0f} ps "
@@ -465,12 +465,13 @@ def analyse_strobe(w: dict, quiet: dict, vdd: float, route: str, events: list[St
 
     # one strobe edge of the quiet run
     t_s = float(late[-1])
-    edge = {"t": None}
+    edge = {}
     for key, node in (("st", "v(st_in)"), ("sc", "v(sc_in)"), ("ck", "v(ck)")):
         rel, v = window(tq, quiet[node], t_s, UI, 4 * UI)
         edge["t"] = [round(float(x), 16) for x in rel]
         edge[key] = [round(float(x), 6) for x in v]
 
+    # measure each neighbour edge against the quiet run
     xt, tm, d_agg, offs = [], [], [], []
     for e, t_pad in zip(events, pad_times):
         node = f"v(ag{e.aggressor}_tx)"
@@ -496,6 +497,8 @@ def analyse_strobe(w: dict, quiet: dict, vdd: float, route: str, events: list[St
             tm.append(match)
         match["bits"] += bits
         match["dt"] += [round(float(s), 16) for s in shifts]
+
+    # put both parities' bits of each neighbour edge in order
     for m in tm:
         order = np.argsort(m["bits"])
         m["bits"] = [int(m["bits"][i]) for i in order]
@@ -1202,8 +1205,8 @@ def _task(name: str, fn: str, args: tuple):
     return name, out, cpu, time.time() - t0
 
 
-PART_OF = {"edges": "edges", "strobe": "strobe crosstalk", "dl_map": "delay map", "tdec": "decision instants",
-           "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
+PART_OF = {"edges": "edges", "strobe": "strobe crosstalk", "dl_map": "delay map",
+           "tdec": "decision instants", "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
            "vref": "vref and fingerprint", "fingerprint": "vref and fingerprint"}
 
 
