@@ -261,8 +261,12 @@ takes half of it from each side of the eye, because the training centres
 the edges' mean. The same spread read at the pads' differential crossing is
 2.6 to 8.6 times smaller: the receiver is still switching when the
 neighbours' pulses peak, about 40 ps after the pads cross
-(`doc/notes/strobe_crosstalk_term.md`). The term leaves out the delay line
-after `ck`, which carries the shifts on about 10 % larger at tt.
+(`doc/notes/strobe_crosstalk_term.md`). The term is taken with the
+neighbours lined up on the strobe's TX pads, as the lane places them. It
+leaves out the delay line after `ck`, which carries the shifts on about 10 %
+larger at tt, and a slightly earlier phase of the neighbours (10 to 20 ps)
+spreads `ck` by 7 % more at tt. Both together would make the term at tt
+about 23.5 ps a side (short strobe runs, outside the bench).
 
 | strobe crosstalk (same runs) | tt | ss |
 |---|---|---|

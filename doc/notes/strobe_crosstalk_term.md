@@ -80,3 +80,16 @@ already passed by the lane's 40.8 ps at `cks`. Measuring the line's gain in
 the bench needs a run of the extracted line at the trained code, which would
 triple the cost of the strobe runs if it went into them; a short run of the
 line alone at that code, beside the sensitivity runs, is the next step.
+
+The term is also taken at one phase only, the neighbours lined up on the
+strobe's TX pads as the lane places them. The same strobe runs at tt on the
+long route with every neighbour edge moved give this worst spread at `ck`:
+
+| neighbours against the strobe's TX pad (ps) | -100 | -50 | -25 | -15 | -10 | -5 | 0 | +10 | +25 | +50 | +100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| worst spread at `ck`, peak to peak (ps) | 18.1 | 34.9 | 42.2 | 42.6 | 43.0 | 41.7 | 40.3 | 36.5 | 27.4 | 9.3 | 2.9 |
+
+The worst phase lies 10 to 20 ps early, 7 % above the lined-up figure. With
+the delay line's 10 %, the term at tt would be about 23.5 ps a side instead
+of 20.2 ps, a margin of about 0.325 UI instead of 0.332 UI on the long
+route. Neither is in the bench yet.
