@@ -348,16 +348,16 @@ def strobe_events() -> list[StrobeEvent]:
 def strobe_phase(t, v, level: float) -> float:
     """Phase (mod TCK, after T_EDGE0) of the rising crossings of a strobe pad."""
     x = measure.crossings(t, v, level, "rise")
-    x = x[x > lane.predicted_capture()]
+    x = x[x > lanedeck.predicted_capture()]
     if x.size < 4:
         raise BlocksError(f"the strobe's TX pad rose {x.size} times after the first capture")
-    return lane.circular_mean(np.mod(x - T_EDGE0, TCK), TCK)
+    return lanedeck.circular_mean(np.mod(x - T_EDGE0, TCK), TCK)
 
 
 def strobe_event_times(events: list[StrobeEvent], tx_phase: float) -> list[float]:
     """TX pad crossing of each neighbour edge: on the strobe's own pad
     crossings, STROBE_SLOT UIs apart, rising edges of DQS_t for parity 0."""
-    t_first = lane.predicted_capture() + STROBE_FIRST * UI
+    t_first = lanedeck.predicted_capture() + STROBE_FIRST * UI
     k0 = math.ceil((t_first - T_EDGE0 - tx_phase) / TCK)
     base = T_EDGE0 + tx_phase + k0 * TCK
     if STROBE_SLOT % 2:
@@ -369,26 +369,26 @@ def strobe_stim(vdd: float, route: str, pad_times: dict[int, list[tuple[float, s
                 t_stop: float) -> str:
     """The strobe run's sources: the TX's bits at 0, the receiver on, and each
     neighbour's edges (pad_times: aggressor -> [(pad crossing, edge)])."""
-    t_c4 = lane.predicted_capture()
+    t_c4 = lanedeck.predicted_capture()
     n_bytes = int((t_stop - t_c4) / (4 * TCK)) + 2
-    s = f".param tck0={lane.TCK0:.5e}\n" + lane.route_stim(route)
-    s += lane.data_stim(vdd, [[0] * 8] * n_bytes, [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
-    s += lane.rst_stim("rst", "rst", lane.T_RST, vdd)
-    s += lane.segment_stim(vdd, route) + lane._src_dc("enrx", "en_rx", vdd)
+    s = f".param tck0={lanedeck.TCK0:.5e}\n" + lanedeck.route_stim(route)
+    s += lanedeck.data_stim(vdd, [[0] * 8] * n_bytes, [t_c4 + (k - 0.5) * 4 * TCK for k in range(n_bytes)])
+    s += lanedeck.rst_stim("rst", "rst", lanedeck.T_RST, vdd)
+    s += lanedeck.segment_stim(vdd, route) + lanedeck._src_dc("enrx", "en_rx", vdd)
     s += "* neighbours: 35 ohm sources, 50 ps edges, 200 fF pads\n"
     for agg in STROBE_AGGRESSORS:
         times, levels = [0.0], [0]
         for t_pad, edge in pad_times.get(agg, []):
             times.append(t_pad - D_AGG_GUESS)
             levels.append(1 if edge == "rise" else 0)
-        s += lane._src_pwl(f"ag{agg}", f"ag{agg}_tx", times, levels, vdd, tr=50e-12, rs=35.0)
+        s += lanedeck._src_pwl(f"ag{agg}", f"ag{agg}_tx", times, levels, vdd, tr=50e-12, rs=35.0)
         s += f"Cag{agg}t ag{agg}_tx 0 200f\nCag{agg}r ag{agg}_rx 0 200f\n"
     s += f".tran 5p {t_stop:.4e} 0 10p\n"
     return s
 
 
 def strobe_stop(n_events: int) -> float:
-    return lane.predicted_capture() + (STROBE_FIRST + (n_events + 1) * STROBE_SLOT + 2) * UI + TCK
+    return lanedeck.predicted_capture() + (STROBE_FIRST + (n_events + 1) * STROBE_SLOT + 2) * UI + TCK
 
 
 def ck_shifts(t_ck_event, t_ck_quiet, tx_rises, t_pad: float, ck_delay: float,
@@ -507,7 +507,7 @@ def analyse_strobe(w: dict, quiet: dict, vdd: float, route: str, events: list[St
                        edge, xt, tm)
 
 
-def strobe_edges(setup: lane.Setup, route: str) -> StrobeEdges:
+def strobe_edges(setup: lanedeck.Setup, route: str) -> StrobeEdges:
     """Crosstalk and timing responses of the strobe pair on one route: a
     quiet run for the strobe's own phase and the reference, then one run
     with each neighbour edge alone, lined up on the strobe's TX pad."""
