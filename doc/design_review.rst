@@ -424,7 +424,15 @@ The drawn delay line, the flow and the Liberty view
        peak of jitter on cks in the lane at ss, which the budget lacks.
      - blocks measures the strobe pair's crosstalk responses and the model
        adds the strobe's jitter to the budget.
-     - Not built yet: ``strobe_crosstalk`` on ``signoff/pending``.
+     - ``blocks``' strobe runs (``benches/strobe_edges.sp``) give ck's shift
+       for each neighbour edge on both routes; the margin rows take half the
+       worst spread on each side (20.2 / 26.6 ps at tt / ss, long route); the
+       lane prints ``cks_wander_pred_pp_ps`` and ``cks_wander_pred_rms_ps``
+       beside the measured wander (tests in ``tests/test_blocks.py``,
+       ``tests/test_model.py``, ``tests/test_lane.py``). The prediction
+       misses the delay line's gain on ck's shifts (13 % at tt) and the
+       neighbours' worst phase (7 %), so ``strobe_crosstalk`` stays on
+       ``signoff/pending``.
 
 The revision for CI and the clock domains
 -----------------------------------------
