@@ -633,7 +633,7 @@ def complete_figures():
             "dl_rise_s": [2e-9] * 256, "dl_fall_s": [2e-9] * 256, "tdec_s0_s": 1e-11,
             "tdec_s1_s": 1e-11, "aperture_s": 2e-11, "duty_error_s": 5e-12, "step_max_s": 1e-11,
             "step_min_s": 1e-12, "vref_v": [0.7 + k * 0.013 for k in range(32)],
-            "sampler_offset_v": 0.01, "fingerprint_idsat_a": 4.7e-4}
+            "sampler_offset_v": 0.01, "sampler_noise_v": 3e-4, "fingerprint_idsat_a": 4.7e-4}
 
 
 def test_check_figures_complete():
@@ -779,18 +779,28 @@ def test_closed_eyes_open_and_slow_routes():
     # tau 100 ps settles within a UI: open.  tau 800 ps: a lone bit climbs only
     # 1 - exp(-500/800) = 46.5 % of the swing, under mid-level: closed, with a
     # negative margin
-    got = B.closed_eyes({"long": _rc_edges(100e-12), "short": _rc_edges(800e-12, route="short")}, VDD)
+    asked = []
+    got = B.closed_eyes({"long": _rc_edges(100e-12), "short": _rc_edges(800e-12, route="short")}, VDD,
+                        lambda: asked.append(1) or 3e-4)
     assert "long" not in got
     assert got["short"].margin_ui < 0
+    assert "input noise 0.30 mV rms" in got["short"].assumes
+    assert asked
+
+
+def test_closed_eyes_measure_no_noise_for_open_routes():
+    def never():
+        raise AssertionError("noise measured for an open eye")
+    assert B.closed_eyes({"long": _rc_edges(100e-12)}, VDD, never) == {}
 
 
 def test_closed_eyes_no_swing_known_margin():
     # both segments fighting: no swing; margin -(2 * 7.03 * 2 ps + 15 ps) / 2 = -21.57 ps
     e = _rc_edges(100e-12, v_low=0.923, v_high=0.924)
-    got = B.closed_eyes({"long": e}, VDD)
+    got = B.closed_eyes({"long": e}, VDD, lambda: 3e-4)
     assert got["long"].margin_ui == pytest.approx(-21.569e-12 / UI, rel=1e-3)
     # the cost entry beside the routes is skipped
-    assert B.closed_eyes({"_cost": (1.0, 1.0), "long": _rc_edges(100e-12)}, VDD) == {}
+    assert B.closed_eyes({"_cost": (1.0, 1.0), "long": _rc_edges(100e-12)}, VDD, lambda: 3e-4) == {}
 
 
 def _ramped(t, high, tr, tf, period=1e-9, first=0.2e-9):

@@ -11,6 +11,7 @@ from wendqs import lane, measure, model, prbs
 CASES = Path(__file__).parent / "cases"
 UI = 500e-12
 PS = 1e-12
+UNIT_TEST_NOISE_V = 1e-3                 # a unit test's sampler noise, no run's figure
 TAU = 200e-12
 E = math.exp(-UI / TAU)                  # e^-2.5 = 0.082085
 MID = 0.5
@@ -81,6 +82,7 @@ def figures_dict(**kw):
         # tap 16 sits exactly at 0.5 V, 0.4 V / 31 a step
         "vref_v": (0.5 + (np.arange(32) - 16) * 0.4 / 31).tolist(),
         "sampler_offset_v": 0.0,
+        "sampler_noise_v": UNIT_TEST_NOISE_V,
         "fingerprint_idsat_a": 5e-4,
     }
 
@@ -206,7 +208,8 @@ def test_closed_eye_and_its_margin():
     route = model.parse_route(figures_dict(xtalk=x)["routes"]["long"], UI, "long", timing=False)
     assert route.s0_s is None
     assert model.eye_closed(route)
-    b = model.centred_budget(route, aperture_s=25 * PS, step_s=20 * PS, duty_error_s=11 * PS)
+    b = model.centred_budget(route, aperture_s=25 * PS, step_s=20 * PS, duty_error_s=11 * PS,
+                             noise_v=UNIT_TEST_NOISE_V)
     assert b.margin_s == pytest.approx(-DEDUCTION, abs=0.01 * PS)
     assert b.margin_ui < 0
     assert not b.samplers[0].opening.is_open
@@ -225,7 +228,7 @@ def test_centred_instant_gives_the_plain_form(rc):
     # DCD = 15 ps (measured 11 is smaller), aperture 25 ps, step 20 ps:
     # (482.87 - 28.14 - 15 - 25)/2 - 20 = 187.37 ps = 0.3747 UI
     b = model.centred_budget(rc.route("long"), aperture_s=25 * PS, step_s=20 * PS,
-                             duty_error_s=11 * PS)
+                             duty_error_s=11 * PS, noise_v=UNIT_TEST_NOISE_V)
     width = RIGHT - LEFT
     plain = (width - 2 * Q * 2 * PS - 15 * PS - 25 * PS) / 2 - 20 * PS
     assert b.margin_s == pytest.approx(plain, abs=0.3 * PS)

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import sampler_noise as sampler_noise_bench
 from . import lane, logic, measure, model, prbs, spice
 
 ROOT = spice.ROOT
@@ -686,6 +687,7 @@ class SamplerFigures:
     f50: float
     offset_s0: float
     offset_s1: float
+    noise: float          # input-referred, V rms, the larger of S0 and S1
 
     @property
     def offset(self) -> float:
@@ -745,11 +747,22 @@ def sampler_aperture(setup: lane.Setup) -> tuple[float, float]:
     return analyse_aperture(measure.read_wrdata(rd / "sampler_aperture.dat"), setup.vdd)
 
 
+def sampler_noise(setup: lane.Setup) -> float:
+    """The samplers' input-referred noise at the corner, V rms."""
+    try:
+        v, _ = sampler_noise_bench.input_noise(setup.corner, setup.rundir / "sampler_noise",
+                                               header=setup.header, netlist=setup.netlist,
+                                               vdd=setup.vdd, say=lambda *a: None)
+    except sampler_noise_bench.NoiseError as e:
+        raise BlocksError(f"sampler noise: {e}") from e
+    return v
+
+
 def sampler_figures(setup: lane.Setup) -> SamplerFigures:
-    """Aperture and systematic offset of the samplers at the corner (two short runs)."""
-    (ap, f50), (o0, o1) = _threads(setup.workers, lambda f: f(setup),
-                                   [sampler_aperture, sampler_offsets])
-    return SamplerFigures(ap, f50, o0, o1)
+    """Aperture, systematic offset and input noise of the samplers at the corner."""
+    (ap, f50), (o0, o1), noise = _threads(setup.workers, lambda f: f(setup),
+                                          [sampler_aperture, sampler_offsets, sampler_noise])
+    return SamplerFigures(ap, f50, o0, o1, noise)
 
 
 # --------------------------------------------------------------------------
@@ -993,7 +1006,7 @@ def _task(name: str, fn: str, args: tuple):
 
 
 PART_OF = {"edges": "edges", "dl_map": "delay map", "tdec": "decision instants",
-           "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
+           "sampler_noise": "sampler noise", "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
            "vref": "vref and fingerprint", "fingerprint": "vref and fingerprint"}
 
 
@@ -1034,6 +1047,7 @@ def figures(setup: lane.Setup, dmap: DelayMap, tdec: Tdec, smp: SamplerFigures,
         "step_max_s": step_max, "step_min_s": step_min,
         "vref_v": [float(x) for x in vref],
         "sampler_offset_v": smp.offset,
+        "sampler_noise_v": smp.noise,
         "fingerprint_idsat_a": idsat,
     }
     if sens is not None:
@@ -1072,6 +1086,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
               if (r, c) != (map_route, E2E_CODES[0])]
     tasks += [(f"edges_{r}", "route_edges", (setup, r)) for r in routes if r not in edges]
     tasks += [("sampler_offset", "sampler_offsets", (setup,))]
+    tasks += [("sampler_noise", "sampler_noise", (setup,))]
     if sens_code is not None:
         tasks += [(f"dl_sens_{k}", "dl_point", (setup, sens_code, k)) for k in SENS_POINTS]
     tasks += [("sampler_aperture", "sampler_aperture", (setup,)),
@@ -1111,7 +1126,7 @@ def run_parts(setup: lane.Setup, routes=ROUTES, sens_code: int | None = 128, say
     if sens_code is not None:
         d = [got[f"dl_sens_{k}"] for k in SENS_POINTS]
         sens = Sensitivity(sens_code, *d, *sensitivity(*d))
-    smp = SamplerFigures(*got["sampler_aperture"], *got["sampler_offset"])
+    smp = SamplerFigures(*got["sampler_aperture"], *got["sampler_offset"], got["sampler_noise"])
     edges = {r: edges[r] if r in edges else got[f"edges_{r}"] for r in routes}
     e2e = {}
     for r in routes:
@@ -1148,7 +1163,7 @@ ROUTE_KEYS = ("edge_rise", "edge_fall", "v_low", "v_high", "xtalk", "s0_s", "s1_
               "e2e_codes", "e2e_residual_s")
 TOP_KEYS = ("corner", "vdd", "temp", "ui_s", "routes", "dl_rise_s", "dl_fall_s", "tdec_s0_s",
             "tdec_s1_s", "aperture_s", "duty_error_s", "step_max_s", "step_min_s", "vref_v",
-            "sampler_offset_v", "fingerprint_idsat_a")
+            "sampler_offset_v", "sampler_noise_v", "fingerprint_idsat_a")
 XTALK_CASES = {(a, v, e) for a in (1, 2) for v in (0, 1) for e in ("rise", "fall")}
 
 
@@ -1183,7 +1198,7 @@ def check_figures(figs: dict, routes=ROUTES) -> list[str]:
         if k not in figs:
             problems.append(f"missing {k}")
     for k in ("vdd", "temp", "ui_s", "tdec_s0_s", "tdec_s1_s", "aperture_s", "duty_error_s",
-              "step_max_s", "step_min_s", "sampler_offset_v", "fingerprint_idsat_a"):
+              "step_max_s", "step_min_s", "sampler_offset_v", "sampler_noise_v", "fingerprint_idsat_a"):
         if k in figs and not _finite(figs[k]):
             problems.append(f"{k} is not a finite number")
     for k, n in (("dl_rise_s", NCODES), ("dl_fall_s", NCODES), ("vref_v", VREF_TAPS)):
@@ -1261,6 +1276,7 @@ def printed_figures(runs: BlockRuns) -> dict:
     p["sampler_offset_mv"] = runs.sampler.offset * 1e3
     p["sampler_offset_s0_mv"] = runs.sampler.offset_s0 * 1e3
     p["sampler_offset_s1_mv"] = runs.sampler.offset_s1 * 1e3
+    p["noise_mv_rms"] = runs.sampler.noise * 1e3
     p["duty_error_ps"] = figs["duty_error_s"] * 1e12
     for r, e in runs.e2e.items():
         for k, v in edge_summary(runs.edges[r]).items():
@@ -1320,9 +1336,10 @@ class ClosedEye:
     assumes: str
 
 
-def closed_eyes(edges: dict, vdd: float) -> dict:
+def closed_eyes(edges: dict, vdd: float, noise) -> dict:
     """Routes whose peak-distortion eye is closed at mid-level, each with the
-    margin of an instant at its centre, no aperture or delay step counted.
+    margin of an instant at its centre, no aperture or delay step counted;
+    noise() gives the samplers' input noise, measured only for such a route.
     A route whose settled levels lie within SWING_MIN of the supply of each
     other has no swing to build pulses from: its eye is closed, with the
     margin of a zero-width eye."""
@@ -1339,7 +1356,7 @@ def closed_eyes(edges: dict, vdd: float) -> dict:
             continue
         route = model.parse_route(e.to_json(), UI, r, timing=False)
         if model.eye_closed(route):
-            b = model.centred_budget(route, 0.0, 0.0)
+            b = model.centred_budget(route, 0.0, 0.0, noise_v=noise())
             out[r] = ClosedEye(b.margin_ui, b.assumes)
     return out
 
@@ -1411,7 +1428,7 @@ def run_bench(setup: lane.Setup, routes, say=print, full_map: bool = False,
     say("edge and crosstalk runs")
     edges = edges_first(setup, routes, say)
     cost_edges = edges.pop("_cost")
-    closed = closed_eyes(edges, setup.vdd)
+    closed = closed_eyes(edges, setup.vdd, lambda: sampler_noise(setup))
     if closed:
         for r, b in closed.items():
             say(f"the peak-distortion eye of the {r} route is closed at mid-level: margin at "

@@ -22,7 +22,6 @@ XTALK_KINDS = [(a, s, e) for a in AGGRESSORS for s in (0, 1) for e in ("rise", "
 BER = 1e-12            # the rate every margin is estimated at
 RJ_RMS_S = 2e-12       # random jitter of each edge
 DCD_MIN_S = 15e-12     # duty error taken when the measured one is smaller
-NOISE_RMS_V = 1e-3     # sampler input noise: assumed, no noise run has been made
 SETTLE = 0.02          # a response must end within this fraction of the swing
 POINTS_PER_UI = 1000
 TABLE_PS = 500         # data-grid points of one UI in lvl_mv.txt
@@ -88,6 +87,7 @@ class Figures:
     step_min_s: float
     vref_v: np.ndarray
     sampler_offset_v: float
+    sampler_noise_v: float
     fingerprint_idsat_a: float
 
     def route(self, name: str) -> Route:
@@ -300,7 +300,8 @@ def parse_figures(data, source: str = "blocks.json", routes=ROUTES) -> Figures:
         tdec_s0_s=num("tdec_s0_s"), tdec_s1_s=num("tdec_s1_s"),
         aperture_s=pos("aperture_s"), duty_error_s=duty,
         step_max_s=step_max, step_min_s=step_min, vref_v=vref,
-        sampler_offset_v=num("sampler_offset_v"), fingerprint_idsat_a=pos("fingerprint_idsat_a"))
+        sampler_offset_v=num("sampler_offset_v"), sampler_noise_v=pos("sampler_noise_v"),
+        fingerprint_idsat_a=pos("fingerprint_idsat_a"))
 
 
 def load_figures(path) -> Figures:
@@ -591,7 +592,7 @@ class Budget:
         return (f"estimate at BER {self.ber:.0e} (Q {self.q:.2f}): random jitter "
                 f"{self.rj_rms_s * 1e12:.1f} ps rms on each edge, duty error "
                 f"{self.dcd_s * 1e12:.1f} ps{measured}, aperture {self.aperture_s * 1e12:.1f} ps, "
-                f"delay step {self.step_s * 1e12:.1f} ps, input noise {self.noise_rms_v * 1e3:.1f} mV rms, "
+                f"delay step {self.step_s * 1e12:.1f} ps, input noise {self.noise_rms_v * 1e3:.2f} mV rms, "
                 f"crosstalk at its worst phase (peak {self.xtalk_peak_v * 1e3:.1f} mV), "
                 "no supply noise" + ("" if self.map_residual_s is None else
                                      f", decision map within {self.map_residual_s * 1e12:.1f} ps "
@@ -679,10 +680,10 @@ def _thresholds(figures: Figures, vref_code0: int, vref_code1: int, offsets_v):
 
 def budget(figures: Figures, route_name: str, dl_code: int, vref_code0: int, vref_code1: int,
            offsets_v=None, rj_rms_s: float = RJ_RMS_S, ber: float = BER,
-           noise_v: float = NOISE_RMS_V, eye: Eye | None = None) -> Budget:
+           noise_v: float | None = None, eye: Eye | None = None) -> Budget:
     """Budget of a route at trained codes: each sampler's instant s*_s[dl_code] in
     the eye at its threshold vref_v[code] + offset (offsets_v: S0 and S1, default
-    sampler_offset_v for both)."""
+    sampler_offset_v for both), with the figures' sampler noise unless noise_v."""
     route = figures.route(route_name)
     if isinstance(dl_code, bool) or not isinstance(dl_code, numbers.Integral) or not 0 <= dl_code < CODES:
         raise ValueError(f"delay code {dl_code!r} is not 0..255")
@@ -692,14 +693,14 @@ def budget(figures: Figures, route_name: str, dl_code: int, vref_code0: int, vre
     thr = _thresholds(figures, vref_code0, vref_code1, offsets_v)
     instants = (float(route.s0_s[dl_code]), float(route.s1_s[dl_code]))
     return _budget(route, figures.corner, eye, instants, thr, figures.aperture_s,
-                   figures.duty_error_s, figures.step_max_s, figures.ladder_step_v,
-                   rj_rms_s, ber, noise_v, route.e2e_residual_s)
+                   figures.duty_error_s, figures.step_max_s, figures.ladder_step_v, rj_rms_s, ber,
+                   figures.sampler_noise_v if noise_v is None else noise_v, route.e2e_residual_s)
 
 
 def centred_budget(route: Route, aperture_s: float, step_s: float,
                    duty_error_s: float | None = None, threshold_v: float | None = None,
                    ladder_step_v: float = 0.0, corner: str = "", rj_rms_s: float = RJ_RMS_S,
-                   ber: float = BER, noise_v: float = NOISE_RMS_V) -> Budget:
+                   ber: float = BER, *, noise_v: float) -> Budget:
     """Budget with both instants at the eye's centre at threshold_v (mid-level by
     default): margin = (width - 2 Q sigma - DCD - aperture)/2 - step.  A closed
     eye gives width 0 and a negative margin, with no decision map needed."""
@@ -764,8 +765,9 @@ def context_levels(route: Route, t_x: float | None = None) -> np.ndarray:
 
 
 def write_tables(figures: Figures, route_name: str, folder, offsets_v=None,
-                 noise_v: float = NOISE_RMS_V, rj_rms_s: float = RJ_RMS_S, seed: int = 1) -> Path:
-    """Write the bit-level lane's tables of a route into folder (doc/model.md)."""
+                 noise_v: float | None = None, rj_rms_s: float = RJ_RMS_S, seed: int = 1) -> Path:
+    """Write the bit-level lane's tables of a route into folder (doc/model.md),
+    with the figures' sampler noise unless noise_v."""
     route = figures.route(route_name)
     if route.s0_s is None:
         raise FiguresError(f"{figures.source}: routes.{route_name}: read without its decision map")
@@ -786,6 +788,7 @@ def write_tables(figures: Figures, route_name: str, folder, offsets_v=None,
     put("s1_ps.txt", (route.s1_s - t_x) * 1e12, "{:.3f}")
     put("lvl_mv.txt", context_levels(route, t_x).ravel() * 1e3, "{:.3f}")
     put("vref_mv.txt", figures.vref_v * 1e3, "{:.3f}")
+    noise_v = figures.sampler_noise_v if noise_v is None else noise_v
     params = [f"{off[0] * 1e3:.3f}", f"{off[1] * 1e3:.3f}", f"{noise_v * 1e3:.3f}",
               f"{rj_rms_s * 1e12:.3f}", f"{eye.xtalk_peak_v * 1e3:.3f}", f"{int(seed)}"]
     (folder / "params.txt").write_text("\n".join(params) + "\n")

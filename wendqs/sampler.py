@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cores, measure, spice
+from . import cores, measure, sampler_noise, spice
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "sampler.sp"
@@ -721,6 +721,17 @@ def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
     return figs
 
 
+def noise_sample(seed: int, which: str) -> bool:
+    """Whether a sample measures the noise.  signoff numbers the samples of
+    a draw 1, 2, ... in the last four digits of the seed; seed 0 has no
+    mismatch."""
+    if which not in ("first", "every", "none"):
+        raise ValueError(f"unknown noise choice {which!r}")
+    if which == "first":
+        return seed == 0 or seed % 10_000 == 1
+    return which == "every"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="wendqs sampler bench (reference trim with mismatch)")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -728,6 +739,9 @@ def main(argv=None) -> int:
     ap.add_argument("--rundir")
     ap.add_argument("--park", type=float, default=PARK * 1e12,
                     help="ps past each sampler's flip at which its strobe is parked")
+    ap.add_argument("--noise", choices=("first", "every", "none"), default="first",
+                    help="samples that also measure the input-referred noise: the first of a "
+                         "draw (and a run without mismatch), every one, or none")
     args = ap.parse_args(argv)
     cpu0 = resource.getrusage(resource.RUSAGE_SELF)
     t0 = time.time()
@@ -743,7 +757,17 @@ def main(argv=None) -> int:
         runs, sim_ns = bench.runs, bench.sim_ns
         cpu_ng = bench.close()
         bench = None
-    except (BenchError, ValueError, OSError) as e:
+        if noise_sample(setup.seed, args.noise):
+            print("input-referred noise (one noiseless ramp, two noisy passes, a probit fit)")
+            c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            _, noise = sampler_noise.input_noise(
+                setup.corner, setup.rundir / "noise", header=setup.header,
+                netlist=os.environ.get("SIGNOFF_NETLIST") or None, vdd=setup.vdd)
+            c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            noise["noise_cpu_s"] = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+            figs.update(noise)
+            cpu_ng += noise["noise_cpu_s"]
+    except (BenchError, sampler_noise.NoiseError, ValueError, OSError) as e:
         if bench is not None:
             try:
                 bench.close()

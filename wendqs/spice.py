@@ -129,19 +129,21 @@ def run_deck(deck: Path | str, corner: str = "tt", rundir: Path | None = None,
              netlist_file: Path | None = None, timeout: float | None = None,
              take_core: bool = True) -> Path:
     """Run one deck at one corner; return its run folder.  Raises on any ngspice error.
+    A corner outside CORNERS (the kit's sf or fs) runs only with its header_file.
 
     header_file and netlist_file, when given, replace the generated header and the
     leaves' schematic netlists (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST).
     Without take_core the run takes no core of the pool: its caller holds them.
     """
     deck = Path(deck)
-    c = CORNERS[corner]
+    if header_file is None and corner not in CORNERS:
+        raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}: give its model header")
     if rundir is None:
         rundir = ROOT / "build" / "runs" / f"{deck.stem}.{corner}"
     rundir.mkdir(parents=True, exist_ok=True)
     if header_file is None:
         header_file = rundir / "header.spice"
-        header_file.write_text(header(c))
+        header_file.write_text(header(CORNERS[corner]))
     if netlist_file is not None:
         cells = [Path(netlist_file)]
     elif cells is None:
