@@ -6,7 +6,7 @@ CELLS   := tx_clkgen tx_ser tx_drv pad_esd rx_strobe sampler vref deser
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists channel build test lane lane-short blocks plots codestep clean layout layout-plot \
-  map-compare dl-ff reference
+  map-compare dl-ff reference sampler-corners
 all: build
 
 $(PY): pyproject.toml
@@ -96,6 +96,14 @@ codestep: build
 .PHONY: crossed
 crossed: setup netlists extract
 	$(PY) -m wendqs.crossed
+
+# The samplers at the kit's sf and fs corners, each at the slow and the fast
+# corner's supply and temperature: the blocks bench's sampler figures and the
+# sampler bench's trim on five mismatch samples, two ngspice runs at once.
+# Outside CI; results recorded in doc/datasheet.md
+.PHONY: sampler-corners
+sampler-corners: setup netlists extract
+	$(PY) -m wendqs.sampler_corners
 
 # Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep
 # (outside CI, its result recorded in doc/logic.md) and the trace at ss

@@ -296,6 +296,34 @@ def test_voltage_budget(rc):
     assert b.eye_height_v == pytest.approx(HEIGHT, abs=1e-3)
 
 
+def test_budget_takes_the_figures_noise():
+    # the figures' 0.3 mV and an explicit 2 mV: the voltage margin moves by Q x 1.7 mV
+    f = model.parse_figures(figures_dict() | {"sampler_noise_v": 0.3e-3}, "test")
+    own = model.budget(f, "long", 190, 16, 16)
+    given = model.budget(f, "long", 190, 16, 16, noise_v=2e-3)
+    assert own.noise_rms_v == 0.3e-3 and given.noise_rms_v == 2e-3
+    assert own.voltage_margin_v - given.voltage_margin_v == pytest.approx(Q * 1.7e-3, abs=1e-9)
+    assert "input noise 0.30 mV rms" in own.assumes
+    assert own.figures()["noise_mv"] == pytest.approx(0.3)
+
+
+def test_figures_need_the_sampler_noise():
+    d = figures_dict()
+    del d["sampler_noise_v"]
+    with pytest.raises(model.FiguresError, match="sampler_noise_v"):
+        model.parse_figures(d, "test")
+    for bad in (0.0, -1e-3, "1e-3", float("nan")):
+        with pytest.raises(model.FiguresError, match="sampler_noise_v"):
+            model.parse_figures(figures_dict() | {"sampler_noise_v": bad}, "test")
+
+
+def test_tables_take_the_figures_noise(tmp_path):
+    f = model.parse_figures(figures_dict() | {"sampler_noise_v": 0.27e-3}, "test")
+    assert model.read_tables(model.write_tables(f, "long", tmp_path / "a"))["noise_mv"] == 0.27
+    t = model.read_tables(model.write_tables(f, "long", tmp_path / "b", noise_v=0.5e-3))
+    assert t["noise_mv"] == 0.5
+
+
 def test_margin_scan_follows_the_code(rc):
     scan = model.margin_scan(rc, "long", 16, 16)
     # S0's instant moves 2 ps a code, so setup grows and hold shrinks by 2 ps a code

@@ -408,8 +408,9 @@ def deck_delays(text: str) -> tuple[float, float]:
 
 def make_setup(args) -> Setup:
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    if corner not in spice.CORNERS:
-        raise BenchError(f"unknown corner {corner!r}")
+    if corner not in spice.CORNERS and not (os.environ.get("SIGNOFF_HEADER")
+                                            and os.environ.get("SIGNOFF_VDD")):
+        raise BenchError(f"unknown corner {corner!r} (another corner needs SIGNOFF_HEADER and SIGNOFF_VDD)")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner].vdd)
     seed = int(os.environ.get("SIGNOFF_SEED") or args.seed)
     rundir = Path(os.environ.get("SIGNOFF_DIR") or args.rundir

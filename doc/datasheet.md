@@ -223,7 +223,9 @@ The margin is the lesser of setup and hold over both samplers at the trained
 codes, each less random jitter (2 ps rms at Q = 7.03 for an estimated BER of
 1e-12), half the duty error (the larger of 15 ps and the measured one), half
 the aperture and one delay step (the largest). These are estimates from the
-model with those assumptions and 1 mV rms of input noise. No supply noise is
+model with those assumptions. The sampler noise in the voltage margin is the
+one that the `blocks` bench measures at the corner (see Sampler input noise);
+the table below is from a run that still took 1 mV rms. No supply noise is
 counted. Long route, `blocks` bench:
 
 | figure | tt | ss | ff |
@@ -491,6 +493,62 @@ crossing itself sits 48 mV below mid-supply at ss, so the ss taps are about
 a matched sampler's tap 7 to 33 mV below the crossing level and a mismatched
 one 66.5 to 86.0 mV below it. It stays as built until a transistor case shows
 a method that holds.
+
+## Sampler input noise (schematic)
+
+The samplers' input-referred noise is a measured figure. The `sampler` bench
+prints it at tt as `noise_mv_rms`, the larger of S0 and S1, on the first
+mismatch sample of its draw. The `blocks` bench measures it again at its own
+corner on matched devices and hands it to the model, which takes it for every
+margin and the bit-level lane's tables. Both benches run the same code
+(`wendqs/sampler_noise.py`).
+
+ngspice simulates no device noise in a transient, so the measurement joins a
+small-signal noise run to a transient in three steps:
+
+1. The sampler's input pair and tail switch are copied from its netlist and
+   frozen at the start of an evaluation (clock high, both gates at
+   mid-supply, both drains at the supply). A `.noise` run of the differential
+   drain current gives their input-referred density, and its median from 1 to
+   10 GHz is taken as white. The spectrum must be flat within 20 % there.
+2. Both samplers decide once a cycle at 1 GHz on inputs from ideal sources,
+   against an ideal reference at mid-supply, with the sampler bench's loads.
+   Seeded Gaussian points of that density (rms = density / sqrt(2 x 2 ps),
+   one every 2 ps, joined by straight lines, so every point is a breakpoint)
+   are added to each input from 80 ps before to 220 ps after its clock's
+   50 % crossing. A noiseless ramp from -40 to +50 mV in 1 mV steps first
+   finds each sampler's threshold. A first noisy pass then places 104
+   decisions on 13 levels within +-1.5 mV of it, and a second 176 decisions
+   on 11 levels within +-2.5 sigma of the first pass's fit, each pass in a
+   seeded random order.
+3. A maximum-likelihood probit fit, P(1) = Phi((x - mean) / sigma), over the
+   280 noisy decisions gives sigma and its standard error. The fit fails
+   where the decisions fall as the input rises, never overlap, or leave the
+   mean less than a sigma inside the levels.
+
+The figure rests on these assumptions:
+
+- Only the input pair and the tail switch make noise. The latch acts after
+  the pair's gain, and the reference ladder, the pad and the data source are
+  taken as noiseless.
+- The density at the start of the evaluation holds through the decision. The
+  pair's transconductance falls as its drains fall, so the late part of the
+  integration is noisier than modelled and the figure may read low.
+- Flicker noise is left out. Within one decision it acts as a slow offset,
+  which the trim and the offset rows cover.
+- Outside the window the input carries no noise. The sampler is in reset
+  there.
+
+| run | corner | density (nV/rtHz) | S0 (mV rms) | S1 (mV rms) | `noise_mv_rms` | CPU s |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/wendqs.toml blocks --corner tt`, commit 3206343, matched devices | tt | 2.356 | 0.314 +- 0.035 | 0.251 +- 0.027 | 0.314 | 115 |
+
+The +- figures are the fit's standard errors. The model's margins moved
+little with the measured noise, because the noise enters only the voltage
+margin and the bit-level lane's decisions. At tt the run above gave
+`margin_long_ui` 0.372 and `margin_short_ui` 0.384, with the same codes as
+the CI run of 482b7cc (0.372 and 0.384 with 1 mV assumed). The long route's
+voltage margin was 699.6 mV, against 695 mV in the Timing budget table.
 
 ## Liberty view
 

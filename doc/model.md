@@ -37,9 +37,9 @@ model.write_tables(figures, "long", "build/runs/blocks.ss/tables/long")
 | `Eye.opening(threshold)` | `Opening`: `is_open`, `left_s`, `right_s`, `width_s`, `width_ui`, `centre_s`, and the rail that bounds each edge |
 | `eye_closed(route)` | True when the eye has no opening at mid-level |
 | `budget(figures, route_name, dl_code, vref_code0, vref_code1, offsets_v=None)` | `Budget` at trained codes |
-| `centred_budget(route, aperture_s, step_s, duty_error_s=None, threshold_v=None)` | `Budget` with both instants at the eye's centre, which needs no decision map |
+| `centred_budget(route, aperture_s, step_s, duty_error_s=None, threshold_v=None, *, noise_v)` | `Budget` with both instants at the eye's centre, which needs no decision map |
 | `margin_scan(figures, route_name, vref_code0, vref_code1)` | setup and hold margin of each sampler at every delay code |
-| `write_tables(figures, route_name, folder, offsets_v=None, noise_v=1e-3, rj_rms_s=2e-12, seed=1)` | the folder of tables for the bit-level lane |
+| `write_tables(figures, route_name, folder, offsets_v=None, noise_v=None, rj_rms_s=2e-12, seed=1)` | the folder of tables for the bit-level lane |
 | `read_tables(folder)` | those tables back as arrays |
 | `crossing_delay(route)`, `context_levels(route)` | `t_x` and the 16 x 500 levels of `lvl_mv.txt`, in V |
 | `agreement_eye(route, bits, t_launch0, agg_t_phase, t0, t_stop, threshold, xtalk_lead=d_tx)` | `measure.eye`'s dict for the model's copy of a lane run |
@@ -133,8 +133,11 @@ the threshold:
     voltage margin = min(upper - threshold, threshold - lower) - ladder step/2 - Q sigma_n
 
 The ladder step is the largest step between adjacent taps of `vref_v`, half of
-which the trim may leave. sigma_n is the sampler's input noise, taken as
-1 mV rms because no noise run has been made.
+which the trim may leave. sigma_n is the samplers' input-referred noise,
+`sampler_noise_v` of the block figures, which the `blocks` bench measures at
+its corner (doc/datasheet.md, Sampler input noise). `budget()` takes it
+unless you pass `noise_v`, and `centred_budget()`, which has no figures,
+must be given it.
 
 ## Tables of the bit-level lane
 
@@ -145,7 +148,7 @@ level of each context comes from the edge responses by the same superposition
 as the eye, with every bit before b[m-2] equal to b[m-2] and no crosstalk.
 Crosstalk enters the bit-level lane as a uniform term up to the peak-distortion
 crosstalk (the larger of -X_up and X_lo). The noise, jitter and seed are
-arguments, by default 1 mV rms, 2 ps rms and 1.
+arguments, by default the figures' `sampler_noise_v`, 2 ps rms and 1.
 
 ## Eye for agreement
 
@@ -179,7 +182,7 @@ Every estimate rests on these, and `Budget.assumes` names the values used.
 - Crosstalk adds to the victim and depends only on the victim's level and
   the aggressor's edge. Both aggressors of a route share one phase.
 - Random jitter is Gaussian, 2 ps rms on each edge. Sampler input noise is
-  1 mV rms (assumed). There is no supply noise, no vref kickback and no
+  Gaussian, the `blocks` bench's measured figure at the corner. There is no supply noise, no vref kickback and no
   mismatch beyond the offsets given.
 - The decision map is the blocks bench's `s0_s` and `s1_s`, within
   `e2e_residual_s` of the end-to-end runs.
@@ -241,6 +244,7 @@ One JSON object a corner and bench run, SI units (s, V, A).
 | `step_max_s`, `step_min_s` | largest and smallest step of `dl_rise_s` |
 | `vref_v[32]` | each ladder tap's voltage at the corner (DC) |
 | `sampler_offset_v` | systematic input offset of the sampler (no mismatch): the value of `dq_in` - vref at which it decides 1 half of the time, so that its threshold is vref + offset |
+| `sampler_noise_v` | input-referred noise of the samplers, V rms, the larger of S0 and S1 (no mismatch), from `wendqs/sampler_noise.py`; must be positive |
 | `fingerprint_idsat_a` | saturation current of an NMOS 1 um / 0.15 um at VGS = VDS = vdd |
 
 Each route object:
