@@ -7,7 +7,7 @@
 * alters the strobes, the codes, the data pattern, the input offset and the
 * start-up charge.  Every stimulus is a bench source with real edges behind a
 * real impedance.
-.options klu reltol=2e-3 trtol=10 bypass=1
+.options klu reltol=2e-3 trtol=10 bypass=0
 
 * Bench timing: data edges 20 ps, the strobes 60 ps.  The script moves each
 * strobe to its own sampler's crossing; these delays put S0 near a falling

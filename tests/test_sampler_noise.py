@@ -225,3 +225,26 @@ def test_noise_sample_choice():
     assert sampler.noise_sample(7, "every") and not sampler.noise_sample(1, "none")
     with pytest.raises(ValueError):
         sampler.noise_sample(1, "some")
+
+
+def test_rough_fit_of_a_sharp_transition():
+    # one mixed level at 0 between all zeros at -0.25 mV and all ones at +0.25 mV
+    x = np.repeat([-0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3], 8)
+    b = np.repeat([0, 0, 0, 1, 1], 8)
+    b[16:21] = 1
+    with pytest.raises(ValueError):
+        N.probit_fit(x, b)
+    mean, sigma = N.rough_fit(x, b)
+    assert mean == pytest.approx(0.0, abs=1e-12) and sigma == pytest.approx(0.125e-3)
+    # the same in reverse order of the levels
+    assert N.rough_fit(x[::-1], b[::-1]) == (mean, sigma)
+
+
+def test_rough_fit_faults():
+    x = np.repeat([-1e-3, 0.0, 1e-3], 4)
+    with pytest.raises(ValueError, match="no level"):
+        N.rough_fit(x, np.r_[np.zeros(4, int), [0, 1, 0, 1], [0, 1, 1, 1]])
+    with pytest.raises(ValueError, match="monotonic"):
+        N.rough_fit(x, np.r_[np.ones(4, int), [0, 1, 0, 1], np.zeros(4, int)])
+    with pytest.raises(ValueError, match="for"):
+        N.rough_fit(x, [0, 1])

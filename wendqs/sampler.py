@@ -564,7 +564,7 @@ def quiet_level(run: Run, k: int) -> float:
     return window_mean(run.wave["time"], run.wave["v(dq_in)"], s + 150e-12, s + 350e-12)
 
 
-def park(bench: Bench, edge: str, distance: float = PARK, say=print) -> list[float]:
+def park(bench: Bench, edge: str, distance: float = PARK, say=print, reach: float = PARK_REACH) -> list[float]:
     """Step 2's crossing code, in time: with the pattern `edge` and both
     references at mid, each strobe is moved until its sampler's decision
     flips, then parked a little past that point."""
@@ -580,7 +580,7 @@ def park(bench: Bench, edge: str, distance: float = PARK, say=print) -> list[flo
     try:
         # an early strobe sees the bit before the crossing: S0 a falling edge in 1010, S1 a rising one
         early = (1, 0) if edge == "1010" else (0, 1)
-        flips = bisect_phase_pair(decide, -PARK_REACH, PARK_REACH, PARK_RESOLUTION, early)
+        flips = bisect_phase_pair(decide, -reach, reach, PARK_RESOLUTION, early)
     except ValueError as e:
         raise BenchError(f"no data crossing near the strobes: {e}") from None
     bench.set_strobes([f + distance for f in flips])
@@ -656,7 +656,7 @@ class Crossing:
     vx: float
 
 
-def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
+def trim(bench: Bench, distance: float = PARK, say=print, reach: float = PARK_REACH) -> dict:
     figs: dict[str, float] = {}
     ladder = ladder_taps(bench)
     say("ladder taps (mV): " + " ".join(f"{v * 1e3:.1f}" for v in ladder))
@@ -667,7 +667,7 @@ def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
         if all(done):
             break
         say(f"strobes to their crossings ({edge}, references at mid)")
-        flips = park(bench, edge, distance, say)
+        flips = park(bench, edge, distance, say, reach)
         found, last = {}, {}
         for pattern in PATTERNS:
             say(f"pattern {pattern}: scan")
@@ -740,6 +740,8 @@ def main(argv=None) -> int:
     ap.add_argument("--rundir")
     ap.add_argument("--park", type=float, default=PARK * 1e12,
                     help="ps past each sampler's flip at which its strobe is parked")
+    ap.add_argument("--park-reach", type=float, default=PARK_REACH * 1e12,
+                    help="ps either side of the deck's strobe delays that the strobe search covers")
     ap.add_argument("--noise", choices=("first", "every", "none"), default="first",
                     help="samples that also measure the input-referred noise: the first of a "
                          "draw (and a run without mismatch), every one, or none")
@@ -754,7 +756,7 @@ def main(argv=None) -> int:
         print(f"wendqs sampler at corner {setup.corner} (vdd {setup.vdd} V), seed {setup.seed}, "
               f"{'with' if mismatch else 'without'} mismatch")
         bench = Bench(setup)
-        figs = trim(bench, args.park * 1e-12)
+        figs = trim(bench, args.park * 1e-12, reach=args.park_reach * 1e-12)
         runs, sim_ns = bench.runs, bench.sim_ns
         cpu_ng = bench.close()
         bench = None

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
@@ -18,6 +17,9 @@ ROOT = spice.ROOT
 RUNS = ROOT / "build" / "runs" / "sampler_corners"
 MAX_RUNS = 2
 SEEDS = tuple(range(1, 6))
+# the strobe search reaches this far from the deck's delays, which suit tt:
+# at fs_hot the samplers sample about 12 ps later (the aperture's 50 % point)
+PARK_REACH = 30e-12
 
 # Skewed transistors at the slow and the fast corner's supply and
 # temperature; the passives stay typical, as neither skew moves them
@@ -70,7 +72,8 @@ def trim_run(corner: spice.Corner, seed: int) -> dict:
                SIGNOFF_DIR=str(rundir))
     env.pop("SIGNOFF_NETLIST", None)
     t0 = time.time()
-    proc = subprocess.run([sys.executable, "-m", "wendqs.sampler", "--noise", "none"], cwd=ROOT, env=env,
+    proc = subprocess.run([sys.executable, "-m", "wendqs.sampler", "--noise", "none",
+                           "--park-reach", f"{PARK_REACH * 1e12:g}"], cwd=ROOT, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (rundir / "bench.log").write_text(proc.stdout)
     result = {"corner": corner.name, "seed": seed, "wall_s": time.time() - t0}
@@ -136,6 +139,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="the samplers at the kit's sf and fs corners")
     ap.add_argument("--conditions", default=",".join(CONDITIONS))
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch samples a condition")
+    ap.add_argument("--trim-only", action="store_true", help="leave out the blocks bench's sampler figures")
     args = ap.parse_args(argv)
     names = [c for c in args.conditions.split(",") if c]
     bad = [c for c in names if c not in CONDITIONS]
@@ -159,7 +163,8 @@ def main(argv=None) -> int:
               ", ".join(f"{k} {v:.4g}" for k, v in r.items() if isinstance(v, float))), flush=True)
         return kind, r
 
-    jobs = [("blocks", c, 0) for c in conditions] + [("trim", c, s) for c in conditions for s in seeds]
+    jobs = [] if args.trim_only else [("blocks", c, 0) for c in conditions]
+    jobs += [("trim", c, s) for c in conditions for s in seeds]
     with ThreadPoolExecutor(MAX_RUNS) as ex:
         done = list(ex.map(one, jobs))
     figures = [r for k, r in done if k == "blocks"]
@@ -173,8 +178,13 @@ def main(argv=None) -> int:
     print(text)
     for c in conditions:
         ok = [t for t in trims if t["corner"] == c.name and "error" not in t]
-        worst = max((t["offset_trimmed_mv"] for t in ok), default=math.nan)
-        print(f"{c.name}: {len(ok)} of {len(seeds)} samples trimmed, worst trimmed offset {worst:.1f} mV")
+        print(f"{c.name}_samples_trimmed = {len(ok)}")
+        if ok:
+            print(f"{c.name}_offset_trimmed_mv = {max(t['offset_trimmed_mv'] for t in ok):.6g}")
+        for f in figures:
+            if f["corner"] == c.name and "error" not in f:
+                for k in ("aperture_ps", "offset_s0_mv", "offset_s1_mv", "noise_mv_rms"):
+                    print(f"{c.name}_{k} = {f[k]:.6g}")
     failed = sum("error" in r for _, r in done)
     print(f"cpu_s = {cpu:.0f}")
     print(f"wall_s = {time.time() - t0:.0f}")

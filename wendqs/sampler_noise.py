@@ -99,6 +99,25 @@ def probit_fit(inputs, bits) -> ProbitFit:
     return ProbitFit(float(mean), float(sigma), float(math.sqrt(cov[1, 1])), int(x.size))
 
 
+def rough_fit(levels, bits) -> tuple[float, float]:
+    """Mean and sigma of a transition too sharp for the probit fit: the
+    middle and a quarter of the gap between the highest level of all zeros
+    and the lowest level of all ones, which must lie above it."""
+    x = measure._vector(levels, "levels", min_len=2)
+    b = measure._bits(bits, "bits")
+    if b.size != x.size:
+        raise ValueError(f"{x.size} levels for {b.size} decisions")
+    share = {float(v): b[x == v].mean() for v in np.unique(x)}
+    zeros = [v for v, p in share.items() if p == 0]
+    ones = [v for v, p in share.items() if p == 1]
+    if not zeros or not ones:
+        raise ValueError("no level of all zeros or none of all ones")
+    lo, hi = max(zeros), min(ones)
+    if hi <= lo or any(p not in (0, 1) and not lo < v < hi for v, p in share.items()):
+        raise ValueError("the decisions are not monotonic in the level")
+    return 0.5 * (lo + hi), 0.25 * (hi - lo)
+
+
 def worst_sigma(fits) -> float:
     """The larger noise of the samplers."""
     fits = list(fits)
@@ -304,16 +323,21 @@ def measure_noise(ctx: Context, seed: int = SEED, say=print) -> dict:
              for th in threshold]
     draws = [noise_draws(rng, first[0].size, rms) for _ in range(2)]
     got1 = run_pass(ctx, "first", first, draws)
+    # a transition within one or two levels is placed by its gap alone
     fits = []
     for k in range(2):
         try:
-            fits.append(probit_fit(first[k], got1[k]))
-        except ValueError as e:
-            raise NoiseError(f"{SAMPLERS[k]} first pass: {e}") from None
-    say("  first pass: " + ", ".join(f"{SAMPLERS[k]} {f.sigma * 1e3:.3f} mV" for k, f in enumerate(fits)))
+            f = probit_fit(first[k], got1[k])
+            fits.append((f.mean, f.sigma))
+        except ValueError:
+            try:
+                fits.append(rough_fit(first[k], got1[k]))
+            except ValueError as e:
+                raise NoiseError(f"{SAMPLERS[k]} first pass: {e}") from None
+    say("  first pass: " + ", ".join(f"{SAMPLERS[k]} {f[1] * 1e3:.3f} mV" for k, f in enumerate(fits)))
 
-    second = [shuffled(f.mean + f.sigma * np.linspace(-SECOND_SIGMAS, SECOND_SIGMAS, SECOND_LEVELS),
-                       SECOND_REPEATS, rng) for f in fits]
+    second = [shuffled(mean + sigma * np.linspace(-SECOND_SIGMAS, SECOND_SIGMAS, SECOND_LEVELS),
+                       SECOND_REPEATS, rng) for mean, sigma in fits]
     draws = [noise_draws(rng, second[0].size, rms) for _ in range(2)]
     got2 = run_pass(ctx, "second", second, draws)
     final = []
