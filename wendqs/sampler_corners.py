@@ -14,7 +14,7 @@ from pathlib import Path
 from . import blocks, lane, spice
 
 ROOT = spice.ROOT
-RUNS = ROOT / "build" / "runs" / "sampler_corners"
+RUNS = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "sampler_corners")
 MAX_RUNS = 2
 SEEDS = tuple(range(1, 6))
 # the strobe search reaches this far from the deck's delays, which suit tt:

@@ -542,6 +542,7 @@ The figure rests on these assumptions:
 | run | corner | density (nV/rtHz) | S0 (mV rms) | S1 (mV rms) | `noise_mv_rms` | CPU s |
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/wendqs.toml blocks --corner tt`, commit 3206343, matched devices | tt | 2.356 | 0.314 +- 0.035 | 0.251 +- 0.027 | 0.314 | 115 |
+| `signoff sim signoff/wendqs.toml sampler --corner tt`, commit dce5b1a, sample 1 | tt | 2.345 | 0.301 +- 0.034 | 0.262 +- 0.030 | 0.301 | 114 |
 
 The +- figures are the fit's standard errors. The model's margins moved
 little with the measured noise, because the noise enters only the voltage
