@@ -452,6 +452,60 @@ there, and both were mended. They are held at ss_cold by
 | delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | goals `spec.dl_min_step`, `spec.dl_duty` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | goal `spec.aperture` |
 
+## Samplers at the SF and FS corners (schematic)
+
+`make sampler-corners` runs the samplers at the kit's sf and fs model
+corners, each at the slow corner's supply and temperature (1.71 V, 125 C,
+"hot") and at the fast one's (1.89 V, -40 C, "cold"), with typical resistors
+and capacitors. At each point it runs the `blocks` bench's sampler decks on
+matched devices (aperture, systematic offset and input noise) and the
+`sampler` bench's trim on five fixed-seed mismatch samples, two ngspice runs
+at once. Its strobe search reaches 30 ps either side of the deck's delays,
+against 8 ps in CI. `make sampler-corners` at commit 11c2a23 (schematic
+samplers, 1,737 CPU s, 934 s of wall) gave:
+
+| point | aperture (ps) | its 50 % point (ps) | offset S0 / S1 (mV) | noise (mV rms) |
+|---|---|---|---|---|
+| sf, hot | 22.3 | 21.4 | 12.97 / 12.59 | 0.391 |
+| sf, cold | 16.4 | 14.8 | 18.04 / 17.67 | 0.284 |
+| fs, hot | **36.3** | 35.2 | 4.79 / 4.38 | 0.337 |
+| fs, cold | **26.6** | 24.9 | 9.47 / 9.85 | 0.253 |
+| tt (`blocks`, commit 3206343) | 23.4 | 23.0 | 11.94, mean | 0.314 |
+
+| point | samples trimmed | trimmed codes S0 / S1 | own offsets (mV) | trimmed offset, worst (mV) | CPU s a sample |
+|---|---|---|---|---|---|
+| sf, hot | 5 of 5 | 9-11 / 9-11 | 5.8 to 17.5 / 3.8 to 11.5 | 77.6 | 36-42 |
+| sf, cold | 5 of 5 | 10-12 / 9-12 | 8.0 to 20.5 / 6.8 to 14.4 | 82.3 | 102-145 |
+| fs, hot | 5 of 5 | 10-11 / 12-16 | -0.6 to 10.0 / 0.9 to 7.0 | 68.1 | 20-23 |
+| fs, cold | 5 of 5 | 10-11 / 10 | 2.3 to 12.2 / -0.6 to 8.0 | 76.7 | 40-50 |
+
+Every sampler decides and every sample trims at the four points. The trim
+leaves 47 to 83 mV, as it does at tt (66.5 to 86.0 mV, see Reference trim on
+transistors), so the skewed corners add no failure of their own to the
+trim's. The aperture at fs, hot (36.3 ps) is as long as at ss (35.4 ps) and
+over the 25 ps target, as is fs, cold (26.6 ps). These belong to the
+aperture goal's pending row.
+
+The first run, at commit dce5b1a, failed in three ways, each mended before the
+run above:
+
+- At sf, cold no sample trimmed. The sampler bench's operating point was
+  false with device bypass on (`doc/notes/sampler_corners_false_op.md`).
+  `benches/sampler.sp` now runs without bypass, and the `sampler_sf_cold`
+  bench of `signoff/wendqs.toml` holds the case in CI (row
+  `sampler_sf_cold_trims`). At tt the change moved sample 13, the worst of
+  the 20 in the run before it, from 86.04 to 86.10 mV (a standalone run on
+  signoff's header for that sample), and added about 12 % to its CPU. At sf,
+  hot and fs, cold, which trimmed in both runs, the same samples moved by up
+  to 15 mV either way, a code or two of the trim. A single sample's trimmed
+  offset is not resolved better than that.
+- At fs, hot no sample trimmed. The samplers sample about 12 ps later there
+  than at tt, so neither strobe met its data crossing inside the bench's 8 ps
+  search, and the run now reaches 30 ps.
+- At fs, cold the noise fit failed on S1's first pass, whose decisions
+  turned within one level. Such a pass is now placed by the gap between its
+  levels of all zeros and all ones.
+
 ## Reference trim on transistors (schematic)
 
 Training step 4 trims each sampler's tap at its own crossing code. On
@@ -520,7 +574,9 @@ small-signal noise run to a transient in three steps:
    finds each sampler's threshold. A first noisy pass then places 104
    decisions on 13 levels within +-1.5 mV of it, and a second 176 decisions
    on 11 levels within +-2.5 sigma of the first pass's fit, each pass in a
-   seeded random order.
+   seeded random order. Where the first pass turns within a level or two,
+   too sharp to fit, the second is centred on the gap between its levels of
+   all zeros and of all ones, with a quarter of that gap as sigma.
 3. A maximum-likelihood probit fit, P(1) = Phi((x - mean) / sigma), over the
    280 noisy decisions gives sigma and its standard error. The fit fails
    where the decisions fall as the input rises, never overlap, or leave the
@@ -543,10 +599,16 @@ The figure rests on these assumptions:
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/wendqs.toml blocks --corner tt`, commit 3206343, matched devices | tt | 2.356 | 0.314 +- 0.035 | 0.251 +- 0.027 | 0.314 | 115 |
 | `signoff sim signoff/wendqs.toml sampler --corner tt`, commit dce5b1a, sample 1 | tt | 2.345 | 0.301 +- 0.034 | 0.262 +- 0.030 | 0.301 | 114 |
+| `sampler_noise.input_noise` alone, commit 2b752f0, matched devices | ss | 3.616 | 0.350 +- 0.037 | 0.341 +- 0.036 | 0.350 | 111 |
+| `sampler_noise.input_noise` alone, commit 2b752f0, matched devices | ff | 1.737 | 0.288 +- 0.031 | 0.217 +- 0.024 | 0.288 | 108 |
 
-The +- figures are the fit's standard errors. The model's margins moved
-little with the measured noise, because the noise enters only the voltage
-margin and the bit-level lane's decisions. At tt the run above gave
+The +- figures are the fit's standard errors. S0 and S1 are the same
+circuit, so their difference is the fit's scatter, and the larger of the two
+reads high by about a standard error. The density at ss is half as large
+again as at tt, but the slower integration there narrows the noise bandwidth,
+so sigma rises by a tenth. The timing margins did not
+move with the measured noise, because the noise enters only the voltage
+margin and the bit-level lane's decisions. At tt the `blocks` run above gave
 `margin_long_ui` 0.372 and `margin_short_ui` 0.384, with the same codes as
 the CI run of 482b7cc (0.372 and 0.384 with 1 mV assumed). The long route's
 voltage margin was 699.6 mV, against 695 mV in the Timing budget table.
@@ -696,6 +758,7 @@ was not drawn again for this one.
 
 ## Not yet characterised
 
-Mismatch in any block but the samplers, SF/FS corners, supply noise, ESD
-stress, and layout of any block but the delay line. The pending list
+Mismatch in any block but the samplers, SF/FS corners of any block but the
+samplers, supply noise, ESD stress, and layout of any block but the delay
+line. The pending list
 (`signoff/pending`) holds every row not met.

@@ -17,7 +17,13 @@ dynamic gmin stepping to the right point (238 uA, taps 734 to 1156 mV), and so
 does the vref block alone with bypass on.
 
 **Fix.** `benches/sampler.sp` turns device bypass off. The bench's own check of
-the ladder's taps caught the false point, and stays.
+the ladder's taps caught the false point, and stays. In `make
+sampler-corners` at commit 11c2a23 every one of the five samples at sf_cold
+then trimmed (worst trimmed offset 82.3 mV, 102 to 145 CPU s a sample). At tt
+the change moved sample 13 of the CI draw from 86.04 to 86.10 mV and added
+about 12 % to its CPU. Bypass had also moved the trim elsewhere: at sf_hot
+and fs_cold the same samples' trimmed offsets changed by up to 15 mV either
+way, a code or two.
 
 **Held by.** The `sampler_sf_cold` bench of `signoff/wendqs.toml` runs the trim on
 one mismatch sample at sf_cold, and its row `sampler_sf_cold_trims` needs that
