@@ -785,7 +785,12 @@ def test_closed_eyes_open_and_slow_routes():
     assert "long" not in got
     assert got["short"].margin_ui < 0
     assert "input noise 0.30 mV rms" in got["short"].assumes
-    assert asked
+    assert asked == [1]
+    # two closed routes measure the noise once
+    asked.clear()
+    got = B.closed_eyes({"long": _rc_edges(800e-12), "short": _rc_edges(800e-12, route="short")}, VDD,
+                        lambda: asked.append(1) or 3e-4)
+    assert sorted(got) == ["long", "short"] and asked == [1]
 
 
 def test_closed_eyes_measure_no_noise_for_open_routes():

@@ -1006,8 +1006,8 @@ def _task(name: str, fn: str, args: tuple):
 
 
 PART_OF = {"edges": "edges", "dl_map": "delay map", "tdec": "decision instants",
-           "sampler_noise": "sampler noise", "sampler": "sampler", "e2e": "end to end", "dl_sens": "sensitivity",
-           "vref": "vref and fingerprint", "fingerprint": "vref and fingerprint"}
+           "sampler_noise": "sampler noise", "sampler": "sampler", "e2e": "end to end",
+           "dl_sens": "sensitivity", "vref": "vref and fingerprint", "fingerprint": "vref and fingerprint"}
 
 
 @dataclass
@@ -1339,11 +1339,12 @@ class ClosedEye:
 def closed_eyes(edges: dict, vdd: float, noise) -> dict:
     """Routes whose peak-distortion eye is closed at mid-level, each with the
     margin of an instant at its centre, no aperture or delay step counted;
-    noise() gives the samplers' input noise, measured only for such a route.
+    noise() gives the samplers' input noise, called once and only for such a route.
     A route whose settled levels lie within SWING_MIN of the supply of each
     other has no swing to build pulses from: its eye is closed, with the
     margin of a zero-width eye."""
     out = {}
+    noise_v = None
     for r, e in edges.items():
         if r.startswith("_"):
             continue
@@ -1356,7 +1357,9 @@ def closed_eyes(edges: dict, vdd: float, noise) -> dict:
             continue
         route = model.parse_route(e.to_json(), UI, r, timing=False)
         if model.eye_closed(route):
-            b = model.centred_budget(route, 0.0, 0.0, noise_v=noise())
+            if noise_v is None:
+                noise_v = noise()
+            b = model.centred_budget(route, 0.0, 0.0, noise_v=noise_v)
             out[r] = ClosedEye(b.margin_ui, b.assumes)
     return out
 

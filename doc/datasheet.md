@@ -604,7 +604,7 @@ The figure rests on these assumptions:
 
 The +- figures are the fit's standard errors. S0 and S1 are the same
 circuit, so their difference is the fit's scatter, and the larger of the two
-reads high by about a standard error. The density at ss is half as large
+reads high by about half a standard error. The density at ss is half as large
 again as at tt, but the slower integration there narrows the noise bandwidth,
 so sigma rises by a tenth. The timing margins did not
 move with the measured noise, because the noise enters only the voltage
