@@ -593,7 +593,10 @@ The figure rests on these assumptions:
 - Flicker noise is left out. Within one decision it acts as a slow offset,
   which the trim and the offset rows cover.
 - Outside the window the input carries no noise. The sampler is in reset
-  there.
+  there. A run at tt with the window widened to 150 ps before and 400 ps
+  after the edge (`input_noise` alone, commit 836eac8, 197 CPU s) gave 0.272
+  and 0.294 mV for S0 and S1, against 0.314 and 0.251 mV, the same within the
+  fit's scatter.
 
 | run | corner | density (nV/rtHz) | S0 (mV rms) | S1 (mV rms) | `noise_mv_rms` | CPU s |
 |---|---|---|---|---|---|---|
