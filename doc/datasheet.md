@@ -594,7 +594,7 @@ The figure rests on these assumptions:
   which the trim and the offset rows cover.
 - Outside the window the input carries no noise. The sampler is in reset
   there. A run at tt with the window widened to 150 ps before and 400 ps
-  after the edge (`input_noise` alone, commit 836eac8, 197 CPU s) gave 0.272
+  after the edge (`input_noise` alone, commit 4f7a86e, 197 CPU s) gave 0.272
   and 0.294 mV for S0 and S1, against 0.314 and 0.251 mV, the same within the
   fit's scatter.
 
