@@ -12,6 +12,7 @@ from wendqs import lane, measure, model, prbs
 CASES = Path(__file__).parent / "cases"
 UI = 500e-12
 PS = 1e-12
+UNIT_TEST_NOISE_V = 1e-3                 # a unit test's sampler noise, no run's figure
 TAU = 200e-12
 E = math.exp(-UI / TAU)                  # e^-2.5 = 0.082085
 MID = 0.5
@@ -105,6 +106,7 @@ def figures_dict(**kw):
         # tap 16 sits exactly at 0.5 V, 0.4 V / 31 a step
         "vref_v": (0.5 + (np.arange(32) - 16) * 0.4 / 31).tolist(),
         "sampler_offset_v": 0.0,
+        "sampler_noise_v": UNIT_TEST_NOISE_V,
         "fingerprint_idsat_a": 5e-4,
     }
 
@@ -230,7 +232,8 @@ def test_closed_eye_and_its_margin():
     route = model.parse_route(figures_dict(xtalk=x)["routes"]["long"], UI, "long", timing=False)
     assert route.s0_s is None
     assert model.eye_closed(route)
-    b = model.centred_budget(route, aperture_s=25 * PS, step_s=20 * PS, duty_error_s=11 * PS)
+    b = model.centred_budget(route, aperture_s=25 * PS, step_s=20 * PS, duty_error_s=11 * PS,
+                             noise_v=UNIT_TEST_NOISE_V)
     assert b.margin_s == pytest.approx(-DEDUCTION, abs=0.01 * PS)
     assert b.margin_ui < 0
     assert not b.samplers[0].opening.is_open
@@ -249,7 +252,7 @@ def test_centred_instant_gives_the_plain_form(rc):
     # DCD = 15 ps (measured 11 is smaller), aperture 25 ps, step 20 ps:
     # (482.87 - 28.14 - 15 - 25)/2 - 20 = 187.37 ps = 0.3747 UI
     b = model.centred_budget(rc.route("long"), aperture_s=25 * PS, step_s=20 * PS,
-                             duty_error_s=11 * PS)
+                             duty_error_s=11 * PS, noise_v=UNIT_TEST_NOISE_V)
     width = RIGHT - LEFT
     plain = (width - 2 * Q * 2 * PS - 15 * PS - 25 * PS) / 2 - 20 * PS
     assert b.margin_s == pytest.approx(plain, abs=0.3 * PS)
@@ -315,6 +318,34 @@ def test_voltage_budget(rc):
     assert s.voltage_margin_v == pytest.approx(1 - math.exp(-1.9) - 0.5 - 0.2 / 31 - Q * 1e-3,
                                                abs=1e-4)
     assert b.eye_height_v == pytest.approx(HEIGHT, abs=1e-3)
+
+
+def test_budget_takes_the_figures_noise():
+    # the figures' 0.3 mV and an explicit 2 mV: the voltage margin moves by Q x 1.7 mV
+    f = model.parse_figures(figures_dict() | {"sampler_noise_v": 0.3e-3}, "test")
+    own = model.budget(f, "long", 190, 16, 16)
+    given = model.budget(f, "long", 190, 16, 16, noise_v=2e-3)
+    assert own.noise_rms_v == 0.3e-3 and given.noise_rms_v == 2e-3
+    assert own.voltage_margin_v - given.voltage_margin_v == pytest.approx(Q * 1.7e-3, abs=1e-9)
+    assert "input noise 0.30 mV rms" in own.assumes
+    assert own.figures()["noise_mv"] == pytest.approx(0.3)
+
+
+def test_figures_need_the_sampler_noise():
+    d = figures_dict()
+    del d["sampler_noise_v"]
+    with pytest.raises(model.FiguresError, match="sampler_noise_v"):
+        model.parse_figures(d, "test")
+    for bad in (0.0, -1e-3, "1e-3", float("nan")):
+        with pytest.raises(model.FiguresError, match="sampler_noise_v"):
+            model.parse_figures(figures_dict() | {"sampler_noise_v": bad}, "test")
+
+
+def test_tables_take_the_figures_noise(tmp_path):
+    f = model.parse_figures(figures_dict() | {"sampler_noise_v": 0.27e-3}, "test")
+    assert model.read_tables(model.write_tables(f, "long", tmp_path / "a"))["noise_mv"] == 0.27
+    t = model.read_tables(model.write_tables(f, "long", tmp_path / "b", noise_v=0.5e-3))
+    assert t["noise_mv"] == 0.5
 
 
 def test_margin_scan_follows_the_code(rc):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cores, measure, spice
+from . import cores, measure, sampler_noise, spice
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "sampler.sp"
@@ -408,8 +408,9 @@ def deck_delays(text: str) -> tuple[float, float]:
 
 def make_setup(args) -> Setup:
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    if corner not in spice.CORNERS:
-        raise BenchError(f"unknown corner {corner!r}")
+    if corner not in spice.CORNERS and not (os.environ.get("SIGNOFF_HEADER")
+                                            and os.environ.get("SIGNOFF_VDD")):
+        raise BenchError(f"unknown corner {corner!r} (another corner needs SIGNOFF_HEADER and SIGNOFF_VDD)")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner].vdd)
     seed = int(os.environ.get("SIGNOFF_SEED") or args.seed)
     rundir = Path(os.environ.get("SIGNOFF_DIR") or args.rundir
@@ -563,7 +564,7 @@ def quiet_level(run: Run, k: int) -> float:
     return window_mean(run.wave["time"], run.wave["v(dq_in)"], s + 150e-12, s + 350e-12)
 
 
-def park(bench: Bench, edge: str, distance: float = PARK, say=print) -> list[float]:
+def park(bench: Bench, edge: str, distance: float = PARK, say=print, reach: float = PARK_REACH) -> list[float]:
     """Step 2's crossing code, in time: with the pattern `edge` and both
     references at mid, each strobe is moved until its sampler's decision
     flips, then parked a little past that point."""
@@ -579,7 +580,7 @@ def park(bench: Bench, edge: str, distance: float = PARK, say=print) -> list[flo
     try:
         # an early strobe sees the bit before the crossing: S0 a falling edge in 1010, S1 a rising one
         early = (1, 0) if edge == "1010" else (0, 1)
-        flips = bisect_phase_pair(decide, -PARK_REACH, PARK_REACH, PARK_RESOLUTION, early)
+        flips = bisect_phase_pair(decide, -reach, reach, PARK_RESOLUTION, early)
     except ValueError as e:
         raise BenchError(f"no data crossing near the strobes: {e}") from None
     bench.set_strobes([f + distance for f in flips])
@@ -655,7 +656,7 @@ class Crossing:
     vx: float
 
 
-def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
+def trim(bench: Bench, distance: float = PARK, say=print, reach: float = PARK_REACH) -> dict:
     figs: dict[str, float] = {}
     ladder = ladder_taps(bench)
     say("ladder taps (mV): " + " ".join(f"{v * 1e3:.1f}" for v in ladder))
@@ -666,7 +667,7 @@ def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
         if all(done):
             break
         say(f"strobes to their crossings ({edge}, references at mid)")
-        flips = park(bench, edge, distance, say)
+        flips = park(bench, edge, distance, say, reach)
         found, last = {}, {}
         for pattern in PATTERNS:
             say(f"pattern {pattern}: scan")
@@ -721,6 +722,17 @@ def trim(bench: Bench, distance: float = PARK, say=print) -> dict:
     return figs
 
 
+def noise_sample(seed: int, which: str) -> bool:
+    """Whether a sample measures the noise.  signoff numbers the samples of
+    a draw 1, 2, ... in the last four digits of the seed; seed 0 has no
+    mismatch."""
+    if which not in ("first", "every", "none"):
+        raise ValueError(f"unknown noise choice {which!r}")
+    if which == "first":
+        return seed == 0 or seed % 10_000 == 1
+    return which == "every"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="wendqs sampler bench (reference trim with mismatch)")
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -728,6 +740,11 @@ def main(argv=None) -> int:
     ap.add_argument("--rundir")
     ap.add_argument("--park", type=float, default=PARK * 1e12,
                     help="ps past each sampler's flip at which its strobe is parked")
+    ap.add_argument("--park-reach", type=float, default=PARK_REACH * 1e12,
+                    help="ps either side of the deck's strobe delays that the strobe search covers")
+    ap.add_argument("--noise", choices=("first", "every", "none"), default="first",
+                    help="samples that also measure the input-referred noise: the first of a "
+                         "draw (and a run without mismatch), every one, or none")
     args = ap.parse_args(argv)
     cpu0 = resource.getrusage(resource.RUSAGE_SELF)
     t0 = time.time()
@@ -739,11 +756,21 @@ def main(argv=None) -> int:
         print(f"wendqs sampler at corner {setup.corner} (vdd {setup.vdd} V), seed {setup.seed}, "
               f"{'with' if mismatch else 'without'} mismatch")
         bench = Bench(setup)
-        figs = trim(bench, args.park * 1e-12)
+        figs = trim(bench, args.park * 1e-12, reach=args.park_reach * 1e-12)
         runs, sim_ns = bench.runs, bench.sim_ns
         cpu_ng = bench.close()
         bench = None
-    except (BenchError, ValueError, OSError) as e:
+        if noise_sample(setup.seed, args.noise):
+            print("input-referred noise (one noiseless ramp, two noisy passes, a probit fit)")
+            c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            _, noise = sampler_noise.input_noise(
+                setup.corner, setup.rundir / "noise", header=setup.header,
+                netlist=os.environ.get("SIGNOFF_NETLIST") or None, vdd=setup.vdd)
+            c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+            noise["noise_cpu_s"] = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+            figs.update(noise)
+            cpu_ng += noise["noise_cpu_s"]
+    except (BenchError, sampler_noise.NoiseError, ValueError, OSError) as e:
         if bench is not None:
             try:
                 bench.close()
