@@ -715,5 +715,5 @@ def test_garbled_strobe_fails(case, says):
 
 def test_centred_budget_without_strobe_says_so():
     route = model.parse_route(route_dict(), UI, "long", timing=False)
-    b = model.centred_budget(route, 0.0, 0.0)
+    b = model.centred_budget(route, 0.0, 0.0, noise_v=UNIT_TEST_NOISE_V)
     assert b.strobe is None and "no strobe crosstalk counted" in b.assumes

@@ -687,3 +687,46 @@ def extremes(t, v, t_start: float, t_stop: float) -> tuple[float, float]:
     ends = np.interp([t_start, t_stop], t, v)
     both = np.concatenate((inside, ends))
     return float(both.min()), float(both.max())
+
+
+def decisions(t, q, edges, vdd: float, read_after: float) -> list[int]:
+    """Each decision of a sampler, read on q at read_after past each strobe edge.
+
+    q must have left the band vdd/4..3vdd/4 by then: a sampler still
+    undecided at the read instant fails the measurement rather than count as
+    either bit.
+    """
+    t, q = _waveform(t, q)
+    edges = _vector(edges, "edges")
+    vdd = _positive(vdd, "vdd")
+    times = edges + _positive(read_after, "read_after")
+    if times.max() > t[-1] or times.min() < t[0]:
+        raise ValueError("a read instant lies outside the waveform")
+    level = np.interp(times, t, q)
+    bad = np.abs(level - vdd / 2) < vdd / 4
+    if np.any(bad):
+        i = int(np.argmax(bad))
+        raise ValueError(f"sampler undecided at {times[i]!r} s (q = {level[i]:.3f} V)")
+    return [int(x) for x in level > vdd / 2]
+
+
+def flip_threshold(offsets, bits) -> float:
+    """The input offset at which a sampler's decisions turn from 0 to 1.
+
+    offsets are the effective input offsets of its decisions (what the bench
+    added to the input less the reference's own displacement), bits the
+    decisions.  They must be separable, every 1 above every 0; the threshold
+    is the midpoint of the closest pair across the flip.
+    """
+    e = _vector(offsets, "offsets", min_len=2)
+    b = _bits(bits, "bits")
+    if b.size != e.size:
+        raise ValueError(f"{e.size} offsets for {b.size} decisions")
+    ones, zeros = e[b == 1], e[b == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError(f"the decisions never flip over {e.min():.4g} .. {e.max():.4g} "
+                         f"(all {'ones' if zeros.size == 0 else 'zeros'})")
+    if zeros.max() >= ones.min():
+        raise ValueError(f"the decisions are not monotonic in the offset: a 0 at "
+                         f"{zeros.max():.4g} and a 1 at {ones.min():.4g}")
+    return float(0.5 * (zeros.max() + ones.min()))

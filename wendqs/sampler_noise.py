@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import minimize
 from scipy.special import log_ndtr, ndtr
 
-from . import measure, sampler, spice
+from . import measure, spice
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "sampler_noise.sp"
@@ -273,7 +273,7 @@ def run_pass(ctx: Context, name: str, levels, noise=None) -> list[list[int]]:
         if e.size != cycles or np.max(np.abs(e - edge_times(k, cycles))) > 5e-12:
             raise NoiseError(f"{SAMPLERS[k]}: the clock edges are not where the noise was placed")
         try:
-            out.append(sampler.decisions(t, w[q], e, ctx.vdd, READ_AFTER))
+            out.append(measure.decisions(t, w[q], e, ctx.vdd, READ_AFTER))
         except ValueError as err:
             raise NoiseError(f"{SAMPLERS[k]}: {err}") from None
     return out
@@ -314,7 +314,7 @@ def measure_noise(ctx: Context, seed: int = SEED, say=print) -> dict:
 
     bits = run_pass(ctx, "ramp", [RAMP_LEVELS, RAMP_LEVELS])
     try:
-        threshold = [sampler.flip_threshold(RAMP_LEVELS, b) for b in bits]
+        threshold = [measure.flip_threshold(RAMP_LEVELS, b) for b in bits]
     except ValueError as e:
         raise NoiseError(f"noiseless ramp: {e}") from None
     say("  thresholds without noise: " + ", ".join(f"{x * 1e3:+.2f} mV" for x in threshold))
