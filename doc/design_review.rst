@@ -407,7 +407,13 @@ The drawn delay line, the flow and the Liberty view
      - minor
      - The model's sampler noise is an assumed 1 mV rms.
      - The sampler bench measures it and the model takes that figure.
-     - Not built yet: ``sampler_noise`` on ``signoff/pending``.
+     - The sampler bench prints ``noise_mv_rms`` (0.301 mV at tt, first
+       mismatch sample); ``blocks`` measures the noise at its corner, hands it
+       to the model for every margin and prints ``noise_mv_rms``
+       (``tests/test_sampler_noise.py``, ``tests/test_model.py``).
+       ``make sampler-corners`` gives the samplers' figures at sf and fs
+       (datasheet), and row ``sampler_sf_cold_trims`` holds the trim at sf,
+       1.89 V, -40 C in CI.
    * - X6
      - minor
      - The model imports from the lane bench's script, and the eye, trace
