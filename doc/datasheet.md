@@ -311,10 +311,9 @@ interval = 1 / (rate_V / drift_V + rate_T / drift_T)
 
 where drift_V and drift_T are the figures of the table and rate_V and rate_T
 the drift rates. The rates assumed here are 15 mV/s of supply (0.83 % of
-1.8 V a second) and 1 C/s. They are the example rates of the method that
-DDR3 SDRAM data sheets give for the interval between ZQ calibrations, which
-adds sensitivity times rate in the same way (for example the Nanya DDR3(L)
-2Gb SDRAM data sheet, note 23 to its timing parameters). With your own
+1.8 V a second) and 1 C/s. They are the example rates that DDR3 SDRAM data
+sheets give in their ZQ calibration section for the interval between
+calibrations, which adds sensitivity times rate in the same way. With your own
 rates, run `python -m wendqs.retrain tt=3.8,69 ss=2.9,248 ff=3.8,30
 --mv-per-s RATE --c-per-s RATE`.
 
