@@ -667,6 +667,20 @@ def _find(words: list[int], word: int, start: int) -> int | None:
     return None
 
 
+def _came_out(words: list[int], expect: list[int], start: int, label: str) -> tuple[int | None, str | None]:
+    """Where the run of words `expect` starts in `words` from `start` on, and
+    how it misses: never found, or cut or wrong from some word on."""
+    k = _find(words, expect[0], start)
+    if k is None:
+        return None, f"the first word taken {label} ({expect[0]:04x}) never came out"
+    got = words[k:k + len(expect)]
+    if got == expect:
+        return k, None
+    bad = next((j for j in range(len(got)) if got[j] != expect[j]), len(got))
+    return k, (f"{len(expect) - bad} of the {len(expect)} words taken {label} are missing "
+               f"or wrong from word {bad} on")
+
+
 def retrain_window(taken: list[tuple[float, int]], received: list[tuple[float, int]],
                    start_ns: float) -> tuple[dict, list[str]]:
     """The retraining window from the word log, and every way the words miss.
@@ -692,24 +706,15 @@ def retrain_window(taken: list[tuple[float, int]], received: list[tuple[float, i
     misses = []
 
     # Words taken before the start, then those taken after it
-    first = _find(words, before[0], 0)
-    if first is None:
-        return {}, [f"the first word taken ({before[0]:04x}) never came out"]
-    got = words[first:first + len(before)]
-    if got != before:
-        bad = next((k for k in range(len(got)) if got[k] != before[k]), len(got))
-        misses.append(f"{len(before) - bad} of the {len(before)} words taken before the start are missing "
-                      f"or wrong from word {bad} on")
-        return {}, misses
+    first, miss = _came_out(words, before, 0, "before the start")
+    if miss:
+        return {}, [miss]
     last = first + len(before) - 1
-    resume = _find(words, after[0], last + 1)
+    resume, miss = _came_out(words, after, last + 1, "after the training")
     if resume is None:
-        return {}, [f"the first word taken after the training ({after[0]:04x}) never came out"]
-    got = words[resume:resume + len(after)]
-    if got != after:
-        bad = next((k for k in range(len(got)) if got[k] != after[k]), len(got))
-        misses.append(f"{len(after) - bad} of the {len(after)} words taken after the training are missing "
-                      f"or wrong from word {bad} on")
+        return {}, [miss]
+    if miss:
+        misses.append(miss)
 
     # Time from taking to coming out, and the window on both sides
     latency = [received[first + k][0] - times_before[k] for k in range(len(before))]
