@@ -11,9 +11,9 @@ crossing, and the strobe pair leaves the TX through replicas of the data's
 final 2:1 mux and driver, so TX skew between DQ and DQS tracks over PVT.  On
 transistors the trim does not cancel a sampler's offset: in the lane, with
 matched devices, the trained taps sit 7 to 31 mV below the data's crossing
-level at tt, ss and ff, and over 20 mismatch samples at tt the sampler bench
-leaves 66.5 to 86.0 mV against the 15 mV stretch row (datasheet, "Reference
-trim on transistors").
+level at tt, ss and ff, and of 20 mismatch samples at tt the sampler bench
+trims 19, leaving 66.3 to 86.1 mV against the 15 mV stretch row, and one
+(seed 12) does not trim (datasheet, "Reference trim on transistors").
 
 ## Block diagram
 
@@ -59,14 +59,15 @@ built from block runs at the same corner ([`doc/model.md`](doc/model.md)).
 Lane figures are "schematic, delay line extracted".
 
 The figures come from one `.ci/run` in a fresh clone with an empty HOME on
-2026-12-22 (commit 482b7cc): the `lane`, `blocks`, `dl`, `sampler`, `logic`
-and `flow` benches of `signoff run signoff/wendqs.toml`, and `signoff run
-signoff/delay_line.toml` for the drawn delay line.  `lane` runs the block
-measurements of the long route, builds the model, trains the RTL on the
-model's bit-level lane in Icarus, and carries PRBS7 through the whole
-transistor lane (one DQ, the strobe pair and two PRBS7 neighbours on each
-route) on the codes that the logic found.  The rows marked `make dl-ff` come
-from that target's last run, outside CI.
+2026-12-22 (commit cc7dfe5): the `lane`, `blocks`, `dl`, `sampler`,
+`sampler_sf_cold`, `logic` and `flow` benches of `signoff run
+signoff/wendqs.toml`, `signoff run signoff/delay_line.toml` for the drawn
+delay line and `signoff run signoff/liberty.toml` for the Liberty view.
+`lane` runs the block measurements of the long route, builds the model,
+trains the RTL on the model's bit-level lane in Icarus, and carries PRBS7
+through the whole transistor lane (one DQ, the strobe pair and two PRBS7
+neighbours on each route) on the codes that the logic found.  The rows marked
+`make dl-ff` come from that target's last run, outside CI.
 
 | figure | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -74,38 +75,44 @@ from that target's last run, outside CI.
 | bit errors | 0 | 0 | 0 | 0 at every corner | `lane` | schematic, delay line extracted |
 | word errors at a fixed latency (20 words) | 0 | 0 | 0 | | `lane` | schematic, delay line extracted |
 | eye width at the sampler input (UI) | 0.980 | 0.981 | 0.979 | >= 0.5 at ss, extracted delay line | `lane` | schematic, delay line extracted |
-| eye height at the sampler input (mV) | 1751 | 1666 | 1852 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
-| delay code found by the logic | 145 | 72 | 194 | | `lane` (RTL on the model) | model |
+| eye height at the sampler input (mV) | 1751 | 1666 | 1865 | >= 500 at ss, extracted delay line | `lane` | schematic, delay line extracted |
+| delay code found by the logic | 145 | 72 | 195 | | `lane` (RTL on the model) | model |
 | vref codes found by the logic, S0 / S1 | 13 / 12 | 10 / 11 | 18 / 18 | | `lane` (RTL on the model) | model |
-| centring error, worse sampler (ps) | 12.1 | 6.9 | 23.8 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
-| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / +0.4 | +29.0 / +23.1 | | `lane` | model |
-| centring measured, S0 / S1 (ps) | -7.4 / -12.1 | -4.7 / -6.9 | +23.8 / +19.8 | | `lane` | schematic, delay line extracted |
-| model eye width error against the lane (%) | 1.58 | 1.44 | 1.55 | <= 20 | `lane` | model and schematic |
-| model eye height error against the lane (%) | 2.6 | 2.5 | 1.8 | <= 20 | `lane` | model and schematic |
-| timing margin at 1e-12, long route (UI) | 0.372 | 0.344 | 0.347 | >= 0.15 | `blocks` | model (estimate) |
-| timing margin at 1e-12, short route (UI) | 0.384 | 0.353 | 0.356 | >= 0.25 | `blocks` | model (estimate) |
+| centring error, worse sampler (ps) | 12.1 | 6.9 | 30.0 | <= 50 at ss, the logic's codes | `lane` | schematic, delay line extracted |
+| centring predicted, S0 / S1 (ps) | -4.1 / -8.4 | -2.8 / +0.4 | +34.4 / +25.8 | | `lane` | model |
+| centring measured, S0 / S1 (ps) | -7.4 / -12.1 | -4.7 / -6.9 | +30.0 / +23.2 | | `lane` | schematic, delay line extracted |
+| model eye width error against the lane (%) | 1.58 | 1.44 | 1.52 | <= 20 | `lane` | model and schematic |
+| model eye height error against the lane (%) | 2.6 | 2.5 | 1.0 | <= 20 | `lane` | model and schematic |
+| timing margin at 1e-12, long route (UI) | 0.332 | 0.291 | 0.307 | >= 0.15 | `blocks` | model (estimate) |
+| timing margin at 1e-12, short route (UI) | 0.363 | 0.327 | 0.339 | >= 0.25 | `blocks` | model (estimate) |
+| strobe crosstalk in the budget, each side, long / short (ps) | 20.2 / 10.6 | 26.6 / 12.9 | 14.6 / 8.9 | | `blocks` | model, from transistor runs |
+| sampler input noise, larger of S0 / S1 (mV rms) | 0.314 | 0.350 | 0.288 | | `blocks` | schematic |
 | training time, long route (us) | 75.7 | 77.4 | 76.4 | <= 100 (stretch) | `blocks` (RTL on the model) | model |
+| retraining interval, supply 15 mV/s and 1 C/s at once (s) | 3.84 | 2.96 | 3.58 | | `blocks` (`wendqs/retrain.py`) | model, from transistor runs |
 | end-to-end runs against the delay map, largest residual, long / short (ps) | 1.8 / 1.8 | 3.9 / 4.0 | 2.0 / 2.1 | 5 (the bench's own check) | `blocks` | schematic, delay line extracted |
 | vref ripple at the decision instants (mV p-p) | 4.8 | 4.9 | 6.8 | half a step | `lane` | schematic, delay line extracted |
-| trained taps less the data's crossing level at the sampler input, S0 / S1 (mV) | -9.8 / -22.9 | -19.8 / -7.4 | -31.1 / -30.7 | none (T6) | `lane` | schematic, delay line extracted |
+| trained taps less the data's crossing level at the sampler input, S0 / S1 (mV) | -9.8 / -22.9 | -19.8 / -7.4 | -31.6 / -31.1 | none (T6) | `lane` | schematic, delay line extracted |
 | neighbours' TX pad crossings less the victim's, DQ route (ps) | -1.6 | -1.8 | -1.7 | lined up | `lane` | schematic, delay line extracted |
-| strobe edge wander at `ck` / `cks`, peak to peak (ps) | 35.1 / 40.8 | 45.9 / 47.8 | 24.1 / 26.6 | none (budget term pending) | `lane` | schematic, delay line extracted |
+| strobe edge wander at `ck` / `cks`, peak to peak (ps) | 35.1 / 40.8 | 45.9 / 47.8 | 24.4 / 27.1 | none (the budget takes half of ck's worst spread a side) | `lane` | schematic, delay line extracted |
+| strobe edge wander at `cks` predicted, peak to peak / rms (ps) | 35.3 / 6.9 | 46.0 / 9.2 | 25.3 / 5.0 | measured 7.8 / 9.8 / 5.6 rms | `lane` | model |
 | strobe receive pads, lowest / highest (V) | -0.19 / 1.91 | -0.08 / 1.76 | -0.31 / 2.09 | kit's device ranges (exceeded, pending) | `lane` | schematic, delay line extracted |
 | DQ receive pad, lowest / highest (V) | -0.11 / 1.88 | -0.08 / 1.80 | -0.22 / 2.00 | kit's device ranges (exceeded at ff, pending) | `lane` | schematic, delay line extracted |
 | DQ TX pad, lowest / highest (V) | -0.06 / 1.87 | -0.05 / 1.77 | -0.07 / 1.96 | kit's device ranges (exceeded at ff by 12 mV) | `lane` | schematic, delay line extracted |
-| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.07 | 4.89 | none (target 2.5: unmet) | `lane` | schematic, delay line extracted |
+| energy, one DQ and 1/8 of the strobe pair (pJ/bit) | 4.48 | 4.07 | 4.89 | none (target 2.5: unmet, goal) | `lane` | schematic, delay line extracted |
 | delay line, largest step over 256 codes (ps) | | 9.60 | 10.50 | <= 25 at ss, extracted; target 17 at ff | `dl` (ss), `make dl-ff` (ff) | extracted |
-| delay line, smallest step (ps) | | **-5.70** | **-8.50** | target >= 0 (unmet) | `dl` (ss), `make dl-ff` (ff) | extracted |
+| delay line, smallest step (ps) | | **-5.70** | **-8.50** | target >= 0 (unmet, goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | delay line range (UI) | | 2.414 | 2.049 | >= 1.1 at ff, extracted | `dl` (every code at ss, codes 0 and 255 at ff) | extracted |
-| delay line's own duty error, worst code (ps) | | -36.9 | 12.6 | target 5 (unmet) | `dl` (ss), `make dl-ff` (ff) | extracted |
+| delay line's own duty error, worst code (ps) | | -36.9 | 12.6 | target 5 (unmet, goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | sparse delay map's largest error against every code (ps) | | 3.53 | 4.55 | target 5 (goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
-| sampler offset after the trim, worst of 20 mismatch samples (mV) | 86.0 | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
-| logic bench failures; unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
+| sampler offset after the trim, 20 mismatch samples (mV) | 19 trimmed, worst 86.1; seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| sampler trim at sf, 1.89 V, -40 C (samples trimmed) | 1 of 1 | | | >= 1 | `sampler_sf_cold` | schematic |
+| logic bench failures (retraining cases included); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.202 / +0.106 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
-| Liberty view of the word-side pins, rebuilt equal to `lib/` | 3 of 3 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.303 / +0.142 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| Liberty view of the lane macro (49 signal pins, 7 pg_pins, area 87,485 um2 estimated) | liberty check pass on 3 files; settings' capacitance within 0.001 % of a run again | | | pass | `signoff/liberty.toml` | schematic |
+| Liberty and Verilog views rebuilt equal to `lib/` | 4 of 4 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
 The `dl` bench runs at ss and ff only, the corners of its rows; its strobe is
@@ -119,43 +126,52 @@ short route on transistors at ss (`make lane-short`) was last run with the
 first delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV,
 centring 22.4 ps.
 
-CI (`.ci/run`) took 68.4 minutes and 8.06 CPU-hours on 8 cores in that run,
-with a peak load of 10.84.  It aims at 30 minutes and at most 3.5 CPU-hours;
-the CPU is over (pending row `ci_cpu_budget`).  Machines differ: the same
-benches took 24 minutes and 2.71 CPU-hours in a fresh-clone run of 067ad0f on
-a faster machine.  So `.ci/run` first times a fixed reference deck
-(`benches/reference.sp`, about a minute) alone and prints the total CPU also
-in units of that deck: 666 decks in the run of 482b7cc, where one deck took
-43.5 CPU s alone, and 536 in the run of e6dfb63 an hour earlier, where it took
-50.3 ([`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).
+CI (`.ci/run`) took 37.4 minutes and 4.06 CPU-hours on 8 cores in that run,
+with a peak load of 8.49.  It aims at 30 minutes and at most 3.5 CPU-hours;
+the CPU is over (pending row `ci_cpu_budget`).  Machines differ, and so do
+hours on one machine: the same benches took 24 minutes and 2.71 CPU-hours in
+a fresh-clone run of 067ad0f on a faster machine, and 68.4 minutes and 8.06
+CPU-hours in the run of 482b7cc here on a slower hour.  So `.ci/run` first
+times a fixed reference deck (`benches/reference.sp`, about a minute) alone
+and prints the total CPU also in units of that deck: 515.8 decks in the run
+of cc7dfe5, where one deck took 28.3 CPU s alone, and 666 in the run of
+482b7cc, where it took 43.5
+([`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the
 logic bench's whole takes first, then the lane bench's runs, whose chain is
 the longest); a run that waits for a core says so once, with the number of
 runs ahead of it.  `.ci/run` prints each stage's wall and CPU, the peak load
-and an estimate of the wall on a 2-core machine.  All three configurations
-ended SIGNOFF PASS: in `signoff/wendqs.toml` every row of the specification
-met, both goals met (the sparse map's error and the least settle), and the
-three faults caught.  `signoff run --release` on each configuration of
+and an estimate of the wall on a 2-core machine.  `signoff/crossed.toml`,
+`signoff/delay_line.toml` and `signoff/liberty.toml` ended SIGNOFF PASS, and
+`signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met, the
+three faults caught, three goals met (the sparse map's error, the least
+settle and the duty error's upper bound) and four goals open on the pending
+list (energy, the delay line's duty error and smallest step, the sampler's
+aperture).  `signoff run --release` on each configuration of
 06b7782 (a fresh clone, empty HOME, 2026-12-22) ended `SIGNOFF PASS crossed`,
 `SIGNOFF PASS delay_line` and `SIGNOFF PASS wendqs` (wendqs in 105 minutes of
 wall, sharing the machine with other runs).
 
 Block figures, the register map, the timing budget at each corner, energy by
-supply, the drift that the margin allows, the Liberty view and the routed
-logic are in [`doc/datasheet.md`](doc/datasheet.md); the logic in
+supply, the drift that the margin allows and the retraining interval, the
+samplers' noise and their figures at the sf and fs corners, the Liberty view
+and the routed logic are in [`doc/datasheet.md`](doc/datasheet.md); the logic in
 [`doc/logic.md`](doc/logic.md); the crossed corners in
-[`doc/crossed.md`](doc/crossed.md).  Plots: the eye at tt
-([`doc/plots/lane_eye_tt.png`](doc/plots/lane_eye_tt.png)), the routes' loss
-([`doc/plots/channel_loss.png`](doc/plots/channel_loss.png)), a training
-trace at ss ([`doc/plots/training_trace_ss.png`](doc/plots/training_trace_ss.png)),
-the model's margin scan at ss
-([`doc/plots/margin_scan_ss.png`](doc/plots/margin_scan_ss.png)), the drawn
-delay line ([`doc/plots/delay_line_layout.png`](doc/plots/delay_line_layout.png))
+[`doc/crossed.md`](doc/crossed.md).  Plots, each naming the CI run that drew it: the eye at ss on
+transistors with the extracted delay line
+([`doc/plots/lane_eye_ss.png`](doc/plots/lane_eye_ss.png)), delay against
+code at ss beside the sparse map's model
+([`doc/plots/dl_delay_vs_code_ss.png`](doc/plots/dl_delay_vs_code_ss.png)), a
+training trace at ss on the model built from that run's block simulations
+([`doc/plots/training_trace_ss.png`](doc/plots/training_trace_ss.png)) and the
+model's margin scan at ss
+([`doc/plots/margin_scan_ss.png`](doc/plots/margin_scan_ss.png)), all four
+from the CI run of cc7dfe5 (`make plots-ci RUN=<clone>`); the routes' loss
+([`doc/plots/channel_loss.png`](doc/plots/channel_loss.png)), the drawn delay
+line ([`doc/plots/delay_line_layout.png`](doc/plots/delay_line_layout.png))
 and the routed logic ([`doc/plots/flow_routed.png`](doc/plots/flow_routed.png)).
-The eye, trace and margin-scan plots were drawn before the delay line's
-extraction went into the lane.
 
 What is not met or not built yet is in [`signoff/pending`](signoff/pending),
 which CI prints; the design review and its coverage are in

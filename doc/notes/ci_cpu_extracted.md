@@ -237,6 +237,7 @@ than the review's on the same benches.
 | `.ci/run` of 067ad0f at review T (fresh clone, empty HOME) | 24 min | 2.71 h | not run (predates the deck) | about 460 to 510 (estimate below) | 8.4 |
 | `.ci/run` of e6dfb63 (fresh clone, empty HOME) | 63.1 min | 7.49 h | 50.3 CPU s | 536 | 10.60 |
 | `.ci/run` of 482b7cc (fresh clone, empty HOME) | 68.4 min | 8.06 h | 43.5 CPU s | 666 | 10.84 |
+| `.ci/run` of cc7dfe5 (fresh clone, empty HOME) | 37.4 min | 4.06 h | 28.3 CPU s | 516 | 8.49 |
 
 The estimate for the review's run takes this machine's deck (50.3 CPU s)
 over the 2.4 to 2.7 times by which its `lane` bench ran slower here, so a
@@ -269,3 +270,11 @@ deck runs on an idle machine, while the sign-off stage's CPU also grows with
 the load of eight runs at once (the table above), so a run's figure in deck
 units is good to about a quarter. That still tells a machine 2.4 times slower
 from heavier work, which is what the deck is for.
+
+The run of cc7dfe5 (issue 15: the Liberty configuration, the samplers'
+noise, the strobe's crosstalk runs, the retraining cases and the
+`sampler_sf_cold` bench added) took 37.4 minutes and 14,614 CPU s, with its
+deck at 28.3 CPU s alone, a faster hour than any before. In deck units it
+came to 516, against 666 for 482b7cc with less work, which is the quarter's
+scatter again. On this hour the budget of 3.5 CPU-hours is 445 decks, and the
+run stayed 16 % over it.

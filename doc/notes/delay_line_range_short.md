@@ -29,4 +29,4 @@ the binary every-code-adds-one-unit map:
   code 255 the out high time ran away by 180 ps (nodes too heavy).
 - C. 32 nodes of at most 9 transmission-gate units (1x1 um MIM, 0.42/1.0 um gate), mirrored
   halves, low-overdrive starve devices, stiff bias, super-binary weights: the committed line
-  (figures: benches/dl.sp at each corner, doc/plots/dl_delay_vs_code.png).
+  (figures: benches/dl.sp at each corner).
