@@ -225,9 +225,9 @@ codes, each less random jitter (2 ps rms at Q = 7.03 for an estimated BER of
 the aperture, one delay step (the largest) and the strobe's crosstalk jitter
 (below). These are estimates from the model with those assumptions. The
 sampler noise in the voltage margin is the one that the `blocks` bench
-measures at the corner (see Sampler input noise); the table below is from
-runs that still took 1 mV rms, which moves no timing margin. No supply noise
-is counted. Long route, `blocks` bench:
+measures at the corner (see Sampler input noise). No supply noise is
+counted. Long route, `blocks` bench in the CI run of cc7dfe5 (schematic,
+delay line extracted):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -235,24 +235,21 @@ is counted. Long route, `blocks` bench:
 | eye height, peak distortion (mV) | 1477 | 1385 | 1563 |
 | crosstalk at its worst phase, peak (mV) | 167 | 164 | 170 |
 | random jitter, both edges at Q 7.03 (ps) | 28.1 | 28.1 | 28.1 |
-| duty error taken (ps; the larger of 15 and the measured one over all codes) | 25.9 | 43.6 | 17.6 |
+| duty error taken (ps; the larger of 15 and the measured one over all codes) | 25.9 | 43.6 | 18.1 |
 | sampler aperture (ps) | 23.4 | 35.4 | 16.4 |
-| delay step, largest (ps) | 7.3 | 7.0 | 9.6 |
-| strobe crosstalk jitter, each side (ps) | 20.2 | 26.6 | not counted |
-| S0 setup / hold margin (ps) | 169.4 / 177.6 | 145.3 / 151.0 | 235.1 / 169.3 |
-| S1 setup / hold margin (ps) | 165.9 / 182.6 | 148.6 / 147.8 | 229.0 / 175.3 |
-| margin, long route (UI; limit 0.15) | 0.332 | 0.291 | 0.339 |
-| margin, short route (UI; limit 0.25) | 0.363 | 0.327 | 0.333 |
-| voltage margin at the instants (mV) | 695 | 622 | 713 |
+| delay step, largest (ps) | 7.3 | 7.0 | 9.0 |
+| strobe crosstalk jitter, each side (ps) | 20.2 | 26.6 | 14.6 |
+| sampler input noise (mV rms) | 0.314 | 0.350 | 0.288 |
+| S0 setup / hold margin (ps) | 169.4 / 177.6 | 145.3 / 151.0 | 222.3 / 153.6 |
+| S1 setup / hold margin (ps) | 165.9 / 182.6 | 148.6 / 147.8 | 213.8 / 162.1 |
+| margin, long route (UI; limit 0.15) | 0.332 | 0.291 | 0.307 |
+| margin, short route (UI; limit 0.25) | 0.363 | 0.327 | 0.339 |
+| voltage margin at the instants (mV) | 700 | 626 | 718 |
 
 The duty error taken is the largest deviation of S1's instant from half a
 strobe period after S0's over all 256 codes of the end-to-end map, or 15 ps
-where that is larger. The tt and ss figures come from `signoff sim
-signoff/wendqs.toml blocks --corner tt` and `--corner ss` on commit 5bd5282
-(schematic, delay line extracted). The ff figures are from the CI run of
-2026-12-20, made before the strobe term existed, so its margins leave the
-term out. The margin scan at ss (`doc/plots/margin_scan_ss.png`) was drawn
-before the extraction went in.
+where that is larger. The margin scan at ss
+(`doc/plots/margin_scan_ss.png`) comes from the same run.
 
 The strobe's four neighbours (two beside each strobe route) move the strobe
 receiver's output `ck`, and both samplers' clocks follow it. The `blocks`
@@ -271,13 +268,13 @@ larger at tt, and a slightly earlier phase of the neighbours (10 to 20 ps)
 spreads `ck` by 7 % more at tt. Both together would make the term at tt
 about 23.5 ps a side (short strobe runs, outside the bench).
 
-| strobe crosstalk (same runs) | tt | ss |
-|---|---|---|
-| largest shift of `ck` by one neighbour edge, long route (ps) | 5.4 | 7.1 |
-| worst spread of `ck`'s edges, long / short route, peak to peak (ps) | 40.3 / 21.1 | 53.2 / 25.8 |
-| taken from each side, long / short route (ps) | 20.2 / 10.6 | 26.6 / 12.9 |
-| the same spread at the pads' crossing, long / short route (ps) | 9.2 / 8.0 | 6.2 / 7.8 |
-| margin without the term, long / short route (UI) | 0.372 / 0.384 | 0.344 / 0.353 |
+| strobe crosstalk (same run) | tt | ss | ff |
+|---|---|---|---|
+| largest shift of `ck` by one neighbour edge, long route (ps) | 5.4 | 7.1 | 4.3 |
+| worst spread of `ck`'s edges, long / short route, peak to peak (ps) | 40.3 / 21.1 | 53.2 / 25.8 | 29.2 / 17.7 |
+| taken from each side, long / short route (ps) | 20.2 / 10.6 | 26.6 / 12.9 | 14.6 / 8.9 |
+| the same spread at the pads' crossing, long / short route (ps) | 9.2 / 8.0 | 6.2 / 7.8 | 11.0 / 9.9 |
+| margin without the term, long / short route (UI) | 0.372 / 0.384 | 0.344 / 0.353 | 0.336 / 0.356 |
 
 ## Drift after training
 
@@ -285,20 +282,19 @@ The strobe path carries 2.3 to 4.8 ns of delay line that the data path does
 not. Its delay falls as the supply rises, and the constant-gm bias keeps it
 nearly flat with temperature at ss. The `blocks` bench measures it at the
 long route's trained code, and the drift that spends the whole long-route
-margin follows from it (tt and ss: the `blocks` runs on commit 5bd5282, with
-the strobe term; ff: the CI run of 2026-12-20, without it):
+margin follows from it (CI run of cc7dfe5, with the strobe term):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | code | 145 | 72 | 195 |
 | delay line, ps per 1 % of VDD | -48.6 | -58.0 | -44.8 |
 | delay line, ps per 10 C | -26.9 | -6.9 | -56.0 |
-| supply drift that spends the margin (%) | 3.4 | 2.5 | 3.8 |
-| temperature drift that spends the margin (C) | 62 | 212 | 30 |
+| supply drift that spends the margin (%) | 3.4 | 2.5 | 3.4 |
+| temperature drift that spends the margin (C) | 62 | 212 | 27 |
 
 Retrain (CTRL bit 0) before the supply moves by that much. The extracted line
 is slower than its schematic and moves more with supply, so the margin allows
-only 2.5 % of supply drift at ss and 30 C of temperature drift at ff: a slice
+only 2.5 % of supply drift at ss and 27 C of temperature drift at ff: a slice
 whose supply or temperature can move after training must be retrained.
 
 ## Retraining
@@ -314,25 +310,23 @@ the drift rates. The rates assumed here are 15 mV/s of supply (0.83 % of
 1.8 V a second) and 1 C/s. They are the example rates that DDR3 SDRAM data
 sheets give in their ZQ calibration section for the interval between
 calibrations, which adds sensitivity times rate in the same way. With your own
-rates, run `python -m wendqs.retrain tt=3.8,69 ss=2.9,248 ff=3.8,30
+rates, run `python -m wendqs.retrain tt=3.41,61.7 ss=2.51,211.5 ff=3.43,27.5
 --mv-per-s RATE --c-per-s RATE`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| supply drift that spends the margin (%) | 3.8 | 2.9 | 3.8 |
-| temperature drift that spends the margin (C) | 69 | 248 | 30 |
-| longest interval between trainings (s) | 4.28 | 3.43 | 3.96 |
+| supply drift that spends the margin (%) | 3.41 | 2.51 | 3.43 |
+| temperature drift that spends the margin (C) | 61.7 | 211.5 | 27.5 |
+| longest interval between trainings (s) | 3.84 | 2.96 | 3.58 |
 
-The drift figures are those of the table above, from the CI run of
-2026-12-20: the `blocks` bench's transistor runs of the extracted delay line
-at the trained code and the model's margin. The intervals were computed from
-the rounded figures with `python -m wendqs.retrain`. Retrain at least every
-3.4 s (ss). The supply's drift spends most of the margin at every corner,
-from 87 % at ff to 99 % at ss. The interval spends the whole margin. To keep
-the long route's limit of 0.15 UI, multiply it by the part of the margin
-above the limit, (0.341 - 0.15) / 0.341 at ss, which gives 1.9 s. The
-`blocks` bench prints the interval at its corner from its unrounded figures
-(`retrain_interval_s`), but no run has printed it yet.
+The drift figures and the intervals are those that the `blocks` bench
+printed in the CI run of cc7dfe5 (`retrain_interval_s`, from the transistor
+runs of the extracted delay line at the trained code and the model's
+margin). Retrain at least every 2.9 s (ss). The supply's drift spends most
+of the margin at every corner, from 87 % at ff to 99 % at ss. The interval
+spends the whole margin. To keep the long route's limit of 0.15 UI, multiply
+it by the part of the margin above the limit, (0.291 - 0.15) / 0.291 at ss,
+which gives 1.4 s.
 
 A retraining on the logic bench (RTL in Icarus on the behavioural lane,
 commit cbea3a2) held `tx_ready` low for 73.1 us undisturbed and 70.7 us after
