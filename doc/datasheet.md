@@ -431,23 +431,25 @@ The lane prints the model's prediction beside the measured wander
 (`cks_wander_pred_pp_ps`, `cks_wander_pred_rms_ps`). It adds up the shifts of
 `ck` that the strobe runs measured for each neighbour edge, over the lane's
 own neighbour bits in the same window, and passes them through the delay
-line unchanged. From `signoff sim signoff/wendqs.toml lane --corner tt` on
-commit 5bd5282 (schematic, delay line extracted, neighbours aligned):
+line unchanged. From the CI run of cc7dfe5 (schematic, delay line
+extracted, neighbours aligned):
 
-| wander at tt, peak to peak / rms (ps) | lane | model |
-|---|---|---|
-| `ck` | 35.1 / 6.8 | 35.3 / 6.9 |
-| `cks` | 40.8 / 7.8 | 35.3 / 6.9 |
+| wander, peak to peak / rms (ps) | tt | ss | ff |
+|---|---|---|---|
+| `ck`, lane | 35.1 / 6.8 | 45.9 / 9.0 | 24.4 / 4.7 |
+| `cks`, lane | 40.8 / 7.8 | 47.8 / 9.8 | 27.1 / 5.6 |
+| `cks`, model | 35.3 / 6.9 | 46.0 / 9.2 | 25.3 / 5.0 |
 
-The model follows `ck` within 1 % peak to peak and 2 % rms, and falls short
-at `cks` by 5.5 ps peak to peak (13 %) and 0.9 ps rms (12 %), which is the
-delay line's own share: a short run of the extracted line at code 145
-carried each shift of `ck` on 1.10 times larger, less 0.13 times the shift
-of the edge before. Taken by hand, that gives 37.5 / 7.6 ps. The lane was
-not run at ss and ff with the prediction. The budget's term (see "Timing
-budget (model)") is half the worst spread at `ck`, 40.3 ps peak to peak at
-tt, and the lane's wander at `cks` already reaches 40.8 ps, so the term is
-optimistic by about the delay line's 10 % (pending row `strobe_crosstalk`).
+At tt the model follows `ck` within 1 % peak to peak and 2 % rms (35.3 / 6.9
+against 35.1 / 6.8) and falls short at `cks` by 5.5 ps peak to peak (13 %)
+and 0.9 ps rms (12 %), which is the delay line's own share: a short run of
+the extracted line at code 145 carried each shift of `ck` on 1.10 times
+larger, less 0.13 times the shift of the edge before. Taken by hand, that
+gives 37.5 / 7.6 ps. At ss and ff the model falls short at `cks` by 4 % and
+7 % peak to peak. The budget's term (see "Timing budget (model)") is half
+the worst spread at `ck`, 40.3 ps peak to peak at tt, and the lane's wander
+at `cks` already reaches 40.8 ps, so the term is optimistic by about the
+delay line's 10 % (pending row `strobe_crosstalk`).
 
 ### Pad voltages against the kit's rating
 
