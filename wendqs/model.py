@@ -187,6 +187,23 @@ def _check_settled(r: _Reader, rec: Record, key: str, start: float, end: float,
                     f"(allowed {tol:.4g} V)")
 
 
+def _neighbour_items(r, data: dict, name: str, key: str, aggressors, allowed: str):
+    """Each record of the list `name` with its key, aggressor and edge checked."""
+    items = r.get(data, name, f"{key}.{name}")
+    if not isinstance(items, list):
+        r.fail(f"{key}.{name}", f"must be a list, got {type(items).__name__}")
+    for i, item in enumerate(items):
+        k = f"{key}.{name}[{i}]"
+        item = r.obj(item, k)
+        agg = r.get(item, "aggressor", f"{k}.aggressor")
+        edge = r.get(item, "edge", f"{k}.edge")
+        if isinstance(agg, bool) or agg not in aggressors:
+            r.fail(f"{k}.aggressor", f"must be {allowed}, got {agg!r}")
+        if edge not in ("rise", "fall"):
+            r.fail(f"{k}.edge", f"must be 'rise' or 'fall', got {edge!r}")
+        yield k, item, int(agg), edge
+
+
 def parse_route(data, ui_s: float, name: str, source: str = "blocks.json",
                 timing: bool = True) -> Route:
     """Check one route object of blocks.json and return it as a Route.
@@ -213,28 +230,17 @@ def parse_route(data, ui_s: float, name: str, source: str = "blocks.json",
         _check_settled(r, rec, f"{key}.{edge}.v", start, end, tol, ui_s)
 
     # read one crosstalk record for each aggressor, victim level and edge
-    items = r.get(data, "xtalk", f"{key}.xtalk")
-    if not isinstance(items, list):
-        r.fail(f"{key}.xtalk", f"must be a list, got {type(items).__name__}")
     xtalk = {}
-    for i, item in enumerate(items):
-        k = f"{key}.xtalk[{i}]"
-        item = r.obj(item, k)
-        agg = r.get(item, "aggressor", f"{k}.aggressor")
+    for k, item, agg, edge in _neighbour_items(r, data, "xtalk", key, AGGRESSORS, "1 or 2"):
         vic = r.get(item, "victim", f"{k}.victim")
-        edge = r.get(item, "edge", f"{k}.edge")
-        if isinstance(agg, bool) or agg not in AGGRESSORS:
-            r.fail(f"{k}.aggressor", f"must be 1 or 2, got {agg!r}")
         if isinstance(vic, bool) or vic not in (0, 1):
             r.fail(f"{k}.victim", f"must be 0 or 1, got {vic!r}")
-        if edge not in ("rise", "fall"):
-            r.fail(f"{k}.edge", f"must be 'rise' or 'fall', got {edge!r}")
         if (agg, vic, edge) in xtalk:
             r.fail(k, f"repeats aggressor {agg}, victim {vic}, edge {edge}")
         rec = r.record(item, k, "dv")
         _check_span(r, rec, k, ui_s, 0.0)
         _check_settled(r, rec, f"{k}.dv", 0.0, 0.0, tol, ui_s)
-        xtalk[(int(agg), int(vic), edge)] = rec
+        xtalk[(agg, int(vic), edge)] = rec
     for kind in XTALK_KINDS:
         if kind not in xtalk:
             r.fail(f"{key}.xtalk", "missing the entry for aggressor {}, victim {}, edge {}".format(*kind))
@@ -547,25 +553,15 @@ def parse_strobe(r: _Reader, data, key: str, ui_s: float) -> Strobe:
     # read the voltage and timing responses of each neighbour edge
     tables = {}
     for name, value_names in (("xtalk", ("dv_t", "dv_c")), ("timing", ("dt",))):
-        items = r.get(data, name, f"{key}.{name}")
-        if not isinstance(items, list):
-            r.fail(f"{key}.{name}", f"must be a list, got {type(items).__name__}")
         got = {}
-        for i, item in enumerate(items):
-            k = f"{key}.{name}[{i}]"
-            item = r.obj(item, k)
-            agg = r.get(item, "aggressor", f"{k}.aggressor")
-            edge_name = r.get(item, "edge", f"{k}.edge")
-            if isinstance(agg, bool) or agg not in STROBE_AGGRESSORS:
-                r.fail(f"{k}.aggressor", f"must be one of {STROBE_AGGRESSORS}, got {agg!r}")
-            if edge_name not in ("rise", "fall"):
-                r.fail(f"{k}.edge", f"must be 'rise' or 'fall', got {edge_name!r}")
+        for k, item, agg, edge_name in _neighbour_items(r, data, name, key, STROBE_AGGRESSORS,
+                                                        f"one of {STROBE_AGGRESSORS}"):
             if (agg, edge_name) in got:
                 r.fail(k, f"repeats aggressor {agg}, edge {edge_name}")
             if name == "xtalk":
                 rec = r.record(item, k, "dv_t")
                 dv_c = r.array(r.get(item, "dv_c", f"{k}.dv_c"), f"{k}.dv_c", rec.t.size)
-                got[(int(agg), edge_name)] = (rec.t, rec.v, dv_c)
+                got[(agg, edge_name)] = (rec.t, rec.v, dv_c)
             else:
                 bits = r.get(item, "bits", f"{k}.bits")
                 if bits != list(STROBE_BITS):
@@ -573,7 +569,7 @@ def parse_strobe(r: _Reader, data, key: str, ui_s: float) -> Strobe:
                 dt = r.array(r.get(item, "dt", f"{k}.dt"), f"{k}.dt", len(STROBE_BITS))
                 if abs(dt[-1]) > SETTLE * float(np.max(np.abs(dt))) + 0.05e-12:
                     r.fail(f"{k}.dt", f"never settles: {dt[-1] * 1e12:.3g} ps at its last bit")
-                got[(int(agg), edge_name)] = dt
+                got[(agg, edge_name)] = dt
         for kind in STROBE_KINDS:
             if kind not in got:
                 r.fail(f"{key}.{name}", "missing the entry for aggressor {}, edge {}".format(*kind))
