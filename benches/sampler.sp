@@ -7,7 +7,10 @@
 * alters the strobes, the codes, the data pattern, the input offset and the
 * start-up charge.  Every stimulus is a bench source with real edges behind a
 * real impedance.
-.options klu reltol=2e-3 trtol=10 bypass=0
+* Solver: reltol 1e-4, because the scan's run-away (the decision instant
+* follows the tap) turns the lane's 2e-3 into 1 ps of strobe and up to 4
+* codes; bypass off, as it gave a false operating point at sf_cold.
+.options klu reltol=1e-4 trtol=10 bypass=0
 
 * Bench timing: data edges 20 ps, the strobes 60 ps.  The script moves each
 * strobe to its own sampler's crossing; these delays put S0 near a falling

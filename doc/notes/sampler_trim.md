@@ -43,11 +43,12 @@ The script follows the training, each sampler on its own strobe:
 
 Each point starts from the operating point of its codes and runs two strobe
 cycles. How the start-up kickback is kept out of the decisions is in
-`sampler_trim_startup.md`. The deck uses the lane's solver options and device
-bypass. In a one-off comparison on this deck (S0 at code 16, no mismatch),
-reltol 1e-4 with a 2 ps maximum step moved the mean of the two patterns'
-flips by 0.7 mV and the still-input flip by 0.4 mV, and turning bypass off
-moved them by 0.3 and 0.4 mV.
+`sampler_trim_startup.md`. The deck runs KLU at reltol 1e-4 without device
+bypass. The results below were taken at the lane's reltol 2e-3 with bypass
+on. At a single code (S0 at code 16, no mismatch) reltol 1e-4 moved the two
+patterns' flips by less than 1 mV, but the scan's run-away turns such an
+error into a picosecond of strobe and up to four codes, which left sample 12
+without a trim (`sampler_trim_seed12.md`).
 
 You run one sample by hand with
 
