@@ -41,7 +41,7 @@ First review
      - Logic bench (``python -m wendqs.logic``, row ``logic_bench``): offsets
        of +25 and -25 mV in both orders, trimmed taps 4 codes apart. Sampler
        bench (``sampler``, 20 mismatch samples at tt): the trim on transistors
-       leaves up to 86.0 mV (CI run), because the sampler's decision instant moves with
+       leaves up to 72.5 mV (``signoff sim`` on d6ce660), because the sampler's decision instant moves with
        the reference level; the stretch row ``sampler_offset`` is unmet and
        listed (``sampler_offset_trim``).
    * - R2

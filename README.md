@@ -11,9 +11,9 @@ crossing, and the strobe pair leaves the TX through replicas of the data's
 final 2:1 mux and driver, so TX skew between DQ and DQS tracks over PVT.  On
 transistors the trim does not cancel a sampler's offset: in the lane, with
 matched devices, the trained taps sit 7 to 31 mV below the data's crossing
-level at tt, ss and ff, and of 20 mismatch samples at tt the sampler bench
-trims 19, leaving 66.3 to 86.1 mV against the 15 mV stretch row, and one
-(seed 12) does not trim (datasheet, "Reference trim on transistors").
+level at tt, ss and ff, and over 20 mismatch samples at tt the sampler bench
+leaves 56.9 to 72.5 mV against the 15 mV stretch row (datasheet, "Reference
+trim on transistors").
 
 ## Block diagram
 
@@ -106,7 +106,7 @@ neighbours on each route) on the codes that the logic found.  The rows marked
 | sparse delay map's largest error against every code (ps) | | 3.53 | 4.55 | target 5 (goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
-| sampler offset after the trim, 20 mismatch samples (mV) | 19 trimmed, worst 86.1; seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| sampler offset after the trim, worst of 20 mismatch samples (mV) | 72.5 (`signoff sim` on d6ce660); in the CI run 19 trimmed, worst 86.1, seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | sampler trim at sf, 1.89 V, -40 C (samples trimmed) | 1 of 1 | | | >= 1 | `sampler_sf_cold` | schematic |
 | logic bench failures (retraining cases included); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |

@@ -572,11 +572,17 @@ samplers, 1,737 CPU s, 934 s of wall) gave:
 | fs, cold | 5 of 5 | 10-11 / 10 | 2.3 to 12.2 / -0.6 to 8.0 | 76.7 | 40-50 |
 
 Every sampler decides and every sample trims at the four points. The trim
-leaves 47 to 83 mV, as it does at tt (66.5 to 86.0 mV, see Reference trim on
+leaves 47 to 83 mV, as it does at tt (56.9 to 72.5 mV, see Reference trim on
 transistors), so the skewed corners add no failure of their own to the
 trim's. The aperture at fs, hot (36.3 ps) is as long as at ss (35.4 ps) and
 over the 25 ps target, as is fs, cold (26.6 ps). These belong to the
 aperture goal's pending row.
+
+These runs took the sampler bench's deck at the solver's relative tolerance
+of 2e-3. The deck now runs at 1e-4, because at 2e-3 the trim's search turned
+the solver's error into whole codes and one sample at tt did not trim
+(`doc/notes/sampler_trim_seed12.md`). `make sampler-corners` has not been run
+again at 1e-4, so the trim codes and offsets above may move by a code or two.
 
 The first run, at commit dce5b1a, failed in three ways, each mended before the
 run above:
@@ -608,8 +614,12 @@ The `sampler` bench runs the trim on both samplers, their tap trees and
 decoupling, at tt over 20 fixed-seed mismatch samples. The samplers' own
 offsets scatter with 4.8 mV rms about +7 mV. In the CI run of c346abc the
 trim left the samplers' thresholds 66.5 to 86.0 mV below the crossing level
-over the 20 samples, against the 15 mV stretch limit (pending row
-`sampler_offset_trim`). That bench takes the crossing level as the mean of
+over the 20 samples. With the deck at the solver's relative tolerance of
+1e-4 (`signoff sim signoff/wendqs.toml sampler --corner tt` on commit
+d6ce660, 1,114 CPU s for the 20 samples) it leaves 56.9 to 72.5 mV, against
+the 15 mV stretch limit (pending row `sampler_offset_trim`). At 2e-3 the
+search turned the solver's error into whole codes, and in the CI run of
+cc7dfe5 seed 12 did not trim (`doc/notes/sampler_trim_seed12.md`). That bench takes the crossing level as the mean of
 the two patterns' inputs away from every strobe edge. The
 sampler's decision instant moves with the reference level (49 ps at 750 mV,
 17 ps at 1050 mV, rising data), so the mean of the two patterns does not
@@ -637,7 +647,7 @@ whose logic found 13 / 12 at tt and 10 / 11 at ss, the taps sat -9.8 /
 crossing itself sits 48 mV below mid-supply at ss, so the ss taps are about
 68 mV below VDD/2 but 7 to 20 mV below the crossing. In short, the trim puts
 a matched sampler's tap 7 to 33 mV below the crossing level and a mismatched
-one 66.5 to 86.0 mV below it. It stays as built until a transistor case shows
+one 56.9 to 72.5 mV below it. It stays as built until a transistor case shows
 a method that holds.
 
 ## Sampler input noise (schematic)
