@@ -106,7 +106,7 @@ neighbours on each route) on the codes that the logic found.  The rows marked
 | sparse delay map's largest error against every code (ps) | | 3.53 | 4.55 | target 5 (goal) | `dl` (ss), `make dl-ff` (ff) | extracted |
 | drawn delay line range (UI) | 2.34 | 2.42 | 2.05 | >= 1.1 at every corner | `dl_ends` (`signoff/delay_line.toml`) | extracted |
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
-| sampler offset after the trim, worst of 20 mismatch samples (mV) | 72.5 (`signoff sim` on d6ce660); in the CI run 19 trimmed, worst 86.1, seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
+| sampler offset after the trim, worst of 20 mismatch samples (mV) | 72.5 (CI run of 1ab4cc8, the deck at reltol 1e-4); in the run of cc7dfe5 19 trimmed, worst 86.1, seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | sampler trim at sf, 1.89 V, -40 C (samples trimmed) | 1 of 1 | | | >= 1 | `sampler_sf_cold` | schematic |
 | logic bench failures (retraining cases included); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
@@ -137,6 +137,10 @@ and prints the total CPU also in units of that deck: 515.8 decks in the run
 of cc7dfe5, where one deck took 28.3 CPU s alone, and 666 in the run of
 482b7cc, where it took 43.5
 ([`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).
+A fresh-clone run of 1ab4cc8 (the sampler deck at a tighter solver
+tolerance, docs and two small refactors after cc7dfe5) took 35.8 minutes and
+3.95 CPU-hours, 447.4 decks of 31.8 CPU s, with the same verdicts; its
+sampler bench trimmed all 20 samples (56.9 to 72.5 mV).
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the

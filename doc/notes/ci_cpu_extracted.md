@@ -238,6 +238,7 @@ than the review's on the same benches.
 | `.ci/run` of e6dfb63 (fresh clone, empty HOME) | 63.1 min | 7.49 h | 50.3 CPU s | 536 | 10.60 |
 | `.ci/run` of 482b7cc (fresh clone, empty HOME) | 68.4 min | 8.06 h | 43.5 CPU s | 666 | 10.84 |
 | `.ci/run` of cc7dfe5 (fresh clone, empty HOME) | 37.4 min | 4.06 h | 28.3 CPU s | 516 | 8.49 |
+| `.ci/run` of 1ab4cc8 (fresh clone, empty HOME) | 35.8 min | 3.95 h | 31.8 CPU s | 447 | 8.50 |
 
 The estimate for the review's run takes this machine's deck (50.3 CPU s)
 over the 2.4 to 2.7 times by which its `lane` bench ran slower here, so a
