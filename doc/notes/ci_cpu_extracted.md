@@ -272,7 +272,7 @@ the load of eight runs at once (the table above), so a run's figure in deck
 units is good to about a quarter. That still tells a machine 2.4 times slower
 from heavier work, which is what the deck is for.
 
-The run of cc7dfe5 (issue 15: the Liberty configuration, the samplers'
+The run of cc7dfe5 (with the Liberty configuration, the samplers'
 noise, the strobe's crosstalk runs, the retraining cases and the
 `sampler_sf_cold` bench added) took 37.4 minutes and 14,614 CPU s, with its
 deck at 28.3 CPU s alone, a faster hour than any before. In deck units it
