@@ -111,6 +111,21 @@ crossed: setup netlists extract
 sampler-corners: setup netlists extract
 	$(PY) -m wendqs.sampler_corners
 
+# The long route's strobe-to-decision maps at ff and at ff with 1.89 V or
+# 1.71 V and 125 C, where the delay line's range is shortest: block runs,
+# the model and the training on it, and the measured maps that the logic
+# bench takes (tests/cases/maps/lane_*.toml); the delay line's range alone
+# at every crossing of supply and temperature with tt, ss and ff; and the
+# transistor lane at ff, 1.89 V, 125 C on the codes that the logic found.
+# Outside CI; results recorded in doc/datasheet.md
+.PHONY: strobe-maps strobe-ranges lane-hot
+strobe-maps: setup netlists extract
+	$(PY) -m wendqs.strobe_maps
+strobe-ranges: setup netlists extract
+	$(PY) -m wendqs.strobe_maps --ranges
+lane-hot: build
+	$(PY) -m wendqs.lane --condition ff_hot
+
 # Training logic (doc/logic.md): the logic bench, the full code-0 phase sweep
 # (outside CI, its result recorded in doc/logic.md) and a trace on the
 # synthetic ss-like tables (the docs' trace comes from plots-ci)

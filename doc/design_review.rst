@@ -666,6 +666,25 @@ The landed slice and its revision
      - Logic bench ``settle_min_ns``, with the history and the framing
        words in each count's oldest decision; the CTRL-write case.
 
+Found in the built slice
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - #
+     - severity
+     - failing case
+     - fix or reason
+     - test or run that covers it
+   * - B1
+     - major
+     - Below 2 UI of range (1.31 UI at ff, 1.89 V, 125 C) most phases leave no
+       sampler two crossings: NO_EYE.
+     - Without a pitch, the eye ends at the range's end.
+     - Logic bench, maps of short range; ``make lane-hot``.
+
 Plans not built yet: reads and the master DLL
 ---------------------------------------------
 

@@ -100,6 +100,10 @@ module train2d (
     localparam logic [4:0] TAP_SETTLE  = 5'b00011;
     localparam logic [4:0] TRIM_SETTLE = 5'b00111;
 
+    // A sampler's crossings closer than this are noise at one crossing, not
+    // a UI apart: a UI is more than 32 codes on any line with under 8 UI of range
+    localparam logic [7:0] PITCH_MIN = 8'd32;
+
     logic [4:0] state_now;
     logic [7:0] code;
     logic [7:0] timer;
@@ -112,8 +116,10 @@ module train2d (
     logic [7:0] widest;
 
     logic [3:0] i0, i1;
-    logic [7:0] xa, xb;
+    logic [7:0] xa;
+    logic [8:0] xb;
     logic       have_xa;
+    logic       open_side, open_upper, other_left;
 
     logic       in_run;
     logic [7:0] run_lo;
@@ -196,6 +202,9 @@ module train2d (
     logic [8:0]  edge_lo_w, edge_hi_w;
     logic        no_common;
     logic        merge_end;
+    logic        pitch_ok, any_cross, lower_first;
+    logic [7:0]  first_x, last_x, end_floor;
+    logic [8:0]  upper_len, after_first;
     logic [8:0]  mid_sum;
 
     logic [7:0]  start_here;
@@ -314,6 +323,14 @@ module train2d (
             lo0_above        <= 1'b0;
             hi0_below        <= 1'b0;
             merge_end        <= 1'b0;
+            pitch_ok         <= 1'b0;
+            any_cross        <= 1'b0;
+            lower_first      <= 1'b0;
+            first_x          <= 8'd0;
+            last_x           <= 8'd0;
+            end_floor        <= 8'd0;
+            upper_len        <= 9'd0;
+            after_first      <= 9'd0;
             edge_lo_w        <= 9'd0;
             edge_hi_w        <= 9'd0;
             no_common        <= 1'b0;
@@ -386,13 +403,27 @@ module train2d (
             next_wide   <= next_dist >= {1'b0, pitch[7:1]} && !next_same;
             merge_end   <= pitch == 8'd0 || !more;
 
+            // Where no sampler crossed twice a UI apart: the first and the last crossing
+            // of either, which end of the range beyond them is longer, and
+            // the least UI in codes that a lone crossing leaves (its sampler
+            // would have crossed again inside the range otherwise)
+            pitch_ok    <= widest >= PITCH_MIN;
+            any_cross   <= n_cross0 != 4'd0 || n_cross1 != 4'd0;
+            first_x     <= (n_cross1 == 4'd0 || (n_cross0 != 4'd0 && cross0[7:0] <= cross1[7:0])) ?
+                           cross0[7:0] : cross1[7:0];
+            last_x      <= (n_cross1 == 4'd0 || (n_cross0 != 4'd0 && last0 >= last1)) ? last0 : last1;
+            upper_len   <= 9'd256 - {1'b0, last_x};
+            after_first <= 9'd256 - {1'b0, first_x};
+            lower_first <= {1'b0, first_x} >= upper_len;
+            end_floor   <= ({1'b0, last_x} >= after_first) ? last_x : after_first[7:0];
+
             // Eye run bookkeeping
             span_low  <= {1'b0, code[3:0]} - {1'b0, run_lo[3:0]};
             span_high <= {1'b0, code[7:4]} - {1'b0, run_lo[7:4]};
             run_span  <= {span_high - {4'd0, span_low[4]}, span_low[3:0]};
             len_here  <= in_run ? run_span + 9'd1 : 9'd1;
             longer    <= len_here > best_len;
-            xb_less1  <= xb - 8'd1;
+            xb_less1  <= 8'(xb - 9'd1);
             eye_last  <= code == xb_less1;
             eye_fits  <= best_len != 9'd0 && best_len >= {2'b00, pitch[7:1]} && best_len <= {1'b0, pitch};
 
@@ -402,7 +433,7 @@ module train2d (
             own_count <= sampler ? n_cross1 : n_cross0;
             for (int i = 0; i < 8; i++) begin
                 at_or_below[i] <= i < own_count && own_list[8*i +: 8] <= xa;
-                at_or_above[i] <= i < own_count && own_list[8*i +: 8] >= xb;
+                at_or_above[i] <= i < own_count && {1'b0, own_list[8*i +: 8]} >= xb;
             end
             for (int i = 0; i < 8; i++) begin
                 pick_below[i] <= at_or_below[i] && (at_or_below >> (i + 1)) == 8'd0;
@@ -427,7 +458,7 @@ module train2d (
             low_room         <= eye_lo >= xa_plus8;
             low_span         <= eye_lo_plus8 < eye_hi;
             high_room        <= eye_hi >= eye_lo_plus8;
-            high_span        <= eye_hi_plus8 < {1'b0, xb};
+            high_span        <= eye_hi_plus8 < xb;
             low_first_w      <= low_room ? eye_lo_less8 : xa;
             low_last_w       <= low_span ? eye_lo_plus8 : eye_hi;
             high_first_w     <= high_room ? eye_hi_less8 : eye_lo;
@@ -497,8 +528,11 @@ module train2d (
             i0           <= 4'd0;
             i1           <= 4'd0;
             xa           <= 8'd0;
-            xb           <= 8'd0;
+            xb           <= 9'd0;
             have_xa      <= 1'b0;
+            open_side    <= 1'b0;
+            open_upper   <= 1'b0;
+            other_left   <= 1'b0;
             in_run       <= 1'b0;
             run_lo       <= 8'd0;
             best_lo      <= 8'd0;
@@ -640,7 +674,7 @@ module train2d (
                 T_PITCH: begin
                     if (ready) begin
                         settle_left <= SETTLE;
-                        pitch       <= widest;
+                        pitch       <= pitch_ok ? widest : 8'd0;
                         i0          <= 4'd0;
                         i1          <= 4'd0;
                         have_xa     <= 1'b0;
@@ -653,7 +687,22 @@ module train2d (
                 T_MERGE: begin
                     if (ready) begin
                         settle_left <= SETTLE;
-                        if (merge_end) begin
+                        if (merge_end && pitch == 8'd0 && any_cross) begin
+                            // No sampler crossed twice a UI apart, so the line's
+                            // range is under two UI at this phase: scan the
+                            // longer end of the range beyond the crossings, with
+                            // the least UI that they leave as the pitch
+                            pitch      <= end_floor;
+                            open_side  <= 1'b1;
+                            other_left <= 1'b1;
+                            open_upper <= !lower_first;
+                            xa         <= lower_first ? 8'd0 : last_x;
+                            xb         <= lower_first ? {1'b0, first_x} : 9'd256;
+                            code       <= lower_first ? 8'd0 : last_x;
+                            in_run     <= 1'b0;
+                            best_len   <= 9'd0;
+                            state_now  <= T_EYE;
+                        end else if (merge_end) begin
                             status    <= ST_NO_EYE;
                             state_now <= T_DONE;
                         end else begin
@@ -665,7 +714,7 @@ module train2d (
                                 xa      <= next_x;
                                 have_xa <= 1'b1;
                             end else if (next_wide) begin
-                                xb        <= next_x;
+                                xb        <= {1'b0, next_x};
                                 code      <= xa;
                                 in_run    <= 1'b0;
                                 best_len  <= 9'd0;
@@ -727,8 +776,21 @@ module train2d (
                             sampler   <= 1'b0;
                             attempt   <= 2'd0;
                             state_now <= T_TRIM_SEL;
+                        end else if (open_side && other_left) begin
+                            // Then the other end
+                            other_left <= 1'b0;
+                            open_upper <= !open_upper;
+                            xa         <= open_upper ? 8'd0 : last_x;
+                            xb         <= open_upper ? {1'b0, first_x} : 9'd256;
+                            code       <= open_upper ? 8'd0 : last_x;
+                            in_run     <= 1'b0;
+                            best_len   <= 9'd0;
+                            state_now  <= T_EYE;
+                        end else if (open_side) begin
+                            status    <= ST_NO_EYE;
+                            state_now <= T_DONE;
                         end else begin
-                            xa        <= xb;
+                            xa        <= xb[7:0];
                             state_now <= T_MERGE;
                         end
                     end
@@ -1001,6 +1063,7 @@ module train2d (
                 coarse_to   <= 8'd0;
                 pitch       <= 8'd0;
                 widest      <= 8'd0;
+                open_side   <= 1'b0;
                 vref0       <= 5'd16;
                 vref1       <= 5'd16;
                 locked      <= 1'b0;

@@ -83,7 +83,9 @@ def make_setup(corner: str = "tt", rundir: Path | None = None, workers: int = 4)
 
 def corner_temp(setup: lanedeck.Setup) -> float:
     t = os.environ.get("SIGNOFF_TEMP")
-    return float(t) if t else spice.CORNERS[setup.corner].temp
+    if t:
+        return float(t)
+    return setup.temp if setup.temp is not None else spice.CORNERS[setup.corner].temp
 
 
 def run(setup: lanedeck.Setup, deck: str, sub: str, stim: str | None = None) -> Path:

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, prbs, spice
 from .lanedeck import (UI, TCK, TCK0, T_EDGE0, VREF_MID, AGG_SEEDS, LaneError, Setup, make_setup,
-                       run, _src_dc, _pwl_source, ROUTES, route_stim, segment_stim, codes_stim,
+                       CONDITIONS, condition_setup, run, _src_dc, _pwl_source, ROUTES, route_stim, segment_stim, codes_stim,
                        rst_stim, neighbour_phase, aggressor_stim, data_stim, T_RST, _phase,
                        circular_mean, wrap, TDEC_SETTLE, TDEC_PROBE, TDEC_START, TDEC_OFFS,
                        TDEC_RC, TDEC_VECTORS, probe_phases, tdec_plan, sweep_instants,
@@ -304,6 +304,8 @@ def main(argv=None) -> int:
     ap.add_argument("--route", default="long", choices=ROUTES)
     ap.add_argument("--stand-in", default="", help="blocks to replace by behavioural stand-ins (never signed off)")
     ap.add_argument("--workers", type=int, default=4)
+    ap.add_argument("--condition", default="",
+                    help="a condition beyond the corners (lanedeck.CONDITIONS: ff_hot, ff_hot_low) in place of --corner")
     ap.add_argument("--remeasure", metavar="LANE_DAT", type=Path,
                     help="only measure an earlier run's lane.dat again (wander, taps, pads)")
     args = ap.parse_args(argv)
@@ -316,7 +318,13 @@ def main(argv=None) -> int:
     # benches' in the pool's queue (wendqs/cores.py), and its workers inherit this
     os.environ["WENDQS_LEAD"] = "1"
     try:
-        setup = make_setup(args)
+        if args.condition:
+            if args.condition not in CONDITIONS or args.stand_in:
+                raise LaneError(f"--condition takes one of {', '.join(CONDITIONS)}, without stand-ins")
+            corner = CONDITIONS[args.condition]
+            setup = condition_setup(corner, spice.ROOT / "build" / "runs" / f"lane.{corner.name}", args.workers)
+        else:
+            setup = make_setup(args)
         route = args.route
         say = print
         say(f"wendqs lane at corner {setup.corner} (vdd {setup.vdd} V), {route} route, PRBS7")

@@ -38,6 +38,26 @@ class Setup:
     netlist: Path
     stand_ins: list[str] = field(default_factory=list)
     workers: int = 3
+    temp: float | None = None     # a condition outside spice.CORNERS gives its own
+
+
+# Conditions beyond the specification's corners that the benches run alone:
+# the fast transistors hot, where the delay line's range is shortest
+CONDITIONS = {c.name: c for c in (
+    spice.CORNERS["ff"],
+    spice.Corner("ff_hot", "ff", 1.89, 125, "low"),
+    spice.Corner("ff_hot_low", "ff", 1.71, 125, "low"),
+)}
+
+
+def condition_setup(corner: spice.Corner, rundir: Path, workers: int) -> Setup:
+    """A condition's own model header and every leaf's netlist, the delay line extracted."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    header = rundir / "header.spice"
+    header.write_text(spice.header(corner))
+    netlist = rundir / "cells.spice"
+    netlist.write_text("\n".join(spice.cell_netlist(c).read_text() for c in CELLS))
+    return Setup(corner.name, corner.vdd, rundir, header, netlist, [], workers, corner.temp)
 
 
 def make_setup(args, name: str = "lane", rundir: Path | None = None) -> Setup:

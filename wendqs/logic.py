@@ -53,6 +53,21 @@ class DelayMap:
     step_max_code: int
     duty_error_ps: float
     steps_ps: np.ndarray          # 255 steps, code n to n + 1
+    s0_ps: np.ndarray | None = None     # a measured map's own instants (256 each)
+    s1_ps: np.ndarray | None = None
+    condition: str = ""
+
+    def duty_ps(self, code: int) -> float:
+        """S1's instant less S0's and a UI at a code (the synthetic map's one figure)."""
+        if self.s0_ps is None:
+            return self.duty_error_ps
+        return float(self.s1_ps[code] - self.s0_ps[code] - UI_PS)
+
+    def own_phase_ps(self) -> float:
+        """A measured map's S0 code-0 phase against the data grid, as the lane has it."""
+        if self.s0_ps is None:
+            raise ValueError(f"the {self.corner}-like map is synthetic: it has no phase of its own")
+        return float(self.s0_ps[0] % UI_PS)
 
 
 @dataclass
@@ -75,11 +90,34 @@ def _need(table: dict, key: str, where: str):
     return table[key]
 
 
+def _measured_map(spec: dict, where: str) -> DelayMap:
+    """A map of S0's and S1's instants from a transistor run (python -m wendqs.strobe_maps)."""
+    s0 = np.asarray(_need(spec, "s0_ps", where), dtype=float)
+    s1 = np.asarray(_need(spec, "s1_ps", where), dtype=float)
+    for name, x in (("s0_ps", s0), ("s1_ps", s1)):
+        if x.shape != (CODES,) or not np.all(np.isfinite(x)):
+            raise ValueError(f"{where}: {name} needs {CODES} finite numbers")
+        if np.any(np.abs(np.diff(x)) >= UI_PS) or x[-1] <= x[0]:
+            raise ValueError(f"{where}: {name} does not rise with the code")
+    duty = s1 - s0 - UI_PS
+    if np.any(np.abs(duty) >= UI_PS / 2):
+        raise ValueError(f"{where}: S1 is not about a UI after S0 at every code")
+    steps = np.diff(s0)
+    k = int(np.argmax(steps))
+    return DelayMap(corner=str(_need(spec, "corner", where)), insertion_ps=float(s0[0]),
+                    range_ps=float(s0[-1] - s0[0]), step_max_ps=float(steps[k]), step_max_code=k,
+                    duty_error_ps=float(np.median(duty)), steps_ps=steps, s0_ps=s0, s1_ps=s1,
+                    condition=str(_need(spec, "condition", where)))
+
+
 def load_map(path: Path) -> DelayMap:
-    """A delay map from its typed description (tests/cases/maps/*.toml)."""
+    """A delay map from its typed description (tests/cases/maps/*.toml), or
+    a measured one, which gives both samplers' instants."""
     path = Path(path)
     spec = tomllib.loads(path.read_text())
     where = str(path)
+    if "s0_ps" in spec or "s1_ps" in spec:
+        return _measured_map(spec, where)
     weights = np.asarray(_need(spec, "fine_weights", where), dtype=float)
     if weights.shape != (16,) or np.any(weights <= 0):
         raise ValueError(f"{where}: fine_weights needs 16 positive numbers")
@@ -112,6 +150,8 @@ def sampling_instants(dmap: DelayMap, phase_ps: float) -> tuple[np.ndarray, np.n
     if not 0.0 <= phase_ps < UI_PS:
         raise ValueError(f"phase {phase_ps} ps is outside one UI")
     base = UI_PS * math.floor(dmap.insertion_ps / UI_PS) + phase_ps
+    if dmap.s0_ps is not None:
+        return base + dmap.s0_ps - dmap.s0_ps[0], base + dmap.s1_ps - dmap.s0_ps[0]
     s0 = base + np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
     s1 = s0 + UI_PS + dmap.duty_error_ps
     return s0, s1
@@ -491,13 +531,32 @@ def longest_run(flags: np.ndarray, first: int, last: int) -> tuple[int, int] | N
     return best
 
 
+# A sampler's crossings closer than this are noise at one crossing, not a UI
+# apart (rtl/train2d.sv)
+PITCH_MIN = 32
+
+
 def _pitch(crossings: list[list[int]]) -> int:
+    """The widest gap between one sampler's neighbouring crossings, 0 where
+    none is a UI."""
     gaps = [b - a for xs in crossings for a, b in zip(xs[:8], xs[1:8])]
-    return max(gaps, default=0)
+    widest = max(gaps, default=0)
+    return widest if widest >= PITCH_MIN else 0
+
+
+def end_floor(crossings: list[list[int]]) -> int:
+    """Where no sampler crossed twice a UI apart: the least UI in codes that
+    the crossings leave, the larger of the last crossing and the codes from
+    the first one to the end of the range."""
+    merged = sorted(crossings[0][:8] + crossings[1][:8])
+    return max(merged[-1], CODES - merged[0]) if merged else 0
 
 
 def eye_interval(crossings: list[list[int]], clean: np.ndarray, pitch: int):
-    """The earliest run clean for both samplers between two neighbouring crossings."""
+    """The earliest run clean for both samplers between two neighbouring
+    crossings; where there is no pitch, the run beyond the crossings at the
+    longer end of the range, then at the other.  An end's bounds are 0 or
+    CODES (one past the last code)."""
     merged = sorted(crossings[0][:8] + crossings[1][:8])
     half = pitch // 2
     for xa, xb in zip(merged, merged[1:]):
@@ -505,6 +564,15 @@ def eye_interval(crossings: list[list[int]], clean: np.ndarray, pitch: int):
             continue
         run = longest_run(clean, xa, xb - 1)
         if run and half <= run[1] - run[0] + 1 <= pitch:
+            return (xa, xb), run
+    if pitch or not merged:
+        return None, None
+    floor = end_floor(crossings)
+    lower, upper = (0, merged[0]), (merged[-1], CODES)
+    sides = (lower, upper) if merged[0] >= CODES - merged[-1] else (upper, lower)
+    for xa, xb in sides:
+        run = longest_run(clean, xa, xb - 1)
+        if run and floor // 2 <= run[1] - run[0] + 1 <= floor:
             return (xa, xb), run
     return None, None
 
@@ -805,6 +873,10 @@ class Case:
     checks: tuple[str, ...] = ()
     latencies: tuple[int, ...] = ()
     job: tuple[tuple[str, int], ...] = ()
+    map: str = ""                 # tests/cases/maps/MAP.toml, the corner's own where empty
+
+    def map_path(self) -> Path:
+        return CASES / "maps" / f"{self.map or self.corner}.toml"
 
 
 def _cumulative(dmap: DelayMap, code: float) -> float:
@@ -816,29 +888,103 @@ def _cumulative(dmap: DelayMap, code: float) -> float:
 
 def phase_for_crossing(dmap: DelayMap, sampler: int, code: float) -> float:
     """The code-0 phase that puts one sampler's instant on a data boundary at a real code."""
-    extra = dmap.duty_error_ps if sampler == 1 else 0.0
+    extra = dmap.duty_ps(min(max(int(round(code)), 0), CODES - 1)) if sampler == 1 else 0.0
     return float((-_cumulative(dmap, code) - extra) % UI_PS)
 
 
-def map_cases(dmap: DelayMap, spread: int, start_index: int = 0) -> list[Case]:
+LONE_STEP_PS = 0.5
+
+
+def lone_phases(dmap: DelayMap, route: str = "long", latency: int = 0,
+                channel: dict | None = None) -> list[float]:
+    """The code-0 phases, in steps of LONE_STEP_PS over a UI, at which no
+    sampler crosses twice a UI apart (the reference's crossings, no noise)."""
+    channel = channel or load_channel()
+    out = []
+    for phase in np.arange(0.0, UI_PS, LONE_STEP_PS):
+        tables = synthetic_tables(dmap, channel, route, float(phase))
+        crossings = [crossing_codes(clock_decisions(tables, s, latency)) for s in (0, 1)]
+        if _pitch(crossings) == 0 and any(crossings):
+            out.append(float(phase))
+    return out
+
+
+def lone_crossing_phase(dmap: DelayMap, route: str = "long", latency: int = 0,
+                        channel: dict | None = None) -> float:
+    """The middle of the widest band of lone_phases (the band may wrap round
+    the UI); a map with no such band fails."""
+    phases = lone_phases(dmap, route, latency, channel)
+    if not phases:
+        raise ValueError(f"the {dmap.condition or dmap.corner} map has no phase with a lone crossing")
+    bands = [[phases[0]]]
+    for p in phases[1:]:
+        if p - bands[-1][-1] <= LONE_STEP_PS + 1e-9:
+            bands[-1].append(p)
+        else:
+            bands.append([p])
+    if len(bands) > 1 and bands[0][0] == 0.0 and bands[-1][-1] >= UI_PS - LONE_STEP_PS - 1e-9:
+        bands[0] = [p - UI_PS for p in bands.pop()] + bands[0]
+    widest = max(bands, key=len)
+    return float((0.5 * (widest[0] + widest[-1])) % UI_PS)
+
+
+def map_cases(dmap: DelayMap, spread: int, start_index: int = 0, map_name: str = "",
+              label: str = "") -> list[Case]:
     """Spread phases plus the hard ones: a crossing within the duty error of
     code 0 (V1) and, where the map's largest step is large, that step across a
-    crossing (V5)."""
+    crossing (V5).  A map whose range is short of two UI adds the phases
+    that leave a lone crossing near the top of the range and at its middle."""
     phases = [(UI_PS * (k + 0.5) / spread, "spread", ()) for k in range(spread)]
     duty_codes = dmap.duty_error_ps / float(np.mean(dmap.steps_ps[:16]))
     phases.append((phase_for_crossing(dmap, 0, max(1.5, duty_codes / 2.0)), "V1 S0 just above code 0", ("v1",)))
     phases.append((phase_for_crossing(dmap, 1, 2.5), "V1 S1 just above code 0", ("v1",)))
-    if dmap.corner == "ff":
+    if dmap.corner == "ff" and dmap.s0_ps is None and not map_name:
         phases.append((phase_for_crossing(dmap, 0, dmap.step_max_code + 0.5),
                        "V5 largest step across S0's crossing", ("v5",)))
+    if dmap.range_ps < 2 * UI_PS:
+        phases.append((phase_for_crossing(dmap, 0, CODES - 2.5), "S0 just below code 255", ()))
+        phases.append((None, "each sampler's crossing alone in the range", ("lone",)))
+    label = label or f"{dmap.corner} map"
     cases = []
-    for k, (phase, label, checks) in enumerate(phases):
+    for k, (phase, what, checks) in enumerate(phases):
         index = start_index + k
         route = "long" if index % 2 == 0 else "short"
-        cases.append(Case(name=f"{dmap.corner} map, {route}, phase {phase:5.1f} ps ({label})",
-                          group=f"{dmap.corner}-like map", corner=dmap.corner, route=route,
-                          phase_ps=round(phase, 2), latency=(7 * index) % 16,
-                          checks=("centre", "duty") + checks))
+        latency = (7 * index) % 16
+        if phase is None:
+            # The band can be a few ps wide, and where the sampler meets the
+            # other edge of 1010 (the other parity of latency) it can vanish
+            latency = next((x % 16 for x in range(latency, latency + 2) if lone_phases(dmap, route, x % 16)),
+                           latency)
+            phase = lone_crossing_phase(dmap, route, latency)
+        cases.append(Case(name=f"{label}, {route}, phase {phase:5.1f} ps ({what})",
+                          group=label if map_name else f"{dmap.corner}-like map", corner=dmap.corner,
+                          route=route, phase_ps=round(phase, 2), latency=latency,
+                          checks=("centre", "duty") + checks, map=map_name))
+    return cases
+
+
+# Maps whose range is near or under two UI: the lane's own at the fast
+# corner and at the two hot conditions of fast transistors (transistors, the
+# delay line extracted), and the ff-like map shortened to just under 2 UI
+SHORT_RANGE_MAPS = (("lane_ff_hot", "ff 1.89 V 125 C map", 8),
+                    ("lane_ff_hot_low", "ff 1.71 V 125 C map", 6),
+                    ("lane_ff", "ff lane map", 4),
+                    ("ff_under_2ui", "ff-like map at 1.99 UI", 4))
+
+
+def short_range_cases(start_index: int) -> list[Case]:
+    """Each short-range map over a whole UI of phase, and the training at
+    ff 1.89 V 125 C at the lane's own phase."""
+    cases = []
+    index = start_index
+    for name, label, spread in SHORT_RANGE_MAPS:
+        more = map_cases(load_map(CASES / "maps" / f"{name}.toml"), spread, index, name, label)
+        cases += more
+        index += len(more)
+    hot = load_map(CASES / "maps" / "lane_ff_hot.toml")
+    cases.append(Case(f"ff 1.89 V 125 C map, long, the lane's own phase {hot.own_phase_ps():.1f} ps",
+                      "ff 1.89 V 125 C map", corner="ff", phase_ps=round(hot.own_phase_ps(), 2),
+                      latency=9, checks=("centre", "duty"), map="lane_ff_hot"))
     return cases
 
 
@@ -853,6 +999,9 @@ def bench_cases() -> list[Case]:
         more = map_cases(maps[corner], 8, index)
         cases += more
         index += len(more)
+    more = short_range_cases(index)
+    cases += more
+    index += len(more)
     cases += [
         Case("offsets +25 / -25 mV", "offsets (R1)", phase_ps=320.0, offsets_mv=(25.0, -25.0),
              checks=("centre", "r1")),
@@ -892,7 +1041,7 @@ def bench_cases() -> list[Case]:
 
 
 def case_tables(case: Case, channel: dict) -> Tables:
-    dmap = load_map(CASES / "maps" / f"{case.corner}.toml")
+    dmap = load_map(case.map_path())
     tables = synthetic_tables(dmap, channel, case.route, case.phase_ps)
     if case.offsets_mv:
         tables = replace(tables, offset0_mv=case.offsets_mv[0], offset1_mv=case.offsets_mv[1])
@@ -923,6 +1072,55 @@ def crossings_agree(got: list[int], want: list[int]) -> bool:
         elif END_CODES < x < CODES - 1 - END_CODES:
             return False
     return all(w <= END_CODES or w >= CODES - 1 - END_CODES for w in unmatched_want)
+
+
+# On a map that steps back, a sampler's instant can cross one boundary three
+# times within a few codes; the reference's crossings whose instants lie this
+# many jitters apart are one place
+NEAR_JITTERS = 3.0
+
+
+def crossings_agree_stepping(got: list[int], want: list[int], instants: np.ndarray, near_ps: float) -> bool:
+    """crossings_agree on a measured map, whose steps may be negative.  The
+    reference's crossings whose instants (the middle of the two codes' instants)
+    lie within near_ps of each other form one place.  A crossing agrees with
+    a place where it is within a code of one of its crossings, or where its
+    own instant or the code before's lies within near_ps of one of them (the
+    coarse scan sees a flip and a flip back within one step as no change).
+    A place of an odd number of crossings changes the sampler's decision, so
+    the run must cross there at least once; extras only at the ends."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != (CODES,):
+        raise ValueError(f"{instants.shape} instants, needs {CODES}")
+
+    def when(x: int) -> float:
+        return 0.5 * (instants[x - 1] + instants[x])
+
+    places: list[list[int]] = []
+    for w in sorted(want):
+        if places and abs(when(w) - when(places[-1][-1])) <= near_ps:
+            places[-1].append(w)
+        else:
+            places.append([w])
+
+    def agrees(place: list[int], x: int) -> bool:
+        if any(abs(w - x) <= 1 for w in place):
+            return True
+        near = [instants[x]] + ([instants[x - 1]] if x >= 1 else [])
+        return any(abs(t - when(w)) <= near_ps for t in near for w in place)
+
+    crossed = [0] * len(places)
+    for x in got:
+        k = next((k for k, place in enumerate(places) if agrees(place, x)), None)
+        if k is not None:
+            crossed[k] += 1
+        elif END_CODES < x < CODES - 1 - END_CODES:
+            return False
+    for place, n in zip(places, crossed):
+        at_end = all(w <= END_CODES or w >= CODES - 1 - END_CODES for w in place)
+        if n == 0 and len(place) % 2 == 1 and not at_end:
+            return False
+    return True
 
 
 def settle_misses(result: dict, windows_expected: bool = True) -> list[str]:
@@ -967,8 +1165,14 @@ def judge(case: Case, tables: Tables, physics: Reference, result: dict, dmap: De
 
     if case.expect == "TRAINED" and result["status"] == "TRAINED":
         measured = [result["crossings_s0"], result["crossings_s1"]]
+        near_ps = NEAR_JITTERS * tables.jitter_ps
         for s in (0, 1):
-            if not crossings_agree(measured[s], physics.crossings[s][:8]):
+            if dmap.s0_ps is None:
+                agree = crossings_agree(measured[s], physics.crossings[s][:8])
+            else:
+                agree = crossings_agree_stepping(measured[s], physics.crossings[s][:8],
+                                                 _instants(tables, s), near_ps)
+            if not agree:
                 misses.append(f"S{s} crossings {measured[s]}, reference {physics.crossings[s][:8]}")
         ref = reference(tables, latency, crossings=measured, vrefs=[result["vref0"], result["vref1"]])
         if ref.bounds is None or list(result["eye"]) != [] and not (
@@ -1009,18 +1213,22 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
     checks = set(case.checks)
     if "duty" in checks and result["status"] == "TRAINED":
         # S1's crossings one duty error below S0's in time, within the two
-        # steps that quantise them and the 1010 edges' rise/fall difference
+        # steps that quantise them and the 1010 edges' rise/fall difference.
+        # A measured map's duty error can be negative, so S1's nearest
+        # crossing on either side is taken there
         cum = np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
         for a in result["crossings_s0"]:
-            below = [b for b in result["crossings_s1"] if b <= a and a - b < 40]
-            if not below or a <= END_CODES:
+            near = [b for b in result["crossings_s1"] if b <= a and a - b < 40]
+            if dmap.s0_ps is not None:
+                near = sorted((b for b in result["crossings_s1"] if abs(a - b) < 40), key=lambda b: -abs(a - b))
+            if not near or a <= END_CODES:
                 continue
-            b = below[-1]
+            b = near[-1]
             apart = cum[a] - cum[b]
-            slack = dmap.steps_ps[a - 1] + dmap.steps_ps[max(b - 1, 0)] + DUTY_SLACK_PS
-            if abs(apart - dmap.duty_error_ps) > slack:
+            slack = abs(dmap.steps_ps[a - 1]) + abs(dmap.steps_ps[max(b - 1, 0)]) + DUTY_SLACK_PS
+            if abs(apart - dmap.duty_ps(b)) > slack:
                 misses.append(f"S1 crossing {b} is {apart:.1f} ps from S0's {a}, "
-                              f"duty error {dmap.duty_error_ps} ps")
+                              f"duty error {dmap.duty_ps(b):.1f} ps")
     if "v1" in checks:
         reach = max(dmap.duty_error_ps / float(dmap.steps_ps[:16].mean()), 3.0) + 1.0
         near = [x for s in (0, 1) for x in ref.crossings[s] if x <= reach]
@@ -1043,6 +1251,11 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         touching = [x for s in (0, 1) for x in ref.crossings[s] if own[s][x - 1] and own[s][x]]
         if not touching:
             misses.append("no crossing falls between two codes its sampler reads clean: the case does not test S3")
+    if "lone" in checks:
+        crossings = [crossing_codes(clock_decisions(tables, s, case.latency)) for s in (0, 1)]
+        if _pitch(crossings) or not any(crossings):
+            misses.append(f"crossings {crossings}: the case does not leave each sampler's crossing alone "
+                          f"in the range")
     if "s4" in checks:
         clean = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
         if clean[0]:
@@ -1211,7 +1424,7 @@ def run_case(sim: Simulator, case: Case, channel: dict, root: Path,
         shutil.rmtree(folder)
     # The folder keeps the map's own parameters.  Offsets and a clean channel
     # reach the lane as plusargs, and the reference sees them on its copy
-    dmap = load_map(CASES / "maps" / f"{case.corner}.toml")
+    dmap = load_map(case.map_path())
     write_tables(folder / "tables", synthetic_tables(dmap, channel, case.route, case.phase_ps))
     tables = case_tables(case, channel)
     plusargs = [f"+latency={case.latency}"] + list(case.stress)
@@ -1310,7 +1523,7 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
                    f" slip {result['slip']:2d}")
         if result.get("train_time_us") is not None and result["status"] == "TRAINED":
             summary += f" {result['train_time_us']:5.1f} us"
-            times.setdefault(case.corner, []).append(result["train_time_us"])
+            times.setdefault(case.map or case.corner, []).append(result["train_time_us"])
         centre = result["reference"]["centre"]
         summary += f" (true centre {centre:.1f})" if centre is not None else ""
         if result["settle"]["windows"]:
@@ -1347,7 +1560,8 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
         print(f"        {miss}", flush=True)
     failures += bool(reg_failed)
     for corner, values in sorted(times.items()):
-        print(f"training time at the {corner}-like map: {min(values):.1f} to {max(values):.1f} us "
+        what = f"the {corner}-like map" if corner in ("ss", "tt", "ff") else f"map {corner}"
+        print(f"training time at {what}: {min(values):.1f} to {max(values):.1f} us "
               f"over {len(values)} trainings", flush=True)
     least = settle_min(results)
     print(f"wall_s = {time.perf_counter() - wall0:.1f}")
@@ -1362,16 +1576,20 @@ def bench(cases: list[Case] | None = None, root: Path = BUILD / "bench", workers
 
 
 def sweep_cases(step_ps: float = 10.0) -> list[Case]:
-    """Code-0 phase over one UI, both routes, the three maps."""
+    """Code-0 phase over one UI, both routes, the three maps and the maps of
+    short range."""
     cases = []
     index = 0
-    for corner in ("ss", "tt", "ff"):
+    maps = [(corner, corner, "") for corner in ("ss", "tt", "ff")]
+    maps += [(name, label.replace(" map", ""), name) for name, label, _ in SHORT_RANGE_MAPS]
+    for name, label, map_name in maps:
+        corner = load_map(CASES / "maps" / f"{name}.toml").corner
         for route in ("long", "short"):
             for k in range(int(round(UI_PS / step_ps))):
                 phase = k * step_ps
-                cases.append(Case(name=f"{corner} map, {route}, phase {phase:5.1f} ps", group=f"{corner} {route}",
+                cases.append(Case(name=f"{label} map, {route}, phase {phase:5.1f} ps", group=f"{label} {route}",
                                   corner=corner, route=route, phase_ps=phase, latency=index % 16,
-                                  checks=("centre", "duty")))
+                                  checks=("centre", "duty"), map=map_name))
                 index += 1
     return cases
 
@@ -1406,14 +1624,15 @@ def sweep(root: Path = BUILD / "sweep", workers: int = 4, cases: list[Case] | No
     in_order(_case_work(sim, channel, root), list(zip(cases, case_folders(cases))), workers, report)
     (root / "summary.json").write_text(json.dumps(rows, indent=1))
     failures = 0
-    print("map route  trainings failures  worst |code - centre|  training time (us)")
+    width = max(len(r["group"]) for r in rows) if rows else 10
+    print(f"{'map route':{width}s} trainings failures  worst |code - centre|  training time (us)")
     for group in dict.fromkeys(r["group"] for r in rows):
         part = [r for r in rows if r["group"] == group]
         failed = sum(bool(r["misses"]) for r in part)
         failures += failed
         errors = [abs(r["error"]) for r in part if r["error"] is not None]
         times = [r["time_us"] for r in part if r["time_us"] is not None and r["status"] == "TRAINED"]
-        print(f"{group:10s} {len(part):9d} {failed:8d}  {max(errors, default=float('nan')):20.1f}  "
+        print(f"{group:{width}s} {len(part):9d} {failed:8d}  {max(errors, default=float('nan')):20.1f}  "
               f"{min(times, default=float('nan')):.1f} to {max(times, default=float('nan')):.1f}")
     errors = [r["error"] for r in rows if r["error"] is not None]
     if errors:

@@ -126,6 +126,17 @@ short route on transistors at ss (`make lane-short`) was last run with the
 first delay line design: 142 bits, no error, eye 0.979 UI and 1669 mV,
 centring 22.4 ps.
 
+Where the supply and temperature ranges cross, the extracted delay line's
+range falls to 1.31 UI at ff, 1.89 V, 125 C (`make strobe-ranges`).  There
+most strobe phases leave each sampler one crossing in the range, and the
+training takes its eye between that crossing and an end of the range;
+`make lane-hot` carried 143 PRBS7 bits with no error through the transistor
+lane at ff, 1.89 V, 125 C on the codes that the logic found on the model
+([`doc/datasheet.md`](doc/datasheet.md), "The delay line's range and the
+training").  At -40 C with tt at 1.71 V and ss at either supply the strobe
+dies in the line at the upper codes, so PRBS7 is unmet there (pending row
+`prbs_cold`).
+
 CI (`.ci/run`) took 37.4 minutes and 4.06 CPU-hours on 8 cores in that run,
 with a peak load of 8.49.  It aims at 30 minutes and at most 3.5 CPU-hours;
 the CPU is over (pending row `ci_cpu_budget`).  Machines differ, and so do
@@ -149,7 +160,7 @@ the longest); a run that waits for a core says so once, with the number of
 runs ahead of it.  `.ci/run` prints each stage's wall and CPU, the peak load
 and an estimate of the wall on a 2-core machine.  `signoff/crossed.toml`,
 `signoff/delay_line.toml` and `signoff/liberty.toml` ended SIGNOFF PASS, and
-`signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met, the
+`signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met at tt, ss and ff, the
 three faults caught, three goals met (the sparse map's error, the least
 settle and the duty error's upper bound) and four goals open on the pending
 list (energy, the delay line's duty error and smallest step, the sampler's
@@ -204,7 +215,8 @@ liberty-commit` copies them to `lib/`, which CI holds equal to the build, and
 `signoff run signoff/liberty.toml` judges them), and `make flow` runs
 the logic through the OpenROAD flow.  Longer runs outside CI: `make logic-sweep`
 (the training over 1 UI of code-0 phases), `make crossed` (crossed corners), `make reference` (the reference deck alone),
-`make lane-short` (the short route at ss), `make codestep`, `make dl-ff`
+`make lane-short` (the short route at ss), `make strobe-maps` and `make strobe-ranges` (the delay line's
+maps and range where supply and temperature cross), `make lane-hot` (the lane at ff, 1.89 V, 125 C), `make codestep`, `make dl-ff`
 (every code of the delay line at ff), `make sampler-corners` (the samplers at the kit's sf and fs corners) and `make map-compare` (the sparse delay
 map beside the full one, `MAP_CORNER=ss` by default).
 
@@ -235,7 +247,7 @@ map beside the full one, `MAP_CORNER=ss` by default).
 | `rtl/` | the word-side logic (SystemVerilog): gearboxes, PRBS, checkers, registers, sequencer, training |
 | `tb/` | the behavioural bit-level lane and the cocotb cases of the logic bench |
 | `benches/` | the lane, block-run and sampler decks; `benches/blocks/` the design benches of each block |
-| `wendqs/` | the benches' scripts (lane, blocks, dl, logic, sampler and its noise, flow, crossed corners, sampler corners, code steps), the lane decks' shared parts and ngspice runner (`lanedeck.py`), the model, the retraining interval, channel generator, Liberty characteriser, extraction merge, measurement, PRBS, plots |
+| `wendqs/` | the benches' scripts (lane, blocks, dl, logic, sampler and its noise, flow, crossed corners, sampler corners, strobe maps, code steps), the lane decks' shared parts and ngspice runner (`lanedeck.py`), the model, the retraining interval, channel generator, Liberty characteriser, extraction merge, measurement, PRBS, plots |
 | `tests/` | tests of the measurements, the model, the logic and the benches' analysis; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits' copies, the pending list |
 | `doc/` | datasheet, logic, model, channel, crossed corners, design review, notes, plots |

@@ -171,7 +171,7 @@ address. Unlisted addresses read 0.
 | 0 | BUSY | training has not ended |
 | 1 | TRAINED | every step passed; the lane runs on the trained codes |
 | 2 | NO_CLOCK | `ck250` did not toggle within CLOCK_TO, or a point's answer timed out |
-| 3 | NO_EYE | no run clean for both samplers between two crossings, between half a UI and a UI long |
+| 3 | NO_EYE | no run clean for both samplers between two crossings, between half a UI and a UI long; where no sampler crosses twice, none beyond the crossings at either end of the range at least half the UI that they leave |
 | 4 | NO_TRIM | 1010 or 0101 never flipped across the 32 taps at the codes beside either crossing |
 | 5 | NO_LOCK | no slip gave 8 framing words in a row |
 
@@ -180,7 +180,9 @@ address. Unlisted addresses read 0.
 After reset the sequencer enables the strobe receiver (128 ns of bias wait),
 releases the deserialiser and lets both taps settle at mid-ladder (64 ns).
 Training then runs six steps: the clock check, the crossings of each sampler
-with 1010 at every code, the eye found by PRBS7 between crossings, the trim of
+with 1010 at every code, the eye found by PRBS7 between crossings (or, at
+a strobe phase where the line's range holds no two crossings of a sampler,
+between a crossing and an end of the range), the trim of
 each sampler's tap at its own crossing (1010 then 0101), the edges found again
 with the trimmed taps, and framing on 16'h00FF. Every point holds the `ck250`
 counters in reset across its code change, and `en_b` changes only there and in
@@ -543,6 +545,47 @@ there, and both were mended. They are held at ss_cold by
 | delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `delay_line_crossed` |
 | delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | goals `spec.dl_min_step`, `spec.dl_duty` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | goal `spec.aperture` |
+
+### The delay line's range and the training
+
+`make strobe-ranges` runs the extracted delay line alone at codes 0 and 255
+(the dl bench's clean strobe and loads) at every crossing of 1.71 and 1.89 V
+with -40 and 125 C, for tt, ss and ff with their own resistors and
+capacitors. Where code 255 gives no output edge, it bisects for the first
+code at which the strobe dies in the line. On the netlists of commit 52efd62:
+
+| process | 1.71 V, -40 C | 1.71 V, 125 C | 1.89 V, -40 C | 1.89 V, 125 C |
+|---|---|---|---|---|
+| tt | dies from code 174 | 1.93 UI | 2.95 UI | 1.77 UI |
+| ss | dies from code 123 | 2.42 UI | dies from code 141 | 2.26 UI |
+| ff | 2.31 UI | 1.46 UI | 2.05 UI | 1.31 UI |
+
+Where the range is under 2 UI, some strobe phases leave each sampler one
+crossing in the range, and the training then takes its eye between that
+crossing and an end of the range (Training). `make strobe-maps` runs the
+blocks bench's long-route runs at ff and at ff with 125 C and 1.89 or
+1.71 V, writes the measured maps that the logic bench uses, and trains the
+RTL on the model's tables of each run:
+
+| condition | range on the map (UI) | S0's code-0 phase (ps) | training | delay code | training time (us) |
+|---|---|---|---|---|---|
+| ff, 1.89 V, -40 C | 2.04 | 18.2 | TRAINED | 195 | 76.4 |
+| ff, 1.89 V, 125 C | 1.31 | 50.6 | TRAINED | 89 | 91.9 |
+| ff, 1.71 V, 125 C | 1.47 | 399.9 | TRAINED | 124 | 106.6 |
+
+At ff, 1.89 V, 125 C the lane's own phase falls in the band where neither
+sampler crosses twice, and the RTL of commit 52efd62 ended there in NO_EYE
+(`doc/notes/logic_short_range_no_eye.md`). `make lane-hot` ran the
+transistor lane there (long route, delay line extracted) on code 89 and taps
+13 / 12: 143 PRBS7 bits and 20 words with no error, an eye of 0.977 UI and
+1839 mV at the sampler input, a centring error of 19.7 ps (23.9 ps
+predicted) and a model margin of 0.334 UI. The code samples late of the
+eye's centre because the eye's early side lies below code 0's instant.
+
+At -40 C with tt at 1.71 V and ss at either supply the strobe dies in the
+line at the upper codes. The training's crossing scan reaches them, `ck250`
+stops, and the training cannot end TRAINED, so PRBS7 on the long route is
+unmet there (`signoff/pending`, `prbs_cold`; read from the RTL, not run).
 
 ## Samplers at the SF and FS corners (schematic)
 

@@ -168,13 +168,23 @@ as usual.
    UI (about 50 codes) apart, so a coarse step can hold at most one of them;
    a flip and a flip back within one step (noise at a crossing with no
    crossing under it) is not seen. The crossing pitch (the UI in
-   codes) is the widest gap between one sampler's neighbouring crossings.
+   codes) is the widest gap between one sampler's neighbouring crossings,
+   where that gap is at least 32 codes. A narrower one is noise at one
+   crossing, because a UI is more than 32 codes on any line with less than
+   8 UI of range.
 3. Eye. The crossings of both samplers are merged in code order. Each gap of
    at least half a pitch is scanned with PRBS7, and its longest run of codes
    on which both checkers count no error is the eye if it is between half a
    pitch and a pitch long. The first such run is taken. Codes 0 and 255 never
    bound a run, so a failing run that starts at code 0 leads on to the next
-   gap.
+   gap. Where there is no pitch, no sampler crosses twice within the range,
+   which happens at some strobe phases wherever the range is under 2 UI
+   (down to 1.31 UI at ff, 1.89 V, 125 C). The eye is then taken at an end of
+   the range: the longer of codes 0 up to the first crossing and the last
+   crossing up to 255 is scanned first, then the other. The UI is at least
+   the larger of the last crossing and the codes from the first crossing to
+   255 (a lone crossing's sampler would otherwise cross again inside the
+   range), and the run must be at least half of that.
 4. Trim. Each sampler is trimmed at its own crossing below the run, or above
    it where there is none, at the code nearest the crossing. That is the
    first code past it or the last code before it, so the first is tried and
@@ -197,7 +207,9 @@ as usual.
    trained codes fills FINAL0 and FINAL1, and the status becomes TRAINED.
 
 The training centres in codes, not in time. A large step inside one half of
-the run moves the code by up to half that step.
+the run moves the code by up to half that step. A run at an end of the range
+is cut short by it, so the code sits early or late of the eye's true centre
+by up to half the part cut off.
 
 | step | points | time a point (ns) | time (us) |
 |---|---|---|---|
@@ -435,6 +447,14 @@ cases whose name contains TEXT.
 The cases train on synthetic tables written by `wendqs/logic.py` from typed
 inputs. The delay maps (`tests/cases/maps/`) carry the dl bench's insertion
 delay, range, largest step and duty error at each corner, with uneven steps.
+Four more maps have ranges near or under 2 UI. Three are measured
+(`lane_*.toml`, written by `make strobe-maps`): each sampler's instant at
+every code on the long route from the blocks bench's runs at ff (2.04 UI)
+and at ff with 1.89 V (1.31 UI) and 1.71 V (1.47 UI) at 125 C, on
+transistors with the delay line extracted, steps back at the carries
+included. The fourth is the ff-like map shortened to 1.99 UI with the lane's
+duty error at ff (-3.3 ps). A case on a measured map moves both instants by
+its phase, and the one case at the lane's own phase keeps them as measured.
 The channel (`tests/cases/logic/channel.toml`) gives an eye of about 1.7 V
 about VDD/2 with the lane's slowest crossing slew (11.4, 15.5 and 21.1 mV/ps
 at ss, tt and ff), rising edges 1.2 to 1.3 times faster than falling ones,
@@ -450,7 +470,14 @@ trained case passes when:
 
 - the status is the expected one and `en_b` follows the route;
 - each recorded crossing is within a code of the reference's, and a crossing
-  that one of them misses sits within 2 codes of either end of the range;
+  that one of them misses sits within 2 codes of either end of the range. On
+  a measured map, whose steps go back at the carries, a sampler's instant can
+  cross one boundary three times within a few codes, and the coarse scan then
+  records one of them. There the reference's crossings within three jitters
+  (6 ps) of each other are one place, a recorded crossing agrees with it
+  where it is within a code of one of them or its instant (or the code
+  before's) is within 6 ps of one, and a place of an odd number of crossings
+  must be crossed;
 - each sampler was trimmed at one of the codes that step 4 tries, a later
   one only where every earlier one flips by less than a quarter either way,
   and its tap is within a code of the reference's at that code;
@@ -484,6 +511,7 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 |---|---|---|---|
 | routes | long and short tables at tt | | 2 passed |
 | ss-, tt- and ff-like maps | 8 phases over 1 UI each, two that put a crossing of S0 or S1 within the duty error of code 0 (V1), and at ff the 18.7 ps step with S0's crossing in its middle (V5). Routes alternate, and the latency is 7 k mod 16 for the k-th case. | S1's crossings one duty error below S0's, and at V5 the trim taken at the crossing above the run | 31 passed |
+| maps of short range | the measured maps at ff 1.89 V 125 C, ff 1.71 V 125 C and ff, and the ff-like map at 1.99 UI: 8, 6, 4 and 4 phases over 1 UI, the two V1 phases, and where the range is under 2 UI S0's crossing just below code 255 and the middle of the widest band of phases at which neither sampler crosses twice (0.5 ps steps, at the case's route and latency or the next); the lane's own phase at ff 1.89 V 125 C | S1's nearest crossing one duty error from S0's, and in the band case that neither sampler crosses twice | 37 passed |
 | offsets (R1) | +25 / -25 mV and -25 / +25 mV | trimmed taps differ by 4 +- 1 | 2 passed |
 | S3, S4 | a clean channel with S0's crossing inside the 20.8 ps step and no failing code at it, and code 0 inside a failing run | the case does what it says | 2 passed |
 | S5, V2 | `+runt` at every code change, and `+comb` | With runts, a runt at each of the training's code changes (at least 150 of them), no ones count under 1010 and no error count inside the eye is spoiled away from a crossing. With the comb, every eye point reads errors exactly where the lane spoiled it, with at least 3 different counts, and the training ends in NO_EYE. | 2 passed |
