@@ -84,6 +84,7 @@ module train2d (
     localparam logic [4:0] T_TRIM_SEL = 5'd9;
     localparam logic [4:0] T_TRIM     = 5'd10;
     localparam logic [4:0] T_TRIM_W   = 5'd11;
+    localparam logic [4:0] T_OPEN     = 5'd12;
     localparam logic [4:0] T_EDGE     = 5'd13;
     localparam logic [4:0] T_EDGE_W   = 5'd14;
     localparam logic [4:0] T_CENTRE   = 5'd15;
@@ -696,12 +697,7 @@ module train2d (
                             open_side  <= 1'b1;
                             other_left <= 1'b1;
                             open_upper <= !lower_first;
-                            xa         <= lower_first ? 8'd0 : last_x;
-                            xb         <= lower_first ? {1'b0, first_x} : 9'd256;
-                            code       <= lower_first ? 8'd0 : last_x;
-                            in_run     <= 1'b0;
-                            best_len   <= 9'd0;
-                            state_now  <= T_EYE;
+                            state_now  <= T_OPEN;
                         end else if (merge_end) begin
                             status    <= ST_NO_EYE;
                             state_now <= T_DONE;
@@ -723,6 +719,20 @@ module train2d (
                                 xa <= next_x;
                             end
                         end
+                    end
+                end
+
+                // Scan one end of the range: codes 0 up to the first crossing,
+                // or the last crossing up to 255
+                T_OPEN: begin
+                    if (ready) begin
+                        settle_left <= SETTLE;
+                        xa          <= open_upper ? last_x : 8'd0;
+                        xb          <= open_upper ? 9'd256 : {1'b0, first_x};
+                        code        <= open_upper ? last_x : 8'd0;
+                        in_run      <= 1'b0;
+                        best_len    <= 9'd0;
+                        state_now   <= T_EYE;
                     end
                 end
 
@@ -780,12 +790,7 @@ module train2d (
                             // Then the other end
                             other_left <= 1'b0;
                             open_upper <= !open_upper;
-                            xa         <= open_upper ? 8'd0 : last_x;
-                            xb         <= open_upper ? {1'b0, first_x} : 9'd256;
-                            code       <= open_upper ? 8'd0 : last_x;
-                            in_run     <= 1'b0;
-                            best_len   <= 9'd0;
-                            state_now  <= T_EYE;
+                            state_now  <= T_OPEN;
                         end else if (open_side) begin
                             status    <= ST_NO_EYE;
                             state_now <= T_DONE;
