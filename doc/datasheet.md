@@ -211,13 +211,15 @@ the oldest decision that a count uses):
 
 The same codes came out of the CI run's `lane` bench. The CI run of commit
 58ab307, with the settle of 8 cycles, found the same delay codes within one
-code and vref codes within one tap, in 69.7 to 85.3 us. The stretch limit is 100 us on the long route. The logic bench's synthetic maps
-give 70.1 to 89.8 us (commit 7138644). In the full sweep (`make
-logic-sweep` on commit 9e2a644, recorded in `doc/logic.md`) all 300 phases
-train, in 67.8 to 121.6 us, and two are centred 1.5 codes from the
-reference's centre. Four phases take longer than 100 us, all on the short
-route, where trims fail at one code or more before one holds; the long
-route's longest is 97.8 us.
+code and vref codes within one tap, in 69.7 to 85.3 us. The stretch limit is 100 us on the long route. The logic bench gives 70.1 to 89.8 us on its ss-,
+tt- and ff-like maps and 75.3 to 111.5 us on its maps of short range, whose
+eye is scanned over most of the range (commit 60d4760). In the full sweep (`make
+logic-sweep` on commit 60d4760, recorded in `doc/logic.md`) all 700 phases
+of the seven maps train, in 67.8 to 127.3 us, and nine are centred 1.5 or 2
+codes from the reference's centre. Twenty-nine take longer than 100 us, 28
+of them on the short route, where trims fail at one code or more before one
+holds and, on the maps of short range, the eye is scanned over most of the
+range; the long route's longest is 112.9 us.
 
 ## Timing budget (model)
 
@@ -565,21 +567,22 @@ crossing in the range, and the training then takes its eye between that
 crossing and an end of the range (Training). `make strobe-maps` runs the
 blocks bench's long-route runs at ff and at ff with 125 C and 1.89 or
 1.71 V, writes the measured maps that the logic bench uses, and trains the
-RTL on the model's tables of each run:
+RTL of commit 60d4760 on the model's tables of each run:
 
 | condition | range on the map (UI) | S0's code-0 phase (ps) | training | delay code | training time (us) |
 |---|---|---|---|---|---|
 | ff, 1.89 V, -40 C | 2.04 | 18.2 | TRAINED | 195 | 76.4 |
-| ff, 1.89 V, 125 C | 1.31 | 50.6 | TRAINED | 89 | 91.9 |
+| ff, 1.89 V, 125 C | 1.31 | 50.6 | TRAINED | 90 | 105.6 |
 | ff, 1.71 V, 125 C | 1.47 | 399.9 | TRAINED | 124 | 106.6 |
 
 At ff, 1.89 V, 125 C the lane's own phase falls in the band where neither
 sampler crosses twice, and the RTL of commit 52efd62 ended there in NO_EYE
-(`doc/notes/logic_short_range_no_eye.md`). `make lane-hot` ran the
-transistor lane there (long route, delay line extracted) on code 89 and taps
-13 / 12: 143 PRBS7 bits and 20 words with no error, an eye of 0.977 UI and
-1839 mV at the sampler input, a centring error of 19.7 ps (23.9 ps
-predicted) and a model margin of 0.334 UI. The code samples late of the
+(`doc/notes/logic_short_range_no_eye.md`). `make lane-hot` on commit 60d4760
+ran the transistor lane there (long route, delay line extracted) on the code
+90 and taps 13 / 12 that the RTL found on the model: 143 PRBS7 bits and 20
+words with no error, an eye of 0.977 UI and 1845 mV at the sampler input, a
+centring error of 22.0 ps (27.0 ps predicted) and a model margin of
+0.328 UI, in 1,373 CPU s. The code samples late of the
 eye's centre because the eye's early side lies below code 0's instant.
 
 At -40 C with tt at 1.71 V and ss at either supply the strobe dies in the

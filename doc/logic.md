@@ -520,7 +520,7 @@ lie within half a code (it is about -1/4 because the middle is rounded down).
 | retraining (X4) | one training, words, a second start while words go, words again; undisturbed, and after a +116 ps drift of the lane's strobe path | every word taken before the start and after the second training equal and in order, TRAINED at the end, the code moved by the drift within 2 codes and the taps within 2 | 2 passed |
 | CTRL writes (T3) | SETTLE written 0 with the margin at 20, then 61 writes of CTRL through the training, every fourth point and 0 to 16 cycles after its code change, `en_b` off and on and the run source changing | SETTLE reads back 10, `en_b` moves at the pin at least 10 times, and the settle checks above | 1 passed |
 | failures | closed channel, no strobe, strobe lost at 40 us, trim that cannot flip (+400 mV), framing that cannot match, `q3` stuck at 0 | NO_EYE, NO_CLOCK, NO_CLOCK, NO_TRIM, NO_LOCK, NO_EYE | 6 passed |
-| centring | mean of code less centre over 43 trainings | within +-0.5 | -0.28 |
+| centring | mean of code less centre over 80 trainings | within +-0.5 | -0.26 |
 | registers | reset values, read-back, read-only, NO_CLOCK with no `ck250` | | passed |
 | reset | every output of `wendqs_logic` with no clock, in reset, after release, with `ck250` running | no X or Z | 0 |
 
@@ -530,17 +530,16 @@ each case's lines in case order once it and the cases before it are done, and
 ends with `wall_s`, `cpu_s`, `failures` and `x_outputs`. `--workers 1` runs
 one case at a time, with the same output but for its cost lines.
 
-Last run, on commit cbea3a2: `signoff sim signoff/wendqs.toml logic` on this
-machine beside other benches, `failures = 0`, `x_outputs = 0`,
-`settle_min_ns = 70.05`, 69 s of wall and 263 CPU s with 4 workers. The two
-retraining cases took 8.5 and 8.6 CPU s of it. The run on commit 7138644,
-without them, took 483 CPU s on a busier machine (the serial run was not
-repeated for this RTL).
+Last run, on commit 60d4760: `signoff sim signoff/wendqs.toml logic`,
+`failures = 0`, `x_outputs = 0`, `settle_min_ns = 70.00`, 146 s of wall and
+566 CPU s with 4 workers for 87 cases. The 37 cases on the maps of short
+range took 5 to 8 CPU s each. The run on commit cbea3a2, before them, took
+263 CPU s for 50 cases.
 
 ### Full phase sweep
 
 `make logic-sweep` trains every code-0 phase from 0 to 490 ps in 10 ps steps on
-both routes and the three maps (300 trainings) and judges each as above. It
+both routes and the seven maps (700 trainings) and judges each as above. It
 is outside CI.
 
 The first run, before the two fixes described in `doc/notes/logic_trim_side.md`
@@ -552,8 +551,9 @@ second run, after those fixes, trained every phase. Of its 600 trims, 487 used
 the first code past the crossing, 107 the last code before it and 6 the
 crossing on the other side of the run.
 
-The last run, `make logic-sweep` on commit 9e2a644 (the settle to the oldest
-decision, SETTLE 10), gave the results below.
+The last run, `make logic-sweep` on commit 60d4760 (the end of the range
+taken where no sampler crosses twice, and the four maps of short range added,
+700 trainings), gave the results below.
 
 | map | route | trainings | failures | largest distance of the code from the centre (codes) | training time (us) |
 |---|---|---|---|---|---|
@@ -563,39 +563,49 @@ decision, SETTLE 10), gave the results below.
 | tt | short | 50 | 0 | 1.0 | 68.3 to 89.6 |
 | ff | long | 50 | 0 | 1.0 | 71.7 to 97.8 |
 | ff | short | 50 | 1 | 1.5 | 72.0 to 121.6 |
+| ff 1.89 V 125 C (measured) | long | 50 | 2 | 1.5 | 79.1 to 98.4 |
+| ff 1.89 V 125 C (measured) | short | 50 | 1 | 1.5 | 79.4 to 112.1 |
+| ff 1.71 V 125 C (measured) | long | 50 | 2 | 1.5 | 78.9 to 93.0 |
+| ff 1.71 V 125 C (measured) | short | 50 | 1 | 1.5 | 79.8 to 106.2 |
+| ff lane (measured) | long | 50 | 0 | 1.0 | 71.6 to 96.0 |
+| ff lane (measured) | short | 50 | 1 | 2.0 | 72.2 to 97.8 |
+| ff-like at 1.99 UI | long | 50 | 0 | 1.0 | 76.7 to 112.9 |
+| ff-like at 1.99 UI | short | 50 | 0 | 1.0 | 77.3 to 127.3 |
 
 Every phase trained, and the mean of the code less the reference's centre was
--0.22 codes over the 300 trainings. The run took 1,683 s of wall and 3,136
-CPU seconds (4 at a time, beside other benches). Of its 600 trims, 500 used
-the first code past the crossing, 94 the last code before it and 6 the
-crossing on the other side of the run.
+-0.24 codes over the 700 trainings. The run took 1,659 s of wall and 4,643
+CPU seconds (3 at a time, beside a lane run and the flow). The first six rows
+equal those of the run on commit 9e2a644.
 
-Two trainings failed, each with its code 1.5 codes below the reference's
-centre: ss on the long route at 410 ps (code 62, centre 63.5) and ff on the
+Nine trainings failed, each with its code 1.5 or 2 codes from the
+reference's centre and every other check passed. Two are those of the run
+before: ss on the long route at 410 ps (code 62, centre 63.5) and ff on the
 short route at 330 ps (code 86, centre 87.5). In both, both edges found in
 step 5 came out a code lower than the reference's. The lower edge read clean
 one code early where the reference expects 0.76 and 1.48 wrong bits in the
 window (so no error about a third of the time), and the upper edge read an
 error one code early where it expects 0.009 and 0.47 wrong bits. The middle
-then moved by a code, and rounding down adds half a code. The cases stay in
-the sweep as failures (`doc/notes/logic_sweep_edge_draws.md`).
+then moved by a code, and rounding down adds half a code. The other seven are
+on the measured maps (ff 1.89 V 125 C at 140 ps on both routes and at 480 ps
+long, ff 1.71 V 125 C at 340 and 400 ps long and 400 ps short, the ff lane
+map at 170 ps short). In each, one edge of step 5 stopped two or three codes
+short of the reference's beside a carry whose step goes back (within 3 codes
+of the edge): the codes before the step sample later than the codes after
+it, so one of them reads an error by noise and ends the clean stretch there.
+The cases stay in the sweep as failures (`doc/notes/logic_sweep_edge_draws.md`,
+`doc/notes/logic_short_range_no_eye.md`).
 
-Four trainings took longer than 100 us: ss on the short route at 280 and
-290 ps (106.7 and 119.2 us), and ff on the short route at 290 and 490 ps
-(121.6 and 101.7 us). In each, trims fail at one code or more before one
-holds. In three of them a sampler's trim fails at both codes beside its
-crossing below the run and moves to the far side, and at the worst (ff,
-short, 290 ps) the trim took 352 points, about 76 us at 217 ns a point. Every point now takes 16 ns
-more, about 9 us of the worst training. The rest of the growth against the
-run before comes from other draws of noise, because the bench now delays the
-settings by 8 ns: the RTL of commit 067ad0f on this bench took 113.1 us at
-ff (short, 290 ps, the same 352 trim points) and 97.8 us at ss (short,
-290 ps, 288 trim points against 352 now). The stretch row is judged on the `blocks` bench (77.4 us at ss, see
-`doc/datasheet.md`). The run before, with the settle of 8 cycles, trained
-every phase in 63.2 to 103.9 us with one training over 100 us (ff on the
-long route at 290 ps), and the one before that, with the control at 250 MHz
-and every code scanned in step 2, took up to 104.6 us (three phases over
-100 us).
+Twenty-nine trainings took longer than 100 us, 28 of them on the short
+route: 13 on the ff 1.71 V 125 C map and 10 on the ff 1.89 V 125 C map,
+where in the six examined the eye scan took 178 to 199 points (most of the
+range) and one sampler's trim failed at its first code (192 trim points
+against 128), two each on the ss and ff maps (106.7 to 121.6 us, as
+in the run before) and one on the 1.99 UI map (127.3 us). The long route's
+longest is 112.9 us (1.99 UI map, 350 ps). In the run before, the four over
+100 us each had trims failing at one code or more, and at the worst (ff,
+short, 290 ps) the trim took 352 points, about 76 us at 217 ns a point. The
+stretch row is judged on the `blocks` bench (77.4 us at ss, see
+`doc/datasheet.md`).
 
 ### The training fault
 

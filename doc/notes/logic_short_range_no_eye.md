@@ -45,20 +45,22 @@ now count as one place, matched by a crossing near any of them. The duty
 check takes S1's nearest crossing on either side (the lane's duty error is
 negative at ff) and quantises by the steps' size, not their sign.
 
-**Runs.** With the mend, the model's tables of the same three block runs
-trained at ff (code 195, as before), at ff 1.89 V 125 C (code 89, 91.9 us)
-and at ff 1.71 V 125 C (code 124, 106.6 us, as before). `make lane-hot`
-carried 143 PRBS7 bits and 20 words through the transistor lane at ff,
-1.89 V, 125 C on code 89 and taps 13/12 with no error: eye 0.977 UI and
-1839 mV, centring 19.7 ps (23.9 ps predicted), model margin 0.334 UI, 991
-CPU s. `signoff sim signoff/wendqs.toml logic` ended with `failures = 0`
-over 87 cases. `make logic-sweep` trained all 700 phases; 8 failed the
-judge, 2 of them the failures that the sweep already recorded
-(`logic_sweep_edge_draws.md`), 5 on the measured maps with the code 1.5 to 2
-codes from the reference's centre where a carry's step back sits beside an
-edge, and one on the duty check before it took the nearest crossing.
+**Runs.** With the mend (commit 60d4760), the model's tables of the same
+three block runs trained at ff (code 195, as before), at ff 1.89 V 125 C
+(code 90, 105.6 us) and at ff 1.71 V 125 C (code 124, 106.6 us, as before).
+`make lane-hot` carried 143 PRBS7 bits and 20 words through the transistor
+lane at ff, 1.89 V, 125 C on code 90 and taps 13/12 with no error: eye
+0.977 UI and 1845 mV, centring 22.0 ps (27.0 ps predicted), model margin
+0.328 UI, 1,373 CPU s. `signoff sim signoff/wendqs.toml logic` ended with
+`failures = 0` over 87 cases. `make logic-sweep` on commit 60d4760 trained all 700 phases, and 9 failed the
+judge with the code 1.5 or 2 codes from the reference's centre: the 2 that
+the sweep already recorded (`logic_sweep_edge_draws.md`) and 7 on the
+measured maps, where a carry's step back sits within 3 codes of an edge of
+step 5. A run before the duty check took the nearest crossing failed one
+more case on that check alone (ff 1.71 V 125 C, short, 460 ps).
 
 **Not mended.** At -40 C with tt at 1.71 V and ss at 1.71 and 1.89 V the
 strobe dies in the line at the upper codes (`make strobe-ranges`), so the
-crossing scan stops ck250 and no training can end TRAINED there. That is the
-delay line's, listed under `delay_line_crossed`.
+crossing scan stops ck250 and no training can end TRAINED there (read from
+the RTL, not run). That is the delay line's, listed under `delay_line_crossed`
+and `prbs_cold`.
