@@ -108,9 +108,9 @@ neighbours on each route) on the codes that the logic found.  The rows marked
 | drawn delay line: DRC, LVS, extraction | pass | | | zero errors, match | `signoff/delay_line.toml` | layout |
 | sampler offset after the trim, worst of 20 mismatch samples (mV) | 72.5 (CI run of 1ab4cc8, the deck at reltol 1e-4); in the run of cc7dfe5 19 trimmed, worst 86.1, seed 12 no trim | | | <= 15 (stretch, unmet) | `sampler` (tt) | schematic |
 | sampler trim at sf, 1.89 V, -40 C (samples trimmed) | 1 of 1 | | | >= 1 | `sampler_sf_cold` | schematic |
-| logic bench failures (retraining cases included); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
+| logic bench failures (retraining and short-range cases included, CI run of 8922628); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns) | 0; +0.303 / +0.142 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns), CI run of 8922628 | 0; +0.278 / +0.109 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the lane macro (49 signal pins, 7 pg_pins, area 87,485 um2 estimated) | liberty check pass on 3 files; settings' capacitance within 0.001 % of a run again | | | pass | `signoff/liberty.toml` | schematic |
 | Liberty and Verilog views rebuilt equal to `lib/` | 4 of 4 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
@@ -152,7 +152,10 @@ of cc7dfe5, where one deck took 28.3 CPU s alone, and 666 in the run of
 A fresh-clone run of 1ab4cc8 (the sampler deck at a tighter solver
 tolerance, docs and two small refactors after cc7dfe5) took 35.8 minutes and
 3.95 CPU-hours, 447.4 decks of 31.8 CPU s, with the same verdicts; its
-sampler bench trimmed all 20 samples (56.9 to 72.5 mV).
+sampler bench trimmed all 20 samples (56.9 to 72.5 mV).  A fresh-clone run
+of 8922628 (the training at an end of the range, 37 more logic-bench cases)
+took 38.0 minutes and 4.02 CPU-hours, 471.5 decks of 30.7 CPU s, peak load
+8.59, with the same verdicts; its logic bench took 526 CPU s for 87 cases.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the

@@ -974,7 +974,10 @@ The RTL with the retraining drain, with the pins 4 um clear of the core
 square (`signoff sim signoff/wendqs.toml flow` on commit cbea3a2, 692 s of
 wall and 1,941 CPU s on four threads). Its least crossing slack was
 +3.06 ns (`slip`, slow), and `run`, now a register, had +6.58 ns. The CI
-run's figures above were not repeated for it.
+run's figures above were not repeated for it. The RTL that takes the eye at
+an end of the range where no sampler crosses twice (the `flow` bench in the
+fresh-clone CI run of commit 8922628) gave 0 violations, +0.278 ns setup,
++0.109 ns hold and 11,676 cells.
 
 The same constraints on the RTL before the drain state and the settle of
 revision T (`signoff sim signoff/wendqs.toml flow` on commit dfa370d) gave
