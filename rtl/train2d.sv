@@ -404,10 +404,10 @@ module train2d (
             next_wide   <= next_dist >= {1'b0, pitch[7:1]} && !next_same;
             merge_end   <= pitch == 8'd0 || !more;
 
-            // Where no sampler crossed twice a UI apart: the first and the last crossing
-            // of either, which end of the range beyond them is longer, and
-            // the least UI in codes that a lone crossing leaves (its sampler
-            // would have crossed again inside the range otherwise)
+            // Where no sampler crossed twice a UI apart: the first and the
+            // last crossing of either, which end of the range beyond them is
+            // longer, and the least UI in codes that a lone crossing leaves
+            // (its sampler would have crossed again inside the range otherwise)
             pitch_ok    <= widest >= PITCH_MIN;
             any_cross   <= n_cross0 != 4'd0 || n_cross1 != 4'd0;
             first_x     <= (n_cross1 == 4'd0 || (n_cross0 != 4'd0 && cross0[7:0] <= cross1[7:0])) ?

@@ -545,3 +545,14 @@ def test_reference_trains_beyond_a_lone_crossing(channel):
     assert ref.pitch == 0 and ref.status == "TRAINED"
     assert ref.bounds[0] == 0 and ref.run[0] == 0
     assert ref.run[1] - ref.run[0] + 1 >= logic.end_floor(ref.crossings) // 2
+
+
+def test_band_middle_takes_the_widest_run_and_wraps_round_the_ui():
+    step = logic.LONE_STEP_PS
+    assert logic.band_middle([10.0, 10.5, 11.0, 300.0, 300.5]) == pytest.approx(10.5)
+    assert logic.band_middle([10.0, 10.5, 300.0, 300.5, 301.0]) == pytest.approx(300.5)
+    # 499.5 and 0.0 .. 1.5 are one run from -0.5 to 1.5 ps (0.75 without the wrap)
+    assert logic.band_middle([0.0, step, 1.0, 1.5, 200.0, 499.5]) == pytest.approx(0.5)
+    assert logic.band_middle([42.0]) == pytest.approx(42.0)
+    with pytest.raises(ValueError, match="no phases"):
+        logic.band_middle([])

@@ -483,6 +483,11 @@ def crossing_codes(decisions: np.ndarray) -> list[int]:
     return [int(c) for c in np.nonzero(np.diff(decisions))[0] + 1]
 
 
+def table_crossings(tables: Tables, latency: int) -> list[list[int]]:
+    """Each sampler's crossings under 1010 at mid-ladder, from the tables alone."""
+    return [crossing_codes(clock_decisions(tables, s, latency)) for s in (0, 1)]
+
+
 def error_probability(tables: Tables, sampler: int, tap: int) -> np.ndarray:
     """Each code's probability that the sampler reads a PRBS bit wrong, over
     the 16 bit histories, with its jitter, noise and crosstalk."""
@@ -652,7 +657,7 @@ def reference(tables: Tables, latency: int = 0, crossings: list[list[int]] | Non
     the eye's final run is taken at the given taps, else at the expected ones.
     """
     if crossings is None:
-        crossings = [crossing_codes(clock_decisions(tables, s, latency)) for s in (0, 1)]
+        crossings = table_crossings(tables, latency)
     ref = Reference(crossings=[list(x) for x in crossings], pitch=_pitch(crossings))
     clean_mid = clean_codes(tables, 0, MID_TAP) & clean_codes(tables, 1, MID_TAP)
     ref.bounds, ref.run_mid = eye_interval(ref.crossings, clean_mid, ref.pitch)
@@ -903,7 +908,7 @@ def lone_phases(dmap: DelayMap, route: str = "long", latency: int = 0,
     out = []
     for phase in np.arange(0.0, UI_PS, LONE_STEP_PS):
         tables = synthetic_tables(dmap, channel, route, float(phase))
-        crossings = [crossing_codes(clock_decisions(tables, s, latency)) for s in (0, 1)]
+        crossings = table_crossings(tables, latency)
         if _pitch(crossings) == 0 and any(crossings):
             out.append(float(phase))
     return out
@@ -911,11 +916,18 @@ def lone_phases(dmap: DelayMap, route: str = "long", latency: int = 0,
 
 def lone_crossing_phase(dmap: DelayMap, route: str = "long", latency: int = 0,
                         channel: dict | None = None) -> float:
-    """The middle of the widest band of lone_phases (the band may wrap round
-    the UI); a map with no such band fails."""
+    """The middle of the widest band of lone_phases; a map with no such band fails."""
     phases = lone_phases(dmap, route, latency, channel)
     if not phases:
         raise ValueError(f"the {dmap.condition or dmap.corner} map has no phase with a lone crossing")
+    return band_middle(phases)
+
+
+def band_middle(phases: list[float]) -> float:
+    """The middle of the widest run of phases LONE_STEP_PS apart, ascending
+    over one UI; a run may wrap round from the end of the UI to its start."""
+    if not phases:
+        raise ValueError("no phases")
     bands = [[phases[0]]]
     for p in phases[1:]:
         if p - bands[-1][-1] <= LONE_STEP_PS + 1e-9:
@@ -953,9 +965,11 @@ def map_cases(dmap: DelayMap, spread: int, start_index: int = 0, map_name: str =
         if phase is None:
             # The band can be a few ps wide, and where the sampler meets the
             # other edge of 1010 (the other parity of latency) it can vanish
-            latency = next((x % 16 for x in range(latency, latency + 2) if lone_phases(dmap, route, x % 16)),
-                           latency)
-            phase = lone_crossing_phase(dmap, route, latency)
+            bands = [(x % 16, lone_phases(dmap, route, x % 16)) for x in (latency, latency + 1)]
+            latency, band = next(((x, b) for x, b in bands if b), bands[0])
+            if not band:
+                raise ValueError(f"the {dmap.condition or dmap.corner} map has no phase with a lone crossing")
+            phase = band_middle(band)
         cases.append(Case(name=f"{label}, {route}, phase {phase:5.1f} ps ({what})",
                           group=label if map_name else f"{dmap.corner}-like map", corner=dmap.corner,
                           route=route, phase_ps=round(phase, 2), latency=latency,
@@ -1218,12 +1232,11 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         # crossing on either side is taken there
         cum = np.concatenate([[0.0], np.cumsum(dmap.steps_ps)])
         for a in result["crossings_s0"]:
-            near = [b for b in result["crossings_s1"] if b <= a and a - b < 40]
-            if dmap.s0_ps is not None:
-                near = sorted((b for b in result["crossings_s1"] if abs(a - b) < 40), key=lambda b: -abs(a - b))
+            near = [b for b in result["crossings_s1"]
+                    if (abs(a - b) if dmap.s0_ps is not None else a - b) in range(40)]
             if not near or a <= END_CODES:
                 continue
-            b = near[-1]
+            b = min(near, key=lambda b: abs(a - b))
             apart = cum[a] - cum[b]
             slack = abs(dmap.steps_ps[a - 1]) + abs(dmap.steps_ps[max(b - 1, 0)]) + DUTY_SLACK_PS
             if abs(apart - dmap.duty_ps(b)) > slack:
@@ -1252,7 +1265,7 @@ def _special_checks(case: Case, tables: Tables, ref: Reference, result: dict, dm
         if not touching:
             misses.append("no crossing falls between two codes its sampler reads clean: the case does not test S3")
     if "lone" in checks:
-        crossings = [crossing_codes(clock_decisions(tables, s, case.latency)) for s in (0, 1)]
+        crossings = table_crossings(tables, case.latency)
         if _pitch(crossings) or not any(crossings):
             misses.append(f"crossings {crossings}: the case does not leave each sampler's crossing alone "
                           f"in the range")

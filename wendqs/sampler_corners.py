@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blocks, lane, spice
+from . import blocks, lanedeck, spice
 
 ROOT = spice.ROOT
 RUNS = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "sampler_corners")
@@ -93,12 +93,7 @@ def trim_run(corner: spice.Corner, seed: int) -> dict:
 def block_figures(corner: spice.Corner) -> dict:
     """The blocks bench's sampler figures on matched devices: aperture, its
     50 % point, each sampler's systematic offset and the input noise."""
-    rundir = RUNS / corner.name / "blocks"
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "header.spice").write_text(header(corner, 0))
-    netlist = rundir / "cells.spice"
-    netlist.write_text("\n".join(spice.cell_netlist(c).read_text() for c in lane.CELLS))
-    setup = lane.Setup(corner.name, corner.vdd, rundir, rundir / "header.spice", netlist, [], 1)
+    setup = lanedeck.condition_setup(corner, RUNS / corner.name / "blocks", 1)
     t0 = time.time()
     result = {"corner": corner.name}
     try:

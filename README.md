@@ -130,9 +130,9 @@ Where the supply and temperature ranges cross, the extracted delay line's
 range falls to 1.31 UI at ff, 1.89 V, 125 C (`make strobe-ranges`).  There
 most strobe phases leave each sampler one crossing in the range, and the
 training takes its eye between that crossing and an end of the range;
-`make lane-hot` (commit 60d4760) carried 143 PRBS7 bits with no error
-through the transistor lane at ff, 1.89 V, 125 C on the codes that the logic
-found on the model
+`make lane-hot` (commit 60d4760, schematic, delay line extracted) carried
+143 PRBS7 bits with no error through the transistor lane at ff, 1.89 V,
+125 C on the codes that the logic found on the model
 ([`doc/datasheet.md`](doc/datasheet.md), "The delay line's range and the
 training").  At -40 C with tt at 1.71 V and ss at either supply the strobe
 dies in the line at the upper codes, so PRBS7 is unmet there (pending row
