@@ -156,6 +156,9 @@ sampler bench trimmed all 20 samples (56.9 to 72.5 mV).  A fresh-clone run
 of 8922628 (the training at an end of the range, 37 more logic-bench cases)
 took 38.0 minutes and 4.02 CPU-hours, 471.5 decks of 30.7 CPU s, peak load
 8.59, with the same verdicts; its logic bench took 526 CPU s for 87 cases.
+The run of 5b465d2 (a refactor of the bench's case code and docs after it)
+took 35.0 minutes and 3.71 CPU-hours, 472.3 decks of 28.3 CPU s, with the
+same verdicts and the same logic and flow rows.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the
