@@ -193,7 +193,7 @@ sta-synth: setup
 # The settings are measured on the whole macro (spice/wendqs_lane.sp), so
 # every leaf and the extracted delay line are inputs
 .PHONY: liberty liberty-commit
-LIBERTY_DEPS := wendqs/liberty.py wendqs/spice.py wendqs/measure.py $(wildcard benches/liberty/*.sp) \
+LIBERTY_DEPS := wendqs/liberty.py wendqs/spice.py wendqs/measure.py wendqs/prbs.py $(wildcard benches/liberty/*.sp) \
   spice/wendqs_lane.sp spice/tx.sp spice/rx.sp spice/delay_line.sp $(NETLISTS) \
   build/extracted/delay_line.merged.spice
 liberty: build/liberty/wendqs_tt.lib

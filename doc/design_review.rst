@@ -684,6 +684,12 @@ Found in the built slice
        sampler two crossings: NO_EYE.
      - Without a pitch, the eye ends at the range's end.
      - Logic bench, maps of short range; ``make lane-hot``.
+   * - B2
+     - major
+     - The view's q7 arc was up to 102 ps early: deser's word latch takes S1's
+       last bit as S1 decides it, and the bench moved d early.
+     - q characterised on two samplers, PRBS7, bounding drive.
+     - Row ``q_view_margin`` (``signoff/liberty.toml``).
 
 Plans not built yet: reads and the master DLL
 ---------------------------------------------

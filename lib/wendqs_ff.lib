@@ -1,5 +1,5 @@
 /* wendqs_ff.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner ff: 1.89 V, -40 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
+/* Corner ff: 1.89 V, -40 C, transistor netlists in ngspice: tx_clkgen and tx_ser for the d and clock arcs, two samplers and deser for q, the whole macro for the settings. */
 library (wendqs_ff) {
   technology (cmos);
   delay_model : table_lookup;
@@ -38,6 +38,8 @@ library (wendqs_ff) {
   voltage_map (VDD_STB, 1.89);
   voltage_map (VDD_RX, 1.89);
   voltage_map (VSS, 0);
+  /* the earliest crossing of any q after ck250's fall, for a hold check */
+  define (q_earliest_delay, cell, float);
   cell (wendqs_lane) {
     /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
        287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
@@ -46,6 +48,11 @@ library (wendqs_ff) {
     area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    /* q7 can cross twice in a word: deser's word latch passes S1's earlier bit as it
+       opens and the word's last bit when S1 decides it.  Any q first crosses this long
+       after ck250's fall (ns, negative: before it), at any load; the q tables give the
+       settled edges. */
+    q_earliest_delay : -0.0490;
     pg_pin (VDD_CLK) {
       voltage_name : VDD_CLK;
       pg_type : primary_power;
@@ -371,6 +378,9 @@ library (wendqs_ff) {
         }
       }
     }
+    /* q: the latest edge of each pin over about 30 words of PRBS7 through rx's two
+       samplers and deser, dq_in 250 mV either side of the taps, cksb rising through a
+       150 ps ramp and cks through 40 ps: q7, which S1's last bit sets, comes latest. */
     pin (q0) {
       related_power_pin : VDD_RX;
       related_ground_pin : VSS;
@@ -379,16 +389,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0317, -0.0188, 0.0190, 0.1107");
+          values ("-0.0327, -0.0198, 0.0180, 0.1097");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0168, -0.0018, 0.0346, 0.1078");
+          values ("-0.0174, -0.0026, 0.0337, 0.1069");
         }
         rise_transition (wendqs_load) {
-          values ("0.0147, 0.0236, 0.0563, 0.1419");
+          values ("0.0147, 0.0235, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0180, 0.0251, 0.0471, 0.1026");
+          values ("0.0178, 0.0251, 0.0470, 0.1026");
         }
       }
     }
@@ -400,16 +410,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0318, -0.0190, 0.0188, 0.1104");
+          values ("-0.0328, -0.0200, 0.0177, 0.1094");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0167, -0.0016, 0.0348, 0.1080");
+          values ("-0.0172, -0.0024, 0.0337, 0.1069");
         }
         rise_transition (wendqs_load) {
-          values ("0.0146, 0.0235, 0.0562, 0.1419");
+          values ("0.0146, 0.0234, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0180, 0.0252, 0.0471, 0.1026");
+          values ("0.0179, 0.0251, 0.0471, 0.1026");
         }
       }
     }
@@ -421,16 +431,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0317, -0.0188, 0.0190, 0.1107");
+          values ("-0.0339, -0.0211, 0.0167, 0.1084");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0186, -0.0037, 0.0327, 0.1061");
+          values ("-0.0183, -0.0034, 0.0330, 0.1065");
         }
         rise_transition (wendqs_load) {
-          values ("0.0147, 0.0236, 0.0563, 0.1419");
+          values ("0.0146, 0.0235, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0177, 0.0250, 0.0471, 0.1026");
+          values ("0.0179, 0.0251, 0.0470, 0.1026");
         }
       }
     }
@@ -442,16 +452,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0318, -0.0190, 0.0188, 0.1105");
+          values ("-0.0328, -0.0200, 0.0178, 0.1094");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0185, -0.0035, 0.0329, 0.1064");
+          values ("-0.0183, -0.0035, 0.0328, 0.1062");
         }
         rise_transition (wendqs_load) {
-          values ("0.0147, 0.0235, 0.0562, 0.1419");
+          values ("0.0146, 0.0235, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0177, 0.0251, 0.0471, 0.1026");
+          values ("0.0179, 0.0251, 0.0472, 0.1026");
         }
       }
     }
@@ -463,16 +473,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0317, -0.0188, 0.0190, 0.1107");
+          values ("-0.0336, -0.0208, 0.0170, 0.1086");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0186, -0.0037, 0.0327, 0.1061");
+          values ("-0.0185, -0.0036, 0.0327, 0.1062");
         }
         rise_transition (wendqs_load) {
-          values ("0.0147, 0.0236, 0.0563, 0.1419");
+          values ("0.0146, 0.0235, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0176, 0.0250, 0.0471, 0.1026");
+          values ("0.0178, 0.0250, 0.0471, 0.1026");
         }
       }
     }
@@ -484,16 +494,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0318, -0.0190, 0.0188, 0.1104");
+          values ("-0.0328, -0.0200, 0.0177, 0.1094");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0186, -0.0036, 0.0328, 0.1063");
+          values ("-0.0186, -0.0038, 0.0325, 0.1060");
         }
         rise_transition (wendqs_load) {
-          values ("0.0146, 0.0235, 0.0562, 0.1419");
+          values ("0.0146, 0.0234, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0177, 0.0251, 0.0471, 0.1026");
+          values ("0.0176, 0.0250, 0.0471, 0.1026");
         }
       }
     }
@@ -505,16 +515,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0313, -0.0184, 0.0194, 0.1111");
+          values ("-0.0329, -0.0199, 0.0179, 0.1096");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0165, -0.0013, 0.0355, 0.1092");
+          values ("-0.0166, -0.0016, 0.0351, 0.1089");
         }
         rise_transition (wendqs_load) {
           values ("0.0148, 0.0237, 0.0563, 0.1419");
         }
         fall_transition (wendqs_load) {
-          values ("0.0183, 0.0255, 0.0475, 0.1029");
+          values ("0.0181, 0.0254, 0.0475, 0.1029");
         }
       }
     }
@@ -526,16 +536,16 @@ library (wendqs_ff) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0213, -0.0078, 0.0304, 0.1224");
+          values ("0.0346, 0.0482, 0.0866, 0.1785");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0487, -0.0357, -0.0019, 0.0694");
+          values ("-0.0264, -0.0135, 0.0201, 0.0911");
         }
         rise_transition (wendqs_load) {
-          values ("0.0155, 0.0244, 0.0567, 0.1421");
+          values ("0.0159, 0.0247, 0.0567, 0.1422");
         }
         fall_transition (wendqs_load) {
-          values ("0.0143, 0.0217, 0.0438, 0.1004");
+          values ("0.0143, 0.0217, 0.0439, 0.1004");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* wendqs_ss.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner ss: 1.71 V, 125 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
+/* Corner ss: 1.71 V, 125 C, transistor netlists in ngspice: tx_clkgen and tx_ser for the d and clock arcs, two samplers and deser for q, the whole macro for the settings. */
 library (wendqs_ss) {
   technology (cmos);
   delay_model : table_lookup;
@@ -38,6 +38,8 @@ library (wendqs_ss) {
   voltage_map (VDD_STB, 1.71);
   voltage_map (VDD_RX, 1.71);
   voltage_map (VSS, 0);
+  /* the earliest crossing of any q after ck250's fall, for a hold check */
+  define (q_earliest_delay, cell, float);
   cell (wendqs_lane) {
     /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
        287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
@@ -46,6 +48,11 @@ library (wendqs_ss) {
     area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    /* q7 can cross twice in a word: deser's word latch passes S1's earlier bit as it
+       opens and the word's last bit when S1 decides it.  Any q first crosses this long
+       after ck250's fall (ns, negative: before it), at any load; the q tables give the
+       settled edges. */
+    q_earliest_delay : -0.0694;
     pg_pin (VDD_CLK) {
       voltage_name : VDD_CLK;
       pg_type : primary_power;
@@ -371,6 +378,9 @@ library (wendqs_ss) {
         }
       }
     }
+    /* q: the latest edge of each pin over about 30 words of PRBS7 through rx's two
+       samplers and deser, dq_in 250 mV either side of the taps, cksb rising through a
+       150 ps ramp and cks through 40 ps: q7, which S1's last bit sets, comes latest. */
     pin (q0) {
       related_power_pin : VDD_RX;
       related_ground_pin : VSS;
@@ -379,16 +389,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0471, -0.0291, 0.0195, 0.1295");
+          values ("-0.0478, -0.0299, 0.0187, 0.1298");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0325, -0.0072, 0.0575, 0.1948");
+          values ("-0.0048, 0.0206, 0.0862, 0.2257");
         }
         rise_transition (wendqs_load) {
-          values ("0.0222, 0.0332, 0.0715, 0.1730");
+          values ("0.0220, 0.0332, 0.0715, 0.1730");
         }
         fall_transition (wendqs_load) {
-          values ("0.0301, 0.0440, 0.0864, 0.1969");
+          values ("0.0295, 0.0433, 0.0859, 0.1968");
         }
       }
     }
@@ -400,16 +410,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0476, -0.0297, 0.0187, 0.1283");
+          values ("-0.0483, -0.0306, 0.0178, 0.1277");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0043, 0.0214, 0.0872, 0.2269");
+          values ("-0.0049, 0.0207, 0.0864, 0.2254");
         }
         rise_transition (wendqs_load) {
-          values ("0.0220, 0.0330, 0.0714, 0.1729");
+          values ("0.0218, 0.0330, 0.0713, 0.1730");
         }
         fall_transition (wendqs_load) {
-          values ("0.0295, 0.0436, 0.0861, 0.1968");
+          values ("0.0297, 0.0434, 0.0860, 0.1969");
         }
       }
     }
@@ -421,16 +431,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0471, -0.0291, 0.0195, 0.1292");
+          values ("-0.0497, -0.0318, 0.0168, 0.1279");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0045, 0.0211, 0.0868, 0.2255");
+          values ("-0.0049, 0.0206, 0.0863, 0.2260");
         }
         rise_transition (wendqs_load) {
-          values ("0.0222, 0.0332, 0.0715, 0.1730");
+          values ("0.0219, 0.0331, 0.0714, 0.1730");
         }
         fall_transition (wendqs_load) {
-          values ("0.0294, 0.0435, 0.0860, 0.1968");
+          values ("0.0296, 0.0433, 0.0859, 0.1969");
         }
       }
     }
@@ -442,16 +452,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0476, -0.0298, 0.0187, 0.1283");
+          values ("-0.0485, -0.0307, 0.0177, 0.1275");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0044, 0.0213, 0.0871, 0.2259");
+          values ("-0.0047, 0.0208, 0.0866, 0.2259");
         }
         rise_transition (wendqs_load) {
-          values ("0.0220, 0.0330, 0.0714, 0.1729");
+          values ("0.0219, 0.0330, 0.0713, 0.1729");
         }
         fall_transition (wendqs_load) {
-          values ("0.0295, 0.0436, 0.0861, 0.1969");
+          values ("0.0297, 0.0434, 0.0860, 0.1969");
         }
       }
     }
@@ -463,16 +473,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0472, -0.0292, 0.0194, 0.1291");
+          values ("-0.0491, -0.0312, 0.0173, 0.1271");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0047, 0.0209, 0.0866, 0.2262");
+          values ("-0.0050, 0.0205, 0.0862, 0.2259");
         }
         rise_transition (wendqs_load) {
-          values ("0.0222, 0.0331, 0.0715, 0.1730");
+          values ("0.0219, 0.0331, 0.0714, 0.1730");
         }
         fall_transition (wendqs_load) {
-          values ("0.0294, 0.0435, 0.0859, 0.1968");
+          values ("0.0296, 0.0433, 0.0859, 0.1969");
         }
       }
     }
@@ -484,16 +494,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0477, -0.0299, 0.0185, 0.1281");
+          values ("-0.0485, -0.0307, 0.0177, 0.1287");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0046, 0.0211, 0.0869, 0.2266");
+          values ("-0.0051, 0.0205, 0.0862, 0.2254");
         }
         rise_transition (wendqs_load) {
-          values ("0.0220, 0.0330, 0.0714, 0.1729");
+          values ("0.0218, 0.0329, 0.0713, 0.1729");
         }
         fall_transition (wendqs_load) {
-          values ("0.0295, 0.0436, 0.0861, 0.1968");
+          values ("0.0296, 0.0434, 0.0859, 0.1969");
         }
       }
     }
@@ -505,16 +515,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0461, -0.0278, 0.0210, 0.1307");
+          values ("-0.0465, -0.0282, 0.0207, 0.1321");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0003, 0.0255, 0.0920, 0.2316");
+          values ("-0.0001, 0.0257, 0.0921, 0.2323");
         }
         rise_transition (wendqs_load) {
-          values ("0.0225, 0.0333, 0.0717, 0.1732");
+          values ("0.0224, 0.0335, 0.0717, 0.1732");
         }
         fall_transition (wendqs_load) {
-          values ("0.0303, 0.0442, 0.0868, 0.1975");
+          values ("0.0302, 0.0441, 0.0867, 0.1974");
         }
       }
     }
@@ -526,16 +536,16 @@ library (wendqs_ss) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0234, -0.0039, 0.0467, 0.1582");
+          values ("0.0872, 0.1068, 0.1577, 0.2704");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0682, -0.0449, 0.0173, 0.1531");
+          values ("0.0057, 0.0286, 0.0902, 0.2257");
         }
         rise_transition (wendqs_load) {
-          values ("0.0242, 0.0355, 0.0732, 0.1737");
+          values ("4.0773, 0.0358, 0.0733, 0.1743");
         }
         fall_transition (wendqs_load) {
-          values ("0.0252, 0.0388, 0.0816, 0.1944");
+          values ("0.0250, 0.0386, 0.0817, 0.1944");
         }
       }
     }

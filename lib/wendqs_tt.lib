@@ -1,5 +1,5 @@
 /* wendqs_tt.lib, written by wendqs/liberty.py: .venv/bin/python -m wendqs.liberty --out build/liberty */
-/* Corner tt: 1.80 V, 27 C, transistor netlists in ngspice: tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */
+/* Corner tt: 1.80 V, 27 C, transistor netlists in ngspice: tx_clkgen and tx_ser for the d and clock arcs, two samplers and deser for q, the whole macro for the settings. */
 library (wendqs_tt) {
   technology (cmos);
   delay_model : table_lookup;
@@ -38,6 +38,8 @@ library (wendqs_tt) {
   voltage_map (VDD_STB, 1.80);
   voltage_map (VDD_RX, 1.80);
   voltage_map (VSS, 0);
+  /* the earliest crossing of any q after ck250's fall, for a hold check */
+  define (q_earliest_delay, cell, float);
   cell (wendqs_lane) {
     /* Area estimate while only the delay line is drawn (um2): the drawn line's outline,
        287.2 x 93.1 um (26738), plus the other leaves' MOS and MIM area (5719)
@@ -46,6 +48,11 @@ library (wendqs_tt) {
     area : 87484.9;
     dont_touch : true;
     dont_use : true;
+    /* q7 can cross twice in a word: deser's word latch passes S1's earlier bit as it
+       opens and the word's last bit when S1 decides it.  Any q first crosses this long
+       after ck250's fall (ns, negative: before it), at any load; the q tables give the
+       settled edges. */
+    q_earliest_delay : -0.0567;
     pg_pin (VDD_CLK) {
       voltage_name : VDD_CLK;
       pg_type : primary_power;
@@ -371,6 +378,9 @@ library (wendqs_tt) {
         }
       }
     }
+    /* q: the latest edge of each pin over about 30 words of PRBS7 through rx's two
+       samplers and deser, dq_in 250 mV either side of the taps, cksb rising through a
+       150 ps ramp and cks through 40 ps: q7, which S1's last bit sets, comes latest. */
     pin (q0) {
       related_power_pin : VDD_RX;
       related_ground_pin : VSS;
@@ -379,16 +389,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0358, -0.0212, 0.0206, 0.1197");
+          values ("-0.0368, -0.0222, 0.0195, 0.1188");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0171, 0.0020, 0.0495, 0.1468");
+          values ("-0.0100, 0.0091, 0.0572, 0.1560");
         }
         rise_transition (wendqs_load) {
-          values ("0.0173, 0.0271, 0.0622, 0.1541");
+          values ("0.0174, 0.0269, 0.0621, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0222, 0.0322, 0.0620, 0.1384");
+          values ("0.0221, 0.0321, 0.0619, 0.1383");
         }
       }
     }
@@ -400,16 +410,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0361, -0.0216, 0.0202, 0.1192");
+          values ("-0.0372, -0.0226, 0.0190, 0.1181");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0173, 0.0019, 0.0494, 0.1467");
+          values ("-0.0099, 0.0093, 0.0575, 0.1564");
         }
         rise_transition (wendqs_load) {
-          values ("0.0171, 0.0269, 0.0621, 0.1541");
+          values ("0.0173, 0.0268, 0.0620, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0223, 0.0323, 0.0621, 0.1384");
+          values ("0.0222, 0.0321, 0.0620, 0.1384");
         }
       }
     }
@@ -421,16 +431,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0358, -0.0212, 0.0206, 0.1197");
+          values ("-0.0383, -0.0237, 0.0180, 0.1173");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0097, 0.0096, 0.0577, 0.1571");
+          values ("-0.0098, 0.0093, 0.0574, 0.1568");
         }
         rise_transition (wendqs_load) {
-          values ("0.0173, 0.0271, 0.0622, 0.1541");
+          values ("0.0173, 0.0269, 0.0620, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0222, 0.0321, 0.0620, 0.1384");
+          values ("0.0221, 0.0321, 0.0620, 0.1383");
         }
       }
     }
@@ -442,16 +452,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0361, -0.0216, 0.0202, 0.1192");
+          values ("-0.0372, -0.0226, 0.0190, 0.1181");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0095, 0.0098, 0.0580, 0.1574");
+          values ("-0.0097, 0.0095, 0.0576, 0.1567");
         }
         rise_transition (wendqs_load) {
-          values ("0.0171, 0.0269, 0.0621, 0.1541");
+          values ("0.0174, 0.0268, 0.0620, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0223, 0.0322, 0.0621, 0.1384");
+          values ("0.0222, 0.0322, 0.0620, 0.1384");
         }
       }
     }
@@ -463,16 +473,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0359, -0.0213, 0.0205, 0.1195");
+          values ("-0.0380, -0.0233, 0.0184, 0.1174");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0098, 0.0094, 0.0576, 0.1570");
+          values ("-0.0101, 0.0091, 0.0571, 0.1565");
         }
         rise_transition (wendqs_load) {
-          values ("0.0173, 0.0271, 0.0621, 0.1541");
+          values ("0.0174, 0.0269, 0.0621, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0222, 0.0321, 0.0620, 0.1384");
+          values ("0.0221, 0.0321, 0.0619, 0.1383");
         }
       }
     }
@@ -484,16 +494,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0362, -0.0217, 0.0201, 0.1191");
+          values ("-0.0372, -0.0227, 0.0190, 0.1182");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0097, 0.0096, 0.0578, 0.1572");
+          values ("-0.0102, 0.0089, 0.0570, 0.1561");
         }
         rise_transition (wendqs_load) {
-          values ("0.0171, 0.0269, 0.0621, 0.1541");
+          values ("0.0174, 0.0269, 0.0620, 0.1541");
         }
         fall_transition (wendqs_load) {
-          values ("0.0223, 0.0322, 0.0621, 0.1384");
+          values ("0.0220, 0.0320, 0.0619, 0.1383");
         }
       }
     }
@@ -505,16 +515,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0352, -0.0204, 0.0215, 0.1205");
+          values ("-0.0368, -0.0220, 0.0200, 0.1193");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0066, 0.0130, 0.0617, 0.1614");
+          values ("-0.0067, 0.0127, 0.0613, 0.1611");
         }
         rise_transition (wendqs_load) {
-          values ("0.0176, 0.0273, 0.0622, 0.1542");
+          values ("0.0177, 0.0274, 0.0622, 0.1542");
         }
         fall_transition (wendqs_load) {
-          values ("0.0226, 0.0327, 0.0625, 0.1389");
+          values ("0.0226, 0.0325, 0.0625, 0.1388");
         }
       }
     }
@@ -526,16 +536,16 @@ library (wendqs_tt) {
         related_pin : "ck250";
         timing_type : falling_edge;
         cell_rise (wendqs_load) {
-          values ("-0.0197, -0.0041, 0.0387, 0.1383");
+          values ("0.0597, 0.0755, 0.1185, 0.2183");
         }
         cell_fall (wendqs_load) {
-          values ("-0.0562, -0.0389, 0.0061, 0.1032");
+          values ("-0.0142, 0.0028, 0.0476, 0.1438");
         }
         rise_transition (wendqs_load) {
-          values ("0.0184, 0.0282, 0.0628, 0.1544");
+          values ("4.0447, 0.0287, 0.0631, 0.1546");
         }
         fall_transition (wendqs_load) {
-          values ("0.0184, 0.0283, 0.0583, 0.1361");
+          values ("0.0183, 0.0280, 0.0583, 0.1360");
         }
       }
     }

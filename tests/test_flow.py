@@ -47,6 +47,20 @@ def test_worst_of_both_corners_in_either_order(order):
     assert (timing.cw_lag_min_ns, timing.cw_lag_max_ns) == pytest.approx((0.130, 0.220))
 
 
+@pytest.mark.parametrize("first", ["ss", "ff"])
+def test_earliest_q_crossing_bounds_the_least_input_delay(tmp_path, first):
+    ff = tmp_path / "ff_early.lib"
+    ff.write_text(FF.read_text().replace("q_earliest_delay : 0.190;", "q_earliest_delay : 0.150;"))
+    views = [flow.read_lane(SS), flow.read_lane(ff)]
+    if first == "ff":
+        views.reverse()
+    timing = flow.port_timing(views)
+    print(f"{first} first: least q input delay {timing.clock_to_q_min_ns:.4f} ns from {timing.min_from}")
+    assert timing.clock_to_q_min_ns == pytest.approx(0.150) and timing.min_from == ff.name
+    assert timing.clock_to_q_max_ns == pytest.approx(0.665)
+    assert flow.read_lane(SS).q_earliest_ns == pytest.approx(0.370)
+
+
 def test_io_sdc_signs_and_edges():
     timing = flow.port_timing([flow.read_lane(SS), flow.read_lane(FF)])
     lines = [l for l in flow.io_sdc(timing, [SS, FF]).splitlines() if l and not l.startswith("#")]
@@ -93,6 +107,7 @@ def test_time_unit_scales_every_value(tmp_path):
     view = flow.read_lane(path)
     assert max(view.setup_ns.values()) == pytest.approx(0.200e-3)
     assert view.clock_to_q_ns["q7"] == pytest.approx((0.425e-3, 0.665e-3))
+    assert view.q_earliest_ns == pytest.approx(0.370e-3)
 
 
 def test_one_corner_twice_is_refused():
@@ -125,6 +140,10 @@ def test_broken_views_fail(case, message):
     ('values ("0.690, 0.700, 0.720");', 'values ("0.290, 0.300, 0.320");', "cw rises 0.1900 ns before c4"),
     ('values ("0.690, 0.700, 0.720");', 'values ("0.690, 0.700");', "differ in size"),
     ("pin (cw) {", "pin (cw_other) {", "no pin cw"),
+    ("q_earliest_delay : 0.370;", "", "no q_earliest_delay"),
+    ("q_earliest_delay : 0.370;", "q_earliest_delay : 0.3x7;", "not a number"),
+    ("q_earliest_delay : 0.370;", "q_earliest_delay : 0.900;", "later than every q"),
+    ("q_earliest_delay : 0.370;", "q_earliest_delay : -0.300;", "q_earliest_delay is -0.3"),
     ("", "", "empty file"),
 ])
 def test_edited_views_fail(tmp_path, old, new, message):

@@ -120,44 +120,191 @@ def test_charge_over_swing_reads_fF():
         assert got == pytest.approx(12.5, abs=0.02)
 
 
-def q_and_clock(rise_delay, fall_delay, extra_rise=None):
-    """ck250 falls at 2, 6 (and 10) ns; q rises after the first and falls after the second."""
-    t = np.linspace(0, 12e-9, 24001)
-    ck = VDD - ramp(t, 1.975e-9, 50e-12, 0, VDD)
-    ck = ck + ramp(t, 3.975e-9, 50e-12, 0, VDD) - ramp(t, 5.975e-9, 50e-12, 0, VDD)
-    q = ramp(t, 2e-9 + rise_delay - 25e-12, 50e-12, 0, VDD)
-    q = q - ramp(t, 6e-9 + fall_delay - 25e-12, 50e-12, 0, VDD)
-    if extra_rise is not None:
-        ck = ck + ramp(t, 7.975e-9, 50e-12, 0, VDD) - ramp(t, 9.975e-9, 50e-12, 0, VDD)
-        q = q + ramp(t, 10e-9 + extra_rise - 25e-12, 50e-12, 0, VDD)
-    return {"time": t, "v(ck250)": ck, "v(q0)": q}
+# q on a stream of words (benches/liberty/deser_q.sp)
+
+STREAM_OFFSET = 8
 
 
-def test_rise_and_fall_delays_land_in_their_fields():
-    w = q_and_clock(120e-12, 80e-12)
-    arc = liberty.clock_to_output(w, "v(ck250)", "v(q0)", VDD, 1e-9)
-    print(f"rise {arc.cell_rise * 1e12:.2f} ps, fall {arc.cell_fall * 1e12:.2f} ps")
-    assert arc.cell_rise == pytest.approx(120e-12, abs=0.1e-12)
-    assert arc.cell_fall == pytest.approx(80e-12, abs=0.1e-12)
-    assert arc.rise_transition == pytest.approx(20e-12, abs=0.1e-12)
+def stream_wave(bits, delay, words=6, offset=STREAM_OFFSET, glitch=None):
+    """ck250 falling 300 ps after each word's last decision and rising 2 ns later; q<p> of
+    word m is bits[offset + 8 m + p], changing delay(p, m, sense) after the fall (sense of
+    the change); glitch = (p, m) adds a 60 ps pulse on q<p> 400 ps after word m's fall."""
+    ui, t0 = liberty.Q_UI, liberty.Q_FIRST_DECISION
+    falls = [t0 + ui * (offset + 8 * m + 7) + 0.3e-9 for m in range(words)]
+    t = np.arange(0, falls[-1] + 3e-9, 1e-12)
+    ck = np.full_like(t, VDD)
+    for tf in falls:
+        ck = ck - ramp(t, tf - 25e-12, 50e-12, 0, VDD) + ramp(t, tf + 2e-9 - 25e-12, 50e-12, 0, VDD)
+    w = {"time": t, "v(ck250)": ck}
+    for p in range(liberty.PINS):
+        level = 1 - bits[offset + p]
+        v = np.full_like(t, float(level * VDD))
+        for m, tf in enumerate(falls):
+            new = bits[offset + 8 * m + p]
+            if new != level:
+                tc = tf + delay(p, m, "rise" if new else "fall")
+                v = v + (new - level) * ramp(t, tc - 25e-12, 50e-12, 0, VDD)
+                level = new
+        if glitch is not None and glitch[0] == p:
+            tg = falls[glitch[1]] + 0.4e-9
+            sign = 1 if level == 0 else -1
+            v = v + sign * (ramp(t, tg, 20e-12, 0, VDD) - ramp(t, tg + 60e-12, 20e-12, 0, VDD))
+        w[f"v(q{p})"] = v
+    return w
+
+
+def toggling_bits(n=80):
+    """Words that alternate 11001100 / 00110011 from the offset: every q changes on every word."""
+    a = [1, 1, 0, 0, 1, 1, 0, 0]
+    return [1] * STREAM_OFFSET + [a[k % 8] ^ ((k // 8) & 1) for k in range(n - STREAM_OFFSET)]
+
+
+def test_stream_words_find_the_offset_and_refuse_a_wrong_word():
+    bits = liberty.prbs.prbs7(liberty.Q_BITS)
+    w = stream_wave(bits, lambda p, m, s: 100e-12)
+    falls, offset = liberty.stream_words(w, VDD, bits)
+    assert offset == STREAM_OFFSET and len(falls) == 6
+    assert falls[0] == pytest.approx(liberty.Q_FIRST_DECISION + 15 * liberty.Q_UI + 0.3e-9, abs=1e-12)
+    wrong = list(bits)
+    wrong[STREAM_OFFSET + 8 * 3 + 5] ^= 1
+    with pytest.raises(liberty.LibertyError, match="match the stream"):
+        liberty.stream_words(w, VDD, wrong)
+    with pytest.raises(liberty.LibertyError, match="whole words"):
+        liberty.stream_words(stream_wave(bits, lambda p, m, s: 100e-12, words=3), VDD, bits)
+
+
+def test_stream_delays_land_in_their_fields_and_pins():
+    def delay(p, m, sense):
+        if p == 7:
+            return 210e-12 if sense == "rise" else 130e-12
+        return 120e-12 if sense == "rise" else 80e-12
+    bits = toggling_bits()
+    arcs, first = liberty.stream_arcs(stream_wave(bits, delay), VDD, bits)
+    print("q0 %.2f / %.2f ps, q7 %.2f / %.2f ps" % (arcs[0].cell_rise * 1e12, arcs[0].cell_fall * 1e12,
+                                                   arcs[7].cell_rise * 1e12, arcs[7].cell_fall * 1e12))
+    assert arcs[0].cell_rise == pytest.approx(120e-12, abs=0.1e-12)
+    assert arcs[0].cell_fall == pytest.approx(80e-12, abs=0.1e-12)
+    assert arcs[7].cell_rise == pytest.approx(210e-12, abs=0.1e-12)
+    assert arcs[7].cell_fall == pytest.approx(130e-12, abs=0.1e-12)
+    assert arcs[0].rise_transition == pytest.approx(20e-12, abs=0.1e-12)
 
     # and in the written file
-    lib = small_library(q_arc=liberty._ns(arc))
+    lib = small_library(q_arc=liberty._ns(arcs[7]))
     q0 = liberty.parse(liberty.write_library(lib)).one("cell", liberty.CELL).one("pin", "q0")
     timing = q0.one("timing")
     assert timing.attrs["related_pin"] == "ck250" and timing.attrs["timing_type"] == "falling_edge"
     rise = liberty.numbers(timing.one("cell_rise").complex["values"][0][0])
     fall = liberty.numbers(timing.one("cell_fall").complex["values"][0][0])
-    assert rise[0] == pytest.approx(0.12, abs=1e-4) and fall[0] == pytest.approx(0.08, abs=1e-4)
+    assert rise[0] == pytest.approx(0.21, abs=1e-4) and fall[0] == pytest.approx(0.13, abs=1e-4)
 
 
-@pytest.mark.parametrize("first, second", [(100e-12, 130e-12), (130e-12, 100e-12)])
-def test_worst_delay_in_either_order(first, second):
-    w = q_and_clock(first, 80e-12, extra_rise=second)
-    arc = liberty.clock_to_output(w, "v(ck250)", "v(q0)", VDD, 1e-9)
-    print(f"rises {first * 1e12:.0f} then {second * 1e12:.0f} ps: worst {arc.cell_rise * 1e12:.2f} ps")
-    assert arc.cell_rise == pytest.approx(130e-12, abs=0.1e-12)
-    assert liberty.worst([first, second], "x") == liberty.worst([second, first], "x") == 130e-12
+@pytest.mark.parametrize("first, second", [(150e-12, 200e-12), (200e-12, 150e-12)])
+def test_stream_worst_delay_in_either_order(first, second):
+    bits = toggling_bits()
+    arcs, _ = liberty.stream_arcs(stream_wave(bits, lambda p, m, s: first if m < 3 else second), VDD, bits)
+    print(f"words 0-2 at {first * 1e12:.0f} ps, 3-5 at {second * 1e12:.0f} ps: "
+          f"worst {arcs[4].cell_rise * 1e12:.2f} ps")
+    assert arcs[4].cell_rise == pytest.approx(200e-12, abs=0.1e-12)
+    assert arcs[4].cell_fall == pytest.approx(200e-12, abs=0.1e-12)
+    assert liberty.worst([first, second], "x") == liberty.worst([second, first], "x") == 200e-12
+
+
+def test_stream_takes_the_last_crossing_and_the_earliest():
+    # word 1's q2 rises at 100 ps, then pulses down from 400 to 460 ps: settled at its last rise
+    bits = toggling_bits()
+    arcs, first = liberty.stream_arcs(stream_wave(bits, lambda p, m, s: 100e-12, glitch=(2, 1)), VDD, bits)
+    print(f"q2 rise {arcs[2].cell_rise * 1e12:.2f} ps, fall {arcs[2].cell_fall * 1e12:.2f} ps")
+    assert bits[STREAM_OFFSET + 8 + 2] == 1
+    assert arcs[2].cell_rise == pytest.approx(470e-12, abs=0.5e-12)
+    assert arcs[2].cell_fall == pytest.approx(100e-12, abs=0.1e-12)
+    assert arcs[3].cell_rise == pytest.approx(100e-12, abs=0.1e-12)
+    assert first == pytest.approx(100e-12, abs=0.1e-12)
+    early = stream_wave(bits, lambda p, m, s: -30e-12 if (p, m) == (6, 4) else 100e-12)
+    assert liberty.stream_arcs(early, VDD, bits)[1] == pytest.approx(-30e-12, abs=0.1e-12)
+
+
+def test_stream_pin_that_never_rises_fails():
+    bits = toggling_bits()
+    flat = list(bits)
+    for k in range(STREAM_OFFSET + 3, len(flat), 8):
+        flat[k] = 0
+    with pytest.raises(liberty.LibertyError, match="q3 from ck250 rising"):
+        liberty.stream_arcs(stream_wave(flat, lambda p, m, s: 100e-12), VDD, flat)
+    w = stream_wave(bits, lambda p, m, s: 100e-12)
+    del w["v(q5)"]
+    with pytest.raises(KeyError):
+        liberty.stream_arcs(w, VDD, bits)
+
+
+def pwl_points(text, name):
+    line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(a[:-1]) * 1e-12, float(b)) for a, b in zip(body[::2], body[1::2])]
+
+
+def test_stream_stim_levels_and_edges():
+    drive = liberty.StreamDrive(swing=0.25, tap_offset=-0.02, ck_ramp=40e-12, ckb_ramp=150e-12, ckb_lead=5e-12)
+    bits = [0, 1, 1, 0]
+    stop = liberty.Q_FIRST_DECISION + 3 * liberty.Q_UI
+    text = liberty.stream_stim(VDD, 40, drive, bits=bits, stop=stop)
+    print(text)
+    tap = VDD / 2 - 0.02
+    pts = pwl_points(text, "Vdq")
+    assert pts[0] == (0.0, pytest.approx(tap - 0.25, abs=1e-4))
+    # the 0 -> 1 edge centred between the decisions at 1.0 and 1.5 ns, the 1 -> 0 one at 2.25 ns
+    assert pts[1][0] == pytest.approx(1.25e-9 - 40e-12, abs=1e-15)
+    assert pts[2] == (pytest.approx(1.25e-9 + 40e-12, abs=1e-15), pytest.approx(tap + 0.25, abs=1e-4))
+    assert pts[3][0] == pytest.approx(2.25e-9 - 40e-12, abs=1e-15) and len(pts) == 5
+    assert f"Vtap0 tap0_s 0 {tap:.4f}" in text and f"Vtap1 tap1_s 0 {tap:.4f}" in text
+    assert ".param load=40f" in text and ".tran 10p 2.500n" in text
+    # cks's 50 % at 1.0 ns, cksb's 5 ps ahead of it
+    assert "Vck ck_s 0 PULSE(0 {vdd} 980.000p 40.000p 40.000p 460.000p 1n)" in text
+    assert "Vckb ckb_s 0 PULSE({vdd} 0 920.000p 150.000p 150.000p 350.000p 1n)" in text
+    rail = liberty.stream_stim(VDD, 5, liberty.LANE_DRIVE, bits=bits, stop=stop)
+    assert {x for _, x in pwl_points(rail, "Vdq")} == {0.0, VDD}
+
+
+def test_stream_stim_refuses_what_cannot_run():
+    bits = [0, 1, 1, 0]
+    stop = liberty.Q_FIRST_DECISION + 3 * liberty.Q_UI
+    wide = liberty.StreamDrive(swing=1.0, tap_offset=0.0, ck_ramp=40e-12, ckb_ramp=40e-12, ckb_lead=0.0)
+    with pytest.raises(liberty.LibertyError, match="does not cross"):
+        liberty.stream_stim(VDD, 40, wide, bits=bits, stop=stop)
+    with pytest.raises(liberty.LibertyError, match="not 0 or 1"):
+        liberty.stream_stim(VDD, 40, liberty.VIEW_DRIVE, bits=[0, 2, 1, 0], stop=stop)
+    with pytest.raises(liberty.LibertyError, match="run ends"):
+        liberty.stream_stim(VDD, 40, liberty.VIEW_DRIVE, bits=bits, stop=stop + 1e-9)
+    slow = liberty.StreamDrive(swing=0.25, tap_offset=0.0, ck_ramp=40e-12, ckb_ramp=300e-12, ckb_lead=0.0)
+    with pytest.raises(liberty.LibertyError, match="quarter period"):
+        liberty.stream_stim(VDD, 40, slow, bits=bits, stop=stop)
+    assert len(liberty.prbs.prbs7(liberty.Q_BITS)) == liberty.Q_BITS
+    assert liberty.Q_FIRST_DECISION + (liberty.Q_BITS - 1) * liberty.Q_UI == pytest.approx(liberty.Q_STOP)
+
+
+def test_view_q_delays_read_at_one_load():
+    text = liberty.write_library(small_library())
+    got = liberty.library_q_delays(text, 40.0)
+    assert got == [(pytest.approx(0.1e-9), pytest.approx(0.2e-9))] * liberty.PINS
+    with pytest.raises(liberty.LibertyError, match="not a point"):
+        liberty.library_q_delays(text, 15.0)
+    with pytest.raises(liberty.LibertyError):
+        liberty.library_q_delays(text.replace("pin (q6)", "pin (qx)"), 40.0)
+
+
+@pytest.mark.parametrize("late", [2, 6])
+def test_view_margin_is_the_least_in_either_order(late):
+    view = [(200e-12, 180e-12)] * liberty.PINS
+    measured = [liberty.Arc(150e-12, 170e-12, 20e-12, 20e-12) for _ in range(liberty.PINS)]
+    other = 8 - late
+    measured[late] = liberty.Arc(230e-12, 170e-12, 20e-12, 20e-12)      # 30 ps beyond the view
+    measured[other] = liberty.Arc(150e-12, 190e-12, 20e-12, 20e-12)     # 10 ps beyond
+    margin, where = liberty.view_margin(view, measured)
+    print(f"least margin {margin * 1e12:.1f} ps at {where}")
+    assert margin == pytest.approx(-30e-12) and where == f"q{late} rise"
+    fine = [liberty.Arc(150e-12, 170e-12, 20e-12, 20e-12)] * liberty.PINS
+    assert liberty.view_margin(view, fine)[0] == pytest.approx(10e-12)
+    with pytest.raises(liberty.LibertyError):
+        liberty.view_margin(view[:7], measured)
 
 
 def test_divided_clock_delays_from_the_launching_edge():
@@ -339,11 +486,9 @@ def test_waveform_without_an_edge_fails():
         liberty.edge_in(t, flat, VDD, 0, 1e-9)
     with pytest.raises(liberty.LibertyError):
         liberty.charge_capacitance_ff(t, np.zeros_like(t), flat, 0.1e-9, 0.9e-9)
-    w = {"time": t, "v(ck250)": flat, "v(q0)": flat}
+    w = {"time": t, "v(ck250)": flat, **{f"v(q{p})": flat for p in range(liberty.PINS)}}
     with pytest.raises(liberty.LibertyError):
-        liberty.clock_to_output(w, "v(ck250)", "v(q0)", VDD, 0)
-    with pytest.raises(KeyError):
-        liberty.clock_to_output(q_and_clock(120e-12, 80e-12), "v(ck250)", "v(q1)", VDD, 0)
+        liberty.stream_arcs(w, VDD, toggling_bits())
 
 
 def test_unclosed_liberty_is_refused():
@@ -363,7 +508,15 @@ def small_library(q_arc=None):
                            [(1.5 + p, 1.6 + p) for p in range(8)], k,
                            [[arc, arc] for _ in range(8)], {"c4": [clock, clock], "cw": [clock, clock]},
                            {pin: (10.0 + n, 10.5 + n) for n, pin in enumerate(liberty.SETTINGS)},
-                           liberty.Area(90000.0, 26738.3, 0.186, liberty.DeviceArea(5700.0, 15000.0)))
+                           liberty.Area(90000.0, 26738.3, 0.186, liberty.DeviceArea(5700.0, 15000.0)),
+                           {"q_earliest_ns": -0.0612})
+
+
+def test_library_without_the_earliest_q_is_refused():
+    lib = small_library()
+    lib.notes = {}
+    with pytest.raises(liberty.LibertyError, match="earliest q"):
+        liberty.write_library(lib)
 
 
 def test_written_library_parses_back():
@@ -398,6 +551,8 @@ def test_written_library_parses_back():
     assert c4.attrs["related_pin"] == "ck_p" and c4.attrs["timing_type"] == "rising_edge"
     assert liberty.numbers(c4.one("cell_fall").complex["values"][0][0]) == [0.45, 0.45]
     assert liberty.numbers(c4.one("fall_transition").complex["values"][0][0]) == [0.06, 0.06]
+    assert float(cell.attrs["q_earliest_delay"]) == -0.0612
+    assert lib.complex["define"] == [["q_earliest_delay", "cell", "float"]]
     q7 = cell.one("pin", "q7").one("timing")
     assert liberty.numbers(q7.one("rise_transition").complex["values"][0][0]) == [0.03, 0.03]
     assert not cell.one("pin", "ck250").find("timing")

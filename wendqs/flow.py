@@ -192,6 +192,7 @@ class LaneView:
     setup_ns: dict[str, float]              # largest setup of each d pin to c4's rise
     hold_ns: dict[str, float]               # largest hold of each d pin
     clock_to_q_ns: dict[str, tuple[float, float]]   # least and most of each q pin after ck250's fall
+    q_earliest_ns: float                    # earliest crossing of any q after ck250's fall
     cw_lag_ns: tuple[float, float]          # least and most of cw's rise after c4's, load by load
 
 
@@ -229,6 +230,15 @@ def read_lane(path: Path) -> LaneView:
         if min(delays) < Q_LEAD_LIMIT_NS:
             raise FlowError(f"{where}: pin {p} has a clock-to-output delay of {min(delays)} ns")
         clock_to_q[p] = (min(delays), max(delays))
+    # q7 can cross before its settled edge (the macro's word latch passes S1's earlier bit
+    # first), so the view gives the earliest crossing of any q apart from its tables
+    if "q_earliest_delay" not in cells[0].attrs:
+        raise FlowError(f"{where}: cell {LANE_CELL} has no q_earliest_delay")
+    q_earliest = scale * _number(cells[0].attrs["q_earliest_delay"], f"{where}: q_earliest_delay")
+    if q_earliest < Q_LEAD_LIMIT_NS:
+        raise FlowError(f"{where}: q_earliest_delay is {q_earliest} ns")
+    if q_earliest > max(hi for _, hi in clock_to_q.values()):
+        raise FlowError(f"{where}: q_earliest_delay {q_earliest} ns is later than every q's latest edge")
     # cw toggles on c4's rise, so it rises after c4 at every load; a lead is a misread arc
     c4 = _arc(pins["c4"], "ck_p", "rising_edge", ("cell_rise",), where)
     cw = _arc(pins["cw"], "ck_p", "rising_edge", ("cell_rise",), where)
@@ -238,7 +248,7 @@ def read_lane(path: Path) -> LaneView:
     if min(lag) < 0:
         raise FlowError(f"{where}: cw rises {-min(lag):.4f} ns before c4, which makes it")
     return LaneView(path, library.args[0] if library.args else "", setup, hold, clock_to_q,
-                    (min(lag), max(lag)))
+                    q_earliest, (min(lag), max(lag)))
 
 
 @dataclass
@@ -268,7 +278,8 @@ def port_timing(views: list[LaneView]) -> PortTiming:
     setup = worst([(max(v.setup_ns.values()), v.path.name) for v in views], max)
     hold = worst([(max(v.hold_ns.values()), v.path.name) for v in views], max)
     latest = worst([(max(t[1] for t in v.clock_to_q_ns.values()), v.path.name) for v in views], max)
-    earliest = worst([(min(t[0] for t in v.clock_to_q_ns.values()), v.path.name) for v in views], min)
+    earliest = worst([(min(v.q_earliest_ns, *(t[0] for t in v.clock_to_q_ns.values())), v.path.name)
+                      for v in views], min)
     return PortTiming(setup[0], setup[1], hold[0], hold[1], latest[0], latest[1], earliest[0], earliest[1],
                       min(v.cw_lag_ns[0] for v in views), max(v.cw_lag_ns[1] for v in views))
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cores, measure, spice
+from . import cores, measure, prbs, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "liberty"
@@ -53,8 +53,49 @@ SETTING_FIRST = 1e-9
 SETTING_SLOT = 2e-9            # rise at the slot's start, fall half a slot later
 SETTING_WINDOW = (-0.1e-9, 0.9e-9)
 
-# deser bench (benches/liberty/deser_q.sp): words whose ck250 fall comes after this
+# q bench (benches/liberty/deser_q.sp): rx's samplers S0 and S1 feed deser, so each word's
+# last bit (S1's, which deser's word latch takes straight from S1) reaches the latch as late as
+# S1 decides it.  dq_in carries PRBS7 at 2 Gb/s, bit k centred on the strobe edge at
+# Q_FIRST_DECISION + k UI (S0 on even k), each edge a Q_RAMP ramp mid-way between strobe
+# edges.  Words whose ck250 fall comes after DESER_FROM are measured, about 30 of them, as a
+# pin's latest edge can come in any word (seen from word 0 to word 25 at tt, ss and ff).
 DESER_FROM = 8e-9
+Q_FIRST_DECISION = 1.0e-9      # 50 % of the first cks rise
+Q_UI = 0.5e-9
+Q_RAMP = 80e-12
+Q_STOP = 130e-9
+Q_BITS = int(round((Q_STOP - Q_FIRST_DECISION) / Q_UI)) + 1
+
+
+@dataclass(frozen=True)
+class StreamDrive:
+    """What drives the samplers in a q run: dq_in `swing` either side of both taps (None:
+    rail to rail), the taps `tap_offset` from VDD/2, the strobe pair's 0-100 % ramps and
+    cksb's lead on cks at their 50 % points."""
+    swing: float | None
+    tap_offset: float
+    ck_ramp: float
+    ckb_ramp: float
+    ckb_lead: float
+
+
+# The view's drive, a bound on the lane's at each corner (lane runs of CI at 5b465d2, read
+# from their waveforms):
+# - dq_in 250 mV either side of the taps, half the least eye height the specification allows
+#   at the sampler input; the lane's eye there is 1666 to 1865 mV, and a StrongARM decides
+#   later on a smaller overdrive;
+# - cksb rising through a 150 ps ramp (about 60 ps from 30 to 70 %), slower than the lane's
+#   35 to 54 ps, so S1 decides later;
+# - cks through a 40 ps ramp (18 ps from 30 to 70 %), faster than the lane's 20 to 40 ps, so
+#   ck250, which the deser makes from cks's fall, falls earlier;
+# - cksb's rise together with cks's fall (in the lane cksb rises 3 to 7 ps before it).
+VIEW_DRIVE = StreamDrive(swing=0.25, tap_offset=0.0, ck_ramp=40e-12, ckb_ramp=150e-12, ckb_lead=0.0)
+# The stream that the view is judged against (signoff/liberty.toml, bench q_stream), as the
+# lane has it: rail to rail, the taps 20 mV below VDD/2 as the lane's trained taps sit, cks
+# and cksb with about the lane's slews at tt (35 and 47 ps from 30 to 70 %) and cksb 5 ps
+# ahead, and 40 fF on every q.
+LANE_DRIVE = StreamDrive(swing=None, tap_offset=-0.020, ck_ramp=80e-12, ckb_ramp=110e-12, ckb_lead=5e-12)
+Q_CHECK_LOAD_FF = 40.0
 # clock bench (benches/liberty/clock_arcs.sp): c4 edges come every second ck_p rise, cw every
 # fourth.  cw's first edge after reset is kept to save a run's length: at tt it lay within 1 ps
 # of the later ones.
@@ -175,23 +216,6 @@ def arc_from_edges(delays: list[tuple[Edge, float]], name: str) -> Arc:
                worst([e.slew for e, _ in fall], f"{name} falling transition"))
 
 
-def clock_to_output(w: dict, clock: str, out: str, vdd: float, t_from: float,
-                    before: float = 1e-9, after: float = 1e-9) -> Arc:
-    """Delay from each falling edge of clock after t_from to the one edge of out near it.
-
-    The output may change a little before the clock's own edge (both come from one
-    internal node), so each edge is looked for from `before` ahead of the clock edge.
-    """
-    t, v_out = w["time"], w[out]
-    falls = measure.crossings(t, w[clock], DELAY_LEVEL * vdd, "fall")
-    falls = falls[(falls >= t_from) & (falls + after <= t[-1])]
-    pairs = []
-    for tf in falls:
-        e = edge_in(t, v_out, vdd, tf - before, tf + after)
-        pairs.append((e, e.time - tf))
-    return arc_from_edges(pairs, f"{out} from {clock}")
-
-
 def divided_clock_arc(w: dict, clock: str, out: str, vdd: float, stride: int,
                       t_from: float = RESET_RELEASE, skip: int = 1) -> Arc:
     """Delay from the launching rising edge of clock to each edge of a divided output.
@@ -288,6 +312,120 @@ def pwl_source(pin: int, events: list[tuple[float, int]], vdd: float) -> str:
         level = new
     body = " ".join(f"{p * 1e12:.3f}p {x:.4f}" for p, x in points)
     return f"Vd{pin} d{pin}_s 0 PWL({body})\nRd{pin} d{pin}_s d{pin} 1k\n"
+
+
+def strobe_sources(drive: StreamDrive) -> str:
+    """The strobe pair's 1 GHz sources: ck_s rises with its 50 % point at Q_FIRST_DECISION
+    + k ns, and ckb_s is its complement, each with its own 0-100 % ramps, ckb_s's 50 %
+    points drive.ckb_lead ahead of ck_s's."""
+    for name, r in (("ck", drive.ck_ramp), ("ckb", drive.ckb_ramp)):
+        if not 0 < r < Q_UI / 2:
+            raise LibertyError(f"{name} ramp {r * 1e12:g} ps is not within a quarter period")
+    if abs(drive.ckb_lead) > Q_UI / 4:
+        raise LibertyError(f"ckb lead {drive.ckb_lead * 1e12:g} ps is over a quarter period")
+
+    def pulse(name, v1, v2, ramp, t50):
+        return (f"V{name} {name}_s 0 PULSE({v1} {v2} {(t50 - ramp / 2) * 1e12:.3f}p "
+                f"{ramp * 1e12:.3f}p {ramp * 1e12:.3f}p {(Q_UI - ramp) * 1e12:.3f}p 1n)")
+    return "\n".join([pulse("ck", 0, "{vdd}", drive.ck_ramp, Q_FIRST_DECISION),
+                      pulse("ckb", "{vdd}", 0, drive.ckb_ramp, Q_FIRST_DECISION - drive.ckb_lead)])
+
+
+def stream_stim(vdd: float, load_ff: float, drive: StreamDrive, bits: list[int] | None = None,
+                stop: float = Q_STOP) -> str:
+    """stim.sp of benches/liberty/deser_q.sp: the strobe pair, the q load, both taps, dq_in
+    carrying `bits` (PRBS7 by default), bit k centred on the strobe edge at Q_FIRST_DECISION
+    + k UI, and the run's length."""
+    if bits is None:
+        bits = prbs.prbs7(Q_BITS)
+    if any(isinstance(b, bool) or b not in (0, 1) for b in bits):
+        raise LibertyError("a stream bit is not 0 or 1")
+    bits = [int(b) for b in bits]
+    if len(bits) < 2:
+        raise LibertyError(f"a stream of {len(bits)} bits")
+    tap = vdd / 2 + drive.tap_offset
+    low, high = (0.0, vdd) if drive.swing is None else (tap - drive.swing, tap + drive.swing)
+    if not (0.0 <= low < tap < high <= vdd):
+        raise LibertyError(f"dq_in {low:.3f} to {high:.3f} V does not cross the taps at "
+                           f"{tap:.3f} V within the supply {vdd:.3f} V")
+    if load_ff <= 0:
+        raise LibertyError(f"load {load_ff} fF")
+    last = Q_FIRST_DECISION + (len(bits) - 1) * Q_UI
+    if stop < last or stop > last + Q_UI:
+        raise LibertyError(f"the run ends at {stop * 1e9:.3f} ns, not at the last bit's decision "
+                           f"({last * 1e9:.3f} ns)")
+    level = {0: low, 1: high}
+    points = [(0.0, level[bits[0]])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            tc = Q_FIRST_DECISION + (k - 0.5) * Q_UI
+            points += [(tc - Q_RAMP / 2, level[bits[k - 1]]), (tc + Q_RAMP / 2, level[bits[k]])]
+    body = " ".join(f"{p * 1e12:.3f}p {x:.4f}" for p, x in points)
+    return "\n".join([
+        strobe_sources(drive),
+        f"* dq_in {low:.4f} to {high:.4f} V, {len(bits)} bits; taps {tap:.4f} V",
+        f".param load={load_ff:g}f",
+        f"Vdq dq_s 0 PWL({body})",
+        f"Vtap0 tap0_s 0 {tap:.4f}",
+        f"Vtap1 tap1_s 0 {tap:.4f}",
+        f".tran 10p {stop * 1e9:.3f}n",
+    ])
+
+
+def stream_words(w: dict, vdd: float, bits: list[int]) -> tuple[np.ndarray, int]:
+    """The ck250 falls after DESER_FROM, each followed by a whole word, and the one bit
+    offset at which every word, read on q at ck250's next rise, is bits[offset + 8 m ...]."""
+    t = w["time"]
+    mid = DELAY_LEVEL * vdd
+    falls = measure.crossings(t, w["v(ck250)"], mid, "fall")
+    rises = measure.crossings(t, w["v(ck250)"], mid, "rise")
+    falls = falls[falls >= DESER_FROM]
+    reads = [rises[rises > tf][0] for tf in falls if np.any(rises > tf)]
+    falls = falls[:len(reads)]
+    if len(reads) < 4:
+        raise LibertyError(f"ck250 has {len(reads)} whole words after {DESER_FROM * 1e9:g} ns")
+    period = np.diff(falls)
+    if np.any(np.abs(period - 8 * Q_UI) > 0.05 * 8 * Q_UI):
+        raise LibertyError(f"ck250 falls {period * 1e9} ns apart, expected {8 * Q_UI * 1e9:g} ns")
+    words = [[measure.sample_bits(t, w[f"v(q{p})"], [tr], mid)[0] for p in range(PINS)]
+             for tr in reads]
+    # word m's first bit was decided in the word before its ck250 fall, by S0
+    k_first = int(round((falls[0] - Q_FIRST_DECISION) / Q_UI)) - 2 * PINS
+    hits = [off for off in range(max(0, k_first), k_first + 2 * PINS)
+            if off + PINS * len(words) <= len(bits)
+            and all(words[m] == bits[off + PINS * m: off + PINS * (m + 1)] for m in range(len(words)))]
+    if len(hits) != 1:
+        raise LibertyError(f"the {len(words)} words on q match the stream at {len(hits)} "
+                           f"offsets {hits}, expected one")
+    return falls, hits[0]
+
+
+def stream_arcs(w: dict, vdd: float, bits: list[int], before: float = 1e-9,
+                after: float = 1e-9) -> tuple[list[Arc], float]:
+    """Each q pin's latest rise and fall after ck250's fall over a stream, and the earliest
+    crossing of any q near a fall (s, from the fall).  q7 can cross more than once a word:
+    the word latch passes S1's earlier bit before its last one, so q7 is settled only at
+    its last crossing, which is the one measured.  Every pin must both rise and fall."""
+    falls, _ = stream_words(w, vdd, bits)
+    t = w["time"]
+    mid = DELAY_LEVEL * vdd
+    arcs = []
+    earliest = math.inf
+    for p in range(PINS):
+        v = w[f"v(q{p})"]
+        both = measure.crossings(t, v, mid, "both")
+        rises = measure.crossings(t, v, mid, "rise")
+        pairs = []
+        for tf in falls:
+            near = both[(both >= tf - before) & (both <= tf + after)]
+            if near.size == 0:
+                continue
+            t50 = float(near[-1])
+            sense = "rise" if np.any(np.isclose(rises, t50, rtol=0, atol=1e-15)) else "fall"
+            pairs.append((Edge(sense, t50, slew_at(t, v, vdd, sense, t50)), t50 - tf))
+            earliest = min(earliest, float(near[0]) - tf)
+        arcs.append(arc_from_edges(pairs, f"q{p} from ck250"))
+    return arcs, earliest
 
 
 def reference_stim(vdd: float) -> str:
@@ -634,21 +772,33 @@ def characterise(corner: spice.Corner, folder: Path, say=print) -> tuple[Library
         if n == 0:
             ck_cap = clock_input_capacitance(wc, vdd)
 
-    # q against load, from ck250 falling
+    # q against load, from ck250 falling, on rx's samplers with the view's drive
     q_arcs = [[] for _ in range(PINS)]
+    q_earliest = math.inf
     for n, load in enumerate(LOADS_FF):
-        wd = r.run("deser_q.sp", f"deser_{n}", f".param load={load:g}f")
-        supply(wd, "v(vdd)", vdd)
-        for pin in range(PINS):
-            q_arcs[pin].append(_ns(clock_to_output(wd, "v(ck250)", f"v(q{pin})", vdd, DESER_FROM)))
+        arcs, first = q_stream_arcs(r, load, VIEW_DRIVE, f"deser_{n}")
+        q_earliest = min(q_earliest, first)
+        for pin, arc in enumerate(arcs):
+            q_arcs[pin].append(_ns(arc))
 
     # settings on the whole macro
     settings = measure_settings(r)
 
     lib = Library(corner, LOADS_FF, ck_cap, d_cap,
                   {key: v * 1e9 for key, v in found.items()}, q_arcs, clock, settings,
-                  macro_area(), {"latency_ui": latency})
+                  macro_area(), {"latency_ui": latency, "q_earliest_ns": q_earliest * 1e9})
     return lib, r.cpu_s
+
+
+def q_stream_arcs(r: Runner, load_ff: float, drive: StreamDrive, name: str,
+                  netlist: Path | None = None) -> tuple[list[Arc], float]:
+    """Each q pin's latest edges after ck250's fall on rx's samplers and deser, PRBS7 at
+    dq_in, `load_ff` on every q (the leaves from the build, or from the macro's netlist),
+    and q's earliest crossing (stream_arcs)."""
+    cells = [netlist] if netlist else [spice.cell_netlist(c) for c in ("sampler", "deser")]
+    w = r.run("deser_q.sp", name, stream_stim(r.corner.vdd, load_ff, drive), cells)
+    supply(w, "v(vdd)", r.corner.vdd)
+    return stream_arcs(w, r.corner.vdd, prbs.prbs7(Q_BITS))
 
 
 def measure_settings(r: Runner, netlist: Path | None = None) -> dict:
@@ -715,7 +865,8 @@ def write_library(lib: Library) -> str:
     out = [
         f"/* wendqs_{c.name}.lib, written by {GENERATOR}: {COMMAND} */",
         f"/* Corner {c.name}: {c.vdd:.2f} V, {c.temp:g} C, transistor netlists in ngspice: "
-        f"tx_clkgen, tx_ser and deser for the arcs, the whole macro for the settings. */",
+        f"tx_clkgen and tx_ser for the d and clock arcs, two samplers and deser for q, "
+        f"the whole macro for the settings. */",
         f"library (wendqs_{c.name}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
@@ -750,6 +901,10 @@ def write_library(lib: Library) -> str:
     ]
     out += [f"  voltage_map ({name}, {c.vdd:.2f});" for name in SUPPLIES]
     out += [f"  voltage_map ({GROUND}, 0);"]
+    out += ["  /* the earliest crossing of any q after ck250's fall, for a hold check */",
+            "  define (q_earliest_delay, cell, float);"]
+    if "q_earliest_ns" not in lib.notes:
+        raise LibertyError("the library has no earliest q crossing")
     a = lib.area
     out += [
         f"  cell ({CELL}) {{",
@@ -763,6 +918,11 @@ def write_library(lib: Library) -> str:
         f"    area : {a.total_um2:.1f};",
         "    dont_touch : true;",
         "    dont_use : true;",
+        "    /* q7 can cross twice in a word: deser's word latch passes S1's earlier bit as it",
+        "       opens and the word's last bit when S1 decides it.  Any q first crosses this long",
+        "       after ck250's fall (ns, negative: before it), at any load; the q tables give the",
+        "       settled edges. */",
+        f"    q_earliest_delay : {_num(lib.notes['q_earliest_ns'])};",
     ]
 
     # supplies
@@ -811,6 +971,11 @@ def write_library(lib: Library) -> str:
         out.append(f"{ind}}}")
 
     # word outputs
+    out += [f"{ind}/* q: the latest edge of each pin over about 30 words of PRBS7 through rx's two",
+            f"{ind}   samplers and deser, dq_in {VIEW_DRIVE.swing * 1e3:.0f} mV either side of the taps, "
+            f"cksb rising through a",
+            f"{ind}   {VIEW_DRIVE.ckb_ramp * 1e12:.0f} ps ramp and cks through {VIEW_DRIVE.ck_ramp * 1e12:.0f} ps: "
+            f"q7, which S1's last bit sets, comes latest. */"]
     for pin in range(PINS):
         out += [*_pin(f"q{pin}", ind), f"{ind}  direction : output;"]
         out += _arc_group("ck250", "falling_edge", lib.q_arcs[pin], ind + "  ")
@@ -1019,6 +1184,9 @@ def summary(lib: Library) -> list[str]:
         vals = [getattr(a, kind) * 1e3 for arcs in lib.q_arcs for a in arcs]
         lines.append(f"{c} q {kind} from ck250 fall: {min(vals):.1f} to {max(vals):.1f} ps "
                      f"({lib.loads_ff[0]:g} to {lib.loads_ff[-1]:g} fF)")
+    if "q_earliest_ns" in lib.notes:
+        lines.append(f"{c} q first crosses {lib.notes['q_earliest_ns'] * 1e3:.1f} ps from ck250 fall "
+                     f"(earliest crossing of any q at any load)")
     for pin in ("c4", "cw"):
         arcs = lib.clock_arcs[pin]
         lines.append(f"{c} {pin} from ck_p rise: rise {arcs[0].cell_rise * 1e3:.1f} to "
@@ -1048,6 +1216,77 @@ def library_settings(text: str) -> dict[str, tuple[float, float]]:
         except (KeyError, ValueError) as e:
             raise LibertyError(f"pin {pin}: no readable rise and fall capacitance") from e
     return caps
+
+
+def library_q_delays(text: str, load_ff: float) -> list[tuple[float, float]]:
+    """(cell_rise, cell_fall) of each q pin's arc from ck250 at one load of a Liberty file,
+    in s; the load must be a point of the tables' index."""
+    lib = parse(text)
+    index = numbers(lib.one("lu_table_template", "wendqs_load").complex["index_1"][0][0])
+    hits = [n for n, x in enumerate(index) if abs(x - load_ff) < 1e-6]
+    if len(hits) != 1:
+        raise LibertyError(f"{load_ff:g} fF is not a point of the load index {index}")
+    cell = lib.one("cell", CELL)
+    out = []
+    for pin in range(PINS):
+        timing = cell.one("pin", f"q{pin}").one("timing")
+        if timing.attrs.get("related_pin") != "ck250" or timing.attrs.get("timing_type") != "falling_edge":
+            raise LibertyError(f"q{pin}: its arc is not from ck250's falling edge")
+        pair = []
+        for kind in ("cell_rise", "cell_fall"):
+            row = numbers(timing.one(kind).complex["values"][0][0])
+            if len(row) != len(index):
+                raise LibertyError(f"q{pin} {kind}: {len(row)} values for {len(index)} loads")
+            pair.append(row[hits[0]] * 1e-9)
+        out.append((pair[0], pair[1]))
+    return out
+
+
+def view_margin(view: list[tuple[float, float]], measured: list[Arc]) -> tuple[float, str]:
+    """The least (view - measured) delay over every q pin and sense, in s, and where it is."""
+    if len(view) != PINS or len(measured) != PINS:
+        raise LibertyError(f"{len(view)} pins in the view and {len(measured)} measured, expected {PINS}")
+    least, where = math.inf, ""
+    for pin in range(PINS):
+        for n, sense in enumerate(("rise", "fall")):
+            got = measured[pin].cell_rise if n == 0 else measured[pin].cell_fall
+            m = view[pin][n] - got
+            if not math.isfinite(m):
+                raise LibertyError(f"q{pin} {sense}: margin is not finite")
+            if m < least:
+                least, where = m, f"q{pin} {sense}"
+    return least, where
+
+
+def check_q_stream() -> int:
+    """signoff's q_stream bench: q's latest edges on rx's samplers and deser with the
+    lane's drive, PRBS7 and 40 fF on every q, against the committed file of the corner."""
+    try:
+        corner = spice.CORNERS[os.environ["SIGNOFF_CORNER"]]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as e:
+        raise LibertyError(f"{e} is not set: run through signoff") from None
+    path = ROOT / "lib" / f"wendqs_{corner.name}.lib"
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    view = library_q_delays(path.read_text(), Q_CHECK_LOAD_FF)
+
+    r = Runner(corner, folder, header=header)
+    measured, first = q_stream_arcs(r, Q_CHECK_LOAD_FF, LANE_DRIVE, "q_stream", netlist)
+    for pin in range(PINS):
+        a = measured[pin]
+        print(f"{corner.name} q{pin} at {Q_CHECK_LOAD_FF:g} fF: stream {a.cell_rise * 1e12:.1f} / "
+              f"{a.cell_fall * 1e12:.1f} ps, view {view[pin][0] * 1e12:.1f} / "
+              f"{view[pin][1] * 1e12:.1f} ps (rise / fall)")
+    margin, where = view_margin(view, measured)
+    print(f"least margin of the view at {where}")
+    print(f"q_view_margin_ps = {margin * 1e12:.2f}")
+    print(f"q_latest_ps = {max(max(a.cell_rise, a.cell_fall) for a in measured) * 1e12:.2f}")
+    print(f"q_view_latest_ps = {max(max(v) for v in view) * 1e12:.2f}")
+    print(f"q_earliest_ps = {first * 1e12:.2f}")
+    return 0
 
 
 def settings_error_pct(library: dict, measured: dict) -> tuple[float, str]:
@@ -1103,9 +1342,13 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=MAX_RUNS, choices=range(1, MAX_RUNS + 1))
     ap.add_argument("--check-settings", action="store_true",
                     help="signoff's settings bench: measure again and compare with lib/")
+    ap.add_argument("--check-q-stream", action="store_true",
+                    help="signoff's q_stream bench: q on the lane's drive against lib/")
     args = ap.parse_args(argv)
     if args.check_settings:
         return check_settings()
+    if args.check_q_stream:
+        return check_q_stream()
     out = Path(args.out)
     if not out.is_absolute():
         out = ROOT / out

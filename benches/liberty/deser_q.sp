@@ -1,23 +1,34 @@
-* wendqs Liberty: deser q0..q7 after ck250's falling edge, against their load
-* ck/ckb: 1 GHz through 100 ohm with 40 ps ramps, as the delay line's output stage drives them.
-* d0 and d1 come from the samplers' latches through 1 kohm, 150 ps after each ck and ckb rising
-* edge, and each holds four bits high then four low, so every q toggles on every word whatever
-* the word alignment.  rst falls at 2.25 ns, mid-way between clock edges.
-* stim.sp (written by wendqs/liberty.py) sets the load on every q; ck250 carries 50 fF of clock tree.
+* wendqs Liberty: deser q0..q7 after ck250's falling edge, on rx's own samplers
+* The samplers and the deserialiser as spice/rx.sp instantiates them, with its wire estimates:
+* S0 decides on cks rising, S1 on cksb rising, and their outputs are deser's d0 and d1, so the
+* last bit of every word (S1's) reaches the word latch as late as S1 makes it.
+* stim.sp (written by wendqs/liberty.py) sets the strobe pair (1 GHz sources ck_s and ckb_s, each
+* through 100 ohm as the delay line's output stage drives them, with the ramps of the run), dq_in
+* (PRBS7 at 2 Gb/s through 50 ohm, 80 ps ramps, each bit centred on its strobe edge), the two taps
+* the load on every q and the run's .tran; each tap is a source behind 5 kohm with 1.2 pF at the pin, as a ladder
+* tap and its MIM.
+* rst falls at 2.25 ns, mid-way between clock edges.  ck250 carries 50 fF of clock tree.
 .include stim.sp
 Vdd vdd 0 {vdd}
 Vrst rst_s 0 PWL(0 {vdd} 2.23n {vdd} 2.27n 0)
 Rrst rst_s rst 1k
-Vck ck_s 0 PULSE(0 {vdd} 0.98n 40p 40p 460p 1n)
-Rck ck_s ck 100
-Vckb ckb_s 0 PULSE({vdd} 0 0.98n 40p 40p 460p 1n)
-Rckb ckb_s ckb 100
-Vd0 d0_s 0 PULSE(0 {vdd} 1.13n 40p 40p 3.96n 8n)
-Rd0 d0_s d0 1k
-Vd1 d1_s 0 PULSE(0 {vdd} 1.63n 40p 40p 3.96n 8n)
-Rd1 d1_s d1 1k
+Rck ck_s cks 100
+Rckb ckb_s cksb 100
+Rdq dq_s dq_in 50
+Rt0 tap0_s vref0 5k
+Ct0 vref0 0 1.2p
+Rt1 tap1_s vref1 5k
+Ct1 vref1 0 1.2p
 
-Xde d0 d1 ck ckb rst q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd 0 deser
+Xs0 dq_in vref0 cks q_s0 qb_s0 vdd 0 sampler
+Xs1 dq_in vref1 cksb q_s1 qb_s1 vdd 0 sampler
+Xde q_s0 q_s1 cks cksb rst q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd 0 deser
+* rx's wire estimates on these nets
+Cw_dqin dq_in 0 12f
+Cw_cks cks 0 8f
+Cw_cksb cksb 0 8f
+Cw_qs0 q_s0 0 4f
+Cw_qs1 q_s1 0 4f
 Cq0 q0 0 {load}
 Cq1 q1 0 {load}
 Cq2 q2 0 {load}
@@ -31,7 +42,7 @@ Cck250 ck250 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 14n
-wrdata deser_q.txt v(vdd) v(ck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+run
+wrdata deser_q.txt v(vdd) v(ck250) v(cks) v(cksb) v(q_s0) v(q_s1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 .end

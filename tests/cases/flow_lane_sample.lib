@@ -18,7 +18,10 @@ library (wendqs_lane_ss) {
     index_1 ("0.002, 0.010, 0.040");
   }
 
+  define (q_earliest_delay, cell, float);
+
   cell (wendqs_lane) {
+    q_earliest_delay : 0.370;
     pin (c4) {
       direction : output;
       clock : true;

@@ -112,6 +112,7 @@ neighbours on each route) on the codes that the logic found.  The rows marked
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
 | routed logic: violations; worst setup / hold slack over the slow and fast corners (ns), CI run of 8922628 | 0; +0.278 / +0.109 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the lane macro (49 signal pins, 7 pg_pins, area 87,485 um2 estimated) | liberty check pass on 3 files; settings' capacitance within 0.001 % of a run again | | | pass | `signoff/liberty.toml` | schematic |
+| Liberty q arcs against two samplers and deser on PRBS7 with the lane's drive, 40 fF: least margin of the view (ps); q7's latest rise, stream / view (ps) | -0.15; 198.5 / 218.3 | -0.20; 246.6 / 270.4 | -0.17; 163.2 / 178.5 | >= -2 | `q_stream` (`signoff/liberty.toml`) | schematic |
 | Liberty and Verilog views rebuilt equal to `lib/` | 4 of 4 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 

@@ -813,11 +813,12 @@ writes how it was obtained as a comment in each file.
 
 `make liberty` runs `wendqs/liberty.py`, which simulates the transistor
 netlists in ngspice (decks in `benches/liberty/`) and writes
-`build/liberty/wendqs_CORNER.lib` and `build/liberty/wendqs_lane.v`. The
-arcs and constraints come from tx_clkgen, tx_ser and deser, and the settings
-from the whole macro. The run that made the files in `lib/` took 341 CPU
-seconds of ngspice with the three corners side by side, 130 of them for the
-settings, on a machine shared with other runs. The files in `lib/` must
+`build/liberty/wendqs_CORNER.lib` and `build/liberty/wendqs_lane.v`. The d
+and clock arcs come from tx_clkgen and tx_ser, the q arcs from two samplers
+and deser as the RX connects them, and the settings from the whole macro.
+The run that made the files in `lib/` took 768 CPU seconds of ngspice with
+the three corners side by side, 150 of them for the settings and about 30
+for each q run, on a machine shared with other runs. The files in `lib/` must
 equal the built ones, so copy them with `make liberty-commit` after any
 change to the decks, the netlists or the generator.
 
@@ -855,10 +856,48 @@ The setup and hold of each d pin are found by bisection, eight steps over
 The data sources have 100 ps ramps behind 1 kohm, and c4 and cw carry 10 fF.
 A capture passes when its bit comes out right on q. The figure is the offset
 between the 50 % points of c4 and of the data at the pins on the last passing
-probe. The q tables are measured on deser with 50 fF on ck250, and they are
-referred to ck250 at that load. A lighter load on ck250 makes its edge come
-earlier, so q appears later against it. q can change slightly before ck250
-falls, so some delays at light load are negative.
+probe.
+
+The q tables are measured on deser driven by two samplers, connected and
+loaded as in `spice/rx.sp`, with 50 fF on ck250, and they are referred to
+ck250 at that load. A lighter load on ck250 makes its edge come earlier, so
+q appears later against it. deser's word latch takes the word's last bit
+(q7) straight from S1 as S1 decides it, so q7 settles only after S1's
+decision: q7 is the latest pin, and its arc depends on how fast S1 decides.
+The samplers get PRBS7 at dq_in for about 30 words, and each table entry is
+the pin's latest settled edge (its last crossing near a ck250 fall). Their
+drive bounds the lane's at each corner (the lane runs of the CI run of
+5b465d2, read from their waveforms): dq_in 250 mV either side of the taps,
+half the least eye height that the specification allows at the sampler
+input (the lane's eye there is 1666 to 1865 mV); cksb rising through a
+150 ps ramp, slower than the lane's 35 to 54 ps from 30 to 70 %, so S1
+decides later; cks through a 40 ps ramp, faster than the lane's, so ck250
+falls earlier; and cksb's rise together with cks's fall (the lane's comes 3
+to 7 ps ahead). Under that drive q7 rises up to 218.3, 270.4 and 178.5 ps
+after ck250 falls at 40 fF (tt, ss, ff). The lane's own q7, at its 5 fF,
+rose up to 59.1, 94.4 and 41.4 ps after it, against the view's 75.5, 106.8
+and 48.2 ps at 5 fF. The view holds where the samplers decide on 250 mV or
+more. At the data's crossing, where the training parks a sampler, S1
+decides later (ck-to-q 378 ps at 1 mV at ss, leaf-block table), so q7 can
+settle after the view's figure there; those decisions are the crossing's
+random bits, which the training only counts.
+
+q7 can cross twice in a word: as the word latch opens it passes S1's
+earlier bit (the word's sixth) before the last one. Some q crosses up to
+56.7, 69.4 and 49.0 ps before ck250 falls (tt, ss, ff, any load), earlier
+than the tables' least entries, so each file gives that figure as the cell
+attribute `q_earliest_delay` (declared with `define`). The flow takes the
+earlier of it and the tables as q's least input delay.
+
+signoff's row `q_view_margin` (`signoff/liberty.toml`, bench `q_stream`)
+runs the same circuit at each corner with the lane's drive: rail to rail,
+the taps 20 mV below VDD/2 as the lane's trained taps sit, cks and cksb
+with about the lane's slews (80 and 110 ps ramps) and cksb 5 ps ahead, and
+40 fF on every q. Every pin's latest edge must come no later than the view
+at 40 fF, less 2 ps: q0 to q6 do not depend on the samplers' drive (their
+bits wait in deser's slots), so for them the two runs measure the same
+edge. In the run for this commit the least margin was -0.20 ps (q6 rising
+at ss), and q7 rose up to 246.6 ps at ss against the view's 270.4 ps.
 
 | figure (ps) | tt | ss | ff |
 |---|---|---|---|
@@ -866,8 +905,9 @@ falls, so some delays at light load are negative.
 | d setup, falling data | -23.4 to 132.4 | -34.5 to 152.6 | -13.0 to 113.8 |
 | d hold, rising data | -27.7 to 22.3 | -48.7 to 16.9 | -20.4 to 21.5 |
 | d hold, falling data | -131.0 to 26.3 | -150.8 to 42.2 | -111.3 to 17.0 |
-| q rising from ck250 falling, 2 to 40 fF | -36.2 to 138.3 | -47.7 to 158.2 | -31.8 to 122.4 |
-| q falling from ck250 falling, 2 to 40 fF | -56.2 to 161.4 | -68.2 to 231.6 | -48.7 to 109.2 |
+| q rising from ck250 falling, 2 to 40 fF | -38.3 to 218.3 | -49.7 to 270.4 | -33.9 to 178.5 |
+| q falling from ck250 falling, 2 to 40 fF | -14.2 to 161.1 | -5.1 to 232.3 | -26.4 to 108.9 |
+| q's earliest crossing from ck250 falling (`q_earliest_delay`) | -56.7 | -69.4 | -49.0 |
 | c4 rising / falling from ck_p rising, 2 fF | 379.4 / 417.9 | 479.8 / 535.6 | 301.7 / 332.8 |
 | c4 rising / falling from ck_p rising, 40 fF | 435.2 / 458.3 | 543.3 / 589.9 | 349.7 / 364.9 |
 | cw rising / falling from ck_p rising, 2 fF | 541.6 / 582.2 | 688.4 / 745.9 | 429.1 / 459.3 |
@@ -918,7 +958,7 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 | port | constraint | from |
 |---|---|---|
 | `d[7:0]` | output delay 0.153 ns max, -0.042 ns min, against `clk250` (c4 at the macro, no tree) | largest setup and hold, ss |
-| `q[7:0]` | input delay after `ck250` falls, 0.232 ns max, -0.068 ns min | clock-to-output range, ss |
+| `q[7:0]` | input delay after `ck250` falls, 0.270 ns max, -0.069 ns min | latest q edge and earliest q crossing (`q_earliest_delay`), both ss |
 | `cw` against `clk250` | source latency 0.127 ns min, 0.231 ns max | cw's rise less c4's from ck_p, ff and ss |
 | word side on `cw` (`tx_word`, `tx_ready`, `reg_*`, `done`, `status`) | 40 % of the 8 ns period in and out, from the tree's mean arrival | budget |
 | `rx_word`, `rx_valid` | 40 % of the 4 ns period, from `ck250`'s tree's mean arrival | budget |
