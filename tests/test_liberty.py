@@ -556,3 +556,16 @@ def test_written_library_parses_back():
     q7 = cell.one("pin", "q7").one("timing")
     assert liberty.numbers(q7.one("rise_transition").complex["values"][0][0]) == [0.03, 0.03]
     assert not cell.one("pin", "ck250").find("timing")
+
+
+def test_q_stream_check_needs_signoff_and_the_corner_file(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(liberty.LibertyError, match="is not set"):
+        liberty.check_q_stream()
+    for name, value in (("SIGNOFF_CORNER", "ss"), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_HEADER", tmp_path / "h.spice"), ("SIGNOFF_NETLIST", tmp_path / "n.sp")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(liberty, "ROOT", tmp_path)
+    with pytest.raises(liberty.LibertyError, match="no Liberty file"):
+        liberty.check_q_stream()

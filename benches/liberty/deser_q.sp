@@ -4,9 +4,9 @@
 * last bit of every word (S1's) reaches the word latch as late as S1 makes it.
 * stim.sp (written by wendqs/liberty.py) sets the strobe pair (1 GHz sources ck_s and ckb_s, each
 * through 100 ohm as the delay line's output stage drives them, with the ramps of the run), dq_in
-* (PRBS7 at 2 Gb/s through 50 ohm, 80 ps ramps, each bit centred on its strobe edge), the two taps
-* the load on every q and the run's .tran; each tap is a source behind 5 kohm with 1.2 pF at the pin, as a ladder
-* tap and its MIM.
+* (PRBS7 at 2 Gb/s through 50 ohm, 80 ps ramps, each bit centred on its strobe edge), the two taps,
+* the load on every q and the run's .tran.  Each tap is a source behind 5 kohm with 1.2 pF at the
+* pin, as a ladder tap and its MIM.
 * rst falls at 2.25 ns, mid-way between clock edges.  ck250 carries 50 fF of clock tree.
 .include stim.sp
 Vdd vdd 0 {vdd}

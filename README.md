@@ -110,9 +110,9 @@ neighbours on each route) on the codes that the logic found.  The rows marked
 | sampler trim at sf, 1.89 V, -40 C (samples trimmed) | 1 of 1 | | | >= 1 | `sampler_sf_cold` | schematic |
 | logic bench failures (retraining and short-range cases included, CI run of 8922628); unknown outputs after reset | 0; 0 | | | 0; 0 | `logic` | RTL on the behavioural lane |
 | least settle from a setting's change to a decision that a count uses (ns) | 70.05 | | | >= 64 (goal) | `logic` | RTL on the behavioural lane |
-| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns), CI run of 8922628 | 0; +0.278 / +0.109 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
+| routed logic: violations; worst setup / hold slack over the slow and fast corners (ns), CI run of bfd281d | 0; +0.331 / +0.125 | | | 0; >= 0 / >= 0 | `flow` | RTL through the OpenROAD flow |
 | Liberty view of the lane macro (49 signal pins, 7 pg_pins, area 87,485 um2 estimated) | liberty check pass on 3 files; settings' capacitance within 0.001 % of a run again | | | pass | `signoff/liberty.toml` | schematic |
-| Liberty q arcs against two samplers and deser on PRBS7 with the lane's drive, 40 fF: least margin of the view (ps); q7's latest rise, stream / view (ps) | -0.15; 198.5 / 218.3 | -0.20; 246.6 / 270.4 | -0.17; 163.2 / 178.5 | >= -2 | `q_stream` (`signoff/liberty.toml`) | schematic |
+| Liberty q arcs against two samplers and deser on PRBS7 with the lane's drive, 40 fF: least margin of the view (ps); q7's latest rise, stream / view (ps), CI run of bfd281d | -0.15; 198.5 / 218.3 | -0.20; 246.6 / 270.4 | -0.17; 163.2 / 178.5 | >= -2 | `q_stream` (`signoff/liberty.toml`) | schematic |
 | Liberty and Verilog views rebuilt equal to `lib/` | 4 of 4 files equal | | | equal | `[[rebuilt]]`, `make liberty` | schematic |
 | route loss at 1 GHz, 50 ohm ports, pads excluded (dB) | short 1.000, long 3.000 | | | 1.0 and 3.0 | `make channel` (ngspice `.ac`) | channel ladders |
 
@@ -159,7 +159,11 @@ took 38.0 minutes and 4.02 CPU-hours, 471.5 decks of 30.7 CPU s, peak load
 8.59, with the same verdicts; its logic bench took 526 CPU s for 87 cases.
 The run of 5b465d2 (a refactor of the bench's case code and docs after it)
 took 35.0 minutes and 3.71 CPU-hours, 472.3 decks of 28.3 CPU s, with the
-same verdicts and the same logic and flow rows.
+same verdicts and the same logic and flow rows.  The run of bfd281d (the
+Liberty view's q arcs on two samplers, issue 29) took 39.3 minutes and 4.09
+CPU-hours, 417.8 decks of 35.2 CPU s, peak load 9.04, with the same
+verdicts; the q runs brought `make liberty` from 306 to about 770 CPU s of
+ngspice and `signoff/liberty.toml` to 295 CPU s.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the

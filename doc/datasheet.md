@@ -822,8 +822,9 @@ for each q run, on a machine shared with other runs. The files in `lib/` must
 equal the built ones, so copy them with `make liberty-commit` after any
 change to the decks, the netlists or the generator.
 
-signoff judges the view with `signoff run signoff/liberty.toml` (77 s of
-wall and 146 CPU seconds on the same machine). Its liberty check reads each
+signoff judges the view with `signoff run signoff/liberty.toml` (113 s of
+wall and 295 CPU seconds in the fresh-clone CI run of bfd281d, beside the
+other configurations). Its liberty check reads each
 file with OpenSTA and Yosys with no warning and holds the pins, area,
 conditions and `specify` delays to the Verilog view and the netlist. Its
 logic and arcs checks cannot serve this macro, because `c4` and `ck250` are
@@ -895,9 +896,11 @@ the taps 20 mV below VDD/2 as the lane's trained taps sit, cks and cksb
 with about the lane's slews (80 and 110 ps ramps) and cksb 5 ps ahead, and
 40 fF on every q. Every pin's latest edge must come no later than the view
 at 40 fF, less 2 ps: q0 to q6 do not depend on the samplers' drive (their
-bits wait in deser's slots), so for them the two runs measure the same
-edge. In the run for this commit the least margin was -0.20 ps (q6 rising
-at ss), and q7 rose up to 246.6 ps at ss against the view's 270.4 ps.
+bits are decided at least half a cycle before the word latch opens), so for
+them the two runs measure the same edge. At ss and 40 fF the lane's latest
+fall of any pin (232.6 ps) is 0.3 ps after the view's latest (232.3 ps, q6). In the fresh-clone CI run of bfd281d the least margin was -0.15, -0.20
+and -0.17 ps (tt, ss, ff; q6 or q4 rising), and q7 rose up to 198.5, 246.6
+and 163.2 ps against the view's 218.3, 270.4 and 178.5 ps.
 
 | figure (ps) | tt | ss | ff |
 |---|---|---|---|
@@ -980,20 +983,22 @@ two clocks that no bound names stops the flow.
 | `req`, `run`, `ack` and the clock-presence toggle into `sync2` | 8 ns | the point's time-out allows one `cw` cycle each |
 
 Routed result, with parasitics extracted from the routed layout (the `flow`
-bench in the CI run of commit 482b7cc, detailed routing on four threads):
+bench in the fresh-clone CI run of commit bfd281d, detailed routing on four
+threads):
 
 | figure | value | limit |
 |---|---|---|
 | routing and placement violations | 0 | 0 |
-| worst setup slack, both corners (ns) | +0.202 | >= 0 |
-| worst hold slack, both corners (ns) | +0.106 | >= 0 |
-| standard cells | 11,173 | |
+| worst setup slack, both corners (ns) | +0.331 | >= 0 |
+| worst hold slack, both corners (ns) | +0.125 | >= 0 |
+| standard cells | 11,686 | |
 | die | 490 x 490 um | |
 
 Worst setup slack of each group at the slow corner, from the flow's final
-report: `ck250` +0.20 ns, `clk250` +0.87 ns, `cw` +1.25 ns, the bounded paths
-+2.81 ns (`hold` into `reset_sync`), and reset recovery +1.92 ns. The worst
-hold slack is at the fast corner.
+report: `ck250` +0.33 ns (between two of the checkers' registers, not from
+q), `clk250` +0.94 ns, `cw` +1.05 ns, the bounded paths +3.15 ns (`hold`
+into `reset_sync`), and reset recovery +1.80 ns. The worst hold slack is at
+the fast corner.
 
 The flow's crossing report (`6_crossings.rpt` and the finish log, written by
 `flow/crossings.tcl` after the final report) gives the worst slack of each
@@ -1017,7 +1022,9 @@ wall and 1,941 CPU s on four threads). Its least crossing slack was
 run's figures above were not repeated for it. The RTL that takes the eye at
 an end of the range where no sampler crosses twice (the `flow` bench in the
 fresh-clone CI run of commit 8922628) gave 0 violations, +0.278 ns setup,
-+0.109 ns hold and 11,676 cells.
++0.109 ns hold and 11,676 cells. The table above is the same RTL with the q
+input delays of the corrected Liberty view (0.270 ns max and -0.069 ns min,
+where they were 0.232 and -0.068 ns; `doc/notes/liberty_q_late_last_bit.md`).
 
 The same constraints on the RTL before the drain state and the settle of
 revision T (`signoff sim signoff/wendqs.toml flow` on commit dfa370d) gave

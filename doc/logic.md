@@ -367,8 +367,9 @@ hold over both corners (`doc/datasheet.md`, Routed logic); before the
 control moved to `cw` it missed setup by 1.437 ns. Each attempt is recorded in `doc/notes/logic_slow_corner_timing.md`.
 With the drain state the flow bench routed the RTL of commit cbea3a2 at
 +0.303 ns setup and +0.142 ns hold, and with the eye at an end of the range
-the CI run of commit 8922628 at +0.278 ns and +0.109 ns (`doc/datasheet.md`,
-Routed logic).
+the CI run of commit 8922628 at +0.278 ns and +0.109 ns, and with the q
+input delays of the corrected Liberty view (0.270 ns at most) the CI run of
+commit bfd281d at +0.331 ns and +0.125 ns (`doc/datasheet.md`, Routed logic).
 
 ## The behavioural lane
 

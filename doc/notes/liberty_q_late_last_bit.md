@@ -41,9 +41,13 @@ Attempts:
    slower than those ramps, and a slow edge slows S1. Not used.
 2. The first stream measurement refused a pin that crossed twice near a fall; q7 does (above).
    It now takes the last crossing as the settled edge and keeps the first as the earliest.
-3. The bound above: q7 up to 218.3, 270.4 and 178.5 ps at 40 fF (tt, ss, ff), and 75.5,
-   106.8 and 48.2 ps at 5 fF, which bounds the lane's figures at both loads (the margin at ff
-   is the smallest: 7 ps at either load).
+3. The bound above: q7 rising up to 218.3, 270.4 and 178.5 ps at 40 fF (tt, ss, ff), and
+   75.5, 106.8 and 48.2 ps at 5 fF, which bounds the lane's rises at both loads (the margin
+   at ff is the smallest: 7 ps at either load). The falls are closer: q7 falling at ss and
+   5 fF, 28.1 ps in the lane against 28.6 ps in the view; at ss and 40 fF the lane's latest
+   fall of any pin (232.6 ps) is 0.3 ps after the view's latest (232.3 ps, q6). q0 to q6 do
+   not depend on the samplers' drive, so no drive makes the view later there; the row allows
+   2 ps for them.
 
 A circuit that gave q7's stage a full half cycle of setup (S1's last bit retimed before the
 word latch opens, or the latch opened half a cycle later) would make q independent of S1's
