@@ -163,7 +163,9 @@ same verdicts and the same logic and flow rows.  The run of bfd281d (the
 Liberty view's q arcs on two samplers, issue 29) took 39.3 minutes and 4.09
 CPU-hours, 417.8 decks of 35.2 CPU s, peak load 9.04, with the same
 verdicts; the q runs brought `make liberty` from 306 to about 770 CPU s of
-ngspice and `signoff/liberty.toml` to 295 CPU s.
+ngspice and `signoff/liberty.toml` to 295 CPU s.  The run of b08e99a (docs
+and a test after it) took 34.5 minutes and 3.53 CPU-hours, 423.0 decks of
+30.1 CPU s, with the same verdicts and figures.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the
