@@ -1258,9 +1258,9 @@ def view_margin(view: list[tuple[float, float]], measured: list[Arc]) -> tuple[f
     return least, where
 
 
-def check_q_stream() -> int:
-    """signoff's q_stream bench: q's latest edges on rx's samplers and deser with the
-    lane's drive, PRBS7 and 40 fF on every q, against the committed file of the corner."""
+def signoff_bench() -> tuple[spice.Corner, "Runner", Path, Path]:
+    """A signoff bench command's corner, a runner on signoff's folder and header, signoff's
+    netlist, and the committed Liberty file of the corner."""
     try:
         corner = spice.CORNERS[os.environ["SIGNOFF_CORNER"]]
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -1271,9 +1271,14 @@ def check_q_stream() -> int:
     path = ROOT / "lib" / f"wendqs_{corner.name}.lib"
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}")
-    view = library_q_delays(path.read_text(), Q_CHECK_LOAD_FF)
+    return corner, Runner(corner, folder, header=header), netlist, path
 
-    r = Runner(corner, folder, header=header)
+
+def check_q_stream() -> int:
+    """signoff's q_stream bench: q's latest edges on rx's samplers and deser with the
+    lane's drive, PRBS7 and 40 fF on every q, against the committed file of the corner."""
+    corner, r, netlist, path = signoff_bench()
+    view = library_q_delays(path.read_text(), Q_CHECK_LOAD_FF)
     measured, first = q_stream_arcs(r, Q_CHECK_LOAD_FF, LANE_DRIVE, "q_stream", netlist)
     for pin in range(PINS):
         a = measured[pin]
@@ -1308,20 +1313,10 @@ def settings_error_pct(library: dict, measured: dict) -> tuple[float, str]:
 def check_settings() -> int:
     """signoff's settings bench: the settings again on signoff's header and netlist,
     against the committed file of the corner."""
-    try:
-        corner = spice.CORNERS[os.environ["SIGNOFF_CORNER"]]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        raise LibertyError(f"{e} is not set: run through signoff") from None
-    path = ROOT / "lib" / f"wendqs_{corner.name}.lib"
-    if not path.is_file():
-        raise LibertyError(f"no Liberty file {path}")
+    corner, r, netlist, path = signoff_bench()
     library = library_settings(path.read_text())
 
     # measure on signoff's netlist
-    r = Runner(corner, folder, header=header)
     measured = measure_settings(r, netlist)
     for pin in SETTINGS:
         print(f"{corner.name} {pin}: run {measured[pin][0]:.2f} / {measured[pin][1]:.2f} fF, "

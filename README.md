@@ -160,7 +160,7 @@ took 38.0 minutes and 4.02 CPU-hours, 471.5 decks of 30.7 CPU s, peak load
 The run of 5b465d2 (a refactor of the bench's case code and docs after it)
 took 35.0 minutes and 3.71 CPU-hours, 472.3 decks of 28.3 CPU s, with the
 same verdicts and the same logic and flow rows.  The run of bfd281d (the
-Liberty view's q arcs on two samplers, issue 29) took 39.3 minutes and 4.09
+Liberty view's q arcs on two samplers) took 39.3 minutes and 4.09
 CPU-hours, 417.8 decks of 35.2 CPU s, peak load 9.04, with the same
 verdicts; the q runs brought `make liberty` from 306 to about 770 CPU s of
 ngspice and `signoff/liberty.toml` to 295 CPU s.  The run of b08e99a (docs
