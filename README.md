@@ -165,7 +165,9 @@ CPU-hours, 417.8 decks of 35.2 CPU s, peak load 9.04, with the same
 verdicts; the q runs brought `make liberty` from 306 to about 770 CPU s of
 ngspice and `signoff/liberty.toml` to 295 CPU s.  The run of b08e99a (docs
 and a test after it) took 34.5 minutes and 3.53 CPU-hours, 423.0 decks of
-30.1 CPU s, with the same verdicts and figures.
+30.1 CPU s, with the same verdicts and figures, and the run of 3c69ea7 (a
+refactor of the Liberty checks' set-up) 32.8 minutes and 3.44 CPU-hours,
+448.7 decks of 27.6 CPU s, again with the same verdicts and figures.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the
