@@ -690,6 +690,12 @@ Found in the built slice
        last bit as S1 decides it, and the bench moved d early.
      - q characterised on two samplers, PRBS7, bounding drive.
      - Row ``q_view_margin`` (``signoff/liberty.toml``).
+   * - B3
+     - minor
+     - vref's settling figure was for opposite steps of both taps; one tap
+       stepped full scale alone takes 72 ns at ss.
+     - Figures narrowed; not built.
+     - Pending row ``vref_single_tap_settle``.
 
 Plans not built yet: reads and the master DLL
 ---------------------------------------------

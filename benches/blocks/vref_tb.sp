@@ -9,6 +9,8 @@
 *   Settling of the full-scale and the mid-scale changes is read on each output at its sampler's
 *   sampling instants (10 ps before its ck starts to rise): the last instant more than half a step
 *   (6.45 mV at 1.8 V) away from the final value (the value 59 ns after the change).
+*   Both taps step at once in opposite directions, so their pulls on the shared ladder mostly cancel;
+*   one tap stepped alone settles more slowly (doc/notes/vref_single_tap_settle.md).
 
 .param vh = {vdd/2}
 

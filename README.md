@@ -136,8 +136,9 @@ training takes its eye between that crossing and an end of the range;
 125 C on the codes that the logic found on the model
 ([`doc/datasheet.md`](doc/datasheet.md), "The delay line's range and the
 training").  At -40 C with tt at 1.71 V and ss at either supply the strobe
-dies in the line at the upper codes, so PRBS7 is unmet there (pending row
-`prbs_cold`).
+dies in the line at the upper codes, the training's crossing scan reaches
+them and ends NO_CLOCK, so the slice cannot be trained and PRBS7 is unmet
+there (pending row `prbs_cold`; read from the RTL, not run).
 
 CI (`.ci/run`) took 37.4 minutes and 4.06 CPU-hours on 8 cores in that run,
 with a peak load of 8.49.  It aims at 30 minutes and at most 3.5 CPU-hours;
@@ -176,8 +177,9 @@ the longest); a run that waits for a core says so once, with the number of
 runs ahead of it.  `.ci/run` prints each stage's wall and CPU, the peak load
 and an estimate of the wall on a 2-core machine.  `signoff/crossed.toml`,
 `signoff/delay_line.toml` and `signoff/liberty.toml` ended SIGNOFF PASS, and
-`signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met at tt, ss and ff, the
-three faults caught, three goals met (the sparse map's error, the least
+`signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met at
+tt, ss and ff (PRBS7 is unmet at ss, 1.71 V, -40 C, where the training ends
+NO_CLOCK: pending row `prbs_cold`), the three faults caught, three goals met (the sparse map's error, the least
 settle and the duty error's upper bound) and four goals open on the pending
 list (energy, the delay line's duty error and smallest step, the sampler's
 aperture).  `signoff run --release` on each configuration of

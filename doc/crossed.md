@@ -118,7 +118,7 @@ give. Neither has a target of its own.
 | sampler ck-to-q at 1 mV (ps) | 467 | 265 | 378 | 218 |
 | vref step (mV) | 12.30 | 12.30 | 12.30 | 13.60 |
 | vref0 59 ns after 0 to 31, from the tap (mV) | 6.2 | 10.1 | 9.6 | 8.6 |
-| vref settling to half a step (ns) | 32.5 | 17.5 | 23.0 | 18.0 |
+| vref settling to half a step, both taps full scale in opposite directions (ns) | 32.5 | 17.5 | 23.0 | 18.0 |
 | deser errors, 110 / 300 ps decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | deser q setup / hold to ck250's rise (ps) | 1965 / 1893 | 1889 / 1927 | 1961 / 1903 | 1860 / 1932 |
 
@@ -126,18 +126,32 @@ The deserialiser's floating storage nodes leak most at ff_hot_low. A separate
 run of `benches/blocks/deser_float_tb.sp` there moved them by at most 63.0 mV in
 their 2.95 ns float (52.7 mV at ss), far from the switching threshold.
 
-The delay line's `benches/dl.sp` sweep lost its edges at ss_cold from code 38
-and at ff_rchigh from code 101, so it gives no step, range or duty figure
-there. Its specification limits (step at most 25 ps, range at least
-1.1 UI) hold at the two crossed corners where it works.
+The vref bench steps both taps full scale at once in opposite directions,
+and its settling figures hold for that case. A full-scale step of one tap
+with the other held, as in the trim, does not settle to half a step within
+64 ns at ss (72 ns; datasheet, "Reference ladder settling"), and it was not
+run at the crossed corners.
+
+The delay line's figures here are the first design's: this run came before the
+second design (`notes/delay_line_second_design.md`), and `make crossed` has
+not been run on it since. The first design's `benches/dl.sp` sweep lost its
+edges at ss_cold from code 38 and at ff_rchigh from code 101, so it gives no
+step, range or duty figure there; its specification limits (step at most 25
+ps, range at least 1.1 UI) hold at the two crossed corners where it works. For
+the second design, extracted, at ss_cold (`make strobe-ranges`, netlists of
+commit 52efd62) the strobe dies in the line from code 123; the training's
+crossing scan reaches that code, `ck250` stops and the training ends NO_CLOCK
+(read from the RTL, not run), so the slice cannot be trained there (datasheet,
+"The delay line's range and the training"; pending rows `delay_line_crossed`
+and `prbs_cold`).
 
 ## Failures
 
 | block | corner | failure | note |
 |---|---|---|---|
-| delay_line | ss_cold, ff_rchigh | the strobe pulse dies in the line from code 38 and code 101 on | `notes/crossed_delay_line_bias.md` |
-| delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `notes/crossed_delay_line_bias.md` |
-| delay_line | ff_hot_low, ss_rclow | step of -0.8 ps (127 to 128), duty error 8.1 and 5.7 ps | `notes/crossed_delay_line_step_duty.md` |
+| delay_line | ss_cold, ff_rchigh | first design: the strobe pulse dies in the line from code 38 and code 101 on | `notes/crossed_delay_line_bias.md` |
+| delay_line | ff_hot_low, ss_rclow | first design: range 1.72 and 1.85 UI against 2.0 UI | `notes/crossed_delay_line_bias.md` |
+| delay_line | ff_hot_low, ss_rclow | first design: step of -0.8 ps (127 to 128), duty error 8.1 and 5.7 ps | `notes/crossed_delay_line_step_duty.md` |
 | vref | ss_cold | both outputs stalled 150 mV short of code 31's tap (mended: lvt tap tree) | `notes/crossed_vref_tap_tree_cold.md` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | `notes/crossed_sampler_aperture.md` |
 | rx_strobe | ss_cold | duty error 5.49 ps against 5 ps (mended: output PMOS 4.65 um) | `notes/crossed_rx_strobe_duty.md` |

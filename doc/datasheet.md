@@ -45,8 +45,43 @@ specification are in the README.
 | rx_strobe | 32 | two cross-coupled inverter chains | duty error <= 0.47 / 1.22 / 1.00 ps; delay 238-285 / 294-340 / 192-235 ps; ck/ckb skew <= 1.21 ps | `benches/blocks/rx_strobe_tb.sp` |
 | delay_line | 343 | 16 starved stages, 16 switched MIM units each, restoring inverters | see Delay line below | `benches/dl.sp`, `benches/dl_ends.sp` |
 | sampler | 23 | StrongARM (lvt input pair 20/0.15), NOR SR latch | ck-to-q at 1 mV 300 / 378 / 218 ps; decision instant 27.5-29.5 / 35.7-39.6 / 18.4-20.3 ps after ck; aperture 23.7 / **35.4** / 16.1 ps (ss over the 25 ps target); offset sigma 4.5 mV by Pelgrom | `benches/blocks/sampler_tb.sp` |
-| vref | 268 | 139-unit res_high_po ladder, 5-level lvt TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; settles to half a step in <= 20 / 29 / 13.5 ns (limit 64); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
+| vref | 268 | 139-unit res_high_po ladder, 5-level lvt TG tree per output, 1.17 pF MIM | step 12.95 / 12.30 / 13.60 mV; with both taps stepping full scale in opposite directions, settles to half a step in <= 20 / 29 / 13.5 ns (limit 64); a full-scale step of one tap with the other held, as in the trim, does not settle to half a step within 64 ns at ss (below); ladder 165 / 131 / 207 uA | `benches/blocks/vref_tb.sp` |
 | deser | 155 | S0 retime latch, demux, divider /4, word register on ck250's fall | every word exact with 110 and 300 ps decision delays | `benches/blocks/deser_tb.sp` |
+
+### Reference ladder settling
+
+The vref bench steps vref0 and vref1 full scale at the same instant in
+opposite directions, so each output's pull on the shared ladder is mostly
+cancelled by the other's, and its settling figures above hold for that case
+only. The training moves one tap while the other holds. Scratch copies of
+`benches/blocks/vref_tb.sp` at ss (schematic, netlists of commit 15e557d,
+samplers clocked as in the bench) with one tap stepped and the other held
+read each output at its sampler's decision instants against its value about
+129 ns after the change (half a step is 6.1 mV):
+
+| change | output | 29 ns after | 59 ns after | within half a step from |
+|---|---|---|---|---|
+| vref0 0 to 31, vref1 at 16 | vref0 | 32.1 mV short | 10.1 mV short | 72 ns |
+| vref0 0 to 31, vref1 at 16 | vref1 (held; 43 mV at most) | 29.6 mV low | 10.0 mV low | 72.5 ns |
+| vref0 31 to 0, vref1 at 16 | vref0 | 26.8 mV high | 8.6 mV high | 68 ns |
+| vref1 31 to 0, vref0 at 13 | vref1 | 26.4 mV high | 8.5 mV high | 68.5 ns |
+| vref0 16 to 0, vref1 at 16 | vref0 | 10.7 mV high | 3.4 mV high | 44 ns |
+| vref1 31 to 12, vref0 at 13 | vref1 | 19.3 mV high | 6.5 mV high | 61.5 ns |
+| vref1 31 to 12, vref0 at 13 | vref0 (held; 32 mV at most) | 19.8 mV high | 6.7 mV high | 62 ns |
+| vref0 31 to 13 and vref1 16 to 0 at once | vref1 | 25.6 mV high | 8.3 mV high | 67.5 ns |
+| vref0 31 to 13 and vref1 16 to 0 at once | vref0 | 29.8 mV high | 9.7 mV high | 71 ns |
+
+A full-scale step of one tap therefore does not settle to half a step within
+64 ns at ss, and it moves the held tap by up to 43 mV (pending row
+`vref_single_tap_settle`; `doc/notes/vref_single_tap_settle.md`). The
+training's large moves of a tap are the trim's (S0's tap 16 to 0 at its
+start, the trimmed sampler's tap 31 to 0 between its two patterns, and S0's
+tap to its trimmed code while S1's goes 16 to 0 at S1's start) and S1's tap
+31 to about 12 into the edges step, with S0's held. At ss every tap whose
+decisions the next point counts is within half a step 44 to 68.5 ns after its
+change (the trim counts only the trimmed sampler), and a point's first
+decision is sampled at least 70 ns after the change (Training). These moves
+were not run at tt or ff, nor at the crossed corners.
 
 ## Delay line
 
@@ -180,20 +215,21 @@ address. Unlisted addresses read 0.
 After reset the sequencer enables the strobe receiver (128 ns of bias wait),
 releases the deserialiser and lets both taps settle at mid-ladder (64 ns).
 Training then runs six steps: the clock check, the crossings of each sampler
-with 1010 at every code, the eye found by PRBS7 between crossings (or, at
-a strobe phase where the line's range holds no two crossings of a sampler,
-between a crossing and an end of the range), the trim of
-each sampler's tap at its own crossing (1010 then 0101), the edges found again
-with the trimmed taps, and framing on 16'h00FF. Every point holds the `ck250`
-counters in reset across its code change, and `en_b` changes only there and in
-the sequencer's reset step. Every decision that a count uses, the PRBS7
-history included, is sampled at least 64 ns (the delay line's and the ladder's
-settle) after a lane setting changes at the lane, where the settings take the
-8 ns that the flow allows them from `cw`'s edge, and no setting changes during
-a count. The logic bench checks both in every case (least settle 70.05 ns on
-commit 7138644). Every wait on `ck250` has a time-out. A request left open
-when the strobe stopped is answered and dropped before the next point, so a
-training after the strobe comes back trains as usual. `doc/logic.md` gives
+with 1010 at every code, the eye found by PRBS7 between crossings (or, at a
+strobe phase where the line's range holds no two crossings of a sampler,
+between a crossing and an end of the range), the trim of each sampler's tap at
+its own crossing (1010 then 0101), the edges found again with the trimmed
+taps, and framing on 16'h00FF. Every point holds the `ck250` counters in reset
+across its code change, and `en_b` changes only there and in the sequencer's
+reset step. Every decision that a count uses, the PRBS7 history included, is
+sampled at least 64 ns (the delay line's settle, and the ladder's where both
+taps step; a tap stepped alone settles more slowly, see Reference ladder
+settling) after a lane setting changes at the lane, where the settings take
+the 8 ns that the flow allows them from `cw`'s edge, and no setting changes
+during a count. The logic bench checks both in every case (least settle 70.05
+ns on commit 7138644). Every wait on `ck250` has a time-out. A request left
+open when the strobe stopped is answered and dropped before the next point, so
+a training after the strobe comes back trains as usual. `doc/logic.md` gives
 each step.
 
 Training on the model's bit-level lane, RTL in Icarus (the `blocks` bench in
@@ -536,16 +572,18 @@ input, a centring error of 22.4 ps (model 16.7 ps), and model agreement of
 `make crossed` runs each leaf block's shortest bench at ss_cold (ss, 1.71 V,
 -40 C, rc high), ff_hot_low (ff, 1.71 V, 125 C, rc low), ss_rclow (ss,
 1.71 V, 125 C, rc low) and ff_rchigh (ff, 1.89 V, -40 C, rc high), on the
-schematic. Its tables are in `doc/crossed.md`. The vref tap tree stopped
-conducting at ss_cold and the strobe receiver's duty error reached 5.5 ps
-there, and both were mended. They are held at ss_cold by
-`signoff/crossed.toml`. These remain:
+schematic. Its tables are in `doc/crossed.md`; its delay-line figures are
+the first design's, because it ran before the second design and has not run
+on it since. The vref tap tree stopped conducting at ss_cold and the strobe
+receiver's duty error reached 5.5 ps there, and both were mended. They are
+held at ss_cold by `signoff/crossed.toml`. These remain:
 
 | block | corners | failure | row |
 |---|---|---|---|
-| delay_line | ss_cold, ff_rchigh | the strobe pulse dies in the line from code 38 and from code 101 | `delay_line_crossed` |
-| delay_line | ff_hot_low, ss_rclow | range 1.72 and 1.85 UI against 2.0 UI | `delay_line_crossed` |
-| delay_line | ff_hot_low, ss_rclow | a step of -0.8 ps, duty error 8.1 and 5.7 ps | goals `spec.dl_min_step`, `spec.dl_duty` |
+| delay_line | ss_cold | the strobe dies in the line from code 123 (second design, extracted, `make strobe-ranges`; from code 38 in the first design's `make crossed` run); the training's crossing scan reaches that code, `ck250` stops and the training ends NO_CLOCK (read from the RTL, not run), so the slice cannot be trained there and PRBS7 is unmet | `delay_line_crossed`, `prbs_cold` |
+| delay_line | ff_rchigh | first design: the strobe pulse dies in the line from code 101 (`make crossed`); the second design was run there only at codes 0 and 255 (scratch runs of the lane's netlist), which pass the strobe, with a duty error of -36 ps at code 255 | `delay_line_crossed` |
+| delay_line | ff_hot_low, ss_rclow | first design: range 1.72 and 1.85 UI against 2.0 UI; the second design's range at ff, 1.71 V, 125 C is 1.46 UI (below) | `delay_line_crossed` |
+| delay_line | ff_hot_low, ss_rclow | first design: a step of -0.8 ps, duty error 8.1 and 5.7 ps | goals `spec.dl_min_step`, `spec.dl_duty` |
 | sampler | ss_cold, ss_rclow | aperture 38.6 and 35.4 ps against 25 ps | goal `spec.aperture` |
 
 ### The delay line's range and the training
@@ -843,14 +881,17 @@ driven inside it and no Liberty function gives its 32 inputs a state, so the
 | `dq_tx`, `dqs_t_tx`, `dqs_c_tx`, `dq_rx`, `dqs_t_rx`, `dqs_c_rx` | inout, `is_analog : true` | none | |
 
 Every delay and transition table uses the template `wendqs_load`, indexed by
-`total_output_net_capacitance` at 2, 5, 15 and 40 fF. A constraint's
-`rise_constraint` holds the figure for a rising data edge and
-`fall_constraint` the one for a falling edge. `c4` and `ck250` are declared
-inout although the macro only drives them, because OpenSTA warns on a timing
-group whose related pin is an output (`doc/notes/liberty_output_related_pin.md`).
-Pins are single bits, so no bus type is needed. The settings carry no
-timing group, because the logic changes them only between training points
-(their bound is in the flow's constraints below).
+`total_output_net_capacitance` at 2, 5, 15 and 40 fF. Each of `c4` and `cw` is
+characterised with the other pin at 10 fF. `cw`'s divider is clocked from the
+`c4` pin, so a load on `c4` heavier than 10 fF makes `cw` later than its
+table. A constraint's `rise_constraint` holds the figure for a rising data
+edge and `fall_constraint` the one for a falling edge. `c4` and `ck250` are
+declared inout although the macro only drives them, because OpenSTA warns on a
+timing group whose related pin is an output
+(`doc/notes/liberty_output_related_pin.md`). Pins are single bits, so no bus
+type is needed. The settings carry no timing group, because the logic changes
+them only between training points (their bound is in the flow's constraints
+below).
 
 The setup and hold of each d pin are found by bisection, eight steps over
 0.5 ns (about 2 ps), on tx_ser clocked by tx_clkgen, so c4 is the real clock.
@@ -962,7 +1003,7 @@ writes `io.sdc` from `lib/wendqs_ss.lib` and `lib/wendqs_ff.lib`):
 |---|---|---|
 | `d[7:0]` | output delay 0.153 ns max, -0.042 ns min, against `clk250` (c4 at the macro, no tree) | largest setup and hold, ss |
 | `q[7:0]` | input delay after `ck250` falls, 0.270 ns max, -0.069 ns min | latest q edge and earliest q crossing (`q_earliest_delay`), both ss |
-| `cw` against `clk250` | source latency 0.127 ns min, 0.231 ns max | cw's rise less c4's from ck_p, ff and ss |
+| `cw` against `clk250` | source latency 0.127 ns min, 0.231 ns max | cw's rise less c4's from ck_p, ff and ss (each table taken with the other pin at 10 fF) |
 | word side on `cw` (`tx_word`, `tx_ready`, `reg_*`, `done`, `status`) | 40 % of the 8 ns period in and out, from the tree's mean arrival | budget |
 | `rx_word`, `rx_valid` | 40 % of the 4 ns period, from `ck250`'s tree's mean arrival | budget |
 | lane settings (`en_b`, `en_rx`, `deser_rst`, `dl`, `s0c`, `s1c`) | at most 8 ns from `cw`'s edge at the port to the pin, no hold: static levels; every decision that a count uses is sampled at least 64 ns after a change at the lane, with these 8 ns included (logic bench) | settle |
