@@ -140,35 +140,18 @@ dies in the line at the upper codes, the training's crossing scan reaches
 them and ends NO_CLOCK, so the slice cannot be trained and PRBS7 is unmet
 there (pending row `prbs_cold`; read from the RTL, not run).
 
-CI (`.ci/run`) took 37.4 minutes and 4.06 CPU-hours on 8 cores in that run,
-with a peak load of 8.49.  It aims at 30 minutes and at most 3.5 CPU-hours;
-the CPU is over (pending row `ci_cpu_budget`).  Machines differ, and so do
-hours on one machine: the same benches took 24 minutes and 2.71 CPU-hours in
-a fresh-clone run of 067ad0f on a faster machine, and 68.4 minutes and 8.06
-CPU-hours in the run of 482b7cc here on a slower hour.  So `.ci/run` first
-times a fixed reference deck (`benches/reference.sp`, about a minute) alone
-and prints the total CPU also in units of that deck: 515.8 decks in the run
-of cc7dfe5, where one deck took 28.3 CPU s alone, and 666 in the run of
-482b7cc, where it took 43.5
+CI (`.ci/run`) took 34.3 minutes and 3.50 CPU-hours (12,600 CPU s) on 8
+cores in the fresh-clone run of ac334c0, with a peak load of 9.00.  It aims
+at 30 minutes and at most 3.5 CPU-hours; the wall is over and the CPU at the
+bound, and earlier runs were over it (pending row `ci_cpu_budget`, which
+lists them).  Machines differ, and so do hours on one machine: the same
+benches took 24 minutes and 2.71 CPU-hours in a fresh-clone run of 067ad0f on
+a faster machine, and 68.4 minutes and 8.06 CPU-hours in the run of 482b7cc
+here on a slower hour.  So `.ci/run` first times a fixed reference deck
+(`benches/reference.sp`, about a minute) alone and prints the total CPU also
+in units of that deck: 379.3 decks in the run of ac334c0, where one deck took
+33.2 CPU s alone, and 666 in the run of 482b7cc, where it took 43.5
 ([`doc/notes/ci_cpu_extracted.md`](doc/notes/ci_cpu_extracted.md)).
-A fresh-clone run of 1ab4cc8 (the sampler deck at a tighter solver
-tolerance, docs and two small refactors after cc7dfe5) took 35.8 minutes and
-3.95 CPU-hours, 447.4 decks of 31.8 CPU s, with the same verdicts; its
-sampler bench trimmed all 20 samples (56.9 to 72.5 mV).  A fresh-clone run
-of 8922628 (the training at an end of the range, 37 more logic-bench cases)
-took 38.0 minutes and 4.02 CPU-hours, 471.5 decks of 30.7 CPU s, peak load
-8.59, with the same verdicts; its logic bench took 526 CPU s for 87 cases.
-The run of 5b465d2 (a refactor of the bench's case code and docs after it)
-took 35.0 minutes and 3.71 CPU-hours, 472.3 decks of 28.3 CPU s, with the
-same verdicts and the same logic and flow rows.  The run of bfd281d (the
-Liberty view's q arcs on two samplers) took 39.3 minutes and 4.09
-CPU-hours, 417.8 decks of 35.2 CPU s, peak load 9.04, with the same
-verdicts; the q runs brought `make liberty` from 306 to about 770 CPU s of
-ngspice and `signoff/liberty.toml` to 295 CPU s.  The run of b08e99a (docs
-and a test after it) took 34.5 minutes and 3.53 CPU-hours, 423.0 decks of
-30.1 CPU s, with the same verdicts and figures, and the run of 3c69ea7 (a
-refactor of the Liberty checks' set-up) 32.8 minutes and 3.44 CPU-hours,
-448.7 decks of 27.6 CPU s, again with the same verdicts and figures.
 Its configurations run side by side and every simulation takes a core from
 one pool shared by all of them (`wendqs/cores.py`), so the load stays near
 the core count (runs are served in the order they asked, the flow's and the
@@ -179,8 +162,9 @@ and an estimate of the wall on a 2-core machine.  `signoff/crossed.toml`,
 `signoff/delay_line.toml` and `signoff/liberty.toml` ended SIGNOFF PASS, and
 `signoff/wendqs.toml` SIGNOFF OPEN: every row of the specification met at
 tt, ss and ff (PRBS7 is unmet at ss, 1.71 V, -40 C, where the training ends
-NO_CLOCK: pending row `prbs_cold`), the three faults caught, three goals met (the sparse map's error, the least
-settle and the duty error's upper bound) and four goals open on the pending
+NO_CLOCK: pending row `prbs_cold`), the three faults caught, three goals
+met (the sparse map's error, the least settle and the duty error's upper
+bound) and four goals open on the pending
 list (energy, the delay line's duty error and smallest step, the sampler's
 aperture).  `signoff run --release` on each configuration of
 06b7782 (a fresh clone, empty HOME, 2026-12-22) ended `SIGNOFF PASS crossed`,
