@@ -126,11 +126,10 @@ The deserialiser's floating storage nodes leak most at ff_hot_low. A separate
 run of `benches/blocks/deser_float_tb.sp` there moved them by at most 63.0 mV in
 their 2.95 ns float (52.7 mV at ss), far from the switching threshold.
 
-The vref bench steps both taps full scale at once in opposite directions,
-and its settling figures hold for that case. A full-scale step of one tap
-with the other held, as in the trim, does not settle to half a step within
-64 ns at ss (72 ns; datasheet, "Reference ladder settling"), and it was not
-run at the crossed corners.
+The vref bench steps both taps full scale at once in opposite directions, and
+its settling figures hold for that case. One tap stepped alone, as in the
+trim, settles more slowly (datasheet, "Reference ladder settling"), and it was
+not run at the crossed corners.
 
 The delay line's figures here are the first design's: this run came before the
 second design (`notes/delay_line_second_design.md`), and `make crossed` has

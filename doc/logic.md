@@ -135,15 +135,13 @@ opens 20 to 24 ns after the release (the reset synchroniser's two cycles and
 the fill), 92 to 96 ns after the settings change at their registers. The
 oldest decision therefore comes 78 to 82 ns after that change, and 70 to 74 ns
 after it reaches the lane where the settings take the whole 8 ns that the flow
-allows them. A SETTLE of 9 would leave 62 ns, so 10 is its least value. A
-full-scale step of one tap with the other held does not settle to half a step
-within 64 ns at ss (72 ns); the training's own large moves of a tap leave
-every tap that the next point counts within half a step 44 to 68.5 ns after the
-change at ss, inside the 70 ns (datasheet, "Reference ladder settling"; not
-run at tt or ff). The settle of 10 costs 16 ns a point more than the 8 cycles
-of earlier revisions. A settle of 9 with a fill of 5 `ck250` cycles also keeps
-64 ns, by 2 ns, but it was measured at the same 16 ns a point, because the
-answer reaches `cw` on its 8 ns grid.
+allows them. A SETTLE of 9 would leave 62 ns, so 10 is its least value. A full-scale
+step of one tap alone takes longer than the 64 ns; the datasheet's "Reference
+ladder settling" gives what the training's own moves of a tap leave before
+these 70 ns. The settle of 10 costs 16 ns a point more than the 8 cycles of
+earlier revisions. A settle of 9 with a fill of 5 `ck250` cycles also keeps 64
+ns, by 2 ns, but it was measured at the same 16 ns a point, because the answer
+reaches `cw` on its 8 ns grid.
 
 The framing count takes its words from the RX gearbox, which keeps the last
 four bytes and is not cleared by the hold. It opens 3 cycles after the
